@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all test loop cell charge-pump swaps signoff pending clean
+
+all: test
+
+# measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# typical closed loop on transistors, figures printed
+loop:
+	signoff sim signoff/abitone.toml loop --corner $(CORNER)
+
+# block benches at one corner
+cell:
+	$(PYTHON) benches/run_deck.py benches/cell.sp --corner $(CORNER)
+
+charge-pump:
+	$(PYTHON) benches/run_deck.py benches/charge_pump.sp --corner $(CORNER)
+
+# development: behavioural loop, then one transistor block more at each step
+swaps:
+	$(PYTHON) benches/swaps.py
+
+signoff:
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+.subckt replica_bias tail load son soff swref vcc gnd
+
+* SWING ON THE LOAD LINE
+* Pairs only with the behavioural delay cell, which reads the swing in volts from load.
+Bload load_drive gnd v = v(vcc, swref)
+Rload load_drive load 1k
+
+* STEERING LEVELS
+Bson son_drive gnd v = v(vcc) - 0.85
+Rson son_drive son 1k
+Bsoff soff_drive gnd v = v(vcc) - 1.15
+Rsoff soff_drive soff 1k
+
+* SUPPLY CURRENT
+Itail_replica vcc gnd 200u
+Iamplifier vcc gnd 120u
+.ends replica_bias

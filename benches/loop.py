@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Loop bench: block runs at the corner, band and trim from them, then the whole transistor loop."""
+import argparse
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import measure  # noqa: E402
+from simrun.spice import (Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
+                          without_self_heating)
+
+F_REF = 500e6
+T_REF = 1 / F_REF
+M = 6
+T_OUT = T_REF / M
+STEP = T_OUT / 200           # 200 steps per output cycle where jitter is measured
+PRESET_ERROR = 30e-12        # VCDL error of the vctrl preset
+SETTLE_CYCLES = 75           # DLL settling, about 4.5 time constants of 17 cycles
+WINDOW_CYCLES = 10
+OPTIONS = "klu"              # KLU cannot place a .ic on a node that only behavioural sources reach
+
+LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
+TUNE_LEVELS = ["vcdl", "ring", "pulse_generator"]
+
+
+def bits(name, value, width, vdd):
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines.append(f"V{name}{bit} {name}{bit}_s 0 {level}")
+        lines.append(f"R{name}{bit} {name}{bit}_s {name}{bit} 1k")
+    return lines
+
+
+def reference_lines(corner, delay):
+    high, low = corner.vcc, corner.vcc - 0.3
+    period, width = T_REF, T_REF / 2 - 50e-12
+    return [f"Vrefp refsp 0 PULSE({low} {high} {delay} 50p 50p {width} {period})",
+            f"Vrefn refsn 0 PULSE({high} {low} {delay} 50p 50p {width} {period})",
+            "Rrefp refsp ref_p 50",
+            "Rrefn refsn ref_n 50"]
+
+
+def bias_nodesets(prefix, vcc):
+    """Start the operating point from the PTAT core's conducting state, away from its zero-current one."""
+    guess = {"xbias.pg": vcc - 1.03, "xbias.pa": vcc - 1.29, "xbias.qb": 0.73, "xbias.c2": 0.98, "xbias.e2": 0.055,
+             "xbias.pn": 0.81, "tail_line": 0.95, "ring_line": 0.93, "aux_line": 1.0}
+    return ".nodeset " + " ".join(f"v({prefix}{node})={value:.3f}" for node, value in guess.items())
+
+
+def tune_body(corner, band, trim, vctrl, tstop, data):
+    """Bias, DAC, VCDL and ring with injection off and vctrl from the bench."""
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}"]
+    lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
+    lines += ["* CODES"] + bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
+    lines += ["Vmsel m_sel 0 %g" % corner.vdd, "Vinj inj_en 0 0"]
+    lines += ["* BLOCKS",
+              "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+              "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd 0"
+              " tail_dac k_ring=0.6",
+              "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
+              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
+              "Xvcdl ref_p ref_n d0_p d0_n c30_p c30_n c36_p c36_n tap_p tap_n dref_p dref_n m_sel tail_line load_v son soff"
+              " vcc vdd 0 vcdl",
+              "Xc2c_fb tap_p tap_n fb vcc vdd 0 cml_to_cmos",
+              "Xc2c_ref dref_p dref_n refc vcc vdd 0 cml_to_cmos",
+              "Xrx2 ref_p ref_n r2_p r2_n soff son tail_line load_v vcc 0 delay_cell",
+              "Xpg r2_p r2_n inj_en inj_p inj_n tail_line load_v son soff vcc vdd 0 pulse_generator",
+              "Xring inj_p inj_n n0_p n0_n n1_p n1_n n2_p n2_n ring_line load_r son_r soff_r vcc 0 ring",
+              "Xbuf n0_p n0_n out_p out_n aux_line vcc 0 output_buffer",
+              "Cop out_p 0 200f", "Con out_n 0 200f",
+              "Xdiv n1_p n1_n dv_p dv_n aux_line vcc 0 cml_divider",
+              "Xc2c_mon dv_p dv_n dvc vcc vdd 0 cml_to_cmos",
+              "Xtd2 n2_p n2_n vcc 0 tap_dummy",
+              "Cwr2p r2_p 0 5f", "Cwr2n r2_n 0 5f",
+              bias_nodesets("", corner.vcc),
+              f".options method=trap gmin=1e-10 {OPTIONS}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(d0_p) v(d0_n) v(c30_p) v(c30_n) v(c36_p) v(c36_n) v(n0_p) v(n0_n)",
+              f"tran 1p {tstop} 0 {STEP}",
+              f"wrdata {data} v(d0_p)-v(d0_n) v(c30_p)-v(c30_n) v(c36_p)-v(c36_n) v(n0_p)-v(n0_n)",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def tune_run(corner, netlist, folder, band, trim, vctrl, tstop):
+    data = "tune.txt"
+    deck = prepare(folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data), netlist,
+                   levels=TUNE_LEVELS, stdcells=True)
+    run(deck)
+    table = measure.read_wrdata(Path(folder) / data)
+    t = table["time"]
+    names = list(table)
+    d0 = measure.crossings(t, table[names[1]], 0.0)
+    c30 = measure.crossings(t, table[names[2]], 0.0)
+    c36 = measure.crossings(t, table[names[3]], 0.0)
+    ring = measure.crossings(t, table[names[4]], 0.0)
+    if len(d0) < 1:
+        raise SimError(f"{folder}: no D0 edge")
+    start = d0[0]
+    late = c36[c36 > start + T_REF / 2]
+    if len(late) < 1:
+        raise SimError(f"{folder}: no tap 36 edge after D0")
+    delay = late[0] - start
+    late30 = c30[c30 > start + T_REF / 4]
+    delay30 = late30[0] - start if len(late30) else float("nan")
+    steady = ring[ring > tstop / 2]
+    freq = (len(steady) - 1) / (steady[-1] - steady[0]) if len(steady) > 4 else float("nan")
+    return delay, delay30, freq
+
+
+def choose_codes(corner, netlist, work, log):
+    """Band by a rounding binary search on the VCDL delay at vmid, then vctrl at lock and the trim."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        delay, _, _ = tune_run(corner, netlist, work / f"band{trial}", trial, 16, 0.6, 4.2e-9)
+        # more current is a shorter delay; keep the bit unless the line is faster than half a step beyond target
+        keep = delay >= T_REF * (1 - 0.5 / (10 + trial))
+        log(f"band search: code {trial} delay {delay * 1e12:.1f} ps {'keep' if keep else 'clear'}")
+        if keep:
+            band = trial
+    d_mid, _, _ = tune_run(corner, netlist, work / "vmid", band, 16, 0.6, 4.2e-9)
+    d_high, _, _ = tune_run(corner, netlist, work / "vhigh", band, 16, 0.7, 4.2e-9)
+    gain = (d_mid - d_high) / 0.1
+    if gain <= 0:
+        raise SimError(f"VCDL gain has the wrong sign: {gain}")
+    vlock = 0.6 + (d_mid - T_REF) / gain
+    d_lock, _, f16 = tune_run(corner, netlist, work / "lock16", band, 16, vlock, 12e-9)
+    vlock += (d_lock - T_REF) / gain
+    _, _, f24 = tune_run(corner, netlist, work / "lock24", band, 24, vlock, 12e-9)
+    step = (f24 / f16 - 1) / 8
+    trim = int(round(16 + (M * F_REF / f16 - 1) / step)) if step > 0 else 16
+    trim = min(max(trim, 0), 31)
+    d_final, _, f_final = tune_run(corner, netlist, work / "final", band, trim, vlock, 12e-9)
+    log(f"band {band}, VCDL gain {gain * 1e12:.0f} ps/V, vctrl at lock {vlock:.4f} V, trim step {step * 100:.3f} %, "
+        f"trim {trim}, ring {f_final / 1e9:.4f} GHz, VCDL {d_final * 1e12:.2f} ps")
+    return band, trim, vlock, gain, f_final
+
+
+def loop_body(corner, band, trim, vctrl0, tstop, tsave, data):
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}"]
+    lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
+    lines += ["* CODES"] + bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
+    lines += [f"Vmsel msel_s 0 {corner.vdd}", "Rmsel msel_s m_sel 1k",
+              f"Vdll dll_s 0 {corner.vdd}", "Rdll dll_s dll_en 1k",
+              f"Vinj inj_s 0 {corner.vdd}", "Rinj inj_s inj_en 1k"]
+    lines += ["* DEVICE UNDER TEST",
+              "Xdut ref_p ref_n out_p out_n mon clk_logic vctrl_high vctrl_low band0 band1 band2 band3"
+              " trim0 trim1 trim2 trim3 trim4 m_sel dll_en inj_en vcc vdd 0 abitone",
+              "* sampler load",
+              "Cop out_p 0 200f", "Con out_n 0 200f",
+              f".ic v(xdut.vctrl)={vctrl0}",
+              bias_nodesets("xdut.", corner.vcc),
+              f".options method=trap gmin=1e-10 {OPTIONS}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(ref_p) v(ref_n) v(out_p) v(out_n) v(xdut.d0_p) v(xdut.d0_n) v(xdut.c36_p) v(xdut.c36_n)"
+              " v(xdut.vctrl) i(vvcc) i(vvdd)",
+              f"tran 1p {tstop} {tsave} {STEP}",
+              f"wrdata {data} v(ref_p)-v(ref_n) v(out_p)-v(out_n) v(xdut.d0_p)-v(xdut.d0_n)"
+              " v(xdut.c36_p)-v(xdut.c36_n) v(xdut.vctrl) i(vvcc) i(vvdd)",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def loop_figures(corner, path, tstop):
+    table = measure.read_wrdata(path)
+    names = list(table)
+    t = table["time"]
+    ref = measure.crossings(t, table[names[1]], 0.0)
+    out = table[names[2]]
+    out_rise = measure.crossings(t, out, 0.0)
+    d0 = measure.crossings(t, table[names[3]], 0.0)
+    tap = measure.crossings(t, table[names[4]], 0.0)
+    vctrl = table[names[5]]
+    window = ref[ref > tstop - (WINDOW_CYCLES + 1.5) * T_REF]
+    if len(window) < WINDOW_CYCLES + 1:
+        raise SimError("fewer than eleven reference edges in the last window")
+    k = int(len(ref) - len(window))
+    start, stop = window[0], window[WINDOW_CYCLES]
+    first_d0 = int(len(d0[d0 < start]))
+    return {
+        "freq_error_ppm": measure.freq_error_ppm(out_rise, ref, M, T_REF, k),
+        "dll_error_ps": measure.dll_error_ps(d0, tap, T_REF, first_d0, WINDOW_CYCLES),
+        "spur_dbc": measure.spur_dbc(t, out, T_REF, M, start),
+        "dj_pp_ps": measure.dj_pp_ps(out_rise, T_REF, M, start, stop),
+        "power_mw": measure.power_mw(t, {"vcc": (corner.vcc, table[names[6]]), "vdd": (corner.vdd, table[names[7]])},
+                                     start, stop),
+        "vctrl_v": float(vctrl[t >= start].mean()),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--transistors", help="development: comma list of leaves as transistors, others behavioural")
+    parser.add_argument("--corner", help="a corner of the limits file when signoff does not give one")
+    parser.add_argument("--codes", help="development: band,trim,vctrl_lock,gain_ps_per_v to skip the block runs")
+    parser.add_argument("--work", help="development: run folder")
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="development: settling cycles")
+    args = parser.parse_args()
+
+    started = time.time()
+    corner = Corner.named(args.corner) if args.corner else Corner.from_signoff()
+    work = Path(args.work or os.environ.get("SIGNOFF_DIR") or f"build/loop/{corner.name}")
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = mixed_netlist(args.transistors.split(",")) if args.transistors is not None else leaf_netlist()
+    netlist = without_self_heating(netlist)
+    if args.transistors is not None:
+        global OPTIONS
+        OPTIONS = ""
+
+    def log(text):
+        print(text, flush=True)
+
+    # BLOCK RUNS AND CODES
+    if args.codes:
+        band, trim, vlock, gain_ps = (float(x) for x in args.codes.split(","))
+        band, trim, gain = int(band), int(trim), gain_ps * 1e-12
+    else:
+        band, trim, vlock, gain, _ = choose_codes(corner, netlist, work, log)
+
+    # WHOLE LOOP
+    # start the VCDL 30 ps slow: vctrl below lock by 30 ps over the measured gain
+    vctrl0 = vlock - PRESET_ERROR / gain
+    tstop = (args.settle + WINDOW_CYCLES) * T_REF + 0.5e-9
+    tsave = tstop - (WINDOW_CYCLES + 3) * T_REF
+    deck = prepare(work / "loop", "Abitone closed loop", corner,
+                   loop_body(corner, band, trim, vctrl0, tstop, tsave, "loop.txt"), netlist, levels=LEVELS,
+                   stdcells=True)
+    run(deck)
+    found = loop_figures(corner, work / "loop" / "loop.txt", tstop)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"band = {band}")
+    log(f"trim = {trim}")
+    log(f"vctrl_preset_v = {vctrl0:.4f}")
+    for name, value in found.items():
+        log(f"{name} = {value:.6g}")
+    log(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    log(f"wall_s = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimError, measure.MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,154 @@
+pulse_gate pulse width, levels and disable
+* MODELS
+.param vdd=1.2 vcc=2.5
+.param per=2n itail=160u delay3=166.7p
+.csparam vcc_set={vcc}
+.csparam delay3_set={delay3}
+
+.include blocks/pulse_gate.sp
+.include blocks/delay_cell.sp
+
+* The npn13G2 self-heating node can go NaN in the first Newton step at the fast corner.
+* A 100 MOhm shunt on every node lets gmin stepping recover.
+.option rshunt=1e8
+
+* SUPPLIES
+Vcc vcc 0 {vcc}
+Vcc_gate vcc_gate 0 {vcc}
+Vdd vdd 0 {vdd}
+
+* TAIL LINE AND LOAD LINE
+* The load line is set before the transient, by a sweep that finds the gate voltage giving
+* one load device a drop of vsw at one tail unit. vsw is PTAT, 0.3 V at 27 C.
+Itail vcc tail {itail}
+XQline tail tail line_emit 0 npn13G2 Nx=1
+XRline line_emit 0 0 rppd w=1u l=3.6u
+Vload load 0 1
+Bswing vsw 0 V = 0.3*(temper+273.15)/300.15
+XMreplica replica load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2
+XQreplica replica tail replica_emit 0 npn13G2 Nx=1
+XRreplica replica_emit 0 0 rppd w=1u l=3.6u
+
+* REFERENCE AND ITS DELAYED INVERSE
+* Ideal three-cell delay, through 50 Ohm with 20 ps edges.
+Vref_p unit_src_a_p 0 pulse(0 1 0.2n 20p 20p {per/2-20p} {per})
+Bref_p src_a_p 0 V = v(vcc)-v(vsw)*(1-v(unit_src_a_p))
+Vref_n unit_src_a_n 0 pulse(1 0 0.2n 20p 20p {per/2-20p} {per})
+Bref_n src_a_n 0 V = v(vcc)-v(vsw)*(1-v(unit_src_a_n))
+Vdel_p unit_src_b_p 0 pulse(1 0 {0.2n+delay3} 20p 20p {per/2-20p} {per})
+Bdel_p src_b_p 0 V = v(vcc)-v(vsw)*(1-v(unit_src_b_p))
+Vdel_n unit_src_b_n 0 pulse(0 1 {0.2n+delay3} 20p 20p {per/2-20p} {per})
+Bdel_n src_b_n 0 V = v(vcc)-v(vsw)*(1-v(unit_src_b_n))
+Ra_p src_a_p a_p 50
+Ra_n src_a_n a_n 50
+Rb_p src_b_p b_p 50
+Rb_n src_b_n b_n 50
+
+* ENABLE
+* Low for the first 5 ns, then high.
+Ven en 0 pwl(0 0 5n 0 5.05n {vdd})
+
+* GATE AND RING STAGE 0 AS LOAD
+Xgate a_p a_n b_p b_n en inj_p inj_n tail load vcc_gate vdd 0 pulse_gate
+Xstage vcc stage_in_n stage_p stage_n inj_p inj_n tail load vcc 0 delay_cell
+Bstage_in stage_in_n 0 V = v(vcc)-v(vsw)
+Cwire_p inj_p 0 5f
+Cwire_n inj_n 0 5f
+
+.control
+set num_threads=1
+option method=trap
+
+* LOAD LINE
+let load_set = -1
+dc vload 0 1.8 0.01
+let replica_drop = v(vcc)-v(replica)-v(vsw)
+meas dc load_set when replica_drop=0 cross=1
+if load_set < 0.05
+  echo "pulse_gate bench: no load voltage gives the swing"
+  quit 1
+end
+alter vload dc = $&load_set
+tran 1p 9.5n
+
+let inj_diff = v(inj_p)-v(inj_n)
+let a_diff = v(a_p)-v(a_n)
+let b_diff = v(b_p)-v(b_n)
+let vce_upper = v(xgate.node_n)-v(xgate.com_1)
+let vce_lower = v(xgate.com_2)-v(xgate.com_0)
+let vce_tail = v(xgate.com_0)-v(xgate.emit)
+let vce_follow = vcc-v(inj_p)
+let vce_force = vcc-v(xgate.shift_n)
+let vbc_upper = v(a_p)-v(xgate.node_n)
+let vbc_lower = max(v(xgate.shift_p)-v(xgate.com_1),v(xgate.shift_n)-v(xgate.com_2))
+
+* MEASURES
+let off_p = -1
+let off_n = -1
+let rise_a = -1
+let fall_b = -1
+let rise_inj = -1
+let fall_inj = -1
+let high_inj = -1
+let low_inj = -1
+let vce_upper_max = -1
+let vce_lower_max = -1
+let vce_tail_max = -1
+let vce_follow_max = -1
+let vce_force_max = -1
+let vbc_upper_max = -1
+let vbc_lower_max = -10
+let gate_icc = 1
+meas tran off_p avg v(inj_p) from=2n to=4.5n
+meas tran off_n avg v(inj_n) from=2n to=4.5n
+meas tran rise_a when a_diff=0 rise=4
+meas tran fall_b when b_diff=0 fall=4
+meas tran rise_inj when inj_diff=0 rise=1
+meas tran fall_inj when inj_diff=0 fall=1
+meas tran high_inj max v(inj_p) from=6n to=9.5n
+meas tran low_inj min v(inj_p) from=6n to=9.5n
+meas tran vce_upper_max max vce_upper from=2n to=9.5n
+meas tran vce_lower_max max vce_lower from=2n to=9.5n
+meas tran vce_tail_max max vce_tail from=2n to=9.5n
+meas tran vce_follow_max max vce_follow from=2n to=9.5n
+meas tran vce_force_max max vce_force from=2n to=9.5n
+meas tran vbc_upper_max max vbc_upper from=2n to=9.5n
+meas tran vbc_lower_max max vbc_lower from=2n to=9.5n
+meas tran gate_icc avg i(vcc_gate) from=5.5n to=9.5n
+if off_p < 0 or off_n < 0 or rise_a < 0 or fall_b < 0 or rise_inj < 0 or fall_inj < 0 or high_inj < 0 or low_inj < 0
+  echo "pulse_gate bench: a measure failed"
+  quit 1
+end
+if vce_upper_max < 0 or vce_lower_max < 0 or vce_tail_max < 0 or vce_follow_max < 0 or vce_force_max < 0 or vbc_upper_max < 0 or vbc_lower_max < -5 or gate_icc > 0
+  echo "pulse_gate bench: a measure failed"
+  quit 1
+end
+if rise_inj < 5n
+  echo "pulse_gate bench: injection while disabled"
+  quit 1
+end
+
+* FIGURES
+let pulse_width_ps = 1e12*(fall_inj-rise_inj)
+let pulse_excess_ps = pulse_width_ps-1e12*delay3_set
+let delay_a_ps = 1e12*(rise_inj-rise_a)
+let delay_b_ps = 1e12*(fall_inj-fall_b)
+let inj_high_drop = vcc_set-high_inj
+let inj_swing_mv = 1e3*(high_inj-low_inj)
+let disabled_diff_mv = 1e3*(off_n-off_p)
+let current_ua = -1e6*gate_icc
+let vbc_fwd_max = max(vbc_upper_max,vbc_lower_max)
+let vce_max = max(max(max(vce_upper_max,vce_lower_max),max(vce_tail_max,vce_follow_max)),vce_force_max)
+echo "pulse_width_ps = $&pulse_width_ps"
+echo "pulse_excess_ps = $&pulse_excess_ps"
+echo "delay_a_ps = $&delay_a_ps"
+echo "delay_b_ps = $&delay_b_ps"
+echo "inj_high_drop = $&inj_high_drop"
+echo "inj_swing_mv = $&inj_swing_mv"
+echo "disabled_diff_mv = $&disabled_diff_mv"
+echo "current_ua = $&current_ua"
+echo "vce_max = $&vce_max"
+echo "vbc_fwd_max = $&vbc_fwd_max"
+.endc
+
+.end

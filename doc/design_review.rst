@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan.
+Each finding below gives the failing case they worked through, its severity, the fix that the plan now carries, and
+the test or run that covers it. A covering part that is not built yet is named as such, and its case stands on the
+pending list (``signoff/pending``).
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trim search cleared a bit whenever the count was above target and counted only 256 cycles for its first two
+       bits. A ring 0.45 % fast at mid code can keep the bit and end 0.45 % off, and over all offsets and window phases
+       the search ended up to 0.51 % (M = 6) and 0.61 % (M = 5) off, over the 0.4 % row.
+     - high
+     - Threshold half a trim step above target, then a 2048-cycle window that moves the code by its rounded signed
+       error. A count-level Monte Carlo of the search then ends within 0.20 % at both M.
+     - Not built yet: the ringvcdl bench (count-based search, window phase swept) and the logic bench case with the
+       true error on a half-step boundary. Pending as ``abitone:spec:ring_error`` and ``logic``.
+   * - 2
+     - 32 trim codes of 0.26 % about code 16 reach only 3.9 % up, under the 4 % span.
+     - high
+     - Trim step at least 0.28 % of ring frequency at the weakest corner, so 4.2 % up and 4.5 % down.
+     - ``tail_dac`` is sized for 0.32 % a step (``benches/tail_dac.sp``). The figure ``ringvcdl.trim_span_pct`` is not
+       built yet and is pending as ``abitone:spec:trim_span``.
+   * - 3
+     - The spur budget used 20·log(M·ε/2). A sawtooth of T_ref·ε gives sidebands of M·ε, so a ring at the 0.4 % limit
+       gives −29.4 dBc and 12 ps of deterministic jitter, failing both rows.
+     - high
+     - Corrected formula. Residual target 0.2 % and an injection pattern of at most 2 ps give 7 ps and −34.7 dBc.
+     - ``loop.spur_dbc`` and ``loop.dj_pp_ps`` (typical run). The measurement's own test places a sawtooth of known
+       ε on a 3 GHz carrier and reads 20·log(M·ε) within 0.5 dB (``tests/test_measure.py``).
+   * - 4
+     - The band search truncated, leaving the ring up to a band step slow at vmid. After a cold calibration at the
+       fast corner, warming to 125 °C needs 1.128 of the VCDL current against 1.12 available, vctrl rails and the DLL
+       is 14 ps off while the locked ring still counts exactly.
+     - high
+     - Band threshold half the tested step above target, fine range ±15 %, and a vctrl monitor that raises loss of
+       lock.
+     - The loop bench's band choice rounds the same way. The model ramp, the cell bench's fine range and the logic
+       case with ``vctrl_high`` are not built yet (pending as ``model``, ``abitone:spec:band_overlap`` and ``logic``).
+   * - 5
+     - The static phase error budget took a 100 ps reset pulse. Kit flip-flops give 0.27 to 0.42 ns of overlap, so
+       2 % pump mismatch gives up to 10 ps with path asymmetry, over the 5 ps row.
+     - high
+     - Overlap budgeted from the Liberty and the reset delay, and up and down held within 0.4 % over vctrl 0.35 to
+       0.85 V at vdd 1.14 V, for 2.4 ps.
+     - ``benches/charge_pump.sp`` (typical) and ``loop.dll_error_ps``. The charge pump bench at the other corners is
+       not built yet.
+   * - 6
+     - An injection switch with a biased tail and no dump put 1.5·I_tail on one side of ring node 0 all the time. At
+       125 °C the collector-base junction sat 0.60 V forward and the node's duty cycle moved to about 67 %.
+     - medium
+     - Injection steers a share of stage 0's own tail to an injection pair, so the node current never changes. Every
+       cell carries the same steering and injection pair.
+     - ``benches/cell.sp`` prints the ring duty cycle and the worst forward collector-base voltage (typical).
+   * - 7
+     - A frequency error taken over the 60 rising edges of ten reference cycles spans 59 periods, so the injection
+       sawtooth reads 34 to 169 ppm on a locked ring, against a 50 ppm row.
+     - medium
+     - Time from the first output edge after reference edge k to the first after edge k + 10, against 60 periods.
+     - ``tests/test_measure.py``: a locked 3 GHz train carrying a 0.2 % sawtooth reads 0 ppm.
+   * - 8
+     - The loop bench was budgeted at 29 minutes a corner and the ripple bench not at all, which put CI near 30
+       minutes before the build.
+     - medium
+     - Run length set by the DLL's settling, and a bench whose first typical run exceeds 30 minutes moves to the
+       split of settling run and transistor cycles.
+     - The loop bench prints its CPU seconds (``cpu_s``), recorded in ``doc/design_notes.rst``. The ripple bench is
+       not built yet.
+
+Review of the plan changes
+--------------------------
+
+Building the first transistor loop changed some ports (steering levels and ``swref`` on ``replica_bias``, the
+``icp``, ``swref``, ``vlo`` and ``vhi`` outputs of ``ptat_bias``, the threshold inputs of ``vctrl_monitor``, the new
+``tap_dummy`` leaf and the common tail unit). A reviewer who had only the specification and the changed plan worked
+cases through it and reported five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every tail line is one reference unit's base voltage. Unbuffered, each of the 45 tails on the VCDL line takes
+       its base current from the reference, so at the kit's lowest β (300) the VCDL runs 7 % slower than the ring,
+       beyond the fine range and the trim.
+     - high
+     - Each line of ``tail_dac`` is driven by an hv NMOS follower (β helper), so the error falls to about N/β².
+     - ``benches/tail_dac.sp`` loads the lines with 50, 6 and 40 tail units. The kit's HBT β corners are in the slow
+       and fast corners of the loop bench. The crossings are not run yet (pending as ``crossings``).
+   * - R2
+     - The static phase error budget has no term for charge sharing or switch charge. A drain-switched pump whose idle
+       drains go to the rails puts 3 to 5 fC a cycle on the filter at the ends of the vctrl range, 30 to 48 ps.
+     - high
+     - ``charge_pump`` steers its currents and holds the idle branch at vctrl with a unity-gain buffer.
+     - ``loop.dll_error_ps`` at typical. A pump bench figure of net charge a cycle over vctrl and supply is not built
+       yet (pending as ``abitone:spec:dll_error``).
+   * - R3
+     - The lock detector cannot tell lock from a trimmed free-running ring. With injection dead and 0.10 % left after
+       trim, each 1024-cycle window reads within one count, so locked is asserted and held.
+     - medium
+     - During the lock windows the trim is moved two codes away and back, which a locked ring does not notice and a
+       free-running one does.
+     - Not built yet: the logic and its bench case with injection dead (pending as ``logic``).
+   * - R4
+     - Nothing bounds ring/VCDL ratio drift after calibration. A 2 mV offset difference between the two replica
+       amplifiers gives a ratio term that moves by 0.4 % between −40 and 125 °C, so a part calibrated hot reaches
+       14 ps of deterministic jitter and −27.8 dBc when cold. The same case was found by the second review of the plan
+       (case 1 below).
+     - medium
+     - A cell bench figure of ratio change from −40 to 125 °C at fixed codes, with fixed-seed mismatch, and that
+       drift fed into the model's ramp.
+     - ``benches/cell.sp`` prints the ratio at −40, 27 and 125 °C at typical. The bounded figure and the ramp are
+       not built yet (pending as ``ratio_drift``).
+   * - R5
+     - ``icp`` is PTAT, so at the fast-hot crossing with low rppd, low capacitance and low vctrl the DLL bandwidth
+       reaches 8.6 MHz, inside the 10 MHz row but over the 7.5 MHz of the plan.
+     - low
+     - Derive ``icp`` from the bandgap voltage over an rppd resistor.
+     - ``model.dll_bandwidth_mhz`` (not built yet, pending as ``model``).

@@ -1,0 +1,1 @@
+"""Deck preparation and ngspice runs for the Abitone benches."""
