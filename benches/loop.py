@@ -2,6 +2,7 @@
 """Loop bench: block runs at the corner, band and trim from them, then the whole transistor loop."""
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -19,9 +20,12 @@ M = 6
 T_OUT = T_REF / M
 STEP = T_OUT / 200           # 200 steps per output cycle where jitter is measured
 PRESET_ERROR = 30e-12        # VCDL error of the vctrl preset
-SETTLE_CYCLES = 75           # DLL settling, about 4.5 time constants of 17 cycles
 WINDOW_CYCLES = 10
-OPTIONS = "klu"              # KLU cannot place a .ic on a node that only behavioural sources reach
+# Operating-point attempts in a fixed order: the top cell's tuning deck converges with some of them at some codes.
+LADDER = ["gmin=1e-10 klu", "gmin=1e-10 klu rshunt=1e8", "gmin=1e-10", "gmin=1e-10 rshunt=1e8"]
+PORTS = {"ref_p", "ref_n", "out_p", "out_n", "mon", "clk_logic", "vctrl_high", "vctrl_low", "m_sel", "dll_en",
+         "inj_en", "vcc", "vdd"} | {f"band{bit}" for bit in range(4)} | {f"trim{bit}" for bit in range(5)}
+SETTLE_LOCKED = 3            # reference cycles for the injection to pull the ring in before the window
 
 LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
 TUNE_LEVELS = ["vcdl", "ring", "pulse_generator"]
@@ -45,14 +49,7 @@ def reference_lines(corner, delay):
             "Rrefn refsn ref_n 50"]
 
 
-def bias_nodesets(prefix, vcc):
-    """Start the operating point from the PTAT core's conducting state, away from its zero-current one."""
-    guess = {"xbias.pg": vcc - 1.03, "xbias.pa": vcc - 1.29, "xbias.qb": 0.73, "xbias.c2": 0.98, "xbias.e2": 0.055,
-             "xbias.pn": 0.81, "tail_line": 0.95, "ring_line": 0.93, "aux_line": 1.0}
-    return ".nodeset " + " ".join(f"v({prefix}{node})={value:.3f}" for node, value in guess.items())
-
-
-def tune_body(corner, band, trim, vctrl, tstop, data):
+def tune_body(corner, band, trim, vctrl, tstop, data, options, dump_op=False):
     """Bias, DAC, VCDL and ring with injection off and vctrl from the bench."""
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}"]
     lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
@@ -61,7 +58,7 @@ def tune_body(corner, band, trim, vctrl, tstop, data):
     lines += ["* BLOCKS",
               "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
               "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd 0"
-              " tail_dac k_ring=0.6",
+              " tail_dac",
               "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
               "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
               "Xvcdl ref_p ref_n d0_p d0_n c30_p c30_n c36_p c36_n tap_p tap_n dref_p dref_n m_sel tail_line load_v son soff"
@@ -77,9 +74,9 @@ def tune_body(corner, band, trim, vctrl, tstop, data):
               "Xc2c_mon dv_p dv_n dvc vcc vdd 0 cml_to_cmos",
               "Xtd2 n2_p n2_n vcc 0 tap_dummy",
               "Cwr2p r2_p 0 5f", "Cwr2n r2_n 0 5f",
-              bias_nodesets("", corner.vcc),
-              f".options method=trap gmin=1e-10 {OPTIONS}",
+              f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "op\nprint all" if dump_op else "",
               "save v(d0_p) v(d0_n) v(c30_p) v(c30_n) v(c36_p) v(c36_n) v(n0_p) v(n0_n)",
               f"tran 1p {tstop} 0 {STEP}",
               f"wrdata {data} v(d0_p)-v(d0_n) v(c30_p)-v(c30_n) v(c36_p)-v(c36_n) v(n0_p)-v(n0_n)",
@@ -87,11 +84,35 @@ def tune_body(corner, band, trim, vctrl, tstop, data):
     return "\n".join(lines)
 
 
-def tune_run(corner, netlist, folder, band, trim, vctrl, tstop):
+def attempt(folder, build):
+    """Run a deck with each solver setting of the ladder until one reaches an operating point."""
+    errors = []
+    for options in LADDER:
+        deck = build(options)
+        try:
+            return run(deck)
+        except SimError as error:
+            if "operating point" not in str(error).lower() and "initial timepoint" not in str(error).lower():
+                raise
+            errors.append(f"{options}: {error}")
+    raise SimError(f"{folder}: no operating point with any setting: " + " | ".join(errors))
+
+
+def op_values(log):
+    """Node voltages of a 'print all' after an operating point."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def tune_run(corner, netlist, folder, band, trim, vctrl, tstop, dump_op=False):
     data = "tune.txt"
-    deck = prepare(folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data), netlist,
-                   levels=TUNE_LEVELS, stdcells=True)
-    run(deck)
+    log = attempt(folder, lambda options: prepare(
+        folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data, options, dump_op),
+        netlist, levels=TUNE_LEVELS, stdcells=True))
     table = measure.read_wrdata(Path(folder) / data)
     t = table["time"]
     names = list(table)
@@ -110,6 +131,8 @@ def tune_run(corner, netlist, folder, band, trim, vctrl, tstop):
     delay30 = late30[0] - start if len(late30) else float("nan")
     steady = ring[ring > tstop / 2]
     freq = (len(steady) - 1) / (steady[-1] - steady[0]) if len(steady) > 4 else float("nan")
+    if dump_op:
+        return delay, delay30, freq, op_values(log)
     return delay, delay30, freq
 
 
@@ -136,13 +159,45 @@ def choose_codes(corner, netlist, work, log):
     step = (f24 / f16 - 1) / 8
     trim = int(round(16 + (M * F_REF / f16 - 1) / step)) if step > 0 else 16
     trim = min(max(trim, 0), 31)
-    d_final, _, f_final = tune_run(corner, netlist, work / "final", band, trim, vlock, 12e-9)
+    d_final, _, f_final, analog = tune_run(corner, netlist, work / "final", band, trim, vlock, 12e-9, dump_op=True)
     log(f"band {band}, VCDL gain {gain * 1e12:.0f} ps/V, vctrl at lock {vlock:.4f} V, trim step {step * 100:.3f} %, "
         f"trim {trim}, ring {f_final / 1e9:.4f} GHz, VCDL {d_final * 1e12:.2f} ps")
-    return band, trim, vlock, gain, f_final
+    return band, trim, vlock, gain, analog
 
 
-def loop_body(corner, band, trim, vctrl0, tstop, tsave, data):
+def digital_body(corner, vctrl, options):
+    """The vdd-domain blocks at the loop's bias, with vctrl held, to preset the loop."""
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}",
+             f"Vdll dll_en 0 {corner.vdd}", "Vref refc 0 0", "Vfb fb 0 0", "Vdvc dvc 0 0", "Vr2c r2c 0 0",
+             "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+             "Riu iu 0 80k",
+             "Xpfd refc fb dll_en up dn vdd 0 pfd",
+             "Xcp up dn dll_en vctrl vmid icp vdd 0 charge_pump",
+             "Xlf vctrl 0 loop_filter",
+             "Xmon vctrl vhi vlo vctrl_high vctrl_low vdd 0 vctrl_monitor",
+             "Xmdiv dvc mon vdd 0 monitor_divider",
+             "Xrdiv r2c clk_logic vdd 0 reference_divider",
+             f".options method=trap {options}",
+             ".control", "set num_threads=1", "op", "print all", ".endc"]
+    return "\n".join(lines)
+
+
+def preset(values, vctrl0):
+    """Initial conditions for the whole loop from the two partial operating points."""
+    lines, names = [], []
+    for node, value in values.items():
+        if "#" in node or node.startswith("v") and node in ("vvc", "vref", "vfb", "vdvc", "vr2c"):
+            continue
+        name = node if node in PORTS else f"xdut.{node}"
+        if name == "xdut.vctrl":
+            value = vctrl0
+        names.append(f"v({name})={value:.6g}")
+    for index in range(0, len(names), 8):
+        lines.append(".ic " + " ".join(names[index:index + 8]))
+    return lines
+
+
+def loop_body(corner, band, trim, ic_lines, tstop, tsave, data):
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}"]
     lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
     lines += ["* CODES"] + bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
@@ -154,13 +209,13 @@ def loop_body(corner, band, trim, vctrl0, tstop, tsave, data):
               " trim0 trim1 trim2 trim3 trim4 m_sel dll_en inj_en vcc vdd 0 abitone",
               "* sampler load",
               "Cop out_p 0 200f", "Con out_n 0 200f",
-              f".ic v(xdut.vctrl)={vctrl0}",
-              bias_nodesets("xdut.", corner.vcc),
-              f".options method=trap gmin=1e-10 {OPTIONS}",
+              "* PRESET"] + ic_lines
+    # KLU fails on this deck from initial conditions, so the sparse solver runs it
+    lines += [".options method=trap gmin=1e-10",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(ref_p) v(ref_n) v(out_p) v(out_n) v(xdut.d0_p) v(xdut.d0_n) v(xdut.c36_p) v(xdut.c36_n)"
               " v(xdut.vctrl) i(vvcc) i(vvdd)",
-              f"tran 1p {tstop} {tsave} {STEP}",
+              f"tran 1p {tstop} {tsave} {STEP} uic",
               f"wrdata {data} v(ref_p)-v(ref_n) v(out_p)-v(out_n) v(xdut.d0_p)-v(xdut.d0_n)"
               " v(xdut.c36_p)-v(xdut.c36_n) v(xdut.vctrl) i(vvcc) i(vvdd)",
               ".endc"]
@@ -177,20 +232,24 @@ def loop_figures(corner, path, tstop):
     d0 = measure.crossings(t, table[names[3]], 0.0)
     tap = measure.crossings(t, table[names[4]], 0.0)
     vctrl = table[names[5]]
-    window = ref[ref > tstop - (WINDOW_CYCLES + 1.5) * T_REF]
+    window = ref[ref > tstop - (WINDOW_CYCLES + 0.75) * T_REF]
     if len(window) < WINDOW_CYCLES + 1:
         raise SimError("fewer than eleven reference edges in the last window")
     k = int(len(ref) - len(window))
     start, stop = window[0], window[WINDOW_CYCLES]
     first_d0 = int(len(d0[d0 < start]))
+    count = int(((out_rise >= start) & (out_rise < stop)).sum())
+    inside = (t >= start) & (t <= stop)
     return {
         "freq_error_ppm": measure.freq_error_ppm(out_rise, ref, M, T_REF, k),
-        "dll_error_ps": measure.dll_error_ps(d0, tap, T_REF, first_d0, WINDOW_CYCLES),
         "spur_dbc": measure.spur_dbc(t, out, T_REF, M, start),
         "dj_pp_ps": measure.dj_pp_ps(out_rise, T_REF, M, start, stop),
         "power_mw": measure.power_mw(t, {"vcc": (corner.vcc, table[names[6]]), "vdd": (corner.vdd, table[names[7]])},
                                      start, stop),
-        "vctrl_v": float(vctrl[t >= start].mean()),
+        "output_edges": count,
+        "dll_offset_window_ps": measure.dll_error_ps(d0, tap, T_REF, first_d0, WINDOW_CYCLES),
+        "vctrl_start_v": float(vctrl[inside][0]),
+        "vctrl_change_mv": float(vctrl[inside][-1] - vctrl[inside][0]) * 1e3,
     }
 
 
@@ -198,9 +257,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--transistors", help="development: comma list of leaves as transistors, others behavioural")
     parser.add_argument("--corner", help="a corner of the limits file when signoff does not give one")
-    parser.add_argument("--codes", help="development: band,trim,vctrl_lock,gain_ps_per_v to skip the block runs")
     parser.add_argument("--work", help="development: run folder")
-    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="development: settling cycles")
+    parser.add_argument("--cycles", "--settle", type=int, default=SETTLE_LOCKED,
+                        help="development: cycles before the window")
+    parser.add_argument("--codes", help="development: band,trim,vctrl_lock,gain_ps_per_v in place of the searches")
     args = parser.parse_args()
 
     started = time.time()
@@ -209,9 +269,6 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     netlist = mixed_netlist(args.transistors.split(",")) if args.transistors is not None else leaf_netlist()
     netlist = without_self_heating(netlist)
-    if args.transistors is not None:
-        global OPTIONS
-        OPTIONS = ""
 
     def log(text):
         print(text, flush=True)
@@ -220,22 +277,32 @@ def main():
     if args.codes:
         band, trim, vlock, gain_ps = (float(x) for x in args.codes.split(","))
         band, trim, gain = int(band), int(trim), gain_ps * 1e-12
+        *_, analog = tune_run(corner, netlist, work / "final", band, trim, vlock, 12e-9, dump_op=True)
     else:
-        band, trim, vlock, gain, _ = choose_codes(corner, netlist, work, log)
+        band, trim, vlock, gain, analog = choose_codes(corner, netlist, work, log)
 
-    # WHOLE LOOP
-    # start the VCDL 30 ps slow: vctrl below lock by 30 ps over the measured gain
+    # PRESET
+    # The whole loop's operating point does not converge, so it starts from the tuning deck's operating point and
+    # the vdd-domain blocks' own, with the VCDL 30 ps slow.
     vctrl0 = vlock - PRESET_ERROR / gain
-    tstop = (args.settle + WINDOW_CYCLES) * T_REF + 0.5e-9
-    tsave = tstop - (WINDOW_CYCLES + 3) * T_REF
+    folder = work / "digital"
+    digital = op_values(attempt(folder, lambda options: prepare(
+        folder, "Abitone vdd-domain preset", corner, digital_body(corner, vctrl0, options), netlist,
+        levels=["monitor_divider", "reference_divider"], stdcells=True)))
+    values = {**digital, **analog}
+
+    # WHOLE LOOP, STARTED IN LOCK
+    tstop = (args.cycles + WINDOW_CYCLES) * T_REF + 0.75e-9
+    tsave = 0.5e-9
     deck = prepare(work / "loop", "Abitone closed loop", corner,
-                   loop_body(corner, band, trim, vctrl0, tstop, tsave, "loop.txt"), netlist, levels=LEVELS,
-                   stdcells=True)
+                   loop_body(corner, band, trim, preset(values, vctrl0), tstop, tsave, "loop.txt"), netlist,
+                   levels=LEVELS, stdcells=True)
     run(deck)
     found = loop_figures(corner, work / "loop" / "loop.txt", tstop)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"band = {band}")
     log(f"trim = {trim}")
+    log(f"vctrl_lock_v = {vlock:.4f}")
     log(f"vctrl_preset_v = {vctrl0:.4f}")
     for name, value in found.items():
         log(f"{name} = {value:.6g}")

@@ -3,7 +3,7 @@
 
 * BIAS
 Xbias iu icp vmid vlo vhi swref vcc vdd gnd ptat_bias
-Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd gnd tail_dac k_ring=0.6
+Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd gnd tail_dac
 Xrepv tail_line load_v son soff swref vcc gnd replica_bias
 Xrepr ring_line load_r son_r soff_r swref vcc gnd replica_bias
 

@@ -12,3 +12,149 @@ w = 1 µm and l = 3.6 µm (995 Ω at typical, a DC run of the unit alone). A lin
 block that places k units on a line copies k times its current. ``tail_dac`` drives each line through an hv NMOS
 follower, because 45 tails on the VCDL line would otherwise take their base current from the reference (review
 finding R1).
+
+The VCDL line carries about 50 units (38 VCDL cells, the receivers, the pulse generator, the selectors and the replica).
+The ring line carries the three ring cells and the ring replica. The aux line carries 35 units of 200 µA for the
+output buffer (23) and the CML divider (12). ``benches/tail_dac.sp`` loads the three lines with 50, 6 and 40 units.
+
+Delay cell
+----------
+
+The cell is an npn13G2 pair with hv PMOS loads (w = 6 µm, l = 0.4 µm, two fingers) whose gate the replica amplifier
+sets, and a 3.2 µm square cap_cmim on each output. One tail unit feeds a steering stage. With ``inj_n`` high the whole
+current reaches the signal pair. With ``inj_p`` high half of it goes to the injection device, whose base is at vcc and
+whose collector is on ``out_n``. Its partner on ``out_p`` is held off, so both outputs carry the same collector load.
+
+``benches/cell.sp`` (typical, 27 °C, ideal tail current into a diode-connected unit) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail current
+     - Cell delay
+     - Three-cell ring
+     - Ring/VCDL ratio
+   * - 100 µA
+     - 83.5 ps
+     - 3.13 GHz
+     - 0.638
+   * - 150 µA
+     - 58.8 ps
+     - 4.35 GHz
+     - 0.652
+   * - 200 µA
+     - 45.3 ps
+     - 5.52 GHz
+     - 0.667
+   * - 250 µA
+     - 37.0 ps
+     - 6.65 GHz
+     - 0.678
+
+The cell delay is 55.6 ps at 159 µA and 66.7 ps at 130 µA. The ring reaches 3.0 GHz at 95 µA and 2.5 GHz at 76 µA.
+The ring duty cycle is 49.5 %, the worst npn collector-emitter voltage 1.18 V and the worst forward collector-base
+voltage 0.30 V (review finding 6). One run each at the slow and fast corners put 55.6 ps at 248 µA and 111 µA, and
+the ring's 3.0 GHz at 149 µA and 65 µA. The device rules were not rerun at those corners after a fault in the rule
+check was mended, so they stand for typical only.
+
+- The architecture expects the ring to run about 10 % faster than the VCDL cell at equal current. It runs 1.55 times
+  faster, because a ring stage never settles and its differential swing stays near ±0.13 V against ±0.30 V in the
+  chain. The ratio is steady over corners (0.595 to 0.60 of the VCDL current gives 3.0 GHz at typical, slow and fast),
+  so the ring offset of ``tail_dac`` is set to ``k_ring = 0.6`` and the trim covers the rest.
+- In absolute current the slow corner needs 248 µA for 55.6 ps, at the top of the 100 to 250 µA range of a 10 µA unit.
+  The unit is PTAT, so in band codes the need is 10.8 (slow), 6 (typical) and 2.9 (fast) at 3.0 GHz, and 6.8 to 0.6 at
+  2.5 GHz, all inside the 16 codes. The band overlap and reach rows are not measured yet.
+- The ratio moves by 0.93 % from −40 to 125 °C at the current that gives 3.0 GHz (typical process). The jitter budget
+  leaves 0.15 % for drift after calibration, so a part calibrated at one end of the range and run at the other would
+  miss the deterministic jitter and spur rows. This is the second review's case 1 and review finding R4, and it stays
+  open (``ratio_drift`` in ``signoff/pending``).
+
+Bias and tail DAC
+-----------------
+
+``ptat_bias`` is a delta-V_BE core (1:8, 10 µA at 27 °C) with a start-up branch. A zero-TC voltage of 0.96 V (this
+HBT's V_BE extrapolates to about 1.0 V, so 1.2 V is not available) feeds one ladder for vmid, vlo and vhi.
+``benches/ptat_bias.sp`` gives vmid 0.598 to 0.603 V, vlo 0.368 to 0.372 V and vhi 0.827 to 0.834 V over all corners
+and temperatures, with 0.004 mV/V of vdd sensitivity, and a swing reference of 0.232, 0.300 and 0.402 V at −40, 27
+and 125 °C.
+
+``benches/tail_dac.sp`` (ideal 10 µA reference) gives 100 µA at band 0 and 245 µA at band 15 at vmid, ±15 % over vctrl,
+a trim step of 0.3175 % and a trim reach of 4.76 % up and 5.08 % down at typical. Two failures remain:
+
+- With the real PTAT reference the vctrl slope falls as 1/T (0.77, 0.60 and 0.44 per volt at −40, 27 and 125 °C), so
+  the fine range is only ±11 % at 125 °C against the ±15 % that the budget needs. The cause is a slope set by I_u·R.
+  The fix is a V/R current for the vctrl pair and a translinear multiplication by I_u. Listed as ``fine_range_hot``.
+- The top band is 2 % low (245 µA) from the NMOS mirror's V_DS. It is the same in both paths, so the ring ratio is not
+  affected.
+
+Charge pump and PFD
+-------------------
+
+The pump keeps a 100 µA source on vctrl and steers two identical NMOS sinks, one for up and one for down, so equal up
+and down pulses cancel in charge. A replica amplifier holds the source equal to the sink over 0.35 to 0.85 V.
+``benches/charge_pump.sp`` gives a largest mismatch of 0.246 % at vdd 1.14 V (typical), 0.259 % (slow) and 0.389 %
+(fast), under the 0.4 % of review finding 5.
+
+- In this architecture a mismatch acts over the whole reference period, not only during the reset overlap. The net
+  charge a cycle with up and down pulsed together, expressed as time at 100 µA, is 0.49 ps (typical, 1.14 V), −0.44 ps
+  (slow) and 3.99 ps (fast). At the fast corner that is most of the 5 ps row. The lever is the replica amplifier's
+  offset (3 mV at the fast corner).
+- ``benches/pfd.sp`` gives a reset overlap of 454, 643 and 328 ps at typical, slow and fast, longer than the 0.3, 0.6
+  and 0.25 ns budgeted, because a buffer in the reset path keeps the dead zone closed. The first up/down pair after a
+  release on a falling reference edge is the right one at every corner.
+
+Other blocks
+------------
+
+- ``tap_select`` delays 16.98 ps from either input at typical (0.001 ps apart) and the dummy path differs from the
+  selected one by 0.21 ps. Its unused dummy inputs first sat at vcc, which put NaN into the fast corner's operating
+  point. They now sit at ``son``.
+- ``pulse_gate`` gives 172.4 ps at M = 6 (205.6 ps at M = 5), about 6 ps over three cell delays, because its delayed
+  input passes a level shift.
+- ``cml_to_cmos`` delays 294 ps at typical with 49.5 % duty at 500 MHz. The two PFD copies are identical.
+- ``output_buffer`` gives 0.40 V of single-ended swing and 34 ps rise time into 200 fF at 3 GHz for 11.5 mW.
+- ``cml_divider`` divides by four from 1 to 14 GHz at every corner (0.5 GHz fails on slow sine edges) for 6 mW. It did
+  not start in a perfectly symmetric bench, so the bench loads its outputs with 5 and 6 fF.
+
+Operating point of the whole loop
+---------------------------------
+
+This is the failure that keeps the typical lock row open.
+
+1. With npn13G2 self-heating on, the operating point of the VCDL with its bias reaches NaN in the thermal limiting
+   function, and every solver option tried fails (gmin and source stepping, the transient operating point with and
+   without a supply ramp, KLU, rshunt 1e8 to 1e12, node sets from converged partial circuits). The loop and tuning
+   decks therefore run npn13G2 with ``selft=0``, which ``simrun.spice.without_self_heating`` applies to the netlist.
+   Listed as ``self_heating``.
+2. With self-heating off, the tuning deck (bias, DAC, replicas, VCDL, ring, pulse generator, buffer and divider)
+   converges with ``gmin=1e-10`` and KLU for some band codes and not for others. An ``.ic`` on a ring node and node
+   sets on the PTAT core each made it fail where it had passed. Both were taken out.
+3. The top cell's operating point fails with every option tried (KLU or not, gmin 1e-9 to 1e-11, rshunt 1e6 to 1e8,
+   no ``.ic``, no node sets, ``noopiter``). Taking out the PFD, charge pump, vctrl monitor and TSPC dividers together
+   makes it converge. Taking out any one of them does not.
+4. A transient with ``uic`` from the operating point of the converging part runs (``vctrl`` set to 0.6 V), but at
+   33 s of CPU a nanosecond without KLU, so the 170 ns loop run would take about 94 minutes, over the 22 minutes of
+   the budget (review finding 8). KLU refuses an ``.ic`` on one of the nodes.
+
+The next step is the specification's split for a run over 30 minutes: a settling run with behavioural oscillator and
+dividers fitted at the corner, and ten reference cycles on transistors started in lock. Removing the floating nodes
+(the idle injection node of every static delay cell and the emitters of ``tap_dummy``) is the first design change to
+try for the operating point.
+
+Benches
+-------
+
+- A committed bench's ``.param vdd vcc`` line came after the corner header and overrode its supplies. The deck driver
+  (``simrun.spice.prepare_committed``) now drops it.
+- npn13G2 needs gmin stepping above about 60 °C, even alone. The driver therefore treats only a final failure as a
+  failed run, never the stepping warnings.
+
+Measurement code
+----------------
+
+- The deterministic jitter of a ring that drifts by ε a period and is pulled back at each reference edge is
+  (M − 1)/M · ε · T_ref (3.33 ps at M = 6 and ε = 0.2 %), not ε · T_ref. The budget's 4 ps is about 20 % high for a
+  pure sawtooth.
+- A sine carrier whose phase is pulled back at once reads −37.56 to −38.23 dBc at ε = 0.2 % depending on its phase at
+  the pull-back, because harmonics 11 to 13 of the sawtooth land on the sidebands. A square carrier stays within 0.3 dB
+  of 20·log(M·ε), so the formula test uses a square and the sine is checked against its closed form.

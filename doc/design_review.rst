@@ -79,6 +79,39 @@ First review of the plan
      - The loop bench prints its CPU seconds (``cpu_s``), recorded in ``doc/design_notes.rst``. The ripple bench is
        not built yet.
 
+Second review of the plan
+-------------------------
+
+Two more cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trim is found at one temperature, but the ring/VCDL ratio moves with temperature and nothing detects it. A
+       1 % move gives 20 ps of deterministic jitter and −24 dBc, while the locked count stays exact and vctrl stays in
+       its window. Every bench finds its codes at its own corner, so every row can pass.
+     - high
+     - None yet. The case holds: ``benches/cell.sp`` measures a ratio change of 0.93 % from −40 to 125 °C at fixed
+       current (typical process), over the 0.15 % that the jitter budget leaves. The ring offset current needs a
+       temperature slope that cancels it.
+     - Open, listed as ``ratio_drift``. No bench yet holds codes found at one temperature at the other.
+   * - S2
+     - The vctrl window (0.40 to 0.80 V from vdd) was narrower than the budgeted range, so a healthy part settling at
+       0.808 V raised loss of lock, and at vdd 1.14 V the upper threshold fell to 0.76 V.
+     - medium
+     - ``vctrl_monitor`` takes 0.37 and 0.83 V from a zero-TC reference in ``ptat_bias`` through one ladder, never
+       from vdd.
+     - The configuration's rows ``vctrl_window_high`` and ``vctrl_window_low`` (``benches/vctrl_window.sp`` at every
+       corner): the monitor trips at 0.826 to 0.833 V rising and 0.368 to 0.372 V falling. The logic that raises
+       loss of lock is not built yet (``vctrl_window`` in the pending list).
+
 Review of the plan changes
 --------------------------
 
@@ -108,15 +141,17 @@ cases through it and reported five faults.
      - The static phase error budget has no term for charge sharing or switch charge. A drain-switched pump whose idle
        drains go to the rails puts 3 to 5 fC a cycle on the filter at the ends of the vctrl range, 30 to 48 ps.
      - high
-     - ``charge_pump`` steers its currents and holds the idle branch at vctrl with a unity-gain buffer.
-     - ``loop.dll_error_ps`` at typical. A pump bench figure of net charge a cycle over vctrl and supply is not built
-       yet (pending as ``abitone:spec:dll_error``).
+     - ``charge_pump`` steers its currents through identical sink pairs and holds the idle node at vctrl with a
+       unity-gain follower.
+     - ``benches/charge_pump.sp`` measures the net charge a cycle with up and down pulsed together at vctrl 0.6 V:
+       0.49 ps at typical and 3.99 ps at the fast corner. The case therefore still costs most of the 5 ps row at the
+       fast corner, and ``loop.dll_error_ps`` is not measured yet (pending as ``abitone:spec:dll_error``).
    * - R3
      - The lock detector cannot tell lock from a trimmed free-running ring. With injection dead and 0.10 % left after
        trim, each 1024-cycle window reads within one count, so locked is asserted and held.
      - medium
-     - During the lock windows the trim is moved two codes away and back, which a locked ring does not notice and a
-       free-running one does.
+     - Planned for the logic: during the lock windows the trim is moved two codes away and back, which a locked ring
+       does not notice and a free-running one does.
      - Not built yet: the logic and its bench case with injection dead (pending as ``logic``).
    * - R4
      - Nothing bounds ring/VCDL ratio drift after calibration. A 2 mV offset difference between the two replica
@@ -124,13 +159,13 @@ cases through it and reported five faults.
        14 ps of deterministic jitter and −27.8 dBc when cold. The same case was found by the second review of the plan
        (case 1 below).
      - medium
-     - A cell bench figure of ratio change from −40 to 125 °C at fixed codes, with fixed-seed mismatch, and that
-       drift fed into the model's ramp.
+     - Not applied yet. The plan is a cell bench figure of ratio change from −40 to 125 °C at fixed codes, with
+       fixed-seed mismatch, and that drift fed into the model's ramp.
      - ``benches/cell.sp`` prints the ratio at −40, 27 and 125 °C at typical. The bounded figure and the ramp are
        not built yet (pending as ``ratio_drift``).
    * - R5
      - ``icp`` is PTAT, so at the fast-hot crossing with low rppd, low capacitance and low vctrl the DLL bandwidth
        reaches 8.6 MHz, inside the 10 MHz row but over the 7.5 MHz of the plan.
      - low
-     - Derive ``icp`` from the bandgap voltage over an rppd resistor.
+     - Not applied yet. The fix is to derive ``icp`` from the zero-TC voltage over an rppd resistor.
      - ``model.dll_bandwidth_mhz`` (not built yet, pending as ``model``).
