@@ -17,8 +17,9 @@ loop:
 cell:
 	$(PYTHON) benches/run_deck.py benches/cell.sp --corner $(CORNER)
 
+# the pump's mismatch is specified at the low supply
 charge-pump:
-	$(PYTHON) benches/run_deck.py benches/charge_pump.sp --corner $(CORNER)
+	$(PYTHON) benches/run_deck.py benches/charge_pump.sp --corner $(CORNER) --param vdd=1.14
 
 # development: behavioural loop, then one transistor block more at each step
 swaps:

@@ -2,7 +2,6 @@
 """Loop bench: block runs at the corner, band and trim from them, then the whole transistor loop."""
 import argparse
 import os
-import re
 import resource
 import sys
 import time
@@ -19,13 +18,11 @@ T_REF = 1 / F_REF
 M = 6
 T_OUT = T_REF / M
 STEP = T_OUT / 200           # 200 steps per output cycle where jitter is measured
-PRESET_ERROR = 30e-12        # VCDL error of the vctrl preset
 WINDOW_CYCLES = 10
 # Operating-point attempts in a fixed order: the top cell's tuning deck converges with some of them at some codes.
 LADDER = ["gmin=1e-10 klu", "gmin=1e-10 klu rshunt=1e8", "gmin=1e-10", "gmin=1e-10 rshunt=1e8"]
-PORTS = {"ref_p", "ref_n", "out_p", "out_n", "mon", "clk_logic", "vctrl_high", "vctrl_low", "m_sel", "dll_en",
-         "inj_en", "vcc", "vdd"} | {f"band{bit}" for bit in range(4)} | {f"trim{bit}" for bit in range(5)}
-SETTLE_LOCKED = 3            # reference cycles for the injection to pull the ring in before the window
+SETTLE_LOCKED = 6            # reference cycles for the injection to pull the ring in before the window
+DLL_RELEASE = 0.3e-9         # short, so the pump's preset moves vctrl by a few millivolts only
 
 LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
 TUNE_LEVELS = ["vcdl", "ring", "pulse_generator"]
@@ -49,7 +46,7 @@ def reference_lines(corner, delay):
             "Rrefn refsn ref_n 50"]
 
 
-def tune_body(corner, band, trim, vctrl, tstop, data, options, dump_op=False):
+def tune_body(corner, band, trim, vctrl, tstop, data, options):
     """Bias, DAC, VCDL and ring with injection off and vctrl from the bench."""
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}"]
     lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
@@ -72,11 +69,11 @@ def tune_body(corner, band, trim, vctrl, tstop, data, options, dump_op=False):
               "Cop out_p 0 200f", "Con out_n 0 200f",
               "Xdiv n1_p n1_n dv_p dv_n aux_line vcc 0 cml_divider",
               "Xc2c_mon dv_p dv_n dvc vcc vdd 0 cml_to_cmos",
+              "Xc2c_rx r2_p r2_n r2c vcc vdd 0 cml_to_cmos",
               "Xtd2 n2_p n2_n vcc 0 tap_dummy",
               "Cwr2p r2_p 0 5f", "Cwr2n r2_n 0 5f",
               f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "op\nprint all" if dump_op else "",
               "save v(d0_p) v(d0_n) v(c30_p) v(c30_n) v(c36_p) v(c36_n) v(n0_p) v(n0_n)",
               f"tran 1p {tstop} 0 {STEP}",
               f"wrdata {data} v(d0_p)-v(d0_n) v(c30_p)-v(c30_n) v(c36_p)-v(c36_n) v(n0_p)-v(n0_n)",
@@ -98,20 +95,10 @@ def attempt(folder, build):
     raise SimError(f"{folder}: no operating point with any setting: " + " | ".join(errors))
 
 
-def op_values(log):
-    """Node voltages of a 'print all' after an operating point."""
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def tune_run(corner, netlist, folder, band, trim, vctrl, tstop, dump_op=False):
+def tune_run(corner, netlist, folder, band, trim, vctrl, tstop):
     data = "tune.txt"
-    log = attempt(folder, lambda options: prepare(
-        folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data, options, dump_op),
+    attempt(folder, lambda options: prepare(
+        folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data, options),
         netlist, levels=TUNE_LEVELS, stdcells=True))
     table = measure.read_wrdata(Path(folder) / data)
     t = table["time"]
@@ -131,22 +118,15 @@ def tune_run(corner, netlist, folder, band, trim, vctrl, tstop, dump_op=False):
     delay30 = late30[0] - start if len(late30) else float("nan")
     steady = ring[ring > tstop / 2]
     freq = (len(steady) - 1) / (steady[-1] - steady[0]) if len(steady) > 4 else float("nan")
-    if dump_op:
-        return delay, delay30, freq, op_values(log)
     return delay, delay30, freq
 
 
 def choose_codes(corner, netlist, work, log):
-    """Band by a rounding binary search on the VCDL delay at vmid, then vctrl at lock and the trim."""
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        delay, _, _ = tune_run(corner, netlist, work / f"band{trial}", trial, 16, 0.6, 4.2e-9)
-        # more current is a shorter delay; keep the bit unless the line is faster than half a step beyond target
-        keep = delay >= T_REF * (1 - 0.5 / (10 + trial))
-        log(f"band search: code {trial} delay {delay * 1e12:.1f} ps {'keep' if keep else 'clear'}")
-        if keep:
-            band = trial
+    """Band from the VCDL delay law fitted at mid band, then vctrl at lock and the trim from the ring's slope."""
+    # the delay goes as 1/(10 + band) at vmid, so one run at mid band predicts the band nearest to T_ref
+    d_probe, _, _ = tune_run(corner, netlist, work / "band8", 8, 16, 0.6, 4.2e-9)
+    band = min(max(int(round(d_probe * 18 / T_REF - 10)), 0), 15)
+    log(f"band probe: code 8 delay {d_probe * 1e12:.1f} ps, band {band}")
     d_mid, _, _ = tune_run(corner, netlist, work / "vmid", band, 16, 0.6, 4.2e-9)
     d_high, _, _ = tune_run(corner, netlist, work / "vhigh", band, 16, 0.7, 4.2e-9)
     gain = (d_mid - d_high) / 0.1
@@ -154,68 +134,36 @@ def choose_codes(corner, netlist, work, log):
         raise SimError(f"VCDL gain has the wrong sign: {gain}")
     vlock = 0.6 + (d_mid - T_REF) / gain
     d_lock, _, f16 = tune_run(corner, netlist, work / "lock16", band, 16, vlock, 12e-9)
-    vlock += (d_lock - T_REF) / gain
     _, _, f24 = tune_run(corner, netlist, work / "lock24", band, 24, vlock, 12e-9)
     step = (f24 / f16 - 1) / 8
-    trim = int(round(16 + (M * F_REF / f16 - 1) / step)) if step > 0 else 16
-    trim = min(max(trim, 0), 31)
-    d_final, _, f_final, analog = tune_run(corner, netlist, work / "final", band, trim, vlock, 12e-9, dump_op=True)
-    log(f"band {band}, VCDL gain {gain * 1e12:.0f} ps/V, vctrl at lock {vlock:.4f} V, trim step {step * 100:.3f} %, "
-        f"trim {trim}, ring {f_final / 1e9:.4f} GHz, VCDL {d_final * 1e12:.2f} ps")
-    return band, trim, vlock, gain, analog
+    if step <= 0:
+        raise SimError(f"trim moves the ring the wrong way: {step}")
+    trim = min(max(int(round(16 + (M * F_REF / f16 - 1) / step)), 0), 31)
+    log(f"band {band}, VCDL {d_lock * 1e12:.1f} ps at {vlock:.4f} V, gain {gain * 1e12:.0f} ps/V, "
+        f"ring {f16 / 1e9:.4f} GHz at trim 16, trim step {step * 100:.3f} %, trim {trim}")
+    return band, trim, vlock
 
 
-def digital_body(corner, vctrl, options):
-    """The vdd-domain blocks at the loop's bias, with vctrl held, to preset the loop."""
-    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}",
-             f"Vdll dll_en 0 {corner.vdd}", "Vref refc 0 0", "Vfb fb 0 0", "Vdvc dvc 0 0", "Vr2c r2c 0 0",
-             "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
-             "Riu iu 0 80k",
-             "Xpfd refc fb dll_en up dn vdd 0 pfd",
-             "Xcp up dn dll_en vctrl vmid icp vdd 0 charge_pump",
-             "Xlf vctrl 0 loop_filter",
-             "Xmon vctrl vhi vlo vctrl_high vctrl_low vdd 0 vctrl_monitor",
-             "Xmdiv dvc mon vdd 0 monitor_divider",
-             "Xrdiv r2c clk_logic vdd 0 reference_divider",
-             f".options method=trap {options}",
-             ".control", "set num_threads=1", "op", "print all", ".endc"]
-    return "\n".join(lines)
-
-
-def preset(values, vctrl0):
-    """Initial conditions for the whole loop from the two partial operating points."""
-    lines, names = [], []
-    for node, value in values.items():
-        if "#" in node or node.startswith("v") and node in ("vvc", "vref", "vfb", "vdvc", "vr2c"):
-            continue
-        name = node if node in PORTS else f"xdut.{node}"
-        if name == "xdut.vctrl":
-            value = vctrl0
-        names.append(f"v({name})={value:.6g}")
-    for index in range(0, len(names), 8):
-        lines.append(".ic " + " ".join(names[index:index + 8]))
-    return lines
-
-
-def loop_body(corner, band, trim, ic_lines, tstop, tsave, data):
+def loop_body(corner, band, trim, vctrl0, tstop, tsave, data, options):
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}"]
     lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
     lines += ["* CODES"] + bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
     lines += [f"Vmsel msel_s 0 {corner.vdd}", "Rmsel msel_s m_sel 1k",
-              f"Vdll dll_s 0 {corner.vdd}", "Rdll dll_s dll_en 1k",
+              # dll_en starts low so the PFD leaves reset on a falling reference edge, as the sequencer releases it
+              f"Vdll dll_s 0 PWL(0 0 {DLL_RELEASE} 0 {DLL_RELEASE + 50e-12} {corner.vdd})", "Rdll dll_s dll_en 1k",
               f"Vinj inj_s 0 {corner.vdd}", "Rinj inj_s inj_en 1k"]
     lines += ["* DEVICE UNDER TEST",
               "Xdut ref_p ref_n out_p out_n mon clk_logic vctrl_high vctrl_low band0 band1 band2 band3"
               " trim0 trim1 trim2 trim3 trim4 m_sel dll_en inj_en vcc vdd 0 abitone",
               "* sampler load",
               "Cop out_p 0 200f", "Con out_n 0 200f",
-              "* PRESET"] + ic_lines
-    # KLU fails on this deck from initial conditions, so the sparse solver runs it
-    lines += [".options method=trap gmin=1e-10",
+              "* PRESET",
+              f".ic v(xdut.vctrl)={vctrl0}",
+              f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(ref_p) v(ref_n) v(out_p) v(out_n) v(xdut.d0_p) v(xdut.d0_n) v(xdut.c36_p) v(xdut.c36_n)"
               " v(xdut.vctrl) i(vvcc) i(vvdd)",
-              f"tran 1p {tstop} {tsave} {STEP} uic",
+              f"tran 1p {tstop} {tsave} {STEP}",
               f"wrdata {data} v(ref_p)-v(ref_n) v(out_p)-v(out_n) v(xdut.d0_p)-v(xdut.d0_n)"
               " v(xdut.c36_p)-v(xdut.c36_n) v(xdut.vctrl) i(vvcc) i(vvdd)",
               ".endc"]
@@ -260,7 +208,7 @@ def main():
     parser.add_argument("--work", help="development: run folder")
     parser.add_argument("--cycles", "--settle", type=int, default=SETTLE_LOCKED,
                         help="development: cycles before the window")
-    parser.add_argument("--codes", help="development: band,trim,vctrl_lock,gain_ps_per_v in place of the searches")
+    parser.add_argument("--codes", help="development: band,trim,vctrl_lock in place of the block runs")
     args = parser.parse_args()
 
     started = time.time()
@@ -275,35 +223,27 @@ def main():
 
     # BLOCK RUNS AND CODES
     if args.codes:
-        band, trim, vlock, gain_ps = (float(x) for x in args.codes.split(","))
-        band, trim, gain = int(band), int(trim), gain_ps * 1e-12
-        *_, analog = tune_run(corner, netlist, work / "final", band, trim, vlock, 12e-9, dump_op=True)
+        band, trim, vlock = (float(x) for x in args.codes.split(","))
+        band, trim = int(band), int(trim)
     else:
-        band, trim, vlock, gain, analog = choose_codes(corner, netlist, work, log)
+        band, trim, vlock = choose_codes(corner, netlist, work, log)
 
-    # PRESET
-    # The whole loop's operating point does not converge, so it starts from the tuning deck's operating point and
-    # the vdd-domain blocks' own, with the VCDL 30 ps slow.
-    vctrl0 = vlock - PRESET_ERROR / gain
-    folder = work / "digital"
-    digital = op_values(attempt(folder, lambda options: prepare(
-        folder, "Abitone vdd-domain preset", corner, digital_body(corner, vctrl0, options), netlist,
-        levels=["monitor_divider", "reference_divider"], stdcells=True)))
-    values = {**digital, **analog}
-
-    # WHOLE LOOP, STARTED IN LOCK
-    tstop = (args.cycles + WINDOW_CYCLES) * T_REF + 0.75e-9
-    tsave = 0.5e-9
-    deck = prepare(work / "loop", "Abitone closed loop", corner,
-                   loop_body(corner, band, trim, preset(values, vctrl0), tstop, tsave, "loop.txt"), netlist,
-                   levels=LEVELS, stdcells=True)
-    run(deck)
-    found = loop_figures(corner, work / "loop" / "loop.txt", tstop)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"band = {band}")
     log(f"trim = {trim}")
     log(f"vctrl_lock_v = {vlock:.4f}")
-    log(f"vctrl_preset_v = {vctrl0:.4f}")
+
+    # WHOLE LOOP, STARTED IN LOCK
+    # Ten transistor cycles from the codes and vctrl found above. The 30 ps preset error belongs to the settling run
+    # with behavioural oscillator and dividers, the other half of the split.
+    vctrl0 = vlock
+    tstop = (args.cycles + WINDOW_CYCLES) * T_REF + 0.75e-9
+    tsave = 0.5e-9
+    folder = work / "loop"
+    attempt(folder, lambda options: prepare(
+        folder, "Abitone closed loop", corner, loop_body(corner, band, trim, vctrl0, tstop, tsave, "loop.txt", options),
+        netlist, levels=LEVELS, stdcells=True))
+    found = loop_figures(corner, folder / "loop.txt", tstop)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in found.items():
         log(f"{name} = {value:.6g}")
     log(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
@@ -314,5 +254,7 @@ if __name__ == "__main__":
     try:
         main()
     except (SimError, measure.MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"loop bench failed after {spent.ru_utime + spent.ru_stime:.0f} s of simulator CPU: {error}",
+              file=sys.stderr)
         sys.exit(1)

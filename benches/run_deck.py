@@ -13,10 +13,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE after the corner's own, e.g. vdd=1.14")
     args = parser.parse_args()
     corner = Corner.named(args.corner)
-    folder = Path("build/benches") / Path(args.deck).stem / corner.name
-    deck = prepare_committed(folder, args.deck, corner, stdcells=True)
+    folder = Path("build/benches") / Path(args.deck).stem / "_".join([corner.name] + args.param)
+    deck = prepare_committed(folder, args.deck, corner, params=args.param)
     found = figures(run(deck))
     if not found:
         raise SimError(f"{args.deck} printed no figure")

@@ -34,18 +34,16 @@ def step(count, args):
         locked = "yes" if abs(float(found["freq_error_ppm"])) < LOCK_PPM else "no"
     except (KeyError, ValueError):
         locked = "?"
-    # older loop benches print dll_error_ps, newer ones the offset over the window
-    dll = found.get("dll_error_ps", found.get("dll_offset_window_ps"))
     return (f"{count:2d} {swapped}: locked {locked} band {found.get('band')} trim {found.get('trim')} "
-            f"freq_error_ppm {found.get('freq_error_ppm')} dll_error_ps {dll} "
+            f"freq_error_ppm {found.get('freq_error_ppm')} dll_offset_window_ps {found.get('dll_offset_window_ps')} "
             f"dj_pp_ps {found.get('dj_pp_ps')} cpu_s {found.get('cpu_s')} ({work})")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("settle", nargs="?", type=int, default=60, help="settling cycles of every loop run")
+    parser.add_argument("settle", nargs="?", type=int, default=6, help="cycles before the measured window")
     parser.add_argument("steps", nargs="*", type=int, help="steps to run (default: all, in order)")
-    parser.add_argument("--codes", help="band,trim,vctrl_lock,gain_ps_per_v for every step, skipping the block runs")
+    parser.add_argument("--codes", help="band,trim,vctrl_lock for every step, skipping the block runs")
     parser.add_argument("--work", default=str(ROOT / "build/swaps"), help="folder for the step folders")
     args = parser.parse_args()
 

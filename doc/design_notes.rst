@@ -119,27 +119,53 @@ Other blocks
 Operating point of the whole loop
 ---------------------------------
 
-This is the failure that keeps the typical lock row open.
+This is the failure that keeps the typical lock row open. Each attempt below was run on the typical corner's top-cell
+deck that ``benches/loop.py`` writes.
 
 1. With npn13G2 self-heating on, the operating point of the VCDL with its bias reaches NaN in the thermal limiting
-   function, and every solver option tried fails (gmin and source stepping, the transient operating point with and
-   without a supply ramp, KLU, rshunt 1e8 to 1e12, node sets from converged partial circuits). The loop and tuning
-   decks therefore run npn13G2 with ``selft=0``, which ``simrun.spice.without_self_heating`` applies to the netlist.
-   Listed as ``self_heating``.
-2. With self-heating off, the tuning deck (bias, DAC, replicas, VCDL, ring, pulse generator, buffer and divider)
-   converges with ``gmin=1e-10`` and KLU for some band codes and not for others. An ``.ic`` on a ring node and node
-   sets on the PTAT core each made it fail where it had passed. Both were taken out.
-3. The top cell's operating point fails with every option tried (KLU or not, gmin 1e-9 to 1e-11, rshunt 1e6 to 1e8,
-   no ``.ic``, no node sets, ``noopiter``). Taking out the PFD, charge pump, vctrl monitor and TSPC dividers together
-   makes it converge. Taking out any one of them does not.
-4. A transient with ``uic`` from the operating point of the converging part runs (``vctrl`` set to 0.6 V), but at
-   33 s of CPU a nanosecond without KLU, so the 170 ns loop run would take about 94 minutes, over the 22 minutes of
-   the budget (review finding 8). KLU refuses an ``.ic`` on one of the nodes.
+   function, and every solver setting tried fails. The loop and tuning decks therefore run npn13G2 with
+   ``selft=0``, which ``simrun.spice.without_self_heating`` applies to the netlist. Listed as ``self_heating``.
+2. With self-heating off, the tuning deck (bias, DAC, replicas, VCDL, ring, pulse generator, buffer, divider and the
+   converters) converges with ``gmin=1e-10`` and KLU at some band codes and not at others. An ``.ic`` on a ring node
+   and node sets on the PTAT core each made it fail where it had passed, so both were taken out. The bench now tries a
+   fixed ladder of four solver settings in order (``LADDER`` in ``benches/loop.py``), which has reached an operating
+   point at every code tried at typical.
+3. The top cell's operating point fails with every setting tried: KLU or the sparse solver, gmin from 1e-8 to
+   1e-11, rshunt from 1e6 to 1e12, ``noopiter``, more gmin and source steps, the transient operating point with and
+   without a supply ramp, dll_en held low, no ``.ic``, and node sets for 283 nodes from the two partial operating
+   points below. Replacing every rppd by a linear resistor, as a diagnosis, did not help either, and NaN still
+   appears. Taking out the PFD, charge pump, vctrl monitor and TSPC dividers together makes it converge, but taking
+   out any one of them does not.
+4. Starting the transient with ``uic`` from the node voltages of two partial operating points (the tuning deck at
+   the chosen codes, and the vdd-domain blocks with vctrl held) runs, but at 33 s of CPU a nanosecond. It does not
+   start from those voltages, because the devices' internal nodes cannot be preset and start from zero. At t = 0 the
+   tail line reads 0.45 V against 0.95 V, then overshoots to 1.4 V, and the charge pump's bias is far off, so vctrl
+   runs to the rail within 2 ns. A power-up from zero with ramped supplies runs at 7.5 s a nanosecond, but after
+   4 ns the PTAT core had not started (its PMOS gate at 2.34 V against 1.47 V in operation), and ``benches/ptat_bias.sp``
+   puts its start-up at 0.78 µs, so a power-up cannot reach lock within the budget.
+5. Tying off the floating nodes (the idle injection node of every static delay cell and the emitters of
+   ``tap_dummy``) with large rppd resistors did not make the operating point converge, so the blocks were left as
+   they are.
 
-The next step is the specification's split for a run over 30 minutes: a settling run with behavioural oscillator and
-dividers fitted at the corner, and ten reference cycles on transistors started in lock. Removing the floating nodes
-(the idle injection node of every static delay cell and the emitters of ``tap_dummy``) is the first design change to
-try for the operating point.
+The loop bench follows the specification's split for a run over 30 minutes, and this issue builds its transistor
+half: ten reference cycles on transistors started in lock, which fails at the operating point today. The settling run
+with behavioural oscillator and dividers is not built yet.
+
+Loop bench
+----------
+
+``benches/loop.py`` measures, at its corner, the VCDL delay at band 8 and vmid, and picks the band that the
+1/(10 + band) law puts nearest to T_ref. At that band it measures the delay at vctrl 0.6 and 0.7 V for the VCDL gain
+and the vctrl at lock, then the free-running ring at trim 16 and 24 at that vctrl, and picks the trim. Each of these
+runs has injection off and vctrl from the bench. It then presets the whole loop with the VCDL 30 ps slow and
+injection on, runs three reference cycles for the injection to pull the ring in, and measures the next ten.
+
+- The first tuning run at typical put the ring at 2.86 GHz at trim 16 with ``k_ring = 0.6`` (band 5, vctrl
+  0.637 V), 4.7 % slow, because the ring's real loads (output buffer, divider, tap dummy) are heavier than the cell
+  bench's. ``k_ring`` is now 0.63.
+- The same runs gave a trim step of 0.245 % of ring frequency, against the 0.28 % that the trim span needs, because
+  the frequency rises more slowly than the current. ``trim_step`` must grow to about 0.37 % of current. The trim
+  span row is not measured yet, so this stays in the pending list under ``trim_span``.
 
 Benches
 -------

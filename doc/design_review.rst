@@ -31,15 +31,17 @@ First review of the plan
      - 32 trim codes of 0.26 % about code 16 reach only 3.9 % up, under the 4 % span.
      - high
      - Trim step at least 0.28 % of ring frequency at the weakest corner, so 4.2 % up and 4.5 % down.
-     - ``tail_dac`` is sized for 0.32 % a step (``benches/tail_dac.sp``). The figure ``ringvcdl.trim_span_pct`` is not
-       built yet and is pending as ``abitone:spec:trim_span``.
+     - ``tail_dac`` steps the ring current by 0.3175 % (``benches/tail_dac.sp``), but the loop bench's tuning runs at
+       typical measure only 0.245 % of ring frequency a step, so the case still holds. The figure
+       ``ringvcdl.trim_span_pct`` is not built yet and is pending as ``abitone:spec:trim_span``.
    * - 3
      - The spur budget used 20·log(M·ε/2). A sawtooth of T_ref·ε gives sidebands of M·ε, so a ring at the 0.4 % limit
        gives −29.4 dBc and 12 ps of deterministic jitter, failing both rows.
      - high
      - Corrected formula. Residual target 0.2 % and an injection pattern of at most 2 ps give 7 ps and −34.7 dBc.
-     - ``loop.spur_dbc`` and ``loop.dj_pp_ps`` (typical run). The measurement's own test places a sawtooth of known
-       ε on a 3 GHz carrier and reads 20·log(M·ε) within 0.5 dB (``tests/test_measure.py``).
+     - The measurement's own test places a sawtooth of known ε on a 3 GHz square carrier and reads 20·log(M·ε) within
+       0.5 dB (``tests/test_measure.py``). ``loop.spur_dbc`` and ``loop.dj_pp_ps`` are not measured yet, because the
+       loop does not simulate (pending).
    * - 4
      - The band search truncated, leaving the ring up to a band step slow at vmid. After a cold calibration at the
        fast corner, warming to 125 °C needs 1.128 of the VCDL current against 1.12 available, vctrl rails and the DLL
@@ -47,8 +49,9 @@ First review of the plan
      - high
      - Band threshold half the tested step above target, fine range ±15 %, and a vctrl monitor that raises loss of
        lock.
-     - The loop bench's band choice rounds the same way. The model ramp, the cell bench's fine range and the logic
-       case with ``vctrl_high`` are not built yet (pending as ``model``, ``abitone:spec:band_overlap`` and ``logic``).
+     - The loop bench's band choice rounds to the nearest code. With the real PTAT reference the tail DAC's fine range
+       is only ±11 % at 125 °C (``fine_range_hot``). The model ramp, the cell bench's fine range and the logic case
+       with ``vctrl_high`` are not built yet (pending as ``model``, ``abitone:spec:band_overlap`` and ``logic``).
    * - 5
      - The static phase error budget took a 100 ps reset pulse. Kit flip-flops give 0.27 to 0.42 ns of overlap, so
        2 % pump mismatch gives up to 10 ps with path asymmetry, over the 5 ps row.
@@ -76,8 +79,9 @@ First review of the plan
      - medium
      - Run length set by the DLL's settling, and a bench whose first typical run exceeds 30 minutes moves to the
        split of settling run and transistor cycles.
-     - The loop bench prints its CPU seconds (``cpu_s``), recorded in ``doc/design_notes.rst``. The ripple bench is
-       not built yet.
+     - The loop bench prints its CPU seconds (``cpu_s``). A whole-loop transient from a preset ran at 33 s of CPU a
+       nanosecond at typical, so the 170 ns settling run would take about 94 minutes and the bench moved to the split
+       (``doc/design_notes.rst``). The ripple bench is not built yet.
 
 Second review of the plan
 -------------------------

@@ -114,19 +114,21 @@ def prepare(run_dir, title, corner, body, netlist, levels=(), stdcells=False):
     return deck
 
 
-def prepare_committed(run_dir, deck_path, corner, stdcells=False):
+def prepare_committed(run_dir, deck_path, corner, stdcells=False, params=()):
     """A committed bench deck with its '* MODELS' marker replaced and includes made absolute."""
     text = (ROOT / deck_path).read_text().splitlines()
     if len(text) < 2 or text[1].strip() != "* MODELS":
         raise SimError(f"{deck_path}: the second line must be '* MODELS'")
     header = corner.header + (f".include {STDCELLS}\n" if stdcells else "")
+    header += "".join(f".param {param}\n" for param in params)
     out = [text[0], header]
     for line in text[2:]:
         # the corner's supplies win over the deck's defaults
         if re.match(r"^\.param\s+(vdd|vcc)\s*=", line, re.I):
             continue
         match = re.match(r"^\.include\s+(\S+)", line, re.I)
-        if match and not os.path.isabs(match.group(1)):
+        # project files by their path from the root; the kit's by its own search path
+        if match and not os.path.isabs(match.group(1)) and (ROOT / match.group(1)).exists():
             line = f".include {ROOT / match.group(1)}"
         out.append(line)
     run_dir = Path(run_dir)

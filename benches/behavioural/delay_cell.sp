@@ -21,7 +21,7 @@ Cnode_n out_n vcc {cnode}
 * Part of the node capacitance sits behind a resistor, so the three-stage ring runs fast against the chain
 * delay as in the circuit (one lumped capacitance gives a ring/chain ratio of 0.74). At 100 uA this gives
 * 84 ps and 3.30 GHz against the circuit's 83.5 ps and 3.13 GHz. The ratio (0.60 against 0.64) is set
-* low on purpose because the loop runs out of trim at k_ring=0.6 with the circuit's ratio.
+* low on purpose, so the behavioural loop keeps some trim at the top of the range with k_ring=0.63.
 Rslow_p out_p slow_p {rslow}
 Cslow_p slow_p vcc {cslow}
 Rslow_n out_n slow_n {rslow}

@@ -1,4 +1,4 @@
-.subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line vcc vdd gnd k_ring=0.90 trim_step=0.0032
+.subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line vcc vdd gnd k_ring=0.63 trim_step=0.0032
 
 * INPUT CURRENT AND CODES
 Vin iin gnd 0.9

@@ -27,12 +27,13 @@ in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| 3.0 GHz lock, frequency error over ten reference cycles | not measured yet | 50 ppm | `benches/loop.py` (pending) |
+| 3.0 GHz lock, frequency error over ten reference cycles | not measured: the top cell's operating point does not converge in ngspice (`doc/design_notes.rst`) | 50 ppm | `make loop` |
 | Delay cell, tail current for 55.6 ps / 66.7 ps | 159 µA / 130 µA | | `make cell` |
 | Ring/VCDL ratio, drift from −40 to 125 °C | 0.638, 0.93 % | | `make cell` |
 | Ring duty cycle, worst V_CE, worst forward V_BC | 49.5 %, 1.18 V, 0.30 V | 1.4 V, 0.30 V | `make cell` |
 | Charge pump up/down mismatch, vctrl 0.35 to 0.85 V, vdd 1.14 V | 0.246 % | 0.4 % | `make charge-pump` |
-| Trim step and reach (current) | 0.3175 %, +4.76 % / −5.08 % | ≥ 0.28 %, ≥ 4 % | `benches/tail_dac.sp` |
+| Trim step and reach in tail current | 0.3175 %, +4.76 % / −5.08 % | | `benches/tail_dac.sp` |
+| Trim step in ring frequency (band 5, vctrl at lock) | 0.245 % | ≥ 0.28 % | loop bench tuning runs |
 | vctrl monitor thresholds over corners | 0.368 to 0.372 V, 0.827 to 0.834 V | | `benches/ptat_bias.sp` |
 | Output buffer swing and 20–80 % rise into 200 fF at 3 GHz | 0.40 V, 34 ps | | `benches/output_buffer.sp` |
 
