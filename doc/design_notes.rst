@@ -146,6 +146,12 @@ deck that ``benches/loop.py`` writes.
 5. Tying off the floating nodes (the idle injection node of every static delay cell and the emitters of
    ``tap_dummy``) with large rppd resistors did not make the operating point converge, so the blocks were left as
    they are.
+6. The swaps below narrow it down. With every block on transistors except the delay cell and its replica, the
+   operating point converges and the loop locks. With every block on transistors except the PFD, charge pump, TSPC
+   stage and vctrl monitor, it converges too. With the delay cell and replica on transistors together with either
+   the PFD and pump or the TSPC stage and monitor, it fails. The failure therefore needs the transistor delay cells
+   together with the lv CMOS blocks of the vdd domain (the kit's PSP models, loaded through OSDI). Finding the device
+   that returns the NaN is the next step.
 
 The loop bench follows the specification's split for a run over 30 minutes, and this issue builds its transistor
 half: ten reference cycles on transistors started in lock, which fails at the operating point today. The settling run
@@ -166,6 +172,42 @@ injection on, runs three reference cycles for the injection to pull the ring in,
 - The same runs gave a trim step of 0.245 % of ring frequency, against the 0.28 % that the trim span needs, because
   the frequency rises more slowly than the current. ``trim_step`` must grow to about 0.37 % of current. The trim
   span row is not measured yet, so this stays in the pending list under ``trim_span``.
+
+Behavioural loop and swaps
+--------------------------
+
+The loop was closed first with every leaf behavioural (``benches/behavioural/``), then the leaves were swapped to
+transistors one group at a time in the order of ``benches/swaps.py`` and the loop rerun at typical after each swap
+(``python3 benches/swaps.py``, six cycles before the window, run folders under the development machine's run area).
+Each line gives the figures of the ten measured cycles. The replica and the delay cell swap together, because the
+behavioural replica puts the swing itself on the load line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Swapped to transistors
+     - Locked
+     - freq_error_ppm
+     - dj_pp_ps
+     - What broke, and why
+SWAPROWS
+
+Four failures were met and mended on the way:
+
+- The behavioural ``ptat_bias`` forced an ideal current into ``icp``, which nothing loads in the tuning deck, and the
+  sparse solver crashed (exit 139) on the floating node. Its outputs now fall off within 0.1 V of their supply, as a
+  PMOS source does.
+- The behavioural delay cell's ring ran slow against its chain (ratio 0.74 against 0.64), so the trim ran out. Part
+  of its node capacitance now sits behind 4 kΩ, which gives 83.8 ps and 3.30 GHz at 100 µA against the circuit's
+  83.5 ps and 3.13 GHz.
+- The loop was first started with ``uic`` from preset node voltages. The transistor charge pump does not take such
+  a preset (its bias nodes start from zero), vctrl ran to vdd within 2 ns, and every later step failed. The loop now
+  starts from a real operating point.
+- With dll_en high from t = 0 the PFD's flip-flops start in an arbitrary state, and one run pumped vctrl up by 70 mV
+  before it recovered, inside the measured window. dll_en now starts low and rises at 0.3 ns, so the PFD leaves reset
+  on a falling reference edge as the sequencer releases it. With three cycles before the window the ring was still
+  pulling in (88 ppm on the all-behavioural loop), so the bench now waits six.
 
 Benches
 -------

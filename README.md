@@ -37,6 +37,11 @@ in `signoff/pending`, which CI prints.
 | vctrl monitor thresholds over corners | 0.368 to 0.372 V, 0.827 to 0.834 V | | `benches/ptat_bias.sp` |
 | Output buffer swing and 20–80 % rise into 200 fF at 3 GHz | 0.40 V, 34 ps | | `benches/output_buffer.sp` |
 
+The development swaps (`python3 benches/swaps.py`, `doc/design_notes.rst`) close the loop at typical with every
+block behavioural and then swap them to transistors one at a time. The loop locks at every step up to the one with
+every block but the delay cell and its replica on transistors. With those two on transistors too, ngspice finds no
+operating point for the top cell, so the lock row and every other figure of the whole transistor loop stay open.
+
 ## Tools
 
 The project needs ngspice (45 or newer, with the kit's OSDI models), Python 3 with numpy and pytest, GNU make, the
