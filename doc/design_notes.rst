@@ -178,7 +178,8 @@ Behavioural loop and swaps
 
 The loop was closed first with every leaf behavioural (``benches/behavioural/``), then the leaves were swapped to
 transistors one group at a time in the order of ``benches/swaps.py`` and the loop rerun at typical after each swap
-(``python3 benches/swaps.py``, six cycles before the window, run folders under the development machine's run area).
+(``python3 benches/swaps.py``, six cycles before the window). Step 13 was run on its own from the same tree, and
+step 14 is the whole transistor loop, whose operating point fails as described above.
 Each line gives the figures of the ten measured cycles. The replica and the delay cell swap together, because the
 behavioural replica puts the swing itself on the load line.
 
@@ -191,7 +192,102 @@ behavioural replica puts the swing itself on the load line.
      - freq_error_ppm
      - dj_pp_ps
      - What broke, and why
-SWAPROWS
+   * - 0
+     - none (all behavioural)
+     - yes
+     - 2.6
+     - 11.5
+     -
+   * - 1
+     - loop_filter
+     - yes
+     - 2.6
+     - 11.5
+     -
+   * - 2
+     - charge_pump
+     - yes
+     - 18.1
+     - 11.1
+     - The VCDL ends 2.2 ps off in the window, and the locked phase drifts with it.
+   * - 3
+     - pfd
+     - yes
+     - 37.0
+     - 11.6
+     - The PFD adds its own offset (3.4 ps of VCDL error in the window).
+   * - 4
+     - tspc_stage
+     - yes
+     - 37.1
+     - 11.6
+     -
+   * - 5
+     - cml_to_cmos
+     - yes
+     - 42.0
+     - 11.6
+     -
+   * - 6
+     - vctrl_monitor
+     - yes
+     - 40.9
+     - 11.7
+     -
+   * - 7
+     - ptat_bias
+     - yes
+     - 26.2
+     - 11.5
+     -
+   * - 8
+     - tail_dac
+     - yes
+     - 6.9
+     - 10.9
+     - The codes move to trim 20.
+   * - 9
+     - tap_dummy
+     - yes
+     - 4.7
+     - 11.2
+     -
+   * - 10
+     - tap_select
+     - yes
+     - 3.9
+     - 10.8
+     -
+   * - 11
+     - pulse_gate
+     - yes
+     - 1.4
+     - 16.1
+     - Deterministic jitter rises from 10.8 to 16.1 ps. The cause is not analysed yet.
+   * - 12
+     - cml_divider
+     - yes
+     - 0.6
+     - 15.6
+     -
+   * - 13
+     - output_buffer
+     - yes
+     - 22.3
+     - 21.0
+     - The codes move to trim 29, so the buffer's input loads the ring more than its twin does. The VCDL is still
+       27 ps off in the window and the deterministic jitter is 21 ps.
+   * - 14
+     - replica_bias and delay_cell
+     - no run
+     -
+     -
+     - No operating point with any solver setting (the failure above).
+
+Even the all-behavioural loop shows 11.5 ps of deterministic jitter over ten locked cycles, over the 10 ps row and far
+over the 2 ps that the budget gives the injection pattern. The first output period after each injection is 342 ps
+against 333 ps, so the injection pulse (about half an output period wide) holds stage 0 too long. The pulse width and
+the injection share need work before the jitter and spur rows can be met.
 
 Four failures were met and mended on the way:
 
