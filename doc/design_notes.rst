@@ -153,9 +153,23 @@ deck that ``benches/loop.py`` writes.
    together with the lv CMOS blocks of the vdd domain (the kit's PSP models, loaded through OSDI). Finding the device
    that returns the NaN is the next step.
 
+The convergence depends on the corner in a way that no single factor explains. In the clean-clone run of
+``.ci/run`` the slow corner's top-cell deck (ss, 125 °C, band 9, trim 21) reached its operating point with the first
+solver setting and the loop locked (below), while typical and fast failed with every setting. Moving the typical deck
+to the slow corner's supplies, temperature, MOS, HBT or passive models one at a time does not make it converge, and
+neither does a temperature continuation from 125 °C.
+
 The loop bench follows the specification's split for a run over 30 minutes, and this issue builds its transistor
-half: ten reference cycles on transistors started in lock, which fails at the operating point today. The settling run
-with behavioural oscillator and dividers is not built yet.
+half: ten reference cycles on transistors started in lock. The settling run with behavioural oscillator and dividers
+is not built yet.
+
+At the slow corner (``signoff run`` from a clean clone, loop bench) the whole transistor loop locks: 60 output edges in
+the ten measured cycles, 0.32 ppm of frequency error, −25.9 dBc of reference spur, 14.4 ps of deterministic jitter
+and 55.0 mW. The VCDL is still 27.8 ps off in the window. Its vctrl came from the tuning deck's gain estimate, and the
+DLL had only six cycles to correct it. Where the offset comes from is not analysed yet. vctrl moved by −10.6 mV over the
+window. The bench does not print the sign of the VCDL error yet, so the direction of that correction is not checked.
+The bench used 985 s of simulator CPU, inside the 22 minutes of review finding 8. The spur and jitter miss their rows, as the behavioural loop's injection pattern
+already suggested.
 
 Loop bench
 ----------

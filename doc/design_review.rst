@@ -40,8 +40,8 @@ First review of the plan
      - high
      - Corrected formula. Residual target 0.2 % and an injection pattern of at most 2 ps give 7 ps and −34.7 dBc.
      - The measurement's own test places a sawtooth of known ε on a 3 GHz square carrier and reads 20·log(M·ε) within
-       0.5 dB (``tests/test_measure.py``). ``loop.spur_dbc`` and ``loop.dj_pp_ps`` are not measured yet, because the
-       loop does not simulate (pending).
+       0.5 dB (``tests/test_measure.py``). At the slow corner the loop reads −25.9 dBc and 14.4 ps, both over their
+       rows (pending). Typical and fast have no figure yet.
    * - 4
      - The band search truncated, leaving the ring up to a band step slow at vmid. After a cold calibration at the
        fast corner, warming to 125 °C needs 1.128 of the VCDL current against 1.12 available, vctrl rails and the DLL
@@ -81,7 +81,8 @@ First review of the plan
        split of settling run and transistor cycles.
      - The loop bench prints its CPU seconds (``cpu_s``). A whole-loop transient from a preset ran at 33 s of CPU a
        nanosecond at typical, so the 170 ns settling run would take about 94 minutes and the bench moved to the split
-       (``doc/design_notes.rst``). The ripple bench is not built yet.
+       (``doc/design_notes.rst``). Its transistor half used 985 s at the slow corner. The ripple bench is not built
+       yet.
 
 Second review of the plan
 -------------------------

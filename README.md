@@ -27,7 +27,10 @@ in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| 3.0 GHz lock, frequency error over ten reference cycles | not measured: the top cell's operating point does not converge in ngspice (`doc/design_notes.rst`) | 50 ppm | `make loop` |
+| 3.0 GHz lock at typical, frequency error over ten reference cycles | not measured: the top cell's operating point does not converge in ngspice (`doc/design_notes.rst`) | 50 ppm | `make loop` |
+| 3.0 GHz lock at slow (ss, 125 °C, 2.375 V), whole transistor loop started in lock | 0.32 ppm, 60 edges in ten cycles | 50 ppm | `signoff run`, loop bench |
+| Reference spur and deterministic jitter at slow | −25.9 dBc, 14.4 ps | −30 dBc, 10 ps | `signoff run`, loop bench |
+| Power at slow (both supplies, locked) | 55.0 mW | 120 mW at typical | `signoff run`, loop bench |
 | Delay cell, tail current for 55.6 ps / 66.7 ps | 159 µA / 130 µA | | `make cell` |
 | Ring/VCDL ratio, drift from −40 to 125 °C | 0.638, 0.93 % | | `make cell` |
 | Ring duty cycle, worst V_CE, worst forward V_BC | 49.5 %, 1.18 V, 0.30 V | 1.4 V, 0.30 V | `make cell` |
@@ -40,7 +43,8 @@ in `signoff/pending`, which CI prints.
 The development swaps (`python3 benches/swaps.py`, `doc/design_notes.rst`) close the loop at typical with every
 block behavioural and then swap them to transistors one at a time. The loop locks at every step up to the one with
 every block but the delay cell and its replica on transistors. With those two on transistors too, ngspice finds no
-operating point for the top cell, so the lock row and every other figure of the whole transistor loop stay open.
+operating point for the top cell at typical and fast, so the typical lock row stays open. At the slow corner the same
+deck converges and the whole transistor loop locks.
 
 ## Tools
 
