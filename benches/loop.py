@@ -2,6 +2,7 @@
 """Loop bench: block runs at the corner, band and trim from them, then the whole transistor loop."""
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -95,6 +96,16 @@ def attempt(folder, build):
     raise SimError(f"{folder}: no operating point with any setting: " + " | ".join(errors))
 
 
+def op_values(log):
+    """Node voltages of a 'print all' after an operating point, without device-internal nodes."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
 def tune_run(corner, netlist, folder, band, trim, vctrl, tstop):
     data = "tune.txt"
     attempt(folder, lambda options: prepare(
@@ -144,7 +155,30 @@ def choose_codes(corner, netlist, work, log):
     return band, trim, vlock
 
 
-def loop_body(corner, band, trim, vctrl0, tstop, tsave, data, options):
+def digital_body(corner, vctrl, options):
+    """The vdd-domain state-holding blocks at the loop's bias and start, with vctrl and their inputs held."""
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}",
+             "Vdll dll_en 0 0", "Vref refc 0 0", "Vfb fb 0 0", "Vdvc dvc 0 0", "Vr2c r2c 0 0",
+             "* BLOCKS",
+             "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+             "Riu iu 0 80k",
+             "Xpfd refc fb dll_en up dn vdd 0 pfd",
+             "Xcp up dn dll_en vctrl vmid icp vdd 0 charge_pump",
+             "Xmdiv dvc mon vdd 0 monitor_divider",
+             "Xrdiv r2c clk_logic vdd 0 reference_divider",
+             f".options method=trap {options}",
+             ".control", "set num_threads=1", "op", "print all", ".endc"]
+    return "\n".join(lines)
+
+
+def state_pins(values):
+    """Initial conditions on the inner nodes of the PFD, pump and dividers."""
+    names = [f"v(xdut.{node})={value:.6g}" for node, value in values.items()
+             if re.match(r"^(xpfd|xcp|xmdiv|xrdiv)\.", node)]
+    return [".ic " + " ".join(names[index:index + 6]) for index in range(0, len(names), 6)]
+
+
+def loop_body(corner, band, trim, vctrl0, pins, tstop, tsave, data, options):
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}"]
     lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
     lines += ["* CODES"] + bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
@@ -158,7 +192,9 @@ def loop_body(corner, band, trim, vctrl0, tstop, tsave, data, options):
               "* sampler load",
               "Cop out_p 0 200f", "Con out_n 0 200f",
               "* PRESET",
-              f".ic v(xdut.vctrl)={vctrl0}",
+              # The top cell's operating point converges only with the latches and dynamic nodes of the vdd domain
+              # held in the state of their own operating point; they are released at t = 0.
+              f".ic v(xdut.vctrl)={vctrl0}"] + pins + [
               f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(ref_p) v(ref_n) v(out_p) v(out_n) v(xdut.d0_p) v(xdut.d0_n) v(xdut.c36_p) v(xdut.c36_n)"
@@ -236,11 +272,17 @@ def main():
     # Ten transistor cycles from the codes and vctrl found above. The 30 ps preset error belongs to the settling run
     # with behavioural oscillator and dividers, the other half of the split.
     vctrl0 = vlock
+    folder = work / "digital"
+    digital = op_values(attempt(folder, lambda options: prepare(
+        folder, "Abitone vdd-domain state", corner, digital_body(corner, vctrl0, options), netlist,
+        levels=["monitor_divider", "reference_divider"], stdcells=True)))
+    pins = state_pins(digital)
     tstop = (args.cycles + WINDOW_CYCLES) * T_REF + 0.75e-9
     tsave = 0.5e-9
     folder = work / "loop"
     attempt(folder, lambda options: prepare(
-        folder, "Abitone closed loop", corner, loop_body(corner, band, trim, vctrl0, tstop, tsave, "loop.txt", options),
+        folder, "Abitone closed loop", corner,
+        loop_body(corner, band, trim, vctrl0, pins, tstop, tsave, "loop.txt", options),
         netlist, levels=LEVELS, stdcells=True))
     found = loop_figures(corner, folder / "loop.txt", tstop)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
