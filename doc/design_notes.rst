@@ -119,7 +119,7 @@ Other blocks
 Operating point of the whole loop
 ---------------------------------
 
-This is the failure that keeps the typical lock row open. Each attempt below was run on the typical corner's top-cell
+This failure kept the typical lock row open until the fix in step 7, and still keeps the fast corner open. Each attempt below was run on the typical corner's top-cell
 deck that ``benches/loop.py`` writes.
 
 1. With npn13G2 self-heating on, the operating point of the VCDL with its bias reaches NaN in the thermal limiting
@@ -153,8 +153,16 @@ deck that ``benches/loop.py`` writes.
    together with the lv CMOS blocks of the vdd domain (the kit's PSP models, loaded through OSDI). Finding the device
    that returns the NaN is the next step.
 
-The convergence depends on the corner in a way that no single factor explains. In the clean-clone run of
-``.ci/run`` the slow corner's top-cell deck (ss, 125 °C, band 9, trim 21) reached its operating point with the first
+7. Holding the vdd-domain state gets the typical corner through. With every analog block on transistors, the
+   operating point converges when only the vctrl monitor is added, and fails when the PFD, the charge pump or the
+   TSPC dividers are added, each alone. These are the blocks with latches or dynamic nodes. The bench now solves the
+   operating point of those blocks on their own (``digital_body`` in ``benches/loop.py``, with dll_en low and vctrl
+   held, as at the start of the run) and puts ``.ic`` on their inner nodes in the loop deck. ngspice holds them there
+   for the operating point and releases them at t = 0. The top cell then converges at typical. The fast corner still
+   fails with every setting.
+
+Before step 7, the convergence depended on the corner in a way that no single factor explains. In the
+clean-clone run of ``.ci/run`` the slow corner's top-cell deck (ss, 125 °C, band 9, trim 21) reached its operating point with the first
 solver setting and the loop locked (below), while typical and fast failed with every setting. Moving the typical deck
 to the slow corner's supplies, temperature, MOS, HBT or passive models one at a time does not make it converge, and
 neither does a temperature continuation from 125 °C.
@@ -163,13 +171,49 @@ The loop bench follows the specification's split for a run over 30 minutes, and 
 half: ten reference cycles on transistors started in lock. The settling run with behavioural oscillator and dividers
 is not built yet.
 
-At the slow corner (``signoff run`` from a clean clone, loop bench) the whole transistor loop locks: 60 output edges in
-the ten measured cycles, 0.32 ppm of frequency error, −25.9 dBc of reference spur, 14.4 ps of deterministic jitter
-and 55.0 mW. The VCDL is still 27.8 ps off in the window. Its vctrl came from the tuning deck's gain estimate, and the
-DLL had only six cycles to correct it. Where the offset comes from is not analysed yet. vctrl moved by −10.6 mV over the
-window. The bench does not print the sign of the VCDL error yet, so the direction of that correction is not checked.
-The bench used 985 s of simulator CPU, inside the 22 minutes of review finding 8. The spur and jitter miss their rows, as the behavioural loop's injection pattern
-already suggested.
+Results of the loop bench with the state held (``signoff sim signoff/abitone.toml loop --corner tt``, and
+``benches/loop.py --corner slow``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+   * - Codes (band, trim, vctrl at lock)
+     - 6, 26, 0.497 V
+     - 9, 21, 0.708 V
+   * - freq_error_ppm (limit 50)
+     - 19.0
+     - 0.21
+   * - Output edges in ten cycles
+     - 60
+     - 60
+   * - spur_dbc (limit −30)
+     - −27.7
+     - −25.9
+   * - dj_pp_ps (limit 10)
+     - 15.0
+     - 14.4
+   * - power_mw (limit 120 at typical)
+     - 44.5
+     - 55.0
+   * - VCDL offset in the window
+     - 38.6 ps
+     - 27.8 ps
+   * - vctrl change over the window
+     - +10.3 mV
+     - −11.9 mV
+   * - Simulator CPU
+     - 1197 s
+     - 1199 s
+
+Both corners lock and both stay inside the 22 minutes of review finding 8, with little to spare. The spur and jitter
+rows are missed, as the behavioural loop's injection pattern already suggested. The VCDL is still 28 to 39 ps off in
+the window. Its vctrl came from the tuning deck's gain estimate and the DLL had only six cycles to correct it, and
+where the offset comes from is not analysed yet. The bench does not print the sign of the VCDL error, so the
+direction of the correction is not checked. Before the state was held, the slow corner had converged on its own in
+the clean-clone run and read 0.32 ppm with the same spur, jitter and power.
 
 Loop bench
 ----------
@@ -184,8 +228,9 @@ injection on, runs three reference cycles for the injection to pull the ring in,
   0.637 V), 4.7 % slow, because the ring's real loads (output buffer, divider, tap dummy) are heavier than the cell
   bench's. ``k_ring`` is now 0.63.
 - The same runs gave a trim step of 0.245 % of ring frequency, against the 0.28 % that the trim span needs, because
-  the frequency rises more slowly than the current. ``trim_step`` must grow to about 0.37 % of current. The trim
-  span row is not measured yet, so this stays in the pending list under ``trim_span``.
+  the frequency rises more slowly than the current. With ``k_ring = 0.63`` the clean-clone ``signoff run`` measured
+  0.288 % (typical, band 6), 0.259 % (slow, band 9) and 0.271 % (fast, band 3), so ``trim_step`` must grow by about
+  10 %. The trim span row is not measured yet, so this stays in the pending list under ``trim_span``.
 
 Behavioural loop and swaps
 --------------------------

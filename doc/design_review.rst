@@ -31,8 +31,8 @@ First review of the plan
      - 32 trim codes of 0.26 % about code 16 reach only 3.9 % up, under the 4 % span.
      - high
      - Trim step at least 0.28 % of ring frequency at the weakest corner, so 4.2 % up and 4.5 % down.
-     - ``tail_dac`` steps the ring current by 0.3175 % (``benches/tail_dac.sp``), but the loop bench's tuning runs at
-       typical measure only 0.245 % of ring frequency a step, so the case still holds. The figure
+     - ``tail_dac`` steps the ring current by 0.3175 % (``benches/tail_dac.sp``), but the loop bench's tuning runs
+       measure only 0.259 % of ring frequency a step at the slow corner, so the case still holds. The figure
        ``ringvcdl.trim_span_pct`` is not built yet and is pending as ``abitone:spec:trim_span``.
    * - 3
      - The spur budget used 20·log(M·ε/2). A sawtooth of T_ref·ε gives sidebands of M·ε, so a ring at the 0.4 % limit
@@ -40,8 +40,8 @@ First review of the plan
      - high
      - Corrected formula. Residual target 0.2 % and an injection pattern of at most 2 ps give 7 ps and −34.7 dBc.
      - The measurement's own test places a sawtooth of known ε on a 3 GHz square carrier and reads 20·log(M·ε) within
-       0.5 dB (``tests/test_measure.py``). At the slow corner the loop reads −25.9 dBc and 14.4 ps, both over their
-       rows (pending). Typical and fast have no figure yet.
+       0.5 dB (``tests/test_measure.py``). The loop reads −27.7 dBc and 15.0 ps at typical and −25.9 dBc and
+       14.4 ps at the slow corner, all over their rows (pending). The fast corner has no figure yet.
    * - 4
      - The band search truncated, leaving the ring up to a band step slow at vmid. After a cold calibration at the
        fast corner, warming to 125 °C needs 1.128 of the VCDL current against 1.12 available, vctrl rails and the DLL
@@ -81,8 +81,8 @@ First review of the plan
        split of settling run and transistor cycles.
      - The loop bench prints its CPU seconds (``cpu_s``). A whole-loop transient from a preset ran at 33 s of CPU a
        nanosecond at typical, so the 170 ns settling run would take about 94 minutes and the bench moved to the split
-       (``doc/design_notes.rst``). Its transistor half used 985 s at the slow corner. The ripple bench is not built
-       yet.
+       (``doc/design_notes.rst``). Its transistor half, with the tuning runs, used 1197 s at typical and 1199 s at
+       the slow corner. The ripple bench is not built yet.
 
 Second review of the plan
 -------------------------

@@ -27,24 +27,24 @@ in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| 3.0 GHz lock at typical, frequency error over ten reference cycles | not measured: the top cell's operating point does not converge in ngspice (`doc/design_notes.rst`) | 50 ppm | `make loop` |
-| 3.0 GHz lock at slow (ss, 125 °C, 2.375 V), whole transistor loop started in lock | 0.32 ppm, 60 edges in ten cycles | 50 ppm | `signoff run`, loop bench |
-| Reference spur and deterministic jitter at slow | −25.9 dBc, 14.4 ps | −30 dBc, 10 ps | `signoff run`, loop bench |
-| Power at slow (both supplies, locked) | 55.0 mW | 120 mW at typical | `signoff run`, loop bench |
+| 3.0 GHz lock at typical, whole transistor loop started in lock | 19.0 ppm, 60 edges in ten cycles | 50 ppm | `make loop` |
+| Reference spur and deterministic jitter at typical | −27.7 dBc, 15.0 ps | −30 dBc, 10 ps | `make loop` |
+| Power at typical, both supplies, locked | 44.5 mW | 120 mW | `make loop` |
+| Loop bench CPU at typical (tuning runs and ten locked cycles) | 1197 s | 22 min | `make loop` |
+| 3.0 GHz lock, spur, jitter and power at slow (ss, 125 °C, 2.375 V) | 0.21 ppm, −25.9 dBc, 14.4 ps, 55.0 mW | | `benches/loop.py --corner slow` |
 | Delay cell, tail current for 55.6 ps / 66.7 ps | 159 µA / 130 µA | | `make cell` |
 | Ring/VCDL ratio, drift from −40 to 125 °C | 0.638, 0.93 % | | `make cell` |
 | Ring duty cycle, worst V_CE, worst forward V_BC | 49.5 %, 1.18 V, 0.30 V | 1.4 V, 0.30 V | `make cell` |
 | Charge pump up/down mismatch, vctrl 0.35 to 0.85 V, vdd 1.14 V | 0.246 % | 0.4 % | `make charge-pump` |
 | Trim step and reach in tail current | 0.3175 %, +4.76 % / −5.08 % | | `benches/tail_dac.sp` |
-| Trim step in ring frequency (band 5, vctrl at lock) | 0.245 % | ≥ 0.28 % | loop bench tuning runs |
+| Trim step in ring frequency at the band and vctrl chosen at each corner | 0.288 % (typical), 0.259 % (slow), 0.271 % (fast) | ≥ 0.28 % | loop bench tuning runs in `signoff run` |
 | vctrl monitor thresholds over corners | 0.368 to 0.372 V, 0.827 to 0.834 V | | `benches/ptat_bias.sp` |
 | Output buffer swing and 20–80 % rise into 200 fF at 3 GHz | 0.40 V, 34 ps | | `benches/output_buffer.sp` |
 
-The development swaps (`python3 benches/swaps.py`, `doc/design_notes.rst`) close the loop at typical with every
-block behavioural and then swap them to transistors one at a time. The loop locks at every step up to the one with
-every block but the delay cell and its replica on transistors. With those two on transistors too, ngspice finds no
-operating point for the top cell at typical and fast, so the typical lock row stays open. At the slow corner the same
-deck converges and the whole transistor loop locks.
+The loop bench runs the transistor half of the specification's split: it finds the codes at its corner and runs ten
+locked reference cycles of the whole transistor loop. The settling run with behavioural oscillator and dividers, the
+model, the logic and the layout are not built yet. At the fast corner ngspice finds no operating point for the top
+cell (`doc/design_notes.rst`), and the spur and jitter rows are missed at typical.
 
 ## Tools
 
