@@ -1,16 +1,19 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test loop cell charge-pump swaps signoff pending clean
+.PHONY: all deps test loop cell charge-pump swaps signoff pending clean
 
 all: test
 
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+
 # measurement code
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # typical closed loop on transistors, figures printed
-loop:
+loop: deps
 	signoff sim signoff/abitone.toml loop --corner $(CORNER)
 
 # block benches at one corner
