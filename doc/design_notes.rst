@@ -119,7 +119,7 @@ Other blocks
 Operating point of the whole loop
 ---------------------------------
 
-This failure kept the typical lock row open until the fix in step 7, and still keeps the fast corner open. Each attempt below was run on the typical corner's top-cell
+This failure kept the lock rows open until the fix in step 7. Each attempt below was run on the typical corner's top-cell
 deck that ``benches/loop.py`` writes.
 
 1. With npn13G2 self-heating on, the operating point of the VCDL with its bias reaches NaN in the thermal limiting
@@ -158,8 +158,9 @@ deck that ``benches/loop.py`` writes.
    TSPC dividers are added, each alone. These are the blocks with latches or dynamic nodes. The bench now solves the
    operating point of those blocks on their own (``digital_body`` in ``benches/loop.py``, with dll_en low and vctrl
    held, as at the start of the run) and puts ``.ic`` on their inner nodes in the loop deck. ngspice holds them there
-   for the operating point and releases them at t = 0. The top cell then converges at typical. The fast corner still
-   fails with every setting.
+   for the operating point and releases them at t = 0. The top cell then converges at all three corners in the
+   clean-clone ``signoff run``. A hand run at the fast corner with vctrl rounded to four digits had still failed with
+   every setting, so the convergence remains fragile.
 
 Before step 7, the convergence depended on the corner in a way that no single factor explains. In the
 clean-clone run of ``.ci/run`` the slow corner's top-cell deck (ss, 125 °C, band 9, trim 21) reached its operating point with the first
@@ -171,8 +172,8 @@ The loop bench follows the specification's split for a run over 30 minutes, and 
 half: ten reference cycles on transistors started in lock. The settling run with behavioural oscillator and dividers
 is not built yet.
 
-Results of the loop bench with the state held (``signoff sim signoff/abitone.toml loop --corner tt``, and
-``benches/loop.py --corner slow``):
+Results of the loop bench with the state held, from the clean-clone ``signoff run`` (the typical and slow figures
+are the same as those of ``signoff sim signoff/abitone.toml loop --corner tt`` and ``benches/loop.py --corner slow``):
 
 .. list-table::
    :header-rows: 1
@@ -180,35 +181,46 @@ Results of the loop bench with the state held (``signoff sim signoff/abitone.tom
    * - Figure
      - Typical
      - Slow
+     - Fast
    * - Codes (band, trim, vctrl at lock)
      - 6, 26, 0.497 V
      - 9, 21, 0.708 V
+     - 3, 15, 0.518 V
    * - freq_error_ppm (limit 50)
      - 19.0
      - 0.21
+     - 3.2
    * - Output edges in ten cycles
+     - 60
      - 60
      - 60
    * - spur_dbc (limit −30)
      - −27.7
      - −25.9
+     - −24.4
    * - dj_pp_ps (limit 10)
      - 15.0
      - 14.4
+     - 14.1
    * - power_mw (limit 120 at typical)
      - 44.5
      - 55.0
+     - 39.8
    * - VCDL offset in the window
      - 38.6 ps
      - 27.8 ps
+     - 15.1 ps
    * - vctrl change over the window
      - +10.3 mV
      - −11.9 mV
+     - −0.8 mV
    * - Simulator CPU
-     - 1197 s
-     - 1199 s
+     - 1165 s
+     - 1169 s
+     - 1803 s
 
-Both corners lock and both stay inside the 22 minutes of review finding 8, with little to spare. The spur and jitter
+All three corners lock. Typical and slow stay inside the 22 minutes of review finding 8, with little to spare, and
+the fast corner takes 30 minutes, over that budget but inside the bench's 40-minute limit. The spur and jitter
 rows are missed, as the behavioural loop's injection pattern already suggested. The VCDL is still 28 to 39 ps off in
 the window. Its vctrl came from the tuning deck's gain estimate and the DLL had only six cycles to correct it, and
 where the offset comes from is not analysed yet. The bench does not print the sign of the VCDL error, so the
@@ -221,8 +233,9 @@ Loop bench
 ``benches/loop.py`` measures, at its corner, the VCDL delay at band 8 and vmid, and picks the band that the
 1/(10 + band) law puts nearest to T_ref. At that band it measures the delay at vctrl 0.6 and 0.7 V for the VCDL gain
 and the vctrl at lock, then the free-running ring at trim 16 and 24 at that vctrl, and picks the trim. Each of these
-runs has injection off and vctrl from the bench. It then presets the whole loop with the VCDL 30 ps slow and
-injection on, runs three reference cycles for the injection to pull the ring in, and measures the next ten.
+runs has injection off and vctrl from the bench. It then starts the whole loop at those codes and that vctrl with
+injection on, releases dll_en at 0.3 ns, runs six reference cycles for the injection to pull the ring in, and
+measures the next ten.
 
 - The first tuning run at typical put the ring at 2.86 GHz at trim 16 with ``k_ring = 0.6`` (band 5, vctrl
   0.637 V), 4.7 % slow, because the ring's real loads (output buffer, divider, tap dummy) are heavier than the cell

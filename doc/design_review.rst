@@ -40,8 +40,8 @@ First review of the plan
      - high
      - Corrected formula. Residual target 0.2 % and an injection pattern of at most 2 ps give 7 ps and −34.7 dBc.
      - The measurement's own test places a sawtooth of known ε on a 3 GHz square carrier and reads 20·log(M·ε) within
-       0.5 dB (``tests/test_measure.py``). The loop reads −27.7 dBc and 15.0 ps at typical and −25.9 dBc and
-       14.4 ps at the slow corner, all over their rows (pending). The fast corner has no figure yet.
+       0.5 dB (``tests/test_measure.py``). The loop reads −27.7 dBc and 15.0 ps at typical, −25.9 dBc and 14.4 ps
+       at the slow corner and −24.4 dBc and 14.1 ps at the fast corner, all over their rows (pending).
    * - 4
      - The band search truncated, leaving the ring up to a band step slow at vmid. After a cold calibration at the
        fast corner, warming to 125 °C needs 1.128 of the VCDL current against 1.12 available, vctrl rails and the DLL
@@ -81,8 +81,8 @@ First review of the plan
        split of settling run and transistor cycles.
      - The loop bench prints its CPU seconds (``cpu_s``). A whole-loop transient from a preset ran at 33 s of CPU a
        nanosecond at typical, so the 170 ns settling run would take about 94 minutes and the bench moved to the split
-       (``doc/design_notes.rst``). Its transistor half, with the tuning runs, used 1197 s at typical and 1199 s at
-       the slow corner. The ripple bench is not built yet.
+       (``doc/design_notes.rst``). Its transistor half, with the tuning runs, used 1165 s at typical, 1169 s at the
+       slow corner and 1803 s at the fast corner, which is over the 22 minutes. The ripple bench is not built yet.
 
 Second review of the plan
 -------------------------

@@ -31,7 +31,8 @@ in `signoff/pending`, which CI prints.
 | Reference spur and deterministic jitter at typical | −27.7 dBc, 15.0 ps | −30 dBc, 10 ps | `make loop` |
 | Power at typical, both supplies, locked | 44.5 mW | 120 mW | `make loop` |
 | Loop bench CPU at typical (tuning runs and ten locked cycles) | 1197 s | 22 min | `make loop` |
-| 3.0 GHz lock, spur, jitter and power at slow (ss, 125 °C, 2.375 V) | 0.21 ppm, −25.9 dBc, 14.4 ps, 55.0 mW | | `benches/loop.py --corner slow` |
+| 3.0 GHz lock, spur, jitter and power at slow (ss, 125 °C, 2.375 V) | 0.21 ppm, −25.9 dBc, 14.4 ps, 55.0 mW | | `signoff run`, loop bench |
+| 3.0 GHz lock, spur, jitter and power at fast (ff, −40 °C, 2.625 V) | 3.2 ppm, −24.4 dBc, 14.1 ps, 39.8 mW | | `signoff run`, loop bench |
 | Delay cell, tail current for 55.6 ps / 66.7 ps | 159 µA / 130 µA | | `make cell` |
 | Ring/VCDL ratio, drift from −40 to 125 °C | 0.638, 0.93 % | | `make cell` |
 | Ring duty cycle, worst V_CE, worst forward V_BC | 49.5 %, 1.18 V, 0.30 V | 1.4 V, 0.30 V | `make cell` |
@@ -43,8 +44,8 @@ in `signoff/pending`, which CI prints.
 
 The loop bench runs the transistor half of the specification's split: it finds the codes at its corner and runs ten
 locked reference cycles of the whole transistor loop. The settling run with behavioural oscillator and dividers, the
-model, the logic and the layout are not built yet. At the fast corner ngspice finds no operating point for the top
-cell (`doc/design_notes.rst`), and the spur and jitter rows are missed at typical.
+model, the logic and the layout are not built yet. The loop locks at all three corners, and the spur and jitter rows
+are missed at all three (`doc/design_notes.rst`).
 
 ## Tools
 
