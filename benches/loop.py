@@ -146,6 +146,8 @@ def choose_codes(corner, netlist, work, log):
     vlock = 0.6 + (d_mid - T_REF) / gain
     d_lock, _, f16 = tune_run(corner, netlist, work / "lock16", band, 16, vlock, 12e-9)
     _, _, f24 = tune_run(corner, netlist, work / "lock24", band, 24, vlock, 12e-9)
+    if not (f16 > 0 and f24 > 0):
+        raise SimError(f"the free-running ring gave no frequency: {f16}, {f24}")
     step = (f24 / f16 - 1) / 8
     if step <= 0:
         raise SimError(f"trim moves the ring the wrong way: {step}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan.
+The plan was reviewed before any circuit was designed, with only the specification and the plan at hand.
 Each finding below gives the failing case they worked through, its severity, the fix that the plan now carries, and
 the test or run that covers it. A covering part that is not built yet is named as such, and its case stands on the
 pending list (``signoff/pending``).
