@@ -1,16 +1,34 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps test loop cell charge-pump swaps signoff pending clean
+.PHONY: all deps test loop cell charge-pump swaps signoff pending clean model-build model-test logic logic-reset rtl-check
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 
-# measurement code
-test: deps
+# measurement code, then the model against its closed forms
+test: deps model-test
 	$(PYTHON) -m pytest -q tests
+
+# model, its tests and the logic bench (Verilator and g++), built under build/model
+model-build:
+	model/build.sh build/model
+
+model-test: model-build
+	build/model/model_test tests/cases
+
+# controller closed around the model, and the Icarus reset test
+logic:
+	benches/logic/logic_bench.sh
+
+logic-reset:
+	benches/logic/reset_test.sh
+
+# controller lint and synthesis: no warning, latch or multiple driver
+rtl-check:
+	scripts/check_rtl.sh
 
 # typical closed loop on transistors, figures printed
 loop: deps
