@@ -394,3 +394,184 @@ Measurement code
 - A sine carrier whose phase is pulled back at once reads −37.56 to −38.23 dBc at ε = 0.2 % depending on its phase at
   the pull-back, because harmonics 11 to 13 of the sawtooth land on the sidebands. A square carrier stays within 0.3 dB
   of 20·log(M·ε), so the formula test uses a square and the sine is checked against its closed form.
+
+Model
+-----
+
+The model (``model/``) is an event-driven C++ simulation of the loop around the Verilator build of
+``rtl/abitone_ctrl.sv``. Reference edges carry the injection, the charge pump and, on every second edge, a
+``clk_logic`` edge. mon toggles every 16 ring cycles, so mon is ring / 32 whether the ring is injected or free-running.
+After each event the comparators are set from vctrl, the controller is evaluated, and its codes go back to the plant.
+Limits are counts of reference cycles, and every run has a fixed seed, which sets the ring and mon phase against the
+reference.
+
+We fit nothing inside the model. It takes one parameter file a corner (``key = value``, units in the names), and it
+fails on a missing file, a garbled line, a missing, repeated or unknown key, or a value out of range. The files
+``tests/cases/model_tt.txt``, ``model_slow.txt`` and ``model_fast.txt`` are typed from these notes, and each line
+names the run it comes from. The loop bench will later measure the same keys at its corner and write the file itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Equation
+   * - Tail law
+     - I = I_u · (10 + band) · (1 + s(T) · (vctrl − vmid)), with s(T) = s_0 · (T_0/T)^p
+   * - Cell delay
+     - τ = τ_0 · (I/I_0)^(−a) · (1 + d_T · (T − T_0)) · (1 + d_V · (vcc − vcc_0))
+   * - VCDL
+     - D = 6M · τ
+   * - Ring
+     - f_ring = f_0 · (k_ring · I / (r · I_0))^b · (1 + step · (trim − 16)) · (1 + d_r · (T − T_0)) / drift
+   * - DLL, at each reference edge
+     - e_k = t_k−1 + D_k−1 − t_k, wrapped into ±T_ref/2 by the PFD;
+       vctrl_k+1 = vctrl_k + I_cp · (e_k + t_offset)/C
+   * - vctrl to the cells
+     - first-order lag with time constant vctrl_lag_ns (review finding L11)
+   * - dll_en low
+     - vctrl = vmid, PFD idle
+   * - Injection
+     - θ_e → (1 − β) · θ_e towards the nearest output edge, only while \|f_ring/(M·f_ref) − 1\| is inside the lock range
+   * - Loop gain and bandwidth
+     - α = I_cp · K_vcdl / C, f_bw = α · f_ref / 2π
+
+A late VCDL edge pumps vctrl up, which raises the tail current and shortens the delay. The noise transfer functions of
+"PVT-Robust Ultra-Low-Jitter Clock Multipliers Using an Injection-Locking Technique" (Kim, UNIST, 2015),
+section 4.2.1, are in ``model/noise.cpp``: H_INJ, H_UP, the DLL's discrete-time H_REF, H_PD/CP and H_VCDL through a
+zero-order hold into the ring's 2π·K_ring/jω, and from them T_REF, T_PD/CP, T_VCDL and T_VCO. An integrator of the
+output phase spectrum from 10 kHz to 100 MHz is there too. No random jitter is estimated yet, because the .noise and
+impulse-sensitivity runs that feed it are not built.
+
+Several inputs are not measured yet, and the files say so:
+
+- β = 0.7 and the lock range of 1.5 % are budget values.
+- The vctrl lag is 0, because the vctrl step bench of finding L11 is not built.
+- The supply sensitivity of the delay is 0.
+- The sign of the 0.93 % ring/VCDL ratio drift is assumed.
+- The slow and fast corners take the delay and ring exponents fitted at typical.
+- The ring's current ratio at slow and fast is 0.63 scaled by the cell bench's ratio at that corner.
+
+Commands
+~~~~~~~~
+
+``build/model/abitone_model COMMAND tests/cases/model_CORNER.txt`` prints ``name = value`` lines and exits with 2 on a
+bad parameter file. Seed 1, controller RTL as of this run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command and figure
+     - Typical
+     - Slow
+     - Fast
+   * - cold_start: lock_time_us
+     - 75.3
+     - 75.3
+     - 75.3
+   * - cold_start: band, trim, vctrl
+     - 6, 16, 0.602 V
+     - 9, 18, 0.601 V
+     - 3, 9, 0.604 V
+   * - cold_start: free-running ring after trim
+     - +0.094 %
+     - +0.116 %
+     - −0.025 %
+   * - lock_2g5 (band, trim)
+     - 1 (3, 10)
+     - 1 (5, 11)
+     - 1 (0, 3)
+   * - bandwidth: dll_bandwidth_mhz, from the step
+     - 4.31, 4.40
+     - 3.16, 3.23
+     - 5.51, 5.62
+   * - bandwidth: K_vcdl, α
+     - 1.08 ns/V, 0.054
+     - 0.80 ns/V, 0.040
+     - 1.38 ns/V, 0.069
+   * - ramp: ramp_locked (largest free-running ring error)
+     - 1 (0.77 %)
+     - 1 (0.63 %)
+     - 1 (0.62 %)
+   * - step: output phase after a 33 ps step, cycles 1 to 8 (ps)
+     - 23.4, 30.8, 33.0, 33.6, 33.7, 33.7, 33.7, 33.7
+     - 23.3, 30.6, 32.7, 33.4, 33.5, 33.6, 33.6, 33.6
+     - 23.4, 31.0, 33.2, 33.8, 33.9, 33.9, 33.9, 33.8
+
+- The lock time is set by the sequencer's windows, so it is the same at every corner.
+- At the fast corner the 2.5 GHz lock lands on band 0 and trim 3, the ends of the band range and of the 3 to 29 trim
+  window.
+- The step's output phase is the shift of the first output edge at least half an output period after each reference
+  edge, against a twin run without the step, matched by edge number. The DLL's kick from the step slows the ring, so
+  the phase overshoots to about 33.7 ps.
+- The bandwidth from the step is about 2 % above the closed form, because the 30 ps start reaches beyond the small
+  signal.
+
+Tests
+~~~~~
+
+``build/model/model_test tests/cases`` checks the model against closed forms: the typed delays at 159 and 130 µA, the
+signs of the tail law, K_vcdl = a·D·s, a DLL step decaying as (1 − α)^n at 2 pF and at 0.5 pF, a static error equal to
+the pump offset, a phase error left at (1 − β) after one injection and at M·ε/β in steady state, no pull outside the
+lock range, and a 33 ps reference step followed as 33·(1 − (1 − β)^n). The event model's output phase follows H_INJ at
+1, 100 and 450 MHz within 1 %. It also checks H_INJ = ωT_ref(1/β − 1/2) at low offset, T_REF = M, the flat T_PD/CP at
+low offset, and the jitter integrator on flat and 1/f² spectra. A missing file and nine kinds of bad text must fail.
+
+Logic bench
+~~~~~~~~~~~
+
+``benches/logic/logic_bench.sh`` builds the model and the controller with Verilator and g++ under ``build/logic``,
+runs ``build/logic/logic_bench`` and the Icarus reset test, and prints each case and the summed ``failures`` and
+``checks``. A part that cannot be built or run makes it exit non-zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - Normal calibration at 3.0 and 2.5 GHz on the three corners' parameters
+     - pass
+   * - Ring slower, or faster, than the band range (cal_fail, injection off)
+     - pass
+   * - Ring/VCDL ratio 8 % off, beyond the trim (cal_fail)
+     - pass
+   * - True trim error on a half-step boundary, eight window phases, both M, three corners (finding 1)
+     - pass
+   * - Trim residual over one step of true errors, four phases each, both M, three corners
+     - miss at typical, M = 5: 0.206 % against the 0.20 % bound (count 2 of a true 1.13 crosses the 1.92-count
+       half-step threshold); 0.138 to 0.197 % elsewhere
+   * - Healthy part settled at vctrl 0.81 V holds lock (second review case 2)
+     - pass
+   * - vctrl past and below the window with auto_recal (finding 4), and past it with auto_recal clear
+     - pass
+   * - Manual codes
+     - pass
+   * - Injection dead, 0.10 % left after trim, never locked (finding R3)
+     - pass
+   * - m_sel written during the trim search
+     - pass
+   * - Reference stops (ref_lost) and returns
+     - pass
+   * - Reset during the band search and during the trim search
+     - pass
+
+Controller
+----------
+
+The controller's sequence is described in ``doc/datasheet.rst``. Its lint and synthesis check is
+``scripts/check_rtl.sh`` (Verilator ``-Wall``, then Yosys with ``read_slang``, ``synth`` and ``check -assert``, no
+latch cell and no warning). Yosys's generic synthesis gives 177 flops. The Icarus reset test
+(``benches/logic/reset_test.sh``) starts three controllers from unknown flops and counts every unknown output after
+reset, with both clocks running, with mon stopped and with clk stopped.
+
+- Every code and flag output passes one register stage. Without it the model read the trim from before the
+  correction at the moment ``inj_en`` rose.
+- The trim search as planned ends up to 0.206 % off at typical with M = 5 in the logic bench, against the 0.20 % of
+  the ring-error budget line. The correction window reads whole counts, and at M = 5 one count of a 2048-cycle
+  window is 0.078 %, so a true error of 0.3 of a step (1.13 counts) can read as 2 counts and cross the 1.92-count
+  half-step threshold. The worst case is half a step plus one count, so a larger trim step widens it. A single
+  4096-cycle final window and a 4096-cycle window only when bit 0 is kept were tried in a count-level simulation of
+  the search that is not kept in the project, and neither lowered the worst case, so the RTL follows the plan. The case stays in the bench as a listed miss (``abitone:spec:logic_bench``). The 0.4 % row of the
+  specification is met with room in every case.
+- The fault ``tests/faults/truncating_band_search.patch`` drops the half-step term of the band limits, so the band
+  search truncates. On a copy the logic bench then misses the normal calibration at typical and 2.5 GHz (band 2
+  against the nearest 3) and the half-step cases, and the row ``logic_calibration`` fails.
