@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps test loop cell charge-pump swaps signoff pending clean model-build model-test logic logic-reset rtl-check
+.PHONY: all deps test loop loop-split ring ringvcdl cell charge-pump swaps signoff pending clean model-build model-test logic logic-reset rtl-check
 
 all: test
 
@@ -34,9 +34,19 @@ rtl-check:
 loop: deps
 	signoff sim signoff/abitone.toml loop --corner $(CORNER)
 
+# development: the specification's split (settling run, trim search, transistor run), not yet passing
+loop-split: deps
+	$(PYTHON) benches/loop_split.py --corner $(CORNER)
+
 # block benches at one corner
-cell:
-	$(PYTHON) benches/run_deck.py benches/cell.sp --corner $(CORNER)
+ring: deps
+	$(PYTHON) benches/ring_pattern.py --corner $(CORNER)
+
+ringvcdl: deps
+	$(PYTHON) benches/ringvcdl.py --corner $(CORNER)
+
+cell: deps
+	$(PYTHON) benches/cell.py --corner $(CORNER)
 
 # the pump's mismatch is specified at the low supply
 charge-pump:

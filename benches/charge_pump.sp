@@ -1,14 +1,23 @@
-Charge pump up/down matching over vctrl and preset to vmid
+Charge pump net charge in lock, up/down matching over vctrl and preset to vmid
 * MODELS
 .param vdd=1.2 vcc=2.5
 .include sg13g2_stdcell.spice
+.include blocks/pfd.sp
 .include blocks/charge_pump.sp
 .include blocks/loop_filter.sp
+
+.param period=2n cycles=13
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vmid vmid 0 0.6
 Von on 0 {vdd}
+
+* DRIVERS
+.subckt driver in out vdd
+Xa in_n in vdd 0 sg13g2_inv_1
+Xb out in_n vdd 0 sg13g2_inv_2
+.ends
 
 * STATIC MATCHING
 * one pump held in up, one in down, both outputs forced to the same vctrl
@@ -20,36 +29,54 @@ Iref_dn vdd ibias_dn 10u
 Xpump_up on 0 on vctrl_up vmid ibias_up vdd 0 charge_pump
 Xpump_dn 0 on on vctrl_dn vmid ibias_dn vdd 0 charge_pump
 
-* PULSED MATCHING
-* up and down pulse together for 300 ps each reference period, as in lock, for the first 60 ns
-Vpulse pulse_raw 0 pulse(0 {vdd} 1n 30p 30p 270p 2n)
-Bpulse pulse_ideal 0 v=(time < 60n) ? v(pulse_raw) : 0
-Xpulse_a pulse_n pulse_ideal vdd 0 sg13g2_inv_1
-Xpulse_b pulse pulse_n vdd 0 sg13g2_inv_2
-Vsense_pulse vset vctrl_pulse 0
-Iref_pulse vdd ibias_pulse 10u
-Xpump_pulse pulse pulse on vctrl_pulse vmid ibias_pulse vdd 0 charge_pump
+* LOCKED PULSES
+* One clock feeds ref and fb through equal drivers, so the PFD sees zero skew and gives up and dn pulses as wide as
+* its own reset overlap. en is high from the start, so the replica filter holds no release step.
+Vclock clock 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period} {cycles})
+Xref clock ref vdd driver
+Xfb clock fb vdd driver
+Xpfd ref fb on up dn vdd 0 pfd
+Vlevel lock_level 0 0.6
+Vsense lock_level vctrl_lock 0
+Iref_lock vdd ibias_lock 10u
+Xpump_lock up dn on vctrl_lock vmid ibias_lock vdd 0 charge_pump
+Bboth both 0 v=min(v(up),v(dn))
 
 * PRESET
 * en low for 400 ns from vctrl 0.2 V, then released with the pump idle
-Ven en 0 pwl(0 0 400n 0 401n {vdd})
+Ven_preset en_preset_ideal 0 pwl(0 0 400n 0 401n {vdd})
+Xen_preset en_preset_ideal en_preset vdd driver
 Iref_preset vdd ibias_preset 10u
-Xpump_preset 0 0 en vctrl_preset vmid ibias_preset vdd 0 charge_pump
+Xpump_preset 0 0 en_preset vctrl_preset vmid ibias_preset vdd 0 charge_pump
 Xfilter vctrl_preset 0 loop_filter
 .ic v(vctrl_preset)=0.2
 
 .control
 set num_threads=1
 option method=trap
+
+* Vectors that outlive an analysis must be made before the first one, in the const plot.
+compose levels values 0.35 0.415 0.5 0.61 0.7 0.808 0.85
+compose lock_index values 1 3 5
+let pump_current = levels*0
 let worst = 0
-compose levels values 0.35 0.45 0.55 0.65 0.75 0.85
+let worst_offset = 0
 let index = 0
-foreach tag 0p35 0p45 0p55 0p65 0p75 0p85
+let position = 0
+let level = 0
+
+* STATIC SWEEP
+foreach tag 0p35 0p415 0p5 0p61 0p7 0p808 0p85
   let level = levels[index]
   alter vset dc=$&level
   op
   let iup = -i(vsense_up)
   let idn = i(vsense_dn)
+  if iup < 50e-6 or idn < 50e-6
+    echo "error: the pump gives $&iup up and $&idn down at vctrl $&level"
+    quit 1
+  end
+  let pump_current[index] = (iup+idn)/2
   let mismatch = 200*(iup-idn)/(iup+idn)
   echo "iup_$tag = $&iup"
   echo "idn_$tag = $&idn"
@@ -59,22 +86,66 @@ foreach tag 0p35 0p45 0p55 0p65 0p75 0p85
   end
   let index = index+1
 end
-echo "mismatch_max_pct = $&worst"
+echo "cp_mismatch_pct = $&worst"
 
-alter vset dc=0.6
+* LOCKED RUNS
+* at both ends and the middle of the vctrl range that the band search leaves for lock
+* The net charge is a small difference of large switching charges. A 50 ps step limit reads it up to 5 ps off, so
+* these runs hold the step to 5 ps.
+let index = 0
+foreach tag 0p415 0p61 0p808
+  let position = lock_index[index]
+  let level = levels[position]
+  alter vlevel dc=$&level
+  tran 1p 25n 0 5p
+  let supply = v(vdd)[0]
+  let first = 14.5n
+  let last = 24.5n
+  let up_area = 1e30
+  let dn_area = 1e30
+  let overlap_area = 1e30
+  let charge = 1e30
+  meas tran up_area integ v(up) from=$&first to=$&last
+  meas tran dn_area integ v(dn) from=$&first to=$&last
+  meas tran overlap_area integ v(both) from=$&first to=$&last
+  meas tran charge integ i(vsense) from=$&first to=$&last
+  if up_area > 1e29 or dn_area > 1e29 or overlap_area > 1e29 or charge > 1e29
+    echo "error: a measure of the locked run at $tag failed"
+    quit 1
+  end
+
+  * as time at the pump current of the static sweep
+  let current = pump_current[position]
+  let up_ps = up_area/(supply*5)*1e12
+  let dn_ps = dn_area/(supply*5)*1e12
+  let overlap_ps = overlap_area/(supply*5)*1e12
+  let offset = -charge/5/current*1e12
+  echo "up_width_{$tag}_ps = $&up_ps"
+  echo "dn_width_{$tag}_ps = $&dn_ps"
+  echo "pfd_overlap_{$tag}_ps = $&overlap_ps"
+  echo "offset_{$tag}_ps = $&offset"
+  if abs(offset) > worst_offset
+    let worst_offset = abs(offset)
+  end
+  let index = index+1
+end
+echo "cp_offset_ps = $&worst_offset"
+
+* PRESET RUN
+alter vlevel dc=0.6
 tran 5p 600n 0 50p
-let pulsed_current = 1
-meas tran pulsed_current avg i(vsense_pulse) from=30n to=50n
-let offset_ps = -pulsed_current*2n/100u*1e12
-echo "pulsed_offset_ps = $&offset_ps"
-let preset_level = -1
+let preset_level = 1e30
 meas tran preset_level find v(vctrl_preset) at=400n
+let held_level = 1e30
+meas tran held_level find v(vctrl_preset) at=600n
+if preset_level > 1e29 or held_level > 1e29
+  echo "error: measure of the preset failed"
+  quit 1
+end
 let preset_error_mv = (preset_level-0.6)*1000
+let drift_mv = (held_level-preset_level)*1000
 echo "preset_vctrl_v = $&preset_level"
 echo "preset_error_mv = $&preset_error_mv"
-let held_level = -1
-meas tran held_level find v(vctrl_preset) at=600n
-let drift_mv = (held_level-preset_level)*1000
 echo "release_drift_mv = $&drift_mv"
 .endc
 .end

@@ -18,7 +18,9 @@ F_REF = 500e6
 T_REF = 1 / F_REF
 M = 6
 T_OUT = T_REF / M
-STEP = T_OUT / 200           # 200 steps per output cycle where jitter is measured
+# 50 steps an output period. The split bench's comparison at typical (design notes, Loop bench) gave the same jitter,
+# spur and power as 200 steps for less than half the CPU.
+STEP = T_OUT / 50
 WINDOW_CYCLES = 10
 # Operating-point attempts in a fixed order: the top cell's tuning deck converges with some of them at some codes.
 LADDER = ["gmin=1e-10 klu", "gmin=1e-10 klu rshunt=1e8", "gmin=1e-10", "gmin=1e-10 rshunt=1e8"]

@@ -7,7 +7,9 @@ PTAT bias bench: thresholds, swing reference and currents over temperature and s
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Viout iout 0 0.9
-Vicp icp 0 0.6
+* The pump's reference diode loads icp.
+Vicp icp icpd 0
+XMicp icpd icpd 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=2
 Xbias iout icp vmid vlo vhi swref vcc vdd 0 ptat_bias
 
 * START-UP COPY
@@ -15,16 +17,35 @@ Xbias iout icp vmid vlo vhi swref vcc vdd 0 ptat_bias
 Vccs vccs 0 dc {vcc} pwl(0 0 1u {vcc})
 Vdds vdds 0 dc {vdd} pwl(0 0 1u {vdd})
 Vious ious 0 0.9
-Vicps icps 0 0.6
+Vicps icps icpsd 0
+XMicps icpsd icpsd 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=2
 Xstart ious icps vmids vlos vhis swrefs vccs vdds 0 ptat_bias
 
 .control
 set num_threads=1
 option method=trap
 
+* CORNER
+op
+let icp_ua = i(vicp)*1e6
+let iout_ua = i(viout)*1e6
+echo "icp_ua = $&icp_ua"
+echo "iout_ua = $&iout_ua"
+if icp_ua < 1 or iout_ua < 1
+  echo "error: the bias gives $&iout_ua uA and $&icp_ua uA"
+  quit 1
+end
+
 * TEMPERATURE
 foreach t -40 27 125
   set temp = $t
+  set tag = room
+  if $t < 0
+    set tag = cold
+  end
+  if $t > 100
+    set tag = hot
+  end
   op
   let vmid_v = v(vmid)
   let vlo_v = v(vlo)
@@ -33,13 +54,13 @@ foreach t -40 27 125
   let iout_ua = i(viout)*1e6
   let icp_ua = i(vicp)*1e6
   let vce_core = v(xbias.c2) - v(xbias.e2)
-  echo "vmid_t$t = $&vmid_v"
-  echo "vlo_t$t = $&vlo_v"
-  echo "vhi_t$t = $&vhi_v"
-  echo "vsw_t$t = $&vsw_v"
-  echo "iout_ua_t$t = $&iout_ua"
-  echo "icp_ua_t$t = $&icp_ua"
-  echo "vce_core_t$t = $&vce_core"
+  echo "vmid_{$tag}_v = $&vmid_v"
+  echo "vlo_{$tag}_v = $&vlo_v"
+  echo "vhi_{$tag}_v = $&vhi_v"
+  echo "vsw_{$tag}_v = $&vsw_v"
+  echo "iout_{$tag}_ua = $&iout_ua"
+  echo "icp_{$tag}_ua = $&icp_ua"
+  echo "vce_core_{$tag}_v = $&vce_core"
 end
 
 * SUPPLY SENSITIVITY AT 27 C
@@ -75,6 +96,10 @@ alter vcc dc={vcc}
 tran 10n 5u uic
 meas tran iout_start find i(vious) at=5u
 meas tran t_start when i(vious)=9e-6 rise=1
+if iout_start < 9e-6 or t_start > 5e-6
+  echo "error: the core did not start"
+  quit 1
+end
 let iout_start_ua = iout_start*1e6
 let t_start_us = t_start*1e6
 echo "iout_start_ua = $&iout_start_ua"

@@ -74,13 +74,14 @@ tran 1p 9.5n
 let inj_diff = v(inj_p)-v(inj_n)
 let a_diff = v(a_p)-v(a_n)
 let b_diff = v(b_p)-v(b_n)
-let vce_upper = v(xgate.node_n)-v(xgate.com_1)
-let vce_lower = v(xgate.com_2)-v(xgate.com_0)
-let vce_tail = v(xgate.com_0)-v(xgate.emit)
+* DEVICE RULES (emitter-coupled NOR: inputs and force on node_p, reference on node_n, cascode, tail unit)
+let vce_upper = max(v(xgate.node_p),v(xgate.node_n))-v(xgate.com)
+let vce_lower = v(xgate.com)-v(xgate.tail_c)
+let vce_tail = v(xgate.tail_c)-v(xgate.emit)
 let vce_follow = vcc-v(inj_p)
-let vce_force = vcc-v(xgate.shift_n)
-let vbc_upper = v(a_p)-v(xgate.node_n)
-let vbc_lower = max(v(xgate.shift_p)-v(xgate.com_1),v(xgate.shift_n)-v(xgate.com_2))
+let vce_force = vcc-v(xgate.cas_base)
+let vbc_upper = max(max(v(a_n),v(b_n))-v(xgate.node_p),v(xgate.mid)-v(xgate.node_n))
+let vbc_lower = v(xgate.cas_base)-v(xgate.com)
 
 * MEASURES
 let off_p = -1

@@ -22,22 +22,31 @@ Xdn_latch_idle dn_idle dn_reset dn_active vdd gnd sg13g2_nand2_2
 
 * PUMP
 * The source feeds vctrl all the time and the up sink takes it back unless up is active, so up gives +I and down -I.
-* Sources are four replica units of 25 uA at low overdrive for 0.29 V of headroom at vctrl 0.85 V and vdd 1.14 V.
+* Sources are four units of 25 uA at low overdrive for 0.29 V of headroom at vctrl 0.85 V and vdd 1.14 V.
+* While a pair changes over, both of its switches conduct and share the tail by their drain voltages. Two switch
+* units instead of four double the switch drop, which halves the charge that a dummy node away from vctrl moves.
 Xsource vctrl vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 m=4
 Xup_sink up_tail ibias gnd gnd sg13_lv_nmos w=8u l=2u ng=1 m=20 ; 100 uA
-Xup_idle vctrl up_idle up_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=4 ; four replica switch units
-Xup_active dummy up_active up_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=4
+Xup_idle vctrl up_idle up_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=2 ; two replica switch units
+Xup_active dummy up_active up_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 Xdn_sink dn_tail ibias gnd gnd sg13_lv_nmos w=8u l=2u ng=1 m=20 ; 100 uA
-Xdn_idle dummy dn_idle dn_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=4
-Xdn_active vctrl dn_active dn_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=4
+Xdn_idle dummy dn_idle dn_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+Xdn_active vctrl dn_active dn_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 * balances the idle down current in the dummy node
 Xdummy_source dummy vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 m=4
 
+* DUMMY NODE
+* The dummy node settles where its source and sink balance, which the replica puts at vctrl within the amplifier's
+* offset. A follower held it before, but its own offset of up to 13 mV, through the switch overlap, moved 15 ps of
+* charge a cycle at vctrl 0.35 V. Without it the node gives way to an up/down width difference, which lowers the
+* pump's gain at zero skew to about a third at vctrl 0.35 V and leaves it near one above 0.6 V.
+Xdb_cap dummy gnd cap_cmim w=18u l=18u ; 0.49 pF holds the dummy node between kicks
+
 * REPLICA BRANCH
-* one quarter of the idle pump, built of the same unit devices so narrow-width effects cancel
-Xrep_source replica vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1
-Xrep_switch replica vdd rep_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1
-Xrep_sink rep_tail ibias gnd gnd sg13_lv_nmos w=8u l=2u ng=1 m=5 ; 25 uA
+* one half of the idle pump, built of the same unit devices so narrow-width effects cancel
+Xrep_source replica vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 m=2
+Xrep_switch replica vdd rep_tail gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; one unit at the pump switches' density
+Xrep_sink rep_tail ibias gnd gnd sg13_lv_nmos w=8u l=2u ng=1 m=10 ; 50 uA
 
 * REPLICA REFERENCE
 * The replica amplifier sees vctrl through a 0.2 us low-pass. If the replica tracked vctrl within the DLL band, the
@@ -73,20 +82,6 @@ Xra_out_f vbp ra_f vdd vdd sg13_lv_pmos w=1.6u l=2u ng=1
 Xra_out_c vbp ra_c gnd gnd sg13_lv_nmos w=0.4u l=1u ng=1
 Xra_out_e vbp ra_e gnd gnd sg13_lv_nmos w=0.4u l=1u ng=1
 Xra_comp vbp replica cap_cmim w=12.5u l=12.5u ; 0.24 pF
-
-* DUMMY NODE FOLLOWER
-* holds the steered-off current at vctrl so the tails never jump when the switches change over
-Xdb_ntail db_nt ibias gnd gnd sg13_lv_nmos w=8u l=2u ng=1 m=4 ; 20 uA to follow the switching kicks
-Xdb_n1 db_nd vctrl db_nt gnd sg13_lv_nmos w=4u l=0.5u ng=1 m=2
-Xdb_n2 dummy dummy db_nt gnd sg13_lv_nmos w=4u l=0.5u ng=1 m=2
-Xdb_nload1 db_nd db_nd vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
-Xdb_nload2 dummy db_nd vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
-Xdb_ptail db_pt pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=2
-Xdb_p1 db_pd vctrl db_pt vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2
-Xdb_p2 dummy dummy db_pt vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=2
-Xdb_pload1 db_pd db_pd gnd gnd sg13_lv_nmos w=2u l=1u ng=1 m=2
-Xdb_pload2 dummy db_pd gnd gnd sg13_lv_nmos w=2u l=1u ng=1 m=2
-Xdb_cap dummy gnd cap_cmim w=18u l=18u ; 0.49 pF holds the dummy node between kicks
 
 * PRESET BUFFER
 * 40 uA tails, so it can hold vctrl against the pump while the sources settle

@@ -17,10 +17,13 @@ XQsig_p out_n in_p emit gnd npn13G2 Nx=1
 XQsig_n out_p in_n emit gnd npn13G2 Nx=1
 
 * INJECTION PAIR
-* The active half has its base at vcc and pulls on out_n. The idle half sits on out_p with base tied to emitter,
-* so both outputs carry the same collector load.
+* The active half has its base at vcc and pulls on out_n. The idle half sits on out_p with base and emitter at vcc,
+* so out_p sees the same collector-base junction to vcc as out_n whatever the inject node does. With its base and
+* emitter on the floating inject node, out_p's load followed that node, which each pulse pulls down by 0.3 V: the
+* injected ring then ran 0.3 % slower between pulses than free-running (design notes, Injection pattern). Both
+* halves now have the collector-base junction forward by the swing, at most 0.40 V at 125 C.
 XQinj_on out_n vcc inject gnd npn13G2 Nx=1
-XQinj_off out_p inject inject gnd npn13G2 Nx=1
+XQinj_off out_p vcc vcc gnd npn13G2 Nx=1
 
 * STEERING
 * inj_p and inj_n are complementary, so one side always conducts. The inj_p side splits share:(1-share) between

@@ -10,6 +10,10 @@ Xref_delay ref_d ref vdd gnd sg13g2_dlygate4sd3_1
 Xfb_delay fb_d fb vdd gnd sg13g2_dlygate4sd3_1
 Xsync1 en_1 en_1_n ref_b en en vdd gnd sg13g2_dfrbp_1
 Xsync2 en_s en_s_n ref_b en_1 en vdd gnd sg13g2_dfrbp_1
+* Two idle flops load fb_b as the retiming flops load ref_b. Without them the ref inverter's heavier load leaves up
+* 1.4 ps wider than dn at zero skew (vdd 1.14 V).
+Xfb_load1 fb_load1 fb_load1_n fb_b vdd vdd vdd gnd sg13g2_dfrbp_1
+Xfb_load2 fb_load2 fb_load2_n fb_b vdd vdd vdd gnd sg13g2_dfrbp_1
 
 * PHASE FLOPS
 Xflop_up q_up q_up_n ref_d vdd reset_n vdd gnd sg13g2_dfrbp_1

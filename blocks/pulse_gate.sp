@@ -1,37 +1,44 @@
 .subckt pulse_gate a_p a_n b_p b_n en out_p out_n tail load vcc vdd gnd
 
+* The pulse is high while a_n and b_n are both low (reference high, its copy three cells later still low). It is an
+* emitter-coupled NOR of single-ended inputs against their own mid level: the start (a_n falling) and the end (b_n
+* rising) pass through the same devices, so the pulse is as wide as the three-cell delay. The first version stacked
+* a over a level-shifted b: the shift made the pulse 10 ps too wide, and its off state glitched by 80 mV at each
+* reference edge, which pulled the ring even with injection disabled (design notes, Injection pattern).
+
 * LOADS
 XMload_p node_p load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 ; same triode load as the delay cell, so the swing follows the replica
 XMload_n node_n load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2
 
-* UPPER LEVEL (a)
-XQa1 node_n a_p com_1 gnd npn13G2 Nx=1 ; active pair, minimum device as in the delay cell
-XQa2 node_p a_n com_1 gnd npn13G2 Nx=1
-XQa3 node_p a_p com_2 gnd npn13G2 Nx=1 ; twin pair, both collectors on node_p, keeps the b_n branch below 1.4 V VCE and the a load symmetric
-XQa4 node_p a_n com_2 gnd npn13G2 Nx=1
+* NOR
+* Any input above the mid level takes the tail to node_p (pulse off). When a and b hand over the current between
+* them (the reference's falling edge and three cells after it) node_p keeps the whole tail, so nothing moves.
+XQa node_p a_n com gnd npn13G2 Nx=1 ; minimum device, the input load of a delay cell
+XQb node_p b_n com gnd npn13G2 Nx=1
+XQforce node_p force_base com gnd npn13G2 Nx=1
+XQref node_n mid com gnd npn13G2 Nx=1
+* The unused input sides carry the same base as a_n and b_n, with base tied to emitter so they never conduct.
+XQa_dummy vcc a_p a_p gnd npn13G2 Nx=1
+XQb_dummy vcc b_p b_p gnd npn13G2 Nx=1
 
-* LOWER LEVEL (b shifted)
-XQb1 com_1 shift_p com_0 gnd npn13G2 Nx=1
-XQb2 com_2 shift_n com_0 gnd npn13G2 Nx=1
+* MID LEVEL
+* The mean of both input pairs, vcc less half the swing; the cap holds it through the edges.
+XRmid_ap a_p mid gnd rppd w=0.5u l=360u ; about 200 kOhm each, 1.5 uA of input load at full swing
+XRmid_an a_n mid gnd rppd w=0.5u l=360u
+XRmid_bp b_p mid gnd rppd w=0.5u l=360u
+XRmid_bn b_n mid gnd rppd w=0.5u l=360u
+XCmid mid vcc cap_cmim w=10u l=10u
 
-* TAIL
-XQtail com_0 tail emit gnd npn13G2 Nx=1 ; one tail unit
+* CASCODE AND TAIL
+* The cascode keeps the tail unit's VCE near 0.8 V and its own under 1 V at the fast corner (BVCEO 1.4 V).
+XQcas com cas_base tail_c gnd npn13G2 Nx=1
+XQcas_bias vcc vcc cas_base gnd npn13G2 Nx=1
+XRcas_bias cas_base gnd gnd rppd w=0.5u l=90u ; about 30 uA
+XQtail tail_c tail emit gnd npn13G2 Nx=1 ; one tail unit
 XRtail emit gnd gnd rppd w=1u l=3.6u
 
-* B LEVEL SHIFT
-* One V_BE plus 0.15 V, so that the force device below wins against b_p by 0.15 V.
-XQshift_p vcc b_p drop_p gnd npn13G2 Nx=1
-XRdrop_p drop_p shift_p gnd rppd w=1u l=6.5u ; 0.15 V at 85 uA
-XCdrop_p drop_p shift_p cap_cmim w=5u l=5u ; bypass, the drop alone adds 20 ps to the b path
-XRsink_p shift_p gnd gnd rppd w=1u l=60u ; 85 uA at 1.5 V
-XQshift_n vcc b_n drop_n gnd npn13G2 Nx=1
-XRdrop_n drop_n shift_n gnd rppd w=1u l=6.5u
-XCdrop_n drop_n shift_n cap_cmim w=5u l=5u
-XRsink_n shift_n gnd gnd rppd w=1u l=60u
-
 * DISABLE
-* en low lets force_base rise to vcc, so shift_n sits one V_BE below vcc and the whole tail goes to node_p.
-XQforce vcc force_base shift_n gnd npn13G2 Nx=1
+* en low lets force_base rise to vcc, above both inputs, so the whole tail stays on node_p (pulse off).
 XRforce_top vcc force_base gnd rppd w=1u l=77u ; 20 kOhm, pulls force_base 1.0 V down with en high
 XRforce_bottom force_base force_foot gnd rppd w=1u l=106u ; 27.5 kOhm, sets the 40:60 divider with the switch
 XMforce force_foot en gnd gnd sg13_hv_nmos w=2u l=0.45u

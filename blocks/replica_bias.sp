@@ -31,14 +31,16 @@ XMshift_ref ref ref_n gnd gnd sg13_hv_nmos w=2u l=2u
 * FIRST STAGE
 XMin_ref mirror ref source gnd sg13_hv_nmos w=4u l=1u
 XMin_fb first fb source gnd sg13_hv_nmos w=4u l=1u
-XMtail source ref_n gnd gnd sg13_hv_nmos w=2u l=2u m=2
-XMmirror_d mirror mirror vcc vcc sg13_hv_pmos w=4u l=1u
-XMmirror first mirror vcc vcc sg13_hv_pmos w=4u l=1u
+XMtail source ref_n gnd gnd sg13_hv_nmos w=2u l=2u m=4
+XMmirror_d mirror mirror vcc vcc sg13_hv_pmos w=4u l=1u m=2
+XMmirror first mirror vcc vcc sg13_hv_pmos w=4u l=1u m=2
 
 * OUTPUT STAGE
-* Four times the mirror's current density match, so the first stage has no systematic offset.
-XMout load first vcc vcc sg13_hv_pmos w=4u l=1u m=4
-XMsink load ref_n gnd gnd sg13_hv_nmos w=2u l=2u m=4
+* Eight times the mirror's current at the mirror's current density, so the first stage has no systematic offset.
+* The output carries 16 units to keep its pole above the loop's crossing with the VCDL's 90 load gates. With 4 units
+* the load gate took 18 ns, with 23 % overshoot, to follow a vctrl step, and the DLL saw that as a pole at 9 MHz.
+XMout load first vcc vcc sg13_hv_pmos w=4u l=1u m=16
+XMsink load ref_n gnd gnd sg13_hv_nmos w=2u l=2u m=16
 
 * COMPENSATION
 XCc comp first cap_cmim w=12u l=12u

@@ -1,4 +1,4 @@
-.subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line vcc vdd gnd k_ring=0.63 trim_step=0.0032
+.subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line vcc vdd gnd k_ring=0.634 trim_step=0.0037
 
 * INPUT MIRROR
 XMin iin iin gnd gnd sg13_hv_nmos w=16u l=4u
@@ -6,69 +6,104 @@ XMnb pb iin gnd gnd sg13_hv_nmos w=16u l=4u
 XMpb pb pb vcc vcc sg13_hv_pmos w=20u l=4u
 
 * 0.6 V REFERENCE
-* Small copy of the bandgap in ptat_bias, divided down to the centre of vctrl.
+* Small copy of the bandgap in ptat_bias, divided down to the centre of vctrl and to 0.3 V.
 XMpr vr pb vcc vcc sg13_hv_pmos w=20u l=4u m=2
 XRr vr xr gnd rppd w=1u l=62u
 XQr xr xr gnd gnd npn13G2 Nx=1 m=2
 XRv1 vr v0 gnd rppd w=1u l=288.4u
-XRv2 v0 gnd gnd rppd w=1u l=480.7u
+XRv2 v0 v1 gnd rppd w=1u l=240.35u
+XRv3 v1 gnd gnd rppd w=1u l=240.35u
+XCv0 v0 gnd cap_cmim w=20u l=20u
+
+* ZERO-TC CURRENT
+* A copy of the vctrl pair with v0 and v1 on its gates gives Iz = 2 (v0 - v1)/(Rq + 2/gm) as the difference of its
+* drain currents. Mirrors take the difference, because an amplifier holding v0 across a resistor kept the operating
+* point of the tuning decks from converging.
+XMqt1 qa pb vcc vcc sg13_hv_pmos w=20u l=4u m=4
+XMqt2 qb pb vcc vcc sg13_hv_pmos w=20u l=4u m=4
+XRq qa qb gnd rppd w=0.5u l=14.8u
+XMq1 qz v1 qa qa sg13_hv_pmos w=80u l=0.5u
+XMq2 qn v0 qb qb sg13_hv_pmos w=80u l=0.5u
+XMqn qn qn gnd gnd sg13_hv_nmos w=8u l=2u
+XMqm qz qn gnd gnd sg13_hv_nmos w=8u l=2u
+XMqz qz qz gnd gnd sg13_hv_nmos w=8u l=2u
+XMzo zp qz gnd gnd sg13_hv_nmos w=8u l=2u
+XMzp zp zp vcc vcc sg13_hv_pmos w=40u l=1u
 
 * VCTRL TO CURRENT
-* Degenerated PMOS pair: iu = I_u + (vctrl - v0)/(Rd + 2/gm), so 0.6 I_u per volt at 27 C.
-* The relative slope falls as 1/T, because I_u is PTAT and Rd is not.
-XMs1 sa pb vcc vcc sg13_hv_pmos w=20u l=4u
-XMs2 sb pb vcc vcc sg13_hv_pmos w=20u l=4u
-XRd sa sb gnd rppd w=1u l=545u
-XMa gnd vctrl sa sa sg13_hv_pmos w=20u l=1u   ; gate only, vctrl sees no DC load
-XMb nu v0 sb sb sg13_hv_pmos w=20u l=1u
+* The drains carry Iz -+ (vctrl - v0)/(Rd + 2/gm). Rd and Rq are the same rppd, so the fine slope depends on their
+* ratio and on v0 - v1, not on I_u.
+XMs1 sa zp vcc vcc sg13_hv_pmos w=40u l=1u
+XMs2 sb zp vcc vcc sg13_hv_pmos w=40u l=1u
+XRd sa sb gnd rppd w=0.5u l=55u
+XMa da vctrl sa sa sg13_hv_pmos w=80u l=0.5u   ; gate only, vctrl sees no DC load
+XMb db v0 sb sb sg13_hv_pmos w=80u l=0.5u
+
+* GAIN CELL
+* The diodes hung from vcc take the two drain currents and the output pair on 2 I_u splits in their ratio, so po
+* carries I_u (1 + (vctrl - v0)/(Iz (Rd + 2/gm))) at any temperature.
+XMda da da gnd gnd sg13_hv_nmos w=16u l=1u
+XMdb db db gnd gnd sg13_hv_nmos w=16u l=1u
+XMga ga da gnd gnd sg13_hv_nmos w=16u l=1u
+XMgb gb db gnd gnd sg13_hv_nmos w=16u l=1u
+XQga vcc vcc ga gnd npn13G2 Nx=1
+XQgb vcc vcc gb gnd npn13G2 Nx=1
+XQo po ga ge gnd npn13G2 Nx=1
+XQx px gb ge gnd npn13G2 Nx=1
+XMge ge iin gnd gnd sg13_hv_nmos w=16u l=4u m=2
+XMpo po po vcc vcc sg13_hv_pmos w=4u l=0.5u
+XMpx px px vcc vcc sg13_hv_pmos w=4u l=0.5u
+XMpn nu po vcc vcc sg13_hv_pmos w=3.69u l=0.5u m=4
 
 * BAND DAC
 * Every unit has its own series switch, and the diode an always-on one, so Ron scales with the unit.
-XMnu nu nu su gnd sg13_hv_nmos w=4.31u l=4u m=4
-XSnu su vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
-XMb10 p1 nu s10 gnd sg13_hv_nmos w=4u l=4u m=10
+* Channels from here to the line drivers are short and carry 40 to 300 uA, so that every pole of the vctrl path
+* stays above 100 MHz. Long mirrors at 10 uA gave the first DAC a 55 ns step response, under the DLL bandwidth.
+XMnu nu nu su gnd sg13_hv_nmos w=1u l=1u m=5
+XSnu su vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=5
+XMb10 p1 nu s10 gnd sg13_hv_nmos w=1u l=1u m=10
 XSb10 s10 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=10
-XMb0 p1 nu sb0 gnd sg13_hv_nmos w=4u l=4u m=1
+XMb0 p1 nu sb0 gnd sg13_hv_nmos w=1u l=1u m=1
 XSb0 sb0 band0 gnd gnd sg13_lv_nmos w=4u l=0.13u m=1
-XMb1 p1 nu sb1 gnd sg13_hv_nmos w=4u l=4u m=2
+XMb1 p1 nu sb1 gnd sg13_hv_nmos w=1u l=1u m=2
 XSb1 sb1 band1 gnd gnd sg13_lv_nmos w=4u l=0.13u m=2
-XMb2 p1 nu sb2 gnd sg13_hv_nmos w=4u l=4u m=4
+XMb2 p1 nu sb2 gnd sg13_hv_nmos w=1u l=1u m=4
 XSb2 sb2 band2 gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
-XMb3 p1 nu sb3 gnd sg13_hv_nmos w=4u l=4u m=8
+XMb3 p1 nu sb3 gnd sg13_hv_nmos w=1u l=1u m=8
 XSb3 sb3 band3 gnd gnd sg13_lv_nmos w=4u l=0.13u m=8
-XMp1 p1 p1 vcc vcc sg13_hv_pmos w=100u l=2u
+XMp1 p1 p1 vcc vcc sg13_hv_pmos w=50u l=0.5u
 
 * SPLIT INTO THE TWO PATHS
 * The tail and ring paths are built alike, so their ratio depends on the trim widths only.
-XMpt tn p1 vcc vcc sg13_hv_pmos w=100u l=2u
-XMpr2 rn p1 vcc vcc sg13_hv_pmos w=100u l=2u
+XMpt tn p1 vcc vcc sg13_hv_pmos w=50u l=0.5u
+XMpr2 rn p1 vcc vcc sg13_hv_pmos w=50u l=0.5u
 
 * TAIL PATH
-XMtn tn tn stn gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=4u ng={floor(1/(k_ring*trim_step)+0.5)}
+XMtn tn tn stn gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
 XStn stn vdd gnd gnd sg13_lv_nmos w={1u/(k_ring*trim_step)} l=0.13u ng={floor(1/(k_ring*trim_step)+0.5)}
-XMto p2 tn sto gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=4u ng={floor(1/(k_ring*trim_step)+0.5)}
+XMto p2 tn sto gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
 XSto sto vdd gnd gnd sg13_lv_nmos w={1u/(k_ring*trim_step)} l=0.13u ng={floor(1/(k_ring*trim_step)+0.5)}
-XMp2 p2 p2 vcc vcc sg13_hv_pmos w=100u l=2u
-XMp2o xt p2 vcc vcc sg13_hv_pmos w=100u l=2u m=4
+XMp2 p2 p2 vcc vcc sg13_hv_pmos w=70u l=0.7u m=4
+XMp2o xt p2 vcc vcc sg13_hv_pmos w=70u l=0.7u m=4
 
 * RING PATH
 * Trim LSB is one 1 um finger, and the wide devices are made of 1 um fingers too so that narrow-width effects cancel.
-XMrn rn rn srn gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=4u ng={floor(1/(k_ring*trim_step)+0.5)}
+XMrn rn rn srn gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
 XSrn srn vdd gnd gnd sg13_lv_nmos w={1u/(k_ring*trim_step)} l=0.13u ng={floor(1/(k_ring*trim_step)+0.5)}
-XMrf p3 rn srf gnd sg13_hv_nmos w={1u*(1-16*trim_step)/trim_step} l=4u ng={floor((1-16*trim_step)/trim_step+0.5)}
+XMrf p3 rn srf gnd sg13_hv_nmos w={1u*(1-16*trim_step)/trim_step} l=1u ng={floor((1-16*trim_step)/trim_step+0.5)}
 XSrf srf vdd gnd gnd sg13_lv_nmos w={1u*(1-16*trim_step)/trim_step} l=0.13u ng={floor((1-16*trim_step)/trim_step+0.5)}
-XMt0 p3 rn st0 gnd sg13_hv_nmos w=1u l=4u
+XMt0 p3 rn st0 gnd sg13_hv_nmos w=1u l=1u
 XSt0 st0 trim0 gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMt1 p3 rn st1 gnd sg13_hv_nmos w=1u l=4u m=2
+XMt1 p3 rn st1 gnd sg13_hv_nmos w=1u l=1u m=2
 XSt1 st1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u m=2
-XMt2 p3 rn st2 gnd sg13_hv_nmos w=1u l=4u m=4
+XMt2 p3 rn st2 gnd sg13_hv_nmos w=1u l=1u m=4
 XSt2 st2 trim2 gnd gnd sg13_lv_nmos w=1u l=0.13u m=4
-XMt3 p3 rn st3 gnd sg13_hv_nmos w=1u l=4u m=8
+XMt3 p3 rn st3 gnd sg13_hv_nmos w=1u l=1u m=8
 XSt3 st3 trim3 gnd gnd sg13_lv_nmos w=1u l=0.13u m=8
-XMt4 p3 rn st4 gnd sg13_hv_nmos w=1u l=4u m=16
+XMt4 p3 rn st4 gnd sg13_hv_nmos w=1u l=1u m=16
 XSt4 st4 trim4 gnd gnd sg13_lv_nmos w=1u l=0.13u m=16
-XMp3 p3 p3 vcc vcc sg13_hv_pmos w=100u l=2u
-XMp3o xr2 p3 vcc vcc sg13_hv_pmos w=100u l=2u m=4
+XMp3 p3 p3 vcc vcc sg13_hv_pmos w={70u*k_ring} l=0.7u m=4
+XMp3o xr2 p3 vcc vcc sg13_hv_pmos w={70u*k_ring} l=0.7u m=4
 
 * AUX PATH
 XMna p4 iin gnd gnd sg13_hv_nmos w=16u l=4u m=5
@@ -79,17 +114,17 @@ XMp4o xa p4 vcc vcc sg13_hv_pmos w=100u l=2u m=4
 * Reference tail unit with an NMOS beta helper. Mc drops one VGS so the unit's Vce stays near VBE (BVCEO 1.4 V).
 XQt ct tail_line et gnd npn13G2 Nx=1
 XRt et gnd gnd rppd w=1u l=3.6u
-XMct xt xt ct gnd sg13_hv_nmos w=100u l=0.5u
-XMft vcc xt tail_line gnd sg13_hv_nmos w=100u l=0.5u
-XMbt tail_line iin gnd gnd sg13_hv_nmos w=16u l=4u m=5
-XCt xt gnd cap_cmim w=36u l=36u                  ; dominant pole of the line loop
+XMct xt xt ct gnd sg13_hv_nmos w=200u l=0.5u
+XMft vcc xt tail_line gnd sg13_hv_nmos w=200u l=0.5u
+XMbt tail_line iin gnd gnd sg13_hv_nmos w=16u l=4u m=10
+XCt xt gnd cap_cmim w=14u l=14u                  ; dominant pole of the line loop
 
 XQg cg ring_line eg gnd npn13G2 Nx=1
 XRg eg gnd gnd rppd w=1u l=3.6u
-XMcg xr2 xr2 cg gnd sg13_hv_nmos w=100u l=0.5u
-XMfg vcc xr2 ring_line gnd sg13_hv_nmos w=100u l=0.5u
-XMbg ring_line iin gnd gnd sg13_hv_nmos w=16u l=4u m=5
-XCg xr2 gnd cap_cmim w=36u l=36u
+XMcg xr2 xr2 cg gnd sg13_hv_nmos w=200u l=0.5u
+XMfg vcc xr2 ring_line gnd sg13_hv_nmos w=200u l=0.5u
+XMbg ring_line iin gnd gnd sg13_hv_nmos w=16u l=4u m=10
+XCg xr2 gnd cap_cmim w=14u l=14u
 
 XQa ca aux_line ea gnd npn13G2 Nx=1
 XRa ea gnd gnd rppd w=1u l=3.6u

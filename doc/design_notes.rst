@@ -575,3 +575,573 @@ reset, with both clocks running, with mon stopped and with clk stopped.
 - The fault ``tests/faults/truncating_band_search.patch`` drops the half-step term of the band limits, so the band
   search truncates. On a copy the logic bench then misses the normal calibration at typical and 2.5 GHz (band 2
   against the nearest 3) and the half-step cases, and the row ``logic_calibration`` fails.
+
+Injection pattern
+-----------------
+
+The ring bench (``benches/ring_pattern.py``) puts the free-running ring within 0.05 % of 3.0 GHz and the pulse
+generator's line at the locked DLL point (55.6 ps a cell), then measures the output edges of two locked reference
+cycles at ε = 0. On the first transistor blocks it reproduced review finding L10: a pulse 10.2 ps wide of T_out/2, a
+15.7 ps pattern, and a short period near the reference's falling edge. Three causes were found.
+
+1. The pulse gate's disabled output moved the steering inputs by 78 mV at every reference edge. Through the steering
+   devices' capacitances this kicked stage 0 even with injection off, and the free-running ring wandered by ±0.3 %.
+   The gate is now an emitter-coupled NOR of ``a_n``, ``b_n`` and the disable device against a mid level. When the
+   two inputs hand the current over at the reference's falling edge, node_p keeps the whole tail, so about 20 mV is
+   left.
+2. The idle injection device hung on the floating inject node, which each pulse pulls down by 0.3 V, so out_p's
+   capacitance changed with it. Between pulses the injected ring ran 0.3 % slower than free-running (334.3 ps
+   against 333.3 ps). Its base and emitter now sit at vcc, and the ring runs at 333.4 ps between pulses. At typical
+   the VCDL cell then needs 160.8 µA for 55.6 ps instead of 159.4 µA.
+3. The injection itself pulls the edge, and this remains. With an ideal pulse exactly T_out/2 wide both pulse edges
+   meet stage 0's input transitions at ε = 0. The start advances the rising edge and the end holds back the falling
+   edge, which leaves the rising edge about 7 ps early.
+
+Sweeps at typical and ε = 0, with the ring searched again for every point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Share
+     - Pulse edges
+     - Pattern
+     - Spur
+   * - ideal, T_out/2 + 10 ps
+     - 0.5
+     - 80 ps
+     - 11.1 ps
+     -
+   * - ideal, exact
+     - 0.5
+     - 80 ps
+     - 9.6 ps
+     - −32.4 dBc
+   * - ideal, exact
+     - 0.5
+     - 30 ps
+     - 5.8 ps
+     - −36.9 dBc
+   * - ideal, exact
+     - 0.25 (fractional device ratio, exploration only)
+     - 80 ps
+     - 5.5 ps
+     - −36.5 dBc
+   * - NOR gate, 1.2 ps short
+     - 0.25
+     -
+     - 5.6 ps
+     - −34.1 dBc
+   * - NOR gate, 18 ps short
+     - 0.5
+     -
+     - 3.4 ps
+     - −39.4 dBc
+   * - ideal, T_out/2 − 25 ps
+     - 0.5
+     - 80 ps
+     - 0.75 ps
+     - −48.0 dBc
+
+A pulse that sits inside stage 0's high half-period, short by about the transition time, leaves the ring alone at
+ε = 0 and corrects it only when it drifts. The pulse rule of T_out/2 within 2 ps therefore cannot meet the pattern
+budget with this cell. The change to a pulse of 2.5 cell delays was reviewed (``doc/design_review.rst``, C1 to C4)
+and is not applied yet.
+
+The bench with the NOR gate, run on the tail DAC and bias of the first loop (``python3 benches/ring_pattern.py
+--corner C`` with that leaf netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Pulse width error
+     - −2.78 ps
+     - −1.90 ps
+     - −23.36 ps
+   * - Pattern
+     - 7.90 ps
+     - 8.17 ps
+     - 1.97 ps
+   * - Pattern spur
+     - −32.5 dBc
+     - −31.9 dBc
+     - −41.9 dBc
+   * - Output periods of one cycle
+     - 339.1, 335.3, 333.2, 333.3, 333.0, 326.3 ps
+     - 338.8, 335.4, 333.6, 333.6, 333.3, 325.5 ps
+     - 333.0, 334.6, 333.4, 333.6, 333.3, 332.0 ps
+   * - Simulator CPU
+     - 198 s
+     - 186 s
+     - 179 s
+
+Three attempts at a pulse width that holds at every corner failed. The NOR measures single-ended crossings against a
+mid level, so its width follows the input edge shapes. Lowering the mid resistors from 200 to 40 kΩ (the
+reference's base current pulled mid 37 mV low at fast) moved typical to 18 ps short and left fast at 23 ps short.
+A tap dummy on the third cell's output gave 4.6 ps long at typical and 15.4 ps short at fast. Two tail units with half
+the load resistance made no faster edges (8.6 ps pattern). A differential gate whose start and end pass through
+matched paths is the next step.
+
+- A maximum step of T_out/50 made the simulated free-running ring 0.12 % slow in this bench, so it runs T_out/200.
+  Breakpoints that force fine steps only in the window cost 30 s a nanosecond against 8.8 s for a uniform step.
+- The fast corner converges only with ``rshunt=1e8``, which moves the cell delay by 1.4 % at typical, so the bench
+  keeps one solver setting for its tuning runs and its injection run.
+- The new gate forward-biases a collector-base junction by 0.476 V at the slow corner (``benches/pulse_gate.sp``),
+  over the 0.40 V rule. The junction is not found yet.
+
+Fine slope and pump current
+---------------------------
+
+The tail DAC now takes its fine slope from a zero-TC voltage over rppd. A copy of the vctrl pair with 0.6 V and
+0.3 V on its gates gives Iz = 2·(v0 − v1)/(Rq + 2/gm) as the difference of its drain currents. The vctrl pair runs on
+Iz, and a bipolar gain cell whose output pair carries 2·I_u splits that current in the ratio of the pair's drain
+currents. The output is I_u·(1 + (vctrl − v0)/(Iz·(Rd + 2/gm))), and since Rd and Rq are the same rppd the relative
+slope no longer follows 1/T. ``ptat_bias`` makes icp the same way from vmid and vlo, so the DLL bandwidth no longer
+follows I_u.
+
+``benches/tail_dac.sp`` gives a fine range in current of at least 15.8 % over 0.35 to 0.85 V at −40, 27 and 125 °C
+at every process corner, worst of bands 0, 7 and 15. The first loop's DAC gave 11.1 % at 125 °C. icp is 10.0, 9.0
+and 11.1 µA at typical, slow and fast, flat within 0.5 % over temperature, and the estimated DLL bandwidth is 4.3 to
+7.1 MHz over corners and temperatures. The trim step is 0.362 % of current (``trim_step`` 0.0037). The loop bench's
+block runs put it at 0.297, 0.291 and 0.303 % of ring frequency, and with ``k_ring`` 0.634 the codes found are 18, 21
+and 18. With ``k_ring`` 0.65 they were 9, 15 and 11. The DAC now takes 4.65 mW at typical (2.36 mW before), and band
+15 at vmid gives 234.7 µA (246.1 µA before).
+
+We met these failures on the way:
+
+- The first attempt held v0 across a resistor with an amplifier driving an NMOS follower. The amplifier's output
+  cannot rise more than a PMOS threshold above its input, while the follower needs a full VGS, so it sat at its
+  rail and Iz was 26 instead of 40 µA. Driving a PMOS diode from a grounded NMOS fixed the regulation.
+- With either amplifier loop, in the DAC or in the bias block, the tuning decks of the loop bench reached no
+  operating point. The pair-difference circuits use mirrors alone and converge.
+- A wide pair with its bulk on its source and a wide Rd put about 100 fF on the moving source. That made a zero
+  near 20 MHz and a 12 % overshoot on the line current. A 0.5 µm rppd, a smaller tail and a 40 µA Iz removed it.
+- At the slow corner band 15 lost 2 % of its fine range through the p2 mirror's short channel. A 70u/0.7u mirror and
+  a wider line follower raised the worst reach from 13.8 % to 16.2 %.
+
+vctrl to delay
+~~~~~~~~~~~~~~
+
+The first DAC's tail line current took 60 ns (typical, band 0) to reach 63 % of a vctrl step, under the 4.8 MHz DLL
+bandwidth (``benches/vctrl_step.sp`` on the old blocks). Its mirrors were 4 µm long and carried 10 to 40 µA. With
+short channels and 40 to 300 µA it takes 5.3 to 7.5 ns over corners, with seven stages of at most 1.5 ns each, under
+2 % overshoot and settled to 0.7 % of the static slope.
+
+A VCDL run at typical with a 10 mV step (band 6) showed that the delay does not follow the line current. The swing
+first rises with the current and the replica then brings it back, so the delay first moves the wrong way and then
+follows the replica's loop. The bench therefore carries 45 static cells and both replicas, and measures a cell's
+swing over its tail current. We gave the replica's output stage 16 units instead of 4 and doubled its first stage.
+The load gate then settles in 11.7 ns with 8 % overshoot instead of 17.6 ns and 23 % (typical, band 6), at the same
+level. The delay still takes 9 to 35 ns over corners and first moves 11 to 47 % of the step the wrong way, so the
+vctrl step rows stay open. An output stage of 32 units and a smaller compensation capacitor gave little more or rang.
+A faster replica loop, or a feedforward of the DAC's current change to the load gate, is the next step.
+
+Charge pump in lock
+-------------------
+
+The pump's net charge a cycle in lock is now read with up and dn from the real PFD at zero skew, so each pulse is as
+wide as the PFD's own reset overlap (463, 650 and 335 ps at typical, slow and fast). The runs are at vctrl 0.415, 0.61
+and 0.808 V, with a 5 ps step limit, and the result is given as time at the pump current. ``benches/charge_pump.sp``
+gives 1.71 ps (typical), 1.84 ps (slow) and 4.85 ps (fast, vctrl 0.415 V, vdd 1.26 V). The largest up/down mismatch
+at vdd 1.14 V is 0.250 %, 0.266 % and 0.306 %.
+
+- The first pulsed figures (0.49, −0.44 and 3.99 ps) were read with a 50 ps step limit, which puts the net charge
+  up to 5 ps off. A run with reltol 1e-4 and a 5 ps limit gave −0.69 ps where the 50 ps limit gave −4.96 ps.
+- Read this way, the first pump gave 15.9, 11.0 and 21.2 ps at vctrl 0.415 V (typical, slow, fast). The cause was
+  the dummy-node follower, whose offset ran from +6 mV at vctrl 0.35 V to −13 mV at 0.85 V. While a switch pair
+  changes over, both switches conduct in triode with tens of millivolts across them, so the tail splits by the drain
+  voltages. With an ideal dummy node the error fell from 14.7 ps to about 0.3 ps.
+- Longer follower loads and input pairs and four times its current each moved its offset by at most 1.5 mV. A
+  break-before-make latch for the switches gave +24 to +31 ps, because the sinks lose charge while both switches
+  are off. Two switch units instead of four halved the error.
+- The follower is therefore removed, the switches are two units and the replica is half the pump. The dummy node now
+  settles where its own source and sink balance. An up/down width difference then shifts it, which lowers the pump's
+  gain at zero skew to 0.34, 0.44 and 0.31 of nominal at vctrl 0.35 V (typical, slow, fast, vdd 1.14 V) and to 0.92
+  at 0.65 V.
+- Two idle flops on ``fb_b`` balance the load of the retiming flops on ``ref_b``. They take the PFD's up/dn width
+  difference at zero skew from 1.36 to 0.39 ps and ``pfd_offset_ps`` from 1.19 to 0.24 ps (``benches/pfd.sp``,
+  typical, 1.14 V).
+- What is left at the fast corner is the replica amplifier's offset of 1 to 5 mV, which leaves the idle source
+  0.17 % above the sinks at vctrl 0.415 V and vdd 1.26 V. Longer mirrors and mirrors of unit devices did not change
+  it. The pump needs at least about 10 µA into ibias (3.9 ps at 7 µA, 0.35 ps at 13 µA, typical, 0.415 V).
+
+
+Cell bench
+----------
+
+``benches/cell.py`` measures the delay cell through the real ``ptat_bias``, ``tail_dac`` and ``replica_bias`` at
+every band code and over vctrl 0.35 to 0.85 V, at the corner it is given. The VCDL line carries the 43 tail units and
+82 load gates of the top cell that are not in the bench, the aux line its 35 units, and the ring line exactly the
+ring's three cells and its replica. The VCDL is a chain of five cells fed from a 50 Ω source with 50 ps edges, and
+the ring is ``blocks/ring.sp`` with injection off. Every output carries the next cell, a ``tap_dummy`` and 5 fF per
+side, and the delay is read over cells 3 and 4.
+
+The bench runs at a fixed count, in five decks:
+
+- one operating point at band 8 and vmid, whose node voltages seed node sets for every later deck;
+- a DC sweep of vctrl at each of the 16 bands through the bias and DAC, which gives the VCDL line current (a probe
+  unit with its collector at 0.8 V) and the ring line voltage at all 48 codes;
+- eight transient runs at the codes whose line currents lie nearest to equal ratios over the corner's range, which
+  map cell delay against line current and ring period against ring line voltage (quadratic in log-log through the
+  three nearest points);
+- at the corner's own temperature the codes, and at −40, 27 and 125 °C two chain runs each at the band that holds
+  55.6 ps at 27 °C, which give the vctrl at lock for each temperature;
+- three 8 ns runs at those codes and vctrl values, where the ring/VCDL ratio is the ring period over six cell delays
+  measured in the same run, and the ring is read from 5 ns on.
+
+The cell delay and the ring period depend on band and vctrl only through the line currents, so the map replaces 48
+transient runs by eight. The bench fails when a map run's line current differs from the DC sweep by more than 0.1 %,
+and when the map misses the direct lock run at the corner's temperature by more than 1 %. The delay figures are
+defined as follows:
+
+- ``band_overlap_pct`` is the delay range shared by two adjacent bands over the larger of their two fine ranges,
+  the smallest over the 15 pairs.
+- ``reach_2g5_pct`` and ``reach_3g0_pct`` are the room from 66.7 ps or 55.6 ps to the nearer end of the best band's
+  fine range, in % of that delay.
+- ``fine_range_pct`` is the smaller reach up and down from vmid in cell speed (inverse delay) at the band whose vmid
+  delay is nearest 55.6 ps, as the band search rounds. ``fine_range_current_pct`` gives the same in line current.
+- ``vce_max_v`` and ``vbc_forward_max_v`` are the worst over every transient run, on VCDL cell 3 and the three ring
+  stages. The forward V_BC covers the signal pair, both halves of the injection pair and the steering pair.
+
+Results at the schematic with the zero-TC fine slope in ``tail_dac`` (``python3 benches/cell.py --corner C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - band_overlap_pct (at least 10)
+     - 71.0
+     - 72.1
+     - 70.7
+   * - reach_2g5_pct (at least 0), band
+     - 15.08, 3
+     - 14.30, 9
+     - 5.36, 0
+   * - reach_3g0_pct, band
+     - 14.84, 6
+     - 8.50, 12
+     - 15.31, 1
+   * - fine_range_pct in speed (at least 15), in current
+     - 15.70, 16.88
+     - 10.74, 17.51
+     - 15.47, 16.39
+   * - Ring/VCDL ratio at 55.6 ps, trim 16
+     - 0.9988
+     - 1.0132
+     - 0.9872
+   * - ratio_drift_pct, −40 to 125 °C
+     - 1.37
+     - 1.17
+     - 2.01
+   * - vce_max_v (at most 1.4)
+     - 1.093
+     - 1.094
+     - 1.205
+   * - vbc_forward_max_v (at most 0.40)
+     - 0.406
+     - 0.509
+     - 0.408
+   * - Ring duty cycle
+     - 50.04 %
+     - 49.99 %
+     - 49.75 %
+   * - Simulator CPU
+     - 124 s
+     - 174 s
+     - 107 s
+
+Every figure comes from the schematic with npn13G2 at ``selft=0``. With the first loop's tail DAC the typical corner
+gave 65.7 % overlap, 12.95 % reach at 2.5 GHz and a fine range of 13.9 % in speed, and the slow corner −57 %
+overlap (bands 14 and 15), 9.3 % reach and 5.9 % of fine range.
+
+- At the slow corner the VCDL cell speeds up by only 1.5 % from band 14 to band 15 (51.3 ps), against 8.8 % at the
+  bottom. The swing there grows to 0.51 V, because the replica runs out of gate range for the load PMOS at 2.375 V
+  (the cell's own comment puts 0.3 V of headroom at 250 µA). The ring, on 0.65 of the current, keeps its steps.
+  The knee also limits the fine range at band 12, which holds 55.6 ps: vctrl reaches 17.5 % up in current and only
+  10.7 % in cell speed.
+- At the fast corner 66.7 ps needs band 0 near 0.35 V, with 5.4 % of delay to spare, well short of the 20 % of
+  current that the extracted ring may need.
+- The fine range in speed is smaller than in current at every corner, because the delay falls more slowly than
+  1/I at the top of the range.
+- The forward V_BC is the swing of the signal pair. The PTAT swing reference gives 0.402 V at 125 °C, and the runs
+  at 125 °C read 0.404 to 0.408 V at every process corner. The rule needs the swing at 125 °C a little lower.
+- The ring/VCDL ratio falls with temperature at every corner, by 1.2 to 2.0 % from −40 to 125 °C, against the
+  0.15 % that the jitter budget leaves. The bench holds the trim at 16, so the ratio includes the fixed ring offset.
+
+Nine failures were met while building the bench:
+
+1. One transient run per code and vctrl (48 runs at the corner's temperature) took 318 s of CPU at typical. Each
+   operating point took 1650 to 1800 Newton iterations through gmin stepping, about 3 s, whether it started from
+   zero or from the last run. The fix is the DC sweep and the eight-run map.
+2. An operating point started from the previous run's end state (``alter`` without ``reset``) ran to NaN. Each run
+   now starts with ``reset``.
+3. A cold operating point failed at some codes (band 9 at 0.35 V at typical) and a node set from band 8 made it
+   converge, while the same node set made band 5 at vmid fail. The bench now reruns only the failed runs through a
+   fixed ladder: node sets with gmin 1e-10, none, then both again at gmin 1e-9.
+4. KLU refuses a node set on a node that only rppd terminals touch (vmid, vlo and vhi here). Those nodes get none.
+5. A probe unit added to the ring line made the start point fail at typical (with the bench's own units still
+   self-heating, see 6), so the ring is mapped on its line voltage.
+6. The bench's own npn13G2 units (line loads and probe) first ran with self-heating, since
+   ``simrun.spice.without_self_heating`` was applied to the block netlist only. The operating point then depended on
+   the netlist's order: moving the replica instances moved the VCDL low level by 3.5 mV and the delay by 1.1 % at
+   the fast corner, at any reltol and gmin. The bench now applies ``selft=0`` to its own units too, and both orders
+   give the same point.
+7. The DC sweep first ran with the replicas, the chain and the ring in the deck and took 89 s at the fast corner. It
+   now runs the bias and DAC with a unit in place of each replica and cell (9 s), and the 0.1 % check against the
+   transient runs holds.
+8. A vctrl step in a transient did not move the VCDL line current within 7 ns, because of the line driver's dominant
+   pole, so vctrl cannot be swept inside one transient.
+9. After its start kick the ring's period settles within 1 ns and then creeps by about 0.12 % until 9 ns (band 8,
+   typical), while the ring's replica follows the oscillating load. Lock runs read it from 5 to 8 ns. At typical and
+   band 5 that reading is 0.04 % (−40 °C) and 0.06 % (125 °C) short of the one from 12 to 16 ns, which moves the
+   drift by 0.02 % (one lock run of 16 ns at each end, first loop's tail DAC). At the fast corner and band 0 the period
+   rings by ±1 % over the first 5 ns.
+
+At typical the ring runs at 3.002 GHz with the cell at 55.6 ps and trim 16. Every ring node here carries a
+``tap_dummy``, as the architecture intends for the output buffer and the divider inputs. In the top cell nodes 0 and
+1 drive the real output buffer and CML divider, so the trim code found by the loop bench is the one that counts.
+
+npn13G2 self-heating
+~~~~~~~~~~~~~~~~~~~~
+
+The cell bench, the loop bench and the tuning decks run npn13G2 with ``selft=0``. We measured what self-heating
+changes once, outside the bench, at the slow corner and 125 °C with band 9 and vctrl 0.669 V (the bench's lock point
+at 125 °C with the first loop's tail DAC), over one 8 ns lock run each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - npn13G2 with selft=1 in
+     - Cell delay
+     - Ring
+     - Ring/VCDL ratio
+   * - none
+     - 55.617 ps
+     - 2.94210 GHz
+     - 1.01855
+   * - delay cells and tap dummies
+     - 55.844 ps (+0.41 %)
+     - 2.94213 GHz (+0.00 %)
+     - 1.01441 (−0.41 %)
+   * - every device, bias and DAC too
+     - 55.777 ps (+0.29 %)
+     - 2.94413 GHz (+0.07 %)
+     - 1.01493 (−0.36 %)
+
+With every device self-heating, the operating point converged here from node sets of a self-heating start point, so
+the NaN of the loop's decks is not met in this deck. The figures are an upper bound for the VCDL. In the static chain
+one device of each pair carries the whole tail from the operating point on, while in the VCDL it toggles every
+nanosecond against a thermal time constant of about 5 ns (rth·cth of an Nx = 1 device), so its temperature sits
+near the average. The ring toggles in both cases. The trim absorbs a fixed shift of 0.4 %, but its change with
+temperature adds to the drift, so the drift row must be checked with self-heating on a clocked VCDL before it is
+closed.
+
+Split loop bench
+----------------
+
+``benches/loop_split.py`` (``make loop-split``) builds the specification's split at its corner in four parts, every
+deck with npn13G2 at ``selft=0`` and a maximum step of 6.5 ps (51 steps an output period). It does not pass yet, so
+the signoff bench ``loop`` is still the transistor run started in lock (below).
+
+1. Block runs. The VCDL deck holds the bias, the tail DAC, both replicas, the VCDL with its selectors and
+   converters, receiver 2 and the pulse generator with injection enabled, and the ring, buffer and divider held
+   still. A run at band 8 and 0.6 V picks the band by the 1/(10 + band) law, and a run at that band and 0.6 V and
+   one at least 20 mV away give the gain and, by the secant, the lock estimate.
+2. Settling run. The same deck with the PFD, pump, filter and vctrl monitor closes the DLL. The ring's own cells
+   with the feedback uncrossed form a latch, so the ring line, stage 0's steering pair and the aux line carry their
+   real loads and the deck has no 3 GHz node. The run starts 30 ps slow, releases the PFD at 0.3 ns and runs 24
+   cycles. A fit of e_inf + A·r^n to cycles 10 to 23 is settled when the asymptotes of the fits with the last 0 to 3
+   cycles left off lie within 0.2 ps and its rms residual is under 0.2 ps. Otherwise the later runs start from the
+   last cycle and the bench fails at its end with every figure printed.
+3. Trim search. The free-running ring runs at the settled vctrl at trim 8 and 24, and ``measure.trim_search`` runs
+   the logic's search on a frequency interpolated between them.
+4. Transistor run. The top cell at the settled vctrl and codes, injection on: three cycles of pull-in, the ten-cycle
+   window, then a 33 ps step of the reference and eight cycles of output phase. The run fails when vctrl moves by
+   more than 1 mV over the window.
+
+We measured where the CPU goes with ngspice's own counters at typical. The whole loop costs 12 ms a Newton iteration
+and four iterations a time point, and the step stays at the maximum step, so a nanosecond costs 3.8 s at T_out/50 and
+14 s at T_out/200. ngspice's maximum step is fixed for a run. The same transistor run at both steps (typical, band 6,
+trim 17, 0.5878 V, blocks of about 15:07 UTC) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - T_out/50
+     - T_out/200
+   * - freq_error_ppm
+     - 13.5
+     - 21.3
+   * - spur_dbc
+     - −32.26
+     - −32.12
+   * - dj_pp_ps
+     - 9.973
+     - 9.979
+   * - power_mw
+     - 47.18
+     - 47.18
+   * - dll_error_ps
+     - 12.29
+     - 13.09
+   * - CPU of the transistor part
+     - 370 s
+     - 869 s
+
+Jitter, spur and power agree, and dll_error_ps reads 0.8 ps low at the coarse step. With T_out/50 itself as the
+maximum step (6.667 ps) the slow settling run stopped at 33.5 ns on a step of 8e-24 s at a reference edge, also with
+Gear, ``itl4=50`` and ``minbreak``. With 6.5 ps it ran on.
+
+A settling run with every VCDL cell on transistors costs about 9 s of CPU a nanosecond with its operating point
+(320 to 380 s for 24 cycles). We tried the 31 inner cells as a fitted model cell
+(``benches/behavioural/vcdl_model_cell.sp``). It matched the transistor VCDL within 0.1 ps (typical) and 0.5 ps (fast)
+with a gain 5 to 6 % high and cost about 4 s a nanosecond, but it stopped on its time step at the fast corner, so it
+is kept only for development (``--settle-model``).
+
+The last runs (``python3 benches/loop_split.py --corner C``, blocks of 15:25 UTC) failed at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Band, trim
+     - 6, 21
+     - 12, 25
+     - 2, 18
+   * - Settling error, first and last cycle
+     - 30.35, 18.61 ps
+     - 30.30, 21.97 ps
+     - 32.26, 16.42 ps
+   * - freq_error_ppm
+     - 280.0
+     - 811.8
+     - 143.1
+   * - dj_pp_ps, spur_dbc
+     - 13.90 ps, −31.96 dBc
+     - 19.81 ps, −32.12 dBc
+     - 13.14 ps, −30.16 dBc
+   * - dll_error_ps, vctrl change in the window
+     - 16.08 ps, +3.29 mV
+     - 16.28 ps, +4.36 mV
+     - 6.44 ps, −1.11 mV
+   * - Simulator CPU
+     - 790 s
+     - 1198 s
+     - 899 s
+
+Settling of the DLL
+~~~~~~~~~~~~~~~~~~~
+
+The settling run settles at no corner in 24 cycles. At typical, with the blocks of 14:58 UTC, vctrl rose 1.4 mV in
+the first cycle after the release while the error fell only 0.5 ps, and eight cycles later 0.8 mV a cycle moved it
+1.3 to 1.6 ps. The delay follows vctrl about ten reference cycles late, which makes the DLL second order (review
+finding L11, ``benches/vctrl_step.sp``). In the last runs the error then stops with vctrl still, at 18 ps (typical)
+and 16 ps (fast), and is still falling at 22 ps (slow). The pump's replica reference follows vctrl through its 0.2 µs
+filter, so after vctrl has moved by 6 mV the pump carries an offset that decays over about 100 cycles. Its gain at zero
+skew is also lower since the dummy-node follower was removed (Charge pump in lock). The transistor run, which starts
+with that filter preset to vctrl, moves on. At the fast corner the settling error also fell by 16 ps in six cycles at
+constant vctrl, and the cause is not found. The same bench with the first loop's blocks (``SIGNOFF_NETLIST`` with
+those leaves, typical) did not settle either, with vctrl moving 2.2 mV over its window, and neither did it with only
+the first loop's pump.
+
+Operating point of the whole loop, continued
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+8. The first Newton iterate from zero puts 1e39 to 3e42 V on the VCDL's weakly held nodes (idle injection nodes,
+   tap_dummy emitters, the end cell, the outputs of cells 30 and 36), KLU reports a singular matrix at the internal
+   source node of ``xvcdl.xend.xmload_n``, rppd warns of vmax, and NaN follows everywhere. No single device returns
+   it first.
+9. The CML deck alone missed its operating point at band 6 and 0.65 V at typical, with trouble in ``xbias.xq1``.
+   Holding the PTAT core at the operating point of the vdd-domain deck made it converge. The split bench holds it in
+   every deck.
+10. The split bench's settling deck and top cell hold every block-level node at the operating points of the CML,
+    ring and vdd-domain decks, computed at the run's corner, codes and vctrl and released at t = 0. The top cell then
+    converged at 0.497 V (which failed before), at 0.5848, 0.5878 and 0.5908 V at typical, at 0.4536 and 0.4596 V at
+    fast, and in every last run at all three corners.
+11. KLU takes an ``.ic`` only on a node with a diagonal entry, so held decks run with ``rshunt=1e12``. Each held node
+    costs time at every iteration (1460 nodes took 95 s, 1150 took 45 s). The pump bias ``icp`` held at the CML
+    deck's value pulled vctrl from 0.45 to 0.08 V in 3 ns. A 1e8 Ω shunt moved the held state enough to make the VCDL
+    drift by 13 ps at constant vctrl. A line loaded by a bare multiplied tail unit stops at the first time step.
+
+Ring-and-VCDL bench
+-------------------
+
+``benches/ringvcdl.py`` measures the free-running ring's error after the logic's trim search, and the trim's reach,
+at one corner or mismatch sample. Every run has injection off and vctrl from the bench.
+
+- The VCDL delay at band 8 and vmid picks the band, as in the loop bench. At that band the tail law gives two
+  starting points and one secant step follows. The run at the secant point must lie within 1 ps of T_ref.
+- The split bench's ring deck (ring, output buffer into 200 fF a side, CML divider, tap dummy, with the VCDL and
+  pulse generator kept and the reference held) runs at that vctrl at trim codes 0, 8, 16, 24 and 31. The frequency
+  comes from ring node 0 between 2 and 4 ns, and the divider must run at a quarter of it.
+- ``measure.trim_search`` runs on those frequencies, interpolated between the measured codes, from 64 start phases
+  of the monitor count. error_pct is the largest error at the codes where it ends. One more ring run at that code
+  gives ring_error_measured_pct, and the bench fails if the two differ by more than half a trim step.
+
+With samples, signoff's header loads the kit's mismatch libraries and sets ``.option seed`` to the sample. A kit
+device draws its mismatch when its subcircuit is expanded, in deck order. The same deck run twice draws the same
+values, while one more instance in front of a device gives it other values. The VCDL and ring decks therefore open
+with the same blocks in the same order, every run prints the mismatch parameters of its devices, and the bench fails
+unless all runs of a deck agree and the ring runs agree with the VCDL runs on the shared blocks.
+
+``signoff sim`` on the ringvcdl bench (blocks of 15:25 UTC) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Band, code
+     - error_pct (measured)
+     - trim_span_pct
+     - CPU
+   * - typical
+     - 6, 18
+     - 0.021 (0.018)
+     - 4.43
+     - 246 s
+   * - slow
+     - 12, 22
+     - 0.071 (0.073)
+     - 4.34
+     - 840 s
+   * - fast
+     - 2, 15
+     - 0.061 (0.059)
+     - 4.53
+     - 304 s
+   * - typical, sample 1
+     - 7, 29
+     - 0.103 (0.110)
+     - 4.71
+     - 308 s
+   * - typical, sample 2
+     - 7, 31
+     - 2.452
+     - 4.42
+     - 252 s
+
+Two earlier hand runs with seeds 3 and 4 ended at code 0 (4.08 %) and at codes 25 and 26 (0.150 %).
+
+- Mismatch moves the ring against the VCDL by more than the trim reaches. At code 16 the ring sits −0.6 % from
+  M·f_ref at typical, and −3.8, −6.6, +9.5 and −2.7 % in seeds 1 to 4, against about ±4.4 % of trim. In the kit the
+  npn13G2 area mismatch is 10 % a device whatever its size, and the rppd mismatch draws its count of standard
+  deviations from gauss(1, 1, 1), whose mean is one. The ring's share of this is not measured yet.
+- A first ring deck put 50 lumped tail units on the tail line in place of the VCDL. Its operating point left the line
+  at 1.109 V (0.958 V with the VCDL) with the driver's follower off, and held by ``.ic`` the line drifted back after
+  release and pulled the ring from 3.0006 to 3.025 GHz. With the VCDL kept in the deck the ring read 2.99902 and
+  2.99933 GHz in the same windows, so the bench uses that deck.
+- Starting each operating point from the previous run's node voltages did not avoid gmin stepping and made each
+  iteration 3 to 7 times slower, so it is not used. Each operating point takes 1800 to 7400 iterations of gmin
+  stepping, which is why the bench takes 246 to 308 s a run at typical and 840 s at slow, against the 3 minutes
+  budgeted.

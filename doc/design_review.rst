@@ -174,3 +174,195 @@ cases through it and reported five faults.
      - low
      - Not applied yet. The fix is to derive ``icp`` from the zero-TC voltage over an rppd resistor.
      - ``model.dll_bandwidth_mhz`` (not built yet, pending as ``model``).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as netlists and run results: the blocks, the loop bench, its logs at the three
+corners, the design notes and the pending list. Each finding gives the failing case as measured, the fix that the
+plan now carries, and where this project stands on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ten transistor cycles started from a vctrl extrapolated from two tuning runs. The VCDL was 15 to 39 ps
+       off in the window and vctrl moved by +10.3 mV at typical, so jitter and spur measured the bench's start.
+     - high
+     - The split: band from block runs, a settling run of the transistor DLL from 30 ps with the ring held still,
+       the trim at the settled vctrl, and the transistor run from that state, failing when vctrl moves by more than
+       1 mV.
+     - ``benches/loop_split.py`` builds the split. It does not pass yet: the DLL does not settle in 24 cycles at
+       any corner (design notes, Settling of the DLL), so ``dll_error``, ``dj`` and ``spur`` stay pending and the
+       signoff bench ``loop`` is still the started-in-lock bench.
+   * - L2
+     - The injection pattern alone breaks the jitter row: 11.5 ps on the all-behavioural loop, and the pulse 172.4 ps
+       against 166.7 ps.
+     - high
+     - Pulse rule, share from a sweep, pattern budget 2 ps and −44 dBc.
+     - The ring bench (``benches/ring_pattern.py``) at every corner, rows ``pulse_width``, ``pattern`` and
+       ``pattern_spur``. The pattern fell from 15.7 to 7.9 ps at typical. The rows stay pending, because the pulse
+       rule and the pattern budget conflict with this cell (review C1 to C4 below).
+   * - L3
+     - The tail DAC's fine slope was I_u·R, ±11 % at 125 °C.
+     - high
+     - Fine slope from a zero-TC voltage over rppd times I_u, and icp from the same voltage.
+     - ``benches/tail_dac.sp`` rows ``fine_range_current``, ``fine_range_current_cold`` and
+       ``fine_range_current_hot`` (at least 15.8 % at every corner and temperature), and the cell bench's
+       ``fine_range`` in cell speed, which misses at the slow corner (10.7 %, replica out of range at the top
+       bands).
+   * - L4
+     - The trim step was 0.259 % of ring frequency at the slow corner, and the typical code 26.
+     - high
+     - Step about 10 % larger, ring offset re-centred.
+     - ``trim_step`` 0.0037 and ``k_ring`` 0.634: 0.297, 0.291 and 0.303 % a step with codes 18, 21 and 18 at
+       typical, slow and fast (design notes, Fine slope and pump current). The ringvcdl bench prints
+       ``trim_span_pct``.
+   * - L5
+     - The pump's pulsed net charge read 4.0 ps at the fast corner.
+     - medium
+     - Net charge within 2 ps at every corner.
+     - ``benches/charge_pump.sp`` rows ``cp_offset`` and ``cp_mismatch`` at every corner. Read with a 5 ps step and
+       the PFD's own pulses, the charge is larger than the first loop's bench showed (design notes, Charge pump).
+   * - L6
+     - The whole loop ran at 33 s of CPU a nanosecond, which would put CI near 300 core-minutes.
+     - medium
+     - 200 core-minutes for a whole run, no bench over 30 minutes.
+     - The loop bench runs at 50 steps an output period, which gave the same jitter, spur and power as 200 steps
+       (design notes, Loop bench). ``.ci/run`` prints the CPU of the whole sign-off and of each command bench.
+   * - L7
+     - The top cell converged only with the vdd-domain latches pinned, with ``selft=0``, and failed with vctrl
+       rounded to four digits.
+     - medium
+     - No hand-picked value, the NaN's source found, self-heating measured.
+     - The split bench holds every block-level node at computed operating points and converged at every vctrl
+       tried. The NaN comes from the first Newton iterate on the VCDL's weakly held nodes, not from one device.
+       Self-heating at 125 °C moves the cell delay by up to 0.41 % and the ring/VCDL ratio by up to 0.41 %
+       (``self_heating`` stays pending).
+   * - L8
+     - The ring/VCDL ratio moved by 0.93 % from −40 to 125 °C at fixed codes.
+     - medium
+     - A ring offset current with a temperature slope, measured after layout.
+     - The cell bench prints ``ratio_drift_pct``: 1.37, 1.17 and 2.01 % at typical, slow and fast. Pending as
+       ``ratio_drift`` for the drawn ring.
+   * - L9
+     - The landed main hit signoff's time-out at the fast corner on a clean clone.
+     - high
+     - Every bench at most half its time-out.
+     - The loop bench at 50 steps an output period, CPU printed by every command bench and summed by ``.ci/run``.
+   * - L10
+     - The output periods repeated every cycle as 344.2 … 323.6 ps, a fixed pattern with a kick near the
+       reference's falling edge.
+     - high
+     - A pulse gate that does not move at the falling edge, and the pulse and share from the sweep.
+     - The old gate's disabled output moved by 78 mV at every reference edge. The emitter-coupled NOR gate holds
+       about 20 mV, and the idle injection device no longer hangs on the floating inject node (ring bench).
+   * - L11
+     - The DLL did not converge in the window, and the delay followed vctrl at about half its static gain.
+     - high
+     - Every pole of the vctrl-to-delay path ten times above the DLL bandwidth, and the model given the measured
+       dynamics.
+     - ``benches/vctrl_step.sp``: the DAC's line current settles in 5.3 to 7.5 ns (60 ns before), but the delay
+       follows the replica loop in 9 to 35 ns and first moves the wrong way. Rows ``vctrl_step_current``,
+       ``vctrl_step_delay`` and ``vctrl_step_overshoot`` stay pending.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Trimming at the block-run vctrl leaves the static error of the closed DLL in the ring, up to 0.47 % in all.
+     - high
+     - Trim at the settled vctrl; fail when vctrl moves by more than 1 mV.
+     - ``benches/loop_split.py`` trims at the settling run's last vctrl with ``measure.trim_search``. Not passing
+       yet (L1).
+   * - P2
+     - A settling deck of 38 transistor cells would cost 45 to 70 minutes.
+     - high
+     - Time it first, behavioural inner cells if needed, stop on a fitted asymptote.
+     - The all-transistor settling run costs about 9 s a nanosecond (320 to 380 s for 24 cycles). A fitted model
+       cell ran at 4 s a nanosecond but stopped on its time step at the fast corner, so it is kept only for
+       development (``--settle-model``).
+   * - P3
+     - The jitter and spur budgets did not close with the measured 8.7 ps pattern.
+     - high
+     - Pattern reached by a sweep, residual rebudgeted at 0.24 %.
+     - The ring bench's sweeps (design notes, Injection pattern) and review C1 to C4.
+   * - P4
+     - A static error read at the end of a settling run depends on the side it starts from, and 0.4 % matching
+       gives 2.56 ps at the slow corner's overlap.
+     - high
+     - dll_error_ps read on the transistor run at the settled state; the pump holds 0.3 % at the slow corner.
+     - ``cp_mismatch`` is 0.266 % at the slow corner (``benches/charge_pump.sp``). dll_error_ps stays pending (L1).
+   * - P5
+     - The port table gave the vctrl monitor 0.40 and 0.80 V.
+     - medium
+     - 0.37 and 0.83 V from the zero-TC reference.
+     - Rows ``vctrl_window_high`` and ``vctrl_window_low``, and the logic bench's cases with a healthy part at
+       0.81 V and with vctrl past the window (``make logic``).
+
+Review of a proposed change to the injection pulse
+--------------------------------------------------
+
+The ring bench (``benches/ring_pattern.py``) showed that the plan's pulse rule (T_out/2 within 2 ps) and its pattern
+budget (2 ps and −44 dBc at ε = 0) cannot both hold with the present delay cell. An ideal pulse of exactly T_out/2
+leaves a pattern of 9.6 ps, and one 25 ps shorter leaves 0.75 ps (design notes, Injection pattern). The change put
+to review was a pulse of 2.5 cell delays of the locked VCDL, made by a matched differential gate fed from the
+reference and from an interpolated point two and a half cells later. A reviewer who had only the specification, the
+plan and this proposal worked cases through it and reported four faults. The change is not applied yet, so the
+rows ``pulse_width``, ``pattern`` and ``pattern_spur`` stay pending with their best figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The interpolator has its own delay. With no matching stage on the reference side the pulse is 199 ps wide at
+       M = 6, 33 ps over T_out/2, which alone gives over 10 ps of pattern. With a matching stage the interpolated
+       point is still 4.7 ps late (5.7 ps at M = 5), outside ±2 ps.
+     - high
+     - An identical interpolator on the start path, weights set from the bench (about 59/41 in a step model), and
+       cells 2 and 3 loaded exactly as a tap input.
+     - Not built. The pulse width figure of the ring bench at every corner, with mismatch samples.
+   * - C2
+     - The measured spur per picosecond of pattern worsens as the pattern shrinks. A 2 ps pattern gave −41.9 dBc at
+       the fast corner, not −44 dBc, and with 0.15 % of drift the product's spur total comes to −30.05 dBc against
+       the −30 dBc row, while a corner bench with no drift still reads −32 dBc.
+     - medium
+     - Make −44 dBc at ε = 0 the binding figure at every corner (a pattern of about 1.2 to 1.6 ps), or take about
+       1 dB from the drift budget.
+     - The rows ``pattern_spur`` and ``pattern`` of the ring bench at every corner.
+   * - C3
+     - 2.5 cell delays is 27.8 ps short of T_out/2, while the only measured good point was 25 ps short, and the best
+       shortfall moves with the corner (23 ps short gave 2.0 ps at the fast corner). At M = 5 the target is 33 ps
+       short and not measured.
+     - medium
+     - Sweep the width from 35 to 15 ps short at each corner and both M, also at ε = ±0.4 %, and set the target as the
+       measured best fraction of a cell delay.
+     - Not built. A width sweep of the ring bench.
+   * - C4
+     - The pulse width is 2.5 delays of the pulse generator's own drawn cells, while the DLL holds the VCDL cells. A
+       5 % wiring difference moves the width by 1.4 to 3.8 ps, which alone can break ±2 ps.
+     - medium
+     - Draw the pulse generator's cells from the ring's cell-and-wire template, with dummy wire and tap loads, and
+       measure the extracted width at every corner.
+     - The drawn block of the next step (``injection_ring``).

@@ -1,17 +1,28 @@
 from .checks import MeasureError
 from .power import power_mw, worst
+from .settle import asymptote_at_ratio, settle_check, settle_fit
 from .spectrum import spur_dbc
-from .timing import crossings, dj_pp_ps, dll_error_ps, freq_error_ppm
+from .step import cycle_phases, step_response_ps
+from .timing import crossings, delay_errors, dj_pp_ps, dll_error_ps, freq_error_ppm
+from .trim import ring_frequency, trim_search
 from .wrdata import read_wrdata
 
 __all__ = [
     "MeasureError",
+    "asymptote_at_ratio",
     "crossings",
+    "cycle_phases",
+    "delay_errors",
     "dj_pp_ps",
     "dll_error_ps",
     "freq_error_ppm",
     "power_mw",
     "read_wrdata",
+    "ring_frequency",
+    "settle_check",
+    "settle_fit",
     "spur_dbc",
+    "step_response_ps",
+    "trim_search",
     "worst",
 ]

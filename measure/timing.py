@@ -42,8 +42,8 @@ def freq_error_ppm(out_rise, ref_rise, m, t_ref, k):
     return abs(span - 10 * t_ref) / (10 * t_ref) * 1e6
 
 
-def dll_error_ps(d0_rise, tap_rise, t_ref, first, count):
-    """|mean delay from D0 to the tap edge nearest D0 + t_ref, less t_ref| in ps."""
+def delay_errors(d0_rise, tap_rise, t_ref, first, count):
+    """Signed delay from each D0 edge to the tap edge nearest D0 + t_ref, less t_ref, in seconds (late is positive)."""
     t_ref = positive(t_ref, "t_ref")
     first = index(first, "first")
     count = index(count, "count", 1)
@@ -56,7 +56,12 @@ def dll_error_ps(d0_rise, tap_rise, t_ref, first, count):
     nearest = np.where(np.abs(lower - target) <= np.abs(upper - target), lower, upper)
     if np.any(np.abs(nearest - target) > t_ref / 2):
         raise MeasureError("a D0 edge has no tap edge within t_ref/2 of D0 + t_ref")
-    return abs(np.mean(nearest - d0) - t_ref) * 1e12
+    return nearest - target
+
+
+def dll_error_ps(d0_rise, tap_rise, t_ref, first, count):
+    """|mean delay from D0 to the tap edge nearest D0 + t_ref, less t_ref| in ps."""
+    return abs(np.mean(delay_errors(d0_rise, tap_rise, t_ref, first, count))) * 1e12
 
 
 def dj_pp_ps(out_rise, t_ref, m, start, stop):

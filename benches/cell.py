@@ -1,0 +1,483 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import measure  # noqa: E402
+from simrun.spice import Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
+
+CELLS = ["delay_cell", "replica_bias", "tail_dac", "ptat_bias", "tap_dummy"]
+VLOW, VMID, VHIGH = 0.35, 0.6, 0.85
+BANDS = range(16)
+TRIM_MID = 16
+DELAY_3G0 = 55.6e-12
+DELAY_2G5 = 66.7e-12
+TEMPS = (-40, 27, 125)
+LOCK_SPAN = 0.05             # vctrl either side of the lock estimate
+TMAX = 5e-12
+MAP_ERROR_LIMIT = 1.0        # %, map against a direct run at the corner's own temperature
+
+# Operating-point attempts in a fixed order, with and without node sets from a start point; each later one reruns
+# only what the earlier ones left out. The bias, DAC and cells together reach NaN from a cold start at some codes.
+LADDER = [("gmin=1e-10 klu", True), ("gmin=1e-10 klu", False), ("gmin=1e-9 klu", True), ("gmin=1e-9 klu", False)]
+
+# CURRENT MAP
+# The cell delay and the ring period depend on band and vctrl only through the line currents, so a DC sweep of
+# the DAC at every code gives the currents and a few transient runs across the corner's range give delay and period
+# against current. The map runs are the codes whose currents lie nearest to equal ratios from the lowest to the
+# highest.
+MAP_RUNS = 8
+
+# RUN LENGTHS
+# After the start kick the ring's period settles in about 1 ns, then creeps by about 0.1 % over the next 5 ns while
+# its replica follows the oscillating load. Map runs read it from 1.2 ns, lock runs from 5 ns.
+CHAIN_STOP = 0.9e-9          # the rising source edge through cell 4 at the slowest code
+MAP_STOP = 3.2e-9
+MAP_RING_FROM = 1.2e-9
+LOCK_STOP = 8e-9
+LOCK_RING_FROM = 5e-9
+
+# LINE LOADS
+LINE_UNITS = 43              # VCDL line units of the top cell that are not in the bench
+LOAD_GATES = 82              # their hv PMOS loads on the VCDL load line
+AUX_UNITS = 35
+
+# MEASURED CELLS
+# VCDL cell 3 and the three ring stages: inputs, outputs, subcircuit and static steering levels.
+RULE_CELLS = {
+    "c3": ("c2_p", "c2_n", "c3_p", "c3_n", "xc3", "soff", "son"),
+    "r0": ("n2_n", "n2_p", "n0_p", "n0_n", "xring.x0", "soff_r", "son_r"),
+    "r1": ("n0_p", "n0_n", "n1_p", "n1_n", "xring.x1", "soff_r", "son_r"),
+    "r2": ("n1_p", "n1_n", "n2_p", "n2_n", "xring.x2", "soff_r", "son_r"),
+}
+INNER = ("emit", "inject", "common", "degen")
+
+
+class Run:
+    def __init__(self, band, vctrl, temp, stop):
+        self.band, self.vctrl, self.temp, self.stop = band, vctrl, temp, stop
+
+
+def code_lines(name, width, vdd, fixed=None):
+    """Code inputs through 1 kOhm, each bit from .param NAME unless the code is fixed."""
+    lines = []
+    for bit in range(width):
+        if fixed is None:
+            level = f"{{{vdd}*(floor({name}/{2 ** bit})-2*floor({name}/{2 ** (bit + 1)}))}}"
+        else:
+            level = vdd if (fixed >> bit) & 1 else 0.0
+        lines += [f"V{name}{bit} {name}{bit}_s 0 {level}", f"R{name}{bit} {name}{bit}_s {name}{bit} 1k"]
+    return lines
+
+
+def saved_vectors():
+    nodes = ["c2_p", "c2_n", "c4_p", "c4_n", "n0_p", "n0_n"]
+    for in_p, in_n, out_p, out_n, prefix, off, on in RULE_CELLS.values():
+        nodes += [in_p, in_n, out_p, out_n, off, on] + [f"{prefix}.{inner}" for inner in INNER]
+    return [f"v({node})" for node in dict.fromkeys(nodes)] + ["v(ring_line)", "i(vprobe)"]
+
+
+def circuit(corner, options, cells=True, nodesets=()):
+    """Bias and DAC with their line loads; with cells, the replicas, a VCDL chain and a ring as well."""
+    high, low = corner.vcc, corner.vcc - 0.3
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}",
+             f".param band=0 vc={VMID}", "Vvc vctrl 0 {vc}",
+             "* CODES"]
+    lines += code_lines("band", 4, corner.vdd) + code_lines("trim", 5, corner.vdd, TRIM_MID)
+    lines += [
+        "* BIAS AND DAC",
+        "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+        "XMcp icp icp 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=2",
+        "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd 0"
+        " tail_dac",
+        "* LINE LOADS",
+        # collectors of the units not in the deck at a delay cell's common node
+        "Vcol col 0 0.8",
+        "Vprobe col probe_c 0",
+        "XQprobe probe_c tail_line probe_e 0 npn13G2 Nx=1",
+        "XRprobe probe_e 0 0 rppd w=1u l=3.6u"]
+    # the DC deck stands a unit in for each replica and cell
+    vcdl_units = LINE_UNITS - 1 + (0 if cells else 6)
+    lines += [f"XQline col tail_line line_e 0 npn13G2 Nx=1 m={vcdl_units}",
+              f"XRline line_e 0 0 rppd w=1u l=3.6u m={vcdl_units}",
+              f"XQaux col aux_line aux_e 0 npn13G2 Nx=1 m={AUX_UNITS}",
+              f"XRaux aux_e 0 0 rppd w=1u l=3.6u m={AUX_UNITS}"]
+    if not cells:
+        lines += ["XQring col ring_line ring_e 0 npn13G2 Nx=1 m=4",
+                  "XRring ring_e 0 0 rppd w=1u l=3.6u m=4"]
+        return lines + list(nodesets) + [f".options method=trap {options}"]
+    lines += [
+        f"XMgates vcc load_v vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 m={LOAD_GATES}",
+        "* REPLICAS",
+        "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
+        "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
+        "* REFERENCE",
+        f"Vsrc_p src_p 0 pulse({low} {high} 50p 50p 50p 2n 4n)",
+        f"Vsrc_n src_n 0 pulse({high} {low} 50p 50p 50p 2n 4n)",
+        "Rsrc_p src_p c0_p 50",
+        "Rsrc_n src_n c0_n 50",
+        "* VCDL CHAIN",
+    ]
+    for k in range(1, 6):
+        lines += [f"Xc{k} c{k - 1}_p c{k - 1}_n c{k}_p c{k}_n soff son tail_line load_v vcc 0 delay_cell",
+                  f"Xtd{k} c{k}_p c{k}_n vcc 0 tap_dummy",
+                  f"Cwc{k}p c{k}_p 0 5f", f"Cwc{k}n c{k}_n 0 5f"]
+    lines += ["* RING",
+              "Xring soff_r son_r n0_p n0_n n1_p n1_n n2_p n2_n ring_line load_r son_r soff_r vcc 0 ring",
+              "Xtr0 n0_p n0_n vcc 0 tap_dummy",
+              "Xtr1 n1_p n1_n vcc 0 tap_dummy",
+              "Xtr2 n2_p n2_n vcc 0 tap_dummy",
+              f".ic v(n0_p)={high} v(n0_n)={low}"]
+    return lines + list(nodesets) + [f".options method=trap {options}"]
+
+
+def start(band, vctrl, temp):
+    # reset starts each operating point afresh; one started from the last run's end state can run to NaN
+    return [f"alterparam band={band}", f"alterparam vc={vctrl:.6f}", "reset", f"option temp={temp}"]
+
+
+def attempt(corner, netlist, folder, title, jobs, script, collect, cells=True, nodesets=()):
+    """Run jobs in one deck, then rerun the ones without a result with the next setting of the ladder."""
+    results, waiting = {}, list(jobs)
+    ladder = [(options, use) for options, use in LADDER if nodesets or not use]
+    nodesets = nodesets or []
+    for step, (options, use) in enumerate(ladder):
+        lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        for key in waiting:
+            lines += script(key)
+        sets = nodeset_lines(nodesets, cells) if use else []
+        # the bench's own units too: with self-heating in them the operating point moved with the netlist order
+        body = without_self_heating("\n".join(circuit(corner, options, cells, sets) + lines + [".endc"]))
+        place = Path(folder) / f"try{step}"
+        # a failed run is only known by its missing result, which the next setting retries
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            run(prepare(place, title, corner, body, netlist, levels=["ring"]))
+        except SimError:
+            pass
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{place}: {len(waiting)} jobs, {spent:.1f} s", file=sys.stderr, flush=True)
+        for key in waiting:
+            found = collect(place, key)
+            if found is not None:
+                results[key] = found
+        waiting = [key for key in waiting if key not in results]
+        if not waiting:
+            return results
+    raise SimError(f"{folder}: no result with any setting for {waiting}")
+
+
+# START POINT
+
+def seed_script(key):
+    band, vctrl, temp = key
+    return start(band, vctrl, temp) + ["op", "print all", "destroy all"]
+
+
+def seed_collect(place, key):
+    # KLU takes no node set on a node that only rppd terminals or a source touch
+    skip = {"vcc", "vdd", "vctrl", "col", "src_p", "src_n", "vmid", "vlo", "vhi"}
+    pairs = []
+    for line in (place / "ngspice.log").read_text().splitlines():
+        match = re.match(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$", line.strip())
+        if not match:
+            continue
+        node = match.group(1)
+        if node in skip or node.endswith("_s") or node.split(".")[-1] in ("t", "s1", "dt", "1"):
+            continue
+        pairs.append((node, f"v({node})={float(match.group(2)):.6g}"))
+    if len(pairs) < 100:
+        return None
+    return pairs
+
+
+def nodeset_lines(pairs, cells=True):
+    # the DC deck has no chain, ring or reference
+    if not cells:
+        pairs = [(node, text) for node, text in pairs
+                 if not re.match(r"^(c\d_|n\d_|src_|xc\d|xtd\d|xtr\d|xring|xrep|load_|son|soff)", node)]
+    texts = [text for _, text in pairs]
+    return [".nodeset " + " ".join(texts[k:k + 8]) for k in range(0, len(texts), 8)]
+
+
+# DC SWEEP OF THE CODES
+
+def dc_script(key):
+    band, temp = key
+    return start(band, VMID, temp) + [
+        f"dc vvc {VLOW} {VHIGH} {VMID - VLOW}",
+        "let line = i(vprobe)", "let ring = v(ring_line)",
+        "let l0 = line[0]", "let l1 = line[1]", "let l2 = line[2]",
+        "let r0 = ring[0]", "let r1 = ring[1]", "let r2 = ring[2]",
+        f"echo dc {band} {temp} $&l0 $&l1 $&l2 $&r0 $&r1 $&r2",
+        "destroy all"]
+
+
+def dc_collect(place, key):
+    band, temp = key
+    log = (place / "ngspice.log").read_text()
+    match = re.search(rf"^dc {band} {temp} (.+)$", log, re.M)
+    if not match:
+        return None
+    values = [float(x) for x in match.group(1).split()]
+    if len(values) != 6 or not all(np.isfinite(values)) or min(values) <= 0:
+        raise SimError(f"{place}: garbled DC result for band {band}: {match.group(1)}")
+    return {"line": dict(zip((VLOW, VMID, VHIGH), values[:3])), "ring": dict(zip((VLOW, VMID, VHIGH), values[3:]))}
+
+
+# TRANSIENT RUNS
+
+def tran_script(runs):
+    def script(index):
+        job = runs[index]
+        return start(job.band, job.vctrl, job.temp) + [
+            "save " + " ".join(saved_vectors()),
+            f"tran 1p {job.stop:.4g} 0 {TMAX:.4g}",
+            f"wrdata run{index}.txt " + " ".join(saved_vectors()),
+            "destroy all"]
+    return script
+
+
+def tran_collect(runs, vcc):
+    def collect(place, index):
+        path = place / f"run{index}.txt"
+        if not path.exists():
+            return None
+        table = measure.read_wrdata(path)
+        if abs(table["time"][-1] - runs[index].stop) > 1e-12:
+            return None
+        return figures_of_run(table, vcc, runs[index])
+    return collect
+
+
+def differential(table, name):
+    return table[f"v({name}_p)"] - table[f"v({name}_n)"]
+
+
+def figures_of_run(table, vcc, job):
+    t = table["time"]
+
+    # CELL DELAY
+    # Two cells on the rising edge; cell 1 has shaped the source edge by then.
+    first = t < CHAIN_STOP
+    start_edge = measure.crossings(t[first], differential(table, "c2")[first], 0.0)
+    stop_edge = measure.crossings(t[first], differential(table, "c4")[first], 0.0)
+    if len(start_edge) != 1 or len(stop_edge) != 1 or stop_edge[0] < start_edge[0]:
+        raise measure.MeasureError(f"{len(start_edge)} and {len(stop_edge)} chain edges, expected one each in order")
+    found = {"delay": float(stop_edge[0] - start_edge[0]) / 2,
+             "line": float(table["i(vprobe)"][0]), "ring": float(table["v(ring_line)"][0])}
+
+    # RING PERIOD AND DUTY
+    if job.stop > CHAIN_STOP:
+        ring_from = LOCK_RING_FROM if job.stop >= LOCK_STOP else MAP_RING_FROM
+        ring = differential(table, "n0")
+        rises = measure.crossings(t, ring, 0.0, True)
+        falls = measure.crossings(t, ring, 0.0, False)
+        rises = rises[rises > ring_from]
+        if len(rises) < 3:
+            raise measure.MeasureError(f"{len(rises)} ring edges after {ring_from:g} s, need three")
+        period = (rises[-1] - rises[0]) / (len(rises) - 1)
+        high = falls[(falls > rises[0]) & (falls < rises[-1])]
+        found["period"] = float(period)
+        found["duty"] = float(np.mean(((high - rises[0]) % period) / period))
+
+    # DEVICE RULES
+    # Ring cells after their start kick, chain cell 3 over the whole run.
+    vce, vbc = [], []
+    for name, (in_p, in_n, out_p, out_n, prefix, off, on) in RULE_CELLS.items():
+        after = t > (MAP_RING_FROM if name.startswith("r") else 0.0)
+        if not after.any():
+            continue
+        node = {key: table[f"v({prefix}.{key})"][after] for key in INNER}
+        v = {key: table[f"v({key})"][after] for key in (in_p, in_n, out_p, out_n, off, on)}
+        vce += [v[out_n] - node["emit"], v[out_p] - node["emit"], v[out_n] - node["inject"],
+                v[out_p] - node["inject"], node["inject"] - node["common"], node["emit"] - node["common"],
+                node["common"] - node["degen"]]
+        # signal pair, injection pair (the active half has its base at vcc), steering pair
+        vbc += [v[in_p] - v[out_n], v[in_n] - v[out_p], vcc - v[out_n], node["inject"] - v[out_p],
+                v[off] - node["inject"], v[off] - node["emit"], v[on] - node["emit"]]
+    found["vce"] = max(float(np.max(x)) for x in vce)
+    found["vbc"] = max(float(np.max(x)) for x in vbc)
+    return found
+
+
+# MAPS
+
+def mapped(points, current):
+    """Quadratic in log-log through the three map points nearest to current (or line voltage)."""
+    x = np.log([p[0] for p in points])
+    y = np.log([p[1] for p in points])
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    where = np.log(current)
+    if where < x[0] - 1e-3 or where > x[-1] + 1e-3:
+        raise SimError(f"{current:.4g} lies outside the map ({np.exp(x[0]):.4g} to {np.exp(x[-1]):.4g})")
+    nearest = np.sort(np.argsort(np.abs(x - where))[:3])
+    return float(np.exp(np.polyval(np.polyfit(x[nearest], y[nearest], 2), where)))
+
+
+def band_figures(delay):
+    """Overlap of adjacent bands and room at the two lock delays, on the VCDL cell delay."""
+    fast = np.array([delay[b, VHIGH] for b in BANDS])
+    slow = np.array([delay[b, VLOW] for b in BANDS])
+    span = slow - fast
+    overlap = []
+    for b in BANDS[:-1]:
+        shared = min(slow[b], slow[b + 1]) - max(fast[b], fast[b + 1])
+        overlap.append(100 * shared / max(span[b], span[b + 1]))
+    reach = {}
+    for label, target in (("2g5", DELAY_2G5), ("3g0", DELAY_3G0)):
+        room = 100 * np.minimum(target - fast, slow - target) / target
+        best = int(np.argmax(room))
+        reach[label] = (float(room[best]), best)
+    mid = np.array([delay[b, VMID] for b in BANDS])
+    step = 100 * (mid[:-1] / mid[1:] - 1)
+    return min(overlap), int(np.argmin(overlap)), reach, float(step.min()), float(step.max())
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="a corner of the limits file when signoff does not give one")
+    parser.add_argument("--work", help="run folder")
+    args = parser.parse_args()
+
+    corner = Corner.named(args.corner) if args.corner else Corner.from_signoff()
+    work = Path(args.work or os.environ.get("SIGNOFF_DIR") or f"build/cell/{corner.name}")
+    work.mkdir(parents=True, exist_ok=True)
+    # npn13G2 runs with selft=0, as in the loop's decks. The static chain would otherwise hold one device of each
+    # pair at full power, where the VCDL toggles it every nanosecond against a thermal time constant of about 5 ns.
+    netlist = without_self_heating(leaf_netlist(CELLS))
+
+    def show(name, value, form=".4g"):
+        print(f"{name} = {value:{form}}", flush=True)
+
+    seed = (8, VMID, corner.temp)
+    nodesets = attempt(corner, netlist, work / "start", "Delay cell bench, start point", [seed], seed_script,
+                       seed_collect)[seed]
+
+    def transient(folder, title, runs):
+        found = attempt(corner, netlist, work / folder, title, list(range(len(runs))), tran_script(runs),
+                        tran_collect(runs, corner.vcc), nodesets=nodesets)
+        return [found[index] for index in range(len(runs))]
+
+    # LINE CURRENTS AT EVERY CODE
+    dc = attempt(corner, netlist, work / "codes", "Delay cell bench, line currents", [(b, corner.temp) for b in BANDS],
+                 dc_script, dc_collect, cells=False, nodesets=nodesets)
+
+    # DELAY AND PERIOD AGAINST CURRENT
+    codes = [(b, v) for b in BANDS for v in (VLOW, VMID, VHIGH)]
+    currents = np.log([dc[b, corner.temp]["line"][v] for b, v in codes])
+    targets = np.linspace(currents.min(), currents.max(), MAP_RUNS)
+    chosen = [codes[int(np.argmin(np.abs(currents - target)))] for target in targets]
+    runs = [Run(b, v, corner.temp, MAP_STOP) for b, v in chosen]
+    every = transient("map", "Delay cell bench, map", runs)
+    delay_map = [(found["line"], found["delay"]) for found in every]
+    period_map = [(found["ring"], found["period"]) for found in every]
+    for (b, v), found in zip(chosen, every):
+        for key in ("line", "ring"):
+            if abs(found[key] / dc[b, corner.temp][key][v] - 1) > 1e-3:
+                raise SimError(f"band {b}, vctrl {v}: {key} probe at {found[key]:.5g} in the transient run, "
+                               f"{dc[b, corner.temp][key][v]:.5g} in the DC sweep")
+
+    delay = {(b, v): mapped(delay_map, dc[b, corner.temp]["line"][v]) for b in BANDS for v in (VLOW, VMID, VHIGH)}
+    overlap, overlap_band, reach, step_min, step_max = band_figures(delay)
+    band = min(BANDS, key=lambda b: abs(delay[b, VMID] - DELAY_3G0))
+    fine_up = delay[band, VMID] / delay[band, VHIGH] - 1
+    fine_down = 1 - delay[band, VMID] / delay[band, VLOW]
+    line = dc[band, corner.temp]["line"]
+    current_up, current_down = line[VHIGH] / line[VMID] - 1, 1 - line[VLOW] / line[VMID]
+
+    for b in BANDS:
+        show(f"delay_ps_band{b}", delay[b, VMID] * 1e12)
+    for b in BANDS:
+        show(f"ring_ghz_band{b}", 1e-9 / mapped(period_map, dc[b, corner.temp]["ring"][VMID]))
+    show("band_overlap_pct", overlap)
+    show("band_overlap_lower_band", overlap_band, "d")
+    show("band_step_min_pct", step_min)
+    show("band_step_max_pct", step_max)
+    show("reach_2g5_pct", reach["2g5"][0])
+    show("band_2g5", reach["2g5"][1], "d")
+    show("reach_3g0_pct", reach["3g0"][0])
+    show("band_3g0_best", reach["3g0"][1], "d")
+    show("band_3g0", band, "d")
+    show("fine_range_pct", 100 * min(fine_up, fine_down))
+    show("fine_up_pct", 100 * fine_up)
+    show("fine_down_pct", 100 * fine_down)
+    show("fine_range_current_pct", 100 * min(current_up, current_down))
+
+    # CODES FOR 55.6 PS AT 27 C
+    # The band whose vmid delay is nearest, as the band search rounds. At other corners one chain run at 27 C
+    # finds it, since the delay goes nearly as 1/(10 + band) at vmid.
+    if corner.temp == 27:
+        band27 = band
+    else:
+        probe = transient("band27", "Delay cell bench, band at 27 C", [Run(band, VMID, 27, CHAIN_STOP)])[0]
+        every.append(probe)
+        band27 = int(np.clip(round((10 + band) * probe["delay"] / DELAY_3G0 - 10), 0, 15))
+    show("band_27c", band27, "d")
+
+    # VCTRL AT LOCK
+    # Two chain runs at each temperature about the corner's estimate; the cell speed is near linear in vctrl.
+    speed = 1 / np.array([delay[band27, v] for v in (VLOW, VMID, VHIGH)])
+    slope, offset = np.polyfit([VLOW, VMID, VHIGH], speed, 1)
+    guess = float(np.clip((1 / DELAY_3G0 - offset) / slope, VLOW + LOCK_SPAN, VHIGH - LOCK_SPAN))
+    points = [(temp, guess + side * LOCK_SPAN) for temp in TEMPS for side in (-1, 1)]
+    runs = [Run(band27, vctrl, temp, CHAIN_STOP) for temp, vctrl in points]
+    probes = transient("guess", "Delay cell bench, vctrl at lock", runs)
+    every += probes
+    locks = {}
+    for temp in TEMPS:
+        (v0, s0), (v1, s1) = [(vctrl, 1 / found["delay"]) for (t, vctrl), found in zip(points, probes) if t == temp]
+        if s1 <= s0:
+            raise SimError(f"the cell does not speed up with vctrl at {temp} C")
+        locks[temp] = float(np.clip(v0 + (1 / DELAY_3G0 - s0) * (v1 - v0) / (s1 - s0), VLOW, VHIGH))
+
+    # RING AGAINST VCDL AT LOCK
+    runs = [Run(band27, locks[temp], temp, LOCK_STOP) for temp in TEMPS]
+    results = transient("lock", "Delay cell bench, ring at lock", runs)
+    every += results
+    ratio = {}
+    for temp, found in zip(TEMPS, results):
+        ratio[temp] = found["period"] / (6 * found["delay"])
+        name = f"m{-temp}" if temp < 0 else f"{temp}"
+        show(f"vctrl_lock_v_{name}c", locks[temp])
+        show(f"delay_lock_ps_{name}c", found["delay"] * 1e12)
+        show(f"ring_ghz_lock_{name}c", 1e-9 / found["period"])
+        show(f"ring_vcdl_ratio_{name}c", ratio[temp], ".5f")
+    here = TEMPS.index(min(TEMPS, key=lambda temp: abs(temp - corner.temp)))
+    show("ring_vcdl_ratio", ratio[TEMPS[here]], ".5f")
+    show("ring_duty_pct", 100 * results[here]["duty"])
+    show("ratio_drift_pct", 100 * (max(ratio.values()) - min(ratio.values())) / ratio[27])
+
+    # MAP CHECK
+    # The lock run at the corner's own temperature against the map at its line current.
+    direct = results[here]
+    error = 100 * (mapped(delay_map, direct["line"]) / direct["delay"] - 1)
+    show("map_error_pct", abs(error))
+    if abs(error) > MAP_ERROR_LIMIT:
+        raise SimError(f"the delay map is {error:.2f} % off a direct run")
+
+    # DEVICE RULES
+    show("vce_max_v", max(found["vce"] for found in every))
+    show("vbc_forward_max_v", max(found["vbc"] for found in every))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show("cpu_s", usage.ru_utime + usage.ru_stime, ".0f")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimError, measure.MeasureError, OSError, KeyError, ValueError) as error:
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cell bench failed after {spent.ru_utime + spent.ru_stime:.0f} s of simulator CPU: {error}",
+              file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+"""Ring bench: the injection pattern of the transistor ring at epsilon = 0.
+
+One deck holds the bias, a tail DAC for the VCDL line (a short VCDL chain, receiver 2 and the pulse generator on
+it), a second tail DAC for the ring line, both replicas, the ring with its output buffer (200 fF per side), the CML
+divider and the tap dummy, and a reference through 50 ohm with 50 ps edges.
+
+1. Tuning runs with injection off, a fixed count of them: the VCDL line's vctrl is moved by secant steps until a
+   chain cell delays T_ref/36, where the locked DLL holds it, and the ring line's vctrl until the free-running ring
+   is at 6 f_ref. The ring line has its own DAC so that its current is set apart from the VCDL line's.
+2. The injection run at those settings: after a fixed count of pull-in cycles the output rising edges of the last
+   reference cycles give the pattern against a fitted grid of T_ref/6, its reference spur, and the six periods of
+   the last cycle; the pulse at the steering inputs of ring stage 0 gives the pulse width error.
+"""
+import argparse
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import measure  # noqa: E402
+from simrun.spice import Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
+
+F_REF = 500e6
+T_REF = 1 / F_REF
+M = 6
+T_OUT = T_REF / M
+CELLS = 36                       # VCDL cells in one reference period at M = 6
+FINE = T_OUT / 200               # maximum step: a coarser step moves the simulated ring by 0.12 % at typical
+CHAIN = 6                        # VCDL cells after the receiver; delay read from cell 2 to cell CHAIN
+TUNE_STOP = 3.0e-9               # free-running ring read over the last half of a tuning run
+TUNE_RUNS = 4                    # fixed count: one band probe, then steps on both lines (law, law, secant)
+PULL_IN = 3                      # reference cycles of injection before the measured ones
+MEASURED = 2                     # reference cycles measured
+REF_DELAY = 0.5e-9
+FREQ_TOL = 5e-4                  # the free-running ring within 0.05 % of 6 f_ref
+DELAY_TOL = 2e-3                 # the chain cell within 0.2 % of T_ref/36 (0.1 ps)
+# Operating-point attempts in a fixed order, as in benches/loop.py. The fast corner converges only with rshunt, and
+# 100 Mohm on every node moves the VCDL cell delay by 1.4 % at typical, so the ladder is sticky: once a run needs a
+# later setting every following run starts there, and the injection run must use the last tuning run's setting.
+LADDER = ["gmin=1e-10 klu", "gmin=1e-10", "gmin=1e-10 klu rshunt=1e8", "gmin=1e-10 rshunt=1e8"]
+LEVELS = ["ring", "pulse_generator"]
+
+
+def bits(name, value, width, vdd):
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines.append(f"V{name}{bit} {name}{bit}_s 0 {level}")
+        lines.append(f"R{name}{bit} {name}{bit}_s {name}{bit} 1k")
+    return lines
+
+
+def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], trim=16):
+    """Bench body; inject is False (free-running, kicked) or True (pulse generator enabled from t = 0)."""
+    high, low = corner.vcc, corner.vcc - 0.3
+    width = T_REF / 2 - 50e-12
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}",
+             f"Vvl vline 0 {v_line:.6f}", f"Vvr vring 0 {v_ring:.6f}",
+             "* REFERENCE, 50 OHM, 50 PS EDGES",
+             f"Vrefp refsp 0 PULSE({low} {high} {REF_DELAY} 50p 50p {width} {T_REF})",
+             f"Vrefn refsn 0 PULSE({high} {low} {REF_DELAY} 50p 50p {width} {T_REF})",
+             "Rrefp refsp ref_p 50", "Rrefn refsn ref_n 50",
+             "* CODES"]
+    lines += bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
+    lines += [f"Vinj inj_s 0 {corner.vdd if inject else 0}", "Rinj inj_s inj_en 1k",
+              "* BIAS, ONE TAIL DAC A LINE",
+              "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+              "Xbias2 iu2 icp2 vmid2 vlo2 vhi2 swref2 vcc vdd 0 ptat_bias",
+              "Xdacv band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vline iu tail_line ring_x aux_line"
+              " vcc vdd 0 tail_dac",
+              "Xdacr band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vring iu2 tail_x ring_line aux_x"
+              " vcc vdd 0 tail_dac",
+              # the unused lines of each DAC carry one tail unit, so their drivers sit as in use
+              "XQrx rx_c ring_x rx_e 0 npn13G2 Nx=1", "XRrx rx_e 0 0 rppd w=1u l=3.6u", "Rrxc vcc rx_c 5k",
+              "XQtx tx_c tail_x tx_e 0 npn13G2 Nx=1", "XRtx tx_e 0 0 rppd w=1u l=3.6u", "Rtxc vcc tx_c 5k",
+              "XQax ax_c aux_x ax_e 0 npn13G2 Nx=1", "XRax ax_e 0 0 rppd w=1u l=3.6u", "Raxc vcc ax_c 5k",
+              "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
+              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
+              "* SHORT VCDL CHAIN (receiver, then cells with a tap dummy and 5 fF on each output)",
+              "Xrx ref_p ref_n c0_p c0_n soff son tail_line load_v vcc 0 delay_cell"]
+    for k in range(1, CHAIN + 1):
+        lines += [f"Xc{k} c{k - 1}_p c{k - 1}_n c{k}_p c{k}_n soff son tail_line load_v vcc 0 delay_cell",
+                  f"Xtc{k} c{k}_p c{k}_n vcc 0 tap_dummy", f"Cc{k}p c{k}_p 0 5f", f"Cc{k}n c{k}_n 0 5f"]
+    lines += [f"Xend c{CHAIN}_p c{CHAIN}_n ce_p ce_n soff son tail_line load_v vcc 0 delay_cell",
+              "* RECEIVER 2 AND PULSE GENERATOR (as in blocks/abitone.sp)",
+              "Xrx2 ref_p ref_n r2_p r2_n soff son tail_line load_v vcc 0 delay_cell",
+              "Xpg r2_p r2_n inj_en inj_p inj_n tail_line load_v son soff vcc vdd 0 pulse_generator",
+              "Xc2c_rx r2_p r2_n r2c vcc vdd 0 cml_to_cmos",
+              "Cwr2p r2_p 0 5f", "Cwr2n r2_n 0 5f",
+              "* RING AND ITS LOADS",
+              "Xring inj_p inj_n n0_p n0_n n1_p n1_n n2_p n2_n ring_line load_r son_r soff_r vcc 0 ring",
+              "Xbuf n0_p n0_n out_p out_n aux_line vcc 0 output_buffer",
+              "Cop out_p 0 200f", "Con out_n 0 200f",
+              "Xdiv n1_p n1_n dv_p dv_n aux_line vcc 0 cml_divider",
+              "Xtd2 n2_p n2_n vcc 0 tap_dummy"]
+    if not inject:
+        # a 40 uA, 100 ps kick starts the free-running ring at once
+        lines += ["Ikick n0_n n0_p PULSE(0 40u 0.1n 20p 20p 100p 1)"]
+    lines += [f".options method=trap {options}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(c2_p) v(c2_n) v(c6_p) v(c6_n) v(n0_p) v(n0_n) v(out_p) v(out_n) v(inj_p) v(inj_n)"
+              " v(ref_p) v(ref_n)",
+              f"tran 1p {tstop} 0 {FINE}",
+              f"wrdata {data} v(c2_p)-v(c2_n) v({'c%d_p' % CHAIN})-v({'c%d_n' % CHAIN}) v(out_p)-v(out_n)"
+              " v(inj_p)-v(inj_n) v(ref_p)-v(ref_n)",
+              ".endc"]
+    return "\n".join(lines)
+
+
+class Ladder:
+    """Solver settings tried in order; the index only moves on, so later runs keep the setting that converged."""
+
+    def __init__(self):
+        self.index = 0
+
+    def run(self, folder, build, netlist, corner, title):
+        errors = []
+        for index in range(self.index, len(LADDER)):
+            deck = prepare(folder, title, corner, build(LADDER[index]), netlist, levels=LEVELS)
+            try:
+                log = run(deck)
+            except SimError as error:
+                text = str(error).lower()
+                if "operating point" not in text and "initial timepoint" not in text:
+                    raise
+                errors.append(f"{LADDER[index]}: {error}")
+                continue
+            self.index = index
+            return log
+        raise SimError(f"{folder}: no operating point with any setting: " + " | ".join(errors))
+
+
+def columns(path):
+    table = measure.read_wrdata(path)
+    names = list(table)
+    return table["time"], [table[name] for name in names[1:]]
+
+
+def both_edges(t, v):
+    return measure.crossings(t, v, 0.0), measure.crossings(t, v, 0.0, rising=False)
+
+
+def tune_figures(path, tstop):
+    """Chain cell delay (mean of the first rising and falling edge) and the free-running ring frequency."""
+    t, (c2, cn, out, _, _) = columns(path)
+    rise2, fall2 = both_edges(t, c2)
+    risen, falln = both_edges(t, cn)
+    delays = []
+    for early, late in ((rise2, risen), (fall2, falln)):
+        first = early[early > REF_DELAY]
+        if first.size == 0:
+            raise SimError(f"{path}: no chain edge")
+        after = late[late > first[0]]
+        if after.size == 0:
+            raise SimError(f"{path}: no chain edge at cell {CHAIN}")
+        delays.append((after[0] - first[0]) / (CHAIN - 2))
+    edges = measure.crossings(t, out, 0.0)
+    steady = edges[edges > tstop / 2]
+    if steady.size < 3:
+        raise SimError(f"{path}: the free-running ring gave {steady.size} edges in the second half")
+    freq = (steady.size - 1) / (steady[-1] - steady[0])
+    return float(np.mean(delays)), float(freq)
+
+
+def tune(corner, netlist, work, log, ladder, tune_runs=TUNE_RUNS):
+    """Fixed-count search: band from a probe at vctrl 0.6 V, then secant steps on each line's vctrl."""
+    target_delay, target_freq = T_REF / CELLS, M * F_REF
+
+    def one(name, band, v_line, v_ring, tstop=TUNE_STOP):
+        folder = work / name
+        ladder.run(folder, lambda options: body(corner, band, v_line, v_ring, False, tstop, "tune.txt", options),
+                   netlist, corner, "Ring bench tuning run")
+        delay, freq = tune_figures(folder / "tune.txt", tstop)
+        log(f"{name}: band {band}, vline {v_line:.5f} V, vring {v_ring:.5f} V: cell {delay * 1e12:.3f} ps, "
+            f"ring {freq / 1e9:.5f} GHz")
+        return delay, freq
+
+    # the cell delay goes as 1/(10 + band) at vmid, so one run at mid band gives the nearest band
+    d8, f8 = one("tune0", 8, 0.6, 0.6)
+    band = min(max(int(round(d8 * 18 / target_delay - 10)), 0), 15)
+    # fine slope 0.6 per volt: delay and period both go about as 1/current
+    law = lambda ratio: 0.6 + (ratio - 1) / 0.6
+    v_line = law(d8 * (10 + 8) / (10 + band) / target_delay)
+    v_ring = law(target_freq / (f8 * (10 + band) / (10 + 8)))
+    history = []
+    for step in range(1, tune_runs):
+        delay, freq = one(f"tune{step}", band, v_line, v_ring)
+        history.append((v_line, v_ring, delay, freq))
+        if step == tune_runs - 1:
+            break
+        if len(history) == 1:
+            # first step from the law, with the measured point
+            v_line_next = v_line + (law(delay / target_delay) - 0.6)
+            v_ring_next = v_ring + (law(target_freq / freq) - 0.6)
+        else:
+            (a1, b1, d1, f1), (a2, b2, d2, f2) = history[-2], history[-1]
+            v_line_next = a2 + (target_delay - d2) * (a2 - a1) / (d2 - d1) if d2 != d1 else a2
+            v_ring_next = b2 + (target_freq - f2) * (b2 - b1) / (f2 - f1) if f2 != f1 else b2
+        v_line, v_ring = v_line_next, v_ring_next
+    v_line, v_ring, delay, freq = history[-1]
+    if abs(freq / target_freq - 1) > FREQ_TOL:
+        raise SimError(f"the ring search ended {100 * (freq / target_freq - 1):+.3f} % off 3.0 GHz")
+    if abs(delay / target_delay - 1) > DELAY_TOL:
+        raise SimError(f"the VCDL search ended {100 * (delay / target_delay - 1):+.3f} % off T_ref/36")
+    return band, v_line, v_ring, delay, freq
+
+
+def pattern_figures(path):
+    """Pulse width at stage 0's steering inputs, pattern and spur over the measured cycles, periods of the last."""
+    t, (_, _, out, inj, ref) = columns(path)
+    ref_rise = measure.crossings(t, ref, 0.0)
+    out_rise = measure.crossings(t, out, 0.0)
+    inj_rise, inj_fall = both_edges(t, inj)
+    if ref_rise.size < MEASURED + 2:
+        raise SimError(f"{path}: {ref_rise.size} reference edges, need {MEASURED + 2}")
+    stop = ref_rise[-1]
+    start = stop - MEASURED * T_REF
+    # the last pulse that starts and ends inside the measured cycles
+    starts = inj_rise[(inj_rise > start) & (inj_rise < stop)]
+    if starts.size == 0:
+        raise SimError(f"{path}: no injection pulse in the measured cycles")
+    ends = inj_fall[inj_fall > starts[-1]]
+    if ends.size == 0:
+        raise SimError(f"{path}: the last injection pulse does not end")
+    width = ends[0] - starts[-1]
+    # one reference cycle of output periods, the first starting at the first output edge after a pulse starts
+    cycle = out_rise[out_rise > starts[-1] - T_REF][:M + 1]
+    if cycle.size < M + 1 or cycle[-1] > t[-1]:
+        raise SimError(f"{path}: fewer than {M + 1} output edges after the pulse")
+    figures = {
+        "pulse_width_error_ps": (width - T_OUT / 2) * 1e12,
+        "pulse_width_error_abs_ps": abs(width - T_OUT / 2) * 1e12,
+        "pattern_pp_ps": measure.dj_pp_ps(out_rise, T_REF, M, start, stop),
+        "pattern_spur_dbc": measure.spur_dbc(t, out, T_REF, M, start, cycles=MEASURED),
+    }
+    for k, period in enumerate(np.diff(cycle), start=1):
+        figures[f"period_{k}_ps"] = period * 1e12
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="a corner of the limits file when signoff does not give one")
+    parser.add_argument("--work", help="development: run folder")
+    args = parser.parse_args()
+
+    started = time.time()
+    corner = Corner.named(args.corner) if args.corner else Corner.from_signoff()
+    work = Path(args.work or os.environ.get("SIGNOFF_DIR") or f"build/ring_pattern/{corner.name}")
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = without_self_heating(leaf_netlist())
+
+    def log(text):
+        print(text, flush=True)
+
+    ladder = Ladder()
+    band, v_line, v_ring, delay, freq = tune(corner, netlist, work, log, ladder)
+    tuned_with = ladder.index
+    log(f"band = {band}")
+    log(f"vline_v = {v_line:.5f}")
+    log(f"vring_v = {v_ring:.5f}")
+    log(f"cell_delay_ps = {delay * 1e12:.4f}")
+    log(f"free_running_error_pct = {100 * (freq / (M * F_REF) - 1):.4f}")
+
+    tstop = REF_DELAY + (PULL_IN + MEASURED) * T_REF + 0.2e-9
+    folder = work / "inject"
+    ladder.run(folder, lambda options: body(corner, band, v_line, v_ring, True, tstop, "inject.txt", options),
+               netlist, corner, "Ring bench injection run")
+    if ladder.index != tuned_with:
+        raise SimError(f"the injection run needed '{LADDER[ladder.index]}', the tuning runs '{LADDER[tuned_with]}'")
+    log(f"solver = {ladder.index}")
+    for name, value in pattern_figures(folder / "inject.txt").items():
+        log(f"{name} = {value:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    log(f"wall_s = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimError, measure.MeasureError, OSError, KeyError, ValueError) as error:
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"ring bench failed after {spent.ru_utime + spent.ru_stime:.0f} s of simulator CPU: {error}",
+              file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,243 @@
+vctrl step bench: line currents and cell delay against time after a 5 mV step, bands 0 and 12
+* MODELS
+.param vdd=1.2 vcc=2.5
+.param band=0 trim=16 vstep=5m
+.param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
+.param t0={trim-2*floor(trim/2)} t1={floor(trim/2)-2*floor(trim/4)} t2={floor(trim/4)-2*floor(trim/8)} t3={floor(trim/8)-2*floor(trim/16)} t4={floor(trim/16)}
+.include blocks/ptat_bias.sp
+.include blocks/tail_dac.sp
+.include blocks/loop_filter.sp
+.include blocks/replica_bias.sp
+.include blocks/delay_cell.sp
+
+* SUPPLIES AND BIAS
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias
+XMicp icp icp 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=2
+
+* VCTRL
+* A 100 ps edge through 50 ohm into the loop filter, so the filter node settles in 0.1 ns.
+Vstep vs 0 pwl(0 0.6 20n 0.6 20.1n {0.6+vstep})
+Rs vs vctrl 50
+Xlf vctrl 0 loop_filter
+
+* CODES
+Vb0 b0s 0 {b0*vdd}
+Vb1 b1s 0 {b1*vdd}
+Vb2 b2s 0 {b2*vdd}
+Vb3 b3s 0 {b3*vdd}
+Rb0 b0s band0 1k
+Rb1 b1s band1 1k
+Rb2 b2s band2 1k
+Rb3 b3s band3 1k
+Vt0 trim0 0 {t0*vdd}
+Vt1 trim1 0 {t1*vdd}
+Vt2 trim2 0 {t2*vdd}
+Vt3 trim3 0 {t3*vdd}
+Vt4 trim4 0 {t4*vdd}
+Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd 0 tail_dac
+
+* LINE LOADS
+* Static cells with their replicas, so the load gate answers the current step as in the VCDL: 45 cells on the tail
+* line, the ring's three on the ring line. A measured unit on each line has its collector at 0.8 V.
+Xrepv tail_line load_v son soff swref vcc 0 replica_bias
+Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias
+Vinp inp 0 {vcc}
+Vinn inn 0 {vcc-0.3}
+Xc0 inp inn op0 on0 soff son tail_line load_v vcc 0 delay_cell
+Xc1 inp inn op1 on1 soff son tail_line load_v vcc 0 delay_cell
+Xc2 inp inn op2 on2 soff son tail_line load_v vcc 0 delay_cell
+Xc3 inp inn op3 on3 soff son tail_line load_v vcc 0 delay_cell
+Xc4 inp inn op4 on4 soff son tail_line load_v vcc 0 delay_cell
+Xc5 inp inn op5 on5 soff son tail_line load_v vcc 0 delay_cell
+Xc6 inp inn op6 on6 soff son tail_line load_v vcc 0 delay_cell
+Xc7 inp inn op7 on7 soff son tail_line load_v vcc 0 delay_cell
+Xc8 inp inn op8 on8 soff son tail_line load_v vcc 0 delay_cell
+Xc9 inp inn op9 on9 soff son tail_line load_v vcc 0 delay_cell
+Xc10 inp inn op10 on10 soff son tail_line load_v vcc 0 delay_cell
+Xc11 inp inn op11 on11 soff son tail_line load_v vcc 0 delay_cell
+Xc12 inp inn op12 on12 soff son tail_line load_v vcc 0 delay_cell
+Xc13 inp inn op13 on13 soff son tail_line load_v vcc 0 delay_cell
+Xc14 inp inn op14 on14 soff son tail_line load_v vcc 0 delay_cell
+Xc15 inp inn op15 on15 soff son tail_line load_v vcc 0 delay_cell
+Xc16 inp inn op16 on16 soff son tail_line load_v vcc 0 delay_cell
+Xc17 inp inn op17 on17 soff son tail_line load_v vcc 0 delay_cell
+Xc18 inp inn op18 on18 soff son tail_line load_v vcc 0 delay_cell
+Xc19 inp inn op19 on19 soff son tail_line load_v vcc 0 delay_cell
+Xc20 inp inn op20 on20 soff son tail_line load_v vcc 0 delay_cell
+Xc21 inp inn op21 on21 soff son tail_line load_v vcc 0 delay_cell
+Xc22 inp inn op22 on22 soff son tail_line load_v vcc 0 delay_cell
+Xc23 inp inn op23 on23 soff son tail_line load_v vcc 0 delay_cell
+Xc24 inp inn op24 on24 soff son tail_line load_v vcc 0 delay_cell
+Xc25 inp inn op25 on25 soff son tail_line load_v vcc 0 delay_cell
+Xc26 inp inn op26 on26 soff son tail_line load_v vcc 0 delay_cell
+Xc27 inp inn op27 on27 soff son tail_line load_v vcc 0 delay_cell
+Xc28 inp inn op28 on28 soff son tail_line load_v vcc 0 delay_cell
+Xc29 inp inn op29 on29 soff son tail_line load_v vcc 0 delay_cell
+Xc30 inp inn op30 on30 soff son tail_line load_v vcc 0 delay_cell
+Xc31 inp inn op31 on31 soff son tail_line load_v vcc 0 delay_cell
+Xc32 inp inn op32 on32 soff son tail_line load_v vcc 0 delay_cell
+Xc33 inp inn op33 on33 soff son tail_line load_v vcc 0 delay_cell
+Xc34 inp inn op34 on34 soff son tail_line load_v vcc 0 delay_cell
+Xc35 inp inn op35 on35 soff son tail_line load_v vcc 0 delay_cell
+Xc36 inp inn op36 on36 soff son tail_line load_v vcc 0 delay_cell
+Xc37 inp inn op37 on37 soff son tail_line load_v vcc 0 delay_cell
+Xc38 inp inn op38 on38 soff son tail_line load_v vcc 0 delay_cell
+Xc39 inp inn op39 on39 soff son tail_line load_v vcc 0 delay_cell
+Xc40 inp inn op40 on40 soff son tail_line load_v vcc 0 delay_cell
+Xc41 inp inn op41 on41 soff son tail_line load_v vcc 0 delay_cell
+Xc42 inp inn op42 on42 soff son tail_line load_v vcc 0 delay_cell
+Xc43 inp inn op43 on43 soff son tail_line load_v vcc 0 delay_cell
+Xc44 inp inn op44 on44 soff son tail_line load_v vcc 0 delay_cell
+Xr0 inp inn rp0 rn0 soff_r son_r ring_line load_r vcc 0 delay_cell
+Xr1 inp inn rp1 rn1 soff_r son_r ring_line load_r vcc 0 delay_cell
+Xr2 inp inn rp2 rn2 soff_r son_r ring_line load_r vcc 0 delay_cell
+Vcol col 0 0.8
+XQt ct tail_line et 0 npn13G2 Nx=1
+XRt et 0 0 rppd w=1u l=3.6u
+Vmt col ct 0
+XQr cr ring_line er 0 npn13G2 Nx=1
+XRr er 0 0 rppd w=1u l=3.6u
+Vmr col cr 0
+XLa col aux_line ela 0 npn13G2 Nx=1 m=36
+XLar ela 0 0 rppd w=1u l=3.6u m=36
+
+.control
+set num_threads=1
+option method=trap
+set worst_tau = 0
+set worst_rise = 0
+set worst_over = 0
+set worst_ring_tau = 0
+set worst_ratio = 1
+set worst_delay_tau = 0
+set worst_delay_over = 0
+
+* Band 12 is the slow corner's code at 3 GHz. At band 15 and 125 C the load gate reaches ground and the replica
+* no longer holds the swing, so that band is left to the cell bench.
+foreach b 0 12
+  alterparam band=$b
+  reset
+
+* STATIC SLOPE
+  dc vstep 0.6 0.605 0.005
+  let static = (i(vmt)[1]/i(vmt)[0] - 1)/0.005
+  set static = "$&static"
+
+* STEP
+* The cell delay goes as swing over tail current, so a static cell's swing over the probe unit's current stands in
+* for it. The swing follows the current at once and the replica brings it back, so the proxy first moves the wrong way.
+  tran 20p 120n
+  let it = i(vmt)
+  let ir = i(vmr)
+  let proxy = (v(op0) - v(on0))/i(vmt)
+  meas tran i0 avg it from=15n to=20n
+  meas tran i1 avg it from=110n to=120n
+  meas tran r0 avg ir from=15n to=20n
+  meas tran r1 avg ir from=110n to=120n
+  meas tran v0 avg v(vctrl) from=15n to=20n
+  meas tran v1 avg v(vctrl) from=110n to=120n
+  let d = i1 - i0
+  let dr = r1 - r0
+  if d < 1e-9 or dr < 1e-9
+    echo "error: the line currents did not rise after the vctrl step at band $b"
+    quit 1
+  end
+  let l10 = i0 + 0.1*d
+  let l63 = i0 + 0.632*d
+  let l90 = i0 + 0.9*d
+  let l63r = r0 + 0.632*dr
+  meas tran t10 when it=l10 rise=1 from=20n
+  meas tran t63 when it=l63 rise=1 from=20n
+  meas tran t90 when it=l90 rise=1 from=20n
+  meas tran t63r when ir=l63r rise=1 from=20n
+  meas tran imax max it from=20n to=120n
+  meas tran p0 avg proxy from=15n to=20n
+  meas tran p1 avg proxy from=110n to=120n
+  let dp = p1 - p0
+  if dp > -1e-3
+    echo "error: the delay proxy did not fall after the vctrl step at band $b"
+    quit 1
+  end
+  let l63p = p0 + 0.632*dp
+  meas tran t63p when proxy=l63p fall=1 from=20n
+  meas tran pmin min proxy from=20n to=120n
+  meas tran pmax max proxy from=20n to=120n
+  if t63p > 1 or pmin > 1e9 or pmax > 1e9
+    echo "error: a delay proxy measure failed at band $b"
+    quit 1
+  end
+  if t10 > 1 or t63 > 1 or t90 > 1 or t63r > 1 or imax > 1
+    echo "error: a step measure failed at band $b"
+    quit 1
+  end
+
+  let tau = (t63 - 20.05n)*1e9
+  let rise = (t90 - t10)*1e9
+  let over = 100*(imax - i1)/d
+  let tau_ring = (t63r - 20.05n)*1e9
+  let gain = (i1/i0 - 1)/(v1 - v0)
+  let ratio = gain/$static
+  echo "vctrl_step_b{$b}_tau_ns = $&tau"
+  echo "vctrl_step_b{$b}_rise_ns = $&rise"
+  echo "vctrl_step_b{$b}_overshoot_pct = $&over"
+  echo "vctrl_step_b{$b}_ring_tau_ns = $&tau_ring"
+  echo "vctrl_step_b{$b}_gain_per_v = $&gain"
+  echo "vctrl_step_b{$b}_settled_ratio = $&ratio"
+  let delay_tau = (t63p - 20.05n)*1e9
+  let delay_over = 100*(p1 - pmin)/(p0 - p1)
+  let delay_wrong = 100*(pmax - p0)/(p0 - p1)
+  let delay_gain = (p1/p0 - 1)/(v1 - v0)
+  echo "vctrl_step_b{$b}_delay_tau_ns = $&delay_tau"
+  echo "vctrl_step_b{$b}_delay_overshoot_pct = $&delay_over"
+  echo "vctrl_step_b{$b}_delay_wrong_way_pct = $&delay_wrong"
+  echo "vctrl_step_b{$b}_delay_gain_per_v = $&delay_gain"
+
+* WORST OF THE BANDS
+  let worst = $worst_tau
+  if tau > worst
+    let worst = tau
+  end
+  set worst_tau = "$&worst"
+  let worst = $worst_rise
+  if rise > worst
+    let worst = rise
+  end
+  set worst_rise = "$&worst"
+  let worst = $worst_over
+  if over > worst
+    let worst = over
+  end
+  set worst_over = "$&worst"
+  let worst = $worst_ring_tau
+  if tau_ring > worst
+    let worst = tau_ring
+  end
+  set worst_ring_tau = "$&worst"
+  let worst = $worst_ratio
+  if abs(ratio - 1) > abs(worst - 1)
+    let worst = ratio
+  end
+  set worst_ratio = "$&worst"
+  let worst = $worst_delay_tau
+  if delay_tau > worst
+    let worst = delay_tau
+  end
+  set worst_delay_tau = "$&worst"
+  let worst = $worst_delay_over
+  if delay_over > worst
+    let worst = delay_over
+  end
+  set worst_delay_over = "$&worst"
+end
+
+echo "vctrl_step_tau_ns = $worst_tau"
+echo "vctrl_step_rise_ns = $worst_rise"
+echo "vctrl_step_overshoot_pct = $worst_over"
+echo "vctrl_step_ring_tau_ns = $worst_ring_tau"
+echo "vctrl_step_settled_ratio = $worst_ratio"
+echo "vctrl_step_delay_tau_ns = $worst_delay_tau"
+echo "vctrl_step_delay_overshoot_pct = $worst_delay_over"
+.endc
+.end

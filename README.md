@@ -22,35 +22,45 @@ receiver 2 ─► cml_to_cmos ─► reference_divider (÷4) ─► clk_logic (1
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) at the typical corner (tt, vcc 2.5 V, vdd 1.2 V,
-27 °C) unless a corner is named, and names the run that made it. Rows that are not met or not measured yet are listed
-in `signoff/pending`, which CI prints.
+27 °C) unless a corner is named or the model is, and names the run that made it. Rows that are not met or not
+measured yet are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| 3.0 GHz lock at typical, whole transistor loop started in lock | 19.0 ppm, 60 edges in ten cycles | 50 ppm | `make loop` |
-| Reference spur and deterministic jitter at typical | −27.7 dBc, 15.0 ps | −30 dBc, 10 ps | `make loop` |
-| Power at typical, both supplies, locked | 44.5 mW | 120 mW | `make loop` |
-| Loop bench CPU at typical (tuning runs and ten locked cycles) | 1197 s | 22 min | `make loop` |
-| 3.0 GHz lock, spur, jitter and power at slow (ss, 125 °C, 2.375 V) | 0.21 ppm, −25.9 dBc, 14.4 ps, 55.0 mW | | `signoff run`, loop bench |
-| 3.0 GHz lock, spur, jitter and power at fast (ff, −40 °C, 2.625 V) | 3.2 ppm, −24.4 dBc, 14.1 ps, 39.8 mW | | `signoff run`, loop bench |
-| Delay cell, tail current for 55.6 ps / 66.7 ps | 159 µA / 130 µA | | `make cell` |
-| Ring/VCDL ratio, drift from −40 to 125 °C | 0.638, 0.93 % | | `make cell` |
-| Ring duty cycle, worst V_CE, worst forward V_BC | 49.5 %, 1.18 V, 0.30 V | 1.4 V, 0.30 V | `make cell` |
-| Charge pump up/down mismatch, vctrl 0.35 to 0.85 V, vdd 1.14 V | 0.246 % | 0.4 % | `make charge-pump` |
-| Trim step and reach in tail current | 0.3175 %, +4.76 % / −5.08 % | | `benches/tail_dac.sp` |
-| Trim step in ring frequency at the band and vctrl chosen at each corner | 0.288 % (typical), 0.259 % (slow), 0.271 % (fast) | ≥ 0.28 % | loop bench tuning runs in `signoff run` |
-| vctrl monitor thresholds over corners | 0.368 to 0.372 V, 0.827 to 0.834 V | | `benches/ptat_bias.sp` |
-| Output buffer swing and 20–80 % rise into 200 fF at 3 GHz | 0.40 V, 34 ps | | `benches/output_buffer.sp` |
+| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 13.3 / 32.0 / FAST_PPM ppm | 50 ppm | `make loop`, loop bench |
+| Reference spur, typical / slow / fast | −31.4 / −30.1 / FAST_SPUR dBc | −30 dBc | `make loop`, loop bench |
+| Deterministic jitter, typical / slow / fast | 9.89 / 9.40 / FAST_DJ ps | 10 ps | `make loop`, loop bench |
+| VCDL error and vctrl change in that window, typical / slow | 0.06 ps, −0.48 mV / 2.1 ps, −1.1 mV | | `make loop`, loop bench |
+| Power at typical, both supplies, locked | 47.5 mW | 120 mW | `make loop` |
+| Loop bench CPU, typical / slow | 457 / 530 s | 15 min | `make loop` |
+| DLL settling from 30 ps, split bench | not settled in 24 cycles at any corner | | `make loop-split` |
+| Injection pulse width error, pattern, pattern spur at ε = 0, typical | −2.8 ps, 7.9 ps, −32.5 dBc | 2 ps, 2 ps, −44 dBc | `make ring` |
+| Band overlap, reach at 2.5 GHz, fine range in cell speed | 71.0 %, 15.1 %, 15.7 % | 10 %, 0 %, 15 % | `make cell` |
+| Fine range in cell speed at slow | 10.7 % | 15 % | `make cell CORNER=slow` |
+| Ring/VCDL ratio drift from −40 to 125 °C, typical / slow / fast | 1.37 / 1.17 / 2.01 % | 0.15 % (budget) | `make cell` |
+| Worst V_CE, worst forward V_BC | 1.09 V, 0.406 V | 1.4 V, 0.40 V | `make cell` |
+| Fine range in current at −40 / 27 / 125 °C, worst corner | 15.8 % | 15 % | `benches/tail_dac.sp` |
+| icp, typical / slow / fast | 10.0 / 9.0 / 11.1 µA | | `benches/tail_dac.sp` |
+| Trim step in ring frequency and code found, typical / slow / fast | 0.297 % 18, 0.291 % 21, 0.303 % 18 | ≥ 0.28 %, 16 ± 3 | split bench block runs |
+| Ring error after the count-based trim search, typical / slow / fast | 0.021 / 0.071 / 0.061 % | 0.4 % | `make ringvcdl` |
+| Trim span, typical / slow / fast | 4.43 / 4.34 / 4.53 % | 4 % | `make ringvcdl` |
+| Pump net charge a cycle in lock, typical / slow / fast | 1.71 / 1.84 / 4.85 ps | 2 ps | `benches/charge_pump.sp` |
+| Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.250 / 0.266 / 0.306 % | 0.4 % | `make charge-pump` |
+| Tail line current after a vctrl step, 63 % time, typical | 6.2 ns | 3 ns | `benches/vctrl_step.sp` |
+| Cold start to lock on the typed corner parameters, model | 75.3 µs | 100 µs | `make logic` |
+| Logic bench, failures of checks | 1 listed miss of 28951 | 0 | `make logic` |
+| vctrl monitor thresholds over corners | 0.368 to 0.372 V, 0.826 to 0.834 V | | `benches/vctrl_window.sp` |
 
-The loop bench runs the transistor half of the specification's split: it finds the codes at its corner and runs ten
-locked reference cycles of the whole transistor loop. The settling run with behavioural oscillator and dividers, the
-model, the logic and the layout are not built yet. The loop locks at all three corners, and the spur and jitter rows
-are missed at all three (`doc/design_notes.rst`).
+The signoff loop bench is still the transistor half of the specification's split, started in lock from the codes and
+vctrl of its tuning runs. The split itself (settling run, trim search at the settled vctrl, transistor run) is built
+in `benches/loop_split.py` and fails at every corner because the DLL does not settle (`doc/design_notes.rst`). The
+model runs on parameter sets typed from the design notes, because the model bench that measures the blocks at each
+corner is not built yet. The flow and the layout are not built.
 
 ## Tools
 
-The project needs ngspice (45 or newer, with the kit's OSDI models), Python 3 with numpy and pytest, GNU make, the
-IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends
+The project needs ngspice (45 or newer, with the kit's OSDI models), Python 3 with numpy and pytest, GNU make, g++,
+Verilator, Icarus Verilog, Yosys with `read_slang`, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends
 with one verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 stands on the pending list.
 
@@ -60,19 +70,23 @@ On a fresh machine:
 
 ```
 make loop    # the typical closed loop on transistors, with its figures printed
-make test    # the measurement code's tests
+make test    # the measurement code's tests and the model's closed-form tests
 ```
 
 `make signoff` runs `signoff run` on each configuration in `signoff/`, and `.ci/run` does everything that CI does.
-Block benches run one at a time at a corner, for example `make cell CORNER=tt`.
+Block benches run one at a time at a corner, for example `make cell CORNER=tt`, `make ring`, `make ringvcdl` and
+`make charge-pump`. `make logic` runs the controller's bench around the model, and `make rtl-check` lints and
+synthesises the controller.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and the levels above (`vcdl`, `ring`, `pulse_generator`, the dividers, `abitone`) |
-| `benches/` | block benches (plain ngspice decks), the loop bench `loop.py`, and the behavioural twins used only in development |
+| `rtl/` | the SystemVerilog controller |
+| `model/` | the event-driven C++ model around the Verilator build of the controller |
+| `benches/` | block benches (plain ngspice decks and command scripts), the loop bench `loop.py`, the split `loop_split.py`, the logic bench, and the behavioural twins used only in development |
 | `measure/` | edge, frequency, jitter, spur, phase error and power measurements |
 | `simrun/` | deck preparation and ngspice runs |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review, design notes |
+| `doc/` | datasheet, design review, design notes |
