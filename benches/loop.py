@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
-from simrun.spice import (Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
+from simrun.spice import (bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
                           without_self_heating)
 
 F_REF = 500e6
@@ -29,15 +29,6 @@ DLL_RELEASE = 0.3e-9         # short, so the pump's preset moves vctrl by a few 
 
 LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
 TUNE_LEVELS = ["vcdl", "ring", "pulse_generator"]
-
-
-def bits(name, value, width, vdd):
-    lines = []
-    for bit in range(width):
-        level = vdd if (value >> bit) & 1 else 0.0
-        lines.append(f"V{name}{bit} {name}{bit}_s 0 {level}")
-        lines.append(f"R{name}{bit} {name}{bit}_s {name}{bit} 1k")
-    return lines
 
 
 def reference_lines(corner, delay):

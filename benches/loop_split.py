@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_vcdl  # noqa: E402
 import measure  # noqa: E402
-from simrun.spice import (Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
+from simrun.spice import (bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
                           without_self_heating)
 
 F_REF = 500e6
@@ -59,15 +59,6 @@ RING_LEVELS = ["ring"]
 
 
 # DECK PIECES
-
-def bits(name, value, width, vdd):
-    lines = []
-    for bit in range(width):
-        level = vdd if (value >> bit) & 1 else 0.0
-        lines.append(f"V{name}{bit} {name}{bit}_s 0 {level}")
-        lines.append(f"R{name}{bit} {name}{bit}_s {name}{bit} 1k")
-    return lines
-
 
 def reference_lines(corner, cycles, step_at=None, step=0.0):
     """Differential reference through 50 Ohm with 50 ps edges; edges from cycle step_at on come step seconds late."""

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Ring bench: the injection pattern of the transistor ring at epsilon = 0.
-
-One deck holds the bias, a tail DAC for the VCDL line (a short VCDL chain, receiver 2 and the pulse generator on
-it), a second tail DAC for the ring line, both replicas, the ring with its output buffer (200 fF per side), the CML
-divider and the tap dummy, and a reference through 50 ohm with 50 ps edges.
-
-1. Tuning runs with injection off, a fixed count of them: the VCDL line's vctrl is moved by secant steps until a
-   chain cell delays T_ref/36, where the locked DLL holds it, and the ring line's vctrl until the free-running ring
-   is at 6 f_ref. The ring line has its own DAC so that its current is set apart from the VCDL line's.
-2. The injection run at those settings: after a fixed count of pull-in cycles the output rising edges of the last
-   reference cycles give the pattern against a fitted grid of T_ref/6, its reference spur, and the six periods of
-   the last cycle; the pulse at the steering inputs of ring stage 0 gives the pulse width error.
-"""
+"""Injection pattern of the transistor ring at epsilon = 0."""
 import argparse
 import os
 import resource
@@ -24,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
-from simrun.spice import Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
+from simrun.spice import bits, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 F_REF = 500e6
 T_REF = 1 / F_REF
@@ -45,15 +33,6 @@ DELAY_TOL = 2e-3                 # the chain cell within 0.2 % of T_ref/36 (0.1 
 # later setting every following run starts there, and the injection run must use the last tuning run's setting.
 LADDER = ["gmin=1e-10 klu", "gmin=1e-10", "gmin=1e-10 klu rshunt=1e8", "gmin=1e-10 rshunt=1e8"]
 LEVELS = ["ring", "pulse_generator"]
-
-
-def bits(name, value, width, vdd):
-    lines = []
-    for bit in range(width):
-        level = vdd if (value >> bit) & 1 else 0.0
-        lines.append(f"V{name}{bit} {name}{bit}_s 0 {level}")
-        lines.append(f"R{name}{bit} {name}{bit}_s {name}{bit} 1k")
-    return lines
 
 
 def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], trim=16):

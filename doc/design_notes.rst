@@ -679,6 +679,10 @@ The bench with the NOR gate, run on the tail DAC and bias of the first loop (``p
      - 186 s
      - 179 s
 
+In the clean-clone ``signoff run`` of this step, with the zero-TC tail DAC and bias, the ring bench read pulse width
+errors of −2.47, −1.77 and −23.07 ps, patterns of 8.80, 8.43 and 2.16 ps and pattern spurs of −31.8, −31.6 and
+−42.3 dBc at typical, slow and fast.
+
 Three attempts at a pulse width that holds at every corner failed. The NOR measures single-ended crossings against a
 mid level, so its width follows the input edge shapes. Lowering the mid resistors from 200 to 40 kΩ (the
 reference's base current pulled mid 37 mV low at fast) moved typical to 18 ps short and left fast at 23 ps short.
@@ -1145,3 +1149,56 @@ Two earlier hand runs with seeds 3 and 4 ended at code 0 (4.08 %) and at codes 2
   iteration 3 to 7 times slower, so it is not used. Each operating point takes 1800 to 7400 iterations of gmin
   stepping, which is why the bench takes 246 to 308 s a run at typical and 840 s at slow, against the 3 minutes
   budgeted.
+
+Loop bench started in lock
+--------------------------
+
+Until the split passes, the signoff bench ``loop`` stays the transistor run started in lock from the codes and vctrl
+of its tuning runs (``benches/loop.py``, described under Loop bench above). It now runs at 50 steps an output period,
+following the comparison of step sizes in the split bench, and its time-out is 40 minutes. With the blocks of this
+step it gave (``python3 benches/loop.py --corner C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Codes (band, trim, vctrl at lock)
+     - 6, 19, 0.5781 V
+     - 12, 21, 0.6184 V
+     - 2, 16, 0.4334 V
+   * - freq_error_ppm (limit 50)
+     - 13.3
+     - 32.0
+     - 15.5
+   * - spur_dbc (limit −30)
+     - −31.4
+     - −30.1
+     - −25.6
+   * - dj_pp_ps (limit 10)
+     - 9.89
+     - 9.40
+     - 12.0
+   * - power_mw (limit 120 at typical)
+     - 47.5
+     - 57.7
+     - 41.9
+   * - VCDL offset in the window
+     - 0.06 ps
+     - 2.1 ps
+     - 16.3 ps
+   * - vctrl change over the window
+     - −0.48 mV
+     - −1.11 mV
+     - +0.03 mV
+   * - Simulator CPU
+     - 457 s
+     - 530 s
+     - 995 s
+
+The tuning runs now predict the lock vctrl well at typical and slow, and the deterministic jitter and spur meet their
+rows there. At the fast corner the VCDL sits 16.3 ps off lock with vctrl still, which is the static error that the
+split bench's settling run also stops at (16.4 ps), and jitter and spur miss. The first loop's blocks in the same
+bench at 200 steps an output period read 15.0, 14.4 and 14.1 ps and −27.7, −25.9 and −24.4 dBc.

@@ -4,7 +4,7 @@ from .checks import MeasureError, index, number, positive, vector
 
 SAR_WINDOWS = (256, 256, 512, 1024, 2048)    # logic cycles a step, most significant bit first
 CORRECTION_WINDOW = 2048
-TRIM_STEP = 0.0032                          # relative frequency step the logic assumes
+TRIM_STEP = 0.0030                          # nominal step of the controller (TRIM_STEP_PPM)
 CODES = 32
 LOGIC_DIVIDE = 4                            # clk_logic is the reference divided by 4
 MONITOR_DIVIDE = 32                         # ring divided by 4 (CML) then 8 (TSPC)

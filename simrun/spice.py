@@ -76,6 +76,16 @@ def without_self_heating(netlist):
     return "\n".join(lines) + "\n"
 
 
+def bits(name, value, width, vdd):
+    """A digital code as sources through 1 kOhm, one a bit."""
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines.append(f"V{name}{bit} {name}{bit}_s 0 {level}")
+        lines.append(f"R{name}{bit} {name}{bit}_s {name}{bit} 1k")
+    return lines
+
+
 def leaf_netlist(cells=None):
     """The leaf blocks: signoff's netlist when it gives one, else the committed files."""
     given = os.environ.get("SIGNOFF_NETLIST")
