@@ -18,8 +18,8 @@ F_REF = 500e6
 T_REF = 1 / F_REF
 M = 6
 T_OUT = T_REF / M
-# 50 steps an output period. The split bench's comparison at typical (design notes, Loop bench) gave the same jitter,
-# spur and power as 200 steps for less than half the CPU.
+# 50 steps an output period. At typical the split bench gave the same jitter, spur and power as with 200 steps for
+# less than half the CPU (design notes, Split loop bench).
 STEP = T_OUT / 50
 WINDOW_CYCLES = 10
 # Operating-point attempts in a fixed order: the top cell's tuning deck converges with some of them at some codes.

@@ -255,7 +255,9 @@ plan now carries, and where this project stands on it.
      - The landed main hit signoff's time-out at the fast corner on a clean clone.
      - high
      - Every bench at most half its time-out.
-     - The loop bench at 50 steps an output period, CPU printed by every command bench and summed by ``.ci/run``.
+     - The loop bench at 50 steps an output period took 446, 548 and 1061 s at typical, slow and fast in the
+       clean-clone run, so the fast corner is still over 15 minutes (``bench_cpu`` in the pending list). CPU is
+       printed by every command bench and summed by ``.ci/run``.
    * - L10
      - The output periods repeated every cycle as 344.2 … 323.6 ps, a fixed pattern with a kick near the
        reference's falling edge.
