@@ -710,9 +710,10 @@ follows I_u.
 ``benches/tail_dac.sp`` gives a fine range in current of at least 15.8 % over 0.35 to 0.85 V at −40, 27 and 125 °C
 at every process corner, worst of bands 0, 7 and 15. The first loop's DAC gave 11.1 % at 125 °C. icp is 10.0, 9.0
 and 11.1 µA at typical, slow and fast, flat within 0.5 % over temperature, and the estimated DLL bandwidth is 4.3 to
-7.1 MHz over corners and temperatures. The trim step is 0.362 % of current (``trim_step`` 0.0037). The loop bench's
-block runs put it at 0.297, 0.291 and 0.303 % of ring frequency, and with ``k_ring`` 0.634 the codes found are 18, 21
-and 18. With ``k_ring`` 0.65 they were 9, 15 and 11. The DAC now takes 4.65 mW at typical (2.36 mW before), and band
+7.1 MHz over corners and temperatures. The trim step is 0.362 % of current (``trim_step`` 0.0037). A tuning script kept
+outside the project, which calls the split bench's deck functions, put it at 0.297, 0.291 and 0.303 % of ring
+frequency, and with ``k_ring`` 0.634 found codes 18, 21 and 18 (9, 15 and 11 with ``k_ring`` 0.65). In the
+clean-clone ``signoff run`` the ringvcdl bench found codes 18, 22 and 15. The DAC now takes 4.65 mW at typical (2.36 mW before), and band
 15 at vmid gives 234.7 µA (246.1 µA before).
 
 We met these failures on the way:

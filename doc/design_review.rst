@@ -221,9 +221,9 @@ plan now carries, and where this project stands on it.
      - The trim step was 0.259 % of ring frequency at the slow corner, and the typical code 26.
      - high
      - Step about 10 % larger, ring offset re-centred.
-     - ``trim_step`` 0.0037 and ``k_ring`` 0.634: 0.297, 0.291 and 0.303 % a step with codes 18, 21 and 18 at
-       typical, slow and fast (design notes, Fine slope and pump current). The ringvcdl bench prints
-       ``trim_span_pct``.
+     - ``trim_step`` 0.0037 and ``k_ring`` 0.634. The ringvcdl bench in the clean-clone run measured 0.298 and
+       0.304 % a step at typical and fast, trim spans of 4.43, 4.34 and 4.53 %, and codes 18, 22 and 15 at
+       typical, slow and fast.
    * - L5
      - The pump's pulsed net charge read 4.0 ps at the fast corner.
      - medium

@@ -41,7 +41,8 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | Worst V_CE, worst forward V_BC | 1.09 V, 0.406 V | 1.4 V, 0.40 V | `make cell` |
 | Fine range in current at −40 / 27 / 125 °C, worst corner | 15.8 % | 15 % | `benches/tail_dac.sp` |
 | icp, typical / slow / fast | 10.0 / 9.0 / 11.1 µA | | `benches/tail_dac.sp` |
-| Trim step in ring frequency and code found, typical / slow / fast | 0.297 % 18, 0.291 % 21, 0.303 % 18 | ≥ 0.28 %, 16 ± 3 | split bench block runs |
+| Trim code found by the count-based search, typical / slow / fast | 18, 22, 15 | 16 ± 3 at typical, 3 to 29 | signoff run, ringvcdl bench |
+| Trim step in ring frequency, typical / fast | 0.298 %, 0.304 % | ≥ 0.28 % | signoff run, ringvcdl bench |
 | Ring error after the count-based trim search, typical / slow / fast | 0.021 / 0.071 / 0.061 % | 0.4 % | `make ringvcdl` |
 | Trim span, typical / slow / fast | 4.43 / 4.34 / 4.53 % | 4 % | `make ringvcdl` |
 | Pump net charge a cycle in lock, typical / slow / fast | 1.71 / 1.84 / 4.85 ps | 2 ps | `benches/charge_pump.sp` |
