@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 1
 
-.PHONY: all deps test loop loop-split ring ringvcdl cell charge-pump swaps signoff pending clean model-build model-test logic logic-reset rtl-check
+.PHONY: all deps test loop loop-split ring ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test logic logic-reset rtl-check
 
 all: test
 
@@ -51,6 +52,10 @@ cell: deps
 # the pump's mismatch is specified at the low supply
 charge-pump:
 	$(PYTHON) benches/run_deck.py benches/charge_pump.sp --corner $(CORNER) --param vdd=1.14
+
+# development: the pump's net charge against PFD skew at three vctrl levels
+pump-gain:
+	$(PYTHON) benches/pump_gain.py --corner $(CORNER) --jobs $(JOBS)
 
 # development: behavioural loop, then one transistor block more at each step
 swaps:

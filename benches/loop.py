@@ -2,7 +2,6 @@
 """Loop bench: block runs at the corner, band and trim from them, then the whole transistor loop."""
 import argparse
 import os
-import re
 import resource
 import sys
 import time
@@ -10,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import loop_split as split  # noqa: E402
 import measure  # noqa: E402
 from simrun.spice import (bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
                           without_self_heating)
@@ -20,12 +20,18 @@ M = 6
 T_OUT = T_REF / M
 # 50 steps an output period. At typical the split bench gave the same jitter, spur and power as with 200 steps for
 # less than half the CPU (design notes, Split loop bench).
-STEP = T_OUT / 50
+# 6.5 ps: at T_out/50 itself (6.667 ps) the slow corner stopped on a step of 8e-24 s at 33.5 ns
+STEP = split.max_step(50)
 WINDOW_CYCLES = 10
 # Operating-point attempts in a fixed order: the top cell's tuning deck converges with some of them at some codes.
 LADDER = ["gmin=1e-10 klu", "gmin=1e-10 klu rshunt=1e8", "gmin=1e-10", "gmin=1e-10 rshunt=1e8"]
-SETTLE_LOCKED = 6            # reference cycles for the injection to pull the ring in before the window
-DLL_RELEASE = 0.3e-9         # short, so the pump's preset moves vctrl by a few millivolts only
+LOCK_TOLERANCE = 2e-12       # VCDL against T_ref at the tuning vctrl
+LOCK_STEPS = 4
+# After six cycles of pull-in the injected phase still moved by 3 ps over the window at the slow corner.
+SETTLE_LOCKED = 12           # reference cycles for the injection to pull the ring in before the window
+# While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns: a 0.3 ns release moved
+# vctrl by 7.6 mV at the fast corner and the ring out of lock. The PFD still waits for falling reference edges.
+DLL_RELEASE = 1e-12
 
 LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
 TUNE_LEVELS = ["vcdl", "ring", "pulse_generator"]
@@ -89,16 +95,6 @@ def attempt(folder, build):
     raise SimError(f"{folder}: no operating point with any setting: " + " | ".join(errors))
 
 
-def op_values(log):
-    """Node voltages of a 'print all' after an operating point, without device-internal nodes."""
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def tune_run(corner, netlist, folder, band, trim, vctrl, tstop):
     data = "tune.txt"
     attempt(folder, lambda options: prepare(
@@ -137,7 +133,23 @@ def choose_codes(corner, netlist, work, log):
     if gain <= 0:
         raise SimError(f"VCDL gain has the wrong sign: {gain}")
     vlock = 0.6 + (d_mid - T_REF) / gain
-    d_lock, _, f16 = tune_run(corner, netlist, work / "lock16", band, 16, vlock, 12e-9)
+
+    # The delay is not linear in vctrl, so the secant from 0.6 and 0.7 V missed lock by 35 ps at the fast corner,
+    # and a DLL that corrects pulled the ring out of its trim during the run. Secant steps follow until the VCDL
+    # lies within LOCK_TOLERANCE of T_ref.
+    v_last, d_last = 0.6, d_mid
+    for index in range(LOCK_STEPS):
+        d_lock, _, f16 = tune_run(corner, netlist, work / f"lock16_{index}", band, 16, vlock, 12e-9)
+        log(f"lock step {index + 1}: VCDL {d_lock * 1e12:.1f} ps at {vlock:.4f} V")
+        if abs(d_lock - T_REF) < LOCK_TOLERANCE:
+            break
+        slope = (d_last - d_lock) / (vlock - v_last)
+        if slope <= 0:
+            raise SimError(f"VCDL gain has the wrong sign near lock: {slope}")
+        v_last, d_last = vlock, d_lock
+        vlock = vlock + (d_lock - T_REF) / slope
+    else:
+        raise SimError(f"the VCDL is not within {LOCK_TOLERANCE * 1e12:g} ps of T_ref after {LOCK_STEPS} steps")
     _, _, f24 = tune_run(corner, netlist, work / "lock24", band, 24, vlock, 12e-9)
     if not (f16 > 0 and f24 > 0):
         raise SimError(f"the free-running ring gave no frequency: {f16}, {f24}")
@@ -148,29 +160,6 @@ def choose_codes(corner, netlist, work, log):
     log(f"band {band}, VCDL {d_lock * 1e12:.1f} ps at {vlock:.4f} V, gain {gain * 1e12:.0f} ps/V, "
         f"ring {f16 / 1e9:.4f} GHz at trim 16, trim step {step * 100:.3f} %, trim {trim}")
     return band, trim, vlock
-
-
-def digital_body(corner, vctrl, options):
-    """The vdd-domain state-holding blocks at the loop's bias and start, with vctrl and their inputs held."""
-    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}",
-             "Vdll dll_en 0 0", "Vref refc 0 0", "Vfb fb 0 0", "Vdvc dvc 0 0", "Vr2c r2c 0 0",
-             "* BLOCKS",
-             "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
-             "Riu iu 0 80k",
-             "Xpfd refc fb dll_en up dn vdd 0 pfd",
-             "Xcp up dn dll_en vctrl vmid icp vdd 0 charge_pump",
-             "Xmdiv dvc mon vdd 0 monitor_divider",
-             "Xrdiv r2c clk_logic vdd 0 reference_divider",
-             f".options method=trap {options}",
-             ".control", "set num_threads=1", "op", "print all", ".endc"]
-    return "\n".join(lines)
-
-
-def state_pins(values):
-    """Initial conditions on the inner nodes of the PFD, pump and dividers."""
-    names = [f"v(xdut.{node})={value:.6g}" for node, value in values.items()
-             if re.match(r"^(xpfd|xcp|xmdiv|xrdiv)\.", node)]
-    return [".ic " + " ".join(names[index:index + 6]) for index in range(0, len(names), 6)]
 
 
 def loop_body(corner, band, trim, vctrl0, pins, tstop, tsave, data, options):
@@ -187,8 +176,7 @@ def loop_body(corner, band, trim, vctrl0, pins, tstop, tsave, data, options):
               "* sampler load",
               "Cop out_p 0 200f", "Con out_n 0 200f",
               "* PRESET",
-              # The top cell's operating point converges only with the latches and dynamic nodes of the vdd domain
-              # held in the state of their own operating point; they are released at t = 0.
+              # held block-level nodes are released at t = 0
               f".ic v(xdut.vctrl)={vctrl0}"] + pins + [
               f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -267,15 +255,14 @@ def main():
     # Ten transistor cycles from the codes and vctrl found above. The 30 ps preset error belongs to the settling run
     # with behavioural oscillator and dividers, the other half of the split.
     vctrl0 = vlock
-    folder = work / "digital"
-    digital = op_values(attempt(folder, lambda options: prepare(
-        folder, "Abitone vdd-domain state", corner, digital_body(corner, vctrl0, options), netlist,
-        levels=["monitor_divider", "reference_divider"], stdcells=True)))
-    pins = state_pins(digital)
+    # Every block-level node is held at the operating points of its CML, ring and vdd-domain parts, as in the split
+    # bench. Holding the vdd domain alone left the top cell with no operating point at the fast corner.
+    bias = split.bias_pins(corner, netlist, work / "bias")
+    pins = split.loop_pins(corner, netlist, work / "loop", band, trim, vctrl0, bias)
     tstop = (args.cycles + WINDOW_CYCLES) * T_REF + 0.75e-9
     tsave = 0.5e-9
     folder = work / "loop"
-    attempt(folder, lambda options: prepare(
+    split.attempt(folder, lambda options: prepare(
         folder, "Abitone closed loop", corner,
         loop_body(corner, band, trim, vctrl0, pins, tstop, tsave, "loop.txt", options),
         netlist, levels=LEVELS, stdcells=True))

@@ -27,7 +27,9 @@ T_OUT = T_REF / M
 COARSE_STEP = 6.5e-12        # 51 steps an output period
 LOOP_STEPS = 50              # at least this many steps an output period in the transistor run
 REF_DELAY = 0.5e-9
-DLL_RELEASE = 0.3e-9         # short, so the pump's preset moves vctrl by a few millivolts only
+# While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns: a 0.3 ns release moved
+# vctrl by 7.6 mV at the fast corner and the ring out of lock. The PFD still waits for falling reference edges.
+DLL_RELEASE = 1e-12
 
 # Operating-point attempts in a fixed order. KLU takes an .ic only on a node with a diagonal entry, which a node
 # between rppd terminals lacks, so a deck with held nodes skips the settings without a shunt.

@@ -743,7 +743,57 @@ swing over its tail current. We gave the replica's output stage 16 units instead
 The load gate then settles in 11.7 ns with 8 % overshoot instead of 17.6 ns and 23 % (typical, band 6), at the same
 level. The delay still takes 9 to 35 ns over corners and first moves 11 to 47 % of the step the wrong way, so the
 vctrl step rows stay open. An output stage of 32 units and a smaller compensation capacitor gave little more or rang.
-A faster replica loop, or a feedforward of the DAC's current change to the load gate, is the next step.
+A faster replica loop was built next (Replica loop), but it is not adopted yet.
+
+Replica loop
+~~~~~~~~~~~~
+
+A rebuilt replica amplifier was tried on a copy of the block. It has an npn input pair whose tail, output sink and
+output stage are biased from one more tail unit on the line, so the pair's gm rises with the line current while the
+load's gain from gate to swing falls, and the loop's crossing moves much less over bands and corners. Its output stage
+is sixteen mirror halves with a matched sink, and the compensation is a 20u capacitor with a 1.1 kΩ zero resistor.
+
+``signoff sim`` of the vctrl_step bench (worst of bands 0 and 12) then gave a delay stand-in 63 % time of 6.82, 9.64
+and 5.90 ns (typical, slow, fast; 16.5, 35.0 and 13.1 ns before), of which the replica adds 0.6 to 1.4 ns (3.4 ns at
+slow band 12, where the load gate sits at 0.21 V) and the rest is the line current. The overshoot fell from 24 to
+42 % to 0.9 to 1.4 %, and the wrong-way move from 11 to 47 % to under 3 %. The cell bench's rows moved by 0.16 points
+at most, and the swing stayed within 0.4 mV. ``signoff sim`` of the loop bench at typical gave 9.06 ppm, −30.7 dBc,
+9.28 ps and 51.0 mW (the two replicas draw 1.37 mA more from vcc), and the ring bench 2.15 ps, 8.64 ps and −31.7 dBc
+against 2.47 ps, 8.80 ps and −31.8 dBc with the committed block.
+
+It is not adopted because the ringvcdl bench reached no operating point with it at any corner: its probe and VCDL
+decks stop with trouble in the PTAT core (``xbias.xq1``), although they hold that core as before. The same check
+found that the committed ring replica is not stable at band 0: its loop crossed at 282 MHz with −9.7° of margin at
+typical, its load gate rang with a growing 3.87 ns period in the vctrl step deck, and at slow band 0 with vctrl
+0.35 V and trim 0 it settled into a 166 mV oscillation. The rebuilt block keeps 49 to 71° at vctrl 0.6 V and 25° at
+that extreme. These loop-gain figures come from an AC run with the loop broken at the feedback follower, in a
+development script kept outside the project.
+
+Tail DAC step response
+~~~~~~~~~~~~~~~~~~~~~~
+
+The line current still reaches 63 % of a 5 mV vctrl step in 6.2, 7.5 and 5.3 ns (typical, slow, fast), through
+nine nodes from vctrl to the line. Two rebuilds were tried on copies of the block, each run with ``signoff sim`` of
+the vctrl_step, dac and cell benches, and neither is adopted yet.
+
+- Applying the fine slope at the output, with one npn pair per line on the gain cell's diodes whose tails carry the
+  band and trim currents, leaves four nodes in the path. With 0.5 µm pair loads and line mirrors, 8u/0.5u diodes and
+  an 8 µm line-loop capacitor the line current takes 1.97, 2.45 and 1.70 ns, with no overshoot, and every row of the
+  dac bench holds (fine range in current at least 15.4 %, trim step 0.363 to 0.365 %). The DAC then takes 6.31 mW at
+  typical. But the old chain's last NMOS mirror drained into a PMOS diode at 1.8 V and carried 22 % more than its
+  diode through DIBL, a gain that falls with temperature. Without it the line current is 5 to 6 % higher at the slow
+  corner (125 °C) and 5 to 8 % lower at the fast corner (−40 °C), the replica saturates earlier at slow, and the cell
+  bench's fine range at slow falls from 10.7 to 8.3 % and its forward V_BC rises from 0.509 to 0.547 V. Both rows
+  already miss there, so the change waits for the replica's range at the top bands.
+- Keeping the old chain to its last diodes and adding an NMOS copy into each pair tail holds the line current within
+  2 % of the old DAC at every corner and band and gives 1.97 and 2.48 ns at typical and slow. That version reached
+  no operating point in the vctrl step deck at the fast corner (trouble in the PTAT core), nor in the cell bench's
+  start run at typical with a 1 % smaller copy diode.
+- With one emitter in each output pair the fine range fell to 13.7 % at band 15, from the emitter and base
+  resistance at 250 µA. Eight emitters in the tail pair and five in the ring pair give 17.0 %.
+
+Note that with the old replica loop the faster line current made the delay stand-in move 51 to 65 % of the step the
+wrong way first, because the replica then answers a current that arrives three times sooner.
 
 Charge pump in lock
 -------------------
@@ -773,6 +823,37 @@ at vdd 1.14 V is 0.250 %, 0.266 % and 0.306 %.
 - What is left at the fast corner is the replica amplifier's offset of 1 to 5 mV, which leaves the idle source
   0.17 % above the sinks at vctrl 0.415 V and vdd 1.26 V. Longer mirrors and mirrors of unit devices did not change
   it. The pump needs at least about 10 µA into ibias (3.9 ps at 7 µA, 0.35 ps at 13 µA, typical, 0.415 V).
+
+Pump gain and the dummy amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The split bench's settling run stopped 16 to 18 ps short of lock (Settling of the DLL). ``benches/pump_gain.py``
+(``make pump-gain``, a development bench) drives the PFD with a fixed skew for 20 cycles into a held vctrl and reads
+the net charge of cycles 10 to 19 as time at 100 µA. With the pump of the last landing, at typical, 10 ps of skew gave
+4.9, 5.9 and 10.7 ps at vctrl 0.415, 0.6 and 0.808 V, and the dummy node had moved 4 to 12 mV below vctrl. With the
+dummy node held at vctrl by an ideal source the same runs gave 13.2, 12.3 and 12.7 ps. The floating dummy node was
+the cause: its source and sink have no restoring force to speak of, so a skew held for a few cycles moves it by tens
+of millivolts, and every switch change then carries the tail node's charge between the dummy node and vctrl.
+
+- Held 5 mV below vctrl by an ideal source, the dummy node moved the zero-skew charge by 1.9, 0.59 and 0.20 ps/mV at
+  0.415, 0.6 and 0.808 V. Cascodes under the switches cut that to 0.65, 0.22 and 0.07 ps/mV, because the tail node is
+  then the cascode's small drain instead of the 160 µm sink.
+- An amplifier now holds the dummy node at vctrl through the dummy source: the replica amplifier's circuit with the
+  dummy node as its input and vctrl itself as the reference. As first drawn it sat 2.2 mV (typical), 1.5 mV (slow) and
+  3.3 mV (fast) high, up to 5.6 mV at vctrl 0.85 V, and the replica amplifier had the same offset. A DC run of the
+  amplifier alone traced it to its nmos mirrors: the diodes sat at 0.37 V and the outputs at 0.6 V, and at 1 µA that
+  difference gave 10 % more current at 1 µm and still 6 to 7 % at 3 µm. Weak nmos loads (1.5u/4u and 0.3u/4u) put
+  the diodes near 0.55 V. The offset is then within 0.3 mV at typical, 0.8 to 1.0 mV at fast and −0.6 to −1.8 mV at
+  slow over vctrl 0.35 to 0.85 V, in both amplifiers.
+- With a bare diode as the sinks' reference, the cascoded sinks ran at 86 µA at the fast corner, where their drains
+  sit at 0.09 V. A cascode on the reference itself gives it the same drain voltage: 103 to 111 µA over corners and
+  vctrl, up and down within 0.1 µA of each other in a static run (vdd of each corner).
+- ``make pump-gain`` at the fast corner now gives 2.20 and 0.99 ps at zero skew and 16.4 and 15.7 ps at 10 ps of
+  skew (0.415 and 0.6 V), with the dummy node 0.6 to 0.7 mV above vctrl.
+- ``signoff sim`` of the charge_pump bench now gives a net charge a cycle in lock of 0.953, 0.833 and 1.997 ps
+  (typical, slow, fast; 1.71, 1.84 and 4.85 ps before), worst at vctrl 0.415 V, and an up/down mismatch at vdd 1.14 V
+  of 0.036, 0.112 and 0.022 % (0.250, 0.266 and 0.306 % before). The fast corner's figure is within 3 fs of the
+  2 ps row.
 
 
 Cell bench
@@ -1060,6 +1141,37 @@ constant vctrl, and the cause is not found. The same bench with the first loop's
 those leaves, typical) did not settle either, with vctrl moving 2.2 mV over its window, and neither did it with only
 the first loop's pump.
 
+The stop at 16 to 18 ps was the pump's floating dummy node (Pump gain and the dummy amplifier). With cascoded sinks and
+the dummy amplifier, before the reference cascode, the settling runs (``python3 benches/loop_split.py --corner C
+--stop-after settle``) no longer stop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error per cycle, cycles 0, 5, 10, 15, 20 and 23
+     - vctrl change over the run
+     - Fit of cycles 10 to 23
+   * - typical
+     - 30.35, 26.85, 23.03, 16.41, 10.58, 7.85 ps
+     - +16.4 mV
+     - ratio 0.962, asymptote −16.2 ps, not settled (spread 14 ps)
+   * - slow
+     - 30.30, 29.68, 29.43, 27.00, 23.00, 20.15 ps
+     - +19.4 mV
+     - no fit
+   * - fast
+     - 32.26, 15.00, 12.28, 6.47, 3.01, 2.46 ps
+     - +9.5 mV
+     - ratio 0.874, asymptote −0.08 ps, not settled (spread 2.8 ps)
+
+The error now falls by a nearly constant 1.1 to 1.3 ps a cycle at typical instead of in proportion to itself, and at
+slow 19 mV of vctrl moved the delay by only 10 ps where the block runs' gain gives 24 ps. This is the lag of the
+vctrl-to-delay path (``vctrl_step`` rows), which now sets the settling. With the replica reference taken straight from
+vctrl (filter shorted) the typical run ended at 6.41 ps and with a 20 ns filter at 7.80 ps, so the 0.2 µs filter is
+not what holds it back. The fast corner's 16 ps in the first five cycles at nearly constant vctrl is still there; it is
+over before the fit's first cycle.
+
 Operating point of the whole loop, continued
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1203,3 +1315,32 @@ The tuning runs now predict the lock vctrl well at typical and slow, and the det
 rows there. At the fast corner the VCDL sits 16.3 ps off lock with vctrl still, which is the static error that the
 split bench's settling run also stops at (16.4 ps), and jitter and spur miss. The first loop's blocks in the same
 bench at 200 steps an output period read 15.0, 14.4 and 14.1 ps and −27.7, −25.9 and −24.4 dBc.
+
+With the repaired pump the DLL corrects in this bench too, and three faults of the bench showed at the fast corner.
+``signoff sim signoff/abitone.toml loop --corner fast`` gave 360 ppm, −29.8 dBc and 15.2 ps.
+
+- The tuning's single secant from 0.6 and 0.7 V left the VCDL 35 ps long at 0.4334 V, and the working DLL then pulled
+  vctrl up through the run. Secant steps now follow until the VCDL lies within 2 ps of T_ref (at most four). The fast
+  corner needs three and ends at 0.4589 V, slow needs four (0.6170 V) and typical two (0.5799 V). Note that the first
+  edge's delay after the operating point scatters by a few picoseconds, so the slow corner's steps did not fall
+  monotonically.
+- While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns, so the 0.3 ns release
+  moved vctrl by 7.6 mV at the fast corner before the first reference edge. The release is now at 1 ps, and the PFD
+  still waits for falling reference edges.
+- At 0.4589 V the top cell reached no operating point with only the vdd domain held, nor with the PTAT core held as
+  well. The transistor run now holds every block-level node at the operating points of its CML, ring and vdd-domain
+  parts, with the split bench's functions.
+
+At the fast corner with codes 2, 11 and 0.4589 V (``python3 benches/loop.py --corner fast --codes 2,11,0.4589``) the
+run then converged and vctrl moved by −1.7 mV over the window with the VCDL 5.2 ps off, and it gave 210 ppm, −21.7 dBc
+and 20.2 ps. The ring is injection locked, but its phase against the reference was still moving: the output's first
+edge after each reference edge came 199.6 ps late at the start of the window and 207.9 ps at its end. At the slow
+corner it moved from 218.9 to 216.1 ps (143 ppm) and at typical by 0.4 ps. The phase settles with a time constant of
+about three reference cycles from the held start, so the pull-in now lasts 12 cycles instead of six, at 6.5 ps
+steps (at 6.667 ps the slow corner stopped on a time step of 8e-24 s at 33.5 ns). With 12 cycles typical gave
+12.6 ppm, −30.5 dBc and 9.46 ps, and fast 63.8 ppm, −21.0 dBc and 19.7 ps with vctrl moving by −1.0 mV.
+
+Between injections the fast corner's output periods are 338 ps, 1.4 % slower than the free-running ring that the
+tuning run measured at that vctrl and trim, and the injected period is 322 ps. The tuning runs have injection off,
+so the trim is set for a ring that the injected loop does not run. The cause of the 1.4 % is not found yet, and
+``lock``, ``spur`` and ``dj`` are pending at the fast corner.

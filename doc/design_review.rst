@@ -272,7 +272,10 @@ plan now carries, and where this project stands on it.
        dynamics.
      - ``benches/vctrl_step.sp``: the DAC's line current settles in 5.3 to 7.5 ns (60 ns before), but the delay
        follows the replica loop in 9 to 35 ns and first moves the wrong way. Rows ``vctrl_step_current``,
-       ``vctrl_step_delay`` and ``vctrl_step_overshoot`` stay pending.
+       ``vctrl_step_delay`` and ``vctrl_step_overshoot`` stay pending. The split bench's settling run found a
+       second cause: the pump's floating dummy node moved with the skew and cut the pump's gain to a third, so
+       the DLL stopped 16 to 18 ps short of lock. Cascoded sinks and an amplifier that holds the dummy node at
+       vctrl restore the gain (``make pump-gain``), and the settling run no longer stops.
 
 Review of the changed plan
 --------------------------

@@ -27,13 +27,13 @@ measured yet are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 13.3 / 32.0 / 15.5 ppm | 50 ppm | `make loop`, loop bench |
-| Reference spur, typical / slow / fast | −31.4 / −30.1 / −25.6 dBc | −30 dBc | `make loop`, loop bench |
-| Deterministic jitter, typical / slow / fast | 9.89 / 9.40 / 12.0 ps | 10 ps | `make loop`, loop bench |
-| VCDL error and vctrl change in that window, typical / slow / fast | 0.06 ps, −0.48 mV / 2.1 ps, −1.1 mV / 16.3 ps, +0.03 mV | | `make loop`, loop bench |
-| Power at typical, both supplies, locked | 47.5 mW | 120 mW | `make loop` |
-| Loop bench CPU, typical / slow / fast | 446 / 548 / 1061 s | 20 min (half the time-out) | signoff run, loop bench |
-| DLL settling from 30 ps, split bench | not settled in 24 cycles at any corner | | `make loop-split` |
+| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 12.6 / 4.1 / 63.8 ppm | 50 ppm | `benches/loop.py --codes` at the tuning runs' codes |
+| Reference spur, typical / slow / fast | −30.5 / −31.8 / −21.0 dBc | −30 dBc | `benches/loop.py --codes` at the tuning runs' codes |
+| Deterministic jitter, typical / slow / fast | 9.46 / 8.43 / 19.7 ps | 10 ps | `benches/loop.py --codes` at the tuning runs' codes |
+| VCDL error and vctrl change in that window, typical / slow / fast | 0.48 ps, +0.08 mV / 0.48 ps, −0.13 mV / 3.10 ps, −1.00 mV | | `benches/loop.py --codes` at the tuning runs' codes |
+| Power at typical, both supplies, locked | 47.6 mW | 120 mW | `signoff sim`, loop bench |
+| Loop bench CPU, typical / slow / fast, whole bench with its tuning runs | 503 / 716 / 663 s (6 cycles of pull-in) | 20 min (half the time-out) | `signoff sim`, loop bench |
+| DLL settling from 30 ps, split bench, error after 24 cycles, typical / slow / fast | 7.85 / 20.2 / 2.46 ps, not settled | 0.2 ps fit spread | `benches/loop_split.py --stop-after settle` |
 | Injection pulse width error, pattern, pattern spur at ε = 0, typical | −2.5 ps, 8.8 ps, −31.8 dBc | 2 ps, 2 ps, −44 dBc | `make ring`, signoff run |
 | Band overlap, reach at 2.5 GHz, fine range in cell speed | 71.0 %, 15.1 %, 15.7 % | 10 %, 0 %, 15 % | `make cell` |
 | Fine range in cell speed at slow | 10.7 % | 15 % | `make cell CORNER=slow` |
@@ -45,8 +45,8 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | Trim step in ring frequency, typical / fast | 0.298 %, 0.304 % | ≥ 0.28 % | signoff run, ringvcdl bench |
 | Ring error after the count-based trim search, typical / slow / fast | 0.021 / 0.071 / 0.061 % | 0.4 % | `make ringvcdl` |
 | Trim span, typical / slow / fast | 4.43 / 4.34 / 4.53 % | 4 % | `make ringvcdl` |
-| Pump net charge a cycle in lock, typical / slow / fast | 1.71 / 1.84 / 4.85 ps | 2 ps | `benches/charge_pump.sp` |
-| Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.250 / 0.266 / 0.306 % | 0.4 % | `make charge-pump` |
+| Pump net charge a cycle in lock, typical / slow / fast | 0.953 / 0.833 / 1.997 ps | 2 ps | signoff sim, charge_pump bench |
+| Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.036 / 0.112 / 0.022 % | 0.4 % | signoff sim, charge_pump bench |
 | Tail line current after a vctrl step, 63 % time, typical | 6.2 ns | 3 ns | `benches/vctrl_step.sp` |
 | Cold start to lock on the typed corner parameters, model | 75.3 µs | 100 µs | `make logic` |
 | Logic bench, failures of checks | 1 listed miss of 28951 | 0 | `make logic` |
