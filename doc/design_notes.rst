@@ -1344,3 +1344,9 @@ Between injections the fast corner's output periods are 338 ps, 1.4 % slower tha
 tuning run measured at that vctrl and trim, and the injected period is 322 ps. The tuning runs have injection off,
 so the trim is set for a ring that the injected loop does not run. The cause of the 1.4 % is not found yet, and
 ``lock``, ``spur`` and ``dj`` are pending at the fast corner.
+
+The clean-clone ``signoff run`` of this landing gave 15.6, 19.3 and 61.1 ppm, −30.6, −30.0 and −21.0 dBc, 9.53, 9.24
+and 19.7 ps (typical, slow, fast) and 47.6 mW at typical, with the VCDL 0.53, 1.91 and 3.16 ps off and vctrl moving by
++0.04, −0.66 and −0.98 mV over the window, for 535, 629 and 758 s of CPU. The whole run took 10256 s of CPU. In the
+same run the ringvcdl bench's mismatch sample 5 reached no operating point in its bias deck, the vdd-domain deck that
+now holds the pump with its dummy amplifier.

@@ -27,12 +27,12 @@ measured yet are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 12.6 / 4.1 / 63.8 ppm | 50 ppm | `benches/loop.py --codes` at the tuning runs' codes |
-| Reference spur, typical / slow / fast | −30.5 / −31.8 / −21.0 dBc | −30 dBc | `benches/loop.py --codes` at the tuning runs' codes |
-| Deterministic jitter, typical / slow / fast | 9.46 / 8.43 / 19.7 ps | 10 ps | `benches/loop.py --codes` at the tuning runs' codes |
-| VCDL error and vctrl change in that window, typical / slow / fast | 0.48 ps, +0.08 mV / 0.48 ps, −0.13 mV / 3.10 ps, −1.00 mV | | `benches/loop.py --codes` at the tuning runs' codes |
-| Power at typical, both supplies, locked | 47.6 mW | 120 mW | `signoff sim`, loop bench |
-| Loop bench CPU, typical / slow / fast, whole bench with its tuning runs | 503 / 716 / 663 s (6 cycles of pull-in) | 20 min (half the time-out) | `signoff sim`, loop bench |
+| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 15.6 / 19.3 / 61.1 ppm | 50 ppm | signoff run, loop bench |
+| Reference spur, typical / slow / fast | −30.6 / −30.0 / −21.0 dBc | −30 dBc | signoff run, loop bench |
+| Deterministic jitter, typical / slow / fast | 9.53 / 9.24 / 19.7 ps | 10 ps | signoff run, loop bench |
+| VCDL error and vctrl change in that window, typical / slow / fast | 0.53 ps, +0.04 mV / 1.91 ps, −0.66 mV / 3.16 ps, −0.98 mV | | signoff run, loop bench |
+| Power at typical, both supplies, locked | 47.6 mW | 120 mW | signoff run, loop bench |
+| Loop bench CPU, typical / slow / fast | 535 / 629 / 758 s | 20 min (half the time-out) | signoff run, loop bench |
 | DLL settling from 30 ps, split bench, error after 24 cycles, typical / slow / fast | 7.85 / 20.2 / 2.46 ps, not settled | 0.2 ps fit spread | `benches/loop_split.py --stop-after settle` |
 | Injection pulse width error, pattern, pattern spur at ε = 0, typical | −2.5 ps, 8.8 ps, −31.8 dBc | 2 ps, 2 ps, −44 dBc | `make ring`, signoff run |
 | Band overlap, reach at 2.5 GHz, fine range in cell speed | 71.0 %, 15.1 %, 15.7 % | 10 %, 0 %, 15 % | `make cell` |
@@ -45,8 +45,8 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | Trim step in ring frequency, typical / fast | 0.298 %, 0.304 % | ≥ 0.28 % | signoff run, ringvcdl bench |
 | Ring error after the count-based trim search, typical / slow / fast | 0.021 / 0.071 / 0.061 % | 0.4 % | `make ringvcdl` |
 | Trim span, typical / slow / fast | 4.43 / 4.34 / 4.53 % | 4 % | `make ringvcdl` |
-| Pump net charge a cycle in lock, typical / slow / fast | 0.953 / 0.833 / 1.997 ps | 2 ps | signoff sim, charge_pump bench |
-| Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.036 / 0.112 / 0.022 % | 0.4 % | signoff sim, charge_pump bench |
+| Pump net charge a cycle in lock, typical / slow / fast | 0.953 / 0.833 / 1.997 ps | 2 ps | signoff run, charge_pump bench |
+| Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.036 / 0.112 / 0.022 % | 0.4 % | signoff run, charge_pump bench |
 | Tail line current after a vctrl step, 63 % time, typical | 6.2 ns | 3 ns | `benches/vctrl_step.sp` |
 | Cold start to lock on the typed corner parameters, model | 75.3 µs | 100 µs | `make logic` |
 | Logic bench, failures of checks | 1 listed miss of 28951 | 0 | `make logic` |
