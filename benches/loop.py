@@ -29,9 +29,7 @@ LOCK_TOLERANCE = 2e-12       # VCDL against T_ref at the tuning vctrl
 LOCK_STEPS = 4
 # After six cycles of pull-in the injected phase still moved by 3 ps over the window at the slow corner.
 SETTLE_LOCKED = 12           # reference cycles for the injection to pull the ring in before the window
-# While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns: a 0.3 ns release moved
-# vctrl by 7.6 mV at the fast corner and the ring out of lock. The PFD still waits for falling reference edges.
-DLL_RELEASE = 1e-12
+DLL_RELEASE = split.DLL_RELEASE
 
 LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
 TUNE_LEVELS = ["vcdl", "ring", "pulse_generator"]

@@ -835,6 +835,10 @@ dummy node held at vctrl by an ideal source the same runs gave 13.2, 12.3 and 12
 the cause: its source and sink have no restoring force to speak of, so a skew held for a few cycles moves it by tens
 of millivolts, and every switch change then carries the tail node's charge between the dummy node and vctrl.
 
+The comparisons below (ideal dummy node, offsets, cascodes, the amplifier alone, the static currents) were run on copies
+of the block with development decks kept outside the project, each at the corners named. The committed bench is
+``benches/pump_gain.py``.
+
 - Held 5 mV below vctrl by an ideal source, the dummy node moved the zero-skew charge by 1.9, 0.59 and 0.20 ps/mV at
   0.415, 0.6 and 0.808 V. Cascodes under the switches cut that to 0.65, 0.22 and 0.07 ps/mV, because the tail node is
   then the cascode's small drain instead of the 160 µm sink.

@@ -33,7 +33,7 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | VCDL error and vctrl change in that window, typical / slow / fast | 0.53 ps, +0.04 mV / 1.91 ps, −0.66 mV / 3.16 ps, −0.98 mV | | signoff run, loop bench |
 | Power at typical, both supplies, locked | 47.6 mW | 120 mW | signoff run, loop bench |
 | Loop bench CPU, typical / slow / fast | 535 / 629 / 758 s | 20 min (half the time-out) | signoff run, loop bench |
-| DLL settling from 30 ps, split bench, error after 24 cycles, typical / slow / fast | 7.85 / 20.2 / 2.46 ps, not settled | 0.2 ps fit spread | `benches/loop_split.py --stop-after settle` |
+| DLL settling from 30 ps, split bench, error after 24 cycles, typical / slow / fast, pump before its reference cascode | 7.85 / 20.2 / 2.46 ps, not settled | 0.2 ps fit spread | `benches/loop_split.py --stop-after settle` |
 | Injection pulse width error, pattern, pattern spur at ε = 0, typical | −2.5 ps, 8.8 ps, −31.8 dBc | 2 ps, 2 ps, −44 dBc | `make ring`, signoff run |
 | Band overlap, reach at 2.5 GHz, fine range in cell speed | 71.0 %, 15.1 %, 15.7 % | 10 %, 0 %, 15 % | `make cell` |
 | Fine range in cell speed at slow | 10.7 % | 15 % | `make cell CORNER=slow` |
