@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 1
 
-.PHONY: all deps test loop loop-split ring ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test logic logic-reset rtl-check
+.PHONY: all deps test loop loop-split ring ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test model noise-rj logic logic-reset rtl-check
 
 all: test
 
@@ -19,6 +19,14 @@ model-build:
 
 model-test: model-build
 	build/model/model_test tests/cases
+
+# block runs at one corner written into the model's parameter file, then the model's rows
+model: deps
+	$(PYTHON) benches/model_bench.py --corner $(CORNER)
+
+# development: the random jitter estimate alone (the model bench runs it at typical)
+noise-rj: deps model-build
+	$(PYTHON) benches/noise_rj.py --corner $(CORNER)
 
 # controller closed around the model, and the Icarus reset test
 logic:

@@ -408,7 +408,7 @@ reference.
 We fit nothing inside the model. It takes one parameter file a corner (``key = value``, units in the names), and it
 fails on a missing file, a garbled line, a missing, repeated or unknown key, or a value out of range. The files
 ``tests/cases/model_tt.txt``, ``model_slow.txt`` and ``model_fast.txt`` are typed from these notes, and each line
-names the run it comes from. The loop bench will later measure the same keys at its corner and write the file itself.
+names the run it comes from. The model bench (below) measures the same keys at its corner and writes its own file.
 
 .. list-table::
    :header-rows: 1
@@ -553,6 +553,260 @@ runs ``build/logic/logic_bench`` and the Icarus reset test, and prints each case
      - pass
    * - Reset during the band search and during the trim search
      - pass
+
+Model bench
+~~~~~~~~~~~
+
+``benches/model_bench.py`` measures the blocks at its corner, writes the model's parameter file itself and runs the
+model on it. Each line of the file carries a comment naming the deck that gave it. The typed files in ``tests/cases``
+stay for the model's own tests and the logic bench. Every deck runs npn13G2 with ``selft=0`` and takes the cell
+bench's circuit (bias, tail DAC with its line loads, both replicas, a five-cell chain and the ring with a tap dummy on
+every node), its operating-point ladder and its run measurements, so the two benches read delay and period the same
+way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it runs
+     - Keys
+   * - start
+     - the cell bench's operating point at band 8 and vmid, whose node voltages seed the later decks
+     -
+   * - dll
+     - ``ptat_bias`` with the pump held up and then down on a forced vctrl swept from 0.35 to 0.85 V, the
+       ``loop_filter`` cell on a 1 MHz AC source, and ``vctrl_monitor`` on rising and falling DC sweeps
+     - vmid_v, charge_pump_current_ua, filter_capacitance_pf, monitor_high_v, monitor_low_v
+   * - codes
+     - the cell bench's DC sweep of the VCDL line's probe unit at 16 bands and vctrl 0.35, 0.6 and 0.85 V, and at
+       bands 0, 8 and 15 at the other two of −40, 27 and 125 °C
+     - unit_current_ua, fine_slope_per_v, fine_slope_temperature_exponent
+   * - anchor
+     - one 3.2 ns chain and ring run at band 8 and vmid, which predicts the codes of the map
+     -
+   * - map
+     - 3.2 ns runs at the codes whose line currents should give 50, 55.6, 61, 66.7 and 72 ps, and at the 3.0 GHz
+       band and vmid with trim 8, 16 and 24 and at the other two temperatures
+     - cell_current_ua, delay_exponent, ring_current_ratio, ring_exponent, trim_step_pct, delay_drift_pct_per_c,
+       ratio_drift_pct_per_c
+   * - lock
+     - the PFD at zero skew into the pump on vctrl held at the fitted lock point, seven cycles at 5 ps steps
+     - pump_offset_ps
+
+The fits are plain:
+
+- The tail law is fitted on the bands of both lock points and one band either side. The current per unit falls by up
+  to 8 % from band 0 to band 15 (fast corner), so a fit over all 16 bands missed the lock bands by up to 4.6 %, which
+  moves the ring by nearly the whole trim range. On the near bands the law holds within 1.4, 1.5 and 0.9 % (typical, slow,
+  fast). The farther bits of the band search test bands whose ring is several band steps from the target.
+- Delay and ring frequency are power laws of the VCDL line current over 45 to 80 ps and 2.2 to 3.5 GHz. They miss
+  their runs by at most 0.7 %.
+- The ring runs on its own line, a fixed share of the VCDL line's current. Only the ratio of ``k_ring`` to
+  ``ring_current_ratio`` enters the model, so the ring is fitted against the VCDL line current and ``k_ring`` is one.
+- The trim step comes from the ring at trim 8 and 24 on the same code, on the model's linear trim law.
+- The drifts are taken at a fixed code (the 3.0 GHz band at vmid) over −40, 27 and 125 °C, and include the PTAT unit
+  current, because the model's tail law has no temperature term. As long as the two exponents do not move with
+  temperature, this gives the model the transistors' vctrl and ring frequency at lock at every temperature.
+- The pump current is half the difference of the held-up and held-down currents at the lock point. The offset is the
+  net charge of cycles 3 to 5 in lock over that current. It still falls by a few % a cycle there and reads about 20 %
+  over the charge pump bench's window of cycles 7 to 11 (0.48 against 0.40 ps at typical), for half the CPU.
+
+Four inputs are not measured, and the file and the bench's output say so. β = 0.7 and the lock range of 1.5 % are
+budget values, because an injection run does not fit in four minutes. The vctrl-to-delay lag and the supply
+sensitivity of the delay are zero. The bench fails on a failed run or measure, on a fit outside its limit, on a key
+outside its sane range, and on a parameter file whose keys differ from the model's.
+
+The ``ramp`` command now prints ``ramp_locked = 0`` when the calibration at an end of the range fails, instead of
+exiting with an error, because a part that cannot calibrate there holds no lock through the ramp.
+
+``signoff sim build/modelbench/scratch.toml model --corner C`` with the bench as the only ``[[bench]]`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - unit_current_ua, fine_slope_per_v
+     - 9.82, 0.681
+     - 10.40, 0.710
+     - 10.09, 0.662
+   * - cell_current_ua, delay_exponent
+     - 153.5, 0.937
+     - 230.6, 0.881
+     - 108.5, 0.947
+   * - ring_current_ratio, ring_exponent, trim_step_pct
+     - 0.996, 0.803, 0.292
+     - 1.009, 0.802, 0.288
+     - 0.979, 0.815, 0.294
+   * - delay_drift_pct_per_c, ratio_drift_pct_per_c
+     - 0.087, 0.018
+     - 0.067, 0.014
+     - 0.120, 0.029
+   * - charge_pump_current_ua, pump_offset_ps, filter_capacitance_pf
+     - 107.5, 0.51, 2.00
+     - 95.2, 0.18, 2.20
+     - 121.4, 0.95, 1.80
+   * - monitor_high_v, monitor_low_v
+     - 0.8305, 0.3705
+     - 0.8335, 0.3715
+     - 0.8265, 0.3685
+   * - lock_time_us (limit 100)
+     - 75.34
+     - 75.34
+     - 75.34
+   * - Cold start band, trim, vctrl
+     - 6, 15, 0.568 V
+     - 13, 18, 0.554 V
+     - 1, 10, 0.567 V
+   * - lock_2g5 (band, trim)
+     - 1 (3, 6)
+     - 1 (8, 13)
+     - 0 (band 0, cal_fail)
+   * - dll_bandwidth_mhz (limit 10)
+     - 5.58
+     - 4.47
+     - 6.87
+   * - ramp_locked (stretch)
+     - 1
+     - 0
+     - 0
+   * - rj_ps (limit 3, typical only, estimate of ``benches/noise_rj.py``)
+     - 3.24
+     -
+     -
+   * - Simulator CPU, blocks (random jitter)
+     - 106 s (92 s)
+     - 140 s
+     - 106 s
+
+- At the fast corner the 2.5 GHz band search ends at band 0 with the ring 15.0 % fast at vmid, over the 10 % band
+  step, so the controller sets cal_fail. The map run at band 0 and vmid agrees: the ring runs at 2.893 GHz there,
+  15.7 % over 2.5 GHz, with the cell at 59.05 ps. The DLL could hold 66.7 ps on band 0 near vctrl 0.39 V (70.27 ps at
+  0.35 V), but the search decides at vmid, where no band reaches it. The typed parameter set had locked there on
+  band 0 and trim 3 because its laws came from typical.
+- At fixed codes the cell delay grows by 14, 11 and 20 % from −40 to 125 °C (typical, slow, fast), for example from
+  51.0 to 54.8 to 59.0 ps at typical on band 6 and vmid, where the line current goes from 129 to 156 to 197 µA. The
+  fine range budget gives drift after calibration 3 %. A part calibrated at one end therefore reaches the other only
+  if the band search leaves vctrl near the middle. At slow the band search picks band 13 (vctrl 0.554 V), and cooling
+  to −40 °C takes vctrl to the 0.37 V monitor threshold, which raises loss of lock.
+- At the fast corner the ring/VCDL ratio moves by about 2.2 % at lock over the ramp, over the 1.5 % lock range, so
+  injection lets go in both directions. The cell bench's ratio drift at fast is 2.01 %. This result rests on the
+  budget lock range, which is not measured.
+- The model's trim codes (15, 18 and 10) sit three to five codes below the ringvcdl bench's (18, 22 and 15), because
+  the cell bench's ring carries tap dummies on every node, while the top cell's ring drives the output buffer and the
+  CML divider and runs about 1 % slower. The band at slow is 13 here and 12 in the loop bench, whose tuning picks the
+  band from the VCDL delay, not from the count.
+
+Failures met while building the bench:
+
+1. The tail law fitted on all 16 bands missed band 0 by 4.6 % at fast and put the 2.5 GHz ring at band 0 11.5 % fast,
+   where the map run reads 15.7 %. The fit is now on the near bands.
+2. The pump's locked run over the charge pump bench's 25 ns took 41 s of the four minutes at typical. It now stops at
+   12.5 ns.
+3. The ``ramp`` command exited with an error when a calibration at an end of the range failed, which would have
+   failed every row of the bench.
+4. At slow the anchor run and three map runs reached no operating point with the start point's node sets. The cell
+   bench's ladder reran them without node sets, for 21 s more.
+
+Random jitter estimate
+~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so ``rj_ps`` is an estimate.
+``benches/noise_rj.py`` measures the noise sources at the corner and writes them to a table. ``abitone_model rj
+PARAMETER_FILE NOISE_FILE`` carries each source through its transfer function of "PVT-Robust Ultra-Low-Jitter Clock
+Multipliers Using an Injection-Locking Technique" (Kim, UNIST, 2015), section 4.2.1, at the model's locked state, and
+integrates the output phase noise from 10 kHz to 100 MHz. The model bench calls the bench's ``measure`` function at
+typical.
+
+- The free-running ring runs on its own tail DAC, bias and replica, with the output buffer, the CML divider and a tap
+  dummy on its nodes and stage 0's injection inputs at the replica's steering levels. A 2 ns probe 25 mV under the
+  first guess of vring and one step along the tail law bring it within 0.2 % of 3.0 GHz.
+- One transient of 42 ns puts 32 differential kicks of 0.06 fC on n0, the first at 9 ns and each 3 + 1/32 periods
+  after the last, so that the kicks sweep the cycle once. One least-squares fit of the six edge types (an offset for
+  each stretch between kicks, a period and a slow drift, with the edges of two periods after each kick left out)
+  gives each kick's phase shift, and a Fourier series of order 6 gives the ISF in rad/C.
+- At 16 points of the cycle a copy of stage 0 is held at the input and output voltages of the kicked run, with the
+  next cell and the output buffer on its outputs. Sources hold both outputs and their currents are read, so
+  ``.noise`` (without KLU) gives each device's differential short-circuit current.
+- ``.noise`` with the ring held as a latch gives the ring's tail line, referred to vring through its DC gain and
+  scaled by the ring's measured gain against vring, and the load gate from the replica's own devices, scaled by the
+  ring's gain against its load gate from a second probe.
+- The pump's current noise comes from the idle pump (its source and one sink on vctrl, as in lock) with vctrl held
+  at 0.6 V, the output buffer's from its output noise at a balanced input over its output slew, and the reference
+  carries the specification's floor of −150 dBc/Hz.
+
+Device noise is combined in Hajimiri's ISF form with cyclostationary sources. A device's white level, read at 1 GHz,
+is weighted by the mean of h² over the cycle. Its excess (flicker) noise is weighted by the cycle mean of h times its
+amplitude, where tail, steering and degeneration devices take the sign of their pair's input difference, because
+their noise changes side with the steering. The three ring nodes are taken as equal to n0. Each of the 36 VCDL cells
+is taken as one rising transition of n0 (the half cycle around its rising crossing), whose white noise the reference
+samples once a cycle.
+
+Results at typical (``python3 benches/noise_rj.py --corner tt``, β = 0.7 from the parameter file, 117 s of simulator
+CPU; the model bench's own call at typical gave 3.24 ps on its measured parameter file):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Random jitter
+   * - Ring tail line (tail DAC, bias, replica)
+     - 2.74 ps
+   * - Ring cells
+     - 1.52 ps
+   * - Ring replica on the load gate
+     - 0.80 ps
+   * - Charge pump
+     - 0.68 ps
+   * - VCDL
+     - 0.40 ps
+   * - Reference floor
+     - 0.13 ps
+   * - Output buffer
+     - 0.05 ps
+   * - ``rj_ps``
+     - 3.33 ps
+
+The ISF has an rms of 0.33 rad/fC, with a 0.98 % rms misfit of the series and 1.8 fs rms left by the edge fit. Twice
+the kick charge moved the ISF's rms by 0.08 %, and 32 bias points instead of 16 moved ``rj_ps`` by 0.0001 ps
+(development runs on the cached kicked run). The free-running ring reads −74.0 dBc/Hz at 1 MHz from its cells and
+−65.2 dBc/Hz from its tail line. Its gain is 1.69 GHz/V against vring and 5.1 GHz/V against the load gate. The output
+reads −98.0, −101.9 and −105.0 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
+
+The estimate misses the 3 ps row and the budget's 1.1 ps:
+
+- 2.96 ps of the 3.33 ps lies from 10 to 100 MHz. At β = 0.7 the injection's high pass has its corner near 86 MHz,
+  so the ring's white frequency noise there passes almost whole.
+- The largest source is 30 to 40 nV/√Hz of white noise on the ring's tail line from 1 to 16 MHz, spread over the
+  tail DAC's ring path (none of its devices above 16 % at 10 MHz). The ring moves by 19 GHz/V of its line.
+- The ring at 3.0 GHz swings only ±0.12 V differential, so its nodes hold little charge, and its cells give 0.49 ps
+  a transition.
+- β is a budget value. On the same sources the model gives 4.85 ps at β = 0.5 and 2.34 ps at β = 0.9.
+
+The figures rest on these simplifications:
+
+- The VCDL cells are taken as the ring's cells at the ring's current and swing. They carry about 1.6 times the
+  current and settle to full swing, so 0.40 ps is high.
+- The three ring nodes are taken as n0, which carries the output buffer, where n1 carries the divider and n2 a tap
+  dummy.
+- The line reaches the ring with its DC gain up to 100 MHz. Its correlation with the VCDL's line through the DAC's
+  shared input, which the DLL would partly cancel below its bandwidth, is left out.
+- The swing reference from ``ptat_bias``, the selectors, the converters and the PFD are not counted, and white noise
+  is read at 1 GHz rather than at the ring's harmonics.
+
+We met these failures while building the bench:
+
+- 24 kicks and a series of order 4 left a 6.8 % misfit. 40 kicks stepped by 3 plus the golden ratio of a period
+  sat in 8 clusters, because the ring ran 0.19 % off its predicted period and the step landed on 5/8 of a cycle, a
+  rational neighbour of the golden ratio. The kicks now step by 1/32 of a cycle past three periods.
+- Kicks from 2 ns on read up to 24 % off later kicks at the same phase, because the ring replica's loop rang from
+  the start for about 8 ns (0.5 mV on the load gate). The first kick now comes at 9 ns.
+- The tail line's input-referred noise rose above 60 MHz (to 24 µV/√Hz at 1 GHz from 0.35 µV/√Hz) because the
+  DAC's gain from vring falls there. The line's output noise is now divided by the DC gain.
+- The kit's OSDI devices name some noise sources with spaces, which broke the ``wrdata`` header. A header token that
+  starts no vector now continues the last one.
 
 Controller
 ----------

@@ -22,7 +22,7 @@ verilator --cc --build -j 0 -Wno-fatal --top-module abitone_ctrl -Mdir "$out/ver
 include=$(verilator --getenv VERILATOR_ROOT)/include
 controller=(-I "$out/verilated" -isystem "$include" -isystem "$include/vltstd")
 libraries=("$out/verilated/libVabitone_ctrl.a" "$out/verilated/libverilated.a" -pthread)
-simulation_sources=("$root/model/simulation.cpp" "$root/model/scenarios.cpp")
+simulation_sources=("$root/model/simulation.cpp" "$root/model/scenarios.cpp" "$root/model/rj.cpp")
 
 g++ "${flags[@]}" "${controller[@]}" -o "$out/abitone_model" "$root/model/main.cpp" \
     "${simulation_sources[@]}" "${plant_sources[@]}" "${libraries[@]}"

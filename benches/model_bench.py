@@ -1,0 +1,657 @@
+#!/usr/bin/env python3
+import argparse
+import importlib.util
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cell  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from simrun.spice import Corner, SimError, figures, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
+
+# output_buffer and cml_divider load the ring of the random jitter estimate
+CELLS = ["delay_cell", "replica_bias", "tail_dac", "ptat_bias", "tap_dummy", "pfd", "charge_pump", "loop_filter",
+         "vctrl_monitor", "output_buffer", "cml_divider"]
+F_REF = 500e6
+T_REF = 1 / F_REF
+VLOW, VMID, VHIGH = cell.VLOW, cell.VMID, cell.VHIGH
+BANDS = range(16)
+TEMPS = (-40, 27, 125)
+
+# DELAY AND RING RUNS
+# One anchor run at band 8 and 0.6 V, then the codes whose line currents should give these cell delays. The laws are
+# fitted over the delays of both lock points, 55.6 ps at 3.0 GHz and 66.7 ps at 2.5 GHz.
+ANCHOR = (8, VMID)
+TARGET_DELAYS = (50e-12, 55.6e-12, 61e-12, 66.7e-12, 72e-12)
+DELAY_3G0 = cell.DELAY_3G0
+DELAY_2G5 = cell.DELAY_2G5
+RING_3G0 = 3.0e9
+FIT_DELAYS = (45e-12, 80e-12)
+FIT_RINGS = (2.2e9, 3.5e9)
+TRIM_CODES = (8, 24)
+TRIM_MID = cell.TRIM_MID
+
+# PUMP, FILTER AND MONITOR
+PUMP_SWEEP = (0.35, 0.85, 0.025)
+# The net charge a cycle still falls by a few % a cycle after the start, so cycles 3 to 5 read about 20 % over the
+# charge pump bench's window of cycles 7 to 11 (0.48 against 0.40 ps at typical), for half the CPU.
+LOCK_CYCLES = 7
+LOCK_WINDOW = (6.5e-9, 12.5e-9)
+LOCK_STEP = 5e-12                  # a 50 ps limit reads the net charge up to 5 ps off (charge pump bench)
+FILTER_FREQUENCY = 1e6
+MONITOR_STEP = 0.001
+
+# BUDGET VALUES
+# An injection run that measures beta and the lock range costs more than the bench's four minutes.
+BETA_BUDGET = 0.7
+LOCK_RANGE_BUDGET = 1.5
+
+# SANE RANGES
+# A fitted figure outside these stops the bench. Each is several times wider than the spread over the three corners.
+SANE = {
+    "unit_current_ua": (2, 40),
+    "fine_slope_per_v": (0.2, 1.5),
+    "fine_slope_temperature_exponent": (-3, 3),
+    "vmid_v": (0.5, 0.7),
+    "cell_current_ua": (40, 500),
+    "delay_exponent": (0.4, 1.6),
+    "delay_drift_pct_per_c": (-0.3, 0.3),
+    "ring_current_ratio": (0.2, 5),
+    "ring_exponent": (0.3, 1.6),
+    "trim_step_pct": (0.1, 1),
+    "ratio_drift_pct_per_c": (-0.1, 0.1),
+    "charge_pump_current_ua": (40, 250),
+    "filter_capacitance_pf": (0.5, 10),
+    "pump_offset_ps": (-20, 20),
+    "monitor_high_v": (0.7, 0.95),
+    "monitor_low_v": (0.25, 0.5),
+}
+LAW_ERROR_LIMIT = 2.0     # %, tail law against the DC sweep on the bands it is fitted on
+FIT_ERROR_LIMIT = 2.0     # %, delay and ring power laws against their runs
+
+# Each command's figures, by the model's name and the name printed here
+MODEL_COMMANDS = {
+    "cold_start": {"lock_time_us": "lock_time_us", "band": "cold_start_band", "trim": "cold_start_trim",
+                   "vctrl_v": "cold_start_vctrl_v", "ring_error_pct": "cold_start_ring_error_pct"},
+    "lock_2g5": {"lock_2g5": "lock_2g5", "band_2g5": "band_2g5", "trim_2g5": "trim_2g5"},
+    "bandwidth": {"dll_bandwidth_mhz": "dll_bandwidth_mhz", "k_vcdl_ns_per_v": "k_vcdl_ns_per_v", "alpha": "dll_alpha"},
+    "ramp": {"ramp_locked": "ramp_locked", "ramp_ring_error_max_pct": "ramp_ring_error_max_pct",
+             "ramp_vctrl_min_v": "ramp_vctrl_min_v", "ramp_vctrl_max_v": "ramp_vctrl_max_v"},
+}
+
+
+# FITS
+
+def finite_positive(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise MeasureError(f"{name}: expected finite positive values, got {values}")
+    return array
+
+
+def tail_law(line, vmid, bands=BANDS):
+    """I_u and the fine slope s of I = I_u (10 + band) (1 + s (vctrl - vmid)), fitted on the given bands, from line
+    currents at every band, with the law's worst error on those bands and on all.
+
+    line maps band to {vctrl: current}, with VLOW, VMID and VHIGH at each band.
+    """
+    if sorted(line) != list(BANDS):
+        raise MeasureError(f"tail law: bands {sorted(line)}, expected 0 to 15")
+    bands = list(bands)
+    if not bands or not set(bands) <= set(BANDS):
+        raise MeasureError(f"tail law: cannot fit on bands {bands}")
+    slopes, at_mid = [], []
+    for band in BANDS:
+        low, mid, high = finite_positive([line[band][v] for v in (VLOW, VMID, VHIGH)], f"band {band} currents")
+        if not low < mid < high:
+            raise MeasureError(f"tail law: band {band} current does not rise with vctrl ({low}, {mid}, {high})")
+        slope = (high - low) / ((VHIGH - VLOW) * mid)
+        slopes.append(slope)
+        at_mid.append(mid * (1 + slope * (vmid - VMID)))
+    at_mid = np.array(at_mid)
+    if np.any(np.diff(at_mid) <= 0):
+        raise MeasureError("tail law: the line current does not rise with the band code")
+    unit = float(np.exp(np.mean(np.log(at_mid[bands] / (10 + np.array(bands))))))
+    slope = float(np.mean(np.array(slopes)[bands]))
+
+    def worst(over):
+        return max(abs(unit * (10 + band) * (1 + slope * (v - vmid)) / line[band][v] - 1) * 100
+                   for band in over for v in (VLOW, VMID, VHIGH))
+    return unit, slope, worst(bands), worst(BANDS)
+
+
+def slope_of(currents):
+    """Relative fine slope about vctrl 0.6 V from line currents at VLOW, VMID and VHIGH."""
+    return (currents[VHIGH] - currents[VLOW]) / ((VHIGH - VLOW) * currents[VMID])
+
+
+def temperature_exponent(slopes, corner_temp):
+    """p of s(T) = s0 (T0 / T)^p from fine slopes at several temperatures (kelvin inside)."""
+    if corner_temp not in slopes or len(slopes) < 2:
+        raise MeasureError(f"temperature exponent: need the corner's {corner_temp} C and one more, got {list(slopes)}")
+    temps = sorted(slopes)
+    x = np.log((corner_temp + 273.15) / (np.array(temps) + 273.15))
+    y = np.log(finite_positive([slopes[t] for t in temps], "fine slopes") / slopes[corner_temp])
+    return float(np.dot(x, y) / np.dot(x, x))
+
+
+def power_law(currents, values, target, window):
+    """Exponent e of value = value(I0) (I / I0)^e fitted over the points whose values lie in window, the current I0
+    where the fit gives target, and its worst error in %."""
+    currents = finite_positive(currents, "currents")
+    values = finite_positive(values, "values")
+    if currents.shape != values.shape:
+        raise MeasureError("power law: currents and values differ in length")
+    inside = (values >= window[0]) & (values <= window[1])
+    if np.sum(inside) < 3:
+        raise MeasureError(f"power law: {int(np.sum(inside))} points between {window[0]:g} and {window[1]:g}, need 3")
+    x, y = np.log(currents[inside]), np.log(values[inside])
+    if np.ptp(x) < 0.05:
+        raise MeasureError("power law: the runs span under 5 % of current")
+    exponent, offset = np.polyfit(x, y, 1)
+    if not values.min() <= target <= values.max():
+        raise MeasureError(f"power law: {target:g} lies outside the runs ({values.min():g} to {values.max():g})")
+    reference = math.exp((math.log(target) - offset) / exponent)
+    worst = float(np.max(np.abs(np.exp(np.polyval([exponent, offset], x) - y) - 1)) * 100)
+    return float(exponent), reference, worst
+
+
+def trim_step(codes, frequencies, mid=TRIM_MID):
+    """Relative step s of f = f_mid (1 + s (trim - mid)) from two codes, in %."""
+    (low, high), (f_low, f_high) = codes, finite_positive(frequencies, "ring frequencies")
+    if high <= low:
+        raise MeasureError("trim step: codes must rise")
+    if f_high <= f_low:
+        raise MeasureError(f"trim step: the ring is not faster at code {high} ({f_high:g}) than at {low} ({f_low:g})")
+    ratio = f_high / f_low
+    return float((ratio - 1) / ((high - mid) - ratio * (low - mid)) * 100)
+
+
+def drift(values, corner_temp):
+    """Least-squares slope of value / value(T0) - 1 against T - T0, in % a degree."""
+    if corner_temp not in values or len(values) < 2:
+        raise MeasureError(f"drift: need the corner's {corner_temp} C and one more, got {list(values)}")
+    temps = np.array(sorted(values), dtype=float) - corner_temp
+    relative = finite_positive([values[t] for t in sorted(values)], "drift values") / values[corner_temp] - 1
+    return float(np.dot(temps, relative) / np.dot(temps, temps) * 100)
+
+
+def pump_figures(sweep, currents, vctrl):
+    """Pump current at vctrl from DC sweeps held up and held down. currents maps 'up' and 'down' to the current into
+    vctrl along sweep."""
+    sweep = measure.checks.vector(sweep, "pump sweep")
+    up = measure.checks.vector(currents["up"], "up current")
+    down = measure.checks.vector(currents["down"], "down current")
+    if not sweep[0] <= vctrl <= sweep[-1] or up.shape != sweep.shape or down.shape != sweep.shape:
+        raise MeasureError(f"pump: vctrl {vctrl:.3f} V outside the sweep, or sweeps of unequal length")
+    i_up, i_down = float(np.interp(vctrl, sweep, up)), float(np.interp(vctrl, sweep, down))
+    if i_up <= 0 or i_down >= 0:
+        raise MeasureError(f"pump: up gives {i_up:g} A and down {i_down:g} A into vctrl, expected + and -")
+    mismatch = 2 * (i_up + i_down) / (i_up - i_down) * 100
+    return (i_up - i_down) / 2, mismatch
+
+
+def pump_offset(charge, cycles, current):
+    """Net charge a cycle into vctrl as time at the pump current; positive acts as a late VCDL."""
+    if cycles < 1 or not math.isfinite(charge) or not current > 0:
+        raise MeasureError(f"pump offset: charge {charge}, cycles {cycles}, current {current}")
+    return charge / cycles / current
+
+
+def lock_vctrl(unit, slope, vmid, band, current):
+    """vctrl where the tail law gives current on a band."""
+    return vmid + (current / (unit * (10 + band)) - 1) / slope
+
+
+def check_sane(values):
+    for key, (low, high) in SANE.items():
+        value = values[key]
+        if not (math.isfinite(value) and low <= value <= high):
+            raise MeasureError(f"{key} = {value:.6g} lies outside its sane range {low:g} to {high:g}")
+
+
+# PARAMETER FILE
+
+def parameter_text(corner_name, values, sources):
+    """The model's parameter file: every key with the run that gave it."""
+    missing = [key for key in values if key not in sources]
+    if missing:
+        raise MeasureError(f"no source named for {missing}")
+    lines = [f"# Corner {corner_name}, written by benches/model_bench.py from block runs at this corner."]
+    width = max(len(f"{key} = {values[key]:.6g}") for key in values)
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{key} is not finite")
+        entry = f"{key} = {value:.6g}"
+        lines.append(f"{entry:<{width}}  # {sources[key]}")
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(path, corner_name, values, sources):
+    """The parameter file in the model's own key order."""
+    keys = model_keys()
+    if sorted(keys) != sorted(values):
+        raise SimError(f"the bench writes {sorted(set(values) ^ set(keys))} differently from the model's keys")
+    Path(path).write_text(parameter_text(corner_name, {key: values[key] for key in keys}, sources))
+    return Path(path)
+
+
+def model_keys(source=ROOT / "model/parameters.cpp"):
+    """The keys that the model reads, from its field table."""
+    return re.findall(r'\{"([a-z0-9_]+)", &Parameters::', Path(source).read_text())
+
+
+def model_figures(text, names, command):
+    """The named figures that a model command printed; its first name must be there."""
+    found = figures(text)
+    if names[0] not in found or not math.isfinite(found[names[0]]):
+        raise SimError(f"model {command} printed no {names[0]}")
+    return {name: found[name] for name in names if name in found and math.isfinite(found[name])}
+
+
+# DECKS
+
+class TrimmedRun(cell.Run):
+    def __init__(self, band, vctrl, temp, stop, trim=TRIM_MID):
+        super().__init__(band, vctrl, temp, stop)
+        self.trim = trim
+
+
+def trim_lines(code, vdd):
+    """The trim bits of the cell bench's deck, set after its reset."""
+    return [f"alter @vtrim{bit}[dc]={vdd if (code >> bit) & 1 else 0.0}" for bit in range(5)]
+
+
+def tran_script(runs, vdd):
+    base = cell.tran_script(runs)
+
+    def script(index):
+        lines = base(index)
+        where = lines.index("reset") + 2     # after reset and the temperature
+        return lines[:where] + trim_lines(runs[index].trim, vdd) + lines[where:]
+    return script
+
+
+def transient(corner, netlist, folder, title, runs, nodesets):
+    found = cell.attempt(corner, netlist, folder, title, list(range(len(runs))), tran_script(runs, corner.vdd),
+                         cell.tran_collect(runs, corner.vcc), nodesets=nodesets)
+    return [found[index] for index in range(len(runs))]
+
+
+def dll_body(corner):
+    """Bias, a pump held in one state on a forced vctrl, the filter on an AC source and the monitor."""
+    sweep = " ".join(f"{value:g}" for value in PUMP_SWEEP)
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}",
+             "* BIAS",
+             "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+             "Riu iu 0 80k",
+             "* PUMP",
+             "Vup up_s 0 0", "Rup up_s up 1k", "Vdn dn_s 0 0", "Rdn dn_s dn 1k",
+             f"Ven en_s 0 {corner.vdd}", "Ren en_s en 1k",
+             f"Vvc vctrl 0 {VMID}",
+             "Xcp up dn en vctrl vmid icp vdd 0 charge_pump",
+             "* FILTER",
+             f"Vf filter 0 dc {VMID} ac 1",
+             "Xlf filter 0 loop_filter",
+             "* MONITOR",
+             f"Vm vm 0 {VMID}",
+             "Xmon vm vhi vlo high low vdd 0 vctrl_monitor",
+             "Chigh high 0 5f", "Clow low 0 5f",
+             ".options klu",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "op", "let vmid_level = v(vmid)", "echo vmid_v = $&vmid_level"]
+    for state, (up, down) in (("up", (corner.vdd, 0)), ("down", (0, corner.vdd))):
+        lines += [f"alter vup dc={up}", f"alter vdn dc={down}", f"dc vvc {sweep}",
+                  f"wrdata pump_{state}.txt i(vvc)", "destroy all"]
+    threshold = corner.vdd / 2
+    lines += ["alter vup dc=0", "alter vdn dc=0",
+              f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}",
+              f"let filter_pf = abs(imag(i(vf)))/(2*pi*{FILTER_FREQUENCY:g})*1e12",
+              "echo filter_capacitance_pf = $&filter_pf", "destroy all",
+              f"dc vm 0.3 0.95 {MONITOR_STEP}",
+              "let monitor_high = 1e30",
+              f"meas dc monitor_high find v(vm) when v(high)={threshold} rise=1",
+              "echo monitor_high_v = $&monitor_high", "destroy all",
+              f"dc vm 0.95 0.3 -{MONITOR_STEP}",
+              "let monitor_low = 1e30",
+              f"meas dc monitor_low find v(vm) when v(low)={threshold} rise=1",
+              "echo monitor_low_v = $&monitor_low",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def lock_body(corner, vctrl):
+    """PFD at zero skew into the pump on a held vctrl, with the loop's bias: the pump's net charge in lock."""
+    period = T_REF
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Von on 0 {corner.vdd}",
+             "* BIAS",
+             "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+             "Riu iu 0 80k",
+             "* DRIVERS",
+             ".subckt driver in out vdd",
+             "Xa in_n in vdd 0 sg13g2_inv_1",
+             "Xb out in_n vdd 0 sg13g2_inv_2",
+             ".ends",
+             f"Vclock clock 0 pulse(0 {corner.vdd} 1n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g} {LOCK_CYCLES})",
+             "Xref clock ref vdd driver",
+             "Xfb clock fb vdd driver",
+             "* PFD AND PUMP",
+             "Xpfd ref fb on up dn vdd 0 pfd",
+             f"Vlevel level 0 {vctrl:.5f}",
+             "Vsense level vctrl 0",
+             "Xcp up dn on vctrl vmid icp vdd 0 charge_pump",
+             ".options method=trap",
+             ".control", "set num_threads=1",
+             f"tran 1p {LOCK_WINDOW[1] + 0.5e-9:.6g} 0 {LOCK_STEP:.6g}",
+             "let charge = 1e30",
+             f"meas tran charge integ i(vsense) from={LOCK_WINDOW[0]:.6g} to={LOCK_WINDOW[1]:.6g}",
+             "echo lock_charge = $&charge",
+             ".endc"]
+    return "\n".join(lines)
+
+
+def sweep_table(path):
+    """Sweep and one vector of a DC wrdata file."""
+    try:
+        lines = Path(path).read_text().split("\n")
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 3 or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: expected a sweep and one vector in at least three rows")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the sweep does not rise")
+    return rows[:, 0], rows[:, 1]
+
+
+def checked(found, names, where):
+    missing = [name for name in names if name not in found or abs(found[name]) >= 1e29]
+    if missing:
+        raise SimError(f"{where}: no measure for {', '.join(missing)}")
+    return found
+
+
+# MODEL
+
+def model_binary(work):
+    """The model built from this tree into the run folder, so that no other run's build is used."""
+    folder = work / "model"
+    result = subprocess.run([str(ROOT / "model/build.sh"), str(folder)], capture_output=True, text=True)
+    binary = folder / "abitone_model"
+    if result.returncode != 0 or not binary.exists():
+        raise SimError(f"model build failed: {result.stderr.strip()[-400:]}")
+    return binary
+
+
+def run_model(binary, command, parameters):
+    result = subprocess.run([str(binary), command, str(parameters)], capture_output=True, text=True)
+    return result.returncode, result.stdout, result.stderr.strip()
+
+
+class Clock:
+    """Simulator CPU of the decks, apart from the model's build and runs."""
+
+    def __init__(self):
+        self.spent = 0.0
+        self.mark = None
+
+    @staticmethod
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def start(self):
+        self.mark = self.children()
+
+    def stop(self):
+        self.spent += self.children() - self.mark
+
+
+def noise_hook():
+    """benches/noise_rj.py, if it is there, for the random jitter estimate at typical."""
+    path = ROOT / "benches/noise_rj.py"
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("noise_rj", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module if hasattr(module, "measure") else None
+
+
+def show(name, value, form=".6g"):
+    print(f"{name} = {value:{form}}", flush=True)
+
+
+def block_parameters(corner, netlist, work):
+    """Every key of the model's parameter file, each with the run that gave it, from block runs at the corner.
+
+    Also returns the 3.0 GHz band and the vctrl where the fitted laws put 55.6 ps on it.
+    """
+    values, sources = {}, {}
+
+    def keep(key, value, source):
+        values[key] = float(value)
+        sources[key] = source
+
+    # START POINT
+    seed = (8, VMID, corner.temp)
+    nodesets = cell.attempt(corner, netlist, work / "start", "Model bench, start point", [seed], cell.seed_script,
+                            cell.seed_collect)[seed]
+
+    # PUMP, FILTER AND MONITOR
+    folder = work / "dll"
+    found = checked(figures(run(prepare(folder, "Model bench, pump, filter and monitor", corner, dll_body(corner),
+                                        netlist, stdcells=True))),
+                    ("vmid_v", "filter_capacitance_pf", "monitor_high_v", "monitor_low_v"), folder)
+    vmid = found["vmid_v"]
+    pump = {state: sweep_table(folder / f"pump_{state}.txt") for state in ("up", "down")}
+    pump_sweep = pump["up"][0]
+    if pump_sweep.shape != pump["down"][0].shape or not np.allclose(pump_sweep, pump["down"][0]):
+        raise SimError("the pump's up and down sweeps differ")
+    pump_currents = {state: table[1] for state, table in pump.items()}
+    keep("vmid_v", vmid, "dll deck: vmid of ptat_bias at the operating point")
+    keep("filter_capacitance_pf", found["filter_capacitance_pf"],
+         f"dll deck: loop_filter cell, AC current at {FILTER_FREQUENCY / 1e6:g} MHz")
+    keep("monitor_high_v", found["monitor_high_v"], "dll deck: vctrl_monitor, high rises on a rising DC sweep")
+    keep("monitor_low_v", found["monitor_low_v"], "dll deck: vctrl_monitor, low rises on a falling DC sweep")
+
+    # LINE CURRENTS
+    others = [temp for temp in TEMPS if temp != corner.temp]
+    jobs = [(band, corner.temp) for band in BANDS] + [(band, temp) for temp in others for band in (0, 8, 15)]
+    dc = cell.attempt(corner, netlist, work / "codes", "Model bench, line currents", jobs, cell.dc_script,
+                      cell.dc_collect, cells=False, nodesets=nodesets)
+    line = {band: dc[band, corner.temp]["line"] for band in BANDS}
+    slopes = {temp: float(np.mean([slope_of(dc[b, temp]["line"]) for b in (0, 8, 15)])) for temp in TEMPS}
+    keep("fine_slope_temperature_exponent", temperature_exponent(slopes, corner.temp),
+         f"codes deck: fine slope at bands 0, 8 and 15 at {', '.join(str(t) for t in TEMPS)} C")
+
+    # DELAY AND RING AGAINST LINE CURRENT
+    anchor = transient(corner, netlist, work / "anchor", "Model bench, anchor run",
+                       [TrimmedRun(*ANCHOR, corner.temp, cell.MAP_STOP)], nodesets)[0]
+    codes = [(band, v) for band in BANDS for v in (VLOW, VMID, VHIGH)]
+    currents = np.array([line[band][v] for band, v in codes])
+    chosen = []
+    for delay in TARGET_DELAYS:
+        # delay nearly as 1/I from the anchor
+        wanted = anchor["line"] * anchor["delay"] / delay
+        code = codes[int(np.argmin(np.abs(np.log(currents / wanted))))]
+        if code not in chosen:
+            chosen.append(code)
+    band_3g0, band_2g5 = (min(BANDS, key=lambda b: abs(np.log(line[b][VMID] / (anchor["line"] * anchor["delay"] / d))))
+                          for d in (DELAY_3G0, DELAY_2G5))
+    home = (band_3g0, VMID)
+
+    # TAIL LAW
+    # The band current per unit falls by up to 8 % from band 0 to band 15, so the law is fitted on the bands of both
+    # lock points and one either side, where the band search makes its close decisions. Its farther bits test bands
+    # whose ring is several band steps from the target.
+    near = range(max(min(band_3g0, band_2g5) - 1, 0), min(max(band_3g0, band_2g5) + 1, 15) + 1)
+    unit, slope, law_error, law_error_all = tail_law(line, vmid, near)
+    show("tail_law_error_pct", law_error)
+    show("tail_law_error_all_pct", law_error_all)
+    if law_error > LAW_ERROR_LIMIT:
+        raise SimError(f"the tail law misses the DC sweep by {law_error:.2f} % on bands {near[0]} to {near[-1]}, "
+                       f"over {LAW_ERROR_LIMIT} %")
+    keep("unit_current_ua", unit * 1e6, f"codes deck: VCDL line's probe unit at bands {near[0]} to {near[-1]} and "
+                                        f"vmid, DC sweep")
+    keep("fine_slope_per_v", slope, f"codes deck: mean over bands {near[0]} to {near[-1]} of the line current's slope "
+                                    f"about vctrl 0.6 V")
+    runs = [TrimmedRun(b, v, corner.temp, cell.MAP_STOP) for b, v in chosen if (b, v) != home]
+    runs += [TrimmedRun(*home, corner.temp, cell.MAP_STOP)]
+    runs += [TrimmedRun(*home, corner.temp, cell.MAP_STOP, trim) for trim in TRIM_CODES]
+    runs += [TrimmedRun(*home, temp, cell.MAP_STOP) for temp in others]
+    results = transient(corner, netlist, work / "map", "Model bench, delay and ring", runs, nodesets)
+    for job, result in zip(runs, results):
+        if job.temp == corner.temp and abs(result["line"] / line[job.band][job.vctrl] - 1) > 1e-3:
+            raise SimError(f"band {job.band}, vctrl {job.vctrl}: probe at {result['line']:.5g} A in the transient run, "
+                           f"{line[job.band][job.vctrl]:.5g} A in the DC sweep")
+    mapped = [anchor] + [result for job, result in zip(runs, results)
+                         if job.temp == corner.temp and job.trim == TRIM_MID]
+    map_currents = [found["line"] for found in mapped]
+    exponent, current_3g0, delay_error = power_law(map_currents, [found["delay"] for found in mapped], DELAY_3G0,
+                                                   FIT_DELAYS)
+    ring_exponent, ring_current, ring_error = power_law(map_currents, [1 / found["period"] for found in mapped],
+                                                        RING_3G0, FIT_RINGS)
+    show("delay_fit_error_pct", delay_error)
+    show("ring_fit_error_pct", ring_error)
+    if max(delay_error, ring_error) > FIT_ERROR_LIMIT:
+        raise SimError(f"a power law misses its runs by {max(delay_error, ring_error):.2f} %, over {FIT_ERROR_LIMIT} %")
+    map_text = f"map deck: {len(mapped)} chain and ring runs at trim {TRIM_MID}, {cell.MAP_STOP * 1e9:g} ns each"
+    keep("cell_delay_ps", DELAY_3G0 * 1e12, "the delay at which the law is referenced, 55.6 ps for 3.0 GHz")
+    keep("cell_current_ua", current_3g0 * 1e6, f"{map_text}: VCDL line current for 55.6 ps on the fitted law")
+    keep("delay_exponent", -exponent, f"{map_text}: cell delay over cells 3 and 4 against line current, "
+                                      f"{FIT_DELAYS[0] * 1e12:g} to {FIT_DELAYS[1] * 1e12:g} ps")
+
+    # RING LAW
+    # The ring runs on its own line, whose current is a fixed share of the VCDL line's. The ring is fitted against the
+    # VCDL line current, so that share sits inside ring_current_ratio and k_ring is one.
+    keep("ring_frequency_ghz", RING_3G0 / 1e9, "the frequency at which the ring law is referenced")
+    keep("ring_current_ratio", ring_current / current_3g0,
+         f"{map_text}: VCDL line current for a 3.0 GHz ring over the current for 55.6 ps")
+    keep("ring_exponent", ring_exponent, f"{map_text}: ring frequency against line current, "
+                                         f"{FIT_RINGS[0] / 1e9:g} to {FIT_RINGS[1] / 1e9:g} GHz")
+    keep("k_ring", 1.0, "the ring law is fitted on the VCDL line current, so the DAC's ring share is in "
+                        "ring_current_ratio")
+
+    # TRIM AND TEMPERATURE AT THE 3.0 GHZ BAND
+    at_home = {(job.trim, job.temp): result for job, result in zip(runs, results) if (job.band, job.vctrl) == home}
+    trim_frequencies = [1 / at_home[trim, corner.temp]["period"] for trim in TRIM_CODES]
+    keep("trim_step_pct", trim_step(TRIM_CODES, trim_frequencies),
+         f"map deck: ring at trim {TRIM_CODES[0]} and {TRIM_CODES[1]}, band {band_3g0}, vctrl {VMID} V")
+    delays = {temp: at_home[TRIM_MID, temp]["delay"] for temp in TEMPS}
+    ring_speed = {temp: 6 * at_home[TRIM_MID, temp]["delay"] / at_home[TRIM_MID, temp]["period"] for temp in TEMPS}
+    keep("delay_drift_pct_per_c", drift(delays, corner.temp),
+         f"map deck: cell delay at band {band_3g0} and vctrl {VMID} V at -40, 27 and 125 C")
+    keep("ratio_drift_pct_per_c", drift(ring_speed, corner.temp),
+         f"map deck: ring frequency times six cell delays, same runs")
+    keep("delay_vcc_pct_per_v", 0.0, "not measured: no bench moves vcc yet, so the model holds the delay on vcc")
+
+    # PUMP
+    v_lock = lock_vctrl(unit, slope, vmid, band_3g0, current_3g0)
+    if not VLOW <= v_lock <= VHIGH:
+        raise SimError(f"the fitted laws put 55.6 ps at {v_lock:.3f} V on band {band_3g0}, outside the fine range")
+    current, mismatch = pump_figures(pump_sweep, pump_currents, v_lock)
+    folder = work / "lock"
+    found = checked(figures(run(prepare(folder, "Model bench, pump in lock", corner, lock_body(corner, v_lock),
+                                        netlist, stdcells=True))), ("lock_charge",), folder)
+    # Vsense carries the current from the held level to the pump, so the charge into vctrl is its negative integral
+    offset = pump_offset(-found["lock_charge"], round((LOCK_WINDOW[1] - LOCK_WINDOW[0]) / T_REF), current)
+    keep("charge_pump_current_ua", current * 1e6,
+         f"dll deck: half the difference of the currents into vctrl held up and held down, at {v_lock:.3f} V")
+    keep("pump_offset_ps", offset * 1e12, f"lock deck: net charge a cycle in lock over the pump current, PFD at zero "
+                                          f"skew, vctrl {v_lock:.3f} V")
+    show("vctrl_lock_v", v_lock)
+    show("pump_mismatch_pct", mismatch)
+
+    # BUDGET AND CORNER VALUES
+    keep("vctrl_lag_ns", 0.0, "not measured here: the vctrl_step bench gives the lag; 0 is none")
+    keep("beta", BETA_BUDGET, "budget value, not measured: no injection run fits in this bench's CPU")
+    keep("lock_range_pct", LOCK_RANGE_BUDGET, "budget minimum, not measured: no injection run fits in this bench")
+    keep("vctrl_min_v", 0.0, "pump output range: ground")
+    keep("vctrl_max_v", corner.vdd, "pump output range: vdd at the corner")
+    keep("ref_frequency_mhz", F_REF / 1e6, "the reference")
+    keep("corner_temperature_c", corner.temp, "the corner")
+    keep("corner_vcc_v", corner.vcc, "the corner")
+    print("note: beta and lock_range_pct are budget values, and vctrl_lag_ns and delay_vcc_pct_per_v are zero; "
+          "none is measured by this bench", flush=True)
+    check_sane(values)
+    return values, sources, band_3g0, v_lock
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="a corner of the limits file when signoff does not give one")
+    parser.add_argument("--work", help="run folder")
+    args = parser.parse_args()
+
+    corner = Corner.named(args.corner) if args.corner else Corner.from_signoff()
+    work = Path(args.work or os.environ.get("SIGNOFF_DIR") or f"build/model_bench/{corner.name}").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = without_self_heating(leaf_netlist(CELLS))
+    clock = Clock()
+
+    clock.start()
+    values, sources, band_3g0, v_lock = block_parameters(corner, netlist, work)
+    clock.stop()
+
+    parameters = write_parameters(work / "parameters.txt", corner.name, values, sources)
+    for key, value in values.items():
+        show(f"parameter_{key}", value)
+
+    # MODEL RUNS
+    binary = model_binary(work)
+    failures, printed = [], {}
+    for command, names in MODEL_COMMANDS.items():
+        code, text, error = run_model(binary, command, parameters)
+        (work / f"model_{command}.log").write_text(text + error)
+        if code != 0:
+            failures.append(f"model {command} exited {code}: {error}")
+            continue
+        for name, value in model_figures(text, list(names), command).items():
+            show(names[name], value)
+            printed[names[name]] = value
+
+    # RANDOM JITTER
+    # An estimate, stated at typical only. It starts from the 3.0 GHz codes found here and runs the same model on
+    # this parameter file.
+    blocks_cpu = clock.spent
+    if corner.name == "tt" and not failures:
+        noise = noise_hook()
+        if noise is None:
+            raise SimError("benches/noise_rj.py with its measure function is missing, so there is no rj_ps")
+        clock.start()
+        try:
+            found = noise.measure(corner, netlist, work / "rj", band=band_3g0, trim=int(printed["cold_start_trim"]),
+                                  vring=v_lock, vctrl=v_lock, parameter_file=parameters, model=binary,
+                                  log=lambda text: print(f"rj: {text}", flush=True))
+        except (SimError, MeasureError, OSError, KeyError, ValueError) as error:
+            failures.append(f"random jitter estimate: {error}")
+            found = {}
+        clock.stop()
+        for name, value in found.items():
+            if not name.startswith("cpu"):
+                show(name if name.startswith("rj_") else f"rj_{name}", value)
+
+    show("cpu_blocks_s", blocks_cpu, ".0f")
+    show("cpu_s", clock.spent, ".0f")
+    if failures:
+        raise SimError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimError, MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
