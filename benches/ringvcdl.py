@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_split as split  # noqa: E402
 import measure  # noqa: E402
-from simrun.spice import Corner, SimError, leaf_netlist, prepare, without_self_heating  # noqa: E402
+from simrun.spice import Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 F_REF = split.F_REF
 T_REF = split.T_REF
@@ -25,8 +25,8 @@ VMID = 0.6
 FINE_SLOPE = 0.6             # relative tail current a volt of vctrl
 SECANT_STEPS = 1             # after the two starting runs
 VCDL_TOLERANCE = 1e-12       # largest VCDL error left at the solved vctrl
-VCDL_TIME = split.REF_DELAY + 1.35 * T_REF
-PROBE_TIME = split.REF_DELAY + 1.6 * T_REF  # band 8 can be 15 % slow
+VCDL_TIME = split.REF_DELAY + 1.2 * T_REF   # D0 crosses 0.12 ns after the edge, so 14 % slow still fits
+PROBE_TIME = split.REF_DELAY + 1.4 * T_REF  # band 8 is 20 % slow at the slow corner
 
 TRIM_CODES = (0, 8, 16, 24, 31)
 MID_CODE = 16
@@ -46,6 +46,12 @@ FINGERPRINT = ["show q : area", "show n : delvto", "show r : resistance", "show 
 
 # DECKS
 
+def bias_lines(corner):
+    """The PTAT bias alone with the vdd-domain deck's load on iu, for the state that the CML decks hold."""
+    return split.supply_lines(corner) + ["* BIAS", "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+                                          "Riu iu 0 80k"]
+
+
 def vcdl_lines(corner, band, vctrl):
     """The DLL path at the trim search's conditions: vctrl from the bench, injection off."""
     return (split.supply_lines(corner) + [f"Vvc vctrl 0 {vctrl:.6f}", "* REFERENCE"] + split.reference_lines(corner, 2)
@@ -59,10 +65,41 @@ def control(saves, tstop, data, columns):
             + FINGERPRINT + [".endc"])
 
 
+# SOLVER LADDER
+
+# At the slow corner KLU misses the operating point of most decks after about 45 s of gmin stepping, and the
+# sparse solver then reaches it, so each deck starts with the setting that reached the last operating point.
+last_setting = []
+
+
+def ladder():
+    """The split bench's solver settings, the one that reached the last operating point first."""
+    return last_setting + [options for options in split.LADDER if options not in last_setting]
+
+
+def attempt(folder, build, simulator=run):
+    """Run a deck with each setting of the ladder until one reaches an operating point."""
+    errors = []
+    for options in ladder():
+        deck = build(options)
+        if "rshunt" not in options and re.search(r"^\.(ic|nodeset) ", Path(deck).read_text(), re.M):
+            continue
+        try:
+            log = simulator(deck)
+        except SimError as error:
+            if "operating point" not in str(error).lower() and "initial timepoint" not in str(error).lower():
+                raise
+            errors.append(f"{options}: {error}")
+            continue
+        last_setting[:] = [options]
+        print(f"{folder}: operating point with {options}", flush=True)
+        return log
+    raise SimError(f"{folder}: no operating point with any setting: " + " | ".join(errors))
+
+
 def simulate(corner, netlist, folder, title, lines, levels):
-    log, _ = split.attempt(folder, lambda options: prepare(folder, title, corner,
-                                                          "\n".join(lines).replace("{options}", options), netlist,
-                                                          levels=levels, stdcells=True))
+    log = attempt(folder, lambda options: prepare(folder, title, corner, "\n".join(lines).replace("{options}", options),
+                                                  netlist, levels=levels, stdcells=True))
     return device_values(log), log
 
 
@@ -102,6 +139,23 @@ def check_same_sample(reference, values, shared_only, what):
 
 
 # RUNS
+
+def bias_pins(corner, netlist, folder):
+    """.ic lines that hold the PTAT core at its own operating point, and the run's device parameters.
+
+    The vdd-domain deck of the split bench also holds the PFD, the pump and both TSPC dividers with their clocks
+    held low. Their dynamic nodes are set by leakage alone, and in mismatch sample 5 that deck reaches no operating
+    point. Without the dividers or without the PFD it does, and the PTAT core then agrees within 1 uV.
+    """
+    lines = bias_lines(corner) + [".options method=trap {options}", ".control", "set num_threads=1", "op",
+                                  "print all"] + FINGERPRINT + [".endc"]
+    devices, log = simulate(corner, netlist, folder, "Abitone bias state", lines, [])
+    values = split.op_values(log)
+    core = {node: value for node, value in values.items() if node.startswith("xbias.")}
+    if not core:
+        raise SimError(f"{folder}: the operating point printed no node of the bias")
+    return split.pin_lines(core), devices
+
 
 def vcdl_run(corner, netlist, folder, band, vctrl, bias, tstop=VCDL_TIME):
     """D0 to tap 36 delay of the first reference edge, and the run's device parameters."""
@@ -156,6 +210,26 @@ def law_vctrl(delay, band_from, band_to, vctrl, target):
     return VMID + (current / (10 + band_to) - 1) / FINE_SLOPE
 
 
+def solve_vctrl(delay_at, probe, band):
+    """(vctrl, delay) of every run at the band, the last within the tolerance unless the steps ran out.
+
+    A starting point from the tail law, a second from the law's gain, then secant steps. The probe counts as a
+    point when it ran at the band.
+    """
+    points = [(VMID, probe)] if band == PROBE_BAND else []
+    for step in range(2 + SECANT_STEPS):
+        if points and abs(points[-1][1] - T_REF) <= VCDL_TOLERANCE:
+            break
+        if len(points) >= 2:
+            vctrl = secant(points, T_REF)
+        elif points:
+            vctrl = law_vctrl(points[-1][1], band, band, points[-1][0], T_REF)
+        else:
+            vctrl = law_vctrl(probe, PROBE_BAND, band, VMID, T_REF)
+        points.append((vctrl, delay_at(step, vctrl)))
+    return points
+
+
 def search_errors(codes, freqs, phases):
     """Code the logic's trim search ends on and its ring error in %, for each start phase of the count."""
     frequency = measure.ring_frequency(codes, freqs)
@@ -195,32 +269,27 @@ def main():
         for name, value in found.items():
             print(f"{name} = {value:.6g}", flush=True)
 
-    bias = split.bias_pins(corner, netlist, work / "bias")
+    bias, bias_devices = bias_pins(corner, netlist, work / "bias")
     clock.lap("bias")
 
     # BAND
     probe, first = vcdl_run(corner, netlist, work / "probe", PROBE_BAND, VMID, bias, tstop=PROBE_TIME)
+    check_same_sample(bias_devices, first, True, "VCDL run against bias run")
     band = min(max(int(round(probe * (10 + PROBE_BAND) / T_REF - 10)), 0), 15)
     print(f"VCDL {probe * 1e12:.1f} ps at band {PROBE_BAND} and vmid, band {band}", flush=True)
 
     # VCDL SOLVED FOR T_REF
-    # Two starting points from the tail law, then secant steps; every run's delay is kept.
-    points = [(VMID, probe)] if band == PROBE_BAND else []
-    vctrl = law_vctrl(probe, PROBE_BAND, band, VMID, T_REF)
-    last = first
-    for step in range(2 + SECANT_STEPS - len(points)):
-        if len(points) >= 2:
-            vctrl = secant(points, T_REF)
-        elif points:
-            vctrl = law_vctrl(points[-1][1], band, band, points[-1][0], T_REF)
+    def delay_at(step, vctrl):
         delay, last = vcdl_run(corner, netlist, work / f"vcdl{step}", band, vctrl, bias)
         check_same_sample(first, last, False, f"VCDL run {step}")
-        points.append((vctrl, delay))
         print(f"VCDL {delay * 1e12:.2f} ps at {vctrl:.6f} V", flush=True)
+        return delay
+
+    points = solve_vctrl(delay_at, probe, band)
     vctrl, delay = points[-1]
     residual = delay - T_REF
     clock.lap("vcdl")
-    show({"band": band, "vctrl_v": vctrl, "vcdl_residual_ps": residual * 1e12})
+    show({"band": band, "vctrl_v": vctrl, "vcdl_residual_ps": residual * 1e12, "vcdl_points": len(points)})
     if abs(residual) > VCDL_TOLERANCE:
         raise SimError(f"the VCDL is {residual * 1e12:.2f} ps off T_ref after {SECANT_STEPS} secant steps")
 

@@ -1455,8 +1455,10 @@ Ring-and-VCDL bench
 ``benches/ringvcdl.py`` measures the free-running ring's error after the logic's trim search, and the trim's reach,
 at one corner or mismatch sample. Every run has injection off and vctrl from the bench.
 
-- The VCDL delay at band 8 and vmid picks the band, as in the loop bench. At that band the tail law gives two
-  starting points and one secant step follows. The run at the secant point must lie within 1 ps of T_ref.
+- The VCDL delay at band 8 and vmid picks the band, as in the loop bench. At that band the tail law gives a
+  starting point and the law's gain a second one, and secant steps follow until a run lies within 1 ps of T_ref,
+  with three runs at most. The probe counts as a point when the band is 8. The runs at the band last 2.9 ns and the
+  probe 3.3 ns, which leaves room for a delay 14 % and 34 % over T_ref.
 - The split bench's ring deck (ring, output buffer into 200 fF a side, CML divider, tap dummy, with the VCDL and
   pulse generator kept and the reference held) runs at that vctrl at trim codes 0, 8, 16, 24 and 31. The frequency
   comes from ring node 0 between 2 and 4 ns, and the divider must run at a quarter of it.
@@ -1469,6 +1471,43 @@ device draws its mismatch when its subcircuit is expanded, in deck order. The sa
 values, while one more instance in front of a device gives it other values. The VCDL and ring decks therefore open
 with the same blocks in the same order, every run prints the mismatch parameters of its devices, and the bench fails
 unless all runs of a deck agree and the ring runs agree with the VCDL runs on the shared blocks.
+
+The CML decks hold the PTAT core at the operating point of a deck that holds the PTAT bias alone, with 80 kΩ on
+iu. That deck prints the mismatch of its devices too, and the bench fails unless the first VCDL run agrees with it
+on the bias. The split bench's vdd-domain deck, which the bench used before, also holds the PFD, the pump and both
+TSPC dividers with their clocks held low, whose dynamic nodes are set by leakage alone. In mismatch sample 5 that
+deck reached no operating point with any setting of the ladder, and the run stopped after 196 s. Dynamic gmin
+stepping reached 1e-10 S and failed when the diagonal gmin was removed, and source stepping and the transient
+operating point then failed at ``xbias.xq1``. With ``gshunt=1e-10`` it converges with these nodes where no other
+sample has them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Sample 5
+     - Other samples
+   * - ``xrdiv.x2.b``
+     - 0.143 V
+     - 1.2 V
+   * - ``xmdiv.x2.b``
+     - 0.157 V
+     - 1.2 V
+   * - ``xmdiv.q1_n``
+     - 1.200 V
+     - 6 to 392 µV
+   * - ``xpfd.xsync1.net3``
+     - 0.228 V
+     - 1.142 to 1.164 V
+   * - ``xpfd.xsync2.net3``
+     - 0.143 V
+     - 1.156 to 1.168 V
+
+Without the two dividers, or without the PFD, the deck converges as it stands, and without the pump it converges
+by source stepping. The PTAT core agrees within 1 µV in all three, so the bias deck leaves out the blocks that the
+CML decks do not contain. Sample 5 now ends at codes 26 and 27 with 0.150 %. The loop and split benches still take
+their held state from the vdd-domain deck; they run no mismatch samples today, but such a sample would fail there
+the same way.
 
 ``signoff sim`` on the ringvcdl bench (blocks of 15:25 UTC) gave:
 
@@ -1516,10 +1555,89 @@ Two earlier hand runs with seeds 3 and 4 ended at code 0 (4.08 %) and at codes 2
   at 1.109 V (0.958 V with the VCDL) with the driver's follower off, and held by ``.ic`` the line drifted back after
   release and pulled the ring from 3.0006 to 3.025 GHz. With the VCDL kept in the deck the ring read 2.99902 and
   2.99933 GHz in the same windows, so the bench uses that deck.
-- Starting each operating point from the previous run's node voltages did not avoid gmin stepping and made each
-  iteration 3 to 7 times slower, so it is not used. Each operating point takes 1800 to 7400 iterations of gmin
-  stepping, which is why the bench takes 246 to 308 s a run at typical and 840 s at slow, against the 3 minutes
-  budgeted.
+We measured where the CPU goes with ngspice's own counters, on single decks of the clean-clone run rerun alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Operating point
+     - Transient
+     - Run
+   * - VCDL, typical
+     - 15 s, 1,870 iterations
+     - 10.5 s, 3.2 ns
+     - 25.3 s
+   * - VCDL, slow
+     - 35 s, 4,060 iterations
+     - 11.6 s
+     - 46.8 s
+   * - Ring, typical
+     - 12 to 17 s
+     - 9.9 to 13.4 s, 4 ns
+     - 24 to 28 s
+
+Every deck computes its operating point from scratch. The direct Newton attempt meets a singular matrix at the
+internal source node of ``xvcdl.xend.xmload_n`` and goes to NaN, dynamic gmin stepping fails after nine tries, and
+true gmin stepping then takes about 45 steps, most of them between 3e-5 and 1e-6 S. With ten such decks a sample,
+the operating points take about 55 % of the CPU at typical and 70 % at slow. At the slow corner KLU also misses
+the operating point of most decks after about 45 s (7 of 11 in the clean-clone run), and the sparse solver then
+reaches it in about 55 s. Those attempts were about 310 of the 796 s, so each deck now starts with the setting that
+reached the last operating point, and a slow run meets one failed attempt.
+
+These attempts did not shorten the operating point (typical VCDL deck unless said):
+
+- ``.nodeset`` on every circuit node from the operating point of the same deck still needed gmin stepping and took
+  75 s, because KLU slows every iteration with node sets. The 3,451 nodes inside the OSDI devices take none.
+- ``.ic`` on the 398 nodes of the DLL path in the ring deck took 124 s, and on the 74 nodes of the tail DAC and
+  replicas 1,637 iterations and 34 s.
+- ``itl1``, ``itl2``, ``gminfactor``, ``gshunt`` and ``noopiter`` gave 1,576 to 2,797 iterations, and ``itl2=20``
+  found no operating point at slow. Source stepping or the transient operating point alone met a singular matrix,
+  and the sparse solver took 25 s.
+- A ring started by ``.ic`` at 2.45 and 2.35 V on node 0 swings fully at once, but its period settles near
+  332.95 ps instead of 333.48 ps (typical, code 18) and wanders by ±0.2 ps up to 6 ns.
+
+The ring wanders without a kick too. Run to 6 ns at typical and code 18, its periods lie between 333.22 and
+333.50 ps after 2 ns, so the five-period window moves with the start by up to 0.05 %. Bias pins that differ in the
+sixth digit moved the ring frequencies by up to 0.011 %. A VCDL left within the 1 ps tolerance moves error_pct by
+up to 0.05 % as well (sample 4 read 0.063 and 0.027 %).
+
+With these changes ``signoff sim`` on the ringvcdl bench at typical with ten samples, and ``python3
+benches/ringvcdl.py`` at slow and fast with signoff's netlist and header, gave (CPU beside other simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Band, code
+     - error_pct (measured)
+     - trim_span_pct
+     - CPU
+   * - typical
+     - 6, 18
+     - 0.028 (0.023)
+     - 4.43
+     - 289 s
+   * - slow
+     - 12, 22
+     - 0.072 (0.073)
+     - 4.33
+     - 615 s
+   * - fast
+     - 2, 15
+     - 0.059 (0.058)
+     - 4.53
+     - 307 to 370 s
+   * - typical, sample 1
+     - 7, 29
+     - 0.089 (0.095)
+     - 4.71
+     - 263 s
+   * - typical, sample 5
+     - 6, 26 and 27
+     - 0.150 (0.127)
+     - 4.44
+     - 283 s
 
 Loop bench started in lock
 --------------------------

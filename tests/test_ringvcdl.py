@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ringvcdl  # noqa: E402
-from simrun.spice import SimError  # noqa: E402
+from simrun.spice import Corner, SimError  # noqa: E402
 
 T_REF = 2e-9
 F_RING = 3e9
@@ -67,6 +67,68 @@ def test_same_sample_ignores_other_blocks_when_shared_only():
         ringvcdl.check_same_sample(values, other, False, "test")
 
 
+# BIAS STATE
+
+def test_bias_deck_holds_the_ptat_bias_alone():
+    lines = ringvcdl.bias_lines(Corner("tt", "", 1.2, 2.5, 27))
+    instances = [line.split()[0] for line in lines if line[:1] in "XR"]
+    assert instances == ["Xbias", "Riu"]
+    assert "Vvcc vcc 0 2.5" in lines and "Vvdd vdd 0 1.2" in lines
+
+
+# SOLVER LADDER
+
+def fake_decks(tmp_path, held):
+    def build(options):
+        deck = tmp_path / "deck.sp"
+        deck.write_text(("x\n.ic v(a)=1\n" if held else "x\n") + f".options {options}\n")
+        return deck
+    return build
+
+
+def test_ladder_starts_where_the_last_deck_reached_its_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringvcdl, "last_setting", [])
+    tried = []
+
+    def klu_fails(deck):
+        options = deck.read_text().splitlines()[-1]
+        tried.append(options)
+        if "klu" in options:
+            raise SimError("ngspice failed: The operating point could not be simulated successfully.")
+        return "log"
+
+    assert ringvcdl.attempt(tmp_path, fake_decks(tmp_path, True), klu_fails) == "log"
+    assert tried == [".options gmin=1e-10 klu rshunt=1e12", ".options gmin=1e-10 rshunt=1e12"]
+    tried.clear()
+    ringvcdl.attempt(tmp_path, fake_decks(tmp_path, True), klu_fails)
+    assert tried == [".options gmin=1e-10 rshunt=1e12"]
+    tried.clear()
+    # a deck without held nodes still starts with the first setting it may use
+    ringvcdl.attempt(tmp_path, fake_decks(tmp_path, False), klu_fails)
+    assert tried[0] == ".options gmin=1e-10 rshunt=1e12"
+
+
+def test_ladder_fails_when_no_setting_reaches_an_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringvcdl, "last_setting", [])
+
+    def never(deck):
+        raise SimError("ngspice failed: The operating point could not be simulated successfully.")
+
+    with pytest.raises(SimError, match="no operating point"):
+        ringvcdl.attempt(tmp_path, fake_decks(tmp_path, True), never)
+
+
+def test_ladder_passes_other_failures_on(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringvcdl, "last_setting", [])
+
+    def broken(deck):
+        raise SimError("ngspice failed: Error: no such vector d0_p")
+
+    with pytest.raises(SimError, match="no such vector"):
+        ringvcdl.attempt(tmp_path, fake_decks(tmp_path, True), broken)
+    assert ringvcdl.last_setting == []
+
+
 # VCTRL SEARCH
 
 def linear_delay(vctrl):
@@ -92,6 +154,45 @@ def test_law_moves_band_and_vctrl_the_right_way():
     # a VCDL 5 % slow at vmid needs 5 % more current, so vctrl rises
     assert ringvcdl.law_vctrl(2.1e-9, 6, 6, 0.6, T_REF) == pytest.approx(0.6 + 0.05 / 0.6)
     assert ringvcdl.law_vctrl(1.9e-9, 6, 6, 0.6, T_REF) == pytest.approx(0.6 - 0.05 / 0.6)
+
+
+def law_delay(total):
+    """A VCDL that follows the tail law exactly, with total tail units at T_ref."""
+    return lambda band, vctrl: T_REF * total / ((10 + band) * (1 + 0.6 * (vctrl - 0.6)))
+
+
+def runner(delay, band, calls):
+    def delay_at(step, vctrl):
+        calls.append(vctrl)
+        return delay(band, vctrl)
+    return delay_at
+
+
+def test_solve_stops_on_the_first_run_that_meets_the_tolerance():
+    delay = law_delay(16.32)
+    calls = []
+    points = ringvcdl.solve_vctrl(runner(delay, 6, calls), delay(8, 0.6), 6)
+    assert len(calls) == 1
+    assert points[-1][0] == pytest.approx(0.6 + 0.02 / 0.6)
+    assert abs(points[-1][1] - T_REF) < 1e-15
+
+
+def test_solve_takes_the_probe_when_it_ran_at_the_band():
+    calls = []
+    points = ringvcdl.solve_vctrl(runner(law_delay(18.0), 8, calls), T_REF + 0.5e-12, 8)
+    assert calls == [] and points == [(0.6, T_REF + 0.5e-12)]
+
+
+@pytest.mark.parametrize("gain", [1.25, 0.8])
+def test_solve_reaches_the_tolerance_when_the_law_is_off(gain):
+    # the band step is 2 % off the law and the fine slope off by the gain, on either side
+    def delay(band, vctrl):
+        return 1.02 * law_delay(16.32)(band, 0.62 + gain * (vctrl - 0.62))
+    calls = []
+    points = ringvcdl.solve_vctrl(runner(delay, 6, calls), delay(8, 0.6), 6)
+    assert 2 <= len(calls) <= 2 + ringvcdl.SECANT_STEPS
+    assert abs(points[-1][1] - T_REF) <= ringvcdl.VCDL_TOLERANCE
+    assert all(abs(d - T_REF) > ringvcdl.VCDL_TOLERANCE for _, d in points[:-1])
 
 
 # TRIM
