@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loop_split as split  # noqa: E402
 import measure  # noqa: E402
-from simrun.spice import (bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
+from simrun.spice import (bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare,  # noqa: E402
                           without_self_heating)
 
 F_REF = 500e6
@@ -23,8 +23,6 @@ T_OUT = T_REF / M
 # 6.5 ps: at T_out/50 itself (6.667 ps) the slow corner stopped on a step of 8e-24 s at 33.5 ns
 STEP = split.max_step(50)
 WINDOW_CYCLES = 10
-# Operating-point attempts in a fixed order: the top cell's tuning deck converges with some of them at some codes.
-LADDER = ["gmin=1e-10 klu", "gmin=1e-10 klu rshunt=1e8", "gmin=1e-10", "gmin=1e-10 rshunt=1e8"]
 LOCK_TOLERANCE = 2e-12       # VCDL against T_ref at the tuning vctrl
 LOCK_STEPS = 4
 # After six cycles of pull-in the injected phase still moved by 3 ps over the window at the slow corner.
@@ -44,8 +42,8 @@ def reference_lines(corner, delay):
             "Rrefn refsn ref_n 50"]
 
 
-def tune_body(corner, band, trim, vctrl, tstop, data, options):
-    """Bias, DAC, VCDL and ring with injection off and vctrl from the bench."""
+def tune_body(corner, band, trim, vctrl, tstop, data, options, bias):
+    """Bias, DAC, VCDL and ring with injection off and vctrl from the bench, the PTAT core held as in the loop run."""
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}"]
     lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
     lines += ["* CODES"] + bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
@@ -69,7 +67,7 @@ def tune_body(corner, band, trim, vctrl, tstop, data, options):
               "Xc2c_mon dv_p dv_n dvc vcc vdd 0 cml_to_cmos",
               "Xc2c_rx r2_p r2_n r2c vcc vdd 0 cml_to_cmos",
               "Xtd2 n2_p n2_n vcc 0 tap_dummy",
-              "Cwr2p r2_p 0 5f", "Cwr2n r2_n 0 5f",
+              "Cwr2p r2_p 0 5f", "Cwr2n r2_n 0 5f"] + bias + [
               f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(d0_p) v(d0_n) v(c30_p) v(c30_n) v(c36_p) v(c36_n) v(n0_p) v(n0_n)",
@@ -79,24 +77,12 @@ def tune_body(corner, band, trim, vctrl, tstop, data, options):
     return "\n".join(lines)
 
 
-def attempt(folder, build):
-    """Run a deck with each solver setting of the ladder until one reaches an operating point."""
-    errors = []
-    for options in LADDER:
-        deck = build(options)
-        try:
-            return run(deck)
-        except SimError as error:
-            if "operating point" not in str(error).lower() and "initial timepoint" not in str(error).lower():
-                raise
-            errors.append(f"{options}: {error}")
-    raise SimError(f"{folder}: no operating point with any setting: " + " | ".join(errors))
-
-
-def tune_run(corner, netlist, folder, band, trim, vctrl, tstop):
+def tune_run(corner, netlist, folder, band, trim, vctrl, tstop, bias):
     data = "tune.txt"
-    attempt(folder, lambda options: prepare(
-        folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data, options),
+    # The split bench's ladder, so the tuning runs solve exactly the loop run's circuit. A 1e8 shunt on every node,
+    # the models' inner nodes included, loads the 10 uA bias mirrors and ran the fast corner's ring 1.0 % fast.
+    split.attempt(folder, lambda options: prepare(
+        folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data, options, bias),
         netlist, levels=TUNE_LEVELS, stdcells=True))
     table = measure.read_wrdata(Path(folder) / data)
     t = table["time"]
@@ -119,14 +105,14 @@ def tune_run(corner, netlist, folder, band, trim, vctrl, tstop):
     return delay, delay30, freq
 
 
-def choose_codes(corner, netlist, work, log):
+def choose_codes(corner, netlist, work, log, bias):
     """Band from the VCDL delay law fitted at mid band, then vctrl at lock and the trim from the ring's slope."""
     # the delay goes as 1/(10 + band) at vmid, so one run at mid band predicts the band nearest to T_ref
-    d_probe, _, _ = tune_run(corner, netlist, work / "band8", 8, 16, 0.6, 4.2e-9)
+    d_probe, _, _ = tune_run(corner, netlist, work / "band8", 8, 16, 0.6, 4.2e-9, bias)
     band = min(max(int(round(d_probe * 18 / T_REF - 10)), 0), 15)
     log(f"band probe: code 8 delay {d_probe * 1e12:.1f} ps, band {band}")
-    d_mid, _, _ = tune_run(corner, netlist, work / "vmid", band, 16, 0.6, 4.2e-9)
-    d_high, _, _ = tune_run(corner, netlist, work / "vhigh", band, 16, 0.7, 4.2e-9)
+    d_mid, _, _ = tune_run(corner, netlist, work / "vmid", band, 16, 0.6, 4.2e-9, bias)
+    d_high, _, _ = tune_run(corner, netlist, work / "vhigh", band, 16, 0.7, 4.2e-9, bias)
     gain = (d_mid - d_high) / 0.1
     if gain <= 0:
         raise SimError(f"VCDL gain has the wrong sign: {gain}")
@@ -137,7 +123,7 @@ def choose_codes(corner, netlist, work, log):
     # lies within LOCK_TOLERANCE of T_ref.
     v_last, d_last = 0.6, d_mid
     for index in range(LOCK_STEPS):
-        d_lock, _, f16 = tune_run(corner, netlist, work / f"lock16_{index}", band, 16, vlock, 12e-9)
+        d_lock, _, f16 = tune_run(corner, netlist, work / f"lock16_{index}", band, 16, vlock, 12e-9, bias)
         log(f"lock step {index + 1}: VCDL {d_lock * 1e12:.1f} ps at {vlock:.4f} V")
         if abs(d_lock - T_REF) < LOCK_TOLERANCE:
             break
@@ -148,7 +134,7 @@ def choose_codes(corner, netlist, work, log):
         vlock = vlock + (d_lock - T_REF) / slope
     else:
         raise SimError(f"the VCDL is not within {LOCK_TOLERANCE * 1e12:g} ps of T_ref after {LOCK_STEPS} steps")
-    _, _, f24 = tune_run(corner, netlist, work / "lock24", band, 24, vlock, 12e-9)
+    _, _, f24 = tune_run(corner, netlist, work / "lock24", band, 24, vlock, 12e-9, bias)
     if not (f16 > 0 and f24 > 0):
         raise SimError(f"the free-running ring gave no frequency: {f16}, {f24}")
     step = (f24 / f16 - 1) / 8
@@ -238,12 +224,15 @@ def main():
     def log(text):
         print(text, flush=True)
 
+    # Every run holds the PTAT core at the operating point of the vdd-domain deck, as the split bench does.
+    bias = split.bias_pins(corner, netlist, work / "bias")
+
     # BLOCK RUNS AND CODES
     if args.codes:
         band, trim, vlock = (float(x) for x in args.codes.split(","))
         band, trim = int(band), int(trim)
     else:
-        band, trim, vlock = choose_codes(corner, netlist, work, log)
+        band, trim, vlock = choose_codes(corner, netlist, work, log, bias)
 
     log(f"band = {band}")
     log(f"trim = {trim}")
@@ -255,7 +244,6 @@ def main():
     vctrl0 = vlock
     # Every block-level node is held at the operating points of its CML, ring and vdd-domain parts, as in the split
     # bench. Holding the vdd domain alone left the top cell with no operating point at the fast corner.
-    bias = split.bias_pins(corner, netlist, work / "bias")
     pins = split.loop_pins(corner, netlist, work / "loop", band, trim, vctrl0, bias)
     tstop = (args.cycles + WINDOW_CYCLES) * T_REF + 0.75e-9
     tsave = 0.5e-9

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import loop_split as split  # noqa: E402
 import measure  # noqa: E402
 from simrun.spice import bits, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
@@ -28,14 +29,16 @@ MEASURED = 2                     # reference cycles measured
 REF_DELAY = 0.5e-9
 FREQ_TOL = 5e-4                  # the free-running ring within 0.05 % of 6 f_ref
 DELAY_TOL = 2e-3                 # the chain cell within 0.2 % of T_ref/36 (0.1 ps)
-# Operating-point attempts in a fixed order, as in benches/loop.py. The fast corner converges only with rshunt, and
-# 100 Mohm on every node moves the VCDL cell delay by 1.4 % at typical, so the ladder is sticky: once a run needs a
-# later setting every following run starts there, and the injection run must use the last tuning run's setting.
-LADDER = ["gmin=1e-10 klu", "gmin=1e-10", "gmin=1e-10 klu rshunt=1e8", "gmin=1e-10 rshunt=1e8"]
+# Operating-point attempts in a fixed order. Both PTAT cores are held, which KLU takes only with a shunt. The shunt
+# sits on the models' inner nodes too and loads the 10 uA bias mirrors: 1e8 made the fast corner's pulse 23 ps short
+# and 1e9 still moves the swing reference by 1 mV, so none is under 1e10. The fast corner's first tuning run reaches
+# no operating point with 1e12. The ladder is sticky: once a run needs a later setting every following run starts
+# there, and the injection run must use the last tuning run's setting.
+LADDER = ["gmin=1e-10 klu rshunt=1e12", "gmin=1e-10 klu rshunt=1e10", "gmin=1e-10 rshunt=1e10"]
 LEVELS = ["ring", "pulse_generator"]
 
 
-def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], trim=16):
+def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], trim=16, pins=()):
     """Bench body; inject is False (free-running, kicked) or True (pulse generator enabled from t = 0)."""
     high, low = corner.vcc, corner.vcc - 0.3
     width = T_REF / 2 - 50e-12
@@ -81,6 +84,7 @@ def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], t
     if not inject:
         # a 40 uA, 100 ps kick starts the free-running ring at once
         lines += ["Ikick n0_n n0_p PULSE(0 40u 0.1n 20p 20p 100p 1)"]
+    lines += list(pins)
     lines += [f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(c2_p) v(c2_n) v(c6_p) v(c6_n) v(n0_p) v(n0_n) v(out_p) v(out_n) v(inj_p) v(inj_n)"
@@ -147,13 +151,23 @@ def tune_figures(path, tstop):
     return float(np.mean(delays)), float(freq)
 
 
-def tune(corner, netlist, work, log, ladder, tune_runs=TUNE_RUNS):
+def bias_pins(corner, netlist, folder):
+    """.ic lines that hold both PTAT cores at the operating point of one core with resistive loads."""
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}",
+             "* BIAS", "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias", "Riu iu 0 80k", "Ricp icp 0 80k"]
+    values = split.operating_point(corner, netlist, folder, "Ring bench bias state", lines, [])
+    pins = split.pin_lines(values, lambda node: node if node.startswith("xbias.") else None)
+    return pins + split.pin_lines(values, lambda node: "xbias2." + node[6:] if node.startswith("xbias.") else None)
+
+
+def tune(corner, netlist, work, log, ladder, pins, tune_runs=TUNE_RUNS):
     """Fixed-count search: band from a probe at vctrl 0.6 V, then secant steps on each line's vctrl."""
     target_delay, target_freq = T_REF / CELLS, M * F_REF
 
     def one(name, band, v_line, v_ring, tstop=TUNE_STOP):
         folder = work / name
-        ladder.run(folder, lambda options: body(corner, band, v_line, v_ring, False, tstop, "tune.txt", options),
+        ladder.run(folder, lambda options: body(corner, band, v_line, v_ring, False, tstop, "tune.txt", options,
+                                                pins=pins),
                    netlist, corner, "Ring bench tuning run")
         delay, freq = tune_figures(folder / "tune.txt", tstop)
         log(f"{name}: band {band}, vline {v_line:.5f} V, vring {v_ring:.5f} V: cell {delay * 1e12:.3f} ps, "
@@ -239,7 +253,8 @@ def main():
         print(text, flush=True)
 
     ladder = Ladder()
-    band, v_line, v_ring, delay, freq = tune(corner, netlist, work, log, ladder)
+    pins = bias_pins(corner, netlist, work / "bias")
+    band, v_line, v_ring, delay, freq = tune(corner, netlist, work, log, ladder, pins)
     tuned_with = ladder.index
     log(f"band = {band}")
     log(f"vline_v = {v_line:.5f}")
@@ -249,11 +264,13 @@ def main():
 
     tstop = REF_DELAY + (PULL_IN + MEASURED) * T_REF + 0.2e-9
     folder = work / "inject"
-    ladder.run(folder, lambda options: body(corner, band, v_line, v_ring, True, tstop, "inject.txt", options),
+    ladder.run(folder, lambda options: body(corner, band, v_line, v_ring, True, tstop, "inject.txt", options,
+                                            pins=pins),
                netlist, corner, "Ring bench injection run")
     if ladder.index != tuned_with:
         raise SimError(f"the injection run needed '{LADDER[ladder.index]}', the tuning runs '{LADDER[tuned_with]}'")
     log(f"solver = {ladder.index}")
+    log(f"solver_setting: {LADDER[ladder.index]}")
     for name, value in pattern_figures(folder / "inject.txt").items():
         log(f"{name} = {value:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

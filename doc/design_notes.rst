@@ -946,8 +946,11 @@ matched paths is the next step.
 
 - A maximum step of T_out/50 made the simulated free-running ring 0.12 % slow in this bench, so it runs T_out/200.
   Breakpoints that force fine steps only in the window cost 30 s a nanosecond against 8.8 s for a uniform step.
-- The fast corner converges only with ``rshunt=1e8``, which moves the cell delay by 1.4 % at typical, so the bench
-  keeps one solver setting for its tuning runs and its injection run.
+- The fast corner reaches no operating point without a shunt. The bench holds both PTAT cores and uses a 1e12 shunt,
+  or 1e10 where that fails, and keeps one setting for its tuning runs and its injection run. With 1e8, which it used
+  before, the fast corner read a pulse 23.1 ps short, a 2.2 ps pattern and −42.3 dBc. With the cores held and 1e10 it
+  reads −1.57 ps, 8.45 ps and −32.0 dBc, in line with typical (−2.33 ps, 8.81 ps, −31.8 dBc) and slow (−1.72 ps,
+  8.46 ps, −31.6 dBc) (development copy of the bench, blocks of this landing before the ring path filter).
 - The new gate forward-biases a collector-base junction by 0.476 V at the slow corner (``benches/pulse_gate.sp``),
   over the 0.40 V rule. The junction is not found yet.
 
@@ -1697,9 +1700,7 @@ With the repaired pump the DLL corrects in this bench too, and three faults of t
 
 - The tuning's single secant from 0.6 and 0.7 V left the VCDL 35 ps long at 0.4334 V, and the working DLL then pulled
   vctrl up through the run. Secant steps now follow until the VCDL lies within 2 ps of T_ref (at most four). The fast
-  corner needs three and ends at 0.4589 V, slow needs four (0.6170 V) and typical two (0.5799 V). Note that the first
-  edge's delay after the operating point scatters by a few picoseconds, so the slow corner's steps did not fall
-  monotonically.
+  corner needs three and ends at 0.4589 V, slow needs four (0.6170 V) and typical two (0.5799 V).
 - While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns, so the 0.3 ns release
   moved vctrl by 7.6 mV at the fast corner before the first reference edge. The release is now at 1 ps, and the PFD
   still waits for falling reference edges.
@@ -1718,11 +1719,112 @@ steps (at 6.667 ps the slow corner stopped on a time step of 8e-24 s at 33.5 ns)
 
 Between injections the fast corner's output periods are 338 ps, 1.4 % slower than the free-running ring that the
 tuning run measured at that vctrl and trim, and the injected period is 322 ps. The tuning runs have injection off,
-so the trim is set for a ring that the injected loop does not run. The cause of the 1.4 % is not found yet, and
-``lock``, ``spur`` and ``dj`` are pending at the fast corner.
+so the trim is set for a ring that the injected loop does not run. The cause was the bench (Solver shunt in the
+tuning runs, below).
 
 The clean-clone ``signoff run`` of this landing gave 15.6, 19.3 and 61.1 ppm, −30.6, −30.0 and −21.0 dBc, 9.53, 9.24
 and 19.7 ps (typical, slow, fast) and 47.6 mW at typical, with the VCDL 0.53, 1.91 and 3.16 ps off and vctrl moving by
 +0.04, −0.66 and −0.98 mV over the window, for 535, 629 and 758 s of CPU. The whole run took 10256 s of CPU. In the
 same run the ringvcdl bench's mismatch sample 5 reached no operating point in its bias deck, the vdd-domain deck that
 now holds the pump with its dummy amplifier.
+
+Solver shunt in the tuning runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 1.4 % that the fast corner's ring lost between injections came from the bench. At the fast corner every tuning
+run of ``benches/loop.py`` reached its operating point only with the second setting of its ladder, ``rshunt=1e8``,
+while the transistor run holds its nodes and runs with ``rshunt=1e12``. ngspice places the shunt on every node, the
+inner nodes of the kit's device models included, and at 1 to 2.6 V each one draws 10 to 26 nA. The 10 µA mirrors of
+the PTAT core and of the tail DAC's input carry that load. With 1e8 the swing reference is 10 mV (4.3 %) larger and
+the tail and ring lines are 3.8 and 2.5 mV higher. The VCDL hardly moves, because its swing and its current grow
+together, but the ring runs 1.0 % faster. The tuning runs therefore set trim 11 for a ring that the transistor run
+does not contain.
+
+A development deck built from the loop bench's tuning deck gave, at the fast corner with codes 2 and 11:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt
+     - vctrl
+     - Injection
+     - Ring
+     - VCDL, first edge
+   * - 1e8
+     - 0.4589 V
+     - off
+     - 2.9978 GHz
+     - 1999.9 ps
+   * - 1e12
+     - 0.4589 V
+     - off
+     - 2.9684 GHz
+     - 1995.4 ps
+   * - 1e12
+     - 0.4589 V
+     - on
+     - 337.0 to 338.0 ps between pulses
+     -
+   * - 1e12
+     - 0.4559 V
+     - off
+     - 2.9616 GHz
+     - 1999.6 ps
+
+With 1e12, holding the PTAT core changed nothing (2.9674 against 2.9684 GHz). The 1.4 % thus splits into 1.0 % from
+the shunt at equal vctrl, 0.2 % because the loop's DLL settles about 3 mV lower, where the VCDL is on time without the
+shunt, and 0.1 % from the injection itself. The shift scales with the shunt's conductance (1e9 gives a tenth of it),
+and resistors of 1e8 from all 2096 nodes that the deck can name give only 13 % of it, so the rest is on the models'
+inner nodes.
+
+We tried the other suspects on the same deck with 1e12:
+
+- Ring replica. With injection on, the load gate's mean stays within 0.01 mV of its free-running value. Each pulse
+  kicks it by +1.1 and −0.5 mV, and the kick dies within 0.5 ns without ringing. An ideal source on the load gate
+  (diagnosis only) moved the periods between pulses by 0.3 ps at most.
+- Pulse generator. It sits on the tail line, and with injection on the ring and aux line means move by less than
+  0.03 mV.
+- Floating nodes. Resistors of 1e8 from the idle inject nodes and the tap dummy's emitter and foot alone moved the
+  ring by −0.09 %.
+- Supplies. The decks drive vcc and vdd from ideal sources with no wiring resistance.
+
+The tuning runs now hold the PTAT core and use the split bench's ladder. A development copy of the bench with this
+change, on the blocks before the ring path filter, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Codes (band, trim, vctrl at lock)
+     - 6, 18, 0.5801 V
+     - 12, 22, 0.6183 V
+     - 2, 15, 0.4556 V
+   * - freq_error_ppm
+     - 16.3
+     - 17.1
+     - 12.9
+   * - spur_dbc
+     - −30.56
+     - −31.87
+     - −30.50
+   * - dj_pp_ps
+     - 9.54
+     - 8.72
+     - 9.74
+   * - Simulator CPU
+     - 680 s
+     - 835 s
+     - 810 s
+
+Trim 15 is the code that the ringvcdl bench finds at fast, and the ring now runs 333.6 to 334.0 ps between
+injections there. The slow corner reaches lock in one secant step. In the clean-clone run its first step alone had
+needed ``rshunt=1e8`` and read 2007.2 ps at 0.6184 V (1998.3 ps without it), which is why its steps did not fall
+monotonically.
+
+The swing reference alone shows how the ring and the VCDL part. Forcing it 10 mV apart with an ideal source
+(diagnosis only) moved the VCDL by 3.3 % and the ring period by 1.5 to 1.7 %, in the same direction. The ring follows
+the line current more closely than the swing, because its stages never settle, so a change of the swing against the
+line current moves the ring/VCDL ratio by about 0.4 of that change.
