@@ -103,7 +103,14 @@ XSt3 st3 trim3 gnd gnd sg13_lv_nmos w=1u l=0.13u m=8
 XMt4 p3 rn st4 gnd sg13_hv_nmos w=1u l=1u m=16
 XSt4 st4 trim4 gnd gnd sg13_lv_nmos w=1u l=0.13u m=16
 XMp3 p3 p3 vcc vcc sg13_hv_pmos w={70u*k_ring} l=0.7u m=4
-XMp3o xr2 p3 vcc vcc sg13_hv_pmos w={70u*k_ring} l=0.7u m=4
+XMp3o xr2 p3f vcc vcc sg13_hv_pmos w={70u*k_ring} l=0.7u m=4
+
+* RING PATH FILTER
+* The ring path's white noise would reach the ring line from 10 to 100 MHz, where injection no longer filters it, so
+* the output mirror's gate takes it through a low-pass near 4 MHz. No DC current flows in the resistor, and the VCDL
+* path has no such pole.
+XRf3 p3 p3f gnd rppd w=1u l=25u
+XCf3 p3f vcc cap_cmim w=60u l=60u
 
 * AUX PATH
 XMna p4 iin gnd gnd sg13_hv_nmos w=16u l=4u m=5

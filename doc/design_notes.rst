@@ -87,6 +87,61 @@ a trim step of 0.3175 % and a trim reach of 4.76 % up and 5.08 % down at typical
 - The top band is 2 % low (245 µA) from the NMOS mirror's V_DS. It is the same in both paths, so the ring ratio is not
   affected.
 
+
+Ring line noise
+~~~~~~~~~~~~~~~
+
+The first random jitter estimate (``benches/noise_rj.py``, typical, β 0.7) was 3.33 ps against the 3 ps row, and the
+ring line carried 2.74 ps of it. Referred to vctrl, the line's noise was white at 30 nV/√Hz near 10 MHz and spread
+over the DAC's ring path: the gain cell's output (XMpo, XQo, XQx), the trim mirror (XMrn, XMrf) and the gain cell's
+tail (XMge) gave 0.7 to 1.1 ps each. The ring moves by 19 GHz/V of its line, and above 10 MHz injection no longer
+filters the ring's phase, so 2.96 ps of the total lay from 10 to 100 MHz.
+
+We placed a low-pass in the ring path alone, between the diode XMp3 and the gate of XMp3o, where no DC current flows.
+It is an rppd of w = 1 µm, l = 25 µm (6.5 kΩ) in series and a 60 µm square cap_cmim (5.4 pF) from the gate to vcc.
+The VCDL path has no such pole, and the DAC bench prints the same figures as before (all 44, ``signoff sim`` of the
+dac bench at typical on a copy of the blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Without the filter
+     - With the filter
+   * - Total
+     - 3.33 ps
+     - 2.29 ps
+   * - Ring line
+     - 2.74 ps
+     - 1.29 ps
+   * - Ring cells
+     - 1.52 ps
+     - 1.52 ps
+   * - Ring replica on the load gate
+     - 0.80 ps
+     - 0.80 ps
+   * - Pump
+     - 0.68 ps
+     - 0.68 ps
+   * - VCDL
+     - 0.40 ps
+     - 0.40 ps
+
+The line's noise at 10 MHz fell from 30.4 to 13.2 nV/√Hz (``signoff sim`` of a scratch noise_rj bench at typical,
+114 s of CPU). What remains of the line is mostly after the filter: the output mirror XMp3o (0.53 ps), the reference
+unit's emitter resistor XRg (0.40 ps), the filter's own resistor (0.39 ps) and XQg (0.22 ps). A slower pole buys
+little. At 70, 138 and 276 ns of RC the line gave 1.15, 1.05 and 0.98 ps, so the pole was set by the trim search's
+settling instead.
+
+The trim search waits 16 clk_logic cycles (128 ns) after a code change and then counts for at least 256 cycles
+(2.05 µs). A free-running ring stepped from trim 16 to 24 now settles with a 43 ns time constant at typical and 51 ns
+at slow (14 ns to a tenth of a step without the filter). It is within a tenth of a trim step 191 ns after the change
+at typical and 230 ns at slow, and the lag costs the first fine window 0.009 and 0.018 of a trim step in count
+(development runs of the free-running ring, 430 ns each). The ring's free-running frequency now follows vctrl through
+the same pole, which the model does not carry yet. The vctrl step bench's VCDL figures moved by 0.04 ns in delay time
+constant and 0.24 points of overshoot, and its ring line figure (printed only) now reads 41 ns against a level taken
+90 ns after the step, so it understates the pole.
+
 Charge pump and PFD
 -------------------
 
