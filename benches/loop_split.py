@@ -178,13 +178,13 @@ def columns(path, count):
 
 # BLOCK RUNS
 
-def vcdl_deck(corner, band, vctrl, cnode=None):
+def vcdl_deck(corner, band, vctrl, cnode=None, trim=16):
     """Bias, DAC, VCDL with its converters, receiver 2 and pulse generator, vctrl from the bench.
 
     inj_en is high as in lock, so that the pulse generator loads the tail line as it does in the loop.
     """
     return (supply_lines(corner) + [f"Vvc vctrl 0 {vctrl}"] + ["* REFERENCE"] + reference_lines(corner, 2)
-            + code_lines(corner, band, 16) + bias_lines() + vcdl_lines(corner.vdd, cnode))
+            + code_lines(corner, band, trim) + bias_lines() + vcdl_lines(corner.vdd, cnode))
 
 
 def vcdl_run(corner, netlist, folder, band, vctrl, bias, cnode=None, tstop=3.6e-9):
@@ -357,8 +357,10 @@ HELD_RING = re.compile(r"^(xr[012]\.|xbuf\.|xdiv\.|xtd2\.|n[012]_[pn]$|dv_[pn]$|
 
 def loop_pins(corner, netlist, folder, band, trim, vctrl, bias):
     """Every node of the top cell held at the operating points of its CML, ring and vdd-domain parts."""
+    # The CML state carries the run's trim too: the DAC's ring path filter settles in about 43 ns, so a state taken
+    # at another code ran the ring 0.6 % slow through the whole window.
     cml = operating_point(corner, netlist, folder / "state_cml", "Abitone CML state",
-                          vcdl_deck(corner, band, vctrl) + bias, VCDL_LEVELS)
+                          vcdl_deck(corner, band, vctrl, trim=trim) + bias, VCDL_LEVELS)
     ring = operating_point(corner, netlist, folder / "state_ring", "Abitone ring state",
                            ring_deck(corner, band, trim, vctrl) + bias, RING_LEVELS + VCDL_LEVELS)
     digital = digital_state(corner, netlist, folder / "state_vdd", vctrl)

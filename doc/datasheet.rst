@@ -7,8 +7,80 @@ clock comes from a three-stage npn13G2 CML ring that is injection locked at ever
 calibrates the shared band code and the ring's own trim before it turns injection on. The CML runs on 2.5 V and the
 logic on 1.2 V, both ±5 %, over −40 to 125 °C.
 
-Results are in the README's results table and in ``doc/design_notes.rst``, each with the run that made it and
-whether it comes from the model or the schematic. No layout is drawn yet.
+No layout is drawn yet, so every figure below comes from the schematic or from the model, as its row says. Each
+comes from ``signoff sim signoff/abitone.toml BENCH --corner C`` on the blocks of this release, and the README and
+``doc/design_notes.rst`` give the rest with their runs. The corners are typical (tt, 2.5 V and 1.2 V, 27 °C), slow
+(ss, −5 %, 125 °C) and fast (ff, +5 %, −40 °C).
+
+Performance
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Source
+   * - Output frequency error, 3.0 GHz, locked
+     - 4.60 ppm
+     - 2.15 ppm
+     - 3.58 ppm
+     - 50 ppm
+     - schematic, loop bench
+   * - Reference spur
+     - −30.6 dBc
+     - −31.5 dBc
+     - −30.7 dBc
+     - −30 dBc
+     - schematic, loop bench
+   * - Deterministic jitter, peak to peak
+     - 9.27 ps
+     - 8.51 ps
+     - 10.35 ps (missed)
+     - 10 ps
+     - schematic, loop bench
+   * - Random jitter, 10 kHz to 100 MHz
+     - 2.24 ps
+     -
+     -
+     - 3 ps
+     - estimate, model bench
+   * - Power, both supplies
+     - 51.1 mW
+     - 62.6 mW
+     - 44.7 mW
+     - 120 mW
+     - schematic, loop bench
+   * - Cold start to lock, 3.0 GHz
+     - 75.3 µs
+     - 75.3 µs
+     - 75.3 µs
+     - 100 µs
+     - model on measured blocks
+   * - 2.5 GHz cold start
+     - locks
+     - locks
+     - cal_fail (missed)
+     - locks
+     - model on measured blocks
+   * - DLL bandwidth
+     - 5.57 MHz
+     - 4.35 MHz
+     - 6.86 MHz
+     - 10 MHz
+     - model on measured blocks
+   * - Ring error after trim, typical part
+     - 0.010 %
+     -
+     -
+     - 0.4 %
+     - schematic, ringvcdl bench
+
+At the fast corner the 2.5 GHz band search ends at band 0 with the ring 15 % fast at vmid, so the part sets cal_fail,
+and three of ten typical mismatch samples leave the ring beyond the trim's reach. Both are open (``signoff/pending``).
 
 Controller
 ----------

@@ -1055,31 +1055,60 @@ swing over its tail current. We gave the replica's output stage 16 units instead
 The load gate then settles in 11.7 ns with 8 % overshoot instead of 17.6 ns and 23 % (typical, band 6), at the same
 level. The delay still takes 9 to 35 ns over corners and first moves 11 to 47 % of the step the wrong way, so the
 vctrl step rows stay open. An output stage of 32 units and a smaller compensation capacitor gave little more or rang.
-A faster replica loop was built next (Replica loop), but it is not adopted yet.
+A faster and stable replica loop was built next (Replica loop).
 
 Replica loop
 ~~~~~~~~~~~~
 
-A rebuilt replica amplifier was tried on a copy of the block. It has an npn input pair whose tail, output sink and
-output stage are biased from one more tail unit on the line, so the pair's gm rises with the line current while the
-load's gain from gate to swing falls, and the loop's crossing moves much less over bands and corners. Its output stage
-is sixteen mirror halves with a matched sink, and the compensation is a 20u capacitor with a 1.1 kΩ zero resistor.
+The replica amplifier takes its current from one more tail unit on the line it serves. A PMOS mirror turns that
+unit's current into the bias of the input pair, of the output sink and, through the first stage's mirror, of the
+output stage, so the pair's gm rises with the line current while the load's gain from gate to swing falls. The
+input pair is a wide NMOS pair (40/0.5 µm) near weak inversion, the output stage is sixteen mirror halves with a
+matched sink, and the compensation is a 28 µm square cap_cmim with a 1.1 kΩ zero resistor. A 0.5/1 µm PMOS copy of
+the local bias keeps the amplifier biased when the line carries no current.
 
-``signoff sim`` of the vctrl_step bench (worst of bands 0 and 12) then gave a delay stand-in 63 % time of 6.82, 9.64
-and 5.90 ns (typical, slow, fast; 16.5, 35.0 and 13.1 ns before), of which the replica adds 0.6 to 1.4 ns (3.4 ns at
-slow band 12, where the load gate sits at 0.21 V) and the rest is the line current. The overshoot fell from 24 to
-42 % to 0.9 to 1.4 %, and the wrong-way move from 11 to 47 % to under 3 %. The cell bench's rows moved by 0.16 points
-at most, and the swing stayed within 0.4 mV. ``signoff sim`` of the loop bench at typical gave 9.06 ppm, −30.7 dBc,
-9.28 ps and 51.0 mW (the two replicas draw 1.37 mA more from vcc), and the ring bench 2.15 ps, 8.64 ps and −31.7 dBc
-against 2.47 ps, 8.80 ps and −31.8 dBc with the committed block.
+We read the loop gain with the loop broken between the feedback follower and the input pair, in an AC run of the
+bias, the DAC, both replicas, the ring's three cells and lumped VCDL loads (a development deck kept outside the
+project, npn13G2 at selft=0). At bands 0 and 15, vctrl 0.35 and 0.85 V and the three corners every loop keeps at
+least 58.6° of phase margin and 7.8 dB of gain margin. The hard case is the ring's replica at band 0, vctrl 0.35 V
+and trim 0, which crosses at 126 to 133 MHz with 58.6° (slow) to 79.6° (fast). At the slow corner, band 15 and
+vctrl 0.85 V the load gate sits at ground and there is no loop. The old amplifier had −31.8° (typical) and −39.1°
+(slow) at the ring's extreme in the same deck, and 33.5° at VCDL band 0 and 0.6 V. In an earlier development run it
+had settled into a 166 mV oscillation at slow band 0, vctrl 0.35 V and trim 0.
 
-It is not adopted because the ringvcdl bench reached no operating point with it at any corner: its probe and VCDL
-decks stop with trouble in the PTAT core (``xbias.xq1``), although they hold that core as before. The same check
-found that the committed ring replica is not stable at band 0: its loop crossed at 282 MHz with −9.7° of margin at
-typical, its load gate rang with a growing 3.87 ns period in the vctrl step deck, and at slow band 0 with vctrl
-0.35 V and trim 0 it settled into a 166 mV oscillation. The rebuilt block keeps 49 to 71° at vctrl 0.6 V and 25° at
-that extreme. These loop-gain figures come from an AC run with the loop broken at the feedback follower, in a
-development script kept outside the project.
+``signoff sim`` of the vctrl_step bench on a copy of the blocks with the DAC before its ring path filter gives a
+delay stand-in 63 % time of 10.7, 19.0 and 9.3 ns (typical, slow, fast; 16.5, 35.0 and 13.1 ns before) and an
+overshoot of 2.5, 2.1 and 2.2 % (34, 42 and 24 % before). The line current alone takes 5.2 to 7.5 ns. The VCDL loop
+crosses at 30 MHz at typical band 12 and 14 MHz at slow band 12, so the replica still adds 2 to 12.7 ns. The cell
+bench's rows moved by at most 0.06 points and 0.8 mV at typical and fast, and the ringvcdl bench found the same codes
+at typical and fast and code 21 instead of 22 at slow (development runs with signoff's netlist).
+
+We met these failures on the way:
+
+- The first rebuilt replica biased its amplifier from the line alone. At the first Newton iterate the line carries
+  no current, so the amplifier had no bias and the VCDL's load gate floated. KLU reported a singular matrix at the
+  internal source node of a VCDL load, every node went to NaN, and the transient operating point, ngspice's last
+  fallback, stopped with "trouble with xbias.xq1". That device only names where the fallback gave up. The same
+  probe deck converged once a copy of the local bias fed the amplifier's bias diode.
+- With that floor the next VCDL deck (typical, band 6, vctrl 0.606 V) still failed, because of the npn input pair.
+  Its collector sits one PMOS V_SG under vcc and its base one swing and one V_BE under vcc, and at the slow corner,
+  band 12, the output stage's V_SG reaches 1.17 V, so the collector sat at its base and the Newton iterates ran the
+  pair into saturation. The deck converged with an NMOS pair on the same bias, with a 0.2 V resistor level shift and
+  with mirror devices three times wider. The level shift then missed the fast corner's probe deck and the wide mirror
+  its ring deck at trim 0. The NMOS pair converged in all three.
+- The ring's replica has the largest gain from gate to swing (4.1 at typical and 5.6 at slow, against 0.29 on the
+  VCDL line at slow band 12), and its replica node's own pole lies near 700 MHz. With the npn pair and a 20 µm Cc it
+  crossed at 668 MHz with 26° of margin. A 4 µm Rz took it to −36°, a 0.5 pF capacitor on the load node to 17°, and
+  a 2/1 µm bias floor cost 20°.
+- A PMOS pair gated by the load node, adding bias as the gate falls, doubled the crossing at typical band 12 but took
+  the DC loop gain at slow band 12 to 2 dB and the ring's margin at slow to 15°.
+- Wider sinks (16 and 32 µm fingers) did not widen the replica's range. At the slow corner the load gate already
+  reaches ground (below 50 µV) at band 12 with vctrl 0.85 V and at bands 13 to 15, so the limit is the load PMOS at
+  V_SG = vcc. A wider load in the delay cell or a lower swing at 125 °C would lower the gate's need.
+- With the NMOS pair the DC loop gain at slow band 12 is 27.5 dB against 36.7 dB with the old amplifier, so near the
+  knee the swing rises sooner (0.4117 against 0.4050 V at vctrl 0.75 V). The cell bench's fine range at slow falls
+  from 10.74 to 10.33 %. An 80/1 µm pair with 0.8 µm mirrors gave 32.9 dB but left 13.5° at the ring's extreme.
+- The committed amplifier with Rz of 5 or 2 µm left 6.8° and −4.8° at the ring's extreme at typical.
 
 Tail DAC step response
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1103,6 +1132,16 @@ the vctrl_step, dac and cell benches, and neither is adopted yet.
   start run at typical with a 1 % smaller copy diode.
 - With one emitter in each output pair the fine range fell to 13.7 % at band 15, from the emitter and base
   resistance at 250 µA. Eight emitters in the tail pair and five in the ring pair give 17.0 %.
+
+- The four-node DAC with its band current scaled by 0.947, so that the slow corner's line current matches the old
+  DAC, still left the cell bench worse at slow (fine range 9.30 %, band overlap 67.2 %, forward V_BC 0.514 V),
+  because its fine slope at 125 °C is lower too (16.72 against 17.51 % in current).
+- Two attempts to rebuild the old chain's DIBL gain inside the four-node DAC (band units of 20/1 µm, or a 400/0.4 µm
+  PMOS split) moved the line current's temperature law by a third or less of the old chain's and took the DAC
+  bench's fine range at slow to 14.9 and 14.7 %.
+- The version that keeps the old chain reaches its operating point at the fast corner with selft=0 in 13 s, but not
+  in the vctrl step deck with self-heating, with either replica, with its tail or ring half alone, or with 1 µm
+  copies. Where its NaN starts is not found.
 
 Note that with the old replica loop the faster line current made the delay stand-in move 51 to 65 % of the step the
 wrong way first, because the replica then answers a current that arrives three times sooner.
@@ -1697,6 +1736,77 @@ benches/ringvcdl.py`` at slow and fast with signoff's netlist and header, gave (
      - 4.44
      - 283 s
 
+Ring/VCDL ratio under mismatch
+------------------------------
+
+In the ringvcdl bench's typical mismatch samples the ring at trim 16 spans 2.80 to 3.29 GHz, and four of ten
+samples end the trim search at code 0 or 31. We split that spread by device group on samples 1 to 4 and 6 to 10,
+with the replica amplifier of the previous landing. A copy of the kit's mismatch libraries, kept outside the
+project, scales every drawn deviation by an instance parameter and still draws it, so a group can be switched off
+while every other device keeps its value in the same sample. The kit's own ``mm_ok=0`` cannot do this, because it
+skips the draw and shifts every later device. The decks are the bench's own VCDL and ring decks at each sample's band
+and solved vctrl, and all 2498 printed device parameters of sample 3 match the signoff run. The ratio error of a group
+is ln(f/f0) + 0.878 ln(D/D0) against the same decks without mismatch, where f is the ring at trim 16, D the VCDL
+delay at the fixed vctrl, and 0.878 the slope of ln f against ln D over the nominal runs. The sum of the single-group
+errors matches the signoff samples within 0.2 % in six of nine samples and within 1.4 % in all (about 240
+development runs at typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Ratio error, rms over nine samples
+   * - VCDL replica tail unit (``XQtail``, ``XRdegen``)
+     - 2.65 % (7.48 % in sample 3)
+   * - Ring replica tail unit
+     - 2.27 %
+   * - Line reference units (``XQt``, ``XRt``, ``XQg``, ``XRg``)
+     - 1.82 %
+   * - VCDL replica load and npn
+     - 1.37 %
+   * - DAC split (``XMpt``, ``XMpr2``)
+     - 1.27 %
+   * - VCDL replica amplifier
+     - 1.16 %
+   * - PTAT core and common DAC
+     - 1.14 %
+   * - DAC tail path, DAC ring path
+     - 1.11 %, 1.06 %
+   * - Ring replica amplifier, ring replica load
+     - 0.93 %, 0.93 %
+   * - Ring cell loads, ring cell npn, ring node loads
+     - 0.51 %, 0.50 %, 0.39 %
+   * - VCDL cells, trim fingers, cell tails, line driver MOS, steering levels
+     - 0.30 % or less each
+
+- The ring follows its replica's current, not its cells' current. With only the line reference unit drawn, the
+  ring moves by 0.82 of the line current, and with only the ring cells' tails drawn it moves by 0.11 % at most
+  while their mean current moves by up to 1.7 %. The load resistance is the swing over the replica's current.
+- The kit draws npn13G2 area with a sigma of 10 % for each instance whatever Nx or m, about 2 % of a unit's
+  current at 0.1 V of degeneration. A replica tail and a line reference unit are single instances. Sample 3 has
+  the VCDL replica's tail at area 0.722, which alone makes the VCDL 13 % slow.
+- MOS dl and dw are drawn once per instance (3 nm), so a short device carries 0.6 % (0.5 µm) or 0.75 %
+  (0.4 µm) of W/L whatever its fingers.
+- The replica amplifiers' offsets were about 6 mV on the 300 mV swing, from the level-shift npn pair and the
+  4u/1u NMOS input pair. The VCDL delay follows the swing at +0.76 and the ring at −0.43, so a common swref error
+  from the PTAT core shows in the ratio too.
+- With every group drawn the samples sit 1.4 % slow on average, partly because the kit's rppd draws use
+  gauss(1, 1, 1), whose mean is one.
+- A copied corner library's relative includes resolve through the kit's ``.spiceinit`` sourcepath, so a copy
+  silently loads the original kit files unless its includes are made absolute.
+
+Halving the drawn deviation of a group stands in for four independent instances or four times the gate area.
+With the replica half cells, line reference units, level-shift followers, amplifier inputs and DAC mirrors
+treated so, the samples give 2.73 % rms (2.64 % sigma). Feeding each replica's tail from the DAC through a copy
+of p2 or p3 and an NMOS mirror removes the replica tails and the line reference units from the ratio. On copies
+of the blocks it converges in every sample, moves the nominal ratio by −0.12 to −0.22 %, and gives 3.16 % sigma
+with its own mirrors drawn. With that change, the DAC mirrors at a quarter of their mismatch, the amplifiers at
+0.35 and the PTAT core at half, the samples give 1.52 % sigma and a mean of −1.07 %. What is left is the ring's
+own cells and node loads, which no sizing of the shared circuits reaches, so a sigma of 1.3 % needs changes to the
+cell, or a wider trim (one more trim bit gives ±9.6 % at the same step), which is a change of the plan. None of these
+changes is built yet, and the row ``ring_error_mismatch`` stays open. The replica amplifier adopted since has a
+40/0.5 µm NMOS input pair, whose share is not measured yet.
+
 Loop bench started in lock
 --------------------------
 
@@ -1883,3 +1993,15 @@ The swing reference alone shows how the ring and the VCDL part. Forcing it 10 mV
 (diagnosis only) moved the VCDL by 3.3 % and the ring period by 1.5 to 1.7 %, in the same direction. The ring follows
 the line current more closely than the swing, because its stages never settle, so a change of the swing against the
 line current moves the ring/VCDL ratio by about 0.4 of that change.
+
+Held state at the run's trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring path filter in the tail DAC the typical loop run read 73.4 ppm, −28.3 dBc and 10.9 ps
+(``signoff sim signoff/abitone.toml loop --corner tt``), against 15.6 ppm, −30.6 dBc and 9.53 ps before. Between
+injections the ring ran 335.4 ps periods at the start of the window, 0.6 % slow, and sped up by about 1 ps over
+40 ns with vctrl still within 0.5 mV. The transistor run holds the tail DAC's nodes at the operating point of the CML
+state deck, which carried trim 16, while the run uses the trim of its tuning (18 at typical). The ring path diode
+then sat 0.7 mV off (1.73354 against 1.73285 V). Before the filter the diode node relaxed at once, but the filtered
+gate of the output mirror relaxes with the filter's 43 ns, which the window does not outlast. The CML state deck now
+carries the run's trim.

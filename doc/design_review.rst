@@ -243,8 +243,13 @@ plan now carries, and where this project stands on it.
      - No hand-picked value, the NaN's source found, self-heating measured.
      - The split bench holds every block-level node at computed operating points and converged at every vctrl
        tried. The NaN comes from the first Newton iterate on the VCDL's weakly held nodes, not from one device.
-       Self-heating at 125 °C moves the cell delay by up to 0.41 % and the ring/VCDL ratio by up to 0.41 %
-       (``self_heating`` stays pending).
+       A replica amplifier biased from the line alone left the VCDL's load gate floating at that iterate, so the
+       rebuilt amplifier carries a bias floor. Self-heating at 125 °C moves the cell delay by up to 0.41 % and the
+       ring/VCDL ratio by up to 0.41 % (``self_heating`` stays pending). The loop bench's tuning runs had reached
+       their operating point at the fast corner only with a 1e8 solver shunt, which loaded the bias mirrors and
+       ran the ring 1.0 % fast. They now hold the PTAT core and use 1e12, and the fast corner's lock, spur and
+       jitter moved from 61.1 ppm, −21.0 dBc and 19.7 ps to 3.58 ppm, −30.68 dBc and 10.35 ps (design notes,
+       Solver shunt in the tuning runs).
    * - L8
      - The ring/VCDL ratio moved by 0.93 % from −40 to 125 °C at fixed codes.
      - medium
@@ -255,9 +260,10 @@ plan now carries, and where this project stands on it.
      - The landed main hit signoff's time-out at the fast corner on a clean clone.
      - high
      - Every bench at most half its time-out.
-     - The loop bench at 50 steps an output period took 446, 548 and 1061 s at typical, slow and fast in the
-       clean-clone run, so the fast corner is still over 15 minutes (``bench_cpu`` in the pending list). CPU is
-       printed by every command bench and summed by ``.ci/run``.
+     - The loop bench at 50 steps an output period took 535, 629 and 758 s at typical, slow and fast in the last
+       clean-clone run, and 631, 1083 and 801 s in ``signoff sim`` runs of this landing beside seven others, the slow
+       one near half its 40-minute time-out (``bench_cpu`` in the pending list). CPU is printed by every command
+       bench and summed by ``.ci/run``.
    * - L10
      - The output periods repeated every cycle as 344.2 … 323.6 ps, a fixed pattern with a kick near the
        reference's falling edge.
@@ -271,8 +277,12 @@ plan now carries, and where this project stands on it.
      - Every pole of the vctrl-to-delay path ten times above the DLL bandwidth, and the model given the measured
        dynamics.
      - ``benches/vctrl_step.sp``: the DAC's line current settles in 5.3 to 7.5 ns (60 ns before), but the delay
-       follows the replica loop in 9 to 35 ns and first moves the wrong way. Rows ``vctrl_step_current``,
-       ``vctrl_step_delay`` and ``vctrl_step_overshoot`` stay pending. The split bench's settling run found a
+       follows the replica loop. The rebuilt replica amplifier keeps at least 58.6° of margin at every band,
+       vctrl and corner (the old one had −31.8° at the ring's band 0), and the delay now follows in 9.4 to 19.1 ns
+       with under 2.1 % of overshoot (13 to 35 ns and 24 to 42 % before). ``vctrl_step_overshoot`` is met, and
+       ``vctrl_step_current`` and ``vctrl_step_delay`` stay pending. The model bench now measures the pump current,
+       VCDL gain and filter capacitance at each corner (``dll_bandwidth`` 4.35 to 6.86 MHz), but the model does not
+       carry the measured lag yet (``model_inputs``). The split bench's settling run found a
        second cause: the pump's floating dummy node moved with the skew and cut the pump's gain to a third, so
        the DLL stopped 16 to 18 ps short of lock. Cascoded sinks and an amplifier that holds the dummy node at
        vctrl restore the gain (``make pump-gain``), and the settling run no longer stops.
