@@ -2005,3 +2005,10 @@ state deck, which carried trim 16, while the run uses the trim of its tuning (18
 then sat 0.7 mV off (1.73354 against 1.73285 V). Before the filter the diode node relaxed at once, but the filtered
 gate of the output mirror relaxes with the filter's 43 ns, which the window does not outlast. The CML state deck now
 carries the run's trim.
+
+The clean-clone ``.ci/run`` of commit 40ec1d6 gave the figures of the ``signoff sim`` runs above for every row, and
+took 12631 s of CPU for the whole sign-off (210.5 core-minutes, 10779 s in the previous landing's run), over the 200
+budgeted. The loop bench took 650, 1058 and 812 s (typical, slow, fast), the model bench 255, 154 and 125 s with a
+build of the model at each corner, the ringvcdl bench 308, 669 and 327 s and 247 to 295 s a mismatch sample, and
+the ring bench 202 to 242 s. The extra CPU against the previous landing is about 600 s in the loop bench (the rebuilt
+replica and the ring path filter), 530 s in the model bench and the model's builds.

@@ -23,7 +23,8 @@ receiver 2 ─► cml_to_cmos ─► reference_divider (÷4) ─► clk_logic (1
 
 Every figure below is from the schematic (no layout is drawn yet) at the typical corner (tt, vcc 2.5 V, vdd 1.2 V,
 27 °C) unless a corner is named or the model is, and names the run that made it. "signoff sim" is
-`signoff sim signoff/abitone.toml BENCH --corner C` on the blocks of this landing. Rows that are not met or not
+`signoff sim signoff/abitone.toml BENCH --corner C` on the blocks of this landing, and the clean-clone `.ci/run` of
+this landing (commit 40ec1d6) gave the same figures for every row it judges. Rows that are not met or not
 measured yet are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
@@ -33,7 +34,8 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | Deterministic jitter, typical / slow / fast | 9.27 / 8.51 / 10.35 ps | 10 ps | signoff sim, loop bench |
 | VCDL error and vctrl change in that window, typical / slow / fast | 0.21 ps, +0.23 mV / 0.04 ps, +0.04 mV / 1.67 ps, −0.23 mV | | signoff sim, loop bench |
 | Power, both supplies, locked, typical / slow / fast | 51.1 / 62.6 / 44.7 mW | 120 mW | signoff sim, loop bench |
-| Loop bench CPU, typical / slow / fast | 631 / 1083 / 801 s | 20 min (half the time-out) | signoff sim, loop bench, eight runs at once |
+| Loop bench CPU, typical / slow / fast | 650 / 1058 / 812 s | 20 min (half the time-out) | clean-clone signoff run of this landing |
+| Simulator and build CPU of a whole signoff run | 12631 s (210.5 core-minutes) | 200 core-minutes | clean-clone `.ci/run` of this landing |
 | DLL settling from 30 ps, split bench, error after 24 cycles, typical / slow / fast, pump before its reference cascode | 7.85 / 20.2 / 2.46 ps, not settled | 0.2 ps fit spread | `benches/loop_split.py --stop-after settle` |
 | Injection pulse width error, typical / slow / fast | −2.11 / −1.72 / −1.17 ps | 2 ps | signoff sim, ring bench |
 | Injection pattern and its spur at ε = 0, typical / slow / fast | 8.59 / 8.56 / 8.70 ps, −31.6 / −31.3 / −31.3 dBc | 2 ps, −44 dBc | signoff sim, ring bench |
@@ -47,7 +49,7 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | Ring error after the count-based trim search, typical | 0.010 % | 0.4 % | signoff sim, ringvcdl bench |
 | Trim span, typical | 4.43 % | 4 % | signoff sim, ringvcdl bench |
 | Ring error over ten typical mismatch samples | 7 of 10 within 0.134 %, 3 out of the trim's reach (up to 6.87 %) | 0.4 % | signoff sim, ringvcdl bench |
-| Pump net charge a cycle in lock, typical / slow / fast | 0.953 / 0.833 / 1.997 ps | 2 ps | clean-clone signoff run of the previous landing, charge_pump bench |
+| Pump net charge a cycle in lock, typical / slow / fast | 0.953 / 0.833 / 1.997 ps | 2 ps | clean-clone signoff run of this landing, charge_pump bench |
 | Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.036 / 0.112 / 0.022 % | 0.4 % | same run |
 | Tail line current and cell delay after a vctrl step, 63 % time, typical / slow / fast | 6.2 / 7.5 / 5.3 ns and 10.8 / 19.1 / 9.4 ns | 3 ns, 3 ns | signoff sim, vctrl_step bench |
 | Cell delay overshoot after a vctrl step, typical / slow / fast | 2.1 / 1.8 / 1.7 % | 10 % | signoff sim, vctrl_step bench |
