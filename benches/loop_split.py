@@ -140,15 +140,22 @@ def control(options, saves, analysis, data, columns):
 
 # RUNS
 
-def attempt(folder, build):
-    """Run a deck with each solver setting of the ladder until one reaches an operating point."""
+def attempt(folder, build, simulator=run, first=None):
+    """Run a deck with each solver setting of the ladder until one reaches an operating point.
+
+    first, when given, is a list holding the setting that reached the last operating point. It is tried first and
+    updated, so a bench whose decks all need a later setting does not repeat the failing ones.
+    """
     errors = []
-    for options in LADDER:
+    order = list(first or []) + [options for options in LADDER if options not in (first or [])]
+    for options in order:
         deck = build(options)
         if "rshunt" not in options and re.search(r"^\.(ic|nodeset) ", Path(deck).read_text(), re.M):
             continue
         try:
-            log = run(deck)
+            log = simulator(deck)
+            if first is not None:
+                first[:] = [options]
             print(f"{folder}: operating point with {options}", flush=True)
             return log, options
         except SimError as error:

@@ -72,29 +72,9 @@ def control(saves, tstop, data, columns):
 last_setting = []
 
 
-def ladder():
-    """The split bench's solver settings, the one that reached the last operating point first."""
-    return last_setting + [options for options in split.LADDER if options not in last_setting]
-
-
 def attempt(folder, build, simulator=run):
-    """Run a deck with each setting of the ladder until one reaches an operating point."""
-    errors = []
-    for options in ladder():
-        deck = build(options)
-        if "rshunt" not in options and re.search(r"^\.(ic|nodeset) ", Path(deck).read_text(), re.M):
-            continue
-        try:
-            log = simulator(deck)
-        except SimError as error:
-            if "operating point" not in str(error).lower() and "initial timepoint" not in str(error).lower():
-                raise
-            errors.append(f"{options}: {error}")
-            continue
-        last_setting[:] = [options]
-        print(f"{folder}: operating point with {options}", flush=True)
-        return log
-    raise SimError(f"{folder}: no operating point with any setting: " + " | ".join(errors))
+    """The split bench's ladder, starting with the setting that reached the last operating point."""
+    return split.attempt(folder, build, simulator, first=last_setting)[0]
 
 
 def simulate(corner, netlist, folder, title, lines, levels):
