@@ -2012,3 +2012,8 @@ budgeted. The loop bench took 650, 1058 and 812 s (typical, slow, fast), the mod
 build of the model at each corner, the ringvcdl bench 308, 669 and 327 s and 247 to 295 s a mismatch sample, and
 the ring bench 202 to 242 s. The extra CPU against the previous landing is about 600 s in the loop bench (the rebuilt
 replica and the ring path filter), 530 s in the model bench and the model's builds.
+
+A second clean-clone ``.ci/run``, of commit b146a4e (the ringvcdl bench's ladder taken from the split bench's
+attempt, the same order), gave the same figures for every row and took 15068 s of CPU (251 core-minutes) on the same
+machine, with the slow loop bench at 1342 s, over half its 40-minute time-out. The CPU of identical work thus moved by
+19 % between runs, and the sign-off is over its budget in both.

@@ -34,8 +34,8 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | Deterministic jitter, typical / slow / fast | 9.27 / 8.51 / 10.35 ps | 10 ps | signoff sim, loop bench |
 | VCDL error and vctrl change in that window, typical / slow / fast | 0.21 ps, +0.23 mV / 0.04 ps, +0.04 mV / 1.67 ps, −0.23 mV | | signoff sim, loop bench |
 | Power, both supplies, locked, typical / slow / fast | 51.1 / 62.6 / 44.7 mW | 120 mW | signoff sim, loop bench |
-| Loop bench CPU, typical / slow / fast | 650 / 1058 / 812 s | 20 min (half the time-out) | clean-clone signoff run of this landing |
-| Simulator and build CPU of a whole signoff run | 12631 s (210.5 core-minutes) | 200 core-minutes | clean-clone `.ci/run` of this landing |
+| Loop bench CPU, typical / slow / fast | 650 / 1058 / 812 s and 758 / 1342 / 951 s | 20 min (half the time-out) | the same two runs |
+| Simulator and build CPU of a whole signoff run | 12631 s and 15068 s (210.5 and 251 core-minutes) | 200 core-minutes | two clean-clone `.ci/run`s (commits 40ec1d6 and b146a4e) |
 | DLL settling from 30 ps, split bench, error after 24 cycles, typical / slow / fast, pump before its reference cascode | 7.85 / 20.2 / 2.46 ps, not settled | 0.2 ps fit spread | `benches/loop_split.py --stop-after settle` |
 | Injection pulse width error, typical / slow / fast | −2.11 / −1.72 / −1.17 ps | 2 ps | signoff sim, ring bench |
 | Injection pattern and its spur at ε = 0, typical / slow / fast | 8.59 / 8.56 / 8.70 ps, −31.6 / −31.3 / −31.3 dBc | 2 ps, −44 dBc | signoff sim, ring bench |
