@@ -222,9 +222,10 @@ at once, and no search runs. Restarts are ignored during the bias wait, which le
 Sequence
 ~~~~~~~~
 
-Every measurement is preceded by 16 cycles of settling after a code change. The sequence takes 9415 cycles, so
-``locked`` rises 9418 clk cycles after ``rst_n`` is released (75.3 µs at 125 MHz), counting two cycles of reset
-synchroniser and one of output register.
+Every measurement is preceded by 16 cycles of settling after a code change. At M = 6 the sequence takes 9415
+cycles, so ``locked`` rises 9418 clk cycles after ``rst_n`` is released (75.3 µs at 125 MHz), counting two cycles of
+reset synchroniser and one of output register. At M = 5 the trim correction window is twice as long, and ``locked``
+rises after 11466 cycles (91.7 µs).
 
 .. list-table::
    :header-rows: 1
@@ -247,9 +248,9 @@ synchroniser and one of output register.
      - 125
      - 1.0 µs
    * - Trim search
-     - five SAR steps of 256, 256, 512, 1024 and 2048, and a correction window of 2048
-     - 6240
-     - 49.9 µs
+     - five SAR steps of 256, 256, 512, 1024 and 2048, and a correction window of 2048 (M = 6) or 4096 (M = 5)
+     - 6240 or 8288
+     - 49.9 or 66.3 µs
    * - Lock check
      - two of 1024
      - 2080
@@ -259,7 +260,9 @@ synchroniser and one of output register.
   step of the code under test, 1/(2·(10 + code)), clears the bit, so the search rounds to the nearest band.
 - The trim search starts at code 16 with the DLL closed. Its threshold is half a nominal trim step (0.30 % of ring
   frequency) above the target. The correction window then moves the code by its signed error, rounded to whole
-  nominal steps, because a wrong early bit cannot be undone by the later ones.
+  nominal steps, because a wrong early bit cannot be undone by the later ones. One count of the correction window is
+  0.065 % of ring frequency at M = 6 (2048 cycles) and 0.039 % at M = 5 (4096 cycles), so the ring is left within
+  half a step plus one count of its target.
 - The lock check turns injection on and counts two windows. During the first the trim is moved two codes further
   from the target, on the side where the correction left the ring (towards mid code in manual mode), and during the
   second it is back. Both must be within ±1 count of the target. An injection-locked ring counts exactly in both,

@@ -592,8 +592,7 @@ runs ``build/logic/logic_bench`` and the Icarus reset test, and prints each case
    * - True trim error on a half-step boundary, eight window phases, both M, three corners (finding 1)
      - pass
    * - Trim residual over one step of true errors, four phases each, both M, three corners
-     - miss at typical, M = 5: 0.206 % against the 0.20 % bound (count 2 of a true 1.13 crosses the 1.92-count
-       half-step threshold); 0.138 to 0.197 % elsewhere
+     - pass: 0.132 to 0.173 % against the 0.20 % bound, with the 4096-cycle correction window at M = 5
    * - Healthy part settled at vctrl 0.81 V holds lock (second review case 2)
      - pass
    * - vctrl past and below the window with auto_recal (finding 4), and past it with auto_recal clear
@@ -868,22 +867,27 @@ Controller
 
 The controller's sequence is described in ``doc/datasheet.rst``. Its lint and synthesis check is
 ``scripts/check_rtl.sh`` (Verilator ``-Wall``, then Yosys with ``read_slang``, ``synth`` and ``check -assert``, no
-latch cell and no warning). Yosys's generic synthesis gives 177 flops. The Icarus reset test
+latch cell and no warning). Yosys's generic synthesis gives 178 flops. The Icarus reset test
 (``benches/logic/reset_test.sh``) starts three controllers from unknown flops and counts every unknown output after
 reset, with both clocks running, with mon stopped and with clk stopped.
 
 - Every code and flag output passes one register stage. Without it the model read the trim from before the
   correction at the moment ``inj_en`` rose.
-- The trim search as planned ends up to 0.206 % off at typical with M = 5 in the logic bench, against the 0.20 % of
-  the ring-error budget line. The correction window reads whole counts, and at M = 5 one count of a 2048-cycle
-  window is 0.078 %, so a true error of 0.3 of a step (1.13 counts) can read as 2 counts and cross the 1.92-count
-  half-step threshold. The worst case is half a step plus one count, so a larger trim step widens it. A single
-  4096-cycle final window and a 4096-cycle window only when bit 0 is kept were tried in a count-level simulation of
-  the search that is not kept in the project, and neither lowered the worst case, so the RTL follows the plan. The case stays in the bench as a listed miss (``abitone:spec:logic_bench``). The 0.4 % row of the
-  specification is met with room in every case.
+- With a 2048-cycle correction window at both M the trim search ended up to 0.206 % off at typical with M = 5 in
+  the logic bench, against the 0.20 % of the ring-error budget line (review finding K8). The correction window reads
+  whole counts, and at M = 5 one count of 2048 cycles is 0.078 %, so a true error of 0.3 of a step (1.13 counts)
+  could read as 2 counts and cross the 1.92-count half-step threshold. The worst case is half a step plus one count.
+  An earlier count-level simulation of the search, not kept in the project, had shown no gain from a 4096-cycle
+  final window. In the logic bench on the model it does help, so the correction window at M = 5 is now 4096 cycles
+  (one count 0.039 %). The worst residual over one step of true errors is now 0.147 % at typical, 0.132 % at slow
+  and 0.141 % at fast with M = 5, and 0.138 to 0.173 % with M = 6 as before (logic bench, branch h5-logic, model
+  on the typed parameter files). The 3.0 GHz cold start keeps its 75.3 µs, and the 2.5 GHz start takes 91.7 µs
+  instead of 75.3 µs. The timer gained a bit for the 4095-cycle count.
 - The fault ``tests/faults/truncating_band_search.patch`` drops the half-step term of the band limits, so the band
-  search truncates. On a copy the logic bench then misses the normal calibration at typical and 2.5 GHz (band 2
-  against the nearest 3) and the half-step cases, and the row ``logic_calibration`` fails.
+  search truncates. On a copy the logic bench then misses the normal calibration at typical and 2.5 GHz and at
+  fast and 3.0 GHz (band 2 against the nearest 3 in both) and the half-step and residual cases on those bands, so
+  the row ``logic_calibration`` fails (two calibration misses, 112 failed checks, rerun on a copy with the 4096-cycle
+  window, branch h5-logic).
 
 Injection pattern
 -----------------

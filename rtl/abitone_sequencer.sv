@@ -36,6 +36,11 @@ module abitone_sequencer #(
   // count is above the real limit exactly when it is above the table entry.
   localparam int LW = 12;
 
+  // At M = 5 the correction window is 4096 cycles, because one count of 2048 (0.078 %) on top of half a trim step
+  // could leave the ring over 0.20 %. The 3.0 GHz start keeps 2048 and its lock time.
+  localparam int CORRECT_EXP_M6 = 11;
+  localparam int CORRECT_EXP_M5 = 12;
+
   function automatic logic [16*LW-1:0] band_limits(input int target);
     logic [16*LW-1:0] table_bits;
     for (int code = 0; code < 16; code++)
@@ -60,10 +65,10 @@ module abitone_sequencer #(
     return table_bits;
   endfunction
 
-  function automatic logic [32*LW-1:0] correction_limits(input int per_eight, input int whole);
+  function automatic logic [32*LW-1:0] correction_limits(input int per_eight, input int exponent, input int whole);
     logic [32*LW-1:0] table_bits;
     int target;
-    target = per_eight << 8;
+    target = per_eight << (exponent - 3);
     for (int k = 0; k < 32; k++)
       table_bits[k*LW +: LW] = LW'(((2 * k + 1 + whole) * target * TRIM_STEP_PPM) / 2000000);
     return table_bits;
@@ -75,10 +80,10 @@ module abitone_sequencer #(
   localparam logic [16*LW-1:0] BAND_STEP_M5   = band_steps(80);
   localparam logic [5*LW-1:0]  TRIM_LIMIT_M6  = trim_limits(6);
   localparam logic [5*LW-1:0]  TRIM_LIMIT_M5  = trim_limits(5);
-  localparam logic [32*LW-1:0] ROUND_LIMIT_M6 = correction_limits(6, 0);   // (k + 1/2) steps
-  localparam logic [32*LW-1:0] ROUND_LIMIT_M5 = correction_limits(5, 0);
-  localparam logic [32*LW-1:0] WHOLE_LIMIT_M6 = correction_limits(6, 1);   // (k + 1) steps
-  localparam logic [32*LW-1:0] WHOLE_LIMIT_M5 = correction_limits(5, 1);
+  localparam logic [32*LW-1:0] ROUND_LIMIT_M6 = correction_limits(6, CORRECT_EXP_M6, 0);   // (k + 1/2) steps
+  localparam logic [32*LW-1:0] ROUND_LIMIT_M5 = correction_limits(5, CORRECT_EXP_M5, 0);
+  localparam logic [32*LW-1:0] WHOLE_LIMIT_M6 = correction_limits(6, CORRECT_EXP_M6, 1);   // (k + 1) steps
+  localparam logic [32*LW-1:0] WHOLE_LIMIT_M5 = correction_limits(5, CORRECT_EXP_M5, 1);
 
   // STATE
   typedef enum logic [3:0] {
@@ -86,7 +91,7 @@ module abitone_sequencer #(
   } state_t;
 
   state_t                 state;
-  logic [10:0]            timer;
+  logic [11:0]            timer;
   logic                   counting;          // settling when low
   logic [COUNT_WIDTH-1:0] snapshot;
   logic [2:0]             bit_index;
@@ -105,7 +110,7 @@ module abitone_sequencer #(
 
   // WINDOW AND ERROR
   logic [3:0]             window_exp;
-  logic [10:0]            window_last;
+  logic [11:0]            window_last;
   logic [LW-1:0]          target;
   logic [COUNT_WIDTH-1:0] count;
   logic signed [COUNT_WIDTH:0] error;
@@ -116,13 +121,13 @@ module abitone_sequencer #(
   always_comb begin
     case (state)
       S_TRIM:                 window_exp = (bit_index == 3'd4) ? 4'd8 : 4'd11 - {1'b0, bit_index};
-      S_TRIM_CORRECT:         window_exp = 4'd11;
+      S_TRIM_CORRECT:         window_exp = m_sel ? 4'(CORRECT_EXP_M6) : 4'(CORRECT_EXP_M5);
       S_LOCK_CHECK, S_LOCKED: window_exp = 4'd10;
       default:                window_exp = 4'd7;
     endcase
   end
 
-  assign window_last = 11'((12'd1 << window_exp) - 12'd1);
+  assign window_last = 12'((13'd1 << window_exp) - 13'd1);
   assign target      = (m_sel ? LW'(6) : LW'(5)) << (window_exp - 4'd3);
   assign count       = mon_count - snapshot;
   assign error       = $signed({1'b0, count}) - $signed({{(COUNT_WIDTH + 1 - LW){1'b0}}, target});
@@ -220,7 +225,7 @@ module abitone_sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state              <= S_BIAS;
-      timer              <= 11'(BIAS_CYCLES - 1);
+      timer              <= 12'(BIAS_CYCLES - 1);
       counting           <= 1'b0;
       snapshot           <= '0;
       bit_index          <= 3'd3;
@@ -237,11 +242,11 @@ module abitone_sequencer #(
       lock_lost          <= 1'b0;
       calibration_failed <= 1'b0;
     end else begin
-      if (timer != '0) timer <= timer - 11'd1;
+      if (timer != '0) timer <= timer - 12'd1;
 
       if (enter_band) begin
         state        <= S_BAND;
-        timer        <= 11'(SETTLE_CYCLES - 1);
+        timer        <= 12'(SETTLE_CYCLES - 1);
         counting     <= 1'b0;
         bit_index    <= 3'd3;
         band_code    <= 4'd8;
@@ -273,12 +278,12 @@ module abitone_sequencer #(
             if (manual) begin
               if (settle_done) begin
                 state  <= S_DLL;
-                timer  <= 11'(DLL_CYCLES - 1);
+                timer  <= 12'(DLL_CYCLES - 1);
                 dll_on <= 1'b1;
               end
             end else if (window_done) begin
               counting <= 1'b0;
-              timer    <= 11'(SETTLE_CYCLES - 1);
+              timer    <= 12'(SETTLE_CYCLES - 1);
               if (bit_index == 3'd0) begin
                 band_code <= band_kept;
                 state     <= S_BAND_CHECK;
@@ -297,7 +302,7 @@ module abitone_sequencer #(
                 state              <= S_FAIL;
               end else begin
                 state  <= S_DLL;
-                timer  <= 11'(DLL_CYCLES - 1);
+                timer  <= 12'(DLL_CYCLES - 1);
                 dll_on <= 1'b1;
               end
             end
@@ -306,7 +311,7 @@ module abitone_sequencer #(
           S_DLL: begin
             if (timer == '0) begin
               counting <= 1'b0;
-              timer    <= 11'(SETTLE_CYCLES - 1);
+              timer    <= 12'(SETTLE_CYCLES - 1);
               if (manual) begin
                 state        <= S_LOCK_CHECK;
                 injection_on <= 1'b1;
@@ -325,7 +330,7 @@ module abitone_sequencer #(
           S_TRIM: begin
             if (window_done) begin
               counting <= 1'b0;
-              timer    <= 11'(SETTLE_CYCLES - 1);
+              timer    <= 12'(SETTLE_CYCLES - 1);
               if (bit_index == 3'd0) begin
                 trim_code <= trim_kept;
                 state     <= S_TRIM_CORRECT;
@@ -339,7 +344,7 @@ module abitone_sequencer #(
           S_TRIM_CORRECT: begin
             if (window_done) begin
               counting  <= 1'b0;
-              timer     <= 11'(SETTLE_CYCLES - 1);
+              timer     <= 12'(SETTLE_CYCLES - 1);
               trim_code <= corrected;
               if (trim_fail) begin
                 calibration_failed <= 1'b1;
@@ -362,7 +367,7 @@ module abitone_sequencer #(
             if (window_done) begin
               if (!lock_phase) begin
                 counting   <= 1'b0;
-                timer      <= 11'(SETTLE_CYCLES - 1);
+                timer      <= 12'(SETTLE_CYCLES - 1);
                 lock_pass  <= lock_window_good;
                 lock_phase <= 1'b1;
                 excursion  <= 1'b0;
@@ -373,7 +378,7 @@ module abitone_sequencer #(
                 timer     <= window_last;
               end else begin
                 counting   <= 1'b0;
-                timer      <= 11'(SETTLE_CYCLES - 1);
+                timer      <= 12'(SETTLE_CYCLES - 1);
                 lock_phase <= 1'b0;
                 excursion  <= 1'b1;
                 attempt    <= attempt + 1'b1;

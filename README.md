@@ -58,7 +58,7 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | 2.5 GHz cold start ends in lock, model, typical / slow / fast | yes / yes / no (band search at band 0 is 15 % fast) | yes | signoff sim, model bench |
 | Random jitter, 10 kHz to 100 MHz, estimate | 2.24 ps | 3 ps | signoff sim, model bench (`benches/noise_rj.py`) |
 | Lock through a 10 °C/ms ramp, model, typical / slow / fast | yes / no / no | stretch | signoff sim, model bench |
-| Logic bench, failures of checks | 1 listed miss of 28951 | 0 | `make logic` |
+| Logic bench, failures of checks | 0 of 28951 | 0 | `make logic` |
 | vctrl monitor thresholds over corners | 0.368 to 0.372 V, 0.826 to 0.834 V | | `benches/vctrl_window.sp` |
 
 The signoff loop bench is still the transistor half of the specification's split, started in lock from the codes and
