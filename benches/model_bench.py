@@ -17,12 +17,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import cell  # noqa: E402
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+import ring_pattern  # noqa: E402
+from measure import MeasureError, injection  # noqa: E402
 from simrun.spice import Corner, SimError, figures, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
-# output_buffer and cml_divider load the ring of the random jitter estimate
+# output_buffer and cml_divider load the rings of the random jitter estimate and of the injection run, whose pulse
+# generator needs pulse_gate and cml_to_cmos
 CELLS = ["delay_cell", "replica_bias", "tail_dac", "ptat_bias", "tap_dummy", "pfd", "charge_pump", "loop_filter",
-         "vctrl_monitor", "output_buffer", "cml_divider"]
+         "vctrl_monitor", "output_buffer", "cml_divider", "pulse_gate", "cml_to_cmos"]
 F_REF = 500e6
 T_REF = 1 / F_REF
 VLOW, VMID, VHIGH = cell.VLOW, cell.VMID, cell.VHIGH
@@ -52,10 +54,26 @@ LOCK_STEP = 5e-12                  # a 50 ps limit reads the net charge up to 5 
 FILTER_FREQUENCY = 1e6
 MONITOR_STEP = 0.001
 
-# BUDGET VALUES
-# An injection run that measures beta and the lock range costs more than the bench's four minutes.
-BETA_BUDGET = 0.7
-LOCK_RANGE_BUDGET = 1.5
+# INJECTION RUN
+# A free-running probe of the ring bench's circuit on the laws' codes shows how far its lines must move for 55.6 ps
+# and 3.0 GHz. On the moved lines one run lets the ring run free from a kick until INJECT_ON, which gives its own
+# offset, then reference edges 1 to STEP_CYCLE - 1 pull it in, edge STEP_CYCLE comes STEP late, and from edge
+# OFFSET_CYCLE on the reference period is LOCK_OFFSET longer, so that the ring runs that much ahead of it.
+M = 6
+T_OUT = T_REF / M
+PROBE_STOP = 2.0e-9
+INJECT_ON = 2.0e-9             # after reference edge 0, so that edge 1 gives the first pulse
+FREE_WINDOW = (0.9e-9, INJECT_ON)
+STEP = 33e-12                  # the model's reference step
+STEP_CYCLE = 4
+OFFSET_CYCLE = 6
+LOCK_OFFSET = 0.01
+LAST_CYCLE = 9
+FIRST_PHASE = 2                # the first cycle whose edge is taken
+EDGE_MARGIN = 0.15 * T_OUT     # the edge taken is the last one at least this long before the next pulse
+# 50 points a ring period, not the ring bench's 200: the phases here are compared within one run, and 200 would cost
+# four times the two CPU minutes budgeted for this run.
+INJECT_MAX_STEP = T_OUT / 50
 
 # SANE RANGES
 # A fitted figure outside these stops the bench. Each is several times wider than the spread over the three corners.
@@ -76,6 +94,8 @@ SANE = {
     "pump_offset_ps": (-20, 20),
     "monitor_high_v": (0.7, 0.95),
     "monitor_low_v": (0.25, 0.5),
+    "beta": (0.05, 1.9),
+    "lock_range_pct": (0.1, 20),
 }
 LAW_ERROR_LIMIT = 2.0     # %, tail law against the DC sweep on the bands it is fitted on
 FIT_ERROR_LIMIT = 2.0     # %, delay and ring power laws against their runs
@@ -382,6 +402,164 @@ def checked(found, names, where):
     return found
 
 
+# INJECTION RUN
+
+def reference_edges(delay):
+    """Rising reference edges 0 to LAST_CYCLE, and the nominal period in force at each."""
+    times, periods = [delay], [T_REF]
+    for cycle in range(1, LAST_CYCLE + 1):
+        period = T_REF * (1 + LOCK_OFFSET) if cycle >= OFFSET_CYCLE else T_REF
+        times.append(times[-1] + period + (STEP if cycle == STEP_CYCLE else 0))
+        periods.append(period)
+    return times, periods
+
+
+def source_line(lines, name):
+    """Index of the one line that places source name."""
+    found = [number for number, line in enumerate(lines) if line.split()[:1] == [name]]
+    if len(found) != 1:
+        raise SimError(f"the ring bench's deck places {name} {len(found)} times, expected once")
+    return found[0]
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix (50p, 1.2, 3meg)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*", text.strip(), re.I)
+    if not match:
+        raise SimError(f"not a SPICE number: {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
+
+
+def reference_pwl(line, times, periods):
+    """The ring bench's PULSE reference source as a PWL through the given rising edges, same levels and edges.
+
+    Each falling edge keeps its place in the nominal period, so a step moves the following edges only.
+    """
+    match = re.match(r"^(\S+)\s+(\S+)\s+(\S+)\s+PULSE\(([^)]*)\)\s*$", line, re.I)
+    if not match:
+        raise SimError(f"the ring bench's reference is not a PULSE source: {line}")
+    fields = [spice_value(value) for value in match.group(4).split()]
+    if len(fields) != 7:
+        raise SimError(f"the ring bench's reference PULSE has {len(fields)} fields: {line}")
+    low, high, _, rise, fall, width, period = fields
+    points = [(0.0, low)]
+    for start, nominal in zip(times, periods):
+        high_for = width + (nominal - period) / 2
+        points += [(start, low), (start + rise, high), (start + rise + high_for, high),
+                   (start + rise + high_for + fall, low)]
+    text = " ".join(f"{time:.9g} {level:.6g}" for time, level in points)
+    return f"{match.group(1)} {match.group(2)} {match.group(3)} PWL({text})"
+
+
+def injection_body(corner, band, v_line, v_ring, pins, options):
+    """The ring bench's free-running deck with injection turned on at INJECT_ON and the reference stepped and
+    offset, at the injection run's time step."""
+    lines = ring_pattern.body(corner, band, v_line, v_ring, False, 1e-9, "inject.txt", options, trim=TRIM_MID,
+                              pins=pins).split("\n")
+    delay = spice_value(re.search(r"PULSE\(\S+\s+\S+\s+(\S+)", lines[source_line(lines, "Vrefp")]).group(1))
+    times, periods = reference_edges(delay)
+    if not times[0] + T_REF / 2 < INJECT_ON < times[1] - T_REF / 8:
+        raise SimError(f"the ring bench's reference starts at {times[0]:g} s, so injection cannot start between its "
+                       "first two edges")
+    for name in ("Vrefp", "Vrefn"):
+        number = source_line(lines, name)
+        lines[number] = reference_pwl(lines[number], times, periods)
+    number = source_line(lines, "Vinj")
+    node = lines[number].split()[1]
+    lines[number] = f"Vinj {node} 0 PWL(0 0 {INJECT_ON:.9g} 0 {INJECT_ON + 50e-12:.9g} {corner.vdd})"
+    return with_step(lines, times[-1] + T_REF * (1 + LOCK_OFFSET) + 0.1e-9)
+
+
+def injection_figures(path):
+    """The ring's free-running offset, beta and the lock range from the injection run's waveforms."""
+    t, (_, _, out, inj, ref) = ring_pattern.columns(path)
+    out_rise = measure.crossings(t, out, 0.0)
+    ref_rise = measure.crossings(t, ref, 0.0)
+    pulse_rise, pulse_fall = ring_pattern.both_edges(t, inj)
+    offset_zero = injection.free_running_offset(out_rise, *FREE_WINDOW, M * F_REF)
+
+    # pulses by reference cycle, from edge 1 on
+    pulse_rise = pulse_rise[pulse_rise > INJECT_ON]
+    if pulse_rise.size < LAST_CYCLE or ref_rise.size < LAST_CYCLE + 1:
+        raise MeasureError(f"{pulse_rise.size} injection pulses and {ref_rise.size} reference edges, need "
+                           f"{LAST_CYCLE} and {LAST_CYCLE + 1}")
+    starts = np.concatenate([[np.nan], pulse_rise[:LAST_CYCLE]])
+    ends = np.array([np.nan] + [pulse_fall[pulse_fall > start][0] if np.any(pulse_fall > start) else np.nan
+                                for start in starts[1:]])
+    if not np.all(np.isfinite(ends[1:])):
+        raise MeasureError("an injection pulse does not end")
+    for cycle in range(1, LAST_CYCLE + 1):
+        if not ref_rise[cycle] < starts[cycle] < ref_rise[cycle] + T_REF / 2:
+            raise MeasureError(f"injection pulse {cycle} starts {(starts[cycle] - ref_rise[cycle]) * 1e12:.1f} ps "
+                               "after its reference edge")
+    middles = (starts + ends) / 2
+
+    # phases of the last edge before each next pulse against the pulse middles, cycles FIRST_PHASE to LAST_CYCLE
+    anchor = starts[FIRST_PHASE + 1] - EDGE_MARGIN - T_OUT
+    phases = injection.edge_phases(out_rise, middles[FIRST_PHASE:], anchor, 0, LAST_CYCLE - FIRST_PHASE + 1, M)
+    step = (middles[STEP_CYCLE] - middles[STEP_CYCLE - 1]) - (middles[STEP_CYCLE - 1] - middles[STEP_CYCLE - 2])
+    beta, beta_second, settling = injection.beta_from_step(phases, STEP_CYCLE - FIRST_PHASE, step)
+
+    # the locked phase before the step with its settling carried on, and the settled phase at the offset
+    ring_period = T_OUT / (1 + offset_zero)
+    phase_zero = phases[STEP_CYCLE - 1 - FIRST_PHASE] + settling * (1 - beta) / beta
+    phase_offset = injection.settled(phases[-3:], limit=0.02 * T_OUT)
+    reference_offset = float(np.mean(np.diff(ref_rise[OFFSET_CYCLE - 1:LAST_CYCLE + 1]))) / T_REF - 1
+    offset = (1 + offset_zero) * (1 + reference_offset) - 1
+    lock, angle = injection.lock_range(phase_zero / ring_period, offset_zero, phase_offset / ring_period, offset, M)
+    return {
+        "free_running_offset_pct": offset_zero * 100,
+        "reference_step_ps": step * 1e12,
+        "beta": beta,
+        "beta_second": beta_second,
+        "settling_before_step_ps": settling * 1e12,
+        "reference_offset_pct": reference_offset * 100,
+        "offset_phase_shift_ps": (phase_offset - phase_zero) * 1e12,
+        "lock_range_pct": lock * 100,
+        "lock_angle_rad": angle,
+        "beta_of_sine": 2 * math.pi * lock * M * math.cos(angle),
+    }
+
+
+def with_step(lines, stop):
+    """The deck's tran line at the injection run's time step."""
+    found = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    if len(found) != 1:
+        raise SimError(f"the ring bench's deck has {len(found)} tran lines, expected one")
+    lines[found[0]] = f"tran 1p {stop:.9g} 0 {INJECT_MAX_STEP:.6g}"
+    return "\n".join(lines)
+
+
+def probe_body(corner, band, v_line, v_ring, pins, options, stop):
+    """The ring bench's free-running deck at the injection run's time step."""
+    return with_step(ring_pattern.body(corner, band, v_line, v_ring, False, stop, "probe.txt", options, trim=TRIM_MID,
+                                       pins=pins).split("\n"), stop)
+
+
+def injection_parameters(corner, netlist, work, band, v_line, v_ring, values):
+    """beta and the lock range from the ring bench's circuit: a free-running probe on the laws' codes, then one
+    injection run with both lines moved by the fitted laws to 55.6 ps and 3.0 GHz."""
+    pins = ring_pattern.bias_pins(corner, netlist, work / "inject_bias")
+    ladder = ring_pattern.Ladder()
+    folder = work / "probe"
+    ladder.run(folder, lambda options: probe_body(corner, band, v_line, v_ring, pins, options, PROBE_STOP),
+               netlist, corner, "Model bench, free-running probe of the ring bench's circuit")
+    delay, frequency = ring_pattern.tune_figures(folder / "probe.txt", PROBE_STOP)
+    slope = values["fine_slope_per_v"]
+    v_line += ((delay / DELAY_3G0) ** (1 / values["delay_exponent"]) - 1) / slope
+    v_ring += ((RING_3G0 / frequency) ** (1 / values["ring_exponent"]) - 1) / slope
+    show("probe_cell_delay_ps", delay * 1e12)
+    show("probe_ring_error_pct", (frequency / RING_3G0 - 1) * 100)
+    if not (VLOW <= v_line <= VHIGH and VLOW <= v_ring <= VHIGH):
+        raise SimError(f"the probe moves vline to {v_line:.3f} V and vring to {v_ring:.3f} V, outside the fine range")
+
+    folder = work / "inject"
+    ladder.run(folder, lambda options: injection_body(corner, band, v_line, v_ring, pins, options), netlist, corner,
+               "Model bench, injection run of the ring bench's circuit")
+    return v_line, v_ring, injection_figures(folder / "inject.txt")
+
+
 # MODEL
 
 def model_binary(work):
@@ -436,7 +614,8 @@ def show(name, value, form=".6g"):
 def block_parameters(corner, netlist, work):
     """Every key of the model's parameter file, each with the run that gave it, from block runs at the corner.
 
-    Also returns the 3.0 GHz band and the vctrl where the fitted laws put 55.6 ps on it.
+    Also returns the 3.0 GHz band, the vctrl where the fitted laws put 55.6 ps on it, and the ring line's vctrl
+    where they put the ring at 3.0 GHz. beta and the lock range come from the injection run (main).
     """
     values, sources = {}, {}
 
@@ -574,19 +753,22 @@ def block_parameters(corner, netlist, work):
     show("vctrl_lock_v", v_lock)
     show("pump_mismatch_pct", mismatch)
 
-    # BUDGET AND CORNER VALUES
+    # the ring line's own DAC gives the ring the VCDL line's law, so its vctrl follows from the ring law's current
+    v_ring = lock_vctrl(unit, slope, vmid, band_3g0, ring_current)
+    if not VLOW <= v_ring <= VHIGH:
+        raise SimError(f"the fitted laws put a 3.0 GHz ring at vring {v_ring:.3f} V on band {band_3g0}, outside "
+                       "the fine range")
+    show("vring_lock_v", v_ring)
+
+    # UNMEASURED AND CORNER VALUES
     keep("vctrl_lag_ns", 0.0, "not measured here: the vctrl_step bench gives the lag; 0 is none")
-    keep("beta", BETA_BUDGET, "budget value, not measured: no injection run fits in this bench's CPU")
-    keep("lock_range_pct", LOCK_RANGE_BUDGET, "budget minimum, not measured: no injection run fits in this bench")
     keep("vctrl_min_v", 0.0, "pump output range: ground")
     keep("vctrl_max_v", corner.vdd, "pump output range: vdd at the corner")
     keep("ref_frequency_mhz", F_REF / 1e6, "the reference")
     keep("corner_temperature_c", corner.temp, "the corner")
     keep("corner_vcc_v", corner.vcc, "the corner")
-    print("note: beta and lock_range_pct are budget values, and vctrl_lag_ns and delay_vcc_pct_per_v are zero; "
-          "none is measured by this bench", flush=True)
-    check_sane(values)
-    return values, sources, band_3g0, v_lock
+    print("note: vctrl_lag_ns and delay_vcc_pct_per_v are zero, not measured by this bench", flush=True)
+    return values, sources, band_3g0, v_lock, v_ring
 
 
 def main():
@@ -602,8 +784,26 @@ def main():
     clock = Clock()
 
     clock.start()
-    values, sources, band_3g0, v_lock = block_parameters(corner, netlist, work)
+    values, sources, band_3g0, v_lock, v_ring = block_parameters(corner, netlist, work)
     clock.stop()
+
+    # INJECTION
+    clock.start()
+    before = clock.spent
+    v_line, v_ring, found = injection_parameters(corner, netlist, work, band_3g0, v_lock, v_ring, values)
+    clock.stop()
+    for name, value in found.items():
+        show(name, value)
+    show("cpu_injection_s", clock.spent - before, ".0f")
+    deck = (f"inject deck: the ring bench's circuit (benches/ring_pattern.py) at band {band_3g0}, vline {v_line:.3f} "
+            f"V, vring {v_ring:.3f} V, trim {TRIM_MID}")
+    values["beta"] = found["beta"]
+    sources["beta"] = (f"{deck}: share of a {found['reference_step_ps']:.1f} ps reference step that the first "
+                       "injection removes")
+    values["lock_range_pct"] = found["lock_range_pct"]
+    sources["lock_range_pct"] = (f"{deck}: locked phase at a {found['reference_offset_pct']:.2f} % slower reference "
+                                 "against the phase without offset, sine form")
+    check_sane(values)
 
     parameters = write_parameters(work / "parameters.txt", corner.name, values, sources)
     for key, value in values.items():

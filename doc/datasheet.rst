@@ -43,11 +43,11 @@ Performance
      - 10 ps
      - schematic, loop bench
    * - Random jitter, 10 kHz to 100 MHz
-     - 2.24 ps
+     - 1.06 ps
      -
      -
      - 3 ps
-     - estimate, model bench
+     - estimate at the measured β of 1.11 (2.24 ps at the budget β of 0.7), model bench
    * - Power, both supplies
      - 51.1 mW
      - 62.6 mW

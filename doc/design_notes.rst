@@ -646,6 +646,14 @@ way.
    * - lock
      - the PFD at zero skew into the pump on vctrl held at the fitted lock point, seven cycles at 5 ps steps
      - pump_offset_ps
+   * - probe
+     - the ring bench's circuit running free for 2 ns on the 3.0 GHz band, with both lines at the vctrl where the
+       fitted laws put 55.6 ps and 3.0 GHz
+     -
+   * - inject
+     - the same circuit on lines moved by the probe's errors: free-running to 2 ns, then injected, with a 33 ps
+       reference step and a 1 % longer reference period later in the run
+     - beta, lock_range_pct
 
 The fits are plain:
 
@@ -665,15 +673,14 @@ The fits are plain:
   net charge of cycles 3 to 5 in lock over that current. It still falls by a few % a cycle there and reads about 20 %
   over the charge pump bench's window of cycles 7 to 11 (0.48 against 0.40 ps at typical), for half the CPU.
 
-Four inputs are not measured, and the file and the bench's output say so. β = 0.7 and the lock range of 1.5 % are
-budget values, because an injection run does not fit in four minutes. The vctrl-to-delay lag and the supply
+Two inputs are not measured, and the file and the bench's output say so: the vctrl-to-delay lag and the supply
 sensitivity of the delay are zero. The bench fails on a failed run or measure, on a fit outside its limit, on a key
 outside its sane range, and on a parameter file whose keys differ from the model's.
 
 The ``ramp`` command now prints ``ramp_locked = 0`` when the calibration at an end of the range fails, instead of
 exiting with an error, because a part that cannot calibrate there holds no lock through the ramp.
 
-``signoff sim build/modelbench/scratch.toml model --corner C`` with the bench as the only ``[[bench]]`` gave:
+``python3 benches/model_bench.py --corner C`` on branch h5-logic (schematic, the injection run included) gave:
 
 .. list-table::
    :header-rows: 1
@@ -687,53 +694,57 @@ exiting with an error, because a part that cannot calibrate there holds no lock 
      - 10.40, 0.710
      - 10.09, 0.662
    * - cell_current_ua, delay_exponent
-     - 153.5, 0.937
-     - 230.6, 0.881
-     - 108.5, 0.947
+     - 153.6, 0.936
+     - 232.0, 0.862
+     - 108.5, 0.946
    * - ring_current_ratio, ring_exponent, trim_step_pct
-     - 0.996, 0.803, 0.292
-     - 1.009, 0.802, 0.288
-     - 0.979, 0.815, 0.294
+     - 0.998, 0.809, 0.294
+     - 1.003, 0.802, 0.288
+     - 0.984, 0.824, 0.300
    * - delay_drift_pct_per_c, ratio_drift_pct_per_c
-     - 0.087, 0.018
-     - 0.067, 0.014
-     - 0.120, 0.029
+     - 0.087, 0.020
+     - 0.069, 0.015
+     - 0.120, 0.030
    * - charge_pump_current_ua, pump_offset_ps, filter_capacitance_pf
      - 107.5, 0.51, 2.00
-     - 95.2, 0.18, 2.20
+     - 95.3, 0.18, 2.20
      - 121.4, 0.95, 1.80
    * - monitor_high_v, monitor_low_v
      - 0.8305, 0.3705
      - 0.8335, 0.3715
      - 0.8265, 0.3685
+   * - beta, lock_range_pct (injection run, below)
+     - 1.114, 3.55
+     - 1.082, 3.13
+     - 1.148, 3.77
    * - lock_time_us (limit 100)
      - 75.34
      - 75.34
      - 75.34
    * - Cold start band, trim, vctrl
-     - 6, 15, 0.568 V
-     - 13, 18, 0.554 V
-     - 1, 10, 0.567 V
+     - 6, 15, 0.569 V
+     - 13, 17, 0.562 V
+     - 1, 11, 0.567 V
    * - lock_2g5 (band, trim)
-     - 1 (3, 6)
-     - 1 (8, 13)
+     - 1 (3, 7)
+     - 1 (8, 12)
      - 0 (band 0, cal_fail)
    * - dll_bandwidth_mhz (limit 10)
-     - 5.58
-     - 4.47
-     - 6.87
+     - 5.57
+     - 4.35
+     - 6.86
    * - ramp_locked (stretch)
      - 1
-     - 0
-     - 0
+     - 0 (cooling: vctrl to 0.3715 V)
+     - 0 (heating: vctrl to 0.8265 V)
    * - rj_ps (limit 3, typical only, estimate of ``benches/noise_rj.py``)
-     - 3.24
+     - 1.06
      -
      -
-   * - Simulator CPU, blocks (random jitter)
-     - 106 s (92 s)
-     - 140 s
-     - 106 s
+   * - Simulator CPU, blocks with the injection run (random jitter)
+     - 263 s (173 s)
+     - 313 s
+     - 255 s
 
 - At the fast corner the 2.5 GHz band search ends at band 0 with the ring 15.0 % fast at vmid, over the 10 % band
   step, so the controller sets cal_fail. The map run at band 0 and vmid agrees: the ring runs at 2.893 GHz there,
@@ -743,12 +754,12 @@ exiting with an error, because a part that cannot calibrate there holds no lock 
 - At fixed codes the cell delay grows by 14, 11 and 20 % from −40 to 125 °C (typical, slow, fast), for example from
   51.0 to 54.8 to 59.0 ps at typical on band 6 and vmid, where the line current goes from 129 to 156 to 197 µA. The
   fine range budget gives drift after calibration 3 %. A part calibrated at one end therefore reaches the other only
-  if the band search leaves vctrl near the middle. At slow the band search picks band 13 (vctrl 0.554 V), and cooling
+  if the band search leaves vctrl near the middle. At slow the band search picks band 13 (vctrl 0.562 V), and cooling
   to −40 °C takes vctrl to the 0.37 V monitor threshold, which raises loss of lock.
-- At the fast corner the ring/VCDL ratio moves by about 2.2 % at lock over the ramp, over the 1.5 % lock range, so
-  injection lets go in both directions. The cell bench's ratio drift at fast is 2.01 %. This result rests on the
-  budget lock range, which is not measured.
-- The model's trim codes (15, 18 and 10) sit three to five codes below the ringvcdl bench's (18, 22 and 15), because
+- At the fast corner the ring/VCDL ratio moves by about 2.2 % at lock over the ramp. With the budget lock range of
+  1.5 % injection let go in both directions. With the measured 3.77 % it holds, and the ramp now loses lock when
+  heating takes vctrl to the 0.8265 V monitor threshold.
+- The model's trim codes (15, 17 and 11) sit three to five codes below the ringvcdl bench's (18, 22 and 15), because
   the cell bench's ring carries tap dummies on every node, while the top cell's ring drives the output buffer and the
   CML divider and runs about 1 % slower. The band at slow is 13 here and 12 in the loop bench, whose tuning picks the
   band from the VCDL delay, not from the count.
@@ -763,6 +774,88 @@ Failures met while building the bench:
    failed every row of the bench.
 4. At slow the anchor run and three map runs reached no operating point with the start point's node sets. The cell
    bench's ladder reran them without node sets, for 21 s more.
+
+β and the lock range come from the ring bench's circuit, as the deck builder of ``benches/ring_pattern.py`` places
+it (ring, pulse generator, VCDL chain and their real loads), on the 3.0 GHz band that this bench's laws pick. The
+builder's reference sources, injection enable and ``tran`` line are replaced in the deck text, and the bench fails
+when one of them is not found exactly once.
+
+- A 2 ns free-running probe on the laws' codes reads the ring 2.67 % slow at typical (1.90 % at slow, 2.79 % at
+  fast), because the laws come from the cell bench's ring with a tap dummy on every node, while this ring drives the
+  output buffer and the divider (review finding K9). Both lines are moved along the fitted laws by the probe's
+  errors, which leaves the ring 0.02 to 0.14 % fast.
+- The injection run lets the ring run free from a kick until 2 ns and takes its own offset from its edges between
+  0.9 and 2 ns. Injection starts at reference edge 1, edge 4 comes 33 ps late, and from edge 6 on the reference
+  period is 1 % longer.
+- The ring's phase in each cycle is the time from the middle of the injection pulse to the last output edge at least
+  50 ps before the next pulse. The edges just after a pulse are not used, because the ring's period relaxes over two
+  periods after each pulse (339, 336 and 333 ps at typical).
+- β follows the definition of "PVT-Robust Ultra-Low-Jitter Clock Multipliers Using an Injection-Locking Technique"
+  (Kim, UNIST, 2015), section 2.3.1, as ``model/plant.cpp`` uses it: β = −θ_r/θ_e, with θ_e the phase error just
+  before an injection and θ_r the shift that the injection gives. We measure it as the share of the 33 ps step that
+  the first injection after it removes. What the ring still settled from its pull-in in the cycle before the step is
+  carried on linearly. The next injection's share is printed as ``beta_second``, as a check.
+- The lock range comes from the phase shift against ε, not from counting at the edge of lock. In a locked state each
+  injection takes back exactly the M·ε ring cycles that the ring gains in a reference cycle. The injection's
+  correction is taken in Adler's sine form, a·sin(x) of the ring's phase just before the injection, and the state
+  without offset and the state 1 % ahead fix a and where the first state lies on it. The lock range is a/M. The
+  phase 1 % ahead is extrapolated from its last three cycles (Aitken), because it still moves by 0.3 ps a cycle.
+- The run takes 50 points a ring period, not the ring bench's 200. On the typical run 200 points moved β from 1.1148
+  to 1.1142 and the lock range from 3.525 to 3.531 % (development runs of the injection run alone, branch h5-logic).
+
+``python3 benches/model_bench.py --corner C`` on branch h5-logic (schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - beta (beta_second)
+     - 1.114 (0.906)
+     - 1.082 (1.079)
+     - 1.148 (0.898)
+   * - lock_range_pct (slope of the sine, 2π·a·cos x0)
+     - 3.55 (1.34)
+     - 3.13 (1.18)
+     - 3.77 (1.42)
+   * - Ring's own offset, settling left before the step
+     - +0.017 %, 0.76 ps
+     - +0.069 %, 0.34 ps
+     - +0.136 %, 1.72 ps
+   * - Phase shift 1 % ahead
+     - 4.84 ps
+     - 2.68 ps
+     - 5.67 ps
+   * - Simulator CPU of the probe and the injection run
+     - 101 s
+     - 121 s
+     - 116 s
+
+- The injection overshoots: the first injection after the step takes back 108 to 115 % of it. The model now takes
+  β up to 1.9, where it took it up to 1. Below 2 a realignment by (1 − β) still settles.
+- At typical and fast the second injection's share is 0.91 and 0.90, so β is not one figure for this pulse. A 10 ps
+  step read 1.18 at typical with 1.1 ps of pull-in still settling (development run), too small a step against the
+  pulse generator's drift (below), so the bench keeps the 33 ps step that the model's own step response uses.
+- The sine form is an assumption. Its slope at the state without offset is 1.18 to 1.42, 10 to 24 % above β from
+  the step.
+- The pulse widens by about 0.5 ps a cycle through the run (158.8 to 167.5 ps at typical), and the locked phase
+  moves by about 0.3 ps a cycle with it, which we take to be the slow settling of the pulse generator's bias (review
+  finding K4). It limits both figures: about 1 % of the 33 ps step, and several % of the lock range through the
+  extrapolated phase.
+- At slow the probe and the injection run took 121 s against the two minutes budgeted for them, and the whole bench
+  313 s. At typical the whole bench took 436 s against six minutes, because the random jitter estimate alone took
+  173 s there; the bench took 360 s at typical before the injection run (c8f4945, same machine and session).
+
+Failures met while building the injection run:
+
+1. The phase read at the first edge after each pulse gave β = 1.06 with a second share of 0.79 at typical, because
+   the ring's period still relaxes there. The phase is now read at the last edge before the next pulse.
+2. A second 2.5 ns probe for the ring's own offset brought the slow corner to 148 s. The injection run now starts
+   free-running and takes the offset itself, for 121 s.
+3. The model refused β above 1, so the first complete run stopped at the bench's sane range at typical.
+
 
 Random jitter estimate
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -837,7 +930,48 @@ The estimate misses the 3 ps row and the budget's 1.1 ps:
   tail DAC's ring path (none of its devices above 16 % at 10 MHz). The ring moves by 19 GHz/V of its line.
 - The ring at 3.0 GHz swings only ±0.12 V differential, so its nodes hold little charge, and its cells give 0.49 ps
   a transition.
-- β is a budget value. On the same sources the model gives 4.85 ps at β = 0.5 and 2.34 ps at β = 0.9.
+- β is the budget value here. On the same sources the model gives 4.85 ps at β = 0.5 and 2.34 ps at β = 0.9.
+
+The model bench now runs the estimate on its own parameter file with the β that its injection run measures (Model
+bench, above). At typical, with the tail DAC's ring path filter in place, it read 2.24 ps at the budget β of 0.7
+(model bench on c8f4945) and 1.06 ps at the measured β of 1.114 (model bench on branch h5-logic), from the same
+kinds of sources:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - β = 0.7 (budget)
+     - β = 1.114 (measured)
+   * - Ring cells
+     - 1.52 ps
+     - 0.75 ps
+   * - Ring tail line
+     - 1.29 ps
+     - 0.58 ps
+   * - Ring replica on the load gate
+     - 0.62 ps
+     - 0.30 ps
+   * - Charge pump
+     - 0.67 ps
+     - 0.29 ps
+   * - VCDL
+     - 0.44 ps
+     - 0.19 ps
+   * - Reference floor
+     - 0.13 ps
+     - 0.15 ps
+   * - Output buffer
+     - 0.05 ps
+     - 0.05 ps
+   * - ``rj_ps``
+     - 2.24 ps
+     - 1.06 ps
+
+Every source but the reference falls to about half, because the injection's high pass, ωT_ref(1/β − 1/2) at low
+offset, drops from 0.93 to 0.40 of ωT_ref. The estimate therefore rests on β from a 33 ps step, which the pulse
+overshoots. At the second injection's share (0.91 at typical) it would lie between the two columns. The output then reads −105.5,
+−109.4 and −116.0 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
 
 The figures rest on these simplifications:
 

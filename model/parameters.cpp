@@ -46,7 +46,7 @@ const std::vector<Field>& fields() {
         {"vctrl_max_v", &Parameters::vctrl_max_v, -1, 3},
         {"monitor_high_v", &Parameters::monitor_high_v, 0, 3},
         {"monitor_low_v", &Parameters::monitor_low_v, 0, 3},
-        {"beta", &Parameters::beta, 0, 1},
+        {"beta", &Parameters::beta, 0, 1.9},   // over 1 the injection overshoots; at 2 it would not settle
         {"lock_range_pct", &Parameters::lock_range_pct, 0, 50},
     };
     return table;

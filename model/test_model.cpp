@@ -96,7 +96,7 @@ void test_files(const std::string& cases) {
     check("missing key fails", rejects(replace_line(good, "beta", "")));
     check("unknown key fails", rejects(good + "\ngamma = 1\n"));
     check("duplicate key fails", rejects(good + "\nbeta = 0.7\n"));
-    check("out of range fails", rejects(replace_line(good, "beta", "beta = 1.5")));
+    check("out of range fails", rejects(replace_line(good, "beta", "beta = 2.5")));
     check("empty file fails", rejects(""));
 }
 

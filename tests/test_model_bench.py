@@ -274,3 +274,46 @@ def test_write_parameters_needs_exactly_the_model_keys(tmp_path):
         bench.write_parameters(tmp_path / "short.txt", "tt", {key: values[key] for key in list(values)[1:]}, sources)
     with pytest.raises(SimError):
         bench.write_parameters(tmp_path / "long.txt", "tt", dict(values, k_vcdl=1.0), dict(sources, k_vcdl="a run"))
+
+
+# INJECTION RUN DECK
+
+def test_spice_values():
+    assert bench.spice_value("50p") == pytest.approx(50e-12)
+    assert bench.spice_value("9.5e-10") == pytest.approx(9.5e-10)
+    assert bench.spice_value("3meg") == pytest.approx(3e6)
+    assert bench.spice_value("-2.2") == pytest.approx(-2.2)
+    with pytest.raises(SimError):
+        bench.spice_value("fifty")
+
+
+def test_reference_edges_carry_the_step_and_the_offset():
+    times, periods = bench.reference_edges(0.5e-9)
+    gaps = np.diff(times)
+    assert len(times) == bench.LAST_CYCLE + 1
+    assert gaps[bench.STEP_CYCLE - 1] == pytest.approx(bench.T_REF + bench.STEP, rel=1e-12)
+    assert gaps[bench.STEP_CYCLE - 2] == pytest.approx(bench.T_REF, rel=1e-12)
+    assert gaps[-1] == pytest.approx(bench.T_REF * (1 + bench.LOCK_OFFSET), rel=1e-12)
+    assert periods[bench.OFFSET_CYCLE - 1] == bench.T_REF and periods[bench.OFFSET_CYCLE] > bench.T_REF
+
+
+def test_reference_pwl_keeps_levels_and_edges():
+    line = "Vrefp refsp 0 PULSE(2.2 2.5 5e-10 50p 50p 9.5e-10 2e-09)"
+    text = bench.reference_pwl(line, [0.5e-9, 2.533e-9], [2e-9, 2e-9])
+    assert text.startswith("Vrefp refsp 0 PWL(")
+    values = [float(value) for value in text[text.index("(") + 1:-1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[0] == (0.0, 2.2)
+    assert (2.533e-9, 2.2) in points and (2.583e-9, 2.5) in points
+    assert points[-1] == pytest.approx((2.533e-9 + 1.05e-9, 2.2))
+    with pytest.raises(SimError):
+        bench.reference_pwl("Vrefp refsp 0 SIN(2.35 0.15 500meg)", [0.5e-9], [2e-9])
+
+
+def test_source_line_must_be_single():
+    lines = ["Vrefp a 0 1", "Vrefn b 0 1", "Vrefp c 0 1"]
+    assert bench.source_line(lines, "Vrefn") == 1
+    with pytest.raises(SimError):
+        bench.source_line(lines, "Vrefp")
+    with pytest.raises(SimError):
+        bench.source_line(lines, "Vinj")

@@ -56,7 +56,7 @@ measured yet are listed in `signoff/pending`, which CI prints.
 | Cold start to lock, model on the measured blocks, every corner | 75.3 µs | 100 µs | signoff sim, model bench |
 | DLL bandwidth, model on the measured blocks, typical / slow / fast | 5.57 / 4.35 / 6.86 MHz | 10 MHz | signoff sim, model bench |
 | 2.5 GHz cold start ends in lock, model, typical / slow / fast | yes / yes / no (band search at band 0 is 15 % fast) | yes | signoff sim, model bench |
-| Random jitter, 10 kHz to 100 MHz, estimate | 2.24 ps | 3 ps | signoff sim, model bench (`benches/noise_rj.py`) |
+| Random jitter, 10 kHz to 100 MHz, estimate at the measured β of 1.11 | 1.06 ps | 3 ps | model bench (`benches/noise_rj.py`), branch h5-logic |
 | Lock through a 10 °C/ms ramp, model, typical / slow / fast | yes / no / no | stretch | signoff sim, model bench |
 | Logic bench, failures of checks | 0 of 28951 | 0 | `make logic` |
 | vctrl monitor thresholds over corners | 0.368 to 0.372 V, 0.826 to 0.834 V | | `benches/vctrl_window.sp` |
@@ -65,8 +65,8 @@ The signoff loop bench is still the transistor half of the specification's split
 vctrl of its tuning runs. The split itself (settling run, trim search at the settled vctrl, transistor run) is built
 in `benches/loop_split.py` and does not pass yet, because the DLL does not settle in its 24 cycles while the cell
 delay follows vctrl in 9 to 19 ns (`doc/design_notes.rst`). The model bench measures the blocks at each corner, writes
-the model's parameter file and runs the model on it; β and the lock range in that file are still budget values. The
-flow and the layout are not built.
+the model's parameter file and runs the model on it; β and the lock range in that file come from one injection run
+of the ring bench's circuit. The flow and the layout are not built.
 
 ## Tools
 
