@@ -71,8 +71,8 @@ LOCK_OFFSET = 0.01
 LAST_CYCLE = 9
 FIRST_PHASE = 2                # the first cycle whose edge is taken
 EDGE_MARGIN = 0.15 * T_OUT     # the edge taken is the last one at least this long before the next pulse
-# 50 points a ring period, not the ring bench's 200: the phases here are compared within one run, and 200 would cost
-# four times the two CPU minutes budgeted for this run.
+# 50 points a ring period, not the ring bench's 200: the phases are compared within one run, and at typical 200 took
+# three times the CPU and moved beta by 0.05 %.
 INJECT_MAX_STEP = T_OUT / 50
 
 # SANE RANGES
@@ -431,25 +431,30 @@ def spice_value(text):
     return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
 
 
-def reference_pwl(line, times, periods):
-    """The ring bench's PULSE reference source as a PWL through the given rising edges, same levels and edges.
-
-    Each falling edge keeps its place in the nominal period, so a step moves the following edges only.
-    """
+def pulse_source(line):
+    """Name, nodes and the seven fields of a PULSE source line."""
     match = re.match(r"^(\S+)\s+(\S+)\s+(\S+)\s+PULSE\(([^)]*)\)\s*$", line, re.I)
     if not match:
         raise SimError(f"the ring bench's reference is not a PULSE source: {line}")
     fields = [spice_value(value) for value in match.group(4).split()]
     if len(fields) != 7:
         raise SimError(f"the ring bench's reference PULSE has {len(fields)} fields: {line}")
-    low, high, _, rise, fall, width, period = fields
+    return match.group(1), match.group(2), match.group(3), fields
+
+
+def reference_pwl(line, times, periods):
+    """The ring bench's PULSE reference source as a PWL through the given rising edges, same levels and edges.
+
+    Each falling edge keeps its place in the nominal period, so a step moves the following edges only.
+    """
+    name, plus, minus, (low, high, _, rise, fall, width, period) = pulse_source(line)
     points = [(0.0, low)]
     for start, nominal in zip(times, periods):
         high_for = width + (nominal - period) / 2
         points += [(start, low), (start + rise, high), (start + rise + high_for, high),
                    (start + rise + high_for + fall, low)]
     text = " ".join(f"{time:.9g} {level:.6g}" for time, level in points)
-    return f"{match.group(1)} {match.group(2)} {match.group(3)} PWL({text})"
+    return f"{name} {plus} {minus} PWL({text})"
 
 
 def injection_body(corner, band, v_line, v_ring, pins, options):
@@ -457,8 +462,7 @@ def injection_body(corner, band, v_line, v_ring, pins, options):
     offset, at the injection run's time step."""
     lines = ring_pattern.body(corner, band, v_line, v_ring, False, 1e-9, "inject.txt", options, trim=TRIM_MID,
                               pins=pins).split("\n")
-    delay = spice_value(re.search(r"PULSE\(\S+\s+\S+\s+(\S+)", lines[source_line(lines, "Vrefp")]).group(1))
-    times, periods = reference_edges(delay)
+    times, periods = reference_edges(pulse_source(lines[source_line(lines, "Vrefp")])[3][2])
     if not times[0] + T_REF / 2 < INJECT_ON < times[1] - T_REF / 8:
         raise SimError(f"the ring bench's reference starts at {times[0]:g} s, so injection cannot start between its "
                        "first two edges")

@@ -613,10 +613,10 @@ Model bench
 
 ``benches/model_bench.py`` measures the blocks at its corner, writes the model's parameter file itself and runs the
 model on it. Each line of the file carries a comment naming the deck that gave it. The typed files in ``tests/cases``
-stay for the model's own tests and the logic bench. Every deck runs npn13G2 with ``selft=0`` and takes the cell
-bench's circuit (bias, tail DAC with its line loads, both replicas, a five-cell chain and the ring with a tap dummy on
-every node), its operating-point ladder and its run measurements, so the two benches read delay and period the same
-way.
+stay for the model's own tests and the logic bench. Every deck runs npn13G2 with ``selft=0``. The block decks take
+the cell bench's circuit (bias, tail DAC with its line loads, both replicas, a five-cell chain and the ring with a tap
+dummy on every node), its operating-point ladder and its run measurements, so the two benches read delay and period
+the same way. The probe and injection decks take the ring bench's circuit and its solver ladder.
 
 .. list-table::
    :header-rows: 1
@@ -838,14 +838,22 @@ when one of them is not found exactly once.
 - At typical and fast the second injection's share is 0.91 and 0.90, so β is not one figure for this pulse. A 10 ps
   step read 1.18 at typical with 1.1 ps of pull-in still settling (development run), too small a step against the
   pulse generator's drift (below), so the bench keeps the 33 ps step that the model's own step response uses.
-- The sine form is an assumption. Its slope at the state without offset is 1.18 to 1.42, 10 to 24 % above β from
-  the step.
+- The sine form is an assumption, and it reads the lock range low. Its slope at the state without offset is 1.18 to
+  1.42, 10 to 24 % above β from the step. Development runs of the same circuit at typical with the reference 3.0, 4.2
+  and 6.0 % longer from edge 6 on still counted six output edges a cycle through edge 14, with the phase moving by
+  under 0.5 ps a cycle, and at 8.0 % the ring slipped a cycle at edge 7 (development runs outside the project, branch
+  h5-logic). The lock range at typical by count therefore lies between 6 and 8 %, about twice the sine form's 3.55 %.
+  The injection realigns the ring nearly completely up to large errors, so the phase hardly moves with ε (at edge 14
+  it lies 6.6, 6.3 and 0.0 ps from the phase without offset at 3.0, 4.2 and 6.0 %), and a fit to the start of that
+  curve cannot see where it ends. A count at the edge of lock
+  needs a search of several runs, which the two minutes do not hold. The figure in the parameter file is low, which
+  errs towards a lost lock in the model's ramp.
 - The pulse widens by about 0.5 ps a cycle through the run (158.8 to 167.5 ps at typical), and the locked phase
   moves by about 0.3 ps a cycle with it, which we take to be the slow settling of the pulse generator's bias (review
-  finding K4). It limits both figures: about 1 % of the 33 ps step, and several % of the lock range through the
-  extrapolated phase.
-- At slow the probe and the injection run took 121 s against the two minutes budgeted for them, and the whole bench
-  313 s. At typical the whole bench took 436 s against six minutes, because the random jitter estimate alone took
+  finding K4). It limits both figures: about 1 % of the 33 ps step, and up to about 15 % of the lock range, because
+  the phase 1 % ahead is read six cycles after the phase without offset and extrapolated.
+- The probe and the injection run took 101 to 121 s in these runs and 130 s at fast in ``signoff sim`` of the model
+  bench (same figures), against the two minutes budgeted for them. At slow the whole bench took 313 s. At typical the whole bench took 436 s against six minutes, because the random jitter estimate alone took
   173 s there; the bench took 360 s at typical before the injection run (c8f4945, same machine and session).
 
 Failures met while building the injection run:
