@@ -843,11 +843,13 @@ when one of them is not found exactly once.
   and 6.0 % longer from edge 6 on still counted six output edges a cycle through edge 14, with the phase moving by
   under 0.5 ps a cycle, and at 8.0 % the ring slipped a cycle at edge 7 (development runs outside the project, branch
   h5-logic). The lock range at typical by count therefore lies between 6 and 8 %, about twice the sine form's 3.55 %.
+  At slow the ring held lock at 4.0 and 6.0 % in the same way, against the sine form's 3.13 %.
   The injection realigns the ring nearly completely up to large errors, so the phase hardly moves with ε (at edge 14
   it lies 6.6, 6.3 and 0.0 ps from the phase without offset at 3.0, 4.2 and 6.0 %), and a fit to the start of that
-  curve cannot see where it ends. A count at the edge of lock
-  needs a search of several runs, which the two minutes do not hold. The figure in the parameter file is low, which
-  errs towards a lost lock in the model's ramp.
+  curve cannot see where it ends. A 6 % state put into the sine form lies past a quarter period, where the form has
+  no stable lock, so the form cannot simply be fed a larger offset. A count at the edge of lock needs a search of
+  several runs, which the two minutes do not hold. The figure in the parameter file is low, which errs towards a lost
+  lock in the model's ramp.
 - The pulse widens by about 0.5 ps a cycle through the run (158.8 to 167.5 ps at typical), and the locked phase
   moves by about 0.3 ps a cycle with it, which we take to be the slow settling of the pulse generator's bias (review
   finding K4). It limits both figures: about 1 % of the 33 ps step, and up to about 15 % of the lock range, because
