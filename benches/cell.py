@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 from simrun.spice import Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
-CELLS = ["delay_cell", "replica_bias", "tail_dac", "ptat_bias", "tap_dummy"]
+CELLS = ["delay_cell", "replica_bias", "tail_dac", "ptat_bias", "tap_dummy", "output_buffer", "cml_divider"]
 VLOW, VMID, VHIGH = 0.35, 0.6, 0.85
 BANDS = range(16)
 TRIM_MID = 16
@@ -38,8 +38,8 @@ MAP_RUNS = 8
 # RUN LENGTHS
 # After the start kick the ring's period settles in about 1 ns, then creeps by about 0.1 % over the next 5 ns while
 # its replica follows the oscillating load. Map runs read it from 1.2 ns, lock runs from 5 ns.
-CHAIN_STOP = 0.9e-9          # the rising source edge through cell 4 at the slowest code
-MAP_STOP = 3.2e-9
+CHAIN_STOP = 1.2e-9          # the rising source edge through cell 4 at the slowest code (0.91 ns at slow)
+MAP_STOP = 5e-9              # two ring periods after 1.2 ns at band 0 and 0.35 V (1.0 GHz at slow)
 MAP_RING_FROM = 1.2e-9
 LOCK_STOP = 8e-9
 LOCK_RING_FROM = 5e-9
@@ -49,15 +49,23 @@ LINE_UNITS = 43              # VCDL line units of the top cell that are not in t
 LOAD_GATES = 82              # their hv PMOS loads on the VCDL load line
 AUX_UNITS = 35
 
+# BAND LAW
+# The line current goes as BAND_BASE + band in band steps (BAND DAC of tail_dac).
+BAND_BASE = 5
+
 # MEASURED CELLS
-# VCDL cell 3 and the three ring stages: inputs, outputs, subcircuit and static steering levels.
+# VCDL cell 3 and the three ring stages: inputs, outputs, subcircuit, static steering levels and tail line.
 RULE_CELLS = {
-    "c3": ("c2_p", "c2_n", "c3_p", "c3_n", "xc3", "soff", "son"),
-    "r0": ("n2_n", "n2_p", "n0_p", "n0_n", "xring.x0", "soff_r", "son_r"),
-    "r1": ("n0_p", "n0_n", "n1_p", "n1_n", "xring.x1", "soff_r", "son_r"),
-    "r2": ("n1_p", "n1_n", "n2_p", "n2_n", "xring.x2", "soff_r", "son_r"),
+    "c3": ("c2_p", "c2_n", "c3_p", "c3_n", "xc3", "soff", "son", "tail_line"),
+    "r0": ("n2_n", "n2_p", "n0_p", "n0_n", "xring.x0", "soff_r", "son_r", "ring_line"),
+    "r1": ("n0_p", "n0_n", "n1_p", "n1_n", "xring.x1", "soff_r", "son_r", "ring_line"),
+    "r2": ("n1_p", "n1_n", "n2_p", "n2_n", "xring.x2", "soff_r", "son_r", "ring_line"),
 }
 INNER = ("emit", "inject", "common", "degen")
+
+# The static chain holds one device of each pair at full power from the operating point on, where a clocked VCDL
+# toggles it every nanosecond, so its self-heating is an upper bound (design notes, npn13G2 self-heating).
+SELF_HEATING = ("delay_cell", "tap_dummy", "output_buffer", "cml_divider")
 
 
 class Run:
@@ -79,9 +87,9 @@ def code_lines(name, width, vdd, fixed=None):
 
 def saved_vectors():
     nodes = ["c2_p", "c2_n", "c4_p", "c4_n", "n0_p", "n0_n"]
-    for in_p, in_n, out_p, out_n, prefix, off, on in RULE_CELLS.values():
-        nodes += [in_p, in_n, out_p, out_n, off, on] + [f"{prefix}.{inner}" for inner in INNER]
-    return [f"v({node})" for node in dict.fromkeys(nodes)] + ["v(ring_line)", "i(vprobe)"]
+    for in_p, in_n, out_p, out_n, prefix, off, on, tail in RULE_CELLS.values():
+        nodes += [in_p, in_n, out_p, out_n, off, on, tail] + [f"{prefix}.{inner}" for inner in INNER]
+    return [f"v({node})" for node in dict.fromkeys(nodes)] + ["i(vprobe)"]
 
 
 def circuit(corner, options, cells=True, nodesets=()):
@@ -106,11 +114,11 @@ def circuit(corner, options, cells=True, nodesets=()):
     # the DC deck stands a unit in for each replica and cell
     vcdl_units = LINE_UNITS - 1 + (0 if cells else 6)
     lines += [f"XQline col tail_line line_e 0 npn13G2 Nx=1 m={vcdl_units}",
-              f"XRline line_e 0 0 rppd w=1u l=3.6u m={vcdl_units}",
-              f"XQaux col aux_line aux_e 0 npn13G2 Nx=1 m={AUX_UNITS}",
-              f"XRaux aux_e 0 0 rppd w=1u l=3.6u m={AUX_UNITS}"]
+              f"XRline line_e 0 0 rppd w=1u l=3.6u m={vcdl_units}"]
     if not cells:
-        lines += ["XQring col ring_line ring_e 0 npn13G2 Nx=1 m=4",
+        lines += [f"XQaux col aux_line aux_e 0 npn13G2 Nx=1 m={AUX_UNITS}",
+                  f"XRaux aux_e 0 0 rppd w=1u l=3.6u m={AUX_UNITS}",
+                  "XQring col ring_line ring_e 0 npn13G2 Nx=1 m=4",
                   "XRring ring_e 0 0 rppd w=1u l=3.6u m=4"]
         return lines + list(nodesets) + [f".options method=trap {options}"]
     lines += [
@@ -131,10 +139,15 @@ def circuit(corner, options, cells=True, nodesets=()):
                   f"Cwc{k}p c{k}_p 0 5f", f"Cwc{k}n c{k}_n 0 5f"]
     lines += ["* RING",
               "Xring soff_r son_r n0_p n0_n n1_p n1_n n2_p n2_n ring_line load_r son_r soff_r vcc 0 ring",
-              "Xtr0 n0_p n0_n vcc 0 tap_dummy",
-              "Xtr1 n1_p n1_n vcc 0 tap_dummy",
+              f".ic v(n0_p)={high} v(n0_n)={low}",
+              "* RING LOADS",
+              # as in the top cell, where the buffer and divider are the aux line's units
+              "Xbuf n0_p n0_n out_p out_n aux_line vcc 0 output_buffer",
+              "Cop out_p 0 200f", "Con out_n 0 200f",
+              "Xdiv n1_p n1_n dv_p dv_n aux_line vcc 0 cml_divider",
               "Xtr2 n2_p n2_n vcc 0 tap_dummy",
-              f".ic v(n0_p)={high} v(n0_n)={low}"]
+              # the level shifter's input; unequal, as in the divider bench, so that the divider starts
+              "Cdvp dv_p 0 5f", "Cdvn dv_n 0 6f"]
     return lines + list(nodesets) + [f".options method=trap {options}"]
 
 
@@ -193,6 +206,9 @@ def seed_collect(place, key):
         node = match.group(1)
         if node in skip or node.endswith("_s") or node.split(".")[-1] in ("t", "s1", "dt", "1"):
             continue
+        # node sets inside the ring's loads ran the transient out of memory with KLU
+        if node.startswith(("xbuf.", "xdiv.")):
+            continue
         pairs.append((node, f"v({node})={float(match.group(2)):.6g}"))
     if len(pairs) < 100:
         return None
@@ -203,7 +219,8 @@ def nodeset_lines(pairs, cells=True):
     # the DC deck has no chain, ring or reference
     if not cells:
         pairs = [(node, text) for node, text in pairs
-                 if not re.match(r"^(c\d_|n\d_|src_|xc\d|xtd\d|xtr\d|xring|xrep|load_|son|soff)", node)]
+                 if not re.match(r"^(c\d_|n\d_|src_|xc\d|xtd\d|xtr\d|xring|xrep|xbuf|xdiv|out_|dv_|load_|son|soff)",
+                                 node)]
     texts = [text for _, text in pairs]
     return [".nodeset " + " ".join(texts[k:k + 8]) for k in range(0, len(texts), 8)]
 
@@ -290,23 +307,53 @@ def figures_of_run(table, vcc, job):
         found["duty"] = float(np.mean(((high - rises[0]) % period) / period))
 
     # DEVICE RULES
-    # Ring cells after their start kick, chain cell 3 over the whole run.
+    # Every npn13G2 of the cell, ring cells after their start kick, chain cell 3 over the whole run.
     vce, vbc = [], []
-    for name, (in_p, in_n, out_p, out_n, prefix, off, on) in RULE_CELLS.items():
+    for name, (in_p, in_n, out_p, out_n, prefix, off, on, line) in RULE_CELLS.items():
         after = t > (MAP_RING_FROM if name.startswith("r") else 0.0)
         if not after.any():
             continue
         node = {key: table[f"v({prefix}.{key})"][after] for key in INNER}
-        v = {key: table[f"v({key})"][after] for key in (in_p, in_n, out_p, out_n, off, on)}
-        vce += [v[out_n] - node["emit"], v[out_p] - node["emit"], v[out_n] - node["inject"],
-                v[out_p] - node["inject"], node["inject"] - node["common"], node["emit"] - node["common"],
-                node["common"] - node["degen"]]
-        # signal pair, injection pair (the active half has its base at vcc), steering pair
-        vbc += [v[in_p] - v[out_n], v[in_n] - v[out_p], vcc - v[out_n], node["inject"] - v[out_p],
-                v[off] - node["inject"], v[off] - node["emit"], v[on] - node["emit"]]
-    found["vce"] = max(float(np.max(x)) for x in vce)
-    found["vbc"] = max(float(np.max(x)) for x in vbc)
+        node.update({key: table[f"v({key})"][after] for key in (in_p, in_n, out_p, out_n, off, on, line)})
+        worst = device_rules(node, vcc, (in_p, in_n, out_p, out_n, off, on, line))
+        vce.append(worst[0])
+        vbc.append(worst[1])
+    found["vce"] = max(vce)
+    found["vbc"] = max(vbc)
     return found
+
+
+def device_rules(node, vcc, names):
+    """Worst collector-emitter and forward collector-base voltage over the eight npn13G2 of one delay cell.
+
+    node maps the cell's inner nodes (INNER) and its ports, named by names, to voltage arrays.
+    """
+    in_p, in_n, out_p, out_n, off, on, line = (node[name] for name in names)
+    emit, inject, common, degen = (node[key] for key in INNER)
+    supply = np.full(len(emit), vcc)
+    # collector, base, emitter
+    devices = [(out_n, in_p, emit), (out_p, in_n, emit),                       # signal pair
+               (out_n, supply, inject), (out_p, supply, supply),               # injection pair
+               (inject, off, common), (emit, off, common), (emit, on, common),  # steering
+               (common, line, degen)]                                          # tail unit
+    if not all(np.all(np.isfinite(terminal)) for device in devices for terminal in device):
+        raise measure.MeasureError("device voltages are not finite")
+    vce = max(float(np.max(c - e)) for c, b, e in devices)
+    vbc = max(float(np.max(b - c)) for c, b, e in devices)
+    return vce, vbc
+
+
+def heating_cells(netlist, heating):
+    """selft=0 on every npn13G2 outside the subcircuits named in heating."""
+    parts, inside = [], None
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower()
+        parts.append(line if inside in heating else without_self_heating(line).rstrip("\n"))
+        if words and words[0].lower() == ".ends":
+            inside = None
+    return "\n".join(parts) + "\n"
 
 
 # MAPS
@@ -347,6 +394,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="a corner of the limits file when signoff does not give one")
     parser.add_argument("--work", help="run folder")
+    parser.add_argument("--self-heating", action="store_true",
+                        help="development: delay cells, tap dummies and ring loads keep npn13G2 self-heating")
     args = parser.parse_args()
 
     corner = Corner.named(args.corner) if args.corner else Corner.from_signoff()
@@ -354,7 +403,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     # npn13G2 runs with selft=0, as in the loop's decks. The static chain would otherwise hold one device of each
     # pair at full power, where the VCDL toggles it every nanosecond against a thermal time constant of about 5 ns.
-    netlist = without_self_heating(leaf_netlist(CELLS))
+    netlist = leaf_netlist(CELLS)
+    netlist = heating_cells(netlist, SELF_HEATING) if args.self_heating else without_self_heating(netlist)
 
     def show(name, value, form=".4g"):
         print(f"{name} = {value:{form}}", flush=True)
@@ -415,13 +465,13 @@ def main():
 
     # CODES FOR 55.6 PS AT 27 C
     # The band whose vmid delay is nearest, as the band search rounds. At other corners one chain run at 27 C
-    # finds it, since the delay goes nearly as 1/(10 + band) at vmid.
+    # finds it, since the delay goes nearly as 1/(BAND_BASE + band) at vmid.
     if corner.temp == 27:
         band27 = band
     else:
         probe = transient("band27", "Delay cell bench, band at 27 C", [Run(band, VMID, 27, CHAIN_STOP)])[0]
         every.append(probe)
-        band27 = int(np.clip(round((10 + band) * probe["delay"] / DELAY_3G0 - 10), 0, 15))
+        band27 = int(np.clip(round((BAND_BASE + band) * probe["delay"] / DELAY_3G0 - BAND_BASE), 0, 15))
     show("band_27c", band27, "d")
 
     # VCTRL AT LOCK

@@ -101,7 +101,7 @@ def finite_positive(values, name):
 
 
 def tail_law(line, vmid, bands=BANDS):
-    """I_u and the fine slope s of I = I_u (10 + band) (1 + s (vctrl - vmid)), fitted on the given bands, from line
+    """I_u and the fine slope s of I = I_u (BAND_BASE + band) (1 + s (vctrl - vmid)), fitted on the given bands, from line
     currents at every band, with the law's worst error on those bands and on all.
 
     line maps band to {vctrl: current}, with VLOW, VMID and VHIGH at each band.
@@ -122,11 +122,11 @@ def tail_law(line, vmid, bands=BANDS):
     at_mid = np.array(at_mid)
     if np.any(np.diff(at_mid) <= 0):
         raise MeasureError("tail law: the line current does not rise with the band code")
-    unit = float(np.exp(np.mean(np.log(at_mid[bands] / (10 + np.array(bands))))))
+    unit = float(np.exp(np.mean(np.log(at_mid[bands] / (cell.BAND_BASE + np.array(bands))))))
     slope = float(np.mean(np.array(slopes)[bands]))
 
     def worst(over):
-        return max(abs(unit * (10 + band) * (1 + slope * (v - vmid)) / line[band][v] - 1) * 100
+        return max(abs(unit * (cell.BAND_BASE + band) * (1 + slope * (v - vmid)) / line[band][v] - 1) * 100
                    for band in over for v in (VLOW, VMID, VHIGH))
     return unit, slope, worst(bands), worst(BANDS)
 
@@ -211,7 +211,7 @@ def pump_offset(charge, cycles, current):
 
 def lock_vctrl(unit, slope, vmid, band, current):
     """vctrl where the tail law gives current on a band."""
-    return vmid + (current / (unit * (10 + band)) - 1) / slope
+    return vmid + (current / (unit * (cell.BAND_BASE + band)) - 1) / slope
 
 
 def check_sane(values):

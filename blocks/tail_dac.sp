@@ -59,10 +59,12 @@ XMpn nu po vcc vcc sg13_hv_pmos w=3.69u l=0.5u m=4
 * Every unit has its own series switch, and the diode an always-on one, so Ron scales with the unit.
 * Channels from here to the line drivers are short and carry 40 to 300 uA, so that every pole of the vctrl path
 * stays above 100 MHz. Long mirrors at 10 uA gave the first DAC a 55 ns step response, under the DLL bandwidth.
-XMnu nu nu su gnd sg13_hv_nmos w=1u l=1u m=5
-XSnu su vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=5
-XMb10 p1 nu s10 gnd sg13_hv_nmos w=1u l=1u m=10
-XSb10 s10 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=10
+* Five base units and a band step of a quarter of the diode give 5 + band steps, 4:1 over the 16 codes, so that
+* 2.5 GHz at ff, -40 C and 3.0 GHz at ss, 125 C each leave a band to spare.
+XMnu nu nu su gnd sg13_hv_nmos w=1u l=1u m=4
+XSnu su vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
+XMb5 p1 nu s5 gnd sg13_hv_nmos w=1u l=1u m=5
+XSb5 s5 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=5
 XMb0 p1 nu sb0 gnd sg13_hv_nmos w=1u l=1u m=1
 XSb0 sb0 band0 gnd gnd sg13_lv_nmos w=4u l=0.13u m=1
 XMb1 p1 nu sb1 gnd sg13_hv_nmos w=1u l=1u m=2
@@ -111,6 +113,17 @@ XMp3o xr2 p3f vcc vcc sg13_hv_pmos w={70u*k_ring} l=0.7u m=4
 * path has no such pole.
 XRf3 p3 p3f gnd rppd w=1u l=25u
 XCf3 p3f vcc cap_cmim w=60u l=60u
+
+* RING OFFSET SLOPE
+* ring_slope is a share of I_u that leaves the ring path, and the same share of 0.251 Iz (I_u at 27 C) joins it,
+* so the ring current falls against the VCDL's with temperature by ring_slope (I_u - 0.251 Iz), zero at 27 C.
+* 0.251 Iz gets a diode like XMin, so that both copies keep their diodes' length and a width of 1 um or more.
+* Copies made narrow or long instead moved the zero by a quarter of the copied current.
+.param ring_slope=0.17
+XMzc sz zp vcc vcc sg13_hv_pmos w=10.04u l=1u                  ; Iz is 4.0 I_u at 27 C (tt, DC run)
+XMzd sz sz gnd gnd sg13_hv_nmos w=16u l=4u
+XMsz p3 sz gnd gnd sg13_hv_nmos w={ring_slope*16u} l=4u
+XMsu p3 pb vcc vcc sg13_hv_pmos w={ring_slope*20u} l=4u
 
 * AUX PATH
 XMna p4 iin gnd gnd sg13_hv_nmos w=16u l=4u m=5

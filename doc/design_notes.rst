@@ -78,14 +78,33 @@ HBT's V_BE extrapolates to about 1.0 V, so 1.2 V is not available) feeds one lad
 and temperatures, with 0.004 mV/V of vdd sensitivity, and a swing reference of 0.232, 0.300 and 0.402 V at −40, 27
 and 125 °C.
 
-``benches/tail_dac.sp`` (ideal 10 µA reference) gives 100 µA at band 0 and 245 µA at band 15 at vmid, ±15 % over vctrl,
-a trim step of 0.3175 % and a trim reach of 4.76 % up and 5.08 % down at typical. Two failures remain:
+``benches/tail_dac.sp`` (ideal 10 µA reference) gave 100 µA at band 0 and 245 µA at band 15 at vmid with the first
+band DAC, ±15 % over vctrl, a trim step of 0.3175 % and a trim reach of 4.76 % up and 5.08 % down at typical. Two
+failures remain:
 
 - With the real PTAT reference the vctrl slope falls as 1/T (0.77, 0.60 and 0.44 per volt at −40, 27 and 125 °C), so
   the fine range is only ±11 % at 125 °C against the ±15 % that the budget needs. The cause is a slope set by I_u·R.
   The fix is a V/R current for the vctrl pair and a translinear multiplication by I_u. Listed as ``fine_range_hot``.
 - The top band is 2 % low (245 µA) from the NMOS mirror's V_DS. It is the same in both paths, so the ring ratio is not
   affected.
+
+Band DAC
+~~~~~~~~
+
+The band DAC sums five base units and the band code's binary-weighted units on the PMOS diode XMp1, each unit a
+quarter of the diode XMnu's current, so the line current goes as 5 + band. The first DAC had ten base units of a
+fifth of the diode (10 + band) and spanned 2.5:1. At the fast corner its 2.5 GHz band search ended at band 0 with
+the ring 15 % fast at vmid, so the controller set cal_fail, and the slow corner's 3.0 GHz needed band 12 or 13 of 15
+(review finding K3). The span is now 4:1 with the top current unchanged (25 of the old units) and the bottom at
+6.25 of them. A lower base alone could not do it, because 2.5 GHz at ff and −40 °C needs about 8.4 old units and
+3.0 GHz at ss and 125 °C about 22.5, a ratio of 2.7 before a band is kept spare at each end.
+
+The step is uniform in units, so the controller's half-step thresholds keep their form with the base as a constant
+(``BAND_BASE`` in ``rtl/abitone_sequencer.sv``, ``band_base`` in ``model/plant.hpp``, ``BAND_BASE`` in
+``benches/cell.py``, which the model bench uses). The typed parameter files in ``tests/cases`` keep their design point
+(55.6 ps on the same band) with the unit current rescaled to 5 + band.
+
+BAND_FIGURES_TABLE
 
 
 Ring line noise
@@ -471,7 +490,7 @@ names the run it comes from. The model bench (below) measures the same keys at i
    * - Step
      - Equation
    * - Tail law
-     - I = I_u · (10 + band) · (1 + s(T) · (vctrl − vmid)), with s(T) = s_0 · (T_0/T)^p
+     - I = I_u · (5 + band) · (1 + s(T) · (vctrl − vmid)), with s(T) = s_0 · (T_0/T)^p
    * - Cell delay
      - τ = τ_0 · (I/I_0)^(−a) · (1 + d_T · (T − T_0)) · (1 + d_V · (vcc − vcc_0))
    * - VCDL

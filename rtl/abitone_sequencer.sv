@@ -35,18 +35,19 @@ module abitone_sequencer #(
   // Counts in a window of W clk cycles aim at W*M/8. Every limit is the floor of its real value, so an integer
   // count is above the real limit exactly when it is above the table entry.
   localparam int LW = 12;
+  localparam int BAND_BASE = 5;   // the tail DAC's line current goes as BAND_BASE + band
 
   function automatic logic [16*LW-1:0] band_limits(input int target);
     logic [16*LW-1:0] table_bits;
     for (int code = 0; code < 16; code++)
-      table_bits[code*LW +: LW] = LW'((target * (21 + 2 * code)) / (20 + 2 * code));
+      table_bits[code*LW +: LW] = LW'((target * (2 * BAND_BASE + 1 + 2 * code)) / (2 * BAND_BASE + 2 * code));
     return table_bits;
   endfunction
 
   function automatic logic [16*LW-1:0] band_steps(input int target);
     logic [16*LW-1:0] table_bits;
     for (int code = 0; code < 16; code++)
-      table_bits[code*LW +: LW] = LW'(target / (10 + code));
+      table_bits[code*LW +: LW] = LW'(target / (BAND_BASE + code));
     return table_bits;
   endfunction
 

@@ -16,7 +16,7 @@ from simrun.spice import SimError  # noqa: E402
 
 
 def law_currents(unit, slope, vmid):
-    return {band: {v: unit * (10 + band) * (1 + slope * (v - vmid)) for v in (bench.VLOW, bench.VMID, bench.VHIGH)}
+    return {band: {v: unit * (bench.cell.BAND_BASE + band) * (1 + slope * (v - vmid)) for v in (bench.VLOW, bench.VMID, bench.VHIGH)}
             for band in bench.BANDS}
 
 
@@ -37,7 +37,7 @@ def test_tail_law_referenced_to_measured_vmid():
 
 def test_tail_law_fitted_on_near_bands():
     # the current a unit falls by 0.5 % a band; fitted on bands 5 to 7 the law holds there to 0.5 %
-    line = {band: {v: 10e-6 * (1 - 0.005 * band) * (10 + band) * (1 + 0.6 * (v - 0.6))
+    line = {band: {v: 10e-6 * (1 - 0.005 * band) * (bench.cell.BAND_BASE + band) * (1 + 0.6 * (v - 0.6))
                    for v in (bench.VLOW, bench.VMID, bench.VHIGH)} for band in bench.BANDS}
     unit, _, worst, worst_all = bench.tail_law(line, 0.6, range(5, 8))
     assert unit == pytest.approx(10e-6 * 0.97, rel=2e-3)
@@ -164,8 +164,9 @@ def test_pump_offset_known_answer_and_sign():
 
 
 def test_lock_vctrl_known_answer():
-    # 160 uA at vmid on band 6, 168 uA needed: 5 % more current at 0.6 a volt
-    assert bench.lock_vctrl(10e-6, 0.6, 0.6, 6, 168e-6) == pytest.approx(0.6 + 0.05 / 0.6, rel=1e-9)
+    # 16 units at vmid, 16.8 needed: 5 % more current at 0.6 a volt
+    band = 16 - bench.cell.BAND_BASE
+    assert bench.lock_vctrl(10e-6, 0.6, 0.6, band, 168e-6) == pytest.approx(0.6 + 0.05 / 0.6, rel=1e-9)
 
 
 def test_sweep_table_reads_and_rejects(tmp_path):

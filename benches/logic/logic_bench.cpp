@@ -477,7 +477,7 @@ int main(int argc, char** argv) {
             normal_calibration(name, false);
         }
         band_out_of_range(0.55, "slower than");
-        band_out_of_range(1.9, "faster than");
+        band_out_of_range(2.5, "faster than");   // band 0 runs the typical ring at 0.53 of 3.0 GHz
         trim_out_of_range();
         for (const char* name : {"tt", "slow", "fast"}) {
             trim_half_step(name, true);
