@@ -61,6 +61,7 @@ LOCK_RANGE_BUDGET = 1.5
 # A fitted figure outside these stops the bench. Each is several times wider than the spread over the three corners.
 SANE = {
     "unit_current_ua": (2, 40),
+    "band_base": (2, 12),
     "fine_slope_per_v": (0.2, 1.5),
     "fine_slope_temperature_exponent": (-3, 3),
     "vmid_v": (0.5, 0.7),
@@ -101,15 +102,16 @@ def finite_positive(values, name):
 
 
 def tail_law(line, vmid, bands=BANDS):
-    """I_u and the fine slope s of I = I_u (BAND_BASE + band) (1 + s (vctrl - vmid)), fitted on the given bands, from line
-    currents at every band, with the law's worst error on those bands and on all.
+    """I_u, the base b and the fine slope s of I = I_u (b + band) (1 + s (vctrl - vmid)), fitted on the given bands,
+    from line currents at every band, with the law's worst error on those bands and on all.
 
-    line maps band to {vctrl: current}, with VLOW, VMID and VHIGH at each band.
+    line maps band to {vctrl: current}, with VLOW, VMID and VHIGH at each band. The DAC's base is cell.BAND_BASE by
+    design; the fit gives the effective one, since the current a unit falls as the code grows.
     """
     if sorted(line) != list(BANDS):
         raise MeasureError(f"tail law: bands {sorted(line)}, expected 0 to 15")
     bands = list(bands)
-    if not bands or not set(bands) <= set(BANDS):
+    if len(bands) < 2 or not set(bands) <= set(BANDS):
         raise MeasureError(f"tail law: cannot fit on bands {bands}")
     slopes, at_mid = [], []
     for band in BANDS:
@@ -122,13 +124,16 @@ def tail_law(line, vmid, bands=BANDS):
     at_mid = np.array(at_mid)
     if np.any(np.diff(at_mid) <= 0):
         raise MeasureError("tail law: the line current does not rise with the band code")
-    unit = float(np.exp(np.mean(np.log(at_mid[bands] / (cell.BAND_BASE + np.array(bands))))))
+    unit, offset = np.polyfit(bands, at_mid[bands], 1)
+    base = offset / unit
+    if not (unit > 0 and base > 0):
+        raise MeasureError(f"tail law: step {unit:.4g} and base {base:.4g} from bands {bands}")
     slope = float(np.mean(np.array(slopes)[bands]))
 
     def worst(over):
-        return max(abs(unit * (cell.BAND_BASE + band) * (1 + slope * (v - vmid)) / line[band][v] - 1) * 100
+        return max(abs(unit * (base + band) * (1 + slope * (v - vmid)) / line[band][v] - 1) * 100
                    for band in over for v in (VLOW, VMID, VHIGH))
-    return unit, slope, worst(bands), worst(BANDS)
+    return float(unit), float(base), slope, worst(bands), worst(BANDS)
 
 
 def slope_of(currents):
@@ -209,9 +214,9 @@ def pump_offset(charge, cycles, current):
     return charge / cycles / current
 
 
-def lock_vctrl(unit, slope, vmid, band, current):
+def lock_vctrl(unit, base, slope, vmid, band, current):
     """vctrl where the tail law gives current on a band."""
-    return vmid + (current / (unit * (cell.BAND_BASE + band)) - 1) / slope
+    return vmid + (current / (unit * (base + band)) - 1) / slope
 
 
 def check_sane(values):
@@ -493,11 +498,11 @@ def block_parameters(corner, netlist, work):
     home = (band_3g0, VMID)
 
     # TAIL LAW
-    # The band current per unit falls by up to 8 % from band 0 to band 15, so the law is fitted on the bands of both
+    # The band current per unit falls by up to 11 % from band 0 to band 15, so the law is fitted on the bands of both
     # lock points and one either side, where the band search makes its close decisions. Its farther bits test bands
     # whose ring is several band steps from the target.
     near = range(max(min(band_3g0, band_2g5) - 1, 0), min(max(band_3g0, band_2g5) + 1, 15) + 1)
-    unit, slope, law_error, law_error_all = tail_law(line, vmid, near)
+    unit, base, slope, law_error, law_error_all = tail_law(line, vmid, near)
     show("tail_law_error_pct", law_error)
     show("tail_law_error_all_pct", law_error_all)
     if law_error > LAW_ERROR_LIMIT:
@@ -505,6 +510,8 @@ def block_parameters(corner, netlist, work):
                        f"over {LAW_ERROR_LIMIT} %")
     keep("unit_current_ua", unit * 1e6, f"codes deck: VCDL line's probe unit at bands {near[0]} to {near[-1]} and "
                                         f"vmid, DC sweep")
+    keep("band_base", base, f"codes deck: the same fit, the DAC's {cell.BAND_BASE} base units and the fall of the "
+                            f"current a unit with the code")
     keep("fine_slope_per_v", slope, f"codes deck: mean over bands {near[0]} to {near[-1]} of the line current's slope "
                                     f"about vctrl 0.6 V")
     runs = [TrimmedRun(b, v, corner.temp, cell.MAP_STOP) for b, v in chosen if (b, v) != home]
@@ -558,7 +565,7 @@ def block_parameters(corner, netlist, work):
     keep("delay_vcc_pct_per_v", 0.0, "not measured: no bench moves vcc yet, so the model holds the delay on vcc")
 
     # PUMP
-    v_lock = lock_vctrl(unit, slope, vmid, band_3g0, current_3g0)
+    v_lock = lock_vctrl(unit, base, slope, vmid, band_3g0, current_3g0)
     if not VLOW <= v_lock <= VHIGH:
         raise SimError(f"the fitted laws put 55.6 ps at {v_lock:.3f} V on band {band_3g0}, outside the fine range")
     current, mismatch = pump_figures(pump_sweep, pump_currents, v_lock)

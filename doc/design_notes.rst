@@ -104,7 +104,101 @@ The step is uniform in units, so the controller's half-step thresholds keep thei
 ``benches/cell.py``, which the model bench uses). The typed parameter files in ``tests/cases`` keep their design point
 (55.6 ps on the same band) with the unit current rescaled to 5 + band.
 
-BAND_FIGURES_TABLE
+Free-running ring at vmid and trim 16 against band, at each corner's own temperature, and the band figures (cell
+bench with ``ring_slope`` 0.17, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring at bands 0, 1, 2
+     - Ring at bands 13, 14, 15
+     - Band for 2.5 GHz, 3.0 GHz
+     - band_overlap_pct
+   * - Typical, 27 °C
+     - 1.49, 1.71, 1.91 GHz
+     - 3.90, 4.06, 4.23 GHz
+     - 5 (2.49 GHz), 8 (3.04 GHz)
+     - 46.5
+   * - Slow, 125 °C
+     - 1.17, 1.33, 1.48 GHz
+     - 2.95, 3.07, 3.19 GHz
+     - 9 (2.45 GHz), 13 (2.95 GHz)
+     - 48.5
+   * - Fast, −40 °C
+     - 2.00, 2.29, 2.57 GHz
+     - 5.32, 5.56, 5.79 GHz
+     - 2 (2.57 GHz), 4 (3.11 GHz)
+     - 45.9
+
+The fast corner's 2.5 GHz now lies between bands 1 and 2 with band 0 below, and the slow corner's 3.0 GHz between
+bands 13 and 14 with band 15 above. The smallest overlap is between bands 0 and 1, where the step is 20 % of the
+current. The VCDL at the slow corner does not follow the ring above band 13 (55.6, 54.1 and 53.1 ps at bands 13 to
+15), which is the load headroom of ``replica_range``, not the DAC.
+
+Ring offset slope
+~~~~~~~~~~~~~~~~~
+
+At fixed codes and with vctrl at lock the ring/VCDL ratio falls with temperature at every corner, by 0.93 % (typical),
+1.06 % (slow) and 1.22 % (fast) from −40 to 125 °C with the top cell's ring loads (cell bench runs of branch
+h2-range without the slope, schematic, ``selft=0``). The jitter budget and the 1.5 % lock range leave 0.5 %
+(review findings K5 and Q2).
+
+The section RING OFFSET SLOPE of ``tail_dac`` takes ``ring_slope`` · I_u out of the ring path's diode XMp3 and puts
+``ring_slope`` · 0.251 Iz into it. Iz is the DAC's own current from the bandgap ladder, 42.7, 40.3 and 34.6 µA at
+−40, 27 and 125 °C against I_u of 7.9, 10.1 and 13.3 µA (DC run at typical), so the ring path gains
+``ring_slope`` · 7.5 µA from −40 to 125 °C on about 100 µA, falling with temperature, and nothing at 27 °C. The
+current does not scale with the band, so its share is larger on the low bands of the fast corner, where the drift
+is largest. Nothing of it reaches the VCDL path.
+
+- Copies of I_u and Iz sized straight from their diodes (a 0.5 µm wide NMOS, then a 10 µm long one) moved the
+  zero by about a quarter of the copied current, so at ``ring_slope`` 0.25 the ring at 27 °C ran 0.56 % slow and the
+  slope came out twice the design. A PMOS copy of Iz now feeds a diode like XMin, and both slope devices keep their
+  diodes' 4 µm length with a width of ``ring_slope`` · 16 and 20 µm. A DC run puts the two at 3.09 and 3.06 µA at 27 °C
+  for ``ring_slope`` 0.3.
+
+Signed drift, (ratio at 125 °C − ratio at −40 °C) / ratio at 27 °C, from cell bench runs (schematic, ``python3
+benches/cell.py`` on branch h2-range with the slope set in a copy of the netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Typical
+     - Slow
+     - Fast
+   * - ``ring_slope`` 0, ``selft=0``
+     - −0.93 %
+     - −1.06 %
+     - −1.22 %
+   * - ``ring_slope`` 0.3, ``selft=0``
+     - +0.85 %
+     - +0.42 %
+     - +0.90 %
+   * - drift per unit of ``ring_slope``
+     - +5.9 %
+     - +4.9 %
+     - +7.1 %
+   * - ratio at 27 °C per unit of ``ring_slope``
+     - −0.09 %
+     - −0.32 %
+     - +0.22 %
+   * - ``ring_slope`` 0.3, cells and ring loads at ``selft=1``
+     - +1.04 %
+     - +0.63 %
+     - +1.03 %
+
+Self-heating (``--self-heating``, which keeps ``selft=1`` in the delay cells, tap dummies, output buffer and divider)
+converged at every corner and adds +0.20, +0.21 and +0.13 % to the signed drift. The chain is static, so one device
+of each pair carries the whole tail from the operating point on, while a clocked VCDL toggles it every nanosecond.
+We take half the measured shift as the clocked VCDL's and the whole as its bound. The slope is set at the middle of
+the corners' drifts with half the shift, ``ring_slope`` = 0.17, which by the runs above leaves a spread of at most
+0.22 % with ``selft=0``, 0.17 % with half the shift and 0.27 % with the whole (linear between the runs).
+
+With ``ring_slope`` 0.17 in the block the cell bench reads a ratio_drift_pct of 0.095 % (typical), 0.246 % (slow)
+and 0.155 % (fast), within 0.02 % of the interpolation (``signoff sim`` of the cell bench at each corner, branch
+h2-range). The trim codes barely move, since the slope adds under 0.06 % to the ratio at 27 °C at any corner. The
+lead retunes ``ring_slope`` on the merged blocks from the per-unit figures above.
 
 
 Ring line noise
@@ -1235,28 +1329,31 @@ Cell bench
 
 ``benches/cell.py`` measures the delay cell through the real ``ptat_bias``, ``tail_dac`` and ``replica_bias`` at
 every band code and over vctrl 0.35 to 0.85 V, at the corner it is given. The VCDL line carries the 43 tail units and
-82 load gates of the top cell that are not in the bench, the aux line its 35 units, and the ring line exactly the
-ring's three cells and its replica. The VCDL is a chain of five cells fed from a 50 Ω source with 50 ps edges, and
-the ring is ``blocks/ring.sp`` with injection off. Every output carries the next cell, a ``tap_dummy`` and 5 fF per
-side, and the delay is read over cells 3 and 4.
+82 load gates of the top cell that are not in the bench, and the ring line exactly the ring's three cells and its
+replica. The VCDL is a chain of five cells fed from a 50 Ω source with 50 ps edges, and every chain output carries
+the next cell, a ``tap_dummy`` and 5 fF per side. The delay is read over cells 3 and 4. The ring is
+``blocks/ring.sp`` with injection off, loaded as in the top cell: the output buffer on node 0 into 200 fF a side,
+the CML divider on node 1 (its outputs on 5 and 6 fF for the level shifter's input, unequal so that it starts) and
+a ``tap_dummy`` on node 2. The buffer and divider are the aux line's 35 units in the transient decks, and the DC
+deck puts 35 units there instead.
 
 The bench runs at a fixed count, in five decks:
 
 - one operating point at band 8 and vmid, whose node voltages seed node sets for every later deck;
 - a DC sweep of vctrl at each of the 16 bands through the bias and DAC, which gives the VCDL line current (a probe
   unit with its collector at 0.8 V) and the ring line voltage at all 48 codes;
-- eight transient runs at the codes whose line currents lie nearest to equal ratios over the corner's range, which
-  map cell delay against line current and ring period against ring line voltage (quadratic in log-log through the
-  three nearest points);
-- at the corner's own temperature the codes, and at −40, 27 and 125 °C two chain runs each at the band that holds
-  55.6 ps at 27 °C, which give the vctrl at lock for each temperature;
+- eight 5 ns transient runs at the codes whose line currents lie nearest to equal ratios over the corner's range,
+  which map cell delay against line current and ring period against ring line voltage (quadratic in log-log
+  through the three nearest points);
+- at the corner's own temperature the codes, and at −40, 27 and 125 °C two 1.2 ns chain runs each at the band that
+  holds 55.6 ps at 27 °C, which give the vctrl at lock for each temperature;
 - three 8 ns runs at those codes and vctrl values, where the ring/VCDL ratio is the ring period over six cell delays
   measured in the same run, and the ring is read from 5 ns on.
 
 The cell delay and the ring period depend on band and vctrl only through the line currents, so the map replaces 48
 transient runs by eight. The bench fails when a map run's line current differs from the DC sweep by more than 0.1 %,
-and when the map misses the direct lock run at the corner's temperature by more than 1 %. The delay figures are
-defined as follows:
+and when the map misses the direct lock run at the corner's temperature by more than 1 %. The figures are defined
+as follows:
 
 - ``band_overlap_pct`` is the delay range shared by two adjacent bands over the larger of their two fine ranges,
   the smallest over the 15 pairs.
@@ -1264,10 +1361,15 @@ defined as follows:
   fine range, in % of that delay.
 - ``fine_range_pct`` is the smaller reach up and down from vmid in cell speed (inverse delay) at the band whose vmid
   delay is nearest 55.6 ps, as the band search rounds. ``fine_range_current_pct`` gives the same in line current.
-- ``vce_max_v`` and ``vbc_forward_max_v`` are the worst over every transient run, on VCDL cell 3 and the three ring
-  stages. The forward V_BC covers the signal pair, both halves of the injection pair and the steering pair.
+- ``ratio_drift_pct`` is the spread of the three lock runs' ratios over the ratio at 27 °C, at trim 16.
+- ``vce_max_v`` and ``vbc_forward_max_v`` are the worst over every transient run, on all eight npn13G2 of VCDL cell 3
+  and of the three ring stages: the signal pair, both halves of the injection pair (bases at vcc), the three
+  steering devices and the tail unit (base on its line). Chain cell 3 counts over the whole run and the ring stages
+  after 1.2 ns. The first rule check left out the tail unit and took the idle injection half's base at the inject
+  node, where the cell now ties it to vcc (review finding K10).
 
-Results at the schematic with the zero-TC fine slope in ``tail_dac`` (``python3 benches/cell.py --corner C``):
+Results at the schematic with ``ring_slope`` 0.17 and the 5 + band DAC (``signoff sim signoff/abitone.toml cell
+--corner C`` on branch h2-range, npn13G2 at ``selft=0``):
 
 .. list-table::
    :header-rows: 1
@@ -1276,97 +1378,111 @@ Results at the schematic with the zero-TC fine slope in ``tail_dac`` (``python3 
      - Typical
      - Slow
      - Fast
-   * - band_overlap_pct (at least 10)
-     - 71.0
-     - 72.1
-     - 70.7
+   * - band_overlap_pct (at least 10), lower band
+     - 46.5, 0
+     - 48.5, 0
+     - 45.9, 0
    * - reach_2g5_pct (at least 0), band
-     - 15.08, 3
-     - 14.30, 9
-     - 5.36, 0
+     - 12.62, 6
+     - 16.41, 10
+     - 13.15, 2
    * - reach_3g0_pct, band
-     - 14.84, 6
-     - 8.50, 12
-     - 15.31, 1
+     - 15.35, 8
+     - 6.27, 14
+     - 15.15, 4
    * - fine_range_pct in speed (at least 15), in current
-     - 15.70, 16.88
-     - 10.74, 17.51
-     - 15.47, 16.39
-   * - Ring/VCDL ratio at 55.6 ps, trim 16
-     - 0.9988
-     - 1.0132
-     - 0.9872
-   * - ratio_drift_pct, −40 to 125 °C
-     - 1.37
-     - 1.17
-     - 2.01
+     - 15.66, 16.92
+     - 6.24, 17.46
+     - 15.47, 16.46
+   * - Band for 55.6 ps at 27 °C
+     - 8
+     - 12
+     - 5
+   * - Ring/VCDL ratio at −40, 27 and 125 °C, trim 16
+     - 1.00588, 1.00533, 1.00629
+     - 1.01901, 1.01894, 1.01651
+     - 0.99105, 0.98952, 0.99049
+   * - ratio_drift_pct (at most 0.5)
+     - 0.095
+     - 0.246
+     - 0.155
    * - vce_max_v (at most 1.4)
      - 1.093
      - 1.094
-     - 1.205
+     - 1.206
    * - vbc_forward_max_v (at most 0.40)
-     - 0.406
-     - 0.509
+     - 0.407
+     - 0.506
      - 0.408
-   * - Ring duty cycle
-     - 50.04 %
-     - 49.99 %
-     - 49.75 %
    * - Simulator CPU
-     - 124 s
-     - 174 s
-     - 107 s
+     - 403 s
+     - 338 s
+     - 288 s
 
-Every figure comes from the schematic with npn13G2 at ``selft=0``. With the first loop's tail DAC the typical corner
-gave 65.7 % overlap, 12.95 % reach at 2.5 GHz and a fine range of 13.9 % in speed, and the slow corner −57 %
-overlap (bands 14 and 15), 9.3 % reach and 5.9 % of fine range.
+The top cell's loads cost the bench about twice its CPU (124, 174 and 107 s with tap dummies and 3.2 ns map runs).
+With tap dummies on every ring node and the first DAC the drift read 1.37, 1.17 and 2.01 %. With the real loads and
+the 5 + band DAC, before the slope, it reads 0.93, 1.06 and 1.22 %, so the two changes are not separated here.
 
-- At the slow corner the VCDL cell speeds up by only 1.5 % from band 14 to band 15 (51.3 ps), against 8.8 % at the
-  bottom. The swing there grows to 0.51 V, because the replica runs out of gate range for the load PMOS at 2.375 V
-  (the cell's own comment puts 0.3 V of headroom at 250 µA). The ring, on 0.65 of the current, keeps its steps.
-  The knee also limits the fine range at band 12, which holds 55.6 ps: vctrl reaches 17.5 % up in current and only
-  10.7 % in cell speed.
-- At the fast corner 66.7 ps needs band 0 near 0.35 V, with 5.4 % of delay to spare, well short of the 20 % of
-  current that the extracted ring may need.
+- At the slow corner the VCDL cell speeds up by only 1.8 % from band 14 to band 15 and the fine range up from band 13
+  is 6.2 % in speed against 17.5 % in current, because the replica runs out of gate range for the load PMOS at
+  2.375 V. The band that holds 55.6 ps is 13 since the band DAC change (12 before, with 10.7 %), at nearly the same
+  current, on the steep side of that knee. The wider load of the delay cell is the fix (``replica_range``).
 - The fine range in speed is smaller than in current at every corner, because the delay falls more slowly than
   1/I at the top of the range.
-- The forward V_BC is the swing of the signal pair. The PTAT swing reference gives 0.402 V at 125 °C, and the runs
-  at 125 °C read 0.404 to 0.408 V at every process corner. The rule needs the swing at 125 °C a little lower.
-- The ring/VCDL ratio falls with temperature at every corner, by 1.2 to 2.0 % from −40 to 125 °C, against the
-  0.15 % that the jitter budget leaves. The bench holds the trim at 16, so the ratio includes the fixed ring offset.
+- The forward V_BC at 125 °C is the swing of the signal pair. The PTAT swing reference gives 0.402 V at 125 °C and
+  the runs read 0.407 to 0.408 V at typical and fast, and 0.506 V at slow on band 15 at 0.85 V, where the replica
+  saturates. At −40 °C the worst junction is the VCDL cell's tail unit, whose base sits on the line and collector on
+  the steering emitters.
 
-Nine failures were met while building the bench:
+Cold, low-supply crossing (review finding K10), run once outside CI at −40 °C and vcc 2.375 V (``signoff sim
+signoff/abitone.toml cell --corner slow --at temp=-40`` and ``--corner tt --at temp=-40 --at vcc=2.375``, and
+``benches/cml_divider.sp`` through ``simrun.spice.prepare_committed`` with the same header, branch h2-range):
 
-1. One transient run per code and vctrl (48 runs at the corner's temperature) took 318 s of CPU at typical. Each
-   operating point took 1650 to 1800 Newton iterations through gmin stepping, about 3 s, whether it started from
-   zero or from the last run. The fix is the DC sweep and the eight-run map.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at −40 °C, vcc 2.375 V
+     - Slow models
+     - Typical models
+   * - Cell bench, worst forward V_BC in the runs at −40 °C
+     - 0.407 V (VCDL tail unit, band 15, 0.85 V)
+     - 0.404 V (VCDL tail unit, band 15, 0.85 V)
+   * - Cell bench, same at band 13 and vmid
+     - 0.349 V
+     - 0.344 V
+   * - Cell bench vce_max_v
+     - 1.097 V
+     - 1.090 V
+   * - Cell bench ratio_drift_pct, fine_range_pct
+     - 0.300, 15.39
+     - 0.079, 15.82
+   * - CML divider bench, dv_vbc_fwd_max_v
+     - 0.211 V
+     - 0.214 V
+
+The tail unit is 7 and 4 mV over the 0.40 V rule at the top code only. The divider bench drives its latch with
+0.3 V of differential sine and a bench bias, not the ring's swing at band 15, so its 0.21 V does not repeat the
+review's DC run of the top cell (0.436 V in the latch), which no bench covers yet.
+
+Failures met while building the bench, kept for a later reader:
+
+1. One transient run per code (48 at the corner's temperature) took 318 s of CPU at typical, each operating point
+   about 3 s of gmin stepping, so the delay and period are mapped against line current instead.
 2. An operating point started from the previous run's end state (``alter`` without ``reset``) ran to NaN. Each run
-   now starts with ``reset``.
-3. A cold operating point failed at some codes (band 9 at 0.35 V at typical) and a node set from band 8 made it
-   converge, while the same node set made band 5 at vmid fail. The bench now reruns only the failed runs through a
-   fixed ladder: node sets with gmin 1e-10, none, then both again at gmin 1e-9.
-4. KLU refuses a node set on a node that only rppd terminals touch (vmid, vlo and vhi here). Those nodes get none.
-5. A probe unit added to the ring line made the start point fail at typical (with the bench's own units still
-   self-heating, see 6), so the ring is mapped on its line voltage.
-6. The bench's own npn13G2 units (line loads and probe) first ran with self-heating, since
-   ``simrun.spice.without_self_heating`` was applied to the block netlist only. The operating point then depended on
-   the netlist's order: moving the replica instances moved the VCDL low level by 3.5 mV and the delay by 1.1 % at
-   the fast corner, at any reltol and gmin. The bench now applies ``selft=0`` to its own units too, and both orders
-   give the same point.
-7. The DC sweep first ran with the replicas, the chain and the ring in the deck and took 89 s at the fast corner. It
-   now runs the bias and DAC with a unit in place of each replica and cell (9 s), and the 0.1 % check against the
-   transient runs holds.
-8. A vctrl step in a transient did not move the VCDL line current within 7 ns, because of the line driver's dominant
-   pole, so vctrl cannot be swept inside one transient.
-9. After its start kick the ring's period settles within 1 ns and then creeps by about 0.12 % until 9 ns (band 8,
-   typical), while the ring's replica follows the oscillating load. Lock runs read it from 5 to 8 ns. At typical and
-   band 5 that reading is 0.04 % (−40 °C) and 0.06 % (125 °C) short of the one from 12 to 16 ns, which moves the
-   drift by 0.02 % (one lock run of 16 ns at each end, first loop's tail DAC). At the fast corner and band 0 the period
-   rings by ±1 % over the first 5 ns.
-
-At typical the ring runs at 3.002 GHz with the cell at 55.6 ps and trim 16. Every ring node here carries a
-``tap_dummy``, as the architecture intends for the output buffer and the divider inputs. In the top cell nodes 0 and
-1 drive the real output buffer and CML divider, so the trim code found by the loop bench is the one that counts.
+   starts with ``reset``.
+3. Cold operating points failed at some codes, and node sets from band 8 helped some and broke others. Only the
+   failed runs are rerun, through a fixed ladder: node sets with gmin 1e-10, none, then both at gmin 1e-9.
+4. KLU refuses a node set on a node that only rppd terminals touch (vmid, vlo and vhi), and with node sets inside the
+   output buffer and divider every transient stopped with "out of memory". Those nodes get none.
+5. The bench's own npn13G2 units first self-heated while the blocks did not, and the operating point then moved
+   with the netlist's order (1.1 % of delay at fast). The bench applies ``selft=0`` to its own units too.
+6. The DC sweep runs the bias and DAC with a unit in place of each replica and cell (9 s against 89 s).
+7. A vctrl step did not move the line current within 7 ns, so vctrl is never swept inside a transient.
+8. The ring's period settles within 1 ns of its kick and then creeps by about 0.1 % until 9 ns, so lock runs read
+   it from 5 to 8 ns. That reading is within 0.06 % of one from 12 to 16 ns (typical, first tail DAC).
+9. With the 5 + band DAC the lowest code is 6.25 old units. At typical the ring at band 0 and 0.35 V made two edges
+   after 1.2 ns of a 3.2 ns map run, and at slow the chain edge left cell 4 at 0.91 ns, after the 0.9 ns chain
+   window. Map runs are now 5 ns and chain runs 1.2 ns, for about 60 s more CPU.
 
 npn13G2 self-heating
 ~~~~~~~~~~~~~~~~~~~~

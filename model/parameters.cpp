@@ -24,6 +24,7 @@ const std::vector<Field>& fields() {
         {"corner_temperature_c", &Parameters::corner_temperature_c, -55, 150},
         {"corner_vcc_v", &Parameters::corner_vcc_v, 1, 4},
         {"unit_current_ua", &Parameters::unit_current_ua, 0.1, 1000},
+        {"band_base", &Parameters::band_base, 0, 100},
         {"fine_slope_per_v", &Parameters::fine_slope_per_v, 0, 10},
         {"fine_slope_temperature_exponent", &Parameters::fine_slope_temperature_exponent, -3, 3},
         {"vmid_v", &Parameters::vmid_v, 0, 2.5},

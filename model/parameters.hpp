@@ -14,6 +14,7 @@ struct Parameters {
 
     // TAIL LAW
     double unit_current_ua = 0;
+    double band_base = 0;                      // line current in units of a band step at band 0
     double fine_slope_per_v = 0;
     double fine_slope_temperature_exponent = 0;
     double vmid_v = 0;

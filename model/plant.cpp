@@ -25,7 +25,7 @@ double Plant::fine_slope_per_v() const {
 
 // I = I_u * (band_base + band) * (1 + s * (vctrl - vmid))
 double Plant::tail_current_ua(int band_code, double v) const {
-    return parameters.unit_current_ua * (band_base + band_code) * (1 + fine_slope_per_v() * (v - parameters.vmid_v));
+    return parameters.unit_current_ua * (parameters.band_base + band_code) * (1 + fine_slope_per_v() * (v - parameters.vmid_v));
 }
 
 // (1 + d_T * (T - T0)) * (1 + d_V * (vcc - vcc0)) * fault scale

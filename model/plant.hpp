@@ -8,8 +8,6 @@
 
 namespace abitone {
 
-constexpr int band_base = 5;                  // the tail DAC's line current goes as band_base + band
-
 // The analog half: tail DAC, VCDL with pump and filter, and the injection-locked ring. Phases are in output cycles,
 // times in seconds, currents in uA.
 class Plant {

@@ -15,43 +15,56 @@ from measure import MeasureError  # noqa: E402
 from simrun.spice import SimError  # noqa: E402
 
 
-def law_currents(unit, slope, vmid):
-    return {band: {v: unit * (bench.cell.BAND_BASE + band) * (1 + slope * (v - vmid)) for v in (bench.VLOW, bench.VMID, bench.VHIGH)}
+def law_currents(unit, slope, vmid, base=5):
+    return {band: {v: unit * (base + band) * (1 + slope * (v - vmid)) for v in (bench.VLOW, bench.VMID, bench.VHIGH)}
             for band in bench.BANDS}
 
 
 # TAIL LAW
 
 def test_tail_law_known_answer():
-    unit, slope, worst, worst_all = bench.tail_law(law_currents(10e-6, 0.6, 0.6), 0.6)
+    unit, base, slope, worst, worst_all = bench.tail_law(law_currents(10e-6, 0.6, 0.6), 0.6)
     assert unit == pytest.approx(10e-6, rel=1e-9)
+    assert base == pytest.approx(5, rel=1e-9)
     assert slope == pytest.approx(0.6, rel=1e-9)
     assert max(worst, worst_all) < 1e-9
 
 
+def test_tail_law_fits_the_base():
+    for base in (3.0, 10.0):
+        unit, fitted, _, worst, _ = bench.tail_law(law_currents(8e-6, 0.6, 0.6, base), 0.6, range(2, 6))
+        assert unit == pytest.approx(8e-6, rel=1e-9)
+        assert fitted == pytest.approx(base, rel=1e-9)
+        assert worst < 1e-9
+
+
 def test_tail_law_referenced_to_measured_vmid():
-    unit, slope, _, _ = bench.tail_law(law_currents(12e-6, 0.7, 0.61), 0.61)
+    unit, _, slope, _, _ = bench.tail_law(law_currents(12e-6, 0.7, 0.61), 0.61)
     assert unit == pytest.approx(12e-6, rel=1e-3)
     assert slope == pytest.approx(0.7, rel=1e-2)
 
 
 def test_tail_law_fitted_on_near_bands():
-    # the current a unit falls by 0.5 % a band; fitted on bands 5 to 7 the law holds there to 0.5 %
-    line = {band: {v: 10e-6 * (1 - 0.005 * band) * (bench.cell.BAND_BASE + band) * (1 + 0.6 * (v - 0.6))
+    # the current a unit falls by 1 % a band; fitted on bands 5 to 7 the law holds there to 0.1 %
+    line = {band: {v: 10e-6 * (1 - 0.01 * band) * (5 + band) * (1 + 0.6 * (v - 0.6))
                    for v in (bench.VLOW, bench.VMID, bench.VHIGH)} for band in bench.BANDS}
-    unit, _, worst, worst_all = bench.tail_law(line, 0.6, range(5, 8))
-    assert unit == pytest.approx(10e-6 * 0.97, rel=2e-3)
-    assert worst < 0.6
-    assert 3.5 < worst_all < 5.0
+    unit, base, _, worst, worst_all = bench.tail_law(line, 0.6, range(5, 8))
+    # I = 10 uA (5 + 0.95 band - 0.01 band^2): the secant over bands 5 to 7 and the line through their mean
+    assert unit == pytest.approx(10e-6 * 0.83, rel=1e-9)
+    assert base == pytest.approx((5 + 0.95 * 6 - 0.01 * 110 / 3) / 0.83 - 6, rel=1e-9)
+    assert worst < 0.1
+    assert 5.0 < worst_all < 9.0
     with pytest.raises(MeasureError):
         bench.tail_law(line, 0.6, [16])
+    with pytest.raises(MeasureError):
+        bench.tail_law(line, 0.6, [6])
 
 
 def test_tail_law_reports_a_low_band():
     line = law_currents(10e-6, 0.6, 0.6)
     for v in line[15]:
         line[15][v] *= 0.97
-    _, _, worst, _ = bench.tail_law(line, 0.6)
+    _, _, _, worst, _ = bench.tail_law(line, 0.6)
     assert 2.0 < worst < 4.0
 
 
@@ -164,9 +177,9 @@ def test_pump_offset_known_answer_and_sign():
 
 
 def test_lock_vctrl_known_answer():
-    # 16 units at vmid, 16.8 needed: 5 % more current at 0.6 a volt
-    band = 16 - bench.cell.BAND_BASE
-    assert bench.lock_vctrl(10e-6, 0.6, 0.6, band, 168e-6) == pytest.approx(0.6 + 0.05 / 0.6, rel=1e-9)
+    # 16 units at vmid on band 11, 16.8 needed: 5 % more current at 0.6 a volt
+    assert bench.lock_vctrl(10e-6, 5, 0.6, 0.6, 11, 168e-6) == pytest.approx(0.6 + 0.05 / 0.6, rel=1e-9)
+    assert bench.lock_vctrl(10e-6, 6, 0.6, 0.6, 10, 168e-6) == pytest.approx(0.6 + 0.05 / 0.6, rel=1e-9)
 
 
 def test_sweep_table_reads_and_rejects(tmp_path):
@@ -215,7 +228,7 @@ def typed_values():
 
 def test_model_keys_match_the_typed_file():
     keys = bench.model_keys()
-    assert len(keys) == len(set(keys)) == 28
+    assert len(keys) == len(set(keys)) == 29
     assert sorted(keys) == sorted(typed_values())
 
 
