@@ -100,9 +100,13 @@ the ring 15 % fast at vmid, so the controller set cal_fail, and the slow corner'
 3.0 GHz at ss and 125 °C about 22.5, a ratio of 2.7 before a band is kept spare at each end.
 
 The step is uniform in units, so the controller's half-step thresholds keep their form with the base as a constant
-(``BAND_BASE`` in ``rtl/abitone_sequencer.sv``, ``band_base`` in ``model/plant.hpp``, ``BAND_BASE`` in
-``benches/cell.py``, which the model bench uses). The typed parameter files in ``tests/cases`` keep their design point
-(55.6 ps on the same band) with the unit current rescaled to 5 + band.
+(``BAND_BASE`` = 5 in ``rtl/abitone_sequencer.sv`` and ``benches/cell.py``). The current a unit falls by 11 % from
+band 0 to band 15 (fast corner, DC sweep of the model bench), because the units' drains follow the PMOS diode, so
+a law with the design base missed the DC sweep by 2.16 % on the fast corner's lock bands and stopped the model
+bench. The model now takes the base as a parameter (``band_base``), which the model bench fits with the unit current
+on the lock bands. The typed parameter files in ``tests/cases`` keep their design point (55.6 ps on the same band)
+with ``band_base`` = 5 and the unit current rescaled. The logic bench's band-range case now scales the ring by 2.5
+instead of 1.9, because band 0 runs the typical ring at 0.53 of 3.0 GHz.
 
 Free-running ring at vmid and trim 16 against band, at each corner's own temperature, and the band figures (cell
 bench with ``ring_slope`` 0.17, schematic):
@@ -136,6 +140,33 @@ bands 13 and 14 with band 15 above. The smallest overlap is between bands 0 and 
 current. The VCDL at the slow corner does not follow the ring above band 13 (55.6, 54.1 and 53.1 ps at bands 13 to
 15), which is the load headroom of ``replica_range``, not the DAC.
 
+The model bench (``signoff sim signoff/abitone.toml model --corner C``, branch h2-range, ``ring_slope`` 0.17) gives
+lock_2g5 = 1 at every corner, where the fast corner's search ended at band 0 with cal_fail before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - 2.5 GHz calibration: band, trim
+     - 5, 10
+     - 10, 15
+     - 2, 6
+   * - 3.0 GHz cold start: band, trim, vctrl
+     - 8, 18, 0.569 V
+     - 13, 20, 0.609 V
+     - 4, 13, 0.552 V
+   * - Fitted band_base, step, law error on the lock bands
+     - 5.89, 11.31 µA, 0.32 %
+     - 6.27, 11.96 µA, 0.38 %
+     - 5.68, 11.57 µA, 0.52 %
+   * - ramp_locked (stretch)
+     - 1
+     - 1
+     - 0
+
 Ring offset slope
 ~~~~~~~~~~~~~~~~~
 
@@ -152,7 +183,7 @@ current does not scale with the band, so its share is larger on the low bands of
 is largest. Nothing of it reaches the VCDL path.
 
 - Copies of I_u and Iz sized straight from their diodes (a 0.5 µm wide NMOS, then a 10 µm long one) moved the
-  zero by about a quarter of the copied current, so at ``ring_slope`` 0.25 the ring at 27 °C ran 0.56 % slow and the
+  zero by about a quarter of the copied current, so at ``ring_slope`` 0.25 the ring at 27 °C ran 0.56 % fast and the
   slope came out twice the design. A PMOS copy of Iz now feeds a diode like XMin, and both slope devices keep their
   diodes' 4 µm length with a width of ``ring_slope`` · 16 and 20 µm. A DC run puts the two at 3.09 and 3.06 µA at 27 °C
   for ``ring_slope`` 0.3.
@@ -197,8 +228,8 @@ the corners' drifts with half the shift, ``ring_slope`` = 0.17, which by the run
 
 With ``ring_slope`` 0.17 in the block the cell bench reads a ratio_drift_pct of 0.095 % (typical), 0.246 % (slow)
 and 0.155 % (fast), within 0.02 % of the interpolation (``signoff sim`` of the cell bench at each corner, branch
-h2-range). The trim codes barely move, since the slope adds under 0.06 % to the ratio at 27 °C at any corner. The
-lead retunes ``ring_slope`` on the merged blocks from the per-unit figures above.
+h2-range). The trim codes barely move, since the slope changes the ratio at 27 °C by under 0.06 % at any corner.
+When the delay cell or the DAC's paths change, ``ring_slope`` is set again from the per-unit figures above.
 
 
 Ring line noise
@@ -584,7 +615,7 @@ names the run it comes from. The model bench (below) measures the same keys at i
    * - Step
      - Equation
    * - Tail law
-     - I = I_u · (5 + band) · (1 + s(T) · (vctrl − vmid)), with s(T) = s_0 · (T_0/T)^p
+     - I = I_u · (b + band) · (1 + s(T) · (vctrl − vmid)), with s(T) = s_0 · (T_0/T)^p and b = ``band_base``
    * - Cell delay
      - τ = τ_0 · (I/I_0)^(−a) · (1 + d_T · (T − T_0)) · (1 + d_V · (vcc − vcc_0))
    * - VCDL
@@ -765,7 +796,9 @@ The fits are plain:
 
 - The tail law is fitted on the bands of both lock points and one band either side. The current per unit falls by up
   to 8 % from band 0 to band 15 (fast corner), so a fit over all 16 bands missed the lock bands by up to 4.6 %, which
-  moves the ring by nearly the whole trim range. On the near bands the law holds within 1.4, 1.5 and 0.9 % (typical, slow,
+  moves the ring by nearly the whole trim range. Since the band DAC went to 5 + band steps the fit gives the base (``band_base``) as
+  well as the unit current, because the fall reaches 11 % and a fixed base missed the fast corner's lock bands by
+  2.16 %. On the near bands the law holds within 1.4, 1.5 and 0.9 % (typical, slow,
   fast). The farther bits of the band search test bands whose ring is several band steps from the target.
 - Delay and ring frequency are power laws of the VCDL line current over 45 to 80 ps and 2.2 to 3.5 GHz. They miss
   their runs by at most 0.7 %.
@@ -1516,8 +1549,9 @@ the NaN of the loop's decks is not met in this deck. The figures are an upper bo
 one device of each pair carries the whole tail from the operating point on, while in the VCDL it toggles every
 nanosecond against a thermal time constant of about 5 ns (rth·cth of an Nx = 1 device), so its temperature sits
 near the average. The ring toggles in both cases. The trim absorbs a fixed shift of 0.4 %, but its change with
-temperature adds to the drift, so the drift row must be checked with self-heating on a clocked VCDL before it is
-closed.
+temperature adds to the drift. The cell bench's ``--self-heating`` option keeps ``selft=1`` in the delay cells, tap
+dummies and ring loads, and its runs (Ring offset slope) bound the drift with self-heating from above, on the static
+chain.
 
 Split loop bench
 ----------------
