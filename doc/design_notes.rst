@@ -228,7 +228,8 @@ the corners' drifts with half the shift, ``ring_slope`` = 0.17, which by the run
 
 With ``ring_slope`` 0.17 in the block the cell bench reads a ratio_drift_pct of 0.095 % (typical), 0.246 % (slow)
 and 0.155 % (fast), within 0.02 % of the interpolation (``signoff sim`` of the cell bench at each corner, branch
-h2-range). The trim codes barely move, since the slope changes the ratio at 27 °C by under 0.06 % at any corner.
+h2-range), and with ``--self-heating`` 0.248, 0.125 and 0.180 %. At −40 °C and vcc 2.375 V it reads 0.300 % (slow
+models) and 0.079 % (typical models). The trim codes barely move, since the slope changes the ratio at 27 °C by under 0.06 % at any corner.
 When the delay cell or the DAC's paths change, ``ring_slope`` is set again from the per-unit figures above.
 
 
@@ -759,9 +760,9 @@ Model bench
 ``benches/model_bench.py`` measures the blocks at its corner, writes the model's parameter file itself and runs the
 model on it. Each line of the file carries a comment naming the deck that gave it. The typed files in ``tests/cases``
 stay for the model's own tests and the logic bench. Every deck runs npn13G2 with ``selft=0`` and takes the cell
-bench's circuit (bias, tail DAC with its line loads, both replicas, a five-cell chain and the ring with a tap dummy on
-every node), its operating-point ladder and its run measurements, so the two benches read delay and period the same
-way.
+bench's circuit (bias, tail DAC with its line loads, both replicas, a five-cell chain and the ring loaded as in the
+top cell), its operating-point ladder and its run measurements, so the two benches read delay and period the same
+way. The ring carried a tap dummy on every node until branch h2-range, which the figures below predate.
 
 .. list-table::
    :header-rows: 1
