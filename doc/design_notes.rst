@@ -136,7 +136,10 @@ bench with ``ring_slope`` 0.17, schematic):
      - 45.9
 
 The fast corner's 2.5 GHz now lies between bands 1 and 2 with band 0 below, and the slow corner's 3.0 GHz between
-bands 13 and 14 with band 15 above. The smallest overlap is between bands 0 and 1, where the step is 20 % of the
+bands 13 and 14 with band 15 above. Band 0 carries 0.62 of the first DAC's band 0 current, so the vctrl step bench's
+line current at band 0 now takes 7.24 ns to 63 % at typical against 6.2 ns (5.15 ns at band 12), and the DAC bench's
+fine range rows read 16.5, 16.1 and 17.8 % at 27, −40 and 125 °C (``signoff sim`` of the dac and vctrl_step benches
+at typical, branch h2-range). The smallest overlap is between bands 0 and 1, where the step is 20 % of the
 current. The VCDL at the slow corner does not follow the ring above band 13 (55.6, 54.1 and 53.1 ps at bands 13 to
 15), which is the load headroom of ``replica_range``, not the DAC.
 
@@ -1453,9 +1456,12 @@ Results at the schematic with ``ring_slope`` 0.17 and the 5 + band DAC (``signof
      - 338 s
      - 288 s
 
-The top cell's loads cost the bench about twice its CPU (124, 174 and 107 s with tap dummies and 3.2 ns map runs).
-With tap dummies on every ring node and the first DAC the drift read 1.37, 1.17 and 2.01 %. With the real loads and
-the 5 + band DAC, before the slope, it reads 0.93, 1.06 and 1.22 %, so the two changes are not separated here.
+Tap dummies on every ring node overstated the drift at lock rather than hiding it. The same bench with tap
+dummies, on the 5 + band DAC and without the slope, reads 1.49 % at typical (ratio 1.00663, 0.99871 and 0.99179 at
+−40, 27 and 125 °C) against 0.93 % with the top cell's loads (1.01080, 1.00507 and 1.00147), and the ring runs 0.64 %
+slower at 27 °C with the real loads (development runs of ``benches/cell.py`` at typical, branch h2-range). Review
+finding K9's 0.7 % more came from runs at vmid rather than at the vctrl of lock. The real loads cost the bench 70 %
+more CPU (364 against 215 s at typical with the same run lengths).
 
 - At the slow corner the VCDL cell speeds up by only 1.8 % from band 14 to band 15 and the fine range up from band 13
   is 6.2 % in speed against 17.5 % in current, because the replica runs out of gate range for the load PMOS at
