@@ -1460,7 +1460,7 @@ Tap dummies on every ring node overstated the drift at lock rather than hiding i
 dummies, on the 5 + band DAC and without the slope, reads 1.49 % at typical (ratio 1.00663, 0.99871 and 0.99179 at
 −40, 27 and 125 °C) against 0.93 % with the top cell's loads (1.01080, 1.00507 and 1.00147), and the ring runs 0.64 %
 slower at 27 °C with the real loads (development runs of ``benches/cell.py`` at typical, branch h2-range). Review
-finding K9's 0.7 % more came from runs at vmid rather than at the vctrl of lock. The real loads cost the bench 70 %
+finding K9's 0.7 % more was the ring period alone at vmid, not the ratio at lock. The real loads cost the bench 70 %
 more CPU (364 against 215 s at typical with the same run lengths).
 
 - At the slow corner the VCDL cell speeds up by only 1.8 % from band 14 to band 15 and the fine range up from band 13
