@@ -256,7 +256,7 @@ synchroniser and one of output register.
      - 16.6 µs
 
 - The band search starts at code 8 with the trim at 16. A count above the target by more than half the relative
-  step of the code under test, 1/(2·(10 + code)), clears the bit, so the search rounds to the nearest band.
+  step of the code under test, 1/(2·(5 + code)), clears the bit, so the search rounds to the nearest band.
 - The trim search starts at code 16 with the DLL closed. Its threshold is half a nominal trim step (0.30 % of ring
   frequency) above the target. The correction window then moves the code by its signed error, rounded to whole
   nominal steps, because a wrong early bit cannot be undone by the later ones.
