@@ -1032,8 +1032,9 @@ reset, with both clocks running, with mon stopped and with clk stopped.
   the search that is not kept in the project, and neither lowered the worst case, so the RTL follows the plan. The case stays in the bench as a listed miss (``abitone:spec:logic_bench``). The 0.4 % row of the
   specification is met with room in every case.
 - The fault ``tests/faults/truncating_band_search.patch`` drops the half-step term of the band limits, so the band
-  search truncates. On a copy the logic bench then misses the normal calibration at typical and 2.5 GHz (band 2
-  against the nearest 3) and the half-step cases, and the row ``logic_calibration`` fails.
+  search truncates. On a copy the logic bench then misses the normal calibration at typical and 2.5 GHz (band 3
+  against the nearest 4 with the 5 + band DAC) and at fast and 3.0 GHz (band 2 against 3), and the half-step cases,
+  and the row ``logic_calibration`` fails (branch h2-range, patch rebased on ``BAND_BASE``).
 
 Injection pattern
 -----------------
