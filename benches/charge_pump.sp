@@ -147,5 +147,9 @@ let drift_mv = (held_level-preset_level)*1000
 echo "preset_vctrl_v = $&preset_level"
 echo "preset_error_mv = $&preset_error_mv"
 echo "release_drift_mv = $&drift_mv"
+
+* SIMULATOR CPU
+* ngspice reports wall-clock analysis time only, so a script reads this process's own CPU from /proc.
+shell python3 $ROOT/simrun/ngspice_cpu.py
 .endc
 .end

@@ -25,6 +25,10 @@ STEP = split.max_step(50)
 WINDOW_CYCLES = 10
 LOCK_TOLERANCE = 2e-12       # VCDL against T_ref at the tuning vctrl
 LOCK_STEPS = 4
+LOCK_MARGIN = 0.1e-12        # the deck's own test of the tolerance, against ngspice's interpolation
+# The first edge of a VCDL up to 34 % slow ends by 3.3 ns. A ring run needs 12 ns, measured over its second half.
+VCDL_TIME = 3.3e-9
+RING_TIME = 12e-9
 # After six cycles of pull-in the injected phase still moved by 3 ps over the window at the slow corner.
 SETTLE_LOCKED = 12           # reference cycles for the injection to pull the ring in before the window
 DLL_RELEASE = split.DLL_RELEASE
@@ -42,7 +46,26 @@ def reference_lines(corner, delay):
             "Rrefn refsn ref_n 50"]
 
 
-def tune_body(corner, band, trim, vctrl, tstop, data, options, bias):
+def lock_lines(tstop, extend):
+    """A run that ends at tstop, and goes on to extend when its first VCDL edge lies within LOCK_TOLERANCE."""
+    if extend is None:
+        return [f"tran 1p {tstop} 0 {STEP}"]
+    return [f"stop when time > {tstop}",
+            f"tran 1p {extend} 0 {STEP}",
+            "let lock_d0x = v(d0_p)-v(d0_n)",
+            "let lock_c36x = v(c36_p)-v(c36_n)",
+            "meas tran lock_d0 when lock_d0x=0 rise=1",
+            f"let lock_late = lock_d0 + {T_REF / 2}",
+            "meas tran lock_c36 when lock_c36x=0 rise=1 td=$&lock_late",
+            f"let lock_error = lock_c36 - lock_d0 - {T_REF}",
+            # a little wider than the bench's own test, so that a run the bench takes as locked has its ring
+            f"if abs(lock_error) < {LOCK_TOLERANCE + LOCK_MARGIN}",
+            "delete all",
+            "resume",
+            "end"]
+
+
+def tune_body(corner, band, trim, vctrl, tstop, data, options, bias, extend=None):
     """Bias, DAC, VCDL and ring with injection off and vctrl from the bench, the PTAT core held as in the loop run."""
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}", f"Vvc vctrl 0 {vctrl}"]
     lines += ["* REFERENCE"] + reference_lines(corner, 0.5e-9)
@@ -71,19 +94,25 @@ def tune_body(corner, band, trim, vctrl, tstop, data, options, bias):
               f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(d0_p) v(d0_n) v(c30_p) v(c30_n) v(c36_p) v(c36_n) v(n0_p) v(n0_n)",
-              f"tran 1p {tstop} 0 {STEP}",
+              *lock_lines(tstop, extend),
               f"wrdata {data} v(d0_p)-v(d0_n) v(c30_p)-v(c30_n) v(c36_p)-v(c36_n) v(n0_p)-v(n0_n)",
               ".endc"]
     return "\n".join(lines)
 
 
-def tune_run(corner, netlist, folder, band, trim, vctrl, tstop, bias):
+# At the slow corner KLU misses the operating point of most tuning decks after about 45 s, and the sparse solver then
+# reaches it, so each tuning run starts with the setting that reached the last operating point.
+tune_setting = []
+
+
+def tune_run(corner, netlist, folder, band, trim, vctrl, tstop, bias, extend=None):
+    """VCDL delay of the first edge to taps 36 and 30, the ring over the second half of the run, and the run's end."""
     data = "tune.txt"
     # The split bench's ladder, so the tuning runs solve exactly the loop run's circuit. A 1e8 shunt on every node,
     # the models' inner nodes included, loads the 10 uA bias mirrors and ran the fast corner's ring 1.0 % fast.
     split.attempt(folder, lambda options: prepare(
-        folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data, options, bias),
-        netlist, levels=TUNE_LEVELS, stdcells=True))
+        folder, "Abitone tuning run", corner, tune_body(corner, band, trim, vctrl, tstop, data, options, bias, extend),
+        netlist, levels=TUNE_LEVELS, stdcells=True), first=tune_setting)
     table = measure.read_wrdata(Path(folder) / data)
     t = table["time"]
     names = list(table)
@@ -100,19 +129,20 @@ def tune_run(corner, netlist, folder, band, trim, vctrl, tstop, bias):
     delay = late[0] - start
     late30 = c30[c30 > start + T_REF / 4]
     delay30 = late30[0] - start if len(late30) else float("nan")
-    steady = ring[ring > tstop / 2]
+    end = float(t[-1])
+    steady = ring[ring > end / 2]
     freq = (len(steady) - 1) / (steady[-1] - steady[0]) if len(steady) > 4 else float("nan")
-    return delay, delay30, freq
+    return delay, delay30, freq, end
 
 
 def choose_codes(corner, netlist, work, log, bias):
     """Band from the VCDL delay law fitted at mid band, then vctrl at lock and the trim from the ring's slope."""
     # the delay goes as 1/(10 + band) at vmid, so one run at mid band predicts the band nearest to T_ref
-    d_probe, _, _ = tune_run(corner, netlist, work / "band8", 8, 16, 0.6, 4.2e-9, bias)
+    d_probe = tune_run(corner, netlist, work / "band8", 8, 16, 0.6, VCDL_TIME, bias)[0]
     band = min(max(int(round(d_probe * 18 / T_REF - 10)), 0), 15)
     log(f"band probe: code 8 delay {d_probe * 1e12:.1f} ps, band {band}")
-    d_mid, _, _ = tune_run(corner, netlist, work / "vmid", band, 16, 0.6, 4.2e-9, bias)
-    d_high, _, _ = tune_run(corner, netlist, work / "vhigh", band, 16, 0.7, 4.2e-9, bias)
+    d_mid = d_probe if band == 8 else tune_run(corner, netlist, work / "vmid", band, 16, 0.6, VCDL_TIME, bias)[0]
+    d_high = tune_run(corner, netlist, work / "vhigh", band, 16, 0.7, VCDL_TIME, bias)[0]
     gain = (d_mid - d_high) / 0.1
     if gain <= 0:
         raise SimError(f"VCDL gain has the wrong sign: {gain}")
@@ -120,12 +150,17 @@ def choose_codes(corner, netlist, work, log, bias):
 
     # The delay is not linear in vctrl, so the secant from 0.6 and 0.7 V missed lock by 35 ps at the fast corner,
     # and a DLL that corrects pulled the ring out of its trim during the run. Secant steps follow until the VCDL
-    # lies within LOCK_TOLERANCE of T_ref.
+    # lies within LOCK_TOLERANCE of T_ref. Each step ends once its VCDL edge is through, and only the step that meets
+    # the tolerance goes on to measure the ring.
     v_last, d_last = 0.6, d_mid
     for index in range(LOCK_STEPS):
-        d_lock, _, f16 = tune_run(corner, netlist, work / f"lock16_{index}", band, 16, vlock, 12e-9, bias)
+        d_lock, _, f16, end = tune_run(corner, netlist, work / f"lock16_{index}", band, 16, vlock, VCDL_TIME, bias,
+                                       extend=RING_TIME)
         log(f"lock step {index + 1}: VCDL {d_lock * 1e12:.1f} ps at {vlock:.4f} V")
         if abs(d_lock - T_REF) < LOCK_TOLERANCE:
+            if end < RING_TIME * (1 - 1e-6):
+                raise SimError(f"{work / f'lock16_{index}'}: the VCDL is within {LOCK_TOLERANCE * 1e12:g} ps of T_ref, "
+                               f"but the run's own test ended it at {end * 1e9:.2f} ns")
             break
         slope = (d_last - d_lock) / (vlock - v_last)
         if slope <= 0:
@@ -134,7 +169,7 @@ def choose_codes(corner, netlist, work, log, bias):
         vlock = vlock + (d_lock - T_REF) / slope
     else:
         raise SimError(f"the VCDL is not within {LOCK_TOLERANCE * 1e12:g} ps of T_ref after {LOCK_STEPS} steps")
-    _, _, f24 = tune_run(corner, netlist, work / "lock24", band, 24, vlock, 12e-9, bias)
+    _, _, f24, _ = tune_run(corner, netlist, work / "lock24", band, 24, vlock, RING_TIME, bias)
     if not (f16 > 0 and f24 > 0):
         raise SimError(f"the free-running ring gave no frequency: {f16}, {f24}")
     step = (f24 / f16 - 1) / 8

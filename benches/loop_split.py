@@ -209,16 +209,18 @@ def vcdl_run(corner, netlist, folder, band, vctrl, bias, cnode=None, tstop=3.6e-
     return T_REF + float(errors[0])
 
 
-def ring_deck(corner, band, trim, vctrl):
+def ring_deck(corner, band, trim, vctrl, cycles=0):
     """Free-running ring with its output buffer, divider and tap dummy, injection off, vctrl from the bench.
 
     The VCDL and pulse generator stay in, with the reference held low, because the line drivers of the tail DAC
-    do not start with a bare transistor load on the tail line.
+    do not start with a bare transistor load on the tail line. With cycles the reference runs, so that one run
+    measures the VCDL too.
     """
     low = corner.vcc - 0.3
-    return (supply_lines(corner) + [f"Vvc vctrl 0 {vctrl}"]
-            + ["* REFERENCE HELD LOW", f"Vrefp refsp 0 {low}", f"Vrefn refsn 0 {corner.vcc}", "Rrefp refsp ref_p 50",
-               "Rrefn refsn ref_n 50"]
+    reference = (["* REFERENCE"] + reference_lines(corner, cycles) if cycles else
+                 ["* REFERENCE HELD LOW", f"Vrefp refsp 0 {low}", f"Vrefn refsn 0 {corner.vcc}",
+                  "Rrefp refsp ref_p 50", "Rrefn refsn ref_n 50"])
+    return (supply_lines(corner) + [f"Vvc vctrl 0 {vctrl}"] + reference
             + code_lines(corner, band, trim) + bias_lines() + vcdl_lines(0.0, held_ring=False)
             + ["* RING",
                "Xring inj_p inj_n n0_p n0_n n1_p n1_n n2_p n2_n ring_line load_r son_r soff_r vcc 0 ring",

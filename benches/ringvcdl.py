@@ -25,21 +25,24 @@ VMID = 0.6
 FINE_SLOPE = 0.6             # relative tail current a volt of vctrl
 SECANT_STEPS = 1             # after the two starting runs
 VCDL_TOLERANCE = 1e-12       # largest VCDL error left at the solved vctrl
-VCDL_TIME = split.REF_DELAY + 1.2 * T_REF   # D0 crosses 0.12 ns after the edge, so 14 % slow still fits
-PROBE_TIME = split.REF_DELAY + 1.4 * T_REF  # band 8 is 20 % slow at the slow corner
 
-TRIM_CODES = (0, 8, 16, 24, 31)
+TRIM_LOW, TRIM_HIGH = 0, 31
 MID_CODE = 16
+SLOPE_RUNS = 2               # runs at the band with the low code, for the ring's slope against vctrl
+CHECK_RUNS = 3               # runs at codes where the search ended, until the worst of them is measured
 PHASES = 64                  # start phases of the monitor count, swept over one count
 INTERPOLATION_TOLERANCE = 0.15   # %, half a trim step
-RING_TIME = 4e-9
+# The ring settles from its operating point by 2 ns. The VCDL's first edge ends by 3.3 ns up to 34 % slow, and the
+# probe measures the VCDL alone.
+RUN_TIME = 4e-9
+PROBE_TIME = 3.3e-9
 RING_SETTLE = 2e-9           # ring edges before this are left out
 RING_EDGES = 5
 MONITOR_DIVIDE = 4           # the CML divider; the TSPC stage is not in the deck
 
-# Every deck of this bench opens with the same supplies, codes, bias, tail DAC, replicas and DLL path, and kit
-# devices draw their mismatch in the order of the deck. The shared part therefore holds one sample in every run,
-# which each run proves by printing the mismatch parameters of its devices.
+# Every run of this bench is one deck, the ring deck of the split bench with the reference running, and kit devices
+# draw their mismatch in the order of the deck. Its runs therefore hold one sample, which each run proves by printing
+# the mismatch parameters of its devices. The bias deck shares the blocks that SHARED names.
 SHARED = re.compile(r"^[a-z]+\.(xbias|xdac|xrepv|xrepr|xvcdl|xc2c_fb|xc2c_ref|xrx2|xpg|xc2c_rx)\.")
 FINGERPRINT = ["show q : area", "show n : delvto", "show r : resistance", "show c : capacitance"]
 
@@ -50,12 +53,6 @@ def bias_lines(corner):
     """The PTAT bias alone with the vdd-domain deck's load on iu, for the state that the CML decks hold."""
     return split.supply_lines(corner) + ["* BIAS", "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
                                           "Riu iu 0 80k"]
-
-
-def vcdl_lines(corner, band, vctrl):
-    """The DLL path at the trim search's conditions: vctrl from the bench, injection off."""
-    return (split.supply_lines(corner) + [f"Vvc vctrl 0 {vctrl:.6f}", "* REFERENCE"] + split.reference_lines(corner, 2)
-            + split.code_lines(corner, band, MID_CODE) + split.bias_lines() + split.vcdl_lines(0.0))
 
 
 def control(saves, tstop, data, columns):
@@ -137,31 +134,34 @@ def bias_pins(corner, netlist, folder):
     return split.pin_lines(core), devices
 
 
-def vcdl_run(corner, netlist, folder, band, vctrl, bias, tstop=VCDL_TIME):
-    """D0 to tap 36 delay of the first reference edge, and the run's device parameters."""
-    lines = vcdl_lines(corner, band, vctrl) + bias
-    lines += control(["v(d0_p)", "v(d0_n)", "v(c36_p)", "v(c36_n)"], tstop, "vcdl.txt",
-                     ["v(d0_p)-v(d0_n)", "v(c36_p)-v(c36_n)"])
-    devices, _ = simulate(corner, netlist, folder, "Abitone VCDL run", lines, split.VCDL_LEVELS)
-    t, (d0, c36) = split.columns(Path(folder) / "vcdl.txt", 2)
+class Run:
+    """One run of the bench's deck: its vctrl and trim code, the VCDL delay of the first edge and the ring (None
+    when the run did not measure it)."""
+
+    def __init__(self, vctrl, trim, delay, frequency):
+        self.vctrl, self.trim, self.delay, self.frequency = vctrl, trim, delay, frequency
+
+
+def point_run(corner, netlist, folder, band, trim, vctrl, bias, tstop=RUN_TIME):
+    """D0 to tap 36 delay of the first reference edge and, in a run of RUN_TIME, the free-running ring after
+    RING_SETTLE, checked against the divider, and the run's device parameters."""
+    lines = split.ring_deck(corner, band, trim, vctrl, cycles=2) + bias
+    lines += control(["v(n0_p)", "v(n0_n)", "v(dv_p)", "v(dv_n)", "v(d0_p)", "v(d0_n)", "v(c36_p)", "v(c36_n)"],
+                     tstop, "run.txt", ["v(n0_p)-v(n0_n)", "v(dv_p)-v(dv_n)", "v(d0_p)-v(d0_n)",
+                                           "v(c36_p)-v(c36_n)"])
+    devices, _ = simulate(corner, netlist, folder, "Abitone ring and VCDL run", lines,
+                          split.RING_LEVELS + split.VCDL_LEVELS)
+    t, (n0, divided, d0, c36) = split.columns(Path(folder) / "run.txt", 4)
     errors = measure.delay_errors(measure.crossings(t, d0, 0.0), measure.crossings(t, c36, 0.0), T_REF, 0, 1)
-    return T_REF + float(errors[0]), devices
-
-
-def ring_run(corner, netlist, folder, band, trim, vctrl, bias):
-    """Free-running ring frequency after RING_SETTLE, checked against the divider, and the run's device parameters."""
-    lines = split.ring_deck(corner, band, trim, vctrl) + bias
-    lines += control(["v(n0_p)", "v(n0_n)", "v(dv_p)", "v(dv_n)"], RING_TIME, "ring.txt",
-                     ["v(n0_p)-v(n0_n)", "v(dv_p)-v(dv_n)"])
-    result, _ = simulate(corner, netlist, folder, "Abitone ring run", lines, split.RING_LEVELS + split.VCDL_LEVELS)
-    t, (n0, divided) = split.columns(Path(folder) / "ring.txt", 2)
+    if tstop < RUN_TIME:
+        return Run(vctrl, trim, T_REF + float(errors[0]), None), devices
     frequency = edge_frequency(measure.crossings(t, n0, 0.0), RING_SETTLE, RING_EDGES, f"{folder}: ring")
     # both divider edges count, because the window holds only one or two of its periods
     both = np.sort(np.concatenate([measure.crossings(t, divided, 0.0), measure.crossings(t, divided, 0.0, False)]))
     monitor = edge_frequency(both, RING_SETTLE, 2, f"{folder}: divider") / 2
     if abs(monitor * MONITOR_DIVIDE / frequency - 1) > 0.05:
         raise SimError(f"{folder}: the divider runs at {monitor / frequency:.3f} of the ring, not 1/{MONITOR_DIVIDE}")
-    return frequency, result
+    return Run(vctrl, trim, T_REF + float(errors[0]), frequency), devices
 
 
 def edge_frequency(rise, start, least, what):
@@ -190,13 +190,13 @@ def law_vctrl(delay, band_from, band_to, vctrl, target):
     return VMID + (current / (10 + band_to) - 1) / FINE_SLOPE
 
 
-def solve_vctrl(delay_at, probe, band):
+def solve_vctrl(delay_at, probe, band, probe_band=8):
     """(vctrl, delay) of every run at the band, the last within the tolerance unless the steps ran out.
 
-    A starting point from the tail law, a second from the law's gain, then secant steps. The probe counts as a
-    point when it ran at the band.
+    A starting point from the tail law, a second from the law's gain, then secant steps. The probe counts as a point
+    when it ran at the band.
     """
-    points = [(VMID, probe)] if band == PROBE_BAND else []
+    points = [(VMID, probe)] if band == probe_band else []
     for step in range(2 + SECANT_STEPS):
         if points and abs(points[-1][1] - T_REF) <= VCDL_TOLERANCE:
             break
@@ -205,9 +205,38 @@ def solve_vctrl(delay_at, probe, band):
         elif points:
             vctrl = law_vctrl(points[-1][1], band, band, points[-1][0], T_REF)
         else:
-            vctrl = law_vctrl(probe, PROBE_BAND, band, VMID, T_REF)
+            vctrl = law_vctrl(probe, probe_band, band, VMID, T_REF)
         points.append((vctrl, delay_at(step, vctrl)))
     return points
+
+
+def ring_at(runs, vctrl):
+    """Ring frequency at vctrl for every trim code that ran, and the codes that ran at vctrl itself.
+
+    runs holds (vctrl, code, frequency). A code that ran only elsewhere moves along ln f against vctrl, with the
+    slope of the last two runs of each code that ran at two vctrl, averaged over those codes.
+    """
+    by_code = {}
+    for run_vctrl, code, frequency in runs:
+        if frequency <= 0:
+            raise SimError(f"ring frequency {frequency} at code {code}")
+        by_code.setdefault(code, []).append((run_vctrl, frequency))
+    slopes = []
+    for points in by_code.values():
+        (v0, f0), (v1, f1) = (points[-2], points[-1]) if len(points) > 1 else (points[0], points[0])
+        if abs(v1 - v0) > 1e-6:
+            slopes.append(np.log(f1 / f0) / (v1 - v0))
+    table, measured = {}, set()
+    for code, points in by_code.items():
+        run_vctrl, frequency = min(points, key=lambda point: abs(point[0] - vctrl))
+        if abs(run_vctrl - vctrl) <= 1e-9:
+            measured.add(code)
+        elif not slopes:
+            raise SimError(f"code {code} ran at {run_vctrl:.6f} V only, and no code ran at two vctrl")
+        else:
+            frequency *= np.exp(np.mean(slopes) * (vctrl - run_vctrl))
+        table[code] = float(frequency)
+    return table, measured
 
 
 def search_errors(codes, freqs, phases):
@@ -220,14 +249,18 @@ def search_errors(codes, freqs, phases):
     return found
 
 
-def trim_span_pct(codes, freqs, mid=MID_CODE):
-    """Smaller of the reach up to the top code and down to code 0, from mid, in % of the ring at mid."""
+def trim_span_pct(codes, freqs, mid=MID_CODE, low=TRIM_LOW, high=TRIM_HIGH):
+    """Smaller of the reach up to the top code and down to code 0, from mid, in % of the ring at mid.
+
+    The ring at mid is interpolated when mid did not run.
+    """
     table = dict(zip(codes, freqs))
-    for code in (0, mid, max(codes)):
+    for code in (low, high):
         if code not in table:
             raise SimError(f"no ring frequency at code {code}")
-    up = table[max(codes)] / table[mid] - 1
-    down = 1 - table[0] / table[mid]
+    centre = table[mid] if mid in table else measure.ring_frequency(codes, freqs)(mid)
+    up = table[high] / centre - 1
+    down = 1 - table[low] / centre
     return min(up, down) * 100, up * 100, down * 100
 
 
@@ -244,6 +277,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     netlist = without_self_heating(leaf_netlist())
     clock = split.Clock()
+    runs = []
 
     def show(found):
         for name, value in found.items():
@@ -252,20 +286,35 @@ def main():
     bias, bias_devices = bias_pins(corner, netlist, work / "bias")
     clock.lap("bias")
 
+    def point(name, band, trim, vctrl, tstop=RUN_TIME):
+        result, devices = point_run(corner, netlist, work / name, band, trim, vctrl, bias, tstop)
+        if runs:
+            check_same_sample(runs[0][1], devices, False, f"run {name}")
+        else:
+            shared = check_same_sample(bias_devices, devices, True, "first run against bias run")
+            show({"shared_devices": shared})
+        runs.append((result, devices))
+        ring = "" if result.frequency is None else f", ring {result.frequency / 1e9:.6f} GHz at code {trim}"
+        print(f"{name}: VCDL {result.delay * 1e12:.2f} ps at band {band} and {vctrl:.6f} V{ring}", flush=True)
+        return result
+
     # BAND
-    probe, first = vcdl_run(corner, netlist, work / "probe", PROBE_BAND, VMID, bias, tstop=PROBE_TIME)
-    check_same_sample(bias_devices, first, True, "VCDL run against bias run")
-    band = min(max(int(round(probe * (10 + PROBE_BAND) / T_REF - 10)), 0), 15)
-    print(f"VCDL {probe * 1e12:.1f} ps at band {PROBE_BAND} and vmid, band {band}", flush=True)
+    # The delay goes as 1/(10 + band) at vmid, so one run at mid band predicts the band nearest to T_ref, as in the
+    # loop bench. The law is a few % off across bands: a probe at band 2 picked band 1 at the fast corner, not 2.
+    probe = point("probe", PROBE_BAND, TRIM_LOW, VMID, PROBE_TIME)
+    band = min(max(int(round(probe.delay * (10 + PROBE_BAND) / T_REF - 10)), 0), 15)
+    print(f"VCDL {probe.delay * 1e12:.1f} ps at band {PROBE_BAND} and vmid, band {band}", flush=True)
+    at_band = [probe] if band == PROBE_BAND else []
 
     # VCDL SOLVED FOR T_REF
+    # The first runs at the band take the low code and give the ring's slope against vctrl, the rest the top code.
     def delay_at(step, vctrl):
-        delay, last = vcdl_run(corner, netlist, work / f"vcdl{step}", band, vctrl, bias)
-        check_same_sample(first, last, False, f"VCDL run {step}")
-        print(f"VCDL {delay * 1e12:.2f} ps at {vctrl:.6f} V", flush=True)
-        return delay
+        low = sum(1 for result in at_band if result.trim == TRIM_LOW and result.frequency is not None)
+        result = point(f"vcdl{step}", band, TRIM_LOW if low < SLOPE_RUNS else TRIM_HIGH, vctrl)
+        at_band.append(result)
+        return result.delay
 
-    points = solve_vctrl(delay_at, probe, band)
+    points = solve_vctrl(delay_at, probe.delay, band, PROBE_BAND)
     vctrl, delay = points[-1]
     residual = delay - T_REF
     clock.lap("vcdl")
@@ -273,49 +322,55 @@ def main():
     if abs(residual) > VCDL_TOLERANCE:
         raise SimError(f"the VCDL is {residual * 1e12:.2f} ps off T_ref after {SECANT_STEPS} secant steps")
 
-    # RING AGAINST TRIM CODE
-    table = {}
-    ring_first = None
-    for code in TRIM_CODES:
-        frequency, result = ring_run(corner, netlist, work / f"ring{code}", band, code, vctrl, bias)
-        if ring_first is None:
-            ring_first = result
-            shared = check_same_sample(first, result, True, "ring run against VCDL run")
-        check_same_sample(ring_first, result, False, f"ring run at code {code}")
-        table[code] = frequency
-    freqs = [table[code] for code in TRIM_CODES]
-    span, up, down = trim_span_pct(TRIM_CODES, freqs)
+    # RING AT THE SOLVED VCTRL
+    def table():
+        return ring_at([(result.vctrl, result.trim, result.frequency) for result in at_band
+                        if result.frequency is not None], vctrl)
+
+    for code in (TRIM_LOW, TRIM_HIGH):
+        if code not in table()[0]:
+            at_band.append(point(f"ring{code}", band, code, vctrl))
     clock.lap("ring")
-    show({f"ring_ghz_trim{code}": frequency / 1e9 for code, frequency in zip(TRIM_CODES, freqs)})
-    show({"trim_up_pct": up, "trim_down_pct": down, "trim_span_pct": span,
-          "trim_step_pct": ((freqs[-1] / freqs[0]) ** (1 / (TRIM_CODES[-1] - TRIM_CODES[0])) - 1) * 100,
-          "shared_devices": shared})
 
     # COUNT-BASED TRIM SEARCH
-    found = search_errors(TRIM_CODES, freqs, np.arange(PHASES) / PHASES)
-    codes = sorted({code for code, _ in found})
-    worst_code, worst_error = max(found, key=lambda item: abs(item[1]))
+    # Every code where the search ends runs at the solved vctrl, the worst first, and joins the table.
+    checks = []
+    for _ in range(CHECK_RUNS + 1):
+        ring, measured = table()
+        codes = sorted(ring)
+        freqs = [ring[code] for code in codes]
+        found = search_errors(codes, freqs, np.arange(PHASES) / PHASES)
+        ended = sorted({code for code, _ in found})
+        worst_code, worst_error = max(found, key=lambda item: abs(item[1]))
+        if worst_code in measured or len(checks) == CHECK_RUNS:
+            break
+        predicted = measure.ring_frequency(codes, freqs)(worst_code)
+        result = point(f"ring{worst_code}", band, worst_code, vctrl)
+        at_band.append(result)
+        checks.append((worst_code, (result.frequency / predicted - 1) * 100))
+    if worst_code not in measured:
+        raise SimError(f"the search still ends on unmeasured code {worst_code} after {CHECK_RUNS} check runs")
     print("trim search ends on " + ", ".join(
         f"code {code} ({sum(1 for c, _ in found if c == code)} of {PHASES} phases, "
-        f"{next(e for c, e in found if c == code):+.3f} %)" for code in codes), flush=True)
-
-    # CHECK OF THE INTERPOLATION
-    if worst_code in table:
-        measured = table[worst_code]
-    else:
-        measured, result = ring_run(corner, netlist, work / f"ring{worst_code}", band, worst_code, vctrl, bias)
-        check_same_sample(ring_first, result, False, f"ring run at code {worst_code}")
-    measured_error = (measured / (M * F_REF) - 1) * 100
+        f"{next(e for c, e in found if c == code):+.3f} %)" for code in ended), flush=True)
     clock.lap("check")
-    show({"trim_code": worst_code, "trim_code_low": codes[0], "trim_code_high": codes[-1],
+
+    span, up, down = trim_span_pct(codes, freqs)
+    show({f"ring_ghz_trim{code}": ring[code] / 1e9 for code in codes})
+    show({"trim_up_pct": up, "trim_down_pct": down, "trim_span_pct": span,
+          "trim_step_pct": ((ring[TRIM_HIGH] / ring[TRIM_LOW]) ** (1 / (TRIM_HIGH - TRIM_LOW)) - 1) * 100,
+          "runs": len(runs), "sample_devices": len(runs[0][1])})
+    measured_error = (ring[worst_code] / (M * F_REF) - 1) * 100
+    interpolation = max((error for _, error in checks), key=abs, default=0.0)
+    show({"trim_code": worst_code, "trim_code_low": ended[0], "trim_code_high": ended[-1],
           "error_signed_pct": worst_error, "error_pct": abs(worst_error),
-          "ring_error_measured_pct": abs(measured_error),
-          "interpolation_error_pct": measured_error - worst_error})
+          "ring_error_measured_pct": abs(measured_error), "interpolation_error_pct": interpolation})
     show({f"cpu_{name}_s": value for name, value in clock.parts.items()})
     show({"cpu_s": sum(clock.parts.values())})
-    if abs(measured_error - worst_error) > INTERPOLATION_TOLERANCE:
-        raise SimError(f"the ring at code {worst_code} is {measured_error - worst_error:+.3f} % off its interpolated "
-                       f"frequency, so the search ran on frequencies that the ring does not have")
+    if abs(interpolation) > INTERPOLATION_TOLERANCE:
+        code = next(code for code, error in checks if error == interpolation)
+        raise SimError(f"the ring at code {code} is {interpolation:+.3f} % off its interpolated frequency, so the "
+                       f"search ran on frequencies that the ring does not have")
 
 
 if __name__ == "__main__":

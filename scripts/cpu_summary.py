@@ -7,11 +7,15 @@ from pathlib import Path
 CPU = re.compile(r"^cpu_s\s*=\s*([0-9.eE+-]+)\s*$", re.M)
 
 
+LOGS = ("command.log", "run.log")          # a command bench's output, a deck's ngspice output
+
+
 def bench_cpu(root):
-    """{(configuration, bench, run): seconds or None} for every command bench run below root."""
+    """{(configuration, bench, run): seconds or None} for every bench run below root."""
     found = {}
-    for log in sorted(Path(root).glob("*/spec/*/*/command.log")):
-        run, bench, configuration = log.parent.name, log.parent.parent.name, log.parents[3].name
+    for folder in sorted({log.parent for name in LOGS for log in Path(root).glob(f"*/spec/*/*/{name}")}):
+        log = next(folder / name for name in LOGS if (folder / name).exists())
+        run, bench, configuration = folder.name, folder.parent.name, folder.parents[2].name
         values = CPU.findall(log.read_text(errors="replace"))
         found[(configuration, bench, run)] = float(values[-1]) if values else None
     return found
@@ -21,7 +25,7 @@ def main():
     root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
     found = bench_cpu(root)
     if not found:
-        print(f"no command bench log under {root}", file=sys.stderr)
+        print(f"no bench log under {root}", file=sys.stderr)
         return 1
     total = 0.0
     for (configuration, bench, run), seconds in found.items():

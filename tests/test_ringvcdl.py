@@ -203,9 +203,48 @@ def test_trim_span_picks_the_smaller_reach_in_both_orders():
     assert ringvcdl.trim_span_pct(codes, [2.85e9, 3e9, 3.12e9]) == pytest.approx((4.0, 4.0, 5.0))
 
 
-def test_trim_span_refuses_a_missing_end():
+def test_trim_span_interpolates_a_missing_mid_code():
+    # 2.9 GHz at code 0 and 3.21 GHz at 31 put 3.06 GHz at code 16
+    span, up, down = ringvcdl.trim_span_pct((0, 31), [2.9e9, 3.21e9])
+    assert up == pytest.approx((3.21 / 3.06 - 1) * 100)
+    assert down == pytest.approx((1 - 2.9 / 3.06) * 100)
+    assert span == pytest.approx(min(up, down))
+
+
+@pytest.mark.parametrize("codes", [(8, 16, 31), (0, 16, 24)])
+def test_trim_span_refuses_a_missing_end(codes):
     with pytest.raises(SimError):
-        ringvcdl.trim_span_pct((0, 8, 24, 31), [2.8e9, 2.9e9, 3.0e9, 3.1e9])
+        ringvcdl.trim_span_pct(codes, [2.8e9, 2.9e9, 3.0e9])
+
+
+# RING AT THE SOLVED VCTRL
+
+def exponential_ring(vctrl, code, slope=0.5):
+    """A ring that moves by slope per volt in ln f and 0.3 % a code."""
+    return F_RING * np.exp(slope * (vctrl - 0.58)) * (1 + 0.003 * (code - 16))
+
+
+@pytest.mark.parametrize("slope", [0.5, -0.5])
+def test_ring_moves_a_code_along_its_own_slope(slope):
+    runs = [(0.6, 0, exponential_ring(0.6, 0, slope)), (0.57, 0, exponential_ring(0.57, 0, slope)),
+            (0.58, 31, exponential_ring(0.58, 31, slope))]
+    table, measured = ringvcdl.ring_at(runs, 0.58)
+    assert table[0] == pytest.approx(exponential_ring(0.58, 0), rel=1e-12)
+    assert table[31] == pytest.approx(exponential_ring(0.58, 31), rel=1e-12)
+    assert measured == {31}
+
+
+def test_ring_takes_the_run_nearest_the_solved_vctrl():
+    runs = [(0.6, 0, 2.9e9), (0.58, 0, 2.85e9), (0.58, 31, 3.1e9)]
+    table, measured = ringvcdl.ring_at(runs, 0.58)
+    assert table == {0: 2.85e9, 31: 3.1e9} and measured == {0, 31}
+
+
+def test_ring_refuses_a_code_it_cannot_move():
+    with pytest.raises(SimError, match="two vctrl"):
+        ringvcdl.ring_at([(0.6, 0, 2.9e9), (0.58, 31, 3.1e9)], 0.58)
+    with pytest.raises(SimError):
+        ringvcdl.ring_at([(0.58, 0, -1.0)], 0.58)
 
 
 def ring(centre, offset=0.0, step=0.0032):
