@@ -268,6 +268,8 @@ def main():
         band, trim = int(band), int(trim)
     else:
         band, trim, vlock = choose_codes(corner, netlist, work, log, bias)
+        tuning = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log(f"cpu_tuning_s = {tuning.ru_utime + tuning.ru_stime:.0f}")
 
     log(f"band = {band}")
     log(f"trim = {trim}")

@@ -30,6 +30,7 @@ TRIM_LOW, TRIM_HIGH = 0, 31
 MID_CODE = 16
 SLOPE_RUNS = 2               # runs at the band with the low code, for the ring's slope against vctrl
 CHECK_RUNS = 3               # runs at codes where the search ended, until the worst of them is measured
+GRID = 8                     # codes between the table's codes when the end codes alone miss
 PHASES = 64                  # start phases of the monitor count, swept over one count
 INTERPOLATION_TOLERANCE = 0.15   # %, half a trim step
 # The ring settles from its operating point by 2 ns. The VCDL's first edge ends by 3.3 ns up to 34 % slow, and the
@@ -347,7 +348,20 @@ def main():
         predicted = measure.ring_frequency(codes, freqs)(worst_code)
         result = point(f"ring{worst_code}", band, worst_code, vctrl)
         at_band.append(result)
-        checks.append((worst_code, (result.frequency / predicted - 1) * 100))
+        deviation = (result.frequency / predicted - 1) * 100
+        if abs(deviation) > INTERPOLATION_TOLERANCE:
+            # The trim bits' own mismatch bends the ring against the code, so a miss across the whole span is
+            # judged again between the codes of GRID around it (sample 3 read +0.154 % at code 23 from codes 0
+            # and 31), and those codes join the table.
+            low = worst_code // GRID * GRID
+            bracket = (low, min(low + GRID, TRIM_HIGH))
+            for code in bracket:
+                if code not in measured and code != worst_code:
+                    at_band.append(point(f"ring{code}", band, code, vctrl))
+            ring, _ = table()
+            predicted = measure.ring_frequency(bracket, [ring[code] for code in bracket])(worst_code)
+            deviation = (result.frequency / predicted - 1) * 100
+        checks.append((worst_code, deviation))
     if worst_code not in measured:
         raise SimError(f"the search still ends on unmeasured code {worst_code} after {CHECK_RUNS} check runs")
     print("trim search ends on " + ", ".join(

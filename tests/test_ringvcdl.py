@@ -285,3 +285,60 @@ def test_edge_frequency_of_a_known_ring():
 def test_edge_frequency_refuses_too_few_edges():
     with pytest.raises(SimError):
         ringvcdl.edge_frequency(np.arange(10) / F_RING, 2e-9, 6, "test")
+
+
+# WHOLE BENCH ON A FAKE DECK
+
+def fake_bench(monkeypatch, tmp_path, centre, bend):
+    """The bench's main on a VCDL 2 % off the tail law, and a ring on time at code centre where the VCDL locks, 0.3 %
+    a code, and bent by bend % at code 23."""
+    devices = {("q.xbias.xq1.qnpn", "area"): "1", ("q.xring.x0.xq1.qnpn", "area"): "1"}
+    calls = []
+
+    def delay(band, vctrl):
+        return 1.02 * law_delay(16.32)(band, 0.62 + 1.25 * (vctrl - 0.62))
+
+    band = round(delay(8, 0.6) * 18 / T_REF - 10)
+    low, high = 0.3, 0.9
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if delay(band, middle) > T_REF else (low, middle)
+    lock = (low + high) / 2
+
+    def point_run(corner, netlist, folder, band, trim, vctrl, bias, tstop=ringvcdl.RUN_TIME):
+        calls.append((band, trim, round(vctrl, 6)))
+        ring = F_RING * (1 + 0.003 * (trim - centre)) * np.exp(0.5 * (vctrl - lock))
+        ring *= 1 + bend / 100 * (trim == 23)
+        frequency = ring if tstop >= ringvcdl.RUN_TIME else None
+        return ringvcdl.Run(vctrl, trim, delay(band, vctrl), frequency), dict(devices)
+
+    monkeypatch.setattr(ringvcdl, "point_run", point_run)
+    monkeypatch.setattr(ringvcdl, "bias_pins", lambda corner, netlist, folder: ([], dict(devices)))
+    monkeypatch.setattr(ringvcdl, "leaf_netlist", lambda: "")
+    monkeypatch.setattr("sys.argv", ["ringvcdl.py", "--corner", "tt", "--work", str(tmp_path)])
+    return calls
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_bench_checks_the_code_found_and_ends_there(monkeypatch, tmp_path, capsys):
+    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0)
+    ringvcdl.main()
+    found = printed(capsys.readouterr().out)
+    assert found["band"] == 7 and abs(found["vcdl_residual_ps"]) <= 1
+    assert found["trim_code"] == 20 and found["error_pct"] < 0.01
+    # two runs at code 0 give the ring's slope, the secant run takes code 31, the last run the code found
+    assert [trim for _, trim, _ in calls[1:4]] == [0, 0, 31]
+    assert calls[-1][1] == 20 and calls[-1][2] == round(found["vctrl_v"], 6)
+    assert found["runs"] == len(calls) == 5
+    assert found["trim_span_pct"] == pytest.approx(0.003 * 15 / (1 - 0.003 * 4) * 100, rel=1e-3)
+
+
+def test_bench_judges_a_bent_code_between_its_grid_codes(monkeypatch, tmp_path, capsys):
+    # a ring 0.4 % slow at code 23 alone is 0.4 % off the line from codes 16 and 24 too
+    calls = fake_bench(monkeypatch, tmp_path, 23, -0.4)
+    with pytest.raises(SimError, match="code 23 is -0.4"):
+        ringvcdl.main()
+    assert {trim for _, trim, _ in calls} >= {16, 23, 24}
