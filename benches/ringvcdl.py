@@ -251,17 +251,13 @@ def search_errors(codes, freqs, phases):
 
 
 def trim_span_pct(codes, freqs, mid=MID_CODE, low=TRIM_LOW, high=TRIM_HIGH):
-    """Smaller of the reach up to the top code and down to code 0, from mid, in % of the ring at mid.
-
-    The ring at mid is interpolated when mid did not run.
-    """
+    """Smaller of the reach up to the top code and down to code 0, from mid, in % of the ring at mid."""
     table = dict(zip(codes, freqs))
-    for code in (low, high):
+    for code in (low, mid, high):
         if code not in table:
             raise SimError(f"no ring frequency at code {code}")
-    centre = table[mid] if mid in table else measure.ring_frequency(codes, freqs)(mid)
-    up = table[high] / centre - 1
-    down = 1 - table[low] / centre
+    up = table[high] / table[mid] - 1
+    down = 1 - table[low] / table[mid]
     return min(up, down) * 100, up * 100, down * 100
 
 
@@ -328,9 +324,12 @@ def main():
         return ring_at([(result.vctrl, result.trim, result.frequency) for result in at_band
                         if result.frequency is not None], vctrl)
 
+    # Code 16 runs too: interpolated from codes 12 and 31 it read trim_span_pct 0.25 low in mismatch sample 7.
     for code in (TRIM_LOW, TRIM_HIGH):
         if code not in table()[0]:
             at_band.append(point(f"ring{code}", band, code, vctrl))
+    if MID_CODE not in table()[1]:
+        at_band.append(point(f"ring{MID_CODE}", band, MID_CODE, vctrl))
     clock.lap("ring")
 
     # COUNT-BASED TRIM SEARCH

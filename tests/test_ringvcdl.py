@@ -203,18 +203,10 @@ def test_trim_span_picks_the_smaller_reach_in_both_orders():
     assert ringvcdl.trim_span_pct(codes, [2.85e9, 3e9, 3.12e9]) == pytest.approx((4.0, 4.0, 5.0))
 
 
-def test_trim_span_interpolates_a_missing_mid_code():
-    # 2.9 GHz at code 0 and 3.21 GHz at 31 put 3.06 GHz at code 16
-    span, up, down = ringvcdl.trim_span_pct((0, 31), [2.9e9, 3.21e9])
-    assert up == pytest.approx((3.21 / 3.06 - 1) * 100)
-    assert down == pytest.approx((1 - 2.9 / 3.06) * 100)
-    assert span == pytest.approx(min(up, down))
-
-
-@pytest.mark.parametrize("codes", [(8, 16, 31), (0, 16, 24)])
-def test_trim_span_refuses_a_missing_end(codes):
+@pytest.mark.parametrize("codes", [(8, 16, 31), (0, 16, 24), (0, 8, 24, 31)])
+def test_trim_span_refuses_a_missing_code(codes):
     with pytest.raises(SimError):
-        ringvcdl.trim_span_pct(codes, [2.8e9, 2.9e9, 3.0e9])
+        ringvcdl.trim_span_pct(codes, [2.8e9, 2.9e9, 3.0e9, 3.1e9][:len(codes)])
 
 
 # RING AT THE SOLVED VCTRL
@@ -329,10 +321,10 @@ def test_bench_checks_the_code_found_and_ends_there(monkeypatch, tmp_path, capsy
     found = printed(capsys.readouterr().out)
     assert found["band"] == 7 and abs(found["vcdl_residual_ps"]) <= 1
     assert found["trim_code"] == 20 and found["error_pct"] < 0.01
-    # two runs at code 0 give the ring's slope, the secant run takes code 31, the last run the code found
-    assert [trim for _, trim, _ in calls[1:4]] == [0, 0, 31]
-    assert calls[-1][1] == 20 and calls[-1][2] == round(found["vctrl_v"], 6)
-    assert found["runs"] == len(calls) == 5
+    # two runs at code 0 give the ring's slope, the secant run takes code 31, then code 16 and the code found
+    assert [trim for _, trim, _ in calls[1:]] == [0, 0, 31, 16, 20]
+    assert calls[-1][2] == round(found["vctrl_v"], 6)
+    assert found["runs"] == len(calls) == 6
     assert found["trim_span_pct"] == pytest.approx(0.003 * 15 / (1 - 0.003 * 4) * 100, rel=1e-3)
 
 
