@@ -1550,191 +1550,225 @@ Ring-and-VCDL bench
 -------------------
 
 ``benches/ringvcdl.py`` measures the free-running ring's error after the logic's trim search, and the trim's reach,
-at one corner or mismatch sample. Every run has injection off and vctrl from the bench.
+at one corner or mismatch sample. Every run is one deck, the split bench's ring deck (ring, output buffer into
+200 fF a side, CML divider, tap dummy, with the VCDL, its converters, receiver 2 and the pulse generator) with the
+reference running and injection off. A run gives both the delay from D0 to tap 36 of the first reference edge and
+the ring's frequency at node 0 between 2 and 4 ns, and the divider must run at a quarter of the ring.
 
-- The VCDL delay at band 8 and vmid picks the band, as in the loop bench. At that band the tail law gives a
-  starting point and the law's gain a second one, and secant steps follow until a run lies within 1 ps of T_ref,
-  with three runs at most. The probe counts as a point when the band is 8. The runs at the band last 2.9 ns and the
-  probe 3.3 ns, which leaves room for a delay 14 % and 34 % over T_ref.
-- The split bench's ring deck (ring, output buffer into 200 fF a side, CML divider, tap dummy, with the VCDL and
-  pulse generator kept and the reference held) runs at that vctrl at trim codes 0, 8, 16, 24 and 31. The frequency
-  comes from ring node 0 between 2 and 4 ns, and the divider must run at a quarter of it.
-- ``measure.trim_search`` runs on those frequencies, interpolated between the measured codes, from 64 start phases
-  of the monitor count. error_pct is the largest error at the codes where it ends. One more ring run at that code
-  gives ring_error_measured_pct, and the bench fails if the two differ by more than half a trim step.
+- A run at band 8 and vmid picks the band by the 1/(10 + band) law, as in the loop bench, and counts as a point when
+  the band is 8. It lasts 3.3 ns, long enough for a VCDL 34 % slow, and measures the VCDL alone. A first run at the
+  band that the corner's nominal run locks at would save this run, but the law is a few % off across bands, and from
+  band 2 at vmid (1816 ps) it picked band 1 at the fast corner, where the probe at band 8 picks 2.
+- At the band the tail law gives a point and the law's gain a second, and secant steps follow until a run lies
+  within 1 ps of T_ref, with three runs at most. The first two runs at the band use code 0, the later ones code 31.
+- The ring at each code is taken at the solved vctrl. A code that ran elsewhere moves along ln f against vctrl, with
+  the slope of its two runs at code 0. Codes 0 and 31 run at the solved vctrl when they have not run yet, and code 16
+  always runs there.
+- ``measure.trim_search`` runs on the frequencies, interpolated between the codes that ran, from 64 start phases of
+  the monitor count. The worst code where it ends runs at the solved vctrl and joins the table, and the search is
+  repeated until its worst code has run there (three such runs at most). error_pct is the error at that code.
+- The bench fails if such a run lies more than half a trim step from the frequency interpolated before it ran. A run
+  that misses the line from codes 0 and 31 by more than that is judged again between the codes of the 8-code grid
+  around it (16 and 24 for code 23), as the previous bench judged every code, and those codes join the table. The
+  trim bits' own mismatch bends the ring against the code, and mismatch sample 3 read +0.154 % at code 23 from the
+  line through codes 0 and 31.
+- trim_span_pct is the smaller reach from code 16 to codes 0 and 31. Code 16 interpolated from codes 12 and 31 read
+  it 0.25 low in mismatch sample 7 (4.43 against 4.68), so code 16 is measured.
+
+A corner thus takes five to seven runs, against nine or ten before (a VCDL deck for each vctrl point, a ring deck for
+each of five codes and one more at the code found). The combined deck gives the same VCDL delay as the VCDL deck
+(1999.90 ps at typical, band 6 and 0.580553 V in both), and its transient costs about as much as the ring deck's. Its
+ring reads within the ring's own wander of the ring deck's (below): at typical and 0.58055 V, 2.98232 against
+2.98204 GHz at code 16 (2.98176 GHz at 0.580555 V), 2.99877 against 3.00026 GHz at code 18 and 3.11553 against
+3.11420 GHz at code 31.
 
 With samples, signoff's header loads the kit's mismatch libraries and sets ``.option seed`` to the sample. A kit
-device draws its mismatch when its subcircuit is expanded, in deck order. The same deck run twice draws the same
-values, while one more instance in front of a device gives it other values. The VCDL and ring decks therefore open
-with the same blocks in the same order, every run prints the mismatch parameters of its devices, and the bench fails
-unless all runs of a deck agree and the ring runs agree with the VCDL runs on the shared blocks.
+device draws its mismatch when its subcircuit is expanded, in deck order, so the same deck run twice draws the same
+values while one more instance in front of a device gives it other values. Every run prints the mismatch parameters
+of its devices, and the bench fails unless all its runs agree on every device (sample_devices) and the first agrees
+with the bias deck on the bias.
 
-The CML decks hold the PTAT core at the operating point of a deck that holds the PTAT bias alone, with 80 kΩ on
-iu. That deck prints the mismatch of its devices too, and the bench fails unless the first VCDL run agrees with it
-on the bias. The split bench's vdd-domain deck, which the bench used before, also holds the PFD, the pump and both
-TSPC dividers with their clocks held low, whose dynamic nodes are set by leakage alone. In mismatch sample 5 that
-deck reached no operating point with any setting of the ladder, and the run stopped after 196 s. Dynamic gmin
-stepping reached 1e-10 S and failed when the diagonal gmin was removed, and source stepping and the transient
-operating point then failed at ``xbias.xq1``. With ``gshunt=1e-10`` it converges with these nodes where no other
-sample has them:
+The runs hold the PTAT core at the operating point of a deck that holds the PTAT bias alone, with 80 kΩ on iu. The
+split bench's vdd-domain deck, used before, also holds the PFD, the pump and both TSPC dividers with their clocks
+held low, whose dynamic nodes are set by leakage alone, and in mismatch sample 5 it reached no operating point with
+any setting of the ladder (``xrdiv.x2.b`` at 0.143 V against 1.2 V in the other samples). The PTAT core agrees
+within 1 µV with and without those blocks. The loop and split benches still take their held state from the
+vdd-domain deck.
 
-.. list-table::
-   :header-rows: 1
+Mismatch moves the ring against the VCDL by more than the trim reaches (section Ring/VCDL ratio under mismatch).
 
-   * - Node
-     - Sample 5
-     - Other samples
-   * - ``xrdiv.x2.b``
-     - 0.143 V
-     - 1.2 V
-   * - ``xmdiv.x2.b``
-     - 0.157 V
-     - 1.2 V
-   * - ``xmdiv.q1_n``
-     - 1.200 V
-     - 6 to 392 µV
-   * - ``xpfd.xsync1.net3``
-     - 0.228 V
-     - 1.142 to 1.164 V
-   * - ``xpfd.xsync2.net3``
-     - 0.143 V
-     - 1.156 to 1.168 V
+CPU
+~~~
 
-Without the two dividers, or without the PFD, the deck converges as it stands, and without the pump it converges
-by source stepping. The PTAT core agrees within 1 µV in all three, so the bias deck leaves out the blocks that the
-CML decks do not contain. Sample 5 now ends at codes 26 and 27 with 0.150 %. The loop and split benches still take
-their held state from the vdd-domain deck; they run no mismatch samples today, but such a sample would fail there
-the same way.
+Every deck computes its operating point from scratch, and at typical the operating point is about half of a run's
+CPU (2,000 iterations). The direct Newton attempt meets a singular matrix at the internal source node of
+``xvcdl.xend.xmload_n``, dynamic gmin stepping fails, and true gmin stepping takes about 45 steps. At the slow
+corner KLU also misses the operating point of most decks after about 45 s and the sparse solver reaches it, so each
+deck starts with the setting that reached the last operating point. The bench's CPU therefore goes with its count
+of runs. Note that ngspice's ``rusage`` times are wall clock: a deck run under ``nice -n 19`` on the loaded machine
+reported 88 s of analysis time for 2.2 s of CPU, so CPU figures here are the benches' own cpu_s. These did not
+shorten a run:
 
-``signoff sim`` on the ringvcdl bench (blocks of 15:25 UTC) gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Band, code
-     - error_pct (measured)
-     - trim_span_pct
-     - CPU
-   * - typical
-     - 6, 18
-     - 0.021 (0.018)
-     - 4.43
-     - 246 s
-   * - slow
-     - 12, 22
-     - 0.071 (0.073)
-     - 4.34
-     - 840 s
-   * - fast
-     - 2, 15
-     - 0.061 (0.059)
-     - 4.53
-     - 304 s
-   * - typical, sample 1
-     - 7, 29
-     - 0.103 (0.110)
-     - 4.71
-     - 308 s
-   * - typical, sample 2
-     - 7, 31
-     - 2.452
-     - 4.42
-     - 252 s
-
-Two earlier hand runs with seeds 3 and 4 ended at code 0 (4.08 %) and at codes 25 and 26 (0.150 %).
-
-- Mismatch moves the ring against the VCDL by more than the trim reaches. At code 16 the ring sits −0.6 % from
-  M·f_ref at typical, and −3.8, −6.6, +9.5 and −2.7 % in seeds 1 to 4, against about ±4.4 % of trim. In the kit the
-  npn13G2 area mismatch is 10 % a device whatever its size, and the rppd mismatch draws its count of standard
-  deviations from gauss(1, 1, 1), whose mean is one. The ring's share of this is not measured yet.
-- A first ring deck put 50 lumped tail units on the tail line in place of the VCDL. Its operating point left the line
-  at 1.109 V (0.958 V with the VCDL) with the driver's follower off, and held by ``.ic`` the line drifted back after
-  release and pulled the ring from 3.0006 to 3.025 GHz. With the VCDL kept in the deck the ring read 2.99902 and
-  2.99933 GHz in the same windows, so the bench uses that deck.
-We measured where the CPU goes with ngspice's own counters, on single decks of the clean-clone run rerun alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Deck
-     - Operating point
-     - Transient
-     - Run
-   * - VCDL, typical
-     - 15 s, 1,870 iterations
-     - 10.5 s, 3.2 ns
-     - 25.3 s
-   * - VCDL, slow
-     - 35 s, 4,060 iterations
-     - 11.6 s
-     - 46.8 s
-   * - Ring, typical
-     - 12 to 17 s
-     - 9.9 to 13.4 s, 4 ns
-     - 24 to 28 s
-
-Every deck computes its operating point from scratch. The direct Newton attempt meets a singular matrix at the
-internal source node of ``xvcdl.xend.xmload_n`` and goes to NaN, dynamic gmin stepping fails after nine tries, and
-true gmin stepping then takes about 45 steps, most of them between 3e-5 and 1e-6 S. With ten such decks a sample,
-the operating points take about 55 % of the CPU at typical and 70 % at slow. At the slow corner KLU also misses
-the operating point of most decks after about 45 s (7 of 11 in the clean-clone run), and the sparse solver then
-reaches it in about 55 s. Those attempts were about 310 of the 796 s, so each deck now starts with the setting that
-reached the last operating point, and a slow run meets one failed attempt.
-
-These attempts did not shorten the operating point (typical VCDL deck unless said):
-
-- ``.nodeset`` on every circuit node from the operating point of the same deck still needed gmin stepping and took
-  75 s, because KLU slows every iteration with node sets. The 3,451 nodes inside the OSDI devices take none.
-- ``.ic`` on the 398 nodes of the DLL path in the ring deck took 124 s, and on the 74 nodes of the tail DAC and
-  replicas 1,637 iterations and 34 s.
-- ``itl1``, ``itl2``, ``gminfactor``, ``gshunt`` and ``noopiter`` gave 1,576 to 2,797 iterations, and ``itl2=20``
-  found no operating point at slow. Source stepping or the transient operating point alone met a singular matrix,
-  and the sparse solver took 25 s.
+- ``.nodeset`` on every circuit node from the same deck's operating point still needed gmin stepping and took 75 s,
+  because KLU slows every iteration with node sets. The 3,451 nodes inside the OSDI devices take none.
+- ``.ic`` on the 398 nodes of the DLL path took 124 s, and on the 74 nodes of the tail DAC and replicas 34 s.
+- ``itl1``, ``itl2``, ``gminfactor``, ``gshunt`` and ``noopiter`` gave 1,576 to 2,797 iterations. Source stepping or
+  the transient operating point alone met a singular matrix.
+- An operating point followed by transients in one ngspice run: every ``tran`` repeats the gmin stepping (typical
+  VCDL deck, 20 s before each of two transients).
+- One operating point and several vctrl points in one transient, by ``stop``, ``alter`` and ``resume``. The VCDL
+  settles with a time constant of 3 to 4 ns: after band 8 to 6 at typical its first edges read −216.9, −211.4,
+  −161.5, −103.6, −60.0, −32.6 and −18.0 ps against T_ref, 2 ns apart. The ring follows vctrl and the trim code only through
+  the ring path's 43 ns filter, so a point needs a run of its own.
 - A ring started by ``.ic`` at 2.45 and 2.35 V on node 0 swings fully at once, but its period settles near
-  332.95 ps instead of 333.48 ps (typical, code 18) and wanders by ±0.2 ps up to 6 ns.
+  332.95 ps instead of 333.48 ps and wanders by ±0.2 ps up to 6 ns.
 
 The ring wanders without a kick too. Run to 6 ns at typical and code 18, its periods lie between 333.22 and
-333.50 ps after 2 ns, so the five-period window moves with the start by up to 0.05 %. Bias pins that differ in the
-sixth digit moved the ring frequencies by up to 0.011 %. A VCDL left within the 1 ps tolerance moves error_pct by
-up to 0.05 % as well (sample 4 read 0.063 and 0.027 %).
+333.50 ps after 2 ns, so the five-period window moves by up to 0.05 %. A VCDL left within the 1 ps tolerance moves
+error_pct by up to 0.05 % as well. The figures of the two benches below differ within that.
 
-With these changes ``signoff sim`` on the ringvcdl bench at typical with ten samples, and ``python3
-benches/ringvcdl.py`` at slow and fast with signoff's netlist and header, gave (CPU beside other simulations):
+``python3 benches/ringvcdl.py --corner C`` on branch h4-cpu (schematic, code 16 always measured), beside the
+committed bench (commit c8f4945) on the same blocks, gave the following. Both ran beside four other helpers' simulations (load average 8 to 11 on
+8 cores), so the CPU reads high against a quiet machine, where the committed bench took 246 to 289 s at typical.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Band, code
+     - Band, code, vctrl
      - error_pct (measured)
      - trim_span_pct
+     - Runs
      - CPU
-   * - typical
-     - 6, 18
-     - 0.028 (0.023)
+   * - typical, committed
+     - 6, 18, 0.580553 V
+     - 0.010 (0.009)
      - 4.43
-     - 289 s
-   * - slow
-     - 12, 22
-     - 0.072 (0.073)
+     - 10
+     - 463 s
+   * - typical
+     - 6, 18, 0.580555 V
+     - 0.041 (0.041)
+     - 4.49
+     - 6
+     - 234 s
+   * - slow, committed
+     - 12, 21, 0.623313 V
+     - 0.066 (0.069)
      - 4.33
-     - 615 s
-   * - fast
-     - 2, 15
-     - 0.059 (0.058)
+     - 10
+     - 927 s
+   * - slow
+     - 12, 21, 0.623319 V
+     - 0.064 (0.064)
+     - 4.30
+     - 6
+     - 448 s
+   * - fast, committed
+     - 2, 15, 0.454868 V
+     - 0.084 (0.083)
      - 4.53
-     - 307 to 370 s
-   * - typical, sample 1
-     - 7, 29
-     - 0.089 (0.095)
-     - 4.71
-     - 263 s
-   * - typical, sample 5
-     - 6, 26 and 27
-     - 0.150 (0.127)
-     - 4.44
-     - 283 s
+     - 10
+     - 404 s
+   * - fast
+     - 2, 15, 0.454867 V
+     - 0.091 (0.091)
+     - 4.50
+     - 6
+     - 273 s
+
+Against 4 minutes a corner, these runs take 234, 448 and 273 s on the loaded machine. Scaled by the committed
+bench's figures in the clean-clone run (308, 669 and 327 s against 463, 927 and 404 s here), that is about 155,
+325 and 220 s, so the slow corner still misses its line. Its operating points take 60 to 90 s of wall time each.
+
+``signoff sim signoff/abitone.toml ringvcdl --samples 10 -j 1`` on branch h4-cpu, with the same load, gave per sample
+(the typical corner read error_pct 0.041 and trim_span_pct 4.51 with five runs in 204 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Band, code
+     - error_pct
+     - trim_span_pct
+     - Runs
+     - CPU
+   * - 1
+     - 6, 7
+     - 0.017
+     - 4.40
+     - 5
+     - 217 s
+   * - 2
+     - 7, 31
+     - 6.84
+     - 4.48
+     - 4
+     - 195 s
+   * - 3
+     - 5, 23
+     - 0.114, fails
+     - 4.70
+     - 7
+     - 290 s
+   * - 4
+     - 6, 18
+     - 0.016
+     - 4.31
+     - 5
+     - 234 s
+   * - 5
+     - 6, 31
+     - 1.44
+     - 4.55
+     - 4
+     - 207 s
+   * - 6
+     - 8, 0
+     - 6.86
+     - 4.41
+     - 4
+     - 177 s
+   * - 7
+     - 7, 11
+     - 0.052
+     - 4.68
+     - 8
+     - 511 s
+   * - 8
+     - 6, 28
+     - 0.025
+     - 4.48
+     - 5
+     - 255 s
+   * - 9
+     - 6, 16
+     - 0.029
+     - 4.03
+     - 5
+     - 247 s
+   * - 10
+     - 9, 3
+     - 0.147
+     - 4.23
+     - 6
+     - 241 s
+
+The samples ran on the branch's first version (commit 43801dd), which ran code 16 only when the search ended there
+and judged a check run against the line through codes 0 and 31 alone. Samples 3 and 7 failed that judgement
+(+0.154 % at code 23, +0.226 % at code 12) and were rerun with the grid judgement of commit 2d8ee8b (``python3
+benches/ringvcdl.py`` with each sample's header and netlist from the signoff run), as listed. Sample 7 then passed
+(+0.087 % at code 12 between codes 8 and 16). Sample 3 still fails. Its ring at code 23 lies +0.154 % off the line
+through codes 16 and 24 too, and the previous bench would judge it the same way, since its VCDL points are the same
+and its ring deck differs only by the held reference. Between codes 23 and 24 the ring moves by 4.4 MHz against
+about 9.5 MHz a code, so the trim bits' mismatch there is half a step. The samples were not rerun with code 16
+always measured, which adds one run to each sample whose search ends elsewhere.
+
+The samples took 177 to 255 s of CPU with four to six runs (511 s for sample 7 with eight) on the loaded machine,
+where the previous bench took 463 s at typical. Scaled by the previous bench's typical run in the clean-clone runs
+(308 s), a sample of the final version, one run longer, would take about 140 to 200 s, so the two minutes a sample
+are not reached. Fewer runs would need an operating point shared between vctrl points, which none of the attempts
+above gave.
 
 Ring/VCDL ratio under mismatch
 ------------------------------
@@ -2017,3 +2051,30 @@ A second clean-clone ``.ci/run``, of commit b146a4e (the ringvcdl bench's ladder
 attempt, the same order), gave the same figures for every row and took 15068 s of CPU (251 core-minutes) on the same
 machine, with the slow loop bench at 1342 s, over half its 40-minute time-out. The CPU of identical work thus moved by
 19 % between runs, and the sign-off is over its budget in both.
+
+CPU of the tuning runs
+~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner an operating point of the tuning deck takes 55 to 75 s, and KLU misses it on the band probe and
+on the 12 ns runs after about 80 s, before the sparse solver reaches it. The six tuning decks (band probe, vmid,
+0.7 V, two lock steps and trim 24) thus spend more on operating points and failed attempts than on transients, and a
+lock step of 3.3 ns took 100 s of wall time against 126 s for 12 ns. Three changes shorten the tuning without moving any of its
+decisions:
+
+- Each tuning run starts with the ladder setting that reached the last operating point, so a slow run meets one
+  failed attempt instead of one a deck. The transistor run and its state decks keep the ladder in its fixed order.
+- A lock step stops at 3.3 ns, once its first VCDL edge is through, and runs on to 12 ns for the ring only when that
+  edge lies within 2.1 ps of T_ref. The deck measures the edge itself (``meas`` after ``stop when time > 3.3n``,
+  then ``resume``). The bench applies its own 2 ps test to the written data, and fails if a step that meets it did
+  not run on.
+- The band probe, vmid and 0.7 V runs last 3.3 ns instead of 4.2 ns, and a band of 8 takes vmid's delay from the
+  probe.
+
+The tuning alone at slow (``choose_codes`` after the bias deck, both versions side by side with other helpers'
+simulations on the machine) took 883 s of CPU on commit c8f4945 and 654 s on branch h4-cpu, with the same codes
+(band 12, trim 21, 0.6232 V). ``python3 benches/loop.py --corner slow`` on branch h4-cpu then gave 2.14 ppm,
+−31.54 dBc, 8.51 ps and 62.6 mW, with the VCDL 0.03 ps off and vctrl moving by +0.04 mV over the window, for 1255 s
+of CPU (1363 s wall, load average 9 to 11 on 8 cores). About 700 s of it is the transistor run with its three state
+decks, of which about 100 s are failed KLU attempts on the CML and ring state decks. The slow loop bench therefore
+still sits near 20 minutes of CPU on a loaded machine, and the rest of the saving needs fewer operating points, which
+the settling-plus-transistor split changes anyway.
