@@ -2075,6 +2075,7 @@ simulations on the machine) took 883 s of CPU on commit c8f4945 and 654 s on bra
 (band 12, trim 21, 0.6232 V). ``python3 benches/loop.py --corner slow`` on branch h4-cpu then gave 2.14 ppm,
 −31.54 dBc, 8.51 ps and 62.6 mW, with the VCDL 0.03 ps off and vctrl moving by +0.04 mV over the window, for 1255 s
 of CPU (1363 s wall, load average 9 to 11 on 8 cores). About 700 s of it is the transistor run with its three state
-decks, of which about 100 s are failed KLU attempts on the CML and ring state decks. The slow loop bench therefore
-still sits near 20 minutes of CPU on a loaded machine, and the rest of the saving needs fewer operating points, which
+decks, of which about 100 s are failed KLU attempts on the CML and ring state decks. At the fast corner the tuning alone took 397 s on
+branch h4-cpu, with three lock steps of which the first two stopped at 3.3 ns (band 2, trim 16, 0.4545 V). The slow
+loop bench therefore still sits near 20 minutes of CPU on a loaded machine, and the rest of the saving needs fewer operating points, which
 the settling-plus-transistor split changes anyway.
