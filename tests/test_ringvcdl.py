@@ -203,9 +203,40 @@ def test_trim_span_picks_the_smaller_reach_in_both_orders():
     assert ringvcdl.trim_span_pct(codes, [2.85e9, 3e9, 3.12e9]) == pytest.approx((4.0, 4.0, 5.0))
 
 
-def test_trim_span_refuses_a_missing_end():
+@pytest.mark.parametrize("codes", [(8, 16, 31), (0, 16, 24), (0, 8, 24, 31)])
+def test_trim_span_refuses_a_missing_code(codes):
     with pytest.raises(SimError):
-        ringvcdl.trim_span_pct((0, 8, 24, 31), [2.8e9, 2.9e9, 3.0e9, 3.1e9])
+        ringvcdl.trim_span_pct(codes, [2.8e9, 2.9e9, 3.0e9, 3.1e9][:len(codes)])
+
+
+# RING AT THE SOLVED VCTRL
+
+def exponential_ring(vctrl, code, slope=0.5):
+    """A ring that moves by slope per volt in ln f and 0.3 % a code."""
+    return F_RING * np.exp(slope * (vctrl - 0.58)) * (1 + 0.003 * (code - 16))
+
+
+@pytest.mark.parametrize("slope", [0.5, -0.5])
+def test_ring_moves_a_code_along_its_own_slope(slope):
+    runs = [(0.6, 0, exponential_ring(0.6, 0, slope)), (0.57, 0, exponential_ring(0.57, 0, slope)),
+            (0.58, 31, exponential_ring(0.58, 31, slope))]
+    table, measured = ringvcdl.ring_at(runs, 0.58)
+    assert table[0] == pytest.approx(exponential_ring(0.58, 0), rel=1e-12)
+    assert table[31] == pytest.approx(exponential_ring(0.58, 31), rel=1e-12)
+    assert measured == {31}
+
+
+def test_ring_takes_the_run_nearest_the_solved_vctrl():
+    runs = [(0.6, 0, 2.9e9), (0.58, 0, 2.85e9), (0.58, 31, 3.1e9)]
+    table, measured = ringvcdl.ring_at(runs, 0.58)
+    assert table == {0: 2.85e9, 31: 3.1e9} and measured == {0, 31}
+
+
+def test_ring_refuses_a_code_it_cannot_move():
+    with pytest.raises(SimError, match="two vctrl"):
+        ringvcdl.ring_at([(0.6, 0, 2.9e9), (0.58, 31, 3.1e9)], 0.58)
+    with pytest.raises(SimError):
+        ringvcdl.ring_at([(0.58, 0, -1.0)], 0.58)
 
 
 def ring(centre, offset=0.0, step=0.0032):
@@ -246,3 +277,60 @@ def test_edge_frequency_of_a_known_ring():
 def test_edge_frequency_refuses_too_few_edges():
     with pytest.raises(SimError):
         ringvcdl.edge_frequency(np.arange(10) / F_RING, 2e-9, 6, "test")
+
+
+# WHOLE BENCH ON A FAKE DECK
+
+def fake_bench(monkeypatch, tmp_path, centre, bend):
+    """The bench's main on a VCDL 2 % off the tail law, and a ring on time at code centre where the VCDL locks, 0.3 %
+    a code, and bent by bend % at code 23."""
+    devices = {("q.xbias.xq1.qnpn", "area"): "1", ("q.xring.x0.xq1.qnpn", "area"): "1"}
+    calls = []
+
+    def delay(band, vctrl):
+        return 1.02 * law_delay(16.32)(band, 0.62 + 1.25 * (vctrl - 0.62))
+
+    band = round(delay(8, 0.6) * 18 / T_REF - 10)
+    low, high = 0.3, 0.9
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if delay(band, middle) > T_REF else (low, middle)
+    lock = (low + high) / 2
+
+    def point_run(corner, netlist, folder, band, trim, vctrl, bias, tstop=ringvcdl.RUN_TIME):
+        calls.append((band, trim, round(vctrl, 6)))
+        ring = F_RING * (1 + 0.003 * (trim - centre)) * np.exp(0.5 * (vctrl - lock))
+        ring *= 1 + bend / 100 * (trim == 23)
+        frequency = ring if tstop >= ringvcdl.RUN_TIME else None
+        return ringvcdl.Run(vctrl, trim, delay(band, vctrl), frequency), dict(devices)
+
+    monkeypatch.setattr(ringvcdl, "point_run", point_run)
+    monkeypatch.setattr(ringvcdl, "bias_pins", lambda corner, netlist, folder: ([], dict(devices)))
+    monkeypatch.setattr(ringvcdl, "leaf_netlist", lambda: "")
+    monkeypatch.setattr("sys.argv", ["ringvcdl.py", "--corner", "tt", "--work", str(tmp_path)])
+    return calls
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_bench_checks_the_code_found_and_ends_there(monkeypatch, tmp_path, capsys):
+    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0)
+    ringvcdl.main()
+    found = printed(capsys.readouterr().out)
+    assert found["band"] == 7 and abs(found["vcdl_residual_ps"]) <= 1
+    assert found["trim_code"] == 20 and found["error_pct"] < 0.01
+    # two runs at code 0 give the ring's slope, the secant run takes code 31, then code 16 and the code found
+    assert [trim for _, trim, _ in calls[1:]] == [0, 0, 31, 16, 20]
+    assert calls[-1][2] == round(found["vctrl_v"], 6)
+    assert found["runs"] == len(calls) == 6
+    assert found["trim_span_pct"] == pytest.approx(0.003 * 15 / (1 - 0.003 * 4) * 100, rel=1e-3)
+
+
+def test_bench_judges_a_bent_code_between_its_grid_codes(monkeypatch, tmp_path, capsys):
+    # a ring 0.4 % slow at code 23 alone is 0.4 % off the line from codes 16 and 24 too
+    calls = fake_bench(monkeypatch, tmp_path, 23, -0.4)
+    with pytest.raises(SimError, match="code 23 is -0.4"):
+        ringvcdl.main()
+    assert {trim for _, trim, _ in calls} >= {16, 23, 24}
