@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 1
 
-.PHONY: all deps test loop loop-split ring ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test model noise-rj logic logic-reset rtl-check
+.PHONY: mismatch-seeds all deps test loop loop-split ring ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test model noise-rj logic logic-reset rtl-check
 
 all: test
 
@@ -80,3 +80,9 @@ pending:
 
 clean:
 	rm -rf build
+
+# development, outside CI: the ring/VCDL ratio at typical over SAMPLES mismatch seeds of draw SEED
+SEED ?= 7
+SAMPLES ?= 30
+mismatch-seeds: deps
+	$(PYTHON) benches/mismatch_seeds.py --seed $(SEED) --samples $(SAMPLES) --jobs $(JOBS)

@@ -95,7 +95,8 @@ def circuit(corner, options, cells=True, nodesets=()):
         "* BIAS AND DAC",
         "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
         "XMcp icp icp 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=2",
-        "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd 0"
+        "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line tail_feed ring_feed"
+              " vcc vdd 0"
         " tail_dac",
         "* LINE LOADS",
         # collectors of the units not in the deck at a delay cell's common node
@@ -114,10 +115,10 @@ def circuit(corner, options, cells=True, nodesets=()):
                   "XRring ring_e 0 0 rppd w=1u l=3.6u m=4"]
         return lines + list(nodesets) + [f".options method=trap {options}"]
     lines += [
-        f"XMgates vcc load_v vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 m={LOAD_GATES}",
+        f"XMgates vcc load_v vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 m={LOAD_GATES}",
         "* REPLICAS",
-        "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
-        "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
+        "Xrepv tail_line tail_feed load_v son soff swref vcc 0 replica_bias",
+        "Xrepr ring_line ring_feed load_r son_r soff_r swref vcc 0 replica_bias",
         "* REFERENCE",
         f"Vsrc_p src_p 0 pulse({low} {high} 50p 50p 50p 2n 4n)",
         f"Vsrc_n src_n 0 pulse({high} {low} 50p 50p 50p 2n 4n)",

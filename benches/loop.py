@@ -50,10 +50,11 @@ def tune_body(corner, band, trim, vctrl, tstop, data, options, bias):
     lines += ["Vmsel m_sel 0 %g" % corner.vdd, "Vinj inj_en 0 0"]
     lines += ["* BLOCKS",
               "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
-              "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd 0"
+              "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line tail_feed ring_feed"
+              " vcc vdd 0"
               " tail_dac",
-              "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
-              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
+              "Xrepv tail_line tail_feed load_v son soff swref vcc 0 replica_bias",
+              "Xrepr ring_line ring_feed load_r son_r soff_r swref vcc 0 replica_bias",
               "Xvcdl ref_p ref_n d0_p d0_n c30_p c30_n c36_p c36_n tap_p tap_n dref_p dref_n m_sel tail_line load_v son soff"
               " vcc vdd 0 vcdl",
               "Xc2c_fb tap_p tap_n fb vcc vdd 0 cml_to_cmos",

@@ -87,10 +87,11 @@ def code_lines(corner, band, trim):
 def bias_lines():
     return ["* BIAS",
             "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
-            "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd 0"
+            "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line tail_feed ring_feed"
+              " vcc vdd 0"
             " tail_dac",
-            "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
-            "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias"]
+            "Xrepv tail_line tail_feed load_v son soff swref vcc 0 replica_bias",
+            "Xrepr ring_line ring_feed load_r son_r soff_r swref vcc 0 replica_bias"]
 
 
 def model_vcdl(cnode):

@@ -96,11 +96,11 @@ def ring_lines(corner, band, trim, vring, source=""):
     lines += bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
     lines += ["* BIAS",
               "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
-              "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vring iu tail_x ring_line aux_line vcc vdd 0"
-              " tail_dac",
+              "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vring iu tail_x ring_line aux_line tail_fx ring_feed"
+              " vcc vdd 0 tail_dac", "Rtfx vcc tail_fx 5k",
               # the VCDL line carries one tail unit, so its driver sits as in use
               "XQtx tx_c tail_x tx_e 0 npn13G2 Nx=1", "XRtx tx_e 0 0 rppd w=1u l=3.6u", "Rtxc vcc tx_c 5k",
-              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
+              "Xrepr ring_line ring_feed load_r son_r soff_r swref vcc 0 replica_bias",
               "* LOADS",
               "Xbuf n0_p n0_n out_p out_n aux_line vcc 0 output_buffer", "Cop out_p 0 200f", "Con out_n 0 200f",
               "Xdiv n1_p n1_n dv_p dv_n aux_line vcc 0 cml_divider",

@@ -54,16 +54,17 @@ def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], t
               "* BIAS, ONE TAIL DAC A LINE",
               "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
               "Xbias2 iu2 icp2 vmid2 vlo2 vhi2 swref2 vcc vdd 0 ptat_bias",
-              "Xdacv band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vline iu tail_line ring_x aux_line"
-              " vcc vdd 0 tail_dac",
-              "Xdacr band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vring iu2 tail_x ring_line aux_x"
-              " vcc vdd 0 tail_dac",
+              "Xdacv band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vline iu tail_line ring_x aux_line tail_feed"
+              " ring_fx vcc vdd 0 tail_dac",
+              "Xdacr band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vring iu2 tail_x ring_line aux_x tail_fx"
+              " ring_feed vcc vdd 0 tail_dac",
               # the unused lines of each DAC carry one tail unit, so their drivers sit as in use
               "XQrx rx_c ring_x rx_e 0 npn13G2 Nx=1", "XRrx rx_e 0 0 rppd w=1u l=3.6u", "Rrxc vcc rx_c 5k",
               "XQtx tx_c tail_x tx_e 0 npn13G2 Nx=1", "XRtx tx_e 0 0 rppd w=1u l=3.6u", "Rtxc vcc tx_c 5k",
               "XQax ax_c aux_x ax_e 0 npn13G2 Nx=1", "XRax ax_e 0 0 rppd w=1u l=3.6u", "Raxc vcc ax_c 5k",
-              "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
-              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
+              "Rrfx vcc ring_fx 5k", "Rtfx vcc tail_fx 5k",
+              "Xrepv tail_line tail_feed load_v son soff swref vcc 0 replica_bias",
+              "Xrepr ring_line ring_feed load_r son_r soff_r swref vcc 0 replica_bias",
               "* SHORT VCDL CHAIN (receiver, then cells with a tap dummy and 5 fF on each output)",
               "Xrx ref_p ref_n c0_p c0_n soff son tail_line load_v vcc 0 delay_cell"]
     for k in range(1, CHAIN + 1):

@@ -26,14 +26,16 @@ Vt4 trim4 0 {t4*vdd}
 * DAC ON A FIXED 10 UA REFERENCE
 * Its own vcc source gives its power.
 Vccd vccd 0 {vcc}
-Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line vccd vdd 0 tail_dac
+Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line feed_t feed_r
++ vccd vdd 0 tail_dac
 
 * DAC ON THE BIAS BLOCK
 * The pump's reference diode loads icp.
 Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias
 Vmicp icp icpd 0
 XMicp icpd icpd 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=2
-Xdacb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_b ring_b aux_b vcc vdd 0 tail_dac
+Xdacb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_b ring_b aux_b feed_b feed_b
++ vcc vdd 0 tail_dac
 
 * PROBE UNITS
 * One measured tail unit per line, collector at 0.8 V as in a delay cell.
@@ -51,11 +53,18 @@ XQb cb tail_b eb 0 npn13G2 Nx=1
 XRb eb 0 0 rppd w=1u l=3.6u
 Vmb col cb 0
 
+* REPLICA FEEDS
+* One V_BE under vcc, where a replica's signal device holds them.
+Vfeed feed 0 {vcc-0.85}
+Vmft feed feed_t 0
+Vmfr feed feed_r 0
+Vmfb feed feed_b 0
+
 * LINE LOADS
-XLt col tail_line elt 0 npn13G2 Nx=1 m=49
-XLtr elt 0 0 rppd w=1u l=3.6u m=49
-XLr col ring_line elr 0 npn13G2 Nx=1 m=5
-XLrr elr 0 0 rppd w=1u l=3.6u m=5
+XLt col tail_line elt 0 npn13G2 Nx=1 m=48
+XLtr elt 0 0 rppd w=1u l=3.6u m=48
+XLr col ring_line elr 0 npn13G2 Nx=1 m=4
+XLrr elr 0 0 rppd w=1u l=3.6u m=4
 XLa col aux_line ela 0 npn13G2 Nx=1 m=39
 XLar ela 0 0 rppd w=1u l=3.6u m=39
 XLb col tail_b elb 0 npn13G2 Nx=1 m=49

@@ -24,7 +24,7 @@ XQline tail tail line_emit 0 npn13G2 Nx=1
 XRline line_emit 0 0 rppd w=1u l=3.6u
 Vload load 0 1
 Bswing vsw 0 V = 0.3*(temper+273.15)/300.15
-XMreplica replica load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2
+XMreplica replica load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6
 XQreplica replica tail replica_emit 0 npn13G2 Nx=1
 XRreplica replica_emit 0 0 rppd w=1u l=3.6u
 

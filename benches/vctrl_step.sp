@@ -36,13 +36,14 @@ Vt1 trim1 0 {t1*vdd}
 Vt2 trim2 0 {t2*vdd}
 Vt3 trim3 0 {t3*vdd}
 Vt4 trim4 0 {t4*vdd}
-Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd 0 tail_dac
+Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line tail_feed ring_feed
++ vcc vdd 0 tail_dac
 
 * LINE LOADS
 * Static cells with their replicas, so the load gate answers the current step as in the VCDL: 45 cells on the tail
 * line, the ring's three on the ring line. A measured unit on each line has its collector at 0.8 V.
-Xrepv tail_line load_v son soff swref vcc 0 replica_bias
-Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias
+Xrepv tail_line tail_feed load_v son soff swref vcc 0 replica_bias
+Xrepr ring_line ring_feed load_r son_r soff_r swref vcc 0 replica_bias
 Vinp inp 0 {vcc}
 Vinn inn 0 {vcc-0.3}
 Xc0 inp inn op0 on0 soff son tail_line load_v vcc 0 delay_cell

@@ -3,9 +3,10 @@
 
 * BIAS
 Xbias iu icp vmid vlo vhi swref vcc vdd gnd ptat_bias
-Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line vcc vdd gnd tail_dac
-Xrepv tail_line load_v son soff swref vcc gnd replica_bias
-Xrepr ring_line load_r son_r soff_r swref vcc gnd replica_bias
+Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line tail_feed ring_feed
++ vcc vdd gnd tail_dac
+Xrepv tail_line tail_feed load_v son soff swref vcc gnd replica_bias
+Xrepr ring_line ring_feed load_r son_r soff_r swref vcc gnd replica_bias
 
 * DLL
 Xvcdl ref_p ref_n d0_p d0_n c30_p c30_n c36_p c36_n tap_p tap_n dref_p dref_n m_sel tail_line load_v son soff

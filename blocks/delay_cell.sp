@@ -2,14 +2,20 @@
 .param share=0.5
 
 * LOADS
-* Triode at the replica's gate voltage, about 1.0 V for 150 uA at typical and 0.3 V left for 250 uA at the slow corner.
-XMload_p out_p load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2
-XMload_n out_n load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2
+* Triode at the replica's gate voltage. Three separate instances a side average the kit's per-instance length draw,
+* and 9 um keeps the gate above ground at the slow corner's top band.
+XMload_p1 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload_p2 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload_p3 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload_n1 out_n load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload_n2 out_n load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload_n3 out_n load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
 
 * DELAY TRIM
-* Sets 55.6 ps near 160 uA at typical with the next cell, a tap input and 5 fF of wire on each output.
-XCdelay_p out_p vcc cap_cmim w=3.2u l=3.2u
-XCdelay_n out_n vcc cap_cmim w=3.2u l=3.2u
+* Sets 55.6 ps near 160 uA at typical with the next cell, a tap input and 5 fF of wire on each output. It gives back
+* the drain capacitance that the 9 um loads added.
+XCdelay_p out_p vcc cap_cmim w=2.95u l=2.95u
+XCdelay_n out_n vcc cap_cmim w=2.95u l=2.95u
 
 * SIGNAL PAIR
 * Nx=1, the smallest emitter, runs at a tenth of peak-fT current but keeps the input load low.

@@ -7,8 +7,8 @@
 * reference edge, which pulled the ring even with injection disabled (design notes, Injection pattern).
 
 * LOADS
-XMload_p node_p load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 ; same triode load as the delay cell, so the swing follows the replica
-XMload_n node_n load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2
+XMload_p node_p load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 ; same triode load as the delay cell, so the swing follows the replica
+XMload_n node_n load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6
 
 * NOR
 * Any input above the mid level takes the tail to node_p (pulse off). When a and b hand over the current between

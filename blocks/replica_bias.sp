@@ -1,13 +1,15 @@
-.subckt replica_bias tail load son soff swref vcc gnd
+.subckt replica_bias tail feed load son soff swref vcc gnd
 
 * REPLICA HALF CELL
-XMload replica load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2
-XQsig replica vcc emit gnd npn13G2 Nx=1
-XQsteer_inj emit soff common gnd npn13G2 Nx=1
-XQsteer_sig emit soff common gnd npn13G2 Nx=1
-XQsteer_n emit son common gnd npn13G2 Nx=1 m=2
-XQtail common tail degen gnd npn13G2 Nx=1
-XRdegen degen gnd gnd rppd w=1u l=3.6u
+* Two cells' loads on twice the unit current, which tail_dac sinks at feed, so no tail unit of its own sets the
+* swing. The loads are six separate instances, as in two halves of the cell, to average the kit's per-instance draws.
+XMload1 replica load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload2 replica load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload3 replica load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload4 replica load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload5 replica load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XMload6 replica load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
+XQsig replica vcc feed gnd npn13G2 Nx=1 m=2
 
 * STEERING LEVELS
 * One V_BE below vcc with 30 uA; the divider sets soff 0.3 V under son.
@@ -23,10 +25,25 @@ XMref_n ref_n ref_n gnd gnd sg13_hv_nmos w=2u l=2u
 
 * LEVEL SHIFT
 * The inputs sit 0.3 V under vcc, too high for an NMOS pair to keep its mirror in saturation.
-XQshift_fb vcc replica fb gnd npn13G2 Nx=1
-XQshift_ref vcc swref ref gnd npn13G2 Nx=1
-XMshift_fb fb ref_n gnd gnd sg13_hv_nmos w=2u l=2u
-XMshift_ref ref ref_n gnd gnd sg13_hv_nmos w=2u l=2u
+* Eight separate followers a side, since the kit draws a 10 % emitter area for each npn13G2 instance whatever m.
+XQshift_fb1 vcc replica fb gnd npn13G2 Nx=1
+XQshift_fb2 vcc replica fb gnd npn13G2 Nx=1
+XQshift_fb3 vcc replica fb gnd npn13G2 Nx=1
+XQshift_fb4 vcc replica fb gnd npn13G2 Nx=1
+XQshift_fb5 vcc replica fb gnd npn13G2 Nx=1
+XQshift_fb6 vcc replica fb gnd npn13G2 Nx=1
+XQshift_fb7 vcc replica fb gnd npn13G2 Nx=1
+XQshift_fb8 vcc replica fb gnd npn13G2 Nx=1
+XQshift_ref1 vcc swref ref gnd npn13G2 Nx=1
+XQshift_ref2 vcc swref ref gnd npn13G2 Nx=1
+XQshift_ref3 vcc swref ref gnd npn13G2 Nx=1
+XQshift_ref4 vcc swref ref gnd npn13G2 Nx=1
+XQshift_ref5 vcc swref ref gnd npn13G2 Nx=1
+XQshift_ref6 vcc swref ref gnd npn13G2 Nx=1
+XQshift_ref7 vcc swref ref gnd npn13G2 Nx=1
+XQshift_ref8 vcc swref ref gnd npn13G2 Nx=1
+XMshift_fb fb ref_n gnd gnd sg13_hv_nmos w=2u l=2u m=4   ; m=4 averages the threshold draw of the sinks
+XMshift_ref ref ref_n gnd gnd sg13_hv_nmos w=2u l=2u m=4
 
 * AMPLIFIER BIAS
 * A tail unit on the line sets the amplifier's current, so the pair's gm rises with the line current while the
@@ -43,6 +60,8 @@ XMfloor bias ref_p vcc vcc sg13_hv_pmos w=0.5u l=1u
 * A wide NMOS pair runs near weak inversion, so its gm follows the line current. An npn pair here left some VCDL
 * and ring decks without an operating point, because its collector sits near its base at the slow corner and the
 * Newton iterates ran it into saturation.
+* Four separate instances a side, for a quarter of the offset's variance, made the ring replica's loop oscillate at
+* the slow corner, band 0, vctrl 0.35 V and trim 0.
 XMin_ref mirror ref source gnd sg13_hv_nmos w=40u l=0.5u
 XMin_fb first fb source gnd sg13_hv_nmos w=40u l=0.5u
 XMtail source bias gnd gnd sg13_hv_nmos w=8u l=1u m=4

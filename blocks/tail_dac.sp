@@ -1,4 +1,5 @@
-.subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line vcc vdd gnd k_ring=0.634 trim_step=0.0037
+.subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line
++ tail_feed ring_feed vcc vdd gnd k_ring=0.593 trim_step=0.0037
 
 * INPUT MIRROR
 XMin iin iin gnd gnd sg13_hv_nmos w=16u l=4u
@@ -111,6 +112,38 @@ XMp3o xr2 p3f vcc vcc sg13_hv_pmos w={70u*k_ring} l=0.7u m=4
 * path has no such pole.
 XRf3 p3 p3f gnd rppd w=1u l=25u
 XCf3 p3f vcc cap_cmim w=60u l=60u
+
+* REPLICA FEEDS
+* Each replica takes twice its line's unit current straight from tn, so neither a tail unit, a line reference unit nor
+* the split and the ring path's own mirrors lie between the ring's replica and the VCDL's. Every copy is two separate
+* instances, because the kit draws dl, dw and the threshold once per instance. The drains sit one V_BE under vcc,
+* near p2 and p3, so the copies carry what Mto and the ring fingers carry.
+XMtf1 tail_feed tn stf1 gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
+XStf1 stf1 vdd gnd gnd sg13_lv_nmos w={1u/(k_ring*trim_step)} l=0.13u ng={floor(1/(k_ring*trim_step)+0.5)}
+XMtf2 tail_feed tn stf2 gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
+XStf2 stf2 vdd gnd gnd sg13_lv_nmos w={1u/(k_ring*trim_step)} l=0.13u ng={floor(1/(k_ring*trim_step)+0.5)}
+
+* The ring replica's copy is the ring path's fingers and trim on tn through the ring path's low-pass.
+XRfc tn tnf gnd rppd w=1u l=25u
+XCfc tnf gnd cap_cmim w=60u l=60u
+XMcf1 ring_feed tnf scf1 gnd sg13_hv_nmos w={1u*(1-16*trim_step)/trim_step} l=1u ng={floor((1-16*trim_step)/trim_step+0.5)}
+XScf1 scf1 vdd gnd gnd sg13_lv_nmos w={1u*(1-16*trim_step)/trim_step} l=0.13u ng={floor((1-16*trim_step)/trim_step+0.5)}
+XMcf2 ring_feed tnf scf2 gnd sg13_hv_nmos w={1u*(1-16*trim_step)/trim_step} l=1u ng={floor((1-16*trim_step)/trim_step+0.5)}
+XScf2 scf2 vdd gnd gnd sg13_lv_nmos w={1u*(1-16*trim_step)/trim_step} l=0.13u ng={floor((1-16*trim_step)/trim_step+0.5)}
+XMc0 ring_feed tnf sc0 gnd sg13_hv_nmos w=1u l=1u m=2
+XSc0 sc0 trim0 gnd gnd sg13_lv_nmos w=1u l=0.13u m=2
+XMc1 ring_feed tnf sc1 gnd sg13_hv_nmos w=1u l=1u m=4
+XSc1 sc1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u m=4
+XMc2 ring_feed tnf sc2 gnd sg13_hv_nmos w=1u l=1u m=8
+XSc2 sc2 trim2 gnd gnd sg13_lv_nmos w=1u l=0.13u m=8
+XMc3a ring_feed tnf sc3a gnd sg13_hv_nmos w=1u l=1u m=8
+XSc3a sc3a trim3 gnd gnd sg13_lv_nmos w=1u l=0.13u m=8
+XMc3b ring_feed tnf sc3b gnd sg13_hv_nmos w=1u l=1u m=8
+XSc3b sc3b trim3 gnd gnd sg13_lv_nmos w=1u l=0.13u m=8
+XMc4a ring_feed tnf sc4a gnd sg13_hv_nmos w=1u l=1u m=16
+XSc4a sc4a trim4 gnd gnd sg13_lv_nmos w=1u l=0.13u m=16
+XMc4b ring_feed tnf sc4b gnd sg13_hv_nmos w=1u l=1u m=16
+XSc4b sc4b trim4 gnd gnd sg13_lv_nmos w=1u l=0.13u m=16
 
 * AUX PATH
 XMna p4 iin gnd gnd sg13_hv_nmos w=16u l=4u m=5

@@ -1,8 +1,8 @@
 .subckt tap_select a_p a_n b_p b_n sel out_p out_n tail load vcc vdd gnd
 
 * LOADS
-XMload_p out_p load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 ; same triode load as the delay cell, so the swing follows the replica
-XMload_n out_n load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2
+XMload_p out_p load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 ; same triode load as the delay cell, so the swing follows the replica
+XMload_n out_n load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6
 
 * INPUT A (sel low)
 XQa_p out_n a_p com_a gnd npn13G2 Nx=1 ; same pair as the delay cell, so both paths see one cell's gain

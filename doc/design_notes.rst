@@ -13,19 +13,31 @@ block that places k units on a line copies k times its current. ``tail_dac`` dri
 follower, because 45 tails on the VCDL line would otherwise take their base current from the reference (review
 finding R1).
 
-The VCDL line carries about 50 units (38 VCDL cells, the receivers, the pulse generator, the selectors and the replica).
-The ring line carries the three ring cells and the ring replica. The aux line carries 35 units of 200 µA for the
-output buffer (23) and the CML divider (12). ``benches/tail_dac.sp`` loads the three lines with 50, 6 and 40 units.
+The VCDL line carries about 49 units (38 VCDL cells, the receivers, the pulse generator, the selectors and the
+replica amplifier's bias unit). The ring line carries the three ring cells and the ring replica amplifier's bias
+unit. The aux line carries 35 units of 200 µA for the output buffer (23) and the CML divider (12).
+``benches/tail_dac.sp`` loads the three lines with 49, 5 and 40 units.
+
+The replicas take no tail unit from a line. ``tail_dac`` sinks twice the unit current from each replica's half cell
+through copies of its own path devices on tn, the gate of the tail path's NMOS diode (ports ``tail_feed`` and
+``ring_feed``). The VCDL replica's copy is two instances of ``Mto``. The ring replica's copy is two sets of the ring
+path's fingers with their own trim switches, on tn through the same 25 µm rppd and 60 µm cap_cmim low-pass as the
+ring path's output mirror. The split (``Mpt``, ``Mpr2``), the path diodes and every line reference unit therefore lie
+outside the ratio of the two replica currents (section Ring/VCDL ratio under mismatch). The copies' drains sit at the
+emitter of the replica's signal device, one V_BE under vcc, near the drain of ``Mto`` at p2, because these weak
+inversion devices move by about 15 % of their current per volt of drain voltage. A DC run of the vctrl_step deck
+(typical) put the VCDL copy 0.95 % under ``Mto`` at band 0 and 0.4 % under at band 8.
 
 Delay cell
 ----------
 
-The cell is an npn13G2 pair with hv PMOS loads (w = 6 µm, l = 0.4 µm, two fingers) whose gate the replica amplifier
-sets, and a 3.2 µm square cap_cmim on each output. One tail unit feeds a steering stage. With ``inj_n`` high the whole
+The cell is an npn13G2 pair with hv PMOS loads whose gate the replica amplifier sets, and a 2.95 µm square cap_cmim
+on each output. Each load is three separate instances of w = 3 µm, l = 0.4 µm and two fingers, so 9 µm a side. One tail unit feeds a steering stage. With ``inj_n`` high the whole
 current reaches the signal pair. With ``inj_p`` high half of it goes to the injection device, whose base is at vcc and
 whose collector is on ``out_n``. Its partner on ``out_p`` is held off, so both outputs carry the same collector load.
 
-``benches/cell.sp`` (typical, 27 °C, ideal tail current into a diode-connected unit) gives:
+The first cell, with 6 µm loads and 3.2 µm capacitors, gave in ``benches/cell.sp`` (typical, 27 °C, ideal tail
+current into a diode-connected unit):
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +80,25 @@ check was mended, so they stand for typical only.
   leaves 0.15 % for drift after calibration, so a part calibrated at one end of the range and run at the other would
   miss the deterministic jitter and spur rows. This is the second review's case 1 and review finding R4, and it stays
   open (``ratio_drift`` in ``signoff/pending``).
+
+Load width at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 6 µm loads the replica's load gate reached ground at the slow corner (2.375 V, 125 °C) at band 12 with vctrl
+0.85 V and at bands 13 to 15 (review finding K10). The PMOS then cannot lower its resistance further, the swing grows
+with the current, and the cell bench read a fine range of 10.33 % in speed at slow and a forward V_BC of 0.509 V.
+The loads are now 9 µm (cell and replicas alike). DC runs of the vctrl_step deck at the slow corner with vctrl 0.85 V
+put the gate at 0.579 V at band 12 and 0.429 V at band 15, and at 0.742 V at band 12 and vmid.
+
+The wider loads added drain capacitance, and the first run with them (3.2 µm capacitors) read the cell 6 to 8 %
+slower at typical. With 2.95 µm capacitors the delay at vmid against band, which is delay against line current,
+lies within −0.6 to +0.8 % of the 6 µm cell at typical and within −2.0 to −3.4 % at slow for bands 0 to 14
+(``signoff sim`` of the cell bench, branch h1-mismatch, before and after). Band 15 at slow is 5.3 % faster, because
+the old cell sat on the knee there.
+
+The wider load runs nearer saturation at the low bands (V_SG 1.14 V at typical band 0 instead of 1.32 V), so the
+swing there follows a current error between cell and replica about three times as strongly as at the top bands. A
+replica fed 1 % short of the line current gave a 3.8 % larger static swing at typical band 0 and 0.6 % at band 8.
 
 Bias and tail DAC
 -----------------
@@ -1082,6 +1113,30 @@ overshoot of 2.5, 2.1 and 2.2 % (34, 42 and 24 % before). The line current alone
 crosses at 30 MHz at typical band 12 and 14 MHz at slow band 12, so the replica still adds 2 to 12.7 ns. The cell
 bench's rows moved by at most 0.06 points and 0.8 mV at typical and fast, and the ringvcdl bench found the same codes
 at typical and fast and code 21 instead of 22 at slow (development runs with signoff's netlist).
+
+The replica half cell is now six load instances (two cells' worth) and a signal device of two emitters on twice the
+unit current, which ``tail_dac`` sinks at ``feed`` (section Tail unit and lines). It has no steering devices and no
+tail unit of its own. The level shift is eight separate followers a side on four times the earlier sink current,
+and the input pair is unchanged. We checked the loops with a 5 mV step of swref in the vctrl_step deck (both replicas,
+45 static cells and the ring's three) and read the load gates and replica nodes for 40 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band, vctrl, trim
+     - Replica loops after the step
+   * - slow, 0, 0.35 V, 0 (ring's hard case)
+     - settled within 15 ns, ring replica node 0.3 mV past its final value
+   * - fast, 0, 0.35 V, 0
+     - settled within 5 ns, no ringing
+   * - slow, 12, 0.85 V, 16
+     - VCDL gate settles over about 15 ns without overshoot, gate at 0.585 V
+
+A first version also split the input pair into four separate 40 µm instances a side and gave the signal device eight
+emitters. Its ring replica oscillated at the slow corner's hard case, with the replica node 0.1 V off after 40 ns.
+With 6 µm loads the same amplifier settled, and with the input pair as before and two emitters it settled too, so the
+wider loads, which lower the load's overdrive and raise its gain from gate to swing, leave no room for the larger
+input capacitance. A 36 µm Cc also settled it, with slower and longer ringing.
 
 We met these failures on the way:
 

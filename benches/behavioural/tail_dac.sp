@@ -1,4 +1,4 @@
-.subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line vcc vdd gnd k_ring=0.63 trim_step=0.0032
+.subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line tail_feed ring_feed vcc vdd gnd k_ring=0.63 trim_step=0.0032
 
 * INPUT CURRENT AND CODES
 Vin iin gnd 0.9
@@ -21,4 +21,14 @@ XRa ea gnd gnd rppd w=1u l=3.6u
 Et tail_line gnd ct gnd 1
 Er ring_line gnd cr gnd 1
 Ea aux_line gnd ca gnd 1
+
+* REPLICA FEEDS, TWO UNITS EACH
+XQtf1 tail_feed tail_line etf1 gnd npn13G2 Nx=1
+XRtf1 etf1 gnd gnd rppd w=1u l=3.6u
+XQtf2 tail_feed tail_line etf2 gnd npn13G2 Nx=1
+XRtf2 etf2 gnd gnd rppd w=1u l=3.6u
+XQrf1 ring_feed ring_line erf1 gnd npn13G2 Nx=1
+XRrf1 erf1 gnd gnd rppd w=1u l=3.6u
+XQrf2 ring_feed ring_line erf2 gnd npn13G2 Nx=1
+XRrf2 erf2 gnd gnd rppd w=1u l=3.6u
 .ends
