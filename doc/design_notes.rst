@@ -92,9 +92,15 @@ put the gate at 0.579 V at band 12 and 0.429 V at band 15, and at 0.742 V at ban
 
 The wider loads added drain capacitance, and the first run with them (3.2 µm capacitors) read the cell 6 to 8 %
 slower at typical. With 2.95 µm capacitors the delay at vmid against band, which is delay against line current,
-lies within −0.6 to +0.8 % of the 6 µm cell at typical and within −2.0 to −3.4 % at slow for bands 0 to 14
-(``signoff sim`` of the cell bench, branch h1-mismatch, before and after). Band 15 at slow is 5.3 % faster, because
-the old cell sat on the knee there.
+lies within 0 to +2.2 % of the 6 µm cell at typical, the most at band 0 (``signoff sim`` of the cell bench, branch
+h1-mismatch, before and after). A run with eight emitters in the replica's signal device, whose feed copies then sat
+nearer the line's, read −0.6 to +0.8 % at typical and −2.0 to −3.4 % at slow for bands 0 to 14. Band 15 at slow is
+5.3 % faster there, because the old cell sat on the knee.
+
+The cell bench at typical now reads 70.41 % of band overlap, 16.01 % of fine range in speed, 0.4134 V of forward
+V_BC (0.4072 V before) and a ratio drift of 2.09 % from −40 to 125 °C (1.37 % before). At slow the run with eight
+emitters read 71.76 % of overlap, 16.23 % of fine range (10.33 % before) and 0.4025 V of forward V_BC (0.509 V
+before). The larger drift at typical comes with this change and was not looked into.
 
 The wider load runs nearer saturation at the low bands (V_SG 1.14 V at typical band 0 instead of 1.32 V), so the
 swing there follows a current error between cell and replica about three times as strongly as at the top bands. A
@@ -1850,17 +1856,97 @@ development runs at typical).
 - A copied corner library's relative includes resolve through the kit's ``.spiceinit`` sourcepath, so a copy
   silently loads the original kit files unless its includes are made absolute.
 
-Halving the drawn deviation of a group stands in for four independent instances or four times the gate area.
-With the replica half cells, line reference units, level-shift followers, amplifier inputs and DAC mirrors
-treated so, the samples give 2.73 % rms (2.64 % sigma). Feeding each replica's tail from the DAC through a copy
-of p2 or p3 and an NMOS mirror removes the replica tails and the line reference units from the ratio. On copies
-of the blocks it converges in every sample, moves the nominal ratio by −0.12 to −0.22 %, and gives 3.16 % sigma
-with its own mirrors drawn. With that change, the DAC mirrors at a quarter of their mismatch, the amplifiers at
-0.35 and the PTAT core at half, the samples give 1.52 % sigma and a mean of −1.07 %. What is left is the ring's
-own cells and node loads, which no sizing of the shared circuits reaches, so a sigma of 1.3 % needs changes to the
-cell, or a wider trim (one more trim bit gives ±9.6 % at the same step), which is a change of the plan. None of these
-changes is built yet, and the row ``ring_error_mismatch`` stays open. The replica amplifier adopted since has a
-40/0.5 µm NMOS input pair, whose share is not measured yet.
+Halving the drawn deviation of a group stands in for four independent instances or four times the gate area. On
+copies of the blocks, with the replicas fed from the DAC, the DAC mirrors at a quarter of their mismatch, the
+amplifiers at 0.35 and the PTAT core at half, the samples gave 1.52 % sigma and a mean of −1.07 %.
+
+Replicas fed from the tail path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replicas now take their current from copies on tn in ``tail_dac`` (section Tail unit and lines), so the replica
+tail units, the line reference units, the split, the path diodes and the p2 and p3 mirrors no longer set the ratio of
+the two replica currents. What is left unshared is the two copies (weak inversion, about 0.5 and 0.65 % of current
+from their threshold draw), the replica loads (six instances each), the replica amplifiers (eight followers a side,
+the 40/0.5 µm input pair and its mirror), the PTAT core through the swing and the ring cells' own devices. The
+brief's route of a PMOS copy of p2 or p3 into an NMOS mirror in each replica would have kept seven unshared
+devices a path. The ring path's copy sits on the filtered tn, so the ring replica sees the same 43 ns low-pass as
+the ring line.
+
+These changes moved the nominal ratio. The lean run below read the ring at trim 16 5.33 % above M·f_ref at typical
+with ``k_ring`` 0.634 (code 0), because the 9 µm loads slowed the VCDL by 6 to 8 % and the ring by under 1 % at
+equal current, and the cell bench's ring/VCDL ratio at 55.6 ps fell from 0.9987 to 0.9435. ``k_ring`` is now 0.593,
+which takes the ring down by 5.2 % with the measured trim slope (0.287 % of frequency a code on 0.37 % of current).
+
+Thirty-seed run
+~~~~~~~~~~~~~~~
+
+``make mismatch-seeds`` (``benches/mismatch_seeds.py``) solves the typical VCDL for T_ref without mismatch, then runs
+each sample's VCDL and ring (trim 16) at that band and vctrl, and gives the ratio error
+ln(f/f0) + s·ln(D/D0), with s the ring's move against the VCDL's over 10 mV of vctrl. Seed S draws samples
+S·10000 + 1 on, as ``signoff sim --seed S`` does, and CI's ten are another draw. The nominal point (``k_ring``
+0.634) was band 6, vctrl 0.591 V, s = 0.818 and a trim step of 0.287 %.
+
+The run ``python3 benches/mismatch_seeds.py --seed 7 --samples 30 --jobs 2`` (blocks before the final ``k_ring``,
+which moves no ratio error) was stopped after four samples, because they showed a spread far beyond the budget and
+the CPU was needed for the checks below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - VCDL at the nominal vctrl
+     - Ring at trim 16
+     - Ratio error
+   * - 70001
+     - 2388.7 ps
+     - 3.0034 GHz
+     - +9.45 %
+   * - 70002
+     - 2212.6 ps
+     - 3.1842 GHz
+     - +9.03 %
+   * - 70003
+     - 1901.9 ps
+     - 3.3008 GHz
+     - +0.25 %
+   * - 70004
+     - 1982.0 ps
+     - 3.2354 GHz
+     - +1.62 %
+
+The mean (+5.1 %) and sigma (4.8 %) of four samples do not centre the trim, so ``k_ring`` is centred on the nominal
+ring only, and Q1 stays open.
+
+Sample 70001 with the 6 µm loads and 3.2 µm capacitors of the previous cell and every other change kept read the
+VCDL 15.2 % slow and the ring 6.1 % slow at the same vctrl (ratio error +5.5 % against +9.45 % with 9 µm). The
+VCDL is therefore slowed by something that the ring does not share, and the wider loads amplify it. A likely part
+is the VCDL cells' current against their replica's: the cells take the line current set by the single line
+reference unit ``XQt`` (2 % of current per instance), the replica now the copy, and at the low bands the 9 µm load
+turns a current error into about three times the swing error (section Delay cell). This was not measured by group.
+
+``signoff sim signoff/abitone.toml ringvcdl --corner tt --samples 10 -j 2`` (CI's draw, ``k_ring`` 0.593, branch
+h1-mismatch) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Band, code
+     - error_pct (measured)
+     - Ring at trim 16
+     - trim_span_pct
+   * - typical
+     - 6, 16
+     - 0.077
+     - 3.0023 GHz
+     - 4.24
+CIDRAW_ROWS
+
+Sample 2 stopped at its ring run at code 0, where the CML divider ran at 0.549 of the ring instead of a quarter.
+The ring at trim 16 spans CIDRAW_SPAN, so the row ``ring_error_mismatch`` stays open.
+
+The device-group table after the change was not measured. The copied mismatch libraries of the earlier table were
+not rebuilt for these blocks in the time.
 
 Loop bench started in lock
 --------------------------
