@@ -1144,6 +1144,13 @@ With 6 µm loads the same amplifier settled, and with the input pair as before a
 wider loads, which lower the load's overdrive and raise its gain from gate to swing, leave no room for the larger
 input capacitance. A 36 µm Cc also settled it, with slower and longer ringing.
 
+With the feed copies the replica's current follows vctrl through tn alone, while the cells' current still goes
+through p2 and the line driver. ``signoff sim`` of the vctrl_step bench at typical (branch h1-mismatch) gave at
+band 0 a delay stand-in 63 % time of 4.31 ns (10.7 ns before) but an overshoot of 30.9 % (2.5 % before), and a line
+current 63 % time of 7.66 ns. The replica lowers the load resistance before the cells' current has risen, so the
+swing dips. At band 12 the stand-in takes 5.82 ns with 0.8 % of overshoot, so the worst 63 % time is 5.82 ns
+against 10.8 ns before. Slow and fast were not run.
+
 We met these failures on the way:
 
 - The first rebuilt replica biased its amplifier from the line alone. At the first Newton iterate the line carries
@@ -1868,13 +1875,13 @@ tail units, the line reference units, the split, the path diodes and the p2 and 
 the two replica currents. What is left unshared is the two copies (weak inversion, about 0.5 and 0.65 % of current
 from their threshold draw), the replica loads (six instances each), the replica amplifiers (eight followers a side,
 the 40/0.5 µm input pair and its mirror), the PTAT core through the swing and the ring cells' own devices. The
-brief's route of a PMOS copy of p2 or p3 into an NMOS mirror in each replica would have kept seven unshared
+route tried on copies before, a PMOS copy of p2 or p3 into an NMOS mirror in each replica, keeps seven unshared
 devices a path. The ring path's copy sits on the filtered tn, so the ring replica sees the same 43 ns low-pass as
 the ring line.
 
 These changes moved the nominal ratio. The lean run below read the ring at trim 16 5.33 % above M·f_ref at typical
 with ``k_ring`` 0.634 (code 0), because the 9 µm loads slowed the VCDL by 6 to 8 % and the ring by under 1 % at
-equal current, and the cell bench's ring/VCDL ratio at 55.6 ps fell from 0.9987 to 0.9435. ``k_ring`` is now 0.593,
+equal current, and the cell bench's ring/VCDL ratio at 55.6 ps fell from 0.9987 to 0.9409. ``k_ring`` is now 0.593,
 which takes the ring down by 5.2 % with the measured trim slope (0.287 % of frequency a code on 0.37 % of current).
 
 Thirty-seed run
@@ -1887,7 +1894,7 @@ S·10000 + 1 on, as ``signoff sim --seed S`` does, and CI's ten are another draw
 0.634) was band 6, vctrl 0.591 V, s = 0.818 and a trim step of 0.287 %.
 
 The run ``python3 benches/mismatch_seeds.py --seed 7 --samples 30 --jobs 2`` (blocks before the final ``k_ring``,
-which moves no ratio error) was stopped after four samples, because they showed a spread far beyond the budget and
+which shifts every sample alike) was stopped after four samples, because they showed a spread far beyond the budget and
 the CPU was needed for the checks below:
 
 .. list-table::
@@ -1940,10 +1947,68 @@ h1-mismatch) gave:
      - 0.077
      - 3.0023 GHz
      - 4.24
-CIDRAW_ROWS
+   * - typical, sample 1
+     - 7, 7
+     - 0.042 (0.012)
+     - 3.0873 GHz
+     - 4.20
+   * - typical, sample 2
+     - failed at code 0
+     - 
+     - 
+     - 
+   * - typical, sample 3
+     - 5, 20
+     - 0.075 (0.117)
+     - 2.9688 GHz
+     - 4.27
+   * - typical, sample 4
+     - 6, 1
+     - 0.102 (0.058)
+     - 3.1394 GHz
+     - 4.32
+   * - typical, sample 5
+     - 6, 3 and 4
+     - 0.182 (0.232)
+     - 3.1109 GHz
+     - 4.16
+   * - typical, sample 6
+     - 7, 17
+     - 0.074 (0.097)
+     - 2.9893 GHz
+     - 4.26
+   * - typical, sample 7
+     - 7, 12 and 13
+     - 0.181 (0.087)
+     - 3.0338 GHz
+     - 4.36
+   * - typical, sample 8
+     - 7, 13
+     - 0.125 (0.153)
+     - 3.0308 GHz
+     - 4.35
+   * - typical, sample 9
+     - 6, 7
+     - 0.008 (0.110)
+     - 3.0696 GHz
+     - 4.22
+   * - typical, sample 10
+     - 8, 24 and 25
+     - 0.152 (0.161)
+     - 2.9277 GHz
+     - 4.39
+
+At the corners without samples the same bench gave band 11 and code 23 at slow (error 0.068 %, trim span 4.11 %,
+trim step 0.277 %) and band 2 and codes 9 and 10 at fast (error 0.172 %, trim span 4.39 %, trim step 0.295 %). The slow corner's step is now under the 0.28 % that the architecture asks for at
+the weakest corner, so ``trim_step`` needs about 0.0038, which was not run.
 
 Sample 2 stopped at its ring run at code 0, where the CML divider ran at 0.549 of the ring instead of a quarter.
-The ring at trim 16 spans CIDRAW_SPAN, so the row ``ring_error_mismatch`` stays open.
+Every finished sample ends within 0.4 %, and every code but sample 4's (code 1) lies within 3 to 29. Against the
+typical run the ring at trim 16 of the nine finished samples sits +1.22 % on average with a sigma of 2.28 %
+(2.93 to 3.14 GHz), against 5.1 % rms and 2.80 to 3.29 GHz before. The sigma is still over the 1.3 % that the budget
+needs, so the row ``ring_error_mismatch`` stays open. The lean run's two large errors (+9.45 and +9.03 %) come from
+VCDLs 10 to 19 % off at the nominal vctrl, where the linear follow slope no longer holds, so that run overstates
+samples far from the nominal point.
 
 The device-group table after the change was not measured. The copied mismatch libraries of the earlier table were
 not rebuilt for these blocks in the time.
