@@ -13,19 +13,31 @@ block that places k units on a line copies k times its current. ``tail_dac`` dri
 follower, because 45 tails on the VCDL line would otherwise take their base current from the reference (review
 finding R1).
 
-The VCDL line carries about 50 units (38 VCDL cells, the receivers, the pulse generator, the selectors and the replica).
-The ring line carries the three ring cells and the ring replica. The aux line carries 35 units of 200 µA for the
-output buffer (23) and the CML divider (12). ``benches/tail_dac.sp`` loads the three lines with 50, 6 and 40 units.
+The VCDL line carries about 49 units (38 VCDL cells, the receivers, the pulse generator, the selectors and the
+replica amplifier's bias unit). The ring line carries the three ring cells and the ring replica amplifier's bias
+unit. The aux line carries 35 units of 200 µA for the output buffer (23) and the CML divider (12).
+``benches/tail_dac.sp`` loads the three lines with 49, 5 and 40 units.
+
+The replicas take no tail unit from a line. ``tail_dac`` sinks twice the unit current from each replica's half cell
+through copies of its own path devices on tn, the gate of the tail path's NMOS diode (ports ``tail_feed`` and
+``ring_feed``). The VCDL replica's copy is two instances of ``Mto``. The ring replica's copy is two sets of the ring
+path's fingers with their own trim switches, on tn through the same 25 µm rppd and 60 µm cap_cmim low-pass as the
+ring path's output mirror. The split (``Mpt``, ``Mpr2``), the path diodes and every line reference unit therefore lie
+outside the ratio of the two replica currents (section Ring/VCDL ratio under mismatch). The copies' drains sit at the
+emitter of the replica's signal device, one V_BE under vcc, near the drain of ``Mto`` at p2, because these weak
+inversion devices move by about 15 % of their current per volt of drain voltage. A DC run of the vctrl_step deck
+(typical) put the VCDL copy 0.95 % under ``Mto`` at band 0 and 0.4 % under at band 8.
 
 Delay cell
 ----------
 
-The cell is an npn13G2 pair with hv PMOS loads (w = 6 µm, l = 0.4 µm, two fingers) whose gate the replica amplifier
-sets, and a 3.2 µm square cap_cmim on each output. One tail unit feeds a steering stage. With ``inj_n`` high the whole
+The cell is an npn13G2 pair with hv PMOS loads whose gate the replica amplifier sets, and a 2.95 µm square cap_cmim
+on each output. Each load is three separate instances of w = 3 µm, l = 0.4 µm and two fingers, so 9 µm a side. One tail unit feeds a steering stage. With ``inj_n`` high the whole
 current reaches the signal pair. With ``inj_p`` high half of it goes to the injection device, whose base is at vcc and
 whose collector is on ``out_n``. Its partner on ``out_p`` is held off, so both outputs carry the same collector load.
 
-``benches/cell.sp`` (typical, 27 °C, ideal tail current into a diode-connected unit) gives:
+The first cell, with 6 µm loads and 3.2 µm capacitors, gave in ``benches/cell.sp`` (typical, 27 °C, ideal tail
+current into a diode-connected unit):
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +80,31 @@ check was mended, so they stand for typical only.
   leaves 0.15 % for drift after calibration, so a part calibrated at one end of the range and run at the other would
   miss the deterministic jitter and spur rows. This is the second review's case 1 and review finding R4, and it stays
   open (``ratio_drift`` in ``signoff/pending``).
+
+Load width at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 6 µm loads the replica's load gate reached ground at the slow corner (2.375 V, 125 °C) at band 12 with vctrl
+0.85 V and at bands 13 to 15 (review finding K10). The PMOS then cannot lower its resistance further, the swing grows
+with the current, and the cell bench read a fine range of 10.33 % in speed at slow and a forward V_BC of 0.509 V.
+The loads are now 9 µm (cell and replicas alike). DC runs of the vctrl_step deck at the slow corner with vctrl 0.85 V
+put the gate at 0.579 V at band 12 and 0.429 V at band 15, and at 0.742 V at band 12 and vmid.
+
+The wider loads added drain capacitance, and the first run with them (3.2 µm capacitors) read the cell 6 to 8 %
+slower at typical. With 2.95 µm capacitors the delay at vmid against band, which is delay against line current,
+lies within 0 to +2.2 % of the 6 µm cell at typical, the most at band 0 (``signoff sim`` of the cell bench, branch
+h1-mismatch, before and after). A run with eight emitters in the replica's signal device, whose feed copies then sat
+nearer the line's, read −0.6 to +0.8 % at typical and −2.0 to −3.4 % at slow for bands 0 to 14. Band 15 at slow is
+5.3 % faster there, because the old cell sat on the knee.
+
+The cell bench at typical now reads 70.41 % of band overlap, 16.01 % of fine range in speed, 0.4134 V of forward
+V_BC (0.4072 V before) and a ratio drift of 2.09 % from −40 to 125 °C (1.37 % before). At slow the run with eight
+emitters read 71.76 % of overlap, 16.23 % of fine range (10.33 % before) and 0.4025 V of forward V_BC (0.509 V
+before). The larger drift at typical comes with this change and was not looked into.
+
+The wider load runs nearer saturation at the low bands (V_SG 1.14 V at typical band 0 instead of 1.32 V), so the
+swing there follows a current error between cell and replica about three times as strongly as at the top bands. A
+replica fed 1 % short of the line current gave a 3.8 % larger static swing at typical band 0 and 0.6 % at band 8.
 
 Bias and tail DAC
 -----------------
@@ -1382,6 +1419,37 @@ crosses at 30 MHz at typical band 12 and 14 MHz at slow band 12, so the replica 
 bench's rows moved by at most 0.06 points and 0.8 mV at typical and fast, and the ringvcdl bench found the same codes
 at typical and fast and code 21 instead of 22 at slow (development runs with signoff's netlist).
 
+The replica half cell is now six load instances (two cells' worth) and a signal device of two emitters on twice the
+unit current, which ``tail_dac`` sinks at ``feed`` (section Tail unit and lines). It has no steering devices and no
+tail unit of its own. The level shift is eight separate followers a side on four times the earlier sink current,
+and the input pair is unchanged. We checked the loops with a 5 mV step of swref in the vctrl_step deck (both replicas,
+45 static cells and the ring's three) and read the load gates and replica nodes for 40 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band, vctrl, trim
+     - Replica loops after the step
+   * - slow, 0, 0.35 V, 0 (ring's hard case)
+     - settled within 15 ns, ring replica node 0.3 mV past its final value
+   * - fast, 0, 0.35 V, 0
+     - settled within 5 ns, no ringing
+   * - slow, 12, 0.85 V, 16
+     - VCDL gate settles over about 15 ns without overshoot, gate at 0.585 V
+
+A first version also split the input pair into four separate 40 µm instances a side and gave the signal device eight
+emitters. Its ring replica oscillated at the slow corner's hard case, with the replica node 0.1 V off after 40 ns.
+With 6 µm loads the same amplifier settled, and with the input pair as before and two emitters it settled too, so the
+wider loads, which lower the load's overdrive and raise its gain from gate to swing, leave no room for the larger
+input capacitance. A 36 µm Cc also settled it, with slower and longer ringing.
+
+With the feed copies the replica's current follows vctrl through tn alone, while the cells' current still goes
+through p2 and the line driver. ``signoff sim`` of the vctrl_step bench at typical (branch h1-mismatch) gave at
+band 0 a delay stand-in 63 % time of 4.31 ns (10.7 ns before) but an overshoot of 30.9 % (2.5 % before), and a line
+current 63 % time of 7.66 ns. The replica lowers the load resistance before the cells' current has risen, so the
+swing dips. At band 12 the stand-in takes 5.82 ns with 0.8 % of overshoot, so the worst 63 % time is 5.82 ns
+against 10.8 ns before. Slow and fast were not run.
+
 We met these failures on the way:
 
 - The first rebuilt replica biased its amplifier from the line alone. At the first Newton iterate the line carries
@@ -2154,17 +2222,155 @@ development runs at typical).
 - A copied corner library's relative includes resolve through the kit's ``.spiceinit`` sourcepath, so a copy
   silently loads the original kit files unless its includes are made absolute.
 
-Halving the drawn deviation of a group stands in for four independent instances or four times the gate area.
-With the replica half cells, line reference units, level-shift followers, amplifier inputs and DAC mirrors
-treated so, the samples give 2.73 % rms (2.64 % sigma). Feeding each replica's tail from the DAC through a copy
-of p2 or p3 and an NMOS mirror removes the replica tails and the line reference units from the ratio. On copies
-of the blocks it converges in every sample, moves the nominal ratio by −0.12 to −0.22 %, and gives 3.16 % sigma
-with its own mirrors drawn. With that change, the DAC mirrors at a quarter of their mismatch, the amplifiers at
-0.35 and the PTAT core at half, the samples give 1.52 % sigma and a mean of −1.07 %. What is left is the ring's
-own cells and node loads, which no sizing of the shared circuits reaches, so a sigma of 1.3 % needs changes to the
-cell, or a wider trim (one more trim bit gives ±9.6 % at the same step), which is a change of the plan. None of these
-changes is built yet, and the row ``ring_error_mismatch`` stays open. The replica amplifier adopted since has a
-40/0.5 µm NMOS input pair, whose share is not measured yet.
+Halving the drawn deviation of a group stands in for four independent instances or four times the gate area. On
+copies of the blocks, with the replicas fed from the DAC, the DAC mirrors at a quarter of their mismatch, the
+amplifiers at 0.35 and the PTAT core at half, the samples gave 1.52 % sigma and a mean of −1.07 %.
+
+Replicas fed from the tail path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replicas now take their current from copies on tn in ``tail_dac`` (section Tail unit and lines), so the replica
+tail units, the line reference units, the split, the path diodes and the p2 and p3 mirrors no longer set the ratio of
+the two replica currents. What is left unshared is the two copies (weak inversion, about 0.5 and 0.65 % of current
+from their threshold draw), the replica loads (six instances each), the replica amplifiers (eight followers a side,
+the 40/0.5 µm input pair and its mirror), the PTAT core through the swing and the ring cells' own devices. The
+route tried on copies before, a PMOS copy of p2 or p3 into an NMOS mirror in each replica, keeps seven unshared
+devices a path. The ring path's copy sits on the filtered tn, so the ring replica sees the same 43 ns low-pass as
+the ring line.
+
+These changes moved the nominal ratio. The lean run below read the ring at trim 16 5.33 % above M·f_ref at typical
+with ``k_ring`` 0.634 (code 0), because the 9 µm loads slowed the VCDL by 6 to 8 % and the ring by under 1 % at
+equal current, and the cell bench's ring/VCDL ratio at 55.6 ps fell from 0.9987 to 0.9409. ``k_ring`` is now 0.593,
+which takes the ring down by 5.2 % with the measured trim slope (0.287 % of frequency a code on 0.37 % of current).
+
+Thirty-seed run
+~~~~~~~~~~~~~~~
+
+``make mismatch-seeds`` (``benches/mismatch_seeds.py``) solves the typical VCDL for T_ref without mismatch, then runs
+each sample's VCDL and ring (trim 16) at that band and vctrl, and gives the ratio error
+ln(f/f0) + s·ln(D/D0), with s the ring's move against the VCDL's over 10 mV of vctrl. Seed S draws samples
+S·10000 + 1 on, as ``signoff sim --seed S`` does, and CI's ten are another draw. The nominal point (``k_ring``
+0.634) was band 6, vctrl 0.591 V, s = 0.818 and a trim step of 0.287 %.
+
+The run ``python3 benches/mismatch_seeds.py --seed 7 --samples 30 --jobs 2`` (blocks before the final ``k_ring``,
+which shifts every sample alike) was stopped after four samples, because they showed a spread far beyond the budget and
+the CPU was needed for the checks below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - VCDL at the nominal vctrl
+     - Ring at trim 16
+     - Ratio error
+   * - 70001
+     - 2388.7 ps
+     - 3.0034 GHz
+     - +9.45 %
+   * - 70002
+     - 2212.6 ps
+     - 3.1842 GHz
+     - +9.03 %
+   * - 70003
+     - 1901.9 ps
+     - 3.3008 GHz
+     - +0.25 %
+   * - 70004
+     - 1982.0 ps
+     - 3.2354 GHz
+     - +1.62 %
+
+The mean (+5.1 %) and sigma (4.8 %) of four samples do not centre the trim, so ``k_ring`` is centred on the nominal
+ring only, and Q1 stays open.
+
+Sample 70001 with the 6 µm loads and 3.2 µm capacitors of the previous cell and every other change kept read the
+VCDL 15.2 % slow and the ring 6.1 % slow at the same vctrl (ratio error +5.5 % against +9.45 % with 9 µm). The
+VCDL is therefore slowed by something that the ring does not share, and the wider loads amplify it. A likely part
+is the VCDL cells' current against their replica's: the cells take the line current set by the single line
+reference unit ``XQt`` (2 % of current per instance), the replica now the copy, and at the low bands the 9 µm load
+turns a current error into about three times the swing error (section Delay cell). This was not measured by group.
+
+``signoff sim signoff/abitone.toml ringvcdl --corner tt --samples 10 -j 2`` (CI's draw, ``k_ring`` 0.593, branch
+h1-mismatch) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Band, code
+     - error_pct (measured)
+     - Ring at trim 16
+     - trim_span_pct
+   * - typical
+     - 6, 16
+     - 0.077
+     - 3.0023 GHz
+     - 4.24
+   * - typical, sample 1
+     - 7, 7
+     - 0.042 (0.012)
+     - 3.0873 GHz
+     - 4.20
+   * - typical, sample 2
+     - failed at code 0
+     - 
+     - 
+     - 
+   * - typical, sample 3
+     - 5, 20
+     - 0.075 (0.117)
+     - 2.9688 GHz
+     - 4.27
+   * - typical, sample 4
+     - 6, 1
+     - 0.102 (0.058)
+     - 3.1394 GHz
+     - 4.32
+   * - typical, sample 5
+     - 6, 3 and 4
+     - 0.182 (0.232)
+     - 3.1109 GHz
+     - 4.16
+   * - typical, sample 6
+     - 7, 17
+     - 0.074 (0.097)
+     - 2.9893 GHz
+     - 4.26
+   * - typical, sample 7
+     - 7, 12 and 13
+     - 0.181 (0.087)
+     - 3.0338 GHz
+     - 4.36
+   * - typical, sample 8
+     - 7, 13
+     - 0.125 (0.153)
+     - 3.0308 GHz
+     - 4.35
+   * - typical, sample 9
+     - 6, 7
+     - 0.008 (0.110)
+     - 3.0696 GHz
+     - 4.22
+   * - typical, sample 10
+     - 8, 24 and 25
+     - 0.152 (0.161)
+     - 2.9277 GHz
+     - 4.39
+
+At the corners without samples the same bench gave band 11 and code 23 at slow (error 0.068 %, trim span 4.11 %,
+trim step 0.277 %) and band 2 and codes 9 and 10 at fast (error 0.172 %, trim span 4.39 %, trim step 0.295 %). The slow corner's step is now under the 0.28 % that the architecture asks for at
+the weakest corner, so ``trim_step`` needs about 0.0038, which was not run.
+
+Sample 2 stopped at its ring run at code 0, where the CML divider ran at 0.549 of the ring instead of a quarter.
+Every finished sample ends within 0.4 %, and every code but sample 4's (code 1) lies within 3 to 29. Against the
+typical run the ring at trim 16 of the nine finished samples sits +1.22 % on average with a sigma of 2.28 %
+(2.93 to 3.14 GHz), against 5.1 % rms and 2.80 to 3.29 GHz before. The sigma is still over the 1.3 % that the budget
+needs, so the row ``ring_error_mismatch`` stays open. The lean run's two large errors (+9.45 and +9.03 %) come from
+VCDLs 10 to 19 % off at the nominal vctrl, where the linear follow slope no longer holds, so that run overstates
+samples far from the nominal point.
+
+The device-group table after the change was not measured. The copied mismatch libraries of the earlier table were
+not rebuilt for these blocks in the time.
 
 Loop bench started in lock
 --------------------------
