@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
-from simrun.spice import Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
+from simrun.spice import BAND_BASE, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 CELLS = ["delay_cell", "replica_bias", "tail_dac", "ptat_bias", "tap_dummy", "output_buffer", "cml_divider"]
 VLOW, VMID, VHIGH = 0.35, 0.6, 0.85
@@ -50,8 +50,6 @@ LOAD_GATES = 82              # their hv PMOS loads on the VCDL load line
 AUX_UNITS = 35
 
 # BAND LAW
-# The line current goes as BAND_BASE + band in band steps (BAND DAC of tail_dac).
-BAND_BASE = 5
 
 # MEASURED CELLS
 # VCDL cell 3 and the three ring stages: inputs, outputs, subcircuit, static steering levels and tail line.

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loop_split as split  # noqa: E402
 import measure  # noqa: E402
-from simrun.spice import (bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare,  # noqa: E402
+from simrun.spice import (BAND_BASE, bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare,  # noqa: E402
                           without_self_heating)
 
 F_REF = 500e6
@@ -138,9 +138,9 @@ def tune_run(corner, netlist, folder, band, trim, vctrl, tstop, bias, extend=Non
 
 def choose_codes(corner, netlist, work, log, bias):
     """Band from the VCDL delay law fitted at mid band, then vctrl at lock and the trim from the ring's slope."""
-    # the delay goes as 1/(10 + band) at vmid, so one run at mid band predicts the band nearest to T_ref
+    # the delay goes as 1/(BAND_BASE + band) at vmid, so one run at mid band predicts the band nearest to T_ref
     d_probe = tune_run(corner, netlist, work / "band8", 8, 16, 0.6, VCDL_TIME, bias)[0]
-    band = min(max(int(round(d_probe * 18 / T_REF - 10)), 0), 15)
+    band = min(max(int(round(d_probe * (BAND_BASE + 8) / T_REF - BAND_BASE)), 0), 15)
     log(f"band probe: code 8 delay {d_probe * 1e12:.1f} ps, band {band}")
     d_mid = d_probe if band == 8 else tune_run(corner, netlist, work / "vmid", band, 16, 0.6, VCDL_TIME, bias)[0]
     d_high = tune_run(corner, netlist, work / "vhigh", band, 16, 0.7, VCDL_TIME, bias)[0]

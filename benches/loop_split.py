@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_vcdl  # noqa: E402
 import measure  # noqa: E402
-from simrun.spice import (bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
+from simrun.spice import (BAND_BASE, bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
                           without_self_heating)
 
 F_REF = 500e6
@@ -493,9 +493,9 @@ def main():
         band, trim = int(band), int(trim)
     else:
         # BLOCK RUNS
-        # The delay goes as 1/(10 + band) at vmid, so one run at mid band predicts the band nearest to T_ref.
+        # The delay goes as 1/(BAND_BASE + band) at vmid, so one run at mid band predicts the band nearest to T_ref.
         probe = vcdl_run(corner, netlist, work / "band8", 8, 0.6, bias)
-        band = min(max(int(round(probe * 18 / T_REF - 10)), 0), 15)
+        band = min(max(int(round(probe * (BAND_BASE + 8) / T_REF - BAND_BASE)), 0), 15)
         log(f"block run: VCDL {probe * 1e12:.1f} ps at band 8 and vmid, band {band}")
         d_mid = probe if band == 8 else vcdl_run(corner, netlist, work / "vmid", band, 0.6, bias)
         # second point from the tail law's 0.6 per volt, at least 20 mV away

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_split as split  # noqa: E402
 import measure  # noqa: E402
-from simrun.spice import Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
+from simrun.spice import BAND_BASE, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 F_REF = split.F_REF
 T_REF = split.T_REF
@@ -186,9 +186,9 @@ def secant(points, target):
 
 
 def law_vctrl(delay, band_from, band_to, vctrl, target):
-    """vctrl that the tail law I_u (10 + band)(1 + 0.6 (vctrl - vmid)) gives for target, from one delay."""
-    current = (10 + band_from) * (1 + FINE_SLOPE * (vctrl - VMID)) * delay / target
-    return VMID + (current / (10 + band_to) - 1) / FINE_SLOPE
+    """vctrl that the tail law I_u (BAND_BASE + band)(1 + 0.6 (vctrl - vmid)) gives for target, from one delay."""
+    current = (BAND_BASE + band_from) * (1 + FINE_SLOPE * (vctrl - VMID)) * delay / target
+    return VMID + (current / (BAND_BASE + band_to) - 1) / FINE_SLOPE
 
 
 def solve_vctrl(delay_at, probe, band, probe_band=8):
@@ -296,10 +296,10 @@ def main():
         return result
 
     # BAND
-    # The delay goes as 1/(10 + band) at vmid, so one run at mid band predicts the band nearest to T_ref, as in the
+    # The delay goes as 1/(BAND_BASE + band) at vmid, so one run at mid band predicts the band nearest to T_ref, as in the
     # loop bench. The law is a few % off across bands: a probe at band 2 picked band 1 at the fast corner, not 2.
     probe = point("probe", PROBE_BAND, TRIM_LOW, VMID, PROBE_TIME)
-    band = min(max(int(round(probe.delay * (10 + PROBE_BAND) / T_REF - 10)), 0), 15)
+    band = min(max(int(round(probe.delay * (BAND_BASE + PROBE_BAND) / T_REF - BAND_BASE)), 0), 15)
     print(f"VCDL {probe.delay * 1e12:.1f} ps at band {PROBE_BAND} and vmid, band {band}", flush=True)
     at_band = [probe] if band == PROBE_BAND else []
 

@@ -17,6 +17,9 @@ LEAVES = ["delay_cell", "replica_bias", "tail_dac", "ptat_bias", "vctrl_monitor"
           "tspc_stage"]
 LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
 
+# The tail DAC's line current goes as BAND_BASE + band in band steps (BAND DAC of tail_dac).
+BAND_BASE = 5
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

@@ -149,8 +149,9 @@ def test_secant_refuses_a_delay_that_does_not_fall(points):
 
 
 def test_law_moves_band_and_vctrl_the_right_way():
-    # 1.8 ns at band 8 and vmid needs 16.2 units, so band 6 needs 1.0125 of its current
-    assert ringvcdl.law_vctrl(1.8e-9, 8, 6, 0.6, T_REF) == pytest.approx(0.6 + 0.0125 / 0.6)
+    # 1.8 ns at band 8 and vmid needs 11.7 units, so band 6 needs 11.7/11 of its current
+    assert ringvcdl.BAND_BASE == 5
+    assert ringvcdl.law_vctrl(1.8e-9, 8, 6, 0.6, T_REF) == pytest.approx(0.6 + (11.7 / 11 - 1) / 0.6)
     # a VCDL 5 % slow at vmid needs 5 % more current, so vctrl rises
     assert ringvcdl.law_vctrl(2.1e-9, 6, 6, 0.6, T_REF) == pytest.approx(0.6 + 0.05 / 0.6)
     assert ringvcdl.law_vctrl(1.9e-9, 6, 6, 0.6, T_REF) == pytest.approx(0.6 - 0.05 / 0.6)
@@ -158,7 +159,7 @@ def test_law_moves_band_and_vctrl_the_right_way():
 
 def law_delay(total):
     """A VCDL that follows the tail law exactly, with total tail units at T_ref."""
-    return lambda band, vctrl: T_REF * total / ((10 + band) * (1 + 0.6 * (vctrl - 0.6)))
+    return lambda band, vctrl: T_REF * total / ((ringvcdl.BAND_BASE + band) * (1 + 0.6 * (vctrl - 0.6)))
 
 
 def runner(delay, band, calls):
@@ -169,7 +170,7 @@ def runner(delay, band, calls):
 
 
 def test_solve_stops_on_the_first_run_that_meets_the_tolerance():
-    delay = law_delay(16.32)
+    delay = law_delay(11.22)
     calls = []
     points = ringvcdl.solve_vctrl(runner(delay, 6, calls), delay(8, 0.6), 6)
     assert len(calls) == 1
@@ -179,7 +180,7 @@ def test_solve_stops_on_the_first_run_that_meets_the_tolerance():
 
 def test_solve_takes_the_probe_when_it_ran_at_the_band():
     calls = []
-    points = ringvcdl.solve_vctrl(runner(law_delay(18.0), 8, calls), T_REF + 0.5e-12, 8)
+    points = ringvcdl.solve_vctrl(runner(law_delay(13.0), 8, calls), T_REF + 0.5e-12, 8)
     assert calls == [] and points == [(0.6, T_REF + 0.5e-12)]
 
 
@@ -187,7 +188,7 @@ def test_solve_takes_the_probe_when_it_ran_at_the_band():
 def test_solve_reaches_the_tolerance_when_the_law_is_off(gain):
     # the band step is 2 % off the law and the fine slope off by the gain, on either side
     def delay(band, vctrl):
-        return 1.02 * law_delay(16.32)(band, 0.62 + gain * (vctrl - 0.62))
+        return 1.02 * law_delay(11.22)(band, 0.62 + gain * (vctrl - 0.62))
     calls = []
     points = ringvcdl.solve_vctrl(runner(delay, 6, calls), delay(8, 0.6), 6)
     assert 2 <= len(calls) <= 2 + ringvcdl.SECANT_STEPS
@@ -288,9 +289,9 @@ def fake_bench(monkeypatch, tmp_path, centre, bend):
     calls = []
 
     def delay(band, vctrl):
-        return 1.02 * law_delay(16.32)(band, 0.62 + 1.25 * (vctrl - 0.62))
+        return 1.02 * law_delay(11.22)(band, 0.62 + 1.25 * (vctrl - 0.62))
 
-    band = round(delay(8, 0.6) * 18 / T_REF - 10)
+    band = round(delay(8, 0.6) * (ringvcdl.BAND_BASE + 8) / T_REF - ringvcdl.BAND_BASE)
     low, high = 0.3, 0.9
     for _ in range(60):
         middle = (low + high) / 2
@@ -319,7 +320,7 @@ def test_bench_checks_the_code_found_and_ends_there(monkeypatch, tmp_path, capsy
     calls = fake_bench(monkeypatch, tmp_path, 20, 0.0)
     ringvcdl.main()
     found = printed(capsys.readouterr().out)
-    assert found["band"] == 7 and abs(found["vcdl_residual_ps"]) <= 1
+    assert found["band"] == 6 and abs(found["vcdl_residual_ps"]) <= 1
     assert found["trim_code"] == 20 and found["error_pct"] < 0.01
     # two runs at code 0 give the ring's slope, the secant run takes code 31, then code 16 and the code found
     assert [trim for _, trim, _ in calls[1:]] == [0, 0, 31, 16, 20]
