@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 1
 
-.PHONY: all deps test loop loop-split ring ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test model noise-rj logic logic-reset rtl-check
+.PHONY: all deps test loop loop-split ring pulse-sweep ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test model noise-rj logic logic-reset rtl-check
 
 all: test
 
@@ -50,6 +50,11 @@ loop-split: deps
 # block benches at one corner
 ring: deps
 	$(PYTHON) benches/ring_pattern.py --corner $(CORNER)
+
+# development: the injection pulse's width sweep at one corner, both M, with a shaped source in place of the pulse
+# generator (not part of CI; about 50 minutes of one core a corner)
+pulse-sweep: deps
+	$(PYTHON) benches/pulse_sweep.py --corner $(CORNER) --jobs $(JOBS)
 
 ringvcdl: deps
 	$(PYTHON) benches/ringvcdl.py --corner $(CORNER)

@@ -2,6 +2,7 @@
 """Injection pattern of the transistor ring at epsilon = 0."""
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -21,8 +22,8 @@ M = 6
 T_OUT = T_REF / M
 CELLS = 36                       # VCDL cells in one reference period at M = 6
 FINE = T_OUT / 200               # maximum step: a coarser step moves the simulated ring by 0.12 % at typical
-CHAIN = 6                        # VCDL cells after the receiver; delay read from cell 2 to cell CHAIN
-TUNE_STOP = 3.0e-9               # free-running ring read over the last half of a tuning run
+CHAIN = 4                        # VCDL cells after the receiver; delay read from cell 2 to cell CHAIN
+TUNE_STOP = 2.5e-9               # free-running ring read over the last half; 1.25 to 2.5 ns read 0.0003 % off 1.5 to 3 ns
 TUNE_RUNS = 4                    # fixed count: one band probe, then steps on both lines (law, law, secant)
 PULL_IN = 3                      # reference cycles of injection before the measured ones
 MEASURED = 2                     # reference cycles measured
@@ -36,17 +37,41 @@ DELAY_TOL = 2e-3                 # the chain cell within 0.2 % of T_ref/36 (0.1 
 # there, and the injection run must use the last tuning run's setting.
 LADDER = ["gmin=1e-10 klu rshunt=1e12", "gmin=1e-10 klu rshunt=1e10", "gmin=1e-10 rshunt=1e10"]
 LEVELS = ["ring", "pulse_generator"]
+# Target of the pulse's 50 % width, short of T_out/2 in ps, by corner and M: the best point of the width sweep
+# (benches/pulse_sweep.py, doc/design_notes.rst, Injection pattern).
+TARGET_SHORT_PS = {("tt", 6): 35, ("slow", 6): 30, ("fast", 6): 30}
 
 
-def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], trim=16, pins=()):
-    """Bench body; inject is False (free-running, kicked) or True (pulse generator enabled from t = 0)."""
+def target_width(corner_name, m=M):
+    """Target width of the injection pulse in s, or None where the sweep has not set one."""
+    short = TARGET_SHORT_PS.get((corner_name, m))
+    return None if short is None else T_REF / (2 * m) - short * 1e-12
+
+
+def line_load(name, units):
+    """Static stand-in for cells left out of a run: their tail units on the VCDL line, whose voltage moves with the
+    base current (the new pulse generator's extra units moved the chain's cell delay by 0.17 %)."""
+    return [f"XQ{name} {name}_c tail_line {name}_e 0 npn13G2 Nx=1 m={units}",
+            f"XR{name} {name}_e 0 0 rppd w=1u l=3.6u m={units}",
+            f"XQ{name}_d1 {name}_d {name}_d {name}_c 0 npn13G2 Nx=1 m={units}",
+            f"XQ{name}_d2 vcc vcc {name}_d 0 npn13G2 Nx=1 m={units}"]
+
+
+def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], trim=16, pins=(), t_ref=T_REF,
+         injection=None, chain=True, held=False):
+    """Bench body; inject is False (free-running, kicked) or True (pulse generator enabled from t = 0).
+
+    injection, when given, holds the lines that drive inj_p and inj_n in place of receiver 2 and the pulse generator
+    (development sweeps only). chain=False puts the short VCDL chain's tail units on the line as a static load in
+    its place, and held=True leaves only the pulse generator's disabled gate.
+    """
     high, low = corner.vcc, corner.vcc - 0.3
-    width = T_REF / 2 - 50e-12
+    width = t_ref / 2 - 50e-12
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}",
              f"Vvl vline 0 {v_line:.6f}", f"Vvr vring 0 {v_ring:.6f}",
              "* REFERENCE, 50 OHM, 50 PS EDGES",
-             f"Vrefp refsp 0 PULSE({low} {high} {REF_DELAY} 50p 50p {width} {T_REF})",
-             f"Vrefn refsn 0 PULSE({high} {low} {REF_DELAY} 50p 50p {width} {T_REF})",
+             f"Vrefp refsp 0 PULSE({low} {high} {REF_DELAY} 50p 50p {width} {t_ref})",
+             f"Vrefn refsn 0 PULSE({high} {low} {REF_DELAY} 50p 50p {width} {t_ref})",
              "Rrefp refsp ref_p 50", "Rrefn refsn ref_n 50",
              "* CODES"]
     lines += bits("band", band, 4, corner.vdd) + bits("trim", trim, 5, corner.vdd)
@@ -63,19 +88,31 @@ def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], t
               "XQtx tx_c tail_x tx_e 0 npn13G2 Nx=1", "XRtx tx_e 0 0 rppd w=1u l=3.6u", "Rtxc vcc tx_c 5k",
               "XQax ax_c aux_x ax_e 0 npn13G2 Nx=1", "XRax ax_e 0 0 rppd w=1u l=3.6u", "Raxc vcc ax_c 5k",
               "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
-              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
-              "* SHORT VCDL CHAIN (receiver, then cells with a tap dummy and 5 fF on each output)",
-              "Xrx ref_p ref_n c0_p c0_n soff son tail_line load_v vcc 0 delay_cell"]
-    for k in range(1, CHAIN + 1):
-        lines += [f"Xc{k} c{k - 1}_p c{k - 1}_n c{k}_p c{k}_n soff son tail_line load_v vcc 0 delay_cell",
-                  f"Xtc{k} c{k}_p c{k}_n vcc 0 tap_dummy", f"Cc{k}p c{k}_p 0 5f", f"Cc{k}n c{k}_n 0 5f"]
-    lines += [f"Xend c{CHAIN}_p c{CHAIN}_n ce_p ce_n soff son tail_line load_v vcc 0 delay_cell",
-              "* RECEIVER 2 AND PULSE GENERATOR (as in blocks/abitone.sp)",
-              "Xrx2 ref_p ref_n r2_p r2_n soff son tail_line load_v vcc 0 delay_cell",
-              "Xpg r2_p r2_n inj_en inj_p inj_n tail_line load_v son soff vcc vdd 0 pulse_generator",
-              "Xc2c_rx r2_p r2_n r2c vcc vdd 0 cml_to_cmos",
-              "Cwr2p r2_p 0 5f", "Cwr2n r2_n 0 5f",
-              "* RING AND ITS LOADS",
+              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias"]
+    if chain:
+        lines += ["* SHORT VCDL CHAIN (receiver, then cells with a tap dummy and 5 fF on each output)",
+                  "Xrx ref_p ref_n c0_p c0_n soff son tail_line load_v vcc 0 delay_cell"]
+        for k in range(1, CHAIN + 1):
+            lines += [f"Xc{k} c{k - 1}_p c{k - 1}_n c{k}_p c{k}_n soff son tail_line load_v vcc 0 delay_cell",
+                      f"Xtc{k} c{k}_p c{k}_n vcc 0 tap_dummy", f"Cc{k}p c{k}_p 0 5f", f"Cc{k}n c{k}_n 0 5f"]
+        lines += [f"Xend c{CHAIN}_p c{CHAIN}_n ce_p ce_n soff son tail_line load_v vcc 0 delay_cell"]
+    else:
+        lines += ["* LINE LOAD OF THE VCDL CHAIN"] + line_load("cl", CHAIN + 2)
+    if injection is None and held:
+        # Tuning runs hold the gate alone with static inputs, which saves a third of each run. The generator's cells
+        # are left off the line: as a static stand-in they cost the fast corner its operating point at band 2, and
+        # their base current lowers the line by about 0.2 % of cell delay in the injection run.
+        lines += ["* PULSE GENERATOR HELD OFF (its gate disabled with static inputs)",
+                  "Xgate_held vcc vcc vcc vcc vcc vcc vcc vcc 0 inj_p inj_n tail_line load_v vcc vdd 0 pulse_gate"]
+    elif injection is None:
+        lines += ["* RECEIVER 2 AND PULSE GENERATOR (as in blocks/abitone.sp)",
+                  "Xrx2 ref_p ref_n r2_p r2_n soff son tail_line load_v vcc 0 delay_cell",
+                  "Xpg r2_p r2_n inj_en inj_p inj_n tail_line load_v son soff vcc vdd 0 pulse_generator",
+                  "Xc2c_rx r2_p r2_n r2c vcc vdd 0 cml_to_cmos",
+                  "Cwr2p r2_p 0 5f", "Cwr2n r2_n 0 5f"]
+    else:
+        lines += ["* SHAPED INJECTION SOURCE (development sweep, not the pulse generator)"] + list(injection)
+    lines += ["* RING AND ITS LOADS",
               "Xring inj_p inj_n n0_p n0_n n1_p n1_n n2_p n2_n ring_line load_r son_r soff_r vcc 0 ring",
               "Xbuf n0_p n0_n out_p out_n aux_line vcc 0 output_buffer",
               "Cop out_p 0 200f", "Con out_n 0 200f",
@@ -85,13 +122,12 @@ def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], t
         # a 40 uA, 100 ps kick starts the free-running ring at once
         lines += ["Ikick n0_n n0_p PULSE(0 40u 0.1n 20p 20p 100p 1)"]
     lines += list(pins)
+    nodes = (["c2", f"c{CHAIN}"] if chain else []) + ["n0", "out", "inj", "ref"]
     lines += [f".options method=trap {options}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(c2_p) v(c2_n) v(c6_p) v(c6_n) v(n0_p) v(n0_n) v(out_p) v(out_n) v(inj_p) v(inj_n)"
-              " v(ref_p) v(ref_n)",
+              "save " + " ".join(f"v({node}_p) v({node}_n)" for node in nodes),
               f"tran 1p {tstop} 0 {FINE}",
-              f"wrdata {data} v(c2_p)-v(c2_n) v({'c%d_p' % CHAIN})-v({'c%d_n' % CHAIN}) v(out_p)-v(out_n)"
-              " v(inj_p)-v(inj_n) v(ref_p)-v(ref_n)",
+              f"wrdata {data} " + " ".join(f"v({node}_p)-v({node}_n)" for node in nodes if node != "n0"),
               ".endc"]
     return "\n".join(lines)
 
@@ -120,20 +156,34 @@ class Ladder:
 
 
 def columns(path):
+    """Time and the differential signals of a run by node name (c2, c6, out, inj, ref)."""
     table = measure.read_wrdata(path)
-    names = list(table)
-    return table["time"], [table[name] for name in names[1:]]
+    signals = {}
+    for name, values in table.items():
+        match = re.fullmatch(r"v\((\w+)_p\)-v\((\w+)_n\)", name)
+        if match and match.group(1) == match.group(2):
+            signals[match.group(1)] = values
+    return table["time"], signals
 
 
 def both_edges(t, v):
     return measure.crossings(t, v, 0.0), measure.crossings(t, v, 0.0, rising=False)
 
 
-def tune_figures(path, tstop):
-    """Chain cell delay (mean of the first rising and falling edge) and the free-running ring frequency."""
-    t, (c2, cn, out, _, _) = columns(path)
-    rise2, fall2 = both_edges(t, c2)
-    risen, falln = both_edges(t, cn)
+def tune_figures(path, tstop, chain=True):
+    """Chain cell delay (mean of the first rising and falling edge, None without the chain) and the free-running
+    ring frequency."""
+    t, signals = columns(path)
+    out = signals["out"]
+    edges = measure.crossings(t, out, 0.0)
+    steady = edges[edges > tstop / 2]
+    if steady.size < 3:
+        raise SimError(f"{path}: the free-running ring gave {steady.size} edges in the second half")
+    freq = (steady.size - 1) / (steady[-1] - steady[0])
+    if not chain:
+        return None, float(freq)
+    rise2, fall2 = both_edges(t, signals["c2"])
+    risen, falln = both_edges(t, signals[f"c{CHAIN}"])
     delays = []
     for early, late in ((rise2, risen), (fall2, falln)):
         first = early[early > REF_DELAY]
@@ -143,11 +193,6 @@ def tune_figures(path, tstop):
         if after.size == 0:
             raise SimError(f"{path}: no chain edge at cell {CHAIN}")
         delays.append((after[0] - first[0]) / (CHAIN - 2))
-    edges = measure.crossings(t, out, 0.0)
-    steady = edges[edges > tstop / 2]
-    if steady.size < 3:
-        raise SimError(f"{path}: the free-running ring gave {steady.size} edges in the second half")
-    freq = (steady.size - 1) / (steady[-1] - steady[0])
     return float(np.mean(delays)), float(freq)
 
 
@@ -160,27 +205,31 @@ def bias_pins(corner, netlist, folder):
     return pins + split.pin_lines(values, lambda node: "xbias2." + node[6:] if node.startswith("xbias.") else None)
 
 
-def tune(corner, netlist, work, log, ladder, pins, tune_runs=TUNE_RUNS):
-    """Fixed-count search: band from a probe at vctrl 0.6 V, then secant steps on each line's vctrl."""
-    target_delay, target_freq = T_REF / CELLS, M * F_REF
+def tune(corner, netlist, work, log, ladder, pins, tune_runs=TUNE_RUNS, m=M, injection=None, chain=True):
+    """Fixed-count search: band from a probe at vctrl 0.6 V, then secant steps on each line's vctrl.
+
+    Without the chain only the ring is searched, and the VCDL line follows the ring's law.
+    """
+    target_delay, target_freq = T_REF / (6 * m), m * F_REF
 
     def one(name, band, v_line, v_ring, tstop=TUNE_STOP):
         folder = work / name
         ladder.run(folder, lambda options: body(corner, band, v_line, v_ring, False, tstop, "tune.txt", options,
-                                                pins=pins),
+                                                pins=pins, injection=injection, chain=chain, held=True),
                    netlist, corner, "Ring bench tuning run")
-        delay, freq = tune_figures(folder / "tune.txt", tstop)
-        log(f"{name}: band {band}, vline {v_line:.5f} V, vring {v_ring:.5f} V: cell {delay * 1e12:.3f} ps, "
-            f"ring {freq / 1e9:.5f} GHz")
+        delay, freq = tune_figures(folder / "tune.txt", tstop, chain)
+        cell = f"cell {delay * 1e12:.3f} ps, " if chain else ""
+        log(f"{name}: band {band}, vline {v_line:.5f} V, vring {v_ring:.5f} V: {cell}ring {freq / 1e9:.5f} GHz")
         return delay, freq
 
-    # the cell delay goes as 1/(10 + band) at vmid, so one run at mid band gives the nearest band
+    # the cell delay and the ring period go as 1/(10 + band) at vmid, so one run at mid band gives the nearest band
     d8, f8 = one("tune0", 8, 0.6, 0.6)
-    band = min(max(int(round(d8 * 18 / target_delay - 10)), 0), 15)
+    ratio = d8 / target_delay if chain else target_freq / f8
+    band = min(max(int(round(ratio * 18 - 10)), 0), 15)
     # fine slope 0.6 per volt: delay and period both go about as 1/current
     law = lambda ratio: 0.6 + (ratio - 1) / 0.6
-    v_line = law(d8 * (10 + 8) / (10 + band) / target_delay)
     v_ring = law(target_freq / (f8 * (10 + band) / (10 + 8)))
+    v_line = law(d8 * (10 + 8) / (10 + band) / target_delay) if chain else v_ring
     history = []
     for step in range(1, tune_runs):
         delay, freq = one(f"tune{step}", band, v_line, v_ring)
@@ -189,31 +238,35 @@ def tune(corner, netlist, work, log, ladder, pins, tune_runs=TUNE_RUNS):
             break
         if len(history) == 1:
             # first step from the law, with the measured point
-            v_line_next = v_line + (law(delay / target_delay) - 0.6)
+            v_line_next = v_line + (law(delay / target_delay) - 0.6) if chain else v_line
             v_ring_next = v_ring + (law(target_freq / freq) - 0.6)
         else:
             (a1, b1, d1, f1), (a2, b2, d2, f2) = history[-2], history[-1]
-            v_line_next = a2 + (target_delay - d2) * (a2 - a1) / (d2 - d1) if d2 != d1 else a2
+            v_line_next = a2 + (target_delay - d2) * (a2 - a1) / (d2 - d1) if chain and d2 != d1 else a2
             v_ring_next = b2 + (target_freq - f2) * (b2 - b1) / (f2 - f1) if f2 != f1 else b2
         v_line, v_ring = v_line_next, v_ring_next
     v_line, v_ring, delay, freq = history[-1]
     if abs(freq / target_freq - 1) > FREQ_TOL:
-        raise SimError(f"the ring search ended {100 * (freq / target_freq - 1):+.3f} % off 3.0 GHz")
-    if abs(delay / target_delay - 1) > DELAY_TOL:
-        raise SimError(f"the VCDL search ended {100 * (delay / target_delay - 1):+.3f} % off T_ref/36")
+        raise SimError(f"the ring search ended {100 * (freq / target_freq - 1):+.3f} % off {m * F_REF / 1e9:.1f} GHz")
+    if chain and abs(delay / target_delay - 1) > DELAY_TOL:
+        raise SimError(f"the VCDL search ended {100 * (delay / target_delay - 1):+.3f} % off T_ref/{6 * m}")
     return band, v_line, v_ring, delay, freq
 
 
-def pattern_figures(path):
-    """Pulse width at stage 0's steering inputs, pattern and spur over the measured cycles, periods of the last."""
-    t, (_, _, out, inj, ref) = columns(path)
+def pattern_figures(path, m=M, t_ref=T_REF, target=None):
+    """Pulse width at stage 0's steering inputs, pattern and spur over the measured cycles, periods of the last.
+
+    With a target width (s) the width's error from it is given too.
+    """
+    t, signals = columns(path)
+    out, inj, ref = signals["out"], signals["inj"], signals["ref"]
     ref_rise = measure.crossings(t, ref, 0.0)
     out_rise = measure.crossings(t, out, 0.0)
     inj_rise, inj_fall = both_edges(t, inj)
     if ref_rise.size < MEASURED + 2:
         raise SimError(f"{path}: {ref_rise.size} reference edges, need {MEASURED + 2}")
     stop = ref_rise[-1]
-    start = stop - MEASURED * T_REF
+    start = stop - MEASURED * t_ref
     # the last pulse that starts and ends inside the measured cycles
     starts = inj_rise[(inj_rise > start) & (inj_rise < stop)]
     if starts.size == 0:
@@ -223,15 +276,15 @@ def pattern_figures(path):
         raise SimError(f"{path}: the last injection pulse does not end")
     width = ends[0] - starts[-1]
     # one reference cycle of output periods, the first starting at the first output edge after a pulse starts
-    cycle = out_rise[out_rise > starts[-1] - T_REF][:M + 1]
-    if cycle.size < M + 1 or cycle[-1] > t[-1]:
-        raise SimError(f"{path}: fewer than {M + 1} output edges after the pulse")
-    figures = {
-        "pulse_width_error_ps": (width - T_OUT / 2) * 1e12,
-        "pulse_width_error_abs_ps": abs(width - T_OUT / 2) * 1e12,
-        "pattern_pp_ps": measure.dj_pp_ps(out_rise, T_REF, M, start, stop),
-        "pattern_spur_dbc": measure.spur_dbc(t, out, T_REF, M, start, cycles=MEASURED),
-    }
+    cycle = out_rise[out_rise > starts[-1] - t_ref][:m + 1]
+    if cycle.size < m + 1 or cycle[-1] > t[-1]:
+        raise SimError(f"{path}: fewer than {m + 1} output edges after the pulse")
+    figures = {"pulse_width_ps": width * 1e12}
+    if target is not None:
+        figures["pulse_width_error_ps"] = (width - target) * 1e12
+        figures["pulse_width_error_abs_ps"] = abs(width - target) * 1e12
+    figures["pattern_pp_ps"] = measure.dj_pp_ps(out_rise, t_ref, m, start, stop)
+    figures["pattern_spur_dbc"] = measure.spur_dbc(t, out, t_ref, m, start, cycles=MEASURED)
     for k, period in enumerate(np.diff(cycle), start=1):
         figures[f"period_{k}_ps"] = period * 1e12
     return figures
@@ -241,10 +294,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="a corner of the limits file when signoff does not give one")
     parser.add_argument("--work", help="development: run folder")
+    parser.add_argument("--m", type=int, default=M, choices=[6, 5], help="development: the 2.5 GHz tap")
     args = parser.parse_args()
 
     started = time.time()
     corner = Corner.named(args.corner) if args.corner else Corner.from_signoff()
+    target = target_width(corner.name, args.m)
+    if target is None and args.m == M:
+        raise SimError(f"no target pulse width for corner {corner.name} at M = {args.m}")
     work = Path(args.work or os.environ.get("SIGNOFF_DIR") or f"build/ring_pattern/{corner.name}")
     work.mkdir(parents=True, exist_ok=True)
     netlist = without_self_heating(leaf_netlist())
@@ -254,13 +311,17 @@ def main():
 
     ladder = Ladder()
     pins = bias_pins(corner, netlist, work / "bias")
-    band, v_line, v_ring, delay, freq = tune(corner, netlist, work, log, ladder, pins)
+    band, v_line, v_ring, delay, freq = tune(corner, netlist, work, log, ladder, pins, m=args.m)
     tuned_with = ladder.index
     log(f"band = {band}")
     log(f"vline_v = {v_line:.5f}")
     log(f"vring_v = {v_ring:.5f}")
     log(f"cell_delay_ps = {delay * 1e12:.4f}")
-    log(f"free_running_error_pct = {100 * (freq / (M * F_REF) - 1):.4f}")
+    log(f"free_running_error_pct = {100 * (freq / (args.m * F_REF) - 1):.4f}")
+    if target is None:
+        log(f"no target width at M = {args.m} for this corner: width printed without its error")
+    else:
+        log(f"target_width_ps = {target * 1e12:.2f}")
 
     tstop = REF_DELAY + (PULL_IN + MEASURED) * T_REF + 0.2e-9
     folder = work / "inject"
@@ -271,7 +332,7 @@ def main():
         raise SimError(f"the injection run needed '{LADDER[ladder.index]}', the tuning runs '{LADDER[tuned_with]}'")
     log(f"solver = {ladder.index}")
     log(f"solver_setting: {LADDER[ladder.index]}")
-    for name, value in pattern_figures(folder / "inject.txt").items():
+    for name, value in pattern_figures(folder / "inject.txt", m=args.m, target=target).items():
         log(f"{name} = {value:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

@@ -888,77 +888,120 @@ reset, with both clocks running, with mon stopped and with clk stopped.
 Injection pattern
 -----------------
 
-The ring bench (``benches/ring_pattern.py``) puts the free-running ring within 0.05 % of 3.0 GHz and the pulse
-generator's line at the locked DLL point (55.6 ps a cell), then measures the output edges of two locked reference
-cycles at ε = 0. On the first transistor blocks it reproduced review finding L10: a pulse 10.2 ps wide of T_out/2, a
-15.7 ps pattern, and a short period near the reference's falling edge. Three causes were found.
+The ring bench (``benches/ring_pattern.py``) tunes the free-running ring within 0.05 % of M·f_ref and the VCDL line
+to the locked cell delay, enables the pulse generator and measures two reference cycles after three of pull-in at
+ε = 0. Its figures are the pulse's 50 % width at ring stage 0's steering inputs (the zero crossing of
+inj_p − inj_n) against the target of its corner, the pattern and the pattern spur. Signoff runs it at M = 6, and
+``--m 5`` runs the 2.5 GHz tap for development.
 
-1. The pulse gate's disabled output moved the steering inputs by 78 mV at every reference edge. Through the steering
-   devices' capacitances this kicked stage 0 even with injection off, and the free-running ring wandered by ±0.3 %.
-   The gate is now an emitter-coupled NOR of ``a_n``, ``b_n`` and the disable device against a mid level. When the
-   two inputs hand the current over at the reference's falling edge, node_p keeps the whole tail, so about 20 mV is
-   left.
-2. The idle injection device hung on the floating inject node, which each pulse pulls down by 0.3 V, so out_p's
-   capacitance changed with it. Between pulses the injected ring ran 0.3 % slower than free-running (334.3 ps
-   against 333.3 ps). Its base and emitter now sit at vcc, and the ring runs at 333.4 ps between pulses. At typical
-   the VCDL cell then needs 160.8 µA for 55.6 ps instead of 159.4 µA.
-3. The injection itself pulls the edge, and this remains. With an ideal pulse exactly T_out/2 wide both pulse edges
-   meet stage 0's input transitions at ε = 0. The start advances the rising edge and the end holds back the falling
-   edge, which leaves the rising edge about 7 ps early.
+Pulse generator
+~~~~~~~~~~~~~~~
 
-Sweeps at typical and ε = 0, with the ring searched again for every point:
+A pulse of exactly T_out/2 at its 50 % points meets stage 0's own transitions at both ends. On the first blocks an
+ideal pulse of that width left a 9.6 ps pattern at typical, and one 25 ps shorter left 0.75 ps and −48 dBc. The
+pulse therefore spans about T_out/2 over its foot and is one edge short at its 50 % points (review finding K2).
+
+Receiver 2 drives two copies of one cell (X0 and X0c) and a chain of three more (X1 to X3). Every cell output
+carries the next cell, one tap input and 5 fF, as a VCDL cell does: X4 and Xd1 are next-cell loads only, c1 has a
+tap dummy, and the gate's interpolator inputs are tap selector input stages. ``pulse_gate`` holds two identical
+interpolators and a NOR. The start interpolator takes c0 and its copy d0, which carry the same edge, so it adds only
+its own delay. The end interpolator takes c2 and c3, one cell delay apart, and places its edge a fraction f of that
+delay after c2, set by the ratio of its two tail resistors. The width is then (2 + f) cell delays of the locked
+VCDL, whatever the corner and M. The weights were set at typical and M = 6 on the ring deck without the chain:
 
 .. list-table::
    :header-rows: 1
 
-   * - Pulse
-     - Share
-     - Pulse edges
-     - Pattern
-     - Spur
-   * - ideal, T_out/2 + 10 ps
-     - 0.5
-     - 80 ps
-     - 11.1 ps
-     -
-   * - ideal, exact
-     - 0.5
-     - 80 ps
-     - 9.6 ps
-     - −32.4 dBc
-   * - ideal, exact
-     - 0.5
-     - 30 ps
-     - 5.8 ps
-     - −36.9 dBc
-   * - ideal, exact
-     - 0.25 (fractional device ratio, exploration only)
-     - 80 ps
-     - 5.5 ps
-     - −36.5 dBc
-   * - NOR gate, 1.2 ps short
-     - 0.25
-     -
-     - 5.6 ps
-     - −34.1 dBc
-   * - NOR gate, 18 ps short
-     - 0.5
-     -
-     - 3.4 ps
-     - −39.4 dBc
-   * - ideal, T_out/2 − 25 ps
-     - 0.5
-     - 80 ps
-     - 0.75 ps
-     - −48.0 dBc
+   * - Tail resistors (early : late input)
+     - Current share
+     - Width
+   * - 2.9 : 4.8 µm
+     - 62 : 38
+     - 145.3 ps, 2.61 cell delays
+   * - 2.25 : 9 µm
+     - 80 : 20
+     - 126.4 ps, 2.27 cell delays
+   * - 2.4 : 7.2 µm (built)
+     - 75 : 25
+     - 132.7 ps, 2.39 cell delays
 
-A pulse that sits inside stage 0's high half-period, short by about the transition time, leaves the ring alone at
-ε = 0 and corrects it only when it drifts. The pulse rule of T_out/2 within 2 ps therefore cannot meet the pattern
-budget with this cell. The change to a pulse of 2.5 cell delays was reviewed (``doc/design_review.rst``, C1 to C4)
-and is not applied yet.
+The NOR compares each interpolator output against a mid level and draws two tail units into a third of the cell's
+load resistance. The gate takes seven tail units of the VCDL line, and the pulse generator 14 with its cells
+(about 2.4 mA from vcc at typical).
 
-The bench with the NOR gate, run on the tail DAC and bias of the first loop (``python3 benches/ring_pattern.py
---corner C`` with that leaf netlist):
+- With the mid level taken as the mean of the static interpolator outputs (200 kΩ to each), the NOR cut 17 ps from
+  the pulse: 122.3 ps against 142.0 ps between the interpolators' differential crossings (typical, M = 6). The
+  triode load's resistance grows with its drop, so outputs that each carry half the current cross about 25 mV above
+  their static mean. The mid level now comes from one interpolator load with one tail unit, and the NOR's
+  single-ended crossings lie within 2.3 ps of the differential ones.
+- A NOR with half the cell's swing (one unit, half the load resistance) reached only +0.10 and −0.13 V at the
+  steering inputs. Two units into a third of the resistance give +0.15 and −0.17 V.
+- The previous NOR had a cell's swing, and its inputs at vcc stood 0.476 V forward on their collectors at the slow
+  corner. ``benches/pulse_gate.sp`` (one tail unit of 160 µA, PTAT swing) now reads 0.191, 0.246 and 0.149 V on
+  the NOR and 0.279, 0.367 and 0.217 V on the interpolator pairs, whose swing is a cell's (typical, slow, fast),
+  and at most 0.98 V of VCE. The interpolators carry the delay cell's own junction, so they follow the cell's
+  ``vbc_forward`` row at the top bands.
+
+Width sweep
+~~~~~~~~~~~
+
+``benches/pulse_sweep.py`` (``make pulse-sweep CORNER=c``, not in CI) drives stage 0's steering inputs with a
+shaped source in place of the pulse generator, between the ring replica's static levels. The source is a square
+pulse through a first-order filter of 1.06 cell delays, whose 10 to 90 % edge matches the former NOR gate's output
+(137 ps rising, 124 ps falling at typical). ε is set by the reference period against the ring's tuned frequency.
+Each run measures the same window as the ring bench. The best point is the shortfall with the smallest worst-case
+pattern over ε = −0.4, 0 and +0.4 %, with worst spurs deciding between points within 0.1 ps of it
+(``measure.best_width``).
+
+The sweep at M = 6. Each cell gives the pattern at ε = −0.4, 0 and +0.4 % and the spur at ε = 0 (development runs of ``benches/pulse_sweep.py``, transistor ring, shaped source, branch h3-pulse; the fast corner with ``--chain``). The best points are 35 ps short at typical (131.67 ps) and 30 ps short at slow and fast (136.67 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Short of T_out/2
+     - Typical
+     - Slow
+     - Fast
+   * - 35 ps
+     - 6.56, 3.05, 4.46 ps; −45.8 dBc
+     - 6.75, 2.18, 4.69 ps; −46.5 dBc
+     - 7.07, 5.02, 6.38 ps; −41.8 dBc
+   * - 30 ps
+     - 6.62, 2.17, 3.59 ps; −44.6 dBc
+     - 6.45, 2.01, 4.21 ps; −45.2 dBc
+     - 6.92, 4.07, 4.94 ps; −42.7 dBc
+   * - 25 ps
+     - 6.81, 1.79, 3.55 ps; −42.6 dBc
+     - 6.37, 2.42, 4.11 ps; −43.0 dBc
+     - 7.18, 2.76, 3.48 ps; −42.1 dBc
+   * - 20 ps
+     - 7.04, 2.31, 3.62 ps; −39.8 dBc
+     - 6.44, 3.28, 5.00 ps; −40.6 dBc
+     - 7.54, 2.47, 3.45 ps; −39.3 dBc
+   * - 15 ps
+     - 7.29, 4.16, 5.56 ps; −37.1 dBc
+     - 6.60, 4.50, 6.34 ps; −37.9 dBc
+     - 7.97, 3.96, 5.01 ps; −36.1 dBc
+
+- The pattern at ε = −0.4 % is 6.4 to 7.3 ps at every width and sets the worst case almost alone, so the best
+  point follows differences of 0.1 to 0.3 ps. At typical it is the short end of the sweep (35 ps), at slow 30 ps.
+  A target from this rule moves by 5 ps between corners while the built width is a fixed fraction of the cell
+  delay, so the width row cannot hold at both typical and slow.
+- At ε = 0 alone the best points are 25 ps short at typical (1.79 ps, −42.6 dBc) and 30 ps short at slow
+  (2.01 ps, −45.2 dBc). No width meets both 2 ps and −44 dBc at ε = 0 at typical.
+- Held at the VCDL replica's son and soff, the ring read 0.75 % (typical) and 0.53 % (slow) faster in a deck
+  without the VCDL chain, its tail units standing in as one static device, than in the tuning deck with the chain.
+  The cause was not found. The sweep therefore tunes the ring in the same deck as its injection runs, with stage 0
+  held at and driven from the ring replica's levels. A first sweep at typical tuned with the chain and injected
+  without it, and is not used.
+- At the fast corner the ring-only tuning found no operating point at its fourth run (vring near 0.46 V), so the
+  fast sweep keeps the VCDL chain in every run (``--chain``).
+
+Built pulse
+~~~~~~~~~~~
+
+The built pulse on the ring bench at M = 6 (signoff sim of the ring bench at each corner, branch h3-pulse, with
+``--m 5`` for the 2.5 GHz tap, transistors):
 
 .. list-table::
    :header-rows: 1
@@ -967,47 +1010,67 @@ The bench with the NOR gate, run on the tail DAC and bias of the first loop (``p
      - Typical
      - Slow
      - Fast
-   * - Pulse width error
-     - −2.78 ps
-     - −1.90 ps
-     - −23.36 ps
-   * - Pattern
-     - 7.90 ps
-     - 8.17 ps
-     - 1.97 ps
-   * - Pattern spur
-     - −32.5 dBc
-     - −31.9 dBc
-     - −41.9 dBc
-   * - Output periods of one cycle
-     - 339.1, 335.3, 333.2, 333.3, 333.0, 326.3 ps
-     - 338.8, 335.4, 333.6, 333.6, 333.3, 325.5 ps
-     - 333.0, 334.6, 333.4, 333.6, 333.3, 332.0 ps
-   * - Simulator CPU
-     - 198 s
-     - 186 s
-     - 179 s
+   * - Target, M = 6
+     - 131.67 ps
+     - 136.67 ps
+     - 136.67 ps
+   * - Width, M = 6
+     - 133.31 ps (2.40 cell delays)
+     - 130.68 ps (2.35)
+     - 135.01 ps (2.43)
+   * - Error from the target
+     - +1.64 ps
+     - −5.99 ps
+     - −1.66 ps
+   * - Pattern, M = 6
+     - 2.49 ps
+     - 3.58 ps
+     - 2.59 ps
+   * - Pattern spur, M = 6
+     - −46.9 dBc
+     - −43.2 dBc
+     - −47.7 dBc
+   * - Width, M = 5
+     - 162.43 ps (2.44 cell delays)
+     - {M5SLOW}
+     - {M5FAST}
+   * - Pattern and spur, M = 5
+     - 3.20 ps, −45.3 dBc
+     - {M5SLOWP}
+     - {M5FASTP}
+   * - Simulator CPU, M = 6
+     - 227 s
+     - 254 s
+     - 300 s
 
-In the clean-clone ``signoff run`` of this step, with the zero-TC tail DAC and bias, the ring bench read pulse width
-errors of −2.47, −1.77 and −23.07 ps, patterns of 8.80, 8.43 and 2.16 ps and pattern spurs of −31.8, −31.6 and
-−42.3 dBc at typical, slow and fast.
+- The width row holds at typical and fast and misses at slow by 6 ps. The built width is a fixed share of the cell
+  delay, 2.35 to 2.43 over the corners, while the sweep's best point moves by 5 ps between typical and slow on
+  differences of 0.1 to 0.3 ps at ε = −0.4 %. Raising the share would move typical over its 2 ps as fast as it
+  brings slow in.
+- Every block on the VCDL line knows M only through its cell delay, so the pulse is about 2.4 cell delays at both
+  M: 37.6 ps short of T_out/2 at M = 5 against 33.4 ps at M = 6 (typical). A target at the same shortfall at both M
+  would need the generator to see m_sel.
+- The pattern misses 2 ps at every corner. With the shaped source no width meets 2 ps at ε = 0 at slow or fast
+  either (best 2.01 and 2.47 ps).
 
-Three attempts at a pulse width that holds at every corner failed. The NOR measures single-ended crossings against a
-mid level, so its width follows the input edge shapes. Lowering the mid resistors from 200 to 40 kΩ (the
-reference's base current pulled mid 37 mV low at fast) moved typical to 18 ps short and left fast at 23 ps short.
-A tap dummy on the third cell's output gave 4.6 ps long at typical and 15.4 ps short at fast. Two tail units with half
-the load resistance made no faster edges (8.6 ps pattern). A differential gate whose start and end pass through
-matched paths is the next step.
+Bench
+~~~~~
 
-- A maximum step of T_out/50 made the simulated free-running ring 0.12 % slow in this bench, so it runs T_out/200.
-  Breakpoints that force fine steps only in the window cost 30 s a nanosecond against 8.8 s for a uniform step.
-- The fast corner reaches no operating point without a shunt. The bench holds both PTAT cores and uses a 1e12 shunt,
-  or 1e10 where that fails, and keeps one setting for its tuning runs and its injection run. With 1e8, which it used
-  before, the fast corner read a pulse 23.1 ps short, a 2.2 ps pattern and −42.3 dBc. With the cores held and 1e10 it
-  reads −1.57 ps, 8.45 ps and −32.0 dBc, in line with typical (−2.33 ps, 8.81 ps, −31.8 dBc) and slow (−1.72 ps,
-  8.46 ps, −31.6 dBc) (development copy of the bench, blocks of this landing before the ring path filter).
-- The new gate forward-biases a collector-base junction by 0.476 V at the slow corner (``benches/pulse_gate.sp``),
-  over the 0.40 V rule. The junction is not found yet.
+- Tuning runs hold the pulse generator off as its gate alone with static inputs, which takes a third off each run
+  (30 against 46 s a run at typical, with the chain shortened too). The generator's cells are then off the VCDL line. As a static tail-unit stand-in
+  they cost the fast corner its operating point at band 2, and such a stand-in moved the first tuning run's ring
+  from 3.262 to 3.288 GHz at typical, which was not explained. Their base current lowers the line in the injection
+  run (seven extra units moved the chain's cell delay by 0.17 %), so the built width there reads about 0.3 ps wide.
+- The chain is four cells, and the ring is read from 1.25 to 2.5 ns (0.0003 % off a read from 1.5 to 3 ns at
+  typical). The bench took 334 s of simulator CPU at typical before these changes and 227, 254 and 300 s now
+  (typical, slow, fast). The fast corner needs the 1e10 shunt and stays over the four minutes budgeted.
+- A maximum step of T_out/50 made the simulated free-running ring 0.12 % slow, so the bench runs T_out/200.
+- The fast corner reaches no operating point without a shunt. The bench holds both PTAT cores and tries 1e12, then
+  1e10, and keeps one setting for its tuning runs and its injection run. A 1e8 shunt loaded the bias mirrors and
+  made the fast corner's pulse 23 ps short.
+- Two faults found on the first blocks stay fixed. The disabled gate no longer moves the steering inputs at
+  reference edges (78 mV before), and the idle injection device sits at vcc, because on the floating inject node
+  it slowed the injected ring by 0.3 % between pulses.
 
 Fine slope and pump current
 ---------------------------

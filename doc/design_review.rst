@@ -338,8 +338,8 @@ budget (2 ps and −44 dBc at ε = 0) cannot both hold with the present delay ce
 leaves a pattern of 9.6 ps, and one 25 ps shorter leaves 0.75 ps (design notes, Injection pattern). The change put
 to review was a pulse of 2.5 cell delays of the locked VCDL, made by a matched differential gate fed from the
 reference and from an interpolated point two and a half cells later. A reviewer who had only the specification, the
-plan and this proposal worked cases through it and reported four faults. The change is not applied yet, so the
-rows ``pulse_width``, ``pattern`` and ``pattern_spur`` stay pending with their best figures.
+plan and this proposal worked cases through it and reported four faults. The change is applied with the fixes of C1
+and C3, and C5 records the change of the row ``pulse_width``.
 
 .. list-table::
    :header-rows: 1
@@ -381,3 +381,12 @@ rows ``pulse_width``, ``pattern`` and ``pattern_spur`` stay pending with their b
      - Draw the pulse generator's cells from the ring's cell-and-wire template, with dummy wire and tap loads, and
        measure the extracted width at every corner.
      - The drawn block of the next step (``injection_ring``).
+   * - C5
+     - The row ``pulse_width`` held the pulse's 50 % width within 2 ps of T_out/2, which the pattern budget cannot
+       meet with this cell (review finding K2).
+     - high
+     - The row holds the width within 2 ps of its corner's target, the best point of the width sweep
+       (``benches/pulse_sweep.py``, 35 to 15 ps short at ε = 0 and ±0.4 %), on the ring bench at M = 6. The rows
+       ``pattern`` (2 ps) and ``pattern_spur`` (−44 dBc) keep their limits.
+     - The ring bench's ``pulse_width_error_abs_ps`` at every corner. The targets and the built widths are in the
+       design notes (Injection pattern).

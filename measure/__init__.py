@@ -1,5 +1,6 @@
 from .checks import MeasureError
 from .power import power_mw, worst
+from .pulse import best_width, read_sweep
 from .settle import asymptote_at_ratio, settle_check, settle_fit
 from .spectrum import spur_dbc
 from .step import cycle_phases, step_response_ps
@@ -10,6 +11,7 @@ from .wrdata import read_wrdata
 __all__ = [
     "MeasureError",
     "asymptote_at_ratio",
+    "best_width",
     "crossings",
     "cycle_phases",
     "delay_errors",
@@ -17,6 +19,7 @@ __all__ = [
     "dll_error_ps",
     "freq_error_ppm",
     "power_mw",
+    "read_sweep",
     "read_wrdata",
     "ring_frequency",
     "settle_check",
