@@ -18,8 +18,8 @@ from simrun.spice import Corner, SimError, leaf_netlist, without_self_heating  #
 
 SHORTS_PS = [35, 30, 25, 20, 15]      # pulse 50 % width short of T_out/2
 EPS_PCT = [-0.4, 0.0, 0.4]            # free-running ring against M times the reference
-# First-order edges of the shaped pulse, as a share of the locked cell delay. The NOR pulse gate's output rose in
-# 137 ps and fell in 124 ps from 10 to 90 % at typical (ring bench), about 2.2 time constants of 1.06 cell delays.
+# First-order edges of the shaped pulse, as a share of the locked cell delay. The former NOR gate's output rose
+# in 137 ps and fell in 124 ps from 10 to 90 % at typical (ring bench), about 2.2 time constants of 1.06 cell delays.
 TAU_PER_DELAY = 1.06
 PULSE_DELAY = 0.1e-9                  # pulse start after the reference edge, about receiver and gate
 # Tuning runs hold stage 0's steering inputs at the levels that the shaped source leaves between pulses, the ring
@@ -43,15 +43,16 @@ def drive_width(width, tau):
 
 def shaped_source(t_ref, width, tau):
     """Lines that drive stage 0's steering inputs between the replica's static levels with a filtered pulse."""
-    return [f"Vshape shape_s 0 PULSE(0 1 {ring.REF_DELAY + PULSE_DELAY} 1p 1p {drive_width(width, tau) - 1e-12} {t_ref})",
+    start, drive = ring.REF_DELAY + PULSE_DELAY, drive_width(width, tau) - 1e-12
+    return [f"Vshape shape_s 0 PULSE(0 1 {start} 1p 1p {drive} {t_ref})",
             "Rshape shape_s shape 1k", f"Cshape shape 0 {tau / 1e3}",
             "Binj_p inj_p 0 V = v(soff_r) + (v(son_r) - v(soff_r)) * v(shape)",
             "Binj_n inj_n 0 V = v(son_r) - (v(son_r) - v(soff_r)) * v(shape)"]
 
 
 def tuned(corner, netlist, work, log, m, pins, chain=False):
-    """Band, line voltages, ring frequency and solver setting at M, kept in the run folder; the VCDL line follows
-    the ring's law, since no run has the chain."""
+    """Band, line voltages, ring frequency and solver setting at M, kept in the run folder; without the chain the
+    VCDL line follows the ring's law."""
     saved = work / f"m{m}" / "tuned.txt"
     if saved.exists():
         band, v_line, v_ring, delay, freq, index = saved.read_text().split()
@@ -126,7 +127,7 @@ def main():
     parser.add_argument("--work", help="run folder")
     parser.add_argument("--pick", nargs="+", help="pick the best point again from saved sweep tables")
     parser.add_argument("--chain", action="store_true",
-                        help="keep the VCDL chain in every run (the fast corner's ring-only tuning found no operating point)")
+                        help="keep the VCDL chain in every run (fast: the ring-only tuning lost its operating point)")
     args = parser.parse_args()
 
     def log(text):

@@ -23,7 +23,7 @@ T_OUT = T_REF / M
 CELLS = 36                       # VCDL cells in one reference period at M = 6
 FINE = T_OUT / 200               # maximum step: a coarser step moves the simulated ring by 0.12 % at typical
 CHAIN = 4                        # VCDL cells after the receiver; delay read from cell 2 to cell CHAIN
-TUNE_STOP = 2.5e-9               # free-running ring read over the last half; 1.25 to 2.5 ns read 0.0003 % off 1.5 to 3 ns
+TUNE_STOP = 2.5e-9               # ring read over the last half: 0.0003 % off a read from 1.5 to 3 ns
 TUNE_RUNS = 4                    # fixed count: one band probe, then steps on both lines (law, law, secant)
 PULL_IN = 3                      # reference cycles of injection before the measured ones
 MEASURED = 2                     # reference cycles measured
@@ -88,7 +88,8 @@ def body(corner, band, v_line, v_ring, inject, tstop, data, options=LADDER[0], t
               "XQtx tx_c tail_x tx_e 0 npn13G2 Nx=1", "XRtx tx_e 0 0 rppd w=1u l=3.6u", "Rtxc vcc tx_c 5k",
               "XQax ax_c aux_x ax_e 0 npn13G2 Nx=1", "XRax ax_e 0 0 rppd w=1u l=3.6u", "Raxc vcc ax_c 5k",
               "Xrepv tail_line load_v son soff swref vcc 0 replica_bias",
-              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias"]
+              "Xrepr ring_line load_r son_r soff_r swref vcc 0 replica_bias",
+              "* VCDL CHAIN AND INJECTION"]
     if chain:
         lines += ["* SHORT VCDL CHAIN (receiver, then cells with a tap dummy and 5 fF on each output)",
                   "Xrx ref_p ref_n c0_p c0_n soff son tail_line load_v vcc 0 delay_cell"]
@@ -156,7 +157,7 @@ class Ladder:
 
 
 def columns(path):
-    """Time and the differential signals of a run by node name (c2, c6, out, inj, ref)."""
+    """Time and the differential signals of a run by node name (c2, c4, out, inj, ref)."""
     table = measure.read_wrdata(path)
     signals = {}
     for name, values in table.items():

@@ -3,8 +3,8 @@
 * The pulse is high from the start interpolator's rising edge to the end interpolator's rising edge. Both edges
 * pass through an identical interpolator and the same NOR. a0 and a1 carry the same edge, so the start
 * interpolator only adds its own delay. b0 and b1 are one cell delay apart, and the end interpolator places its
-* edge a fraction of that delay after b0, set by the ratio of its two tail currents. An interpolator on the end
-* path alone made the pulse 33 ps too wide (design review C1).
+* edge a fraction of that delay after b0, set by the ratio of its two tail currents. With an interpolator on the end
+* path alone, the pulse would carry its whole delay (33 ps too wide at M = 6 by the estimate of design review C1).
 
 * START INTERPOLATOR
 XMs_load_p s_p load vcc vcc sg13_hv_pmos w=6u l=0.4u ng=2 m=2 ; two cell loads for two tail units, so the swing follows the replica

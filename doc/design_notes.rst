@@ -907,7 +907,8 @@ tap dummy, and the gate's interpolator inputs are tap selector input stages. ``p
 interpolators and a NOR. The start interpolator takes c0 and its copy d0, which carry the same edge, so it adds only
 its own delay. The end interpolator takes c2 and c3, one cell delay apart, and places its edge a fraction f of that
 delay after c2, set by the ratio of its two tail resistors. The width is then (2 + f) cell delays of the locked
-VCDL, whatever the corner and M. The weights were set at typical and M = 6 on the ring deck without the chain:
+VCDL, whatever the corner and M. The weights were set at typical and M = 6 in development runs of two reference
+cycles on the ring deck without the chain:
 
 .. list-table::
    :header-rows: 1
@@ -953,7 +954,9 @@ Each run measures the same window as the ring bench. The best point is the short
 pattern over ε = −0.4, 0 and +0.4 %, with worst spurs deciding between points within 0.1 ps of it
 (``measure.best_width``).
 
-The sweep at M = 6. Each cell gives the pattern at ε = −0.4, 0 and +0.4 % and the spur at ε = 0 (development runs of ``benches/pulse_sweep.py``, transistor ring, shaped source, branch h3-pulse; the fast corner with ``--chain``). The best points are 35 ps short at typical (131.67 ps) and 30 ps short at slow and fast (136.67 ps).
+The sweep at M = 6. Each cell gives the pattern at ε = −0.4, 0 and +0.4 % and the spur at ε = 0 (development runs of
+``benches/pulse_sweep.py``, transistor ring, shaped source, branch h3-pulse; the fast corner with ``--chain``). The
+best points are 35 ps short at typical (131.67 ps) and 30 ps short at slow and fast (136.67 ps).
 
 .. list-table::
    :header-rows: 1
@@ -996,11 +999,12 @@ The sweep at M = 6. Each cell gives the pattern at ε = −0.4, 0 and +0.4 % and
   without it, and is not used.
 - At the fast corner the ring-only tuning found no operating point at its fourth run (vring near 0.46 V), so the
   fast sweep keeps the VCDL chain in every run (``--chain``).
+- One corner at M = 6 costs 1240 to 1544 s of simulator CPU (15 runs of 10.7 ns and four tuning runs).
 
 Built pulse
 ~~~~~~~~~~~
 
-The built pulse on the ring bench at M = 6 (signoff sim of the ring bench at each corner, branch h3-pulse, with
+The built pulse on the ring bench (``python3 benches/ring_pattern.py --corner C`` on branch h3-pulse, with
 ``--m 5`` for the 2.5 GHz tap, transistors):
 
 .. list-table::
@@ -1032,12 +1036,12 @@ The built pulse on the ring bench at M = 6 (signoff sim of the ring bench at eac
      - −47.7 dBc
    * - Width, M = 5
      - 162.43 ps (2.44 cell delays)
-     - {M5SLOW}
-     - {M5FAST}
+     - 159.48 ps (2.39)
+     - 164.03 ps (2.46)
    * - Pattern and spur, M = 5
      - 3.20 ps, −45.3 dBc
-     - {M5SLOWP}
-     - {M5FASTP}
+     - 3.57 ps, −43.7 dBc
+     - 3.31 ps, −45.3 dBc
    * - Simulator CPU, M = 6
      - 227 s
      - 254 s
@@ -1048,8 +1052,8 @@ The built pulse on the ring bench at M = 6 (signoff sim of the ring bench at eac
   differences of 0.1 to 0.3 ps at ε = −0.4 %. Raising the share would move typical over its 2 ps as fast as it
   brings slow in.
 - Every block on the VCDL line knows M only through its cell delay, so the pulse is about 2.4 cell delays at both
-  M: 37.6 ps short of T_out/2 at M = 5 against 33.4 ps at M = 6 (typical). A target at the same shortfall at both M
-  would need the generator to see m_sel.
+  M: 37.6 ps short of T_out/2 at M = 5 against 33.4 ps at M = 6 at typical, and 36.0 to 40.5 ps short at M = 5
+  over the corners. A target at the same shortfall at both M would need the generator to see m_sel.
 - The pattern misses 2 ps at every corner. With the shaped source no width meets 2 ps at ε = 0 at slow or fast
   either (best 2.01 and 2.47 ps).
 
@@ -1057,10 +1061,11 @@ Bench
 ~~~~~
 
 - Tuning runs hold the pulse generator off as its gate alone with static inputs, which takes a third off each run
-  (30 against 46 s a run at typical, with the chain shortened too). The generator's cells are then off the VCDL line. As a static tail-unit stand-in
-  they cost the fast corner its operating point at band 2, and such a stand-in moved the first tuning run's ring
-  from 3.262 to 3.288 GHz at typical, which was not explained. Their base current lowers the line in the injection
-  run (seven extra units moved the chain's cell delay by 0.17 %), so the built width there reads about 0.3 ps wide.
+  (30 against 46 s a run at typical, with the chain shortened too). The generator's cells are then off the VCDL
+  line. As a static tail-unit stand-in they cost the fast corner its operating point at band 2, and such a stand-in
+  moved the first tuning run's ring from 3.262 to 3.288 GHz at typical, which was not explained. Their base current
+  lowers the line in the injection run (seven extra units moved the chain's cell delay by 0.17 %), so the built
+  width there reads about 0.3 ps wide.
 - The chain is four cells, and the ring is read from 1.25 to 2.5 ns (0.0003 % off a read from 1.5 to 3 ns at
   typical). The bench took 334 s of simulator CPU at typical before these changes and 227, 254 and 300 s now
   (typical, slow, fast). The fast corner needs the 1e10 shunt and stays over the four minutes budgeted.

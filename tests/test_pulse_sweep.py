@@ -55,3 +55,10 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         path.write_text(text)
         with pytest.raises(MeasureError):
             read_sweep(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_takes_each_shortfall_at_its_worst_spur(order):
+    # 30 ps has the best single spur (-50 dBc) but the worse worst one (-40 dBc)
+    points = [(30, 0.0, 1.0, -50), (30, 0.4, 1.0, -40), (20, 0.0, 1.0, -45), (20, 0.4, 1.0, -45)]
+    assert best_width(points[::order]) == (20.0, 1.0, -45.0)
