@@ -1000,12 +1000,14 @@ best points are 35 ps short at typical (131.67 ps) and 30 ps short at slow and f
 - At the fast corner the ring-only tuning found no operating point at its fourth run (vring near 0.46 V), so the
   fast sweep keeps the VCDL chain in every run (``--chain``).
 - One corner at M = 6 costs 1240 to 1544 s of simulator CPU (15 runs of 10.7 ns and four tuning runs).
+- At M = 5 only typical was swept (1157 s). Its best point is 35 ps short (165.00 ps), with 6.70, 2.62 and 2.70 ps
+  at ε = −0.4, 0 and +0.4 %. The slow and fast corners at M = 5 were not swept for lack of time.
 
 Built pulse
 ~~~~~~~~~~~
 
-The built pulse on the ring bench (``python3 benches/ring_pattern.py --corner C`` on branch h3-pulse, with
-``--m 5`` for the 2.5 GHz tap, transistors):
+The built pulse on the ring bench (signoff sim of the ring bench at each corner on branch h3-pulse, and
+``python3 benches/ring_pattern.py --corner C --m 5`` for the 2.5 GHz tap, transistors):
 
 .. list-table::
    :header-rows: 1
@@ -1034,6 +1036,10 @@ The built pulse on the ring bench (``python3 benches/ring_pattern.py --corner C`
      - −46.9 dBc
      - −43.2 dBc
      - −47.7 dBc
+   * - Target, M = 5
+     - 165.00 ps
+     - not swept
+     - not swept
    * - Width, M = 5
      - 162.43 ps (2.44 cell delays)
      - 159.48 ps (2.39)
@@ -1043,11 +1049,12 @@ The built pulse on the ring bench (``python3 benches/ring_pattern.py --corner C`
      - 3.57 ps, −43.7 dBc
      - 3.31 ps, −45.3 dBc
    * - Simulator CPU, M = 6
-     - 227 s
+     - 222 s
      - 254 s
-     - 300 s
+     - 252 s
 
-- The width row holds at typical and fast and misses at slow by 6 ps. The built width is a fixed share of the cell
+- The width row holds at typical and fast and misses at slow by 6 ps. At M = 5 the typical pulse is 2.57 ps short
+  of its target. The built width is a fixed share of the cell
   delay, 2.35 to 2.43 over the corners, while the sweep's best point moves by 5 ps between typical and slow on
   differences of 0.1 to 0.3 ps at ε = −0.4 %. Raising the share would move typical over its 2 ps as fast as it
   brings slow in.
@@ -1067,8 +1074,9 @@ Bench
   lowers the line in the injection run (seven extra units moved the chain's cell delay by 0.17 %), so the built
   width there reads about 0.3 ps wide.
 - The chain is four cells, and the ring is read from 1.25 to 2.5 ns (0.0003 % off a read from 1.5 to 3 ns at
-  typical). The bench took 334 s of simulator CPU at typical before these changes and 227, 254 and 300 s now
-  (typical, slow, fast). The fast corner needs the 1e10 shunt and stays over the four minutes budgeted.
+  typical). The bench took 334 s of simulator CPU at typical before these changes and 222, 254 and 252 s now
+  (typical, slow, fast), so slow and fast stay a little over the four minutes budgeted. A direct run of the same
+  bench at fast read 300 s.
 - A maximum step of T_out/50 made the simulated free-running ring 0.12 % slow, so the bench runs T_out/200.
 - The fast corner reaches no operating point without a shunt. The bench holds both PTAT cores and tries 1e12, then
   1e10, and keeps one setting for its tuning runs and its injection run. A 1e8 shunt loaded the bias mirrors and
