@@ -907,8 +907,9 @@ tap dummy, and the gate's interpolator inputs are tap selector input stages. ``p
 interpolators and a NOR. The start interpolator takes c0 and its copy d0, which carry the same edge, so it adds only
 its own delay. The end interpolator takes c2 and c3, one cell delay apart, and places its edge a fraction f of that
 delay after c2, set by the ratio of its two tail resistors. The width is then (2 + f) cell delays of the locked
-VCDL, whatever the corner and M. The weights were set at typical and M = 6 in development runs of two reference
-cycles on the ring deck without the chain:
+VCDL. f moves a little with the edges' shape, and the built pulse spans 2.35 to 2.46 cell delays over the corners
+and both M. The weights were set at typical and M = 6 in development runs of two reference cycles on the ring deck
+without the chain:
 
 .. list-table::
    :header-rows: 1
