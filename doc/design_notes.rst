@@ -1001,8 +1001,9 @@ best points are 35 ps short at typical (131.67 ps) and 30 ps short at slow and f
 - At the fast corner the ring-only tuning found no operating point at its fourth run (vring near 0.46 V), so the
   fast sweep keeps the VCDL chain in every run (``--chain``).
 - One corner at M = 6 costs 1240 to 1544 s of simulator CPU (15 runs of 10.7 ns and four tuning runs).
-- At M = 5 only typical was swept (1157 s). Its best point is 35 ps short (165.00 ps), with 6.70, 2.62 and 2.70 ps
-  at ε = −0.4, 0 and +0.4 %. The slow and fast corners at M = 5 were not swept for lack of time.
+- At M = 5 the best point is 35 ps short (165.00 ps) at typical (6.70, 2.62 and 2.70 ps at ε = −0.4, 0 and
+  +0.4 %) and at slow (6.31, 2.29 and 3.16 ps), 1157 and 1043 s of CPU. The fast sweep at M = 5 was stopped
+  after 10 of its 15 runs for lack of time.
 
 Built pulse
 ~~~~~~~~~~~
@@ -1039,7 +1040,7 @@ The built pulse on the ring bench (signoff sim of the ring bench at each corner 
      - −47.7 dBc
    * - Target, M = 5
      - 165.00 ps
-     - not swept
+     - 165.00 ps
      - not swept
    * - Width, M = 5
      - 162.43 ps (2.44 cell delays)
@@ -1054,8 +1055,8 @@ The built pulse on the ring bench (signoff sim of the ring bench at each corner 
      - 254 s
      - 252 s
 
-- The width row holds at typical and fast and misses at slow by 6 ps. At M = 5 the typical pulse is 2.57 ps short
-  of its target. The built width is a fixed share of the cell
+- The width row holds at typical and fast and misses at slow by 6 ps. At M = 5 the pulse is 2.57 ps (typical)
+  and 5.52 ps (slow) short of its target. The built width is a fixed share of the cell
   delay, 2.35 to 2.43 over the corners, while the sweep's best point moves by 5 ps between typical and slow on
   differences of 0.1 to 0.3 ps at ε = −0.4 %. Raising the share would move typical over its 2 ps as fast as it
   brings slow in.
