@@ -482,7 +482,11 @@ def injection_body(corner, band, v_line, v_ring, pins, options):
 
 def injection_figures(path):
     """The ring's free-running offset, beta and the lock range from the injection run's waveforms."""
-    t, (_, _, out, inj, ref) = ring_pattern.columns(path)
+    t, signals = ring_pattern.columns(path)
+    missing = {"out", "inj", "ref"} - set(signals)
+    if missing:
+        raise MeasureError(f"{path}: no column for {', '.join(sorted(missing))}")
+    out, inj, ref = signals["out"], signals["inj"], signals["ref"]
     out_rise = measure.crossings(t, out, 0.0)
     ref_rise = measure.crossings(t, ref, 0.0)
     pulse_rise, pulse_fall = ring_pattern.both_edges(t, inj)

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loop_split as split  # noqa: E402
 import measure  # noqa: E402
-from simrun.spice import bits, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
+from simrun.spice import BAND_BASE, bits, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 F_REF = 500e6
 T_REF = 1 / F_REF
@@ -224,14 +224,14 @@ def tune(corner, netlist, work, log, ladder, pins, tune_runs=TUNE_RUNS, m=M, inj
         log(f"{name}: band {band}, vline {v_line:.5f} V, vring {v_ring:.5f} V: {cell}ring {freq / 1e9:.5f} GHz")
         return delay, freq
 
-    # the cell delay and the ring period go as 1/(10 + band) at vmid, so one run at mid band gives the nearest band
+    # the cell delay and the ring period go as 1/(BAND_BASE + band) at vmid, so one run at mid band gives the nearest band
     d8, f8 = one("tune0", 8, 0.6, 0.6)
     ratio = d8 / target_delay if chain else target_freq / f8
-    band = min(max(int(round(ratio * 18 - 10)), 0), 15)
+    band = min(max(int(round(ratio * (BAND_BASE + 8) - BAND_BASE)), 0), 15)
     # fine slope 0.6 per volt: delay and period both go about as 1/current
     law = lambda ratio: 0.6 + (ratio - 1) / 0.6
-    v_ring = law(target_freq / (f8 * (10 + band) / (10 + 8)))
-    v_line = law(d8 * (10 + 8) / (10 + band) / target_delay) if chain else v_ring
+    v_ring = law(target_freq / (f8 * (BAND_BASE + band) / (BAND_BASE + 8)))
+    v_line = law(d8 * (BAND_BASE + 8) / (BAND_BASE + band) / target_delay) if chain else v_ring
     history = []
     for step in range(1, tune_runs):
         delay, freq = one(f"tune{step}", band, v_line, v_ring)
