@@ -283,7 +283,9 @@ def main():
     # Every block-level node is held at the operating points of its CML, ring and vdd-domain parts, as in the split
     # bench. Holding the vdd domain alone left the top cell with no operating point at the fast corner.
     pins = split.loop_pins(corner, netlist, work / "loop", band, trim, vctrl0, bias)
-    tstop = (args.cycles + WINDOW_CYCLES) * T_REF + 0.75e-9
+    # The frequency error takes the first output edge after the window's last reference edge, which lies 0.53 ns
+    # into its cycle, so the run goes on for 1.5 output periods past it.
+    tstop = (args.cycles + WINDOW_CYCLES) * T_REF + 1.1e-9
     tsave = 0.5e-9
     folder = work / "loop"
     split.attempt(folder, lambda options: prepare(

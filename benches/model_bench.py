@@ -517,7 +517,8 @@ def injection_figures(path):
     # the locked phase before the step with its settling carried on, and the settled phase at the offset
     ring_period = T_OUT / (1 + offset_zero)
     phase_zero = phases[STEP_CYCLE - 1 - FIRST_PHASE] + settling * (1 - beta) / beta
-    phase_offset = injection.settled(phases[-3:], limit=0.02 * T_OUT)
+    # Once realigned, the edge phase moves by under 0.1 ps a cycle at 200 steps a period, either way.
+    phase_offset = injection.settled(phases[-3:], limit=0.02 * T_OUT, floor=0.2e-12)
     reference_offset = float(np.mean(np.diff(ref_rise[OFFSET_CYCLE - 1:LAST_CYCLE + 1]))) / T_REF - 1
     offset = (1 + offset_zero) * (1 + reference_offset) - 1
     lock, angle = injection.lock_range(phase_zero / ring_period, offset_zero, phase_offset / ring_period, offset, M)

@@ -98,19 +98,22 @@ def lock_range(phase_zero, offset_zero, phase_offset, offset_offset, m):
     return float(amplitude / m), float(start)
 
 
-def settled(values, limit):
+def settled(values, limit, floor=0.0):
     """Where a geometric settling through the last three values ends (Aitken's extrapolation).
 
-    Fails when the last step is over limit or the steps do not shrink, since then no settling is in view.
+    Fails when the last step is over limit or the steps do not shrink, since then no settling is in view. Steps
+    within floor are the run's own numerical noise, and the last value stands.
     """
     values = np.asarray(values, dtype=float)
     limit = positive(limit, "limit")
     if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
         raise MeasureError(f"settling: need three finite values, got {values.size}")
+    if not (math.isfinite(floor) and 0 <= floor < limit):
+        raise MeasureError(f"settling: floor {floor:.3g} must lie from zero to under the limit {limit:.3g}")
     earlier, last = values[-2] - values[-3], values[-1] - values[-2]
     if abs(last) > limit:
         raise MeasureError(f"settling: the last step is {last:.3g}, over {limit:.3g}")
-    if abs(last) <= 1e-3 * limit:
+    if abs(last) <= max(1e-3 * limit, floor) and abs(earlier) <= max(1e-3 * limit, floor, 2 * abs(last)):
         return float(values[-1])
     if abs(last) >= abs(earlier) or last * earlier < 0 and abs(last) > 0.5 * abs(earlier):
         raise MeasureError(f"settling: steps {earlier:.3g} then {last:.3g} do not shrink")

@@ -163,6 +163,18 @@ def test_settled_known_answer():
     assert injection.settled(7.0 + 3.0 * (-0.5) ** np.arange(3), limit=3.0) == pytest.approx(7.0, abs=1e-12)
 
 
+def test_settled_takes_noise_under_the_floor_as_settled():
+    # steps of 0.05 either way under a floor of 0.2 are noise; the same steps with no floor do not shrink
+    assert injection.settled([3.0, 2.95, 3.0], limit=7.0, floor=0.2) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        injection.settled([3.0, 2.95, 3.0], limit=7.0)
+    # a step over the floor still has to shrink
+    with pytest.raises(MeasureError):
+        injection.settled([3.0, 2.5, 3.0], limit=7.0, floor=0.2)
+    with pytest.raises(MeasureError):
+        injection.settled([3.0, 2.95, 3.0], limit=7.0, floor=8.0)
+
+
 def test_settled_fails_on_growth_or_a_large_step():
     with pytest.raises(MeasureError):
         injection.settled([0.0, 1.0, 3.0], limit=5.0)
