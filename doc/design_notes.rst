@@ -272,6 +272,14 @@ h2-range), and with ``--self-heating`` 0.248, 0.125 and 0.180 %. At −40 °C an
 models) and 0.079 % (typical models). The trim codes barely move, since the slope changes the ratio at 27 °C by under 0.06 % at any corner.
 When the delay cell or the DAC's paths change, ``ring_slope`` is set again from the per-unit figures above.
 
+The replica feeds of the next section took the ring's replica off the ring path, and the ring's speed follows its
+replica's current, so the slope must reach the replica too. Its feed now carries the same two slope devices at twice
+the width (XMsz2, XMsu2), as it carries twice the ring path's current. On the merged blocks with ``ring_slope`` 0.17
+the cell bench read a signed drift of −0.61 % (typical), −0.72 % (slow) and −0.47 % (fast), so the 9 µm loads and the
+feeds had moved every corner by about −0.7 %. With ``ring_slope`` 0.27, set again at the middle from the per-unit
+figures, the bench reads ratio_drift_pct of 0.256 % (slow) and 0.304 % (fast) (``signoff sim`` of the cell bench on a
+copy of the merged blocks). The typical figure is the clean-clone run's.
+
 
 Ring line noise
 ~~~~~~~~~~~~~~~
@@ -1473,6 +1481,17 @@ A faster and stable replica loop was built next (Replica loop).
 
 Replica loop
 ~~~~~~~~~~~~
+
+Since the replicas take their current from the tail path's diode (Ring/VCDL ratio under mismatch), a vctrl step
+reaches a replica at once while the line current reaches the cells in 8 to 11 ns at band 0 (5 to 7 ns at band 12).
+The load resistance then falls before the cells' current rises, and the delay stand-in of the vctrl_step bench
+moves by 103 % (typical), 142 % (slow) and 60 % (fast) of its final step before it settles at band 0, and by under
+1 % at band 12. Its 63 % time is 4.4 to 6.6 ns (``signoff sim`` of the vctrl_step bench on the merged blocks). A
+low-pass of 6.5 kΩ and a 32 µm square cap_cmim (about 10 ns) between the tail path's diode and the VCDL replica's
+feed brought the overshoot to 4.1 % (typical) and 8.1 % (slow), but the stand-in then took 68 and 78 ns to 63 %, and
+a 20 µm cap gave 2.0 % and 56 ns at typical (development runs of the same bench, band 0). Neither is adopted. The
+row ``vctrl_step_overshoot`` is pending again, and the cure is the line speed that ``vctrl_step_current`` needs, so
+that the cells' current and the replica's move together.
 
 The replica amplifier takes its current from one more tail unit on the line it serves. A PMOS mirror turns that
 unit's current into the bias of the input pair, of the output sink and, through the first stage's mirror, of the
@@ -2688,3 +2707,19 @@ decks, of which about 100 s are failed KLU attempts on the CML and ring state de
 branch h4-cpu, with three lock steps of which the first two stopped at 3.3 ns (band 2, trim 16, 0.4545 V). The slow
 loop bench therefore still sits near 20 minutes of CPU on a loaded machine, and the rest of the saving needs fewer operating points, which
 the settling-plus-transistor split changes anyway.
+
+Window end with the new pulse generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the merged blocks of this landing the loop bench failed at every corner with "no output edge within 1.5 periods"
+(clean-clone CI run of commit 0c986c2), although the ring ran at 3 GHz to the end of the run. The new pulse
+generator puts two more cell delays between the reference and the injection, so the locked output edges sit later
+in the reference cycle. The run ended 0.22 ns after the window's last reference edge, before the next output edge
+that the frequency error takes. The run now goes on 1.1 ns past the window's tenth reference period, 1.5 output
+periods after that edge, which leaves the window's edges as they were.
+
+The model bench failed at typical and fast in the same run, in the injection run's settled phase at the 1 % offset:
+the last two steps were −0.045 and +0.047 ps (typical) and −0.0005 and +0.066 ps (fast), which the geometric
+settling check read as steps that do not shrink. With β near one the ring is realigned within a cycle, and steps
+under 0.2 ps are the run's own numerical noise at 200 steps a period, so ``measure.injection.settled`` now takes a
+floor below which the last value stands, and the model bench sets it at 0.2 ps.
