@@ -13,7 +13,7 @@ ref_p/n ─► receiver ─► D0 ─► cell 1 … cell 30 … cell 36 ─► e
                         │            └─► tap_select ◄┘ (m_sel) ─► cml_to_cmos ─► pfd.fb
                         └─► tap_select (dummy) ─► cml_to_cmos ─► pfd.ref
 pfd ─► charge_pump ─► loop_filter (vctrl) ─► tail_dac ─► replica_bias ─► every delay cell
-ref_p/n ─► receiver 2 ─► pulse_generator (3 cells + pulse_gate, inj_en) ─► ring stage 0
+ref_p/n ─► receiver 2 ─► pulse_generator (7 cells + interpolating pulse_gate, inj_en) ─► ring stage 0
 ring node 0 ─► output_buffer ─► out_p/n (200 fF per side)
 ring node 1 ─► cml_divider (÷4) ─► cml_to_cmos ─► monitor_divider (÷8) ─► mon
 receiver 2 ─► cml_to_cmos ─► reference_divider (÷4) ─► clk_logic (125 MHz)
