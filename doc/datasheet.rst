@@ -15,6 +15,9 @@ comes from ``signoff sim signoff/abitone.toml BENCH --corner C`` on the blocks o
 Performance
 -----------
 
+Every figure comes from the schematic or from the model on the measured blocks, at the corners of
+``signoff/abitone.limits.toml``, in the clean-clone ``.ci/run`` of commit 64da1b1.
+
 .. list-table::
    :header-rows: 1
 
@@ -25,33 +28,33 @@ Performance
      - Limit
      - Source
    * - Output frequency error, 3.0 GHz, locked
-     - 4.60 ppm
-     - 2.15 ppm
-     - 3.58 ppm
+     - 23.4 ppm
+     - 8.97 ppm
+     - 36.5 ppm
      - 50 ppm
      - schematic, loop bench
    * - Reference spur
-     - −30.6 dBc
-     - −31.5 dBc
-     - −30.7 dBc
+     - −39.2 dBc
+     - −41.6 dBc
+     - −45.5 dBc
      - −30 dBc
      - schematic, loop bench
    * - Deterministic jitter, peak to peak
-     - 9.27 ps
-     - 8.51 ps
-     - 10.35 ps (missed)
+     - 3.74 ps
+     - 3.19 ps
+     - 2.84 ps
      - 10 ps
      - schematic, loop bench
    * - Random jitter, 10 kHz to 100 MHz
-     - 1.06 ps
+     - 1.95 ps (β 0.80)
      -
      -
      - 3 ps
-     - estimate at the measured β of 1.11 (2.24 ps at the budget β of 0.7), model bench
+     - estimate through the model at the measured β, model bench
    * - Power, both supplies
-     - 51.1 mW
-     - 62.6 mW
-     - 44.7 mW
+     - 55.9 mW
+     - 68.3 mW
+     - 49.6 mW
      - 120 mW
      - schematic, loop bench
    * - Cold start to lock, 3.0 GHz
@@ -67,20 +70,27 @@ Performance
      - locks
      - model on measured blocks
    * - DLL bandwidth
-     - 5.57 MHz
-     - 4.35 MHz
-     - 6.86 MHz
+     - 5.71 MHz
+     - 4.75 MHz
+     - 7.08 MHz
      - 10 MHz
      - model on measured blocks
-   * - Ring error after trim, typical part
-     - 0.010 %
-     -
-     -
+   * - Ring error after trim
+     - 0.106 %
+     - 0.118 %
+     - 0.113 %
      - 0.4 %
      - schematic, ringvcdl bench
+   * - Ring/VCDL ratio drift, −40 to 125 °C, fixed codes
+     - 0.163 %
+     - 0.256 %
+     - 0.304 %
+     - 0.5 %
+     - schematic, cell bench
 
-At the fast corner the 2.5 GHz band search ends at band 0 with the ring 15 % fast at vmid, so the part sets cal_fail,
-and three of ten typical mismatch samples leave the ring beyond the trim's reach. Both are open (``signoff/pending``).
+At the fast corner the 2.5 GHz trim search ends at code 0, two of ten typical mismatch samples leave the ring beyond
+the trim's reach or off its interpolated codes, and the injection pattern is 3.7 to 4.9 ps against 2 ps. These are
+open (``signoff/pending``).
 
 Controller
 ----------

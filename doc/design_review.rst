@@ -413,81 +413,118 @@ the measured state. Each row gives where the project stands on it after this lan
        left). The ratio spread by 5.1 % rms, carried by the replica tail units and the line reference units, each a
        single npn13G2 instance whose area the kit draws with a 10 % sigma.
      - high
-     - Each replica takes its current straight from the tail path's diode (two separate instances a copy), with two cells' loads in six separate instances on twice the unit current, so neither replica has a tail unit and no line reference unit lies between them. The level shift is eight separate followers a side.
-     - ringvcdl with ten samples (``ring_error_mismatch``) and ``make mismatch-seeds``. Open: the ring at trim 16 spread by 2.28 % sigma over nine samples (5.1 % rms before), against 1.3 %, and the device-group table after the change is not measured.
+     - Each replica takes its current straight from the tail path's diode (two separate instances a copy), with two
+       cells' loads in six separate instances on twice the unit current, so neither replica has a tail unit and no
+       line reference unit lies between them. The level shift is eight separate followers a side.
+     - ringvcdl with ten samples (``ring_error_mismatch``) and ``make mismatch-seeds``. Open: the ring at trim 16
+       spread by 2.28 % sigma over nine samples of a development run before the merge (5.1 % rms before), against
+       1.3 %, and in the clean-clone CI run of 64da1b1 eight samples end within 0.185 % while sample 7 ends at code
+       31 with 0.857 % and sample 1 fails the bench's interpolation check. The device-group table after the change
+       is not measured.
    * - K2
      - The pulse rule (T_out/2 within 2 ps) and the pattern budget cannot both hold with this cell. The built pulse
        was 1.2 to 2.1 ps short, the pattern 8.6 to 8.7 ps and the fast corner's deterministic jitter 10.35 ps.
      - high
-     - A pulse generator with matched start and end interpolators and a NOR on a replica mid level, loaded as VCDL cells. The target is the best point of a width sweep at every corner and both M, also at ε = ±0.4 % (``make pulse-sweep``), and the row ``pulse_width`` holds the built width within 2 ps of it (row C5).
-     - Ring bench at every corner (``pulse_width``, ``pattern``, ``pattern_spur``). Open: the built pulse is 6.11, 0.90 and 2.68 ps off its target (typical, slow, fast), and the pattern reads 4.17, 4.87 and 3.72 ps with −40.3, −38.9 and −41.7 dBc, against 8.6 to 8.7 ps and −31.3 to −31.6 dBc before (clean-clone CI run of 0c986c2).
+     - A pulse generator with matched start and end interpolators and a NOR on a replica mid level, loaded as VCDL
+       cells. The target is the best point of a width sweep at every corner and both M, also at ε = ±0.4 % (``make
+       pulse-sweep``), and the row ``pulse_width`` holds the built width within 2 ps of it (row C5).
+     - Ring bench at every corner (``pulse_width``, ``pattern``, ``pattern_spur``). Open: the built pulse is 6.11,
+       0.90 and 2.68 ps off its target (typical, slow, fast), and the pattern reads 4.17, 4.87 and 3.72 ps with −40.3,
+       −38.9 and −41.7 dBc, against 8.6 to 8.7 ps and −31.3 to −31.6 dBc before (clean-clone CI run of 0c986c2).
    * - K3
      - At the fast corner the 2.5 GHz band search ended at band 0 with the ring 15 % fast at vmid (cal_fail), while
        the slow corner's 3.0 GHz needed band 12 to 13 of 15.
      - high
-     - The band DAC gives 5 + band steps of a quarter of the diode current, 4:1 over the 16 codes with the top current unchanged, and the controller's band limits and the model's law follow the base of 5.
-     - Cell bench (``reach_2g5``, ``band_overlap``) and model bench (``lock_2g5``) at every corner. Reach is met at every corner (14.4 to 14.8 % at 2.5 GHz, band 8, 12 and 4 of 15 at 3.0 GHz), and the model locks at 2.5 GHz at typical and slow. Open: at fast the 2.5 GHz trim search ends at code 0, because the ring runs about 3.4 % further ahead of the VCDL at 2.5 GHz than at 3.0 GHz (``lock_2g5``).
+     - The band DAC gives 5 + band steps of a quarter of the diode current, 4:1 over the 16 codes with the top current
+       unchanged, and the controller's band limits and the model's law follow the base of 5.
+     - Cell bench (``reach_2g5``, ``band_overlap``) and model bench (``lock_2g5``) at every corner. Reach is met at
+       every corner (14.4 to 14.8 % at 2.5 GHz, band 8, 12 and 4 of 15 at 3.0 GHz), and the model locks at 2.5 GHz at
+       typical and slow. Open: at fast the 2.5 GHz trim search ends at code 0, because the ring runs about 3.4 %
+       further ahead of the VCDL at 2.5 GHz than at 3.0 GHz (``lock_2g5``).
    * - K4
      - The cell delay reached 63 % of a vctrl step in 10.8, 19.1 and 9.4 ns against 3 ns, so the DLL was second
        order, no settling fit held in 24 cycles, and dll_error_ps and model_error_pct had no figure.
      - high
-     - Not built in this landing. The replica feeds of K1 take the replicas off the line, so the replica now moves at once while the line current takes 8 to 11 ns at band 0.
-     - vctrl_step bench at every corner. Open: the delay stand-in's 63 % time is 4.1 to 6.6 ns, but it overshoots by 60 to 142 % at band 0 (``vctrl_step_overshoot`` is pending again), and ``dll_error`` and ``model_agreement`` still have no figure because the split is not built.
+     - Not built in this landing. The replica feeds of K1 take the replicas off the line, so the replica now moves at
+       once while the line current takes 8 to 11 ns at band 0.
+     - vctrl_step bench at every corner. Open: the delay stand-in's 63 % time is 4.1 to 6.6 ns, but it overshoots by
+       60 to 142 % at band 0 (``vctrl_step_overshoot`` is pending again), and ``dll_error`` and ``model_agreement``
+       still have no figure because the split is not built.
    * - K5
      - The ring/VCDL ratio moved by 1.40, 1.49 and 2.02 % from −40 to 125 °C at fixed codes, ten times the 0.15 %
        of drift in the jitter budget, and the model's ramp lost lock at slow and fast.
      - medium
-     - The ring offset carries ``ring_slope`` = 0.27 of I_u against the zero-TC current, zero at 27 °C, on the ring path and on the ring replica's feed, set at the middle of the three corners' drifts with the top cell's loads.
-     - Cell bench ``ratio_drift_pct`` at every corner as the project row ``ratio_drift``. Met: 0.163, 0.256 and 0.304 % (typical, slow, fast; clean-clone CI run of 0c986c2), against 1.40 to 2.02 % before.
+     - The ring offset carries ``ring_slope`` = 0.27 of I_u against the zero-TC current, zero at 27 °C, on the ring
+       path and on the ring replica's feed, set at the middle of the three corners' drifts with the top cell's loads.
+     - Cell bench ``ratio_drift_pct`` at every corner as the project row ``ratio_drift``. Met: 0.163, 0.256 and 0.304
+       % (typical, slow, fast; clean-clone CI run of 0c986c2), against 1.40 to 2.02 % before.
    * - K6
      - β and the lock range in the model's parameter files were budget values, and the met random jitter figure
        rested on that β (2.34 ps at β 0.9, 4.85 ps at 0.5).
      - high
-     - The model bench measures β from a 33 ps reference step and the lock range from a 1 % offset in one injection run of the ring bench's circuit at its corner, and the model, the random jitter estimate and the ramp use them.
-     - Model bench at every corner. β reads 0.797, 0.749 and 0.820 and the lock range 2.20, 2.09 and 2.26 % (typical, slow, fast), and the random jitter estimate 1.95 ps at typical (clean-clone CI run of 64da1b1). The lock range comes from Adler's sine form fitted to a 1 % offset and reads low against count runs, which held lock at 6 % (``model_inputs``).
+     - The model bench measures β from a 33 ps reference step and the lock range from a 1 % offset in one injection
+       run of the ring bench's circuit at its corner, and the model, the random jitter estimate and the ramp use them.
+     - Model bench at every corner. β reads 0.797, 0.749 and 0.820 and the lock range 2.20, 2.09 and 2.26 % (typical,
+       slow, fast), and the random jitter estimate 1.95 ps at typical (clean-clone CI run of 64da1b1). The lock range
+       comes from Adler's sine form fitted to a 1 % offset and reads low against count runs, which held lock at 6 %
+       (``model_inputs``).
    * - K7
      - The clean-clone signoff runs took 210 and 251 core-minutes against 200, the slow loop bench passed half its
        time-out, and each ringvcdl sample took 247 to 388 s.
      - high
-     - The ringvcdl bench runs one ring-and-VCDL deck, six runs a corner with interpolated codes. The loop bench's tuning runs stop after the VCDL edge unless locked, and the pump deck prints its CPU.
+     - The ringvcdl bench runs one ring-and-VCDL deck, six runs a corner with interpolated codes. The loop bench's
+       tuning runs stop after the VCDL edge unless locked, and the pump deck prints its CPU.
      - CPU printed by every bench and summed by ``.ci/run``. @K7STATE@
    * - K8
      - The logic bench's trim residual at M = 5 was 0.206 % against the 0.20 % line, one count of the 2048-cycle
        correction window.
      - low
      - The final correction window is 4096 cycles at M = 5 (2048 at M = 6).
-     - Logic bench normal cases at both M: worst residual 0.147 % at typical with M = 5. The bench keeps one listed miss from another case (injection dead, whose set-up error of 0.10 % sits under one count of the half step with the new band law).
+     - Logic bench normal cases at both M: worst residual 0.147 % at typical with M = 5. The bench keeps one listed
+       miss from another case (injection dead, whose set-up error of 0.10 % sits under one count of the half step with
+       the new band law).
    * - K9
      - The cell bench put a tap dummy on every ring node while the top cell drives the output buffer from node 0 and
        the CML divider from node 1, so ratio_drift_pct missed 0.7 % of drift.
      - high
-     - The cell bench loads the ring with the output buffer on node 0, the CML divider on node 1 and a tap dummy on node 2. With the real loads the drift at typical read 0.93 % against 1.49 % with tap dummies, so the dummies had overstated it.
+     - The cell bench loads the ring with the output buffer on node 0, the CML divider on node 1 and a tap dummy on
+       node 2. With the real loads the drift at typical read 0.93 % against 1.49 % with tap dummies, so the dummies
+       had overstated it.
      - Cell bench ``ratio_drift_pct`` at every corner.
    * - K10
      - At −40 °C, vcc 2.375 V, band 15 and vctrl 0.85 V the delay cell's tail junction sat 0.417 V forward (slow)
        and the CML divider's latch 0.436 V, over the 0.40 V rule, which the cell bench did not check on the tail. At
        the slow corner the load gate reached ground at band 12 and above.
      - medium
-     - The rule check covers all eight npn13G2 of each VCDL and ring cell, tail units included. The loads are 9 µm a side in three separate instances, so the load gate stays at 0.58 V at band 12 and 0.43 V at band 15 at the slow corner with vctrl 0.85 V (DC runs).
-     - Cell bench at every corner (``fine_range`` now met at every corner), and the cell and divider benches at −40 °C with vcc 2.375 V outside CI (before the wider loads: 0.407 V in the cell, 0.211 V in the divider). Open: ``vbc_forward`` reads 0.413, 0.428 and 0.433 V (typical, slow, fast) against 0.40 V.
+     - The rule check covers all eight npn13G2 of each VCDL and ring cell, tail units included. The loads are 9 µm a
+       side in three separate instances, so the load gate stays at 0.58 V at band 12 and 0.43 V at band 15 at the slow
+       corner with vctrl 0.85 V (DC runs).
+     - Cell bench at every corner (``fine_range`` now met at every corner), and the cell and divider benches at −40 °C
+       with vcc 2.375 V outside CI (before the wider loads: 0.407 V in the cell, 0.211 V in the divider). Open:
+       ``vbc_forward`` reads 0.413, 0.428 and 0.433 V (typical, slow, fast) against 0.40 V.
    * - K11
      - The ring path's noise filter (43 to 51 ns) lies under the DLL bandwidth, so a correction inside the bandwidth
        moves the VCDL before the ring, and the model carried neither this pole nor the vctrl-to-delay lag.
      - medium
-     - Not built in this landing. The ring replica's feed passes a low-pass equal to the ring path's, so the ring's cells and its replica share the pole.
+     - Not built in this landing. The ring replica's feed passes a low-pass equal to the ring path's, so the ring's
+       cells and its replica share the pole.
      - Open: the model carries neither the ring path's pole nor the vctrl-to-delay lag (``model_inputs``).
    * - Q1
      - The trim reach was checked against 3σ alone. With the replica tails fed from the DAC the samples gave σ
        1.52 % and a mean of −1.07 %, so a set of ten samples would often hold one above code 29 or out of reach.
      - high
-     - ``make mismatch-seeds`` runs 30 seeds outside CI with a draw other than CI's, and k_ring is to be centred on their mean.
-     - Open: the 30-seed run was stopped after four seeds for CPU, so k_ring (0.593) is centred on the nominal ring only.
+     - ``make mismatch-seeds`` runs 30 seeds outside CI with a draw other than CI's, and k_ring is to be centred on
+       their mean.
+     - Open: the 30-seed run was stopped after four seeds for CPU, so k_ring (0.593) is centred on the nominal ring
+       only.
    * - Q2
      - A temperature slope that cancels typical's drift leaves 0.53 % at fast before the top cell's loads and
        self-heating are counted, and it moves the slow and fast corners' codes.
      - medium
-     - The slope is set at the middle of the corners' drifts measured with the top cell's loads, with half of the measured self-heating shift taken into account, and the trim codes are read at every corner after it.
-     - Cell bench ``ratio_drift`` and ringvcdl codes at every corner. Met: the drift is within 0.31 % at every corner, and the ringvcdl codes are 15, 25 and 6 (typical, slow, fast), inside 3 to 29 (clean-clone CI run of 0c986c2).
+     - The slope is set at the middle of the corners' drifts measured with the top cell's loads, with half of the
+       measured self-heating shift taken into account, and the trim codes are read at every corner after it.
+     - Cell bench ``ratio_drift`` and ringvcdl codes at every corner. Met: the drift is within 0.31 % at every corner,
+       and the ringvcdl codes are 15, 25 and 6 (typical, slow, fast), inside 3 to 29 (clean-clone CI run of 0c986c2).
    * - Q3
      - The CPU budget did not close: ringvcdl took 63 to 90 minutes against 32, and the settling run and the β runs
        had no line, for 230 to 290 core-minutes in all.
@@ -498,5 +535,6 @@ the measured state. Each row gives where the project stands on it after this lan
      - A 33 ps reference step moves the VCDL by about 2 ps, so a model whose pump or VCDL gain is off by two would
        still agree within 20 % on the output phase.
      - medium
-     - Not built in this landing: model_error_pct is to be the larger of the phase-step comparison and the settling run's per-cycle error from 30 ps.
+     - Not built in this landing: model_error_pct is to be the larger of the phase-step comparison and the settling
+       run's per-cycle error from 30 ps.
      - Open with the split of the loop bench (``model_agreement``, ``loop_split``).

@@ -21,52 +21,47 @@ receiver 2 ─► cml_to_cmos ─► reference_divider (÷4) ─► clk_logic (1
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) at the typical corner (tt, vcc 2.5 V, vdd 1.2 V,
-27 °C) unless a corner is named or the model is, and names the run that made it. "signoff sim" is
-`signoff sim signoff/abitone.toml BENCH --corner C` on the blocks of this landing, and the clean-clone `.ci/run` of
-this landing (commit 40ec1d6) gave the same figures for every row it judges. Rows that are not met or not
-measured yet are listed in `signoff/pending`, which CI prints.
+Every figure below is from the schematic (no layout is drawn yet) unless the model is named, and comes from the
+clean-clone `.ci/run` of commit 64da1b1 (its `signoff run`, bench by bench) unless another run is named. Rows that
+are not met or not measured yet are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 4.60 / 2.15 / 3.58 ppm | 50 ppm | signoff sim, loop bench |
-| Reference spur, typical / slow / fast | −30.57 / −31.54 / −30.68 dBc | −30 dBc | signoff sim, loop bench |
-| Deterministic jitter, typical / slow / fast | 9.27 / 8.51 / 10.35 ps | 10 ps | signoff sim, loop bench |
-| VCDL error and vctrl change in that window, typical / slow / fast | 0.21 ps, +0.23 mV / 0.04 ps, +0.04 mV / 1.67 ps, −0.23 mV | | signoff sim, loop bench |
-| Power, both supplies, locked, typical / slow / fast | 51.1 / 62.6 / 44.7 mW | 120 mW | signoff sim, loop bench |
-| Loop bench CPU, typical / slow / fast | 650 / 1058 / 812 s and 758 / 1342 / 951 s | 20 min (half the time-out) | the same two runs |
-| Simulator and build CPU of a whole signoff run | 12631 s and 15068 s (210.5 and 251 core-minutes) | 200 core-minutes | two clean-clone `.ci/run`s (commits 40ec1d6 and b146a4e) |
-| DLL settling from 30 ps, split bench, error after 24 cycles, typical / slow / fast, pump before its reference cascode | 7.85 / 20.2 / 2.46 ps, not settled | 0.2 ps fit spread | `benches/loop_split.py --stop-after settle` |
-| Injection pulse width error, typical / slow / fast | −2.11 / −1.72 / −1.17 ps | 2 ps | signoff sim, ring bench |
-| Injection pattern and its spur at ε = 0, typical / slow / fast | 8.59 / 8.56 / 8.70 ps, −31.6 / −31.3 / −31.3 dBc | 2 ps, −44 dBc | signoff sim, ring bench |
-| Band overlap, reach at 2.5 GHz, fine range in cell speed | 71.0 %, 15.0 %, 15.7 % | 10 %, 0 %, 15 % | signoff sim, cell bench |
-| Fine range in cell speed at slow | 10.3 % | 15 % | signoff sim, cell bench |
-| Ring/VCDL ratio drift from −40 to 125 °C, typical / slow / fast | 1.49 / 1.40 / 2.02 % | 0.15 % (budget) | signoff sim, cell bench |
-| Worst V_CE, worst forward V_BC | 1.09 V, 0.407 V | 1.4 V, 0.40 V | signoff sim, cell bench |
-| Fine range in current at −40 / 27 / 125 °C, worst corner | 15.8 % | 15 % | `benches/tail_dac.sp` |
-| icp, typical / slow / fast | 10.0 / 9.0 / 11.1 µA | | `benches/tail_dac.sp` |
-| Trim code found by the count-based search, typical | 18 | 16 ± 3 | signoff sim, ringvcdl bench |
-| Ring error after the count-based trim search, typical | 0.010 % | 0.4 % | signoff sim, ringvcdl bench |
-| Trim span, typical | 4.43 % | 4 % | signoff sim, ringvcdl bench |
-| Ring error over ten typical mismatch samples | 7 of 10 within 0.134 %, 3 out of the trim's reach (up to 6.87 %) | 0.4 % | signoff sim, ringvcdl bench |
-| Pump net charge a cycle in lock, typical / slow / fast | 0.953 / 0.833 / 1.997 ps | 2 ps | clean-clone signoff run of this landing, charge_pump bench |
-| Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.036 / 0.112 / 0.022 % | 0.4 % | same run |
-| Tail line current and cell delay after a vctrl step, 63 % time, typical / slow / fast | 6.2 / 7.5 / 5.3 ns and 10.8 / 19.1 / 9.4 ns | 3 ns, 3 ns | signoff sim, vctrl_step bench |
-| Cell delay overshoot after a vctrl step, typical / slow / fast | 2.1 / 1.8 / 1.7 % | 10 % | signoff sim, vctrl_step bench |
-| Cold start to lock, model on the measured blocks, every corner | 75.3 µs | 100 µs | signoff sim, model bench |
-| DLL bandwidth, model on the measured blocks, typical / slow / fast | 5.57 / 4.35 / 6.86 MHz | 10 MHz | signoff sim, model bench |
-| 2.5 GHz cold start ends in lock, model, typical / slow / fast | yes / yes / no (band search at band 0 is 15 % fast) | yes | signoff sim, model bench |
-| Random jitter, 10 kHz to 100 MHz, estimate at the measured β of 1.11 | 1.06 ps | 3 ps | model bench (`benches/noise_rj.py`), branch h5-logic |
-| Lock through a 10 °C/ms ramp, model, typical / slow / fast | yes / no / no | stretch | signoff sim, model bench |
-| Logic bench, failures of checks | 0 of 28951 | 0 | `make logic` |
-| vctrl monitor thresholds over corners | 0.368 to 0.372 V, 0.826 to 0.834 V | | `benches/vctrl_window.sp` |
+| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 23.4 / 8.97 / 36.5 ppm | 50 ppm | loop bench |
+| Reference spur, typical / slow / fast | −39.2 / −41.6 / −45.5 dBc | −30 dBc | loop bench |
+| Deterministic jitter, typical / slow / fast | 3.74 / 3.19 / 2.84 ps | 10 ps | loop bench |
+| Power, both supplies, locked, typical / slow / fast | 55.9 / 68.3 / 49.6 mW | 120 mW | loop bench |
+| Injection pulse against its width sweep's target, typical / slow / fast | 6.11 / 0.90 / 2.68 ps | 2 ps | ring bench |
+| Injection pattern and its spur at ε = 0, typical / slow / fast | 4.17 / 4.87 / 3.72 ps, −40.3 / −38.9 / −41.7 dBc | 2 ps, −44 dBc | ring bench |
+| Band overlap, typical / slow / fast | 45.2 / 47.6 / 44.0 % | 10 % | cell bench |
+| Reach at 2.5 GHz, typical / slow / fast | 14.4 / 14.5 / 14.8 % | 0 % | cell bench |
+| Band at vmid for 3.0 GHz, typical / slow / fast | 8 / 12 / 4 of 15 | | cell bench |
+| Fine range in cell speed, typical / slow / fast | 16.0 / 16.4 / 16.4 % | 15 % | cell bench |
+| Ring/VCDL ratio drift from −40 to 125 °C at fixed codes, typical / slow / fast | 0.163 / 0.256 / 0.304 % | 0.5 % | cell bench |
+| Worst V_CE, worst forward V_BC, every corner | 1.21 V, 0.433 V | 1.4 V, 0.40 V | cell bench |
+| Fine range in current, worst of −40 / 27 / 125 °C, typical / slow / fast | 16.1 / 16.3 / 15.9 % | 15 % | dac bench |
+| Trim code, ring error after the count-based search, typical / slow / fast | 15, 0.106 % / 25, 0.118 % / 6, 0.113 % | 0.4 % | ringvcdl bench |
+| Trim span and step, typical / slow / fast | 4.20, 0.285 / 4.23, 0.281 / 4.36, 0.293 % | 4 %, 0.28 % | ringvcdl bench |
+| Ring error over ten typical mismatch samples | 8 within 0.185 % at codes 3 to 26; sample 7 at code 31 with 0.857 %; sample 1 fails the bench's interpolation check | 0.4 % | ringvcdl bench |
+| Pump net charge a cycle in lock, typical / slow / fast | 0.953 / 0.833 / 1.997 ps | 2 ps | charge_pump bench |
+| Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.036 / 0.112 / 0.022 % | 0.4 % | charge_pump bench |
+| Tail line current after a vctrl step, 63 % time, typical / slow / fast | 9.37 / 11.40 / 7.91 ns | 3 ns | vctrl_step bench |
+| Cell delay stand-in after a vctrl step, 63 % time and overshoot, typical / slow / fast | 5.63 / 6.62 / 5.35 ns, 103 / 142 / 60 % | 3 ns, 10 % | vctrl_step bench |
+| β and lock range from one injection run, typical / slow / fast | 0.797, 2.20 % / 0.749, 2.09 % / 0.820, 2.26 % | | model bench |
+| Cold start to lock, model on the measured blocks, typical / slow / fast | 75.3 / 75.3 / 75.3 µs | 100 µs | model bench |
+| DLL bandwidth, model on the measured blocks, typical / slow / fast | 5.71 / 4.75 / 7.08 MHz | 10 MHz | model bench |
+| 2.5 GHz cold start ends in lock, model, typical / slow / fast | yes / yes / no (trim search ends at code 0) | yes | model bench |
+| Random jitter, 10 kHz to 100 MHz, estimate at the measured β | 1.95 ps | 3 ps | model bench (`benches/noise_rj.py`) |
+| Lock through a 10 °C/ms ramp, model, typical / slow / fast | yes / yes / no | stretch | model bench |
+| Logic bench, failures of checks | 1 of 28951 (injection-dead case) | 0 | logic bench |
+| Simulator and build CPU of the whole signoff run | @CPU@ | 200 core-minutes | the same run |
 
 The signoff loop bench is still the transistor half of the specification's split, started in lock from the codes and
-vctrl of its tuning runs. The split itself (settling run, trim search at the settled vctrl, transistor run) is built
-in `benches/loop_split.py` and does not pass yet, because the DLL does not settle in its 24 cycles while the cell
-delay follows vctrl in 9 to 19 ns (`doc/design_notes.rst`). The model bench measures the blocks at each corner, writes
-the model's parameter file and runs the model on it; β and the lock range in that file come from one injection run
-of the ring bench's circuit. The flow and the layout are not built.
+vctrl of its tuning runs, so it prints no DLL static phase error and no comparison with the model. The split itself
+(settling run, trim search at the settled vctrl, transistor run) is built in `benches/loop_split.py` and does not
+pass yet, because the cell delay does not yet follow vctrl within 3 ns (`doc/design_notes.rst`). The model bench
+measures the blocks at each corner, writes the model's parameter file and runs the model on it; β and the lock range
+in that file come from one injection run of the ring bench's circuit. The flow and the layout are not built.
 
 ## Tools
 
