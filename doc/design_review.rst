@@ -474,7 +474,10 @@ the measured state. Each row gives where the project stands on it after this lan
      - high
      - The ringvcdl bench runs one ring-and-VCDL deck, six runs a corner with interpolated codes. The loop bench's
        tuning runs stop after the VCDL edge unless locked, and the pump deck prints its CPU.
-     - CPU printed by every bench and summed by ``.ci/run``. @K7STATE@
+     - CPU printed by every bench and summed by ``.ci/run``. Open: the clean-clone run of 0c986c2 took 313 core-
+       minutes of signoff CPU, and the loop (1079 to 1466 s), ringvcdl (381 to 470 s a corner, up to 508 s a sample),
+       charge pump (about 600 s a run), model (up to 751 s) and cell (up to 523 s) benches are over their lines
+       (``bench_cpu``).
    * - K8
      - The logic bench's trim residual at M = 5 was 0.206 % against the 0.20 % line, one count of the 2048-cycle
        correction window.
@@ -530,7 +533,7 @@ the measured state. Each row gives where the project stands on it after this lan
        had no line, for 230 to 290 core-minutes in all.
      - high
      - Each bench is held to its line of the CPU budget and prints its CPU, and ``.ci/run`` sums it.
-     - @Q3STATE@
+     - Open, as K7: every bench prints its CPU and ``.ci/run`` sums it, but the benches are over their lines.
    * - Q4
      - A 33 ps reference step moves the VCDL by about 2 ps, so a model whose pump or VCDL gain is off by two would
        still agree within 20 % on the output phase.

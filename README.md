@@ -54,7 +54,7 @@ are not met or not measured yet are listed in `signoff/pending`, which CI prints
 | Random jitter, 10 kHz to 100 MHz, estimate at the measured β | 1.95 ps | 3 ps | model bench (`benches/noise_rj.py`) |
 | Lock through a 10 °C/ms ramp, model, typical / slow / fast | yes / yes / no | stretch | model bench |
 | Logic bench, failures of checks | 1 of 28951 (injection-dead case) | 0 | logic bench |
-| Simulator and build CPU of the whole signoff run | @CPU@ | 200 core-minutes | the same run |
+| Signoff CPU of the whole run | 18774 s (313 core-minutes), loop benches failing at their end | 200 core-minutes | clean-clone `.ci/run` of 0c986c2 |
 
 The signoff loop bench is still the transistor half of the specification's split, started in lock from the codes and
 vctrl of its tuning runs, so it prints no DLL static phase error and no comparison with the model. The split itself
