@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_split as split  # noqa: E402
-import measure  # noqa: E402
 from measure import ratio  # noqa: E402
+from simrun.bench import run_bench  # noqa: E402
 from simrun.spice import Corner, SimError, leaf_netlist, prepare, without_self_heating  # noqa: E402
 
 # Development run outside CI: the ring/VCDL ratio at typical over many mismatch seeds, on the ringvcdl bench's
@@ -145,8 +145,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimError, measure.MeasureError, OSError, ValueError) as error:
-        print(f"mismatch seeds failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "mismatch seeds")

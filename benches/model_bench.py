@@ -4,7 +4,6 @@ import importlib.util
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -19,7 +18,8 @@ import cell  # noqa: E402
 import measure  # noqa: E402
 import ring_pattern  # noqa: E402
 from measure import MeasureError, injection  # noqa: E402
-from simrun.spice import Corner, SimError, figures, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
+from simrun.bench import run_bench, simulator_cpu  # noqa: E402
+from simrun.spice import Corner, SimError, bits, figures, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 # output_buffer and cml_divider load the rings of the random jitter estimate and of the injection run, whose pulse
 # generator needs pulse_gate and cml_to_cmos
@@ -32,10 +32,14 @@ BANDS = range(16)
 TEMPS = (-40, 27, 125)
 
 # DELAY AND RING RUNS
-# One anchor run at band 8 and 0.6 V, then the codes whose line currents should give these cell delays. The laws are
-# fitted over the delays of both lock points, 55.6 ps at 3.0 GHz and 66.7 ps at 2.5 GHz.
+# One anchor run at band 8 and 0.6 V, then the codes whose line currents should give these cell delays, and the
+# 3.0 GHz band at vmid. The laws are fitted over the delays of both lock points, 55.6 ps at 3.0 GHz and 66.7 ps at
+# 2.5 GHz. Each run costs about 12 s of operating point, so no code is run twice.
 ANCHOR = (8, VMID)
-TARGET_DELAYS = (50e-12, 55.6e-12, 61e-12, 66.7e-12, 72e-12)
+TARGET_DELAYS = (50e-12, 61e-12, 72e-12)
+# Three ring periods after the cell bench's 1.2 ns at 2.2 GHz. The cell bench's 5 ns moved no fitted key by more
+# than 0.06 % and the ratio drift by 0.2 % of itself (the same runs cut at 3 ns, typical).
+MAP_STOP = 3.0e-9
 DELAY_3G0 = cell.DELAY_3G0
 DELAY_2G5 = cell.DELAY_2G5
 RING_3G0 = 3.0e9
@@ -53,6 +57,15 @@ LOCK_WINDOW = (6.5e-9, 12.5e-9)
 LOCK_STEP = 5e-12                  # a 50 ps limit reads the net charge up to 5 ps off (charge pump bench)
 FILTER_FREQUENCY = 1e6
 MONITOR_STEP = 0.001
+
+# LAGS FROM VCTRL
+# A vctrl step at the 3.0 GHz lock point, with static cells on both lines, gives the lag of each line's delay (a
+# cell's swing over its tail current) from vctrl. The settled levels come from DC at both levels.
+LAG_STEP = 0.005
+LAG_AT = 1e-9
+LAG_STOP = 150e-9              # three times the ring path filter's 50 ns before the h3-line DAC
+LAG_MAX_STEP = 0.2e-9
+LAG_SETTLED = 0.05             # the level before the step within this share of the step of the DC levels
 
 # INJECTION RUN
 # A free-running probe of the ring bench's circuit on the laws' codes shows how far its lines must move for 55.6 ps
@@ -95,6 +108,8 @@ SANE = {
     "pump_offset_ps": (-20, 20),
     "monitor_high_v": (0.7, 0.95),
     "monitor_low_v": (0.25, 0.5),
+    "vctrl_lag_ns": (0.2, 60),
+    "ring_lag_ns": (0.2, 120),
     "beta": (0.05, 1.9),
     "lock_range_pct": (0.1, 20),
 }
@@ -309,8 +324,31 @@ def tran_script(runs, vdd):
 
 
 def transient(corner, netlist, folder, title, runs, nodesets):
-    found = cell.attempt(corner, netlist, folder, title, list(range(len(runs))), tran_script(runs, corner.vdd),
-                         cell.tran_collect(runs, corner.vcc), nodesets=nodesets)
+    """The runs at the corner's temperature in one deck, first without the start point's node sets, then with them
+    for the runs left, and the runs at other temperatures in another deck, node sets first.
+
+    At the corner's temperature node sets took each operating point twice the CPU (13 against 7 s at typical), and
+    at slow some reached none. At -40 C the typical corner reached none without them.
+    """
+    script, collect = tran_script(runs, corner.vdd), cell.tran_collect(runs, corner.vcc)
+    here = [index for index, job in enumerate(runs) if job.temp == corner.temp]
+    found = {}
+    if here:
+        try:
+            found.update(cell.attempt(corner, netlist, folder, title, here, script, collect))
+        except SimError:
+            # the runs that did finish are kept from the folders of the attempt
+            for place in sorted(Path(folder).glob("try*")):
+                for index in here:
+                    if index not in found and (result := collect(place, index)) is not None:
+                        found[index] = result
+            waiting = [index for index in here if index not in found]
+            found.update(cell.attempt(corner, netlist, Path(folder) / "nodesets", title, waiting, script, collect,
+                                      nodesets=nodesets))
+    elsewhere = [index for index in range(len(runs)) if index not in here]
+    if elsewhere:
+        found.update(cell.attempt(corner, netlist, Path(folder) / "temperatures", title, elsewhere, script, collect,
+                                  nodesets=nodesets))
     return [found[index] for index in range(len(runs))]
 
 
@@ -384,6 +422,94 @@ def lock_body(corner, vctrl):
              "echo lock_charge = $&charge",
              ".endc"]
     return "\n".join(lines)
+
+
+def lag_body(corner, band, vctrl):
+    """The tail DAC and both replicas on static cells, with a vctrl step at LAG_AT: DC at both levels, then the
+    step's transient."""
+    high, low = corner.vcc, corner.vcc - 0.3
+    final = vctrl + LAG_STEP
+    lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}",
+             "* VCTRL, 50 OHM INTO THE LOOP FILTER",
+             f"Vstep vs 0 PWL(0 {vctrl:.6f} {LAG_AT:.6g} {vctrl:.6f} {LAG_AT + 0.1e-9:.6g} {final:.6f})",
+             "Rs vs vctrl 50", "Xlf vctrl 0 loop_filter",
+             "* CODES"]
+    lines += bits("band", band, 4, corner.vdd) + bits("trim", TRIM_MID, 5, corner.vdd)
+    lines += ["* BIAS AND DAC",
+              "Xbias iu icp vmid vlo vhi swref vcc vdd 0 ptat_bias",
+              "XMcp icp icp 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=2",
+              "Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ring_line aux_line "
+              "tail_feed ring_feed vcc vdd 0 tail_dac",
+              "* LINE LOADS OF THE CELL BENCH",
+              "Vcol col 0 0.8",
+              "Vprobe col probe_c 0", "XQprobe probe_c tail_line probe_e 0 npn13G2 Nx=1",
+              "XRprobe probe_e 0 0 rppd w=1u l=3.6u",
+              f"XQline col tail_line line_e 0 npn13G2 Nx=1 m={cell.LINE_UNITS - 1}",
+              f"XRline line_e 0 0 rppd w=1u l=3.6u m={cell.LINE_UNITS - 1}",
+              f"XMgates vcc load_v vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 m={cell.LOAD_GATES}",
+              f"XQaux col aux_line aux_e 0 npn13G2 Nx=1 m={cell.AUX_UNITS}",
+              f"XRaux aux_e 0 0 rppd w=1u l=3.6u m={cell.AUX_UNITS}",
+              "Vring col ring_c 0", "XQring ring_c ring_line ring_e 0 npn13G2 Nx=1",
+              "XRring ring_e 0 0 rppd w=1u l=3.6u",
+              "* REPLICAS",
+              "Xrepv tail_line tail_feed load_v son soff swref vcc 0 replica_bias",
+              "Xrepr ring_line ring_feed load_r son_r soff_r swref vcc 0 replica_bias",
+              "* STATIC CELLS, FIVE FOR THE CHAIN AND THREE FOR THE RING",
+              f"Vinp inp 0 {high}", f"Vinn inn 0 {low}"]
+    lines += [f"Xc{k} inp inn c{k}_p c{k}_n soff son tail_line load_v vcc 0 delay_cell" for k in range(5)]
+    lines += [f"Xr{k} inp inn r{k}_p r{k}_n soff_r son_r ring_line load_r vcc 0 delay_cell" for k in range(3)]
+    proxies = ["let vcdl_proxy = (v(c0_p)-v(c0_n))/i(vprobe)", "let ring_proxy = (v(r0_p)-v(r0_n))/i(vring)"]
+    lines += [".options method=trap klu gmin=1e-10",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc vstep {vctrl:.6f} {final:.6f} {LAG_STEP:g}"] + proxies + [
+              "let v0 = vcdl_proxy[0]", "let v1 = vcdl_proxy[1]", "let r0 = ring_proxy[0]", "let r1 = ring_proxy[1]",
+              "echo lag_dc $&v0 $&v1 $&r0 $&r1", "destroy all",
+              f"tran 20p {LAG_STOP:.6g} 0 {LAG_MAX_STEP:.6g}"] + proxies + [
+              "wrdata lag.txt vcdl_proxy ring_proxy",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def lag_ns(t, proxy, settled, name):
+    """Time from the step to 63 % of the settled move of a delay proxy, in ns.
+
+    settled holds the DC levels before and after the step. The proxy may first move the wrong way; the first
+    crossing of the 63 % level in the settled direction counts.
+    """
+    t = measure.checks.vector(t, f"{name} time")
+    proxy = measure.checks.vector(proxy, name)
+    if proxy.shape != t.shape:
+        raise MeasureError(f"{name}: time and proxy differ in length")
+    before, after = settled
+    move = after - before
+    if not (math.isfinite(move) and abs(move) > 1e-6 * abs(before)):
+        raise MeasureError(f"{name}: the DC levels {before:g} and {after:g} do not move with the step")
+    start = proxy[t < LAG_AT]
+    if start.size == 0 or abs(start[-1] - before) > LAG_SETTLED * abs(move):
+        raise MeasureError(f"{name}: the run starts {start[-1] if start.size else float('nan'):g} against the DC "
+                           f"level {before:g}, not settled")
+    level = before + 0.632 * move
+    crossed = measure.crossings(t, (proxy - level) * np.sign(move), 0.0)
+    crossed = crossed[crossed > LAG_AT]
+    if crossed.size == 0:
+        raise MeasureError(f"{name}: no 63 % crossing within {t[-1] * 1e9:g} ns")
+    return float(crossed[0] - LAG_AT - 0.05e-9) * 1e9
+
+
+def lag_figures(folder, log):
+    """VCDL and ring lags in ns from the lag deck's printed DC levels and its transient."""
+    found = re.findall(r"^lag_dc (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{folder}: the lag deck printed {len(found)} DC lines, expected one")
+    try:
+        levels = [float(value) for value in found[0]]
+    except ValueError:
+        raise MeasureError(f"{folder}: garbled DC line of the lag deck: {' '.join(found[0])}") from None
+    tran = measure.read_wrdata(Path(folder) / "lag.txt")
+    if list(tran) != ["time", "vcdl_proxy", "ring_proxy"]:
+        raise MeasureError(f"{folder}: lag.txt holds {list(tran)}, expected time and two proxies")
+    return (lag_ns(tran["time"], tran["vcdl_proxy"], levels[:2], "vcdl"),
+            lag_ns(tran["time"], tran["ring_proxy"], levels[2:], "ring"))
 
 
 def sweep_table(path):
@@ -598,16 +724,11 @@ class Clock:
         self.spent = 0.0
         self.mark = None
 
-    @staticmethod
-    def children():
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
-
     def start(self):
-        self.mark = self.children()
+        self.mark = simulator_cpu()
 
     def stop(self):
-        self.spent += self.children() - self.mark
+        self.spent += simulator_cpu() - self.mark
 
 
 def noise_hook():
@@ -671,7 +792,7 @@ def block_parameters(corner, netlist, work):
 
     # DELAY AND RING AGAINST LINE CURRENT
     anchor = transient(corner, netlist, work / "anchor", "Model bench, anchor run",
-                       [TrimmedRun(*ANCHOR, corner.temp, cell.MAP_STOP)], nodesets)[0]
+                       [TrimmedRun(*ANCHOR, corner.temp, MAP_STOP)], nodesets)[0]
     codes = [(band, v) for band in BANDS for v in (VLOW, VMID, VHIGH)]
     currents = np.array([line[band][v] for band, v in codes])
     chosen = []
@@ -684,6 +805,8 @@ def block_parameters(corner, netlist, work):
     band_3g0, band_2g5 = (min(BANDS, key=lambda b: abs(np.log(line[b][VMID] / (anchor["line"] * anchor["delay"] / d))))
                           for d in (DELAY_3G0, DELAY_2G5))
     home = (band_3g0, VMID)
+    if home not in chosen:
+        chosen.append(home)
 
     # TAIL LAW
     # The band current per unit falls by up to 11 % from band 0 to band 15, so the law is fitted on the bands of both
@@ -702,17 +825,17 @@ def block_parameters(corner, netlist, work):
                             f"current a unit with the code")
     keep("fine_slope_per_v", slope, f"codes deck: mean over bands {near[0]} to {near[-1]} of the line current's slope "
                                     f"about vctrl 0.6 V")
-    runs = [TrimmedRun(b, v, corner.temp, cell.MAP_STOP) for b, v in chosen if (b, v) != home]
-    runs += [TrimmedRun(*home, corner.temp, cell.MAP_STOP)]
-    runs += [TrimmedRun(*home, corner.temp, cell.MAP_STOP, trim) for trim in TRIM_CODES]
-    runs += [TrimmedRun(*home, temp, cell.MAP_STOP) for temp in others]
+    runs = [TrimmedRun(b, v, corner.temp, MAP_STOP) for b, v in chosen if (b, v) != ANCHOR]
+    runs += [TrimmedRun(*home, corner.temp, MAP_STOP, trim) for trim in TRIM_CODES]
+    runs += [TrimmedRun(*home, temp, MAP_STOP) for temp in others]
     results = transient(corner, netlist, work / "map", "Model bench, delay and ring", runs, nodesets)
+    runs.append(TrimmedRun(*ANCHOR, corner.temp, MAP_STOP))
+    results.append(anchor)
     for job, result in zip(runs, results):
         if job.temp == corner.temp and abs(result["line"] / line[job.band][job.vctrl] - 1) > 1e-3:
             raise SimError(f"band {job.band}, vctrl {job.vctrl}: probe at {result['line']:.5g} A in the transient run, "
                            f"{line[job.band][job.vctrl]:.5g} A in the DC sweep")
-    mapped = [anchor] + [result for job, result in zip(runs, results)
-                         if job.temp == corner.temp and job.trim == TRIM_MID]
+    mapped = [result for job, result in zip(runs, results) if job.temp == corner.temp and job.trim == TRIM_MID]
     map_currents = [found["line"] for found in mapped]
     exponent, current_3g0, delay_error = power_law(map_currents, [found["delay"] for found in mapped], DELAY_3G0,
                                                    FIT_DELAYS)
@@ -722,7 +845,8 @@ def block_parameters(corner, netlist, work):
     show("ring_fit_error_pct", ring_error)
     if max(delay_error, ring_error) > FIT_ERROR_LIMIT:
         raise SimError(f"a power law misses its runs by {max(delay_error, ring_error):.2f} %, over {FIT_ERROR_LIMIT} %")
-    map_text = f"map deck: {len(mapped)} chain and ring runs at trim {TRIM_MID}, {cell.MAP_STOP * 1e9:g} ns each"
+    map_text = (f"map and anchor decks: {len(mapped)} chain and ring runs at trim {TRIM_MID}, "
+                f"{MAP_STOP * 1e9:g} ns each")
     keep("cell_delay_ps", DELAY_3G0 * 1e12, "the delay at which the law is referenced, 55.6 ps for 3.0 GHz")
     keep("cell_current_ua", current_3g0 * 1e6, f"{map_text}: VCDL line current for 55.6 ps on the fitted law")
     keep("delay_exponent", -exponent, f"{map_text}: cell delay over cells 3 and 4 against line current, "
@@ -749,7 +873,7 @@ def block_parameters(corner, netlist, work):
     keep("delay_drift_pct_per_c", drift(delays, corner.temp),
          f"map deck: cell delay at band {band_3g0} and vctrl {VMID} V at -40, 27 and 125 C")
     keep("ratio_drift_pct_per_c", drift(ring_speed, corner.temp),
-         f"map deck: ring frequency times six cell delays, same runs")
+         "map deck: ring frequency times six cell delays, same runs")
     keep("delay_vcc_pct_per_v", 0.0, "not measured: no bench moves vcc yet, so the model holds the delay on vcc")
 
     # PUMP
@@ -776,14 +900,22 @@ def block_parameters(corner, netlist, work):
                        "the fine range")
     show("vring_lock_v", v_ring)
 
+    # LAGS
+    folder = work / "lag"
+    vcdl_lag, ring_lag = lag_figures(folder, run(prepare(folder, "Model bench, vctrl lags", corner,
+                                                         lag_body(corner, band_3g0, v_lock), netlist)))
+    lag_text = (f"lag deck: {LAG_STEP * 1e3:g} mV vctrl step at band {band_3g0} and {v_lock:.3f} V, 63 % of the "
+                "settled move of a static cell's swing over its tail current")
+    keep("vctrl_lag_ns", vcdl_lag, f"{lag_text}, VCDL line")
+    keep("ring_lag_ns", ring_lag, f"{lag_text}, ring line")
+
     # UNMEASURED AND CORNER VALUES
-    keep("vctrl_lag_ns", 0.0, "not measured here: the vctrl_step bench gives the lag; 0 is none")
     keep("vctrl_min_v", 0.0, "pump output range: ground")
     keep("vctrl_max_v", corner.vdd, "pump output range: vdd at the corner")
     keep("ref_frequency_mhz", F_REF / 1e6, "the reference")
     keep("corner_temperature_c", corner.temp, "the corner")
     keep("corner_vcc_v", corner.vcc, "the corner")
-    print("note: vctrl_lag_ns and delay_vcc_pct_per_v are zero, not measured by this bench", flush=True)
+    print("note: delay_vcc_pct_per_v is zero, not measured by this bench", flush=True)
     return values, sources, band_3g0, v_lock, v_ring
 
 
@@ -866,8 +998,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimError, MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "model bench")

@@ -22,7 +22,9 @@ F_REF = 500e6
 M = 6
 F_OUT = M * F_REF
 T_OUT = 1 / F_OUT
-MAX_STEP = T_OUT / 200
+# 100 points a period, not 200: at typical 200 took 2.4 times the CPU and moved rj_ps by 0.05 % and the ISF's rms
+# by 0.01 %.
+MAX_STEP = T_OUT / 100
 VMID = 0.6
 RING_EXPONENT = 0.817        # ring frequency against tail current, cell bench
 FINE_SLOPE = 0.6             # relative tail current a volt of vctrl
@@ -37,7 +39,7 @@ LOAD_STEP = 0.01             # on the ring's load gate, for the ring's gain agai
 # The first waits until the ring replica's loop has stopped ringing from the start (about 8 ns). Each comes
 # 3 + 1/KICKS periods after the last, so the kicks sweep the cycle once; a period off by 0.2 % only stretches the
 # sweep, where an irrational step left clusters with gaps at a rational neighbour.
-KICKS = 32
+KICKS = 24
 KICK_CURRENT = 20e-6
 KICK_EDGE = 1e-12
 KICK_FLAT = 2e-12

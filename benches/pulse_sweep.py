@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ring_pattern as ring  # noqa: E402
 import measure  # noqa: E402
-from simrun.spice import Corner, SimError, leaf_netlist, without_self_heating  # noqa: E402
+from simrun.bench import run_bench, simulator_cpu  # noqa: E402
+from simrun.spice import Corner, leaf_netlist, without_self_heating  # noqa: E402
 
 SHORTS_PS = [35, 30, 25, 20, 15]      # pulse 50 % width short of T_out/2
 EPS_PCT = [-0.4, 0.0, 0.4]            # free-running ring against M times the reference
@@ -156,14 +156,9 @@ def main():
         writer.writerows(rows)
     log(f"table: {table}")
     pick(measure.read_sweep(table), log)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    log(f"cpu_s = {simulator_cpu():.0f}")
     log(f"wall_s = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimError, measure.MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"pulse sweep failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "pulse sweep")

@@ -22,6 +22,7 @@ TransferFunctions transfer_functions(const Plant& plant) {
     functions.pump_gain_v_per_rad = plant.parameters.charge_pump_current_ua * 1e-6 * plant.ref_period_s() /
                                     (2 * pi * plant.parameters.filter_capacitance_pf * 1e-12);
     functions.k_ring_hz_per_v = plant.k_ring_hz_per_v(plant.vctrl_cells);
+    functions.ring_lag_s = plant.parameters.ring_lag_ns * 1e-9;
     return functions;
 }
 
@@ -58,7 +59,10 @@ Complex TransferFunctions::hold(double f) const {
     return std::exp(-j * x / 2.0) * sinc(x / 2);
 }
 
-Complex TransferFunctions::vctrl_to_ring(double f) const { return 2 * pi * k_ring_hz_per_v / (j * 2.0 * pi * f); }
+Complex TransferFunctions::vctrl_to_ring(double f) const {
+    const Complex s = j * 2.0 * pi * f;
+    return 2 * pi * k_ring_hz_per_v / (s * (1.0 + s * ring_lag_s));
+}
 
 // T_REF = H_UP + H_REF K_VCO / s H_INJ
 Complex TransferFunctions::reference(double f) const {

@@ -20,6 +20,7 @@ struct TransferFunctions {
     double alpha = 0;             // I_cp * K_vcdl / C
     double pump_gain_v_per_rad = 0;  // I_cp * T_ref / (2 pi C)
     double k_ring_hz_per_v = 0;
+    double ring_lag_s = 0;        // the ring path's pole
 
     Complex injection(double f) const;  // H_INJ (19)
     Complex upconversion(double f) const;  // H_UP (20)
@@ -27,7 +28,7 @@ struct TransferFunctions {
     Complex pump_to_vctrl(double f) const;  // H_PD/CP (17)
     Complex vcdl_to_vctrl(double f) const;  // H_VCDL (18)
     Complex hold(double f) const;  // samples held for a period, to continuous time
-    Complex vctrl_to_ring(double f) const;  // 2 pi K_ring / (j omega)
+    Complex vctrl_to_ring(double f) const;  // 2 pi K_ring / (j omega (1 + j omega tau_ring))
 
     Complex reference(double f) const;  // T_REF (21)
     Complex pump(double f) const;  // T_PD/CP (22)

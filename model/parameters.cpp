@@ -43,6 +43,7 @@ const std::vector<Field>& fields() {
         {"filter_capacitance_pf", &Parameters::filter_capacitance_pf, 0.01, 10000},
         {"pump_offset_ps", &Parameters::pump_offset_ps, -1000, 1000},
         {"vctrl_lag_ns", &Parameters::vctrl_lag_ns, 0, 1000},
+        {"ring_lag_ns", &Parameters::ring_lag_ns, 0, 1000},
         {"vctrl_min_v", &Parameters::vctrl_min_v, -1, 3},
         {"vctrl_max_v", &Parameters::vctrl_max_v, -1, 3},
         {"monitor_high_v", &Parameters::monitor_high_v, 0, 3},

@@ -38,7 +38,8 @@ struct Parameters {
     double charge_pump_current_ua = 0;
     double filter_capacitance_pf = 0;
     double pump_offset_ps = 0;
-    double vctrl_lag_ns = 0;
+    double vctrl_lag_ns = 0;                   // vctrl to the VCDL cells' delay
+    double ring_lag_ns = 0;                    // vctrl to the ring, through the ring path's filter
     double vctrl_min_v = 0;
     double vctrl_max_v = 0;
     double monitor_high_v = 0;

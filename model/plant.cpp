@@ -10,7 +10,8 @@ Plant::Plant(const Parameters& values)
       temperature_c(values.corner_temperature_c),
       vcc_v(values.corner_vcc_v),
       vctrl(values.vmid_v),
-      vctrl_cells(values.vmid_v) {
+      vctrl_cells(values.vmid_v),
+      vctrl_ring(values.vmid_v) {
     refresh_ring();
 }
 
@@ -57,7 +58,7 @@ double Plant::ring_frequency_hz(int band_code, int trim_code, double v) const {
 
 // epsilon = f_ring / (M f_ref) - 1
 double Plant::ring_error(int trim_code) const {
-    return ring_frequency_hz(band, trim_code, vctrl_cells) / (multiplication() * parameters.ref_frequency_mhz * 1e6) - 1;
+    return ring_frequency_hz(band, trim_code, vctrl_ring) / (multiplication() * parameters.ref_frequency_mhz * 1e6) - 1;
 }
 
 bool Plant::injection_holds() const {
@@ -96,6 +97,14 @@ double Plant::settled_vctrl() const {
 
 // EVENTS
 
+namespace {
+
+double lagged(double state, double target, double lag_s, double interval_s) {
+    return lag_s > 0 ? target + (state - target) * std::exp(-interval_s / lag_s) : target;
+}
+
+}
+
 double Plant::phase_at(double t) const {
     return phase + ring_hz * (t - phase_time) + (ring_noise ? ring_noise(t) : 0.0);
 }
@@ -117,7 +126,13 @@ void Plant::advance(double t) {
     phase_time = t;
 }
 
-void Plant::refresh_ring() { ring_hz = ring_frequency_hz(band, trim, vctrl_cells); }
+void Plant::refresh_ring() { ring_hz = ring_frequency_hz(band, trim, vctrl_ring); }
+
+void Plant::hold_vctrl(double v) {
+    vctrl = v;
+    vctrl_cells = v;
+    vctrl_ring = v;
+}
 
 void Plant::apply_codes(double t, int band_code, int trim_code, bool select_m6, bool enable_dll, bool enable_injection) {
     advance(t);
@@ -126,8 +141,7 @@ void Plant::apply_codes(double t, int band_code, int trim_code, bool select_m6, 
     m6 = select_m6;
     inj_en = enable_injection;
     if (!enable_dll) {
-        vctrl = parameters.vmid_v;
-        vctrl_cells = parameters.vmid_v;
+        hold_vctrl(parameters.vmid_v);
         vcdl_edge_pending = false;
         vcdl_error_valid = false;
     }
@@ -163,14 +177,13 @@ void Plant::reference_edge(double t) {
                                parameters.vctrl_max_v);
         }
 
-        // first-order lag from vctrl to the cells, time constant tau_lag
-        const double lag = parameters.vctrl_lag_ns * 1e-9;
-        vctrl_cells = lag > 0 ? vctrl + (vctrl_cells - vctrl) * std::exp(-period / lag) : vctrl;
+        // first-order lags from vctrl to the VCDL cells and to the ring, each over the next period
+        vctrl_cells = lagged(vctrl_cells, vctrl, parameters.vctrl_lag_ns * 1e-9, period);
+        vctrl_ring = lagged(vctrl_ring, vctrl, parameters.ring_lag_ns * 1e-9, period);
         vcdl_edge_time = t + vcdl_delay_s(band, vctrl_cells);
         vcdl_edge_pending = true;
     } else {
-        vctrl = parameters.vmid_v;
-        vctrl_cells = parameters.vmid_v;
+        hold_vctrl(parameters.vmid_v);
     }
 
     refresh_ring();

@@ -34,7 +34,8 @@ public:
 
     // STATE
     double vctrl;
-    double vctrl_cells;  // vctrl after the tail DAC's lag
+    double vctrl_cells;  // vctrl after the VCDL path's lag
+    double vctrl_ring;   // vctrl after the ring path's lag
     double phase = 0;    // ring phase without ring_noise, at phase_time
     double phase_time = 0;
     double ring_hz = 0;
@@ -53,7 +54,7 @@ public:
     double cell_delay_s(int band_code, double v) const;
     double vcdl_delay_s(int band_code, double v) const;
     double ring_frequency_hz(int band_code, int trim_code, double v) const;
-    double ring_error(int trim_code) const;  // free-running, against M * f_ref, at vctrl_cells
+    double ring_error(int trim_code) const;  // free-running, against M * f_ref, at vctrl_ring
     bool injection_holds() const;
     double k_vcdl_s_per_v(double v) const;
     double k_ring_hz_per_v(double v) const;
@@ -63,6 +64,7 @@ public:
     // EVENTS
     double phase_at(double t) const;
     void advance(double t);
+    void hold_vctrl(double v);  // vctrl and both paths settled at v
     void apply_codes(double t, int band_code, int trim_code, bool select_m6, bool enable_dll, bool enable_injection);
     void reference_edge(double t);
     void refresh_ring();

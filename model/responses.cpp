@@ -18,8 +18,7 @@ StepResponse dll_step(const Plant& settled, double start_error_ps, int cycles) {
     response.bandwidth_mhz = response.alpha * f_ref / (2 * pi) / 1e6;
 
     // start: vctrl low by start_error / K_vcdl, so the VCDL is late by start_error
-    plant.vctrl = v - start_error_ps * 1e-12 / response.k_vcdl_s_per_v;
-    plant.vctrl_cells = plant.vctrl;
+    plant.hold_vctrl(v - start_error_ps * 1e-12 / response.k_vcdl_s_per_v);
     plant.forget_vcdl_edge();
     const double period = plant.ref_period_s();
     double t = plant.last_reference_time + period;

@@ -140,7 +140,7 @@ void test_dll(const Parameters& base) {
         Plant plant(parameters);
         plant.band = 6;
         plant.dll_en = true;
-        plant.vctrl = plant.vctrl_cells = plant.settled_vctrl();
+        plant.hold_vctrl(plant.settled_vctrl());
         const StepResponse response = dll_step(plant, 1.0, 60);
         const double alpha = response.alpha;
         double worst = 0;
@@ -164,7 +164,7 @@ void test_dll(const Parameters& base) {
     Plant plant(base);
     plant.band = 6;
     plant.dll_en = true;
-    plant.vctrl = plant.vctrl_cells = plant.settled_vctrl() - 0.01;
+    plant.hold_vctrl(plant.settled_vctrl() - 0.01);
     plant.reference_edge(0);
     const double before = plant.vctrl;
     plant.reference_edge(plant.ref_period_s());
@@ -184,6 +184,29 @@ void test_dll(const Parameters& base) {
     const StepResponse response = dll_step(slow, 1.0, 200);
     check("lag slows the step", response.step_alpha > 0 && response.step_alpha < 0.9 * response.alpha,
           figures(response.step_alpha, response.alpha));
+
+    // each path follows a held vctrl step as 1 - e^(-t/tau) of its own lag: 0.982 and 0.393 after 20 ns
+    Parameters both = base;
+    both.vctrl_lag_ns = 5;
+    both.ring_lag_ns = 40;
+    Plant stepped(both);
+    stepped.band = 6;
+    stepped.dll_en = true;
+    const double from = stepped.settled_vctrl();
+    stepped.hold_vctrl(from);
+    stepped.vctrl = from + 0.01;
+    for (int k = 1; k <= 10; ++k) {
+        stepped.forget_vcdl_edge();  // no pump charge, so vctrl holds its step
+        stepped.reference_edge(k * stepped.ref_period_s());
+    }
+    const double cells_moved = 0.01 * (1 - std::exp(-20.0 / 5));
+    const double ring_moved = 0.01 * (1 - std::exp(-20.0 / 40));
+    check("VCDL path lags by vctrl_lag_ns", near(stepped.vctrl_cells - from, cells_moved, 1e-9),
+          figures(stepped.vctrl_cells - from, cells_moved));
+    check("ring path lags by ring_lag_ns", near(stepped.vctrl_ring - from, ring_moved, 1e-9),
+          figures(stepped.vctrl_ring - from, ring_moved));
+    const double ring_want = stepped.ring_frequency_hz(6, stepped.trim, from + ring_moved);
+    check("ring runs on its own path", near(stepped.ring_hz, ring_want, 1e-12), figures(stepped.ring_hz, ring_want));
 }
 
 // INJECTION
@@ -263,7 +286,7 @@ Complex measured_ring_transfer(const Parameters& parameters, double f, int settl
 void test_noise(const Parameters& parameters) {
     Plant plant(parameters);
     plant.band = 6;
-    plant.vctrl = plant.vctrl_cells = plant.settled_vctrl();
+    plant.hold_vctrl(plant.settled_vctrl());
     const TransferFunctions functions = transfer_functions(plant);
     const double beta = parameters.beta;
     const double period = plant.ref_period_s();
@@ -296,6 +319,18 @@ void test_noise(const Parameters& parameters) {
     check("T_PD/CP at 10 kHz", near(std::abs(functions.pump(1e4)), pump, 2e-3),
           figures(std::abs(functions.pump(1e4)), pump));
     check("T_VCDL is -T_PD/CP", std::abs(functions.vcdl(1e6) + functions.pump(1e6)) < 1e-12 * std::abs(functions.pump(1e6)));
+
+    // the ring path's pole: 3 dB down at 1/(2 pi tau) against the bare integrator
+    Parameters lagging = parameters;
+    lagging.ring_lag_ns = 40;
+    Plant lagged_plant(lagging);
+    lagged_plant.band = 6;
+    lagged_plant.hold_vctrl(lagged_plant.settled_vctrl());
+    const TransferFunctions lagged = transfer_functions(lagged_plant);
+    const double pole = 1 / (2 * pi * 40e-9);
+    const double bare = std::abs(functions.vctrl_to_ring(pole));
+    check("ring path pole at 1/(2 pi tau)", near(std::abs(lagged.vctrl_to_ring(pole)), bare / std::sqrt(2.0), 1e-9),
+          figures(std::abs(lagged.vctrl_to_ring(pole)), bare / std::sqrt(2.0)));
 
     // integration: flat 1e-14 rad^2/Hz over 10 kHz to 100 MHz is 1 mrad
     const double flat = rms_jitter_s([](double) { return 1e-14; }, 3e9, 1e4, 1e8);

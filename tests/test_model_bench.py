@@ -228,7 +228,7 @@ def typed_values():
 
 def test_model_keys_match_the_typed_file():
     keys = bench.model_keys()
-    assert len(keys) == len(set(keys)) == 29
+    assert len(keys) == len(set(keys)) == 30
     assert sorted(keys) == sorted(typed_values())
 
 
@@ -331,3 +331,65 @@ def test_source_line_must_be_single():
         bench.source_line(lines, "Vrefp")
     with pytest.raises(SimError):
         bench.source_line(lines, "Vinj")
+
+
+# LAGS
+
+def step_response(tau, before, after, wrong_way=0.0):
+    t = np.linspace(0, bench.LAG_STOP, 30001)
+    since = np.clip(t - bench.LAG_AT - 0.05e-9, 0, None)
+    move = (after - before) * (1 - np.exp(-since / tau) - wrong_way * (since / tau) * np.exp(-since / tau * 4))
+    return t, before + move
+
+
+def test_lag_known_answers_both_directions():
+    for tau, before, after in ((5e-9, 2.0e3, 1.9e3), (50e-9, 1.0e3, 1.02e3)):
+        t, proxy = step_response(tau, before, after)
+        assert bench.lag_ns(t, proxy, (before, after), "proxy") == pytest.approx(tau * 1e9, rel=1e-3)
+
+
+def test_lag_takes_the_crossing_after_a_wrong_way_start():
+    t, proxy = step_response(5e-9, 2.0e3, 1.9e3, wrong_way=10.0)
+    assert np.max(proxy) > 2.0e3 + 10
+    assert bench.lag_ns(t, proxy, (2.0e3, 1.9e3), "proxy") == pytest.approx(5.0, rel=0.3)
+
+
+def test_lag_fails_unsettled_flat_or_short():
+    t, proxy = step_response(5e-9, 2.0e3, 1.9e3)
+    with pytest.raises(MeasureError):
+        bench.lag_ns(t, proxy + 20, (2.0e3, 1.9e3), "proxy")
+    with pytest.raises(MeasureError):
+        bench.lag_ns(t, proxy, (2.0e3, 2.0e3), "proxy")
+    slow_t, slow = step_response(500e-9, 2.0e3, 1.9e3)
+    with pytest.raises(MeasureError):
+        bench.lag_ns(slow_t, slow, (2.0e3, 1.9e3), "proxy")
+    with pytest.raises(MeasureError):
+        bench.lag_ns(t, np.where(t > 50e-9, np.nan, proxy), (2.0e3, 1.9e3), "proxy")
+
+
+def lag_files(folder, header="time vcdl_proxy ring_proxy"):
+    t, vcdl = step_response(5e-9, 2.0e3, 1.9e3)
+    _, ring = step_response(40e-9, 3.0e3, 2.8e3)
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t[::10], vcdl[::10], ring[::10]))
+    (folder / "lag.txt").write_text(header + "\n" + rows + "\n")
+    return "lag_dc 2.0e3 1.9e3 3.0e3 2.8e3\n"
+
+
+def test_lag_figures_read_both_lines(tmp_path):
+    log = lag_files(tmp_path)
+    vcdl, ring = bench.lag_figures(tmp_path, "ngspice output\n" + log)
+    assert vcdl == pytest.approx(5.0, rel=2e-3)
+    assert ring == pytest.approx(40.0, rel=2e-3)
+
+
+def test_lag_figures_fail_on_missing_or_garbled_output(tmp_path):
+    log = lag_files(tmp_path)
+    for bad in ("", log + log, "lag_dc 2.0e3 1.9e3 3.0e3 abc\n"):
+        with pytest.raises(MeasureError):
+            bench.lag_figures(tmp_path, bad)
+    lag_files(tmp_path, "time ring_proxy vcdl_proxy")
+    with pytest.raises(MeasureError):
+        bench.lag_figures(tmp_path, log)
+    (tmp_path / "lag.txt").unlink()
+    with pytest.raises(MeasureError):
+        bench.lag_figures(tmp_path, log)
