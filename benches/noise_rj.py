@@ -16,15 +16,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure as measurement  # noqa: E402
 from loop_split import Clock  # noqa: E402
+from simrun.bench import run_bench  # noqa: E402
 from simrun.spice import bits, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 F_REF = 500e6
 M = 6
 F_OUT = M * F_REF
 T_OUT = 1 / F_OUT
-# 100 points a period, not 200: at typical 200 took 2.4 times the CPU and moved rj_ps by 0.05 % and the ISF's rms
-# by 0.01 %.
-MAX_STEP = T_OUT / 100
+# 50 points a period, not 200: at typical the kicked run took a quarter of the CPU, and rj_ps moved by 0.04 %, the
+# ISF's rms by 0.2 % and the edge fit's residual from 0.9 to 11.7 fs (100 points: 0.05 %, 0.01 % and 2.9 fs).
+MAX_STEP = T_OUT / 50
 VMID = 0.6
 RING_EXPONENT = 0.817        # ring frequency against tail current, cell bench
 FINE_SLOPE = 0.6             # relative tail current a volt of vctrl
@@ -36,15 +37,16 @@ PROBE_TIME = 2e-9
 LOAD_STEP = 0.01             # on the ring's load gate, for the ring's gain against it
 
 # Kicks of 0.06 fC on n0 shift the ring by about 1 ps, and their phase settles within 0.12 % after two periods.
-# The first waits until the ring replica's loop has stopped ringing from the start (about 8 ns). Each comes
-# 3 + 1/KICKS periods after the last, so the kicks sweep the cycle once; a period off by 0.2 % only stretches the
-# sweep, where an irrational step left clusters with gaps at a rational neighbour.
+# The first waits until the ring's period has settled from the start, which the present replica does by 2 ns
+# (within 0.01 ps at typical; the first replica rang for about 8 ns). Each comes 3 + 1/KICKS periods after the last,
+# so the kicks sweep the cycle once; a period off by 0.2 % only stretches the sweep, where an irrational step left
+# clusters with gaps at a rational neighbour. 24 kicks moved rj_ps by 0.01 % and the ISF's rms by 0.5 % from 32.
 KICKS = 24
 KICK_CURRENT = 20e-6
 KICK_EDGE = 1e-12
 KICK_FLAT = 2e-12
 KICK_CHARGE = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
-FIRST_KICK = 9e-9
+FIRST_KICK = 3e-9
 KICK_PERIODS = 3
 KICK_SKIP = 2.0                  # periods left out after a kick while its amplitude settles
 ISF_ORDER = 6
@@ -687,8 +689,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimError, measurement.MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"noise_rj bench failed after {Clock.total():.0f} s of simulator CPU: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "noise_rj bench")

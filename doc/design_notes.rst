@@ -675,7 +675,8 @@ names the run it comes from. The model bench (below) measures the same keys at i
      - e_k = t_k−1 + D_k−1 − t_k, wrapped into ±T_ref/2 by the PFD;
        vctrl_k+1 = vctrl_k + I_cp · (e_k + t_offset)/C
    * - vctrl to the cells
-     - first-order lag with time constant vctrl_lag_ns (review finding L11)
+     - one pole of vctrl_lag_ns to the VCDL cells and one of ring_lag_ns to the ring, each stepped over a
+       reference period (review finding K11); the ring's transfer function K_ring/s carries its pole too
    * - dll_en low
      - vctrl = vmid, PFD idle
    * - Injection
@@ -693,7 +694,7 @@ impulse-sensitivity runs that feed it are not built.
 Several inputs are not measured yet, and the files say so:
 
 - β = 0.7 and the lock range of 1.5 % are budget values.
-- The vctrl lag is 0, because the vctrl step bench of finding L11 is not built.
+- Both lags are 0. The model bench measures them at its corner.
 - The supply sensitivity of the delay is 0.
 - The sign of the 0.93 % ring/VCDL ratio drift is assumed.
 - The slow and fast corners take the delay and ring exponents fitted at typical.
@@ -809,8 +810,7 @@ model on it. Each line of the file carries a comment naming the deck that gave i
 stay for the model's own tests and the logic bench. Every deck runs npn13G2 with ``selft=0`` and takes the cell
 bench's circuit (bias, tail DAC with its line loads, both replicas, a five-cell chain and the ring loaded as in the
 top cell), its operating-point ladder and its run measurements, so the two benches read delay and period the same
-way. The ring carried a tap dummy on every node until branch h2-range, which the figures below predate. The probe
-and injection decks take the ring bench's circuit and its solver ladder.
+way. The probe and injection decks take the ring bench's circuit and its solver ladder.
 
 .. list-table::
    :header-rows: 1
@@ -830,16 +830,20 @@ and injection decks take the ring bench's circuit and its solver ladder.
        bands 0, 8 and 15 at the other two of −40, 27 and 125 °C
      - unit_current_ua, fine_slope_per_v, fine_slope_temperature_exponent
    * - anchor
-     - one 3.2 ns chain and ring run at band 8 and vmid, which predicts the codes of the map
+     - one 3 ns chain and ring run at band 8 and vmid, which predicts the codes of the map
      -
    * - map
-     - 3.2 ns runs at the codes whose line currents should give 50, 55.6, 61, 66.7 and 72 ps, and at the 3.0 GHz
-       band and vmid with trim 8, 16 and 24 and at the other two temperatures
+     - 3 ns runs at the codes whose line currents should give 50, 61 and 72 ps and at the 3.0 GHz band and vmid,
+       with trim 8, 16 and 24 and at the other two temperatures; a code that the anchor already ran is not run again
      - cell_current_ua, delay_exponent, ring_current_ratio, ring_exponent, trim_step_pct, delay_drift_pct_per_c,
        ratio_drift_pct_per_c
    * - lock
      - the PFD at zero skew into the pump on vctrl held at the fitted lock point, seven cycles at 5 ps steps
      - pump_offset_ps
+   * - lag
+     - the tail DAC, both replicas and static cells on both lines (five on the VCDL line, three on the ring's) with
+       the cell bench's line loads, a 5 mV vctrl step at the 3.0 GHz band and the lock point, 150 ns
+     - vctrl_lag_ns, ring_lag_ns
    * - probe
      - the ring bench's circuit running free for 2 ns on the 3.0 GHz band, with both lines at the vctrl where the
        fitted laws put 55.6 ps and 3.0 GHz
@@ -869,14 +873,22 @@ The fits are plain:
   net charge of cycles 3 to 5 in lock over that current. It still falls by a few % a cycle there and reads about 20 %
   over the charge pump bench's window of cycles 7 to 11 (0.48 against 0.40 ps at typical), for half the CPU.
 
-Two inputs are not measured, and the file and the bench's output say so: the vctrl-to-delay lag and the supply
-sensitivity of the delay are zero. The bench fails on a failed run or measure, on a fit outside its limit, on a key
-outside its sane range, and on a parameter file whose keys differ from the model's.
+Each lag is the time from the step to 63 % of its line's settled move of a static cell's swing over its tail
+current, the delay stand-in of ``benches/vctrl_step.sp``, with the settled levels from DC at both vctrl levels. The
+VCDL line's stand-in first moves the wrong way and then overshoots (Replica loop), and the model takes the lag as
+one pole. At typical the VCDL line lags by 4.89 ns and the ring by 59.0 ns, most of it the ring path's filter
+(model bench at typical, branch h1-model, schematic). The lags follow the blocks, so the DAC of branch h3-line
+will give other figures.
+
+One input is not measured, and the file and the bench's output say so: the supply sensitivity of the delay is zero.
+The bench fails on a failed run or measure, on a fit outside its limit, on a key outside its sane range, and on a
+parameter file whose keys differ from the model's.
 
 The ``ramp`` command now prints ``ramp_locked = 0`` when the calibration at an end of the range fails, instead of
 exiting with an error, because a part that cannot calibrate there holds no lock through the ramp.
 
-``python3 benches/model_bench.py --corner C`` on branch h5-logic (schematic, the injection run included) gave:
+``signoff sim`` of the model bench at each corner on branch h1-model (schematic, the injection run included, random
+jitter at typical only) gave:
 
 .. list-table::
    :header-rows: 1
@@ -885,80 +897,113 @@ exiting with an error, because a part that cannot calibrate there holds no lock 
      - Typical
      - Slow
      - Fast
-   * - unit_current_ua, fine_slope_per_v
-     - 9.82, 0.681
-     - 10.40, 0.710
-     - 10.09, 0.662
    * - cell_current_ua, delay_exponent
-     - 153.6, 0.936
-     - 232.0, 0.862
-     - 108.5, 0.946
+     - 154.8, 0.963
+     - 224.0, 0.939
+     - 114.9, 1.013
    * - ring_current_ratio, ring_exponent, trim_step_pct
-     - 0.998, 0.809, 0.294
-     - 1.003, 0.802, 0.288
-     - 0.984, 0.824, 0.300
-   * - delay_drift_pct_per_c, ratio_drift_pct_per_c
-     - 0.087, 0.020
-     - 0.069, 0.015
-     - 0.120, 0.030
-   * - charge_pump_current_ua, pump_offset_ps, filter_capacitance_pf
-     - 107.5, 0.51, 2.00
-     - 95.3, 0.18, 2.20
-     - 121.4, 0.95, 1.80
-   * - monitor_high_v, monitor_low_v
-     - 0.8305, 0.3705
-     - 0.8335, 0.3715
-     - 0.8265, 0.3685
-   * - beta, lock_range_pct (injection run, below)
-     - 1.114, 3.55
-     - 1.082, 3.13
-     - 1.148, 3.77
-   * - lock_time_us (limit 100)
+     - 0.996, 0.785, 0.285
+     - 1.030, 0.774, 0.278
+     - 0.961, 0.800, 0.290
+   * - vctrl_lag_ns, ring_lag_ns
+     - 4.89, 59.0
+     - 6.74, 70.8
+     - 4.36, 52.7
+   * - beta, lock_range_pct
+     - 0.797, 2.21
+     - 0.749, 2.09
+     - 0.820, 2.26
+   * - lock_time_us
      - 75.34
      - 75.34
      - 75.34
-   * - Cold start band, trim, vctrl
-     - 6, 15, 0.569 V
-     - 13, 17, 0.562 V
-     - 1, 11, 0.567 V
+   * - Cold start band, trim
+     - 8, 15
+     - 13, 24
+     - 4, 5
    * - lock_2g5 (band, trim)
-     - 1 (3, 7)
-     - 1 (8, 12)
-     - 0 (band 0, cal_fail)
-   * - dll_bandwidth_mhz (limit 10)
-     - 5.57
-     - 4.35
-     - 6.86
-   * - ramp_locked (stretch)
-     - 1
-     - 0 (cooling: vctrl to 0.3715 V)
-     - 0 (heating: vctrl to 0.8265 V)
-   * - rj_ps (limit 3, typical only, estimate of ``benches/noise_rj.py``)
-     - 1.06
+     - 1 (5, 3)
+     - 1 (9, 13)
+     - 0 (2, 0: cal_fail, pending)
+   * - dll_bandwidth_mhz
+     - 5.71
+     - 4.75
+     - 7.08
+   * - ramp_locked (largest ring error)
+     - 1 (0.311 %)
+     - 1 (0.134 %)
+     - 0 (20.3 %, pending)
+   * - rj_ps
+     - 1.88 ps
      -
      -
-   * - Simulator CPU, blocks with the injection run (random jitter)
-     - 263 s (173 s)
-     - 313 s
-     - 255 s
+   * - Simulator CPU (injection run)
+     - 380 s (105 s)
+     - 333 s (105 s)
+     - 365 s (123 s)
 
-- At the fast corner the 2.5 GHz band search ends at band 0 with the ring 15.0 % fast at vmid, over the 10 % band
-  step, so the controller sets cal_fail. The map run at band 0 and vmid agrees: the ring runs at 2.893 GHz there,
-  15.7 % over 2.5 GHz, with the cell at 59.05 ps. The DLL could hold 66.7 ps on band 0 near vctrl 0.39 V (70.27 ps at
-  0.35 V), but the search decides at vmid, where no band reaches it. The typed parameter set had locked there on
-  band 0 and trim 3 because its laws came from typical.
-- At fixed codes the cell delay grows by 14, 11 and 20 % from −40 to 125 °C (typical, slow, fast), for example from
-  51.0 to 54.8 to 59.0 ps at typical on band 6 and vmid, where the line current goes from 129 to 156 to 197 µA. The
-  fine range budget gives drift after calibration 3 %. A part calibrated at one end therefore reaches the other only
-  if the band search leaves vctrl near the middle. At slow the band search picks band 13 (vctrl 0.562 V), and cooling
-  to −40 °C takes vctrl to the 0.37 V monitor threshold, which raises loss of lock.
-- At the fast corner the ring/VCDL ratio moves by about 2.2 % at lock over the ramp. With the budget lock range of
-  1.5 % injection let go in both directions. With the measured 3.77 % it holds, and the ramp now loses lock when
-  heating takes vctrl to the 0.8265 V monitor threshold.
-- The model's trim codes (15, 17 and 11) sit three to five codes below the ringvcdl bench's (18, 22 and 15), because
-  the cell bench's ring carries tap dummies on every node, while the top cell's ring drives the output buffer and the
-  CML divider and runs about 1 % slower. The band at slow is 13 here and 12 in the loop bench, whose tuning picks the
-  band from the VCDL delay, not from the count.
+The rows at fast miss as in the clean-clone run of 64da1b1 (signoff/pending). The lags enter only the model's
+transients and the jitter estimate, so lock_time_us, the codes and the closed-form bandwidth do not see them.
+
+CPU
+^^^
+
+The bench took 751, 464 and 443 s (typical, slow, fast) in the clean-clone run of aa7861c's parent, over half its
+time-out once the injection run came in. At typical 484 s went to the blocks with the injection run, of which the
+map took 244 s, and 267 s to the random jitter estimate. We found these wastes and removed them:
+
+- Half of each chain and ring run was its operating point (about 13 s at typical), and the start point's node sets
+  doubled it (13 against 7 s, the same code with and without them; 17 s even with the exact solution as node sets).
+  Runs at the corner's temperature now go without node sets first. At −40 °C the typical corner reached no operating
+  point without them, so the runs at the other temperatures keep them first. One run at fast needed them too, and
+  the ladder reruns only that run.
+- The map ran to the cell bench's 5 ns, which it needs for a 1 GHz ring at band 0. The model bench's slowest ring is
+  2.2 GHz, so 3 ns give three periods after 1.2 ns. The same runs cut at 3 ns moved no fitted key by more than
+  0.06 % and the ratio drift by 0.2 % of itself.
+- At typical the anchor's code is the 3.0 GHz band at vmid, which the map ran again, and five target delays gave
+  seven fit points where three give five. Codes are now run once, at 50, 61 and 72 ps. The same runs refitted this
+  way moved the exponents by 0.03 and 0.09 %, the cold start codes not at all and the ramp's ring error from 0.325 to
+  0.311 % (replay of the typical runs outside the project).
+- The jitter estimate's kicked run (236 s) ran 42 ns at 200 points a period. The ring now settles by 2 ns (below), so
+  the kicks start at 3 ns instead of 9 ns, 24 kicks replace 32, and the estimate runs at 50 points a period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step at typical
+     - aa7861c
+     - h1-model
+   * - start, codes and dll decks
+     - 34 s
+     - 32 s
+   * - anchor and map
+     - 269 s (10 runs of 5 ns)
+     - 131 s (8 runs of 3 ns)
+   * - lock deck
+     - 40 s
+     - 40 s
+   * - lag deck
+     -
+     - 13 s
+   * - probe and injection run
+     - 135 s
+     - 105 s
+   * - random jitter estimate (kicked run)
+     - 287 s (236 s)
+     - 63 s (35 s)
+   * - whole bench (slow, fast)
+     - 755 s (464 s, 443 s)
+     - 380 s (333 s, 365 s)
+
+The aa7861c column is a rerun of that commit's model bench with ``signoff sim`` at typical on this machine. Its slow
+and fast figures are those of the clean-clone run. The h1-model column is ``signoff sim`` of the model bench at each
+corner with other benches running, so the deck times move by up to about 15 % between runs (the injection run took
+105 to 123 s over the three corners). The dll, lock and lag decks print no time of their own and were timed alone.
+
+What is left is about 380 s at typical, so the 300 s of half the ten-minute time-out is not reached there. The
+largest parts are the eight chain and ring runs (about 120 s, half of it operating points), the injection run
+(105 to 125 s, of which each of its two decks spends about 19 s in gmin stepping) and the pump's locked run (40 s for
+13 ns at 5 ps steps, which the net charge needs). The bench's ``minutes`` is twice the worst CPU, rounded up.
 
 Failures met while building the bench:
 
@@ -970,6 +1015,8 @@ Failures met while building the bench:
    failed every row of the bench.
 4. At slow the anchor run and three map runs reached no operating point with the start point's node sets. The cell
    bench's ladder reran them without node sets, for 21 s more.
+5. The first run without node sets at every temperature lost 47 s at typical on the −40 °C run, which failed both
+   gmin settings before its node sets found the operating point.
 
 β and the lock range come from the ring bench's circuit, as the deck builder of ``benches/ring_pattern.py`` places
 it (ring, pulse generator, VCDL chain and their real loads), on the 3.0 GHz band that this bench's laws pick. The
@@ -1050,9 +1097,9 @@ when one of them is not found exactly once.
   moves by about 0.3 ps a cycle with it, which we take to be the slow settling of the pulse generator's bias (review
   finding K4). It limits both figures: about 1 % of the 33 ps step, and up to about 15 % of the lock range, because
   the phase 1 % ahead is read six cycles after the phase without offset and extrapolated.
-- The probe and the injection run took 101 to 121 s in these runs and 130 s at fast in ``signoff sim`` of the model
-  bench (same figures), against the two minutes budgeted for them. At slow the whole bench took 313 s. At typical the whole bench took 436 s against six minutes, because the random jitter estimate alone took
-  173 s there; the bench took 360 s at typical before the injection run (c8f4945, same machine and session).
+- The probe and the injection run took 105, 105 and 123 s (typical, slow, fast) in ``signoff sim`` of the model
+  bench on branch h1-model, against the two minutes budgeted for them. About 19 s of each of the two decks is the
+  operating point, reached through gmin stepping.
 
 Failures met while building the injection run:
 
@@ -1076,8 +1123,8 @@ typical.
 - The free-running ring runs on its own tail DAC, bias and replica, with the output buffer, the CML divider and a tap
   dummy on its nodes and stage 0's injection inputs at the replica's steering levels. A 2 ns probe 25 mV under the
   first guess of vring and one step along the tail law bring it within 0.2 % of 3.0 GHz.
-- One transient of 42 ns puts 32 differential kicks of 0.06 fC on n0, the first at 9 ns and each 3 + 1/32 periods
-  after the last, so that the kicks sweep the cycle once. One least-squares fit of the six edge types (an offset for
+- One transient of about 27 ns at 50 points a period puts 24 differential kicks of 0.06 fC on n0, the first at
+  3 ns and each 3 + 1/24 periods after the last, so that the kicks sweep the cycle once. One least-squares fit of the six edge types (an offset for
   each stretch between kicks, a period and a slow drift, with the edges of two periods after each kick left out)
   gives each kick's phase shift, and a Fourier series of order 6 gives the ISF in rad/C.
 - At 16 points of the cycle a copy of stage 0 is held at the input and output voltages of the kicked run, with the
@@ -1179,6 +1226,14 @@ offset, drops from 0.93 to 0.40 of ωT_ref. The estimate therefore rests on β f
 overshoots. At the second injection's share (0.91 at typical) it would lie between the two columns. The output then reads −105.5,
 −109.4 and −116.0 dBc/Hz at 100 kHz, 1 MHz and 10 MHz.
 
+With the lags that the model bench measures (4.89 and 59.0 ns at typical) the estimate reads 1.88 ps, where the
+same sources gave 1.95 ps without them (model bench at typical, branch h1-model, against the clean-clone run of
+aa7861c's parent). The ring path's pole, now in the model's transfer function from vctrl to the ring, takes the
+pump's share from 0.52 to 0.33 ps and the VCDL's from 0.39 to 0.23 ps. The ring cells (1.48 ps) and the ring line
+(1.04 ps) do not move. The VCDL lag enters the model's transients only, not the DLL's discrete transfer functions.
+The shorter kicked run moved ``rj_ps`` by 0.2 % (1.879 ps at 100 points a period with the first kick at 9 ns and
+the same lags, development run of the same bench).
+
 The figures rest on these simplifications:
 
 - The VCDL cells are taken as the ring's cells at the ring's current and swing. They carry about 1.6 times the
@@ -1195,8 +1250,10 @@ We met these failures while building the bench:
 - 24 kicks and a series of order 4 left a 6.8 % misfit. 40 kicks stepped by 3 plus the golden ratio of a period
   sat in 8 clusters, because the ring ran 0.19 % off its predicted period and the step landed on 5/8 of a cycle, a
   rational neighbour of the golden ratio. The kicks now step by 1/32 of a cycle past three periods.
-- Kicks from 2 ns on read up to 24 % off later kicks at the same phase, because the ring replica's loop rang from
-  the start for about 8 ns (0.5 mV on the load gate). The first kick now comes at 9 ns.
+- Kicks from 2 ns on read up to 24 % off later kicks at the same phase, because the first ring replica's loop rang
+  from the start for about 8 ns (0.5 mV on the load gate). The first kick then came at 9 ns. With the present
+  replica the ring's period stays within 0.01 ps of its mean from 2 ns on and the load gate within 5 µV (the kicked
+  run of the model bench at typical, aa7861c), so the first kick now comes at 3 ns.
 - The tail line's input-referred noise rose above 60 MHz (to 24 µV/√Hz at 1 GHz from 0.35 µV/√Hz) because the
   DAC's gain from vring falls there. The line's output noise is now divided by the DC gain.
 - The kit's OSDI devices name some noise sources with spaces, which broke the ``wrdata`` header. A header token that
