@@ -34,7 +34,7 @@ TEMPS = (-40, 27, 125)
 # DELAY AND RING RUNS
 # One anchor run at band 8 and 0.6 V, then the codes whose line currents should give these cell delays, and the
 # 3.0 GHz band at vmid. The laws are fitted over the delays of both lock points, 55.6 ps at 3.0 GHz and 66.7 ps at
-# 2.5 GHz. Each run costs about 12 s of operating point, so no code is run twice.
+# 2.5 GHz. Each run spends 7 to 13 s on its operating point, so no code is run twice.
 ANCHOR = (8, VMID)
 TARGET_DELAYS = (50e-12, 61e-12, 72e-12)
 # Three ring periods after the cell bench's 1.2 ns at 2.2 GHz. The cell bench's 5 ns moved no fitted key by more
@@ -63,7 +63,7 @@ MONITOR_STEP = 0.001
 # cell's swing over its tail current) from vctrl. The settled levels come from DC at both levels.
 LAG_STEP = 0.005
 LAG_AT = 1e-9
-LAG_STOP = 150e-9              # three times the ring path filter's 50 ns before the h3-line DAC
+LAG_STOP = 150e-9              # twice the ring line's 53 to 71 ns lag over the corners
 LAG_MAX_STEP = 0.2e-9
 LAG_SETTLED = 0.05             # the level before the step within this share of the step of the DC levels
 
