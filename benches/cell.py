@@ -24,9 +24,14 @@ LOCK_SPAN = 0.05             # vctrl either side of the lock estimate
 TMAX = 5e-12
 MAP_ERROR_LIMIT = 1.0        # %, map against a direct run at the corner's own temperature
 
-# Operating-point attempts in a fixed order, with and without node sets from a start point; each later one reruns
+# Operating-point attempts in a fixed order, without and with node sets from a start point; each later one reruns
 # only what the earlier ones left out. The bias, DAC and cells together reach NaN from a cold start at some codes.
-LADDER = [("gmin=1e-10 klu", True), ("gmin=1e-10 klu", False), ("gmin=1e-9 klu", True), ("gmin=1e-9 klu", False)]
+# Transient decks try node sets second, because KLU slows every iteration with them (14 against 10 s an operating
+# point at typical). The DC deck of bias and DAC alone is faster with them (5.5 against 14 s for 16 bands). The
+# sparse solver reached the fast corner's lock run at 125 C, which KLU missed with every other setting.
+LADDER = [("gmin=1e-10 klu", False), ("gmin=1e-10 klu", True), ("gmin=1e-10", False), ("gmin=1e-9 klu", False),
+          ("gmin=1e-9 klu", True)]
+DC_LADDER = [("gmin=1e-10 klu", True), ("gmin=1e-10 klu", False), ("gmin=1e-9 klu", True), ("gmin=1e-9 klu", False)]
 
 # CURRENT MAP
 # The cell delay and the ring period depend on band and vctrl only through the line currents, so a DC sweep of
@@ -69,6 +74,23 @@ SELF_HEATING = ("delay_cell", "tap_dummy", "output_buffer", "cml_divider")
 class Run:
     def __init__(self, band, vctrl, temp, stop):
         self.band, self.vctrl, self.temp, self.stop = band, vctrl, temp, stop
+        # a chain run ends before the ring is read, so its deck carries the ring as tail units
+        self.ring = stop > CHAIN_STOP
+
+
+class StartPoint:
+    """Node sets from one operating point, computed when a ladder step first asks for them."""
+
+    def __init__(self, corner, netlist, folder):
+        self.corner, self.netlist, self.folder = corner, netlist, folder
+        self.found = None
+
+    def pairs(self):
+        if self.found is None:
+            seed = (8, VMID, self.corner.temp)
+            self.found = attempt(self.corner, self.netlist, self.folder, "Delay cell bench, start point", [seed],
+                                 seed_script, seed_collect)[seed]
+        return self.found
 
 
 def code_lines(name, width, vdd, fixed=None):
@@ -83,15 +105,27 @@ def code_lines(name, width, vdd, fixed=None):
     return lines
 
 
-def saved_vectors():
-    nodes = ["c2_p", "c2_n", "c4_p", "c4_n", "n0_p", "n0_n"]
-    for in_p, in_n, out_p, out_n, prefix, off, on, tail in RULE_CELLS.values():
-        nodes += [in_p, in_n, out_p, out_n, off, on, tail] + [f"{prefix}.{inner}" for inner in INNER]
+def saved_vectors(ring=True):
+    nodes = ["c2_p", "c2_n", "c4_p", "c4_n"] + (["n0_p", "n0_n"] if ring else ["ring_line"])
+    for name, (in_p, in_n, out_p, out_n, prefix, off, on, tail) in RULE_CELLS.items():
+        if ring or not name.startswith("r"):
+            nodes += [in_p, in_n, out_p, out_n, off, on, tail] + [f"{prefix}.{inner}" for inner in INNER]
     return [f"v({node})" for node in dict.fromkeys(nodes)] + ["i(vprobe)"]
 
 
-def circuit(corner, options, cells=True, nodesets=()):
-    """Bias and DAC with their line loads; with cells, the replicas, a VCDL chain and a ring as well."""
+def ring_units(ring_cells):
+    """Tail units for the buffer and divider on the aux line and for ring cells (and replica) on the ring line."""
+    return [f"XQaux col aux_line aux_e 0 npn13G2 Nx=1 m={AUX_UNITS}",
+            f"XRaux aux_e 0 0 rppd w=1u l=3.6u m={AUX_UNITS}",
+            f"XQring col ring_line ring_e 0 npn13G2 Nx=1 m={ring_cells}",
+            f"XRring ring_e 0 0 rppd w=1u l=3.6u m={ring_cells}"]
+
+
+def circuit(corner, options, cells=True, nodesets=(), ring=True):
+    """Bias and DAC with their line loads; with cells, the replicas, a VCDL chain and a ring as well.
+
+    Without the ring its cells and loads are tail units on their lines, as in the DC deck.
+    """
     high, low = corner.vcc, corner.vcc - 0.3
     lines = ["* SUPPLIES", f"Vvcc vcc 0 {corner.vcc}", f"Vvdd vdd 0 {corner.vdd}",
              f".param band=0 vc={VMID}", "Vvc vctrl 0 {vc}",
@@ -115,10 +149,7 @@ def circuit(corner, options, cells=True, nodesets=()):
     lines += [f"XQline col tail_line line_e 0 npn13G2 Nx=1 m={vcdl_units}",
               f"XRline line_e 0 0 rppd w=1u l=3.6u m={vcdl_units}"]
     if not cells:
-        lines += [f"XQaux col aux_line aux_e 0 npn13G2 Nx=1 m={AUX_UNITS}",
-                  f"XRaux aux_e 0 0 rppd w=1u l=3.6u m={AUX_UNITS}",
-                  "XQring col ring_line ring_e 0 npn13G2 Nx=1 m=4",
-                  "XRring ring_e 0 0 rppd w=1u l=3.6u m=4"]
+        lines += ring_units(4)
         return lines + list(nodesets) + [f".options method=trap {options}"]
     lines += [
         f"XMgates vcc load_v vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 m={LOAD_GATES}",
@@ -136,6 +167,9 @@ def circuit(corner, options, cells=True, nodesets=()):
         lines += [f"Xc{k} c{k - 1}_p c{k - 1}_n c{k}_p c{k}_n soff son tail_line load_v vcc 0 delay_cell",
                   f"Xtd{k} c{k}_p c{k}_n vcc 0 tap_dummy",
                   f"Cwc{k}p c{k}_p 0 5f", f"Cwc{k}n c{k}_n 0 5f"]
+    if not ring:
+        lines += ["* RING AND ITS LOADS AS TAIL UNITS"] + ring_units(3)
+        return lines + list(nodesets) + [f".options method=trap {options}"]
     lines += ["* RING",
               "Xring soff_r son_r n0_p n0_n n1_p n1_n n2_p n2_n ring_line load_r son_r soff_r vcc 0 ring",
               f".ic v(n0_p)={high} v(n0_n)={low}",
@@ -155,18 +189,18 @@ def start(band, vctrl, temp):
     return [f"alterparam band={band}", f"alterparam vc={vctrl:.6f}", "reset", f"option temp={temp}"]
 
 
-def attempt(corner, netlist, folder, title, jobs, script, collect, cells=True, nodesets=()):
+def attempt(corner, netlist, folder, title, jobs, script, collect, cells=True, start_point=None, ring=True,
+            settings=LADDER):
     """Run jobs in one deck, then rerun the ones without a result with the next setting of the ladder."""
     results, waiting = {}, list(jobs)
-    ladder = [(options, use) for options, use in LADDER if nodesets or not use]
-    nodesets = nodesets or []
+    ladder = [(options, use) for options, use in settings if start_point or not use]
     for step, (options, use) in enumerate(ladder):
         lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         for key in waiting:
             lines += script(key)
-        sets = nodeset_lines(nodesets, cells) if use else []
+        sets = nodeset_lines(start_point.pairs(), cells, ring) if use else []
         # the bench's own units too: with self-heating in them the operating point moved with the netlist order
-        body = without_self_heating("\n".join(circuit(corner, options, cells, sets) + lines + [".endc"]))
+        body = without_self_heating("\n".join(circuit(corner, options, cells, sets, ring) + lines + [".endc"]))
         place = Path(folder) / f"try{step}"
         # a failed run is only known by its missing result, which the next setting retries
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -214,12 +248,16 @@ def seed_collect(place, key):
     return pairs
 
 
-def nodeset_lines(pairs, cells=True):
-    # the DC deck has no chain, ring or reference
+def nodeset_lines(pairs, cells=True, ring=True):
+    # the DC deck has no chain, ring or reference, and a chain deck no ring
     if not cells:
         pairs = [(node, text) for node, text in pairs
                  if not re.match(r"^(c\d_|n\d_|src_|xc\d|xtd\d|xtr\d|xring|xrep|xbuf|xdiv|out_|dv_|load_|son|soff)",
                                  node)]
+    elif not ring:
+        # without the ring's steering bases soff_r touches only rppd terminals
+        pairs = [(node, text) for node, text in pairs
+                 if not re.match(r"^(n\d_|xtr\d|xring|xbuf|xdiv|out_|dv_|soff_r$)", node)]
     texts = [text for _, text in pairs]
     return [".nodeset " + " ".join(texts[k:k + 8]) for k in range(0, len(texts), 8)]
 
@@ -255,9 +293,9 @@ def tran_script(runs):
     def script(index):
         job = runs[index]
         return start(job.band, job.vctrl, job.temp) + [
-            "save " + " ".join(saved_vectors()),
+            "save " + " ".join(saved_vectors(job.ring)),
             f"tran 1p {job.stop:.4g} 0 {TMAX:.4g}",
-            f"wrdata run{index}.txt " + " ".join(saved_vectors()),
+            f"wrdata run{index}.txt " + " ".join(saved_vectors(job.ring)),
             "destroy all"]
     return script
 
@@ -309,6 +347,8 @@ def figures_of_run(table, vcc, job):
     # Every npn13G2 of the cell, ring cells after their start kick, chain cell 3 over the whole run.
     vce, vbc = [], []
     for name, (in_p, in_n, out_p, out_n, prefix, off, on, line) in RULE_CELLS.items():
+        if name.startswith("r") and not job.ring:
+            continue
         after = t > (MAP_RING_FROM if name.startswith("r") else 0.0)
         if not after.any():
             continue
@@ -408,18 +448,19 @@ def main():
     def show(name, value, form=".4g"):
         print(f"{name} = {value:{form}}", flush=True)
 
-    seed = (8, VMID, corner.temp)
-    nodesets = attempt(corner, netlist, work / "start", "Delay cell bench, start point", [seed], seed_script,
-                       seed_collect)[seed]
+    start_point = StartPoint(corner, netlist, work / "start")
 
     def transient(folder, title, runs):
+        ring = any(job.ring for job in runs)
+        if any(job.ring != ring for job in runs):
+            raise SimError(f"{folder}: chain runs and ring runs in one deck")
         found = attempt(corner, netlist, work / folder, title, list(range(len(runs))), tran_script(runs),
-                        tran_collect(runs, corner.vcc), nodesets=nodesets)
+                        tran_collect(runs, corner.vcc), start_point=start_point, ring=ring)
         return [found[index] for index in range(len(runs))]
 
     # LINE CURRENTS AT EVERY CODE
     dc = attempt(corner, netlist, work / "codes", "Delay cell bench, line currents", [(b, corner.temp) for b in BANDS],
-                 dc_script, dc_collect, cells=False, nodesets=nodesets)
+                 dc_script, dc_collect, cells=False, start_point=start_point, settings=DC_LADDER)
 
     # DELAY AND PERIOD AGAINST CURRENT
     codes = [(b, v) for b in BANDS for v in (VLOW, VMID, VHIGH)]

@@ -7,6 +7,8 @@ Charge pump net charge in lock, up/down matching over vctrl and preset to vmid
 .include blocks/loop_filter.sp
 
 .param period=2n cycles=13
+* the circuit that each analysis carries: 0 static sweep, 1 locked runs, 2 preset
+.param part=0
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -21,6 +23,7 @@ Xb out in_n vdd 0 sg13g2_inv_2
 
 * STATIC MATCHING
 * one pump held in up, one in down, both outputs forced to the same vctrl
+.if (part == 0)
 Vset vset 0 0.6
 Vsense_up vset vctrl_up 0
 Vsense_dn vset vctrl_dn 0
@@ -28,10 +31,12 @@ Iref_up vdd ibias_up 10u
 Iref_dn vdd ibias_dn 10u
 Xpump_up on 0 on vctrl_up vmid ibias_up vdd 0 charge_pump
 Xpump_dn 0 on on vctrl_dn vmid ibias_dn vdd 0 charge_pump
+.endif
 
 * LOCKED PULSES
 * One clock feeds ref and fb through equal drivers, so the PFD sees zero skew and gives up and dn pulses as wide as
 * its own reset overlap. en is high from the start, so the replica filter holds no release step.
+.if (part == 1)
 Vclock clock 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period} {cycles})
 Xref clock ref vdd driver
 Xfb clock fb vdd driver
@@ -41,15 +46,19 @@ Vsense lock_level vctrl_lock 0
 Iref_lock vdd ibias_lock 10u
 Xpump_lock up dn on vctrl_lock vmid ibias_lock vdd 0 charge_pump
 Bboth both 0 v=min(v(up),v(dn))
+.endif
 
 * PRESET
-* en low for 400 ns from vctrl 0.2 V, then released with the pump idle
-Ven_preset en_preset_ideal 0 pwl(0 0 400n 0 401n {vdd})
+* en low for 300 ns from vctrl 0.2 V, then released with the pump idle
+* vctrl has settled within 11 uV of its 400 ns value by 250 ns at slow.
+.if (part == 2)
+Ven_preset en_preset_ideal 0 pwl(0 0 300n 0 301n {vdd})
 Xen_preset en_preset_ideal en_preset vdd driver
 Iref_preset vdd ibias_preset 10u
 Xpump_preset 0 0 en_preset vctrl_preset vmid ibias_preset vdd 0 charge_pump
 Xfilter vctrl_preset 0 loop_filter
 .ic v(vctrl_preset)=0.2
+.endif
 
 .control
 set num_threads=1
@@ -92,6 +101,8 @@ echo "cp_mismatch_pct = $&worst"
 * at both ends and the middle of the vctrl range that the band search leaves for lock
 * The net charge is a small difference of large switching charges. A 50 ps step limit reads it up to 5 ps off, so
 * these runs hold the step to 5 ps.
+alterparam part=1
+reset
 let index = 0
 foreach tag 0p415 0p61 0p808
   let position = lock_index[index]
@@ -132,12 +143,13 @@ end
 echo "cp_offset_ps = $&worst_offset"
 
 * PRESET RUN
-alter vlevel dc=0.6
-tran 5p 600n 0 50p
+alterparam part=2
+reset
+tran 5p 500n 0 50p
 let preset_level = 1e30
-meas tran preset_level find v(vctrl_preset) at=400n
+meas tran preset_level find v(vctrl_preset) at=300n
 let held_level = 1e30
-meas tran held_level find v(vctrl_preset) at=600n
+meas tran held_level find v(vctrl_preset) at=500n
 if preset_level > 1e29 or held_level > 1e29
   echo "error: measure of the preset failed"
   quit 1

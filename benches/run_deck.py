@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Run one committed bench deck at a corner and print its figures."""
 import argparse
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from simrun.spice import Corner, SimError, figures, prepare_committed, run  # noqa: E402
+from simrun.spice import ROOT, Corner, SimError, figures, prepare_committed, run  # noqa: E402
 
 
 def main():
@@ -18,6 +19,8 @@ def main():
     corner = Corner.named(args.corner)
     folder = Path("build/benches") / Path(args.deck).stem / "_".join([corner.name] + args.param)
     deck = prepare_committed(folder, args.deck, corner, params=args.param)
+    # signoff puts the project's root in place of $ROOT, as for the CPU line at a deck's end
+    deck.write_text(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), deck.read_text()))
     found = figures(run(deck))
     if not found:
         raise SimError(f"{args.deck} printed no figure")

@@ -253,5 +253,8 @@ foreach t -40 27 125
   echo "icp_{$tag}_ua = $icp_t"
   echo "dll_bandwidth_{$tag}_est_mhz = $bandwidth_t"
 end
+
+* SIMULATOR CPU
+shell python3 $ROOT/simrun/ngspice_cpu.py
 .endc
 .end

@@ -240,5 +240,8 @@ echo "vctrl_step_ring_tau_ns = $worst_ring_tau"
 echo "vctrl_step_settled_ratio = $worst_ratio"
 echo "vctrl_step_delay_tau_ns = $worst_delay_tau"
 echo "vctrl_step_delay_overshoot_pct = $worst_delay_over"
+
+* SIMULATOR CPU
+shell python3 $ROOT/simrun/ngspice_cpu.py
 .endc
 .end

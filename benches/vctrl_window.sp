@@ -28,5 +28,8 @@ meas dc low_release_v find v(vctrl) when v(low)=0.6 fall=1
 dc vctrl 0.95 0.30 -0.0005
 meas dc low_trip_v find v(vctrl) when v(low)=0.6 rise=1
 meas dc high_release_v find v(vctrl) when v(high)=0.6 fall=1
+
+* SIMULATOR CPU
+shell python3 $ROOT/simrun/ngspice_cpu.py
 .endc
 .end

@@ -78,3 +78,55 @@ def test_heating_cells_keep_self_heating_in_the_named_cells_only():
     assert lines[4] == "XQ2 a b c 0 npn13G2 Nx=1 selft=0"
     assert lines[5] == "XM1 a b c 0 sg13_hv_nmos"
     assert "selft" not in cell.heating_cells(netlist, ("delay_cell", "tail_dac"))
+
+
+# CHAIN DECKS
+
+TT = cell.Corner("tt", "", 1.2, 2.5, 27)
+
+
+def test_chain_runs_leave_the_ring_out():
+    assert not cell.Run(8, 0.6, 27, cell.CHAIN_STOP).ring
+    assert cell.Run(8, 0.6, 27, cell.MAP_STOP).ring
+    chain = "\n".join(cell.circuit(TT, "klu", ring=False))
+    full = "\n".join(cell.circuit(TT, "klu"))
+    for name in ("Xring ", "Xbuf ", "Xdiv ", "Xtr2 ", ".ic v(n0_p)"):
+        assert name not in chain
+        assert name in full
+    # three ring cells as units, the replica itself stays
+    assert "XQring col ring_line ring_e 0 npn13G2 Nx=1 m=3" in chain
+    assert "Xrepr ring_line" in chain
+    assert "XQring" not in full
+
+
+def test_chain_runs_save_no_ring_node():
+    saved = cell.saved_vectors(ring=False)
+    assert "v(c2_p)" in saved and "v(xc3.emit)" in saved and "v(ring_line)" in saved
+    assert not [name for name in saved if name.startswith(("v(n", "v(xring"))]
+    assert "v(n0_p)" in cell.saved_vectors()
+
+
+def test_chain_node_sets_drop_the_ring_and_the_idle_divider_node():
+    pairs = [(node, f"v({node})=1") for node in
+             ("c2_p", "soff", "soff_r", "son_r", "n0_p", "xring.x0.emit", "xbuf.q", "dv_p", "xrepr.source")]
+    kept = " ".join(cell.nodeset_lines(pairs, ring=False))
+    for node in ("c2_p", "soff", "son_r", "xrepr.source"):
+        assert f"v({node})=1" in kept
+    for node in ("soff_r", "n0_p", "xring.x0.emit", "xbuf.q", "dv_p"):
+        assert f"v({node})=1" not in kept
+    assert "v(soff_r)=1" in " ".join(cell.nodeset_lines(pairs))
+
+
+def test_start_point_runs_only_when_asked(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_attempt(corner, netlist, folder, title, jobs, script, collect, **options):
+        calls.append(jobs)
+        return {jobs[0]: [("c2_p", "v(c2_p)=2.2")]}
+
+    monkeypatch.setattr(cell, "attempt", fake_attempt)
+    start = cell.StartPoint(TT, "", tmp_path)
+    assert calls == []
+    assert start.pairs() == [("c2_p", "v(c2_p)=2.2")]
+    start.pairs()
+    assert calls == [[(8, cell.VMID, 27)]]
