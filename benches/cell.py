@@ -24,13 +24,14 @@ LOCK_SPAN = 0.05             # vctrl either side of the lock estimate
 TMAX = 5e-12
 MAP_ERROR_LIMIT = 1.0        # %, map against a direct run at the corner's own temperature
 
-# Operating-point attempts in a fixed order, without and with node sets from a start point; each later one reruns
-# only what the earlier ones left out. The bias, DAC and cells together reach NaN from a cold start at some codes.
-# Transient decks try node sets second, because KLU slows every iteration with them (14 against 10 s an operating
-# point at typical). The DC deck of bias and DAC alone is faster with them (5.5 against 14 s for 16 bands). The
-# sparse solver reached the fast corner's lock run at 125 C, which KLU missed with every other setting.
-LADDER = [("gmin=1e-10 klu", False), ("gmin=1e-10 klu", True), ("gmin=1e-10", False), ("gmin=1e-9 klu", False),
-          ("gmin=1e-9 klu", True)]
+# Operating-point attempts in a fixed order, each rerunning only what the earlier ones left out. The bias, DAC and
+# cells together reach NaN from a cold start at some codes. Transient decks try node sets from a start point second,
+# because KLU slows every iteration with them (14 against 10 s an operating point at typical). Without node sets KLU
+# needs a 1e12 shunt on every node, which loads the 10 uA mirrors a thousandth as much as the 1e9 that moved the
+# swing reference by 1 mV; the sparse solver reached one fast-corner lock run that KLU missed. The DC deck of bias and
+# DAC alone is faster with node sets.
+LADDER = [("gmin=1e-10 klu rshunt=1e12", False), ("gmin=1e-10 klu", True), ("gmin=1e-10", False),
+          ("gmin=1e-9 klu", False), ("gmin=1e-9 klu", True)]
 DC_LADDER = [("gmin=1e-10 klu", True), ("gmin=1e-10 klu", False), ("gmin=1e-9 klu", True), ("gmin=1e-9 klu", False)]
 
 # CURRENT MAP

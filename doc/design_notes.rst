@@ -1423,6 +1423,13 @@ Bench
   typical). The bench took 334 s of simulator CPU at typical before these changes and 222, 254 and 252 s now
   (typical, slow, fast), so slow and fast stay a little over the four minutes budgeted. A direct run of the same
   bench at fast read 300 s.
+- The bench took 353 s of CPU at typical on aa7861c (``signoff sim signoff/abitone.toml ring --corner tt``, other
+  helpers' simulations on the machine), against four minutes budgeted. Each tuning run takes about 38 s, 12 s of it
+  the operating point and 25 s for 1,533 time points at T_out/200, and the injection run about 165 s for 10.7 ns.
+  Neither the fixed count of four tuning runs nor the step can change without moving the tuned ring (see below).
+  A development run of the injection deck at typical with the short chain replaced by its static line load
+  (``line_load``), which would save a sixth of the run, moved the pulse width by +1.75 ps, the pattern by +0.84 ps
+  and the spur by +3.5 dB, so the chain stays and the bench is unchanged.
 - A maximum step of T_out/50 made the simulated free-running ring 0.12 % slow, so the bench runs T_out/200.
 - The fast corner reaches no operating point without a shunt. The bench holds both PTAT cores and tries 1e12, then
   1e10, and keeps one setting for its tuning runs and its injection run. A 1e8 shunt loaded the bias mirrors and
@@ -1639,6 +1646,25 @@ at vdd 1.14 V is 0.250 %, 0.266 % and 0.306 %.
   0.17 % above the sinks at vctrl 0.415 V and vdd 1.26 V. Longer mirrors and mirrors of unit devices did not change
   it. The pump needs at least about 10 µA into ibias (3.9 ps at 7 µA, 0.35 ps at 13 µA, typical, 0.415 V).
 
+Deck parts and CPU
+~~~~~~~~~~~~~~~~~~
+
+``benches/charge_pump.sp`` holds three circuits under ``.if`` on a parameter ``part``, and its control section
+switches between them with ``alterparam`` and ``reset``. The static sweep carries the two held pumps, each locked run
+the clock drivers, the PFD and one pump, and the preset run one pump with the loop filter. Vectors that outlive an
+analysis stay in the const plot across ``reset``. Before this every analysis carried all five pumps and the PFD,
+and a run of the deck took 620 to 772 s of CPU in the clean-clone run of 64da1b1.
+
+- A locked run is 5,150 time points at the 5 ps step limit and takes about 55 s, of which 4 s is its operating
+  point. The three of them are most of the deck, so the 40 s a run that was aimed at is not reached.
+- The step limit stays. At the fast corner and vctrl 0.415 V, 10 ps read the net charge 40 % higher than 5 ps
+  (3.08e-16 against 2.20e-16 C a cycle), where the row has 0.003 ps of room (1.997 ps against 2 ps).
+- The window stays at 14.5 to 24.5 ns. The charge of single cycles still moves by 1 to 3 % a cycle after 6 ns at
+  fast and 0.808 V, and a window of cycles 3 to 7 read 0.03 to 0.06 ps apart from the present one.
+- The preset holds en low for 300 ns instead of 400 ns and reads the drift 200 ns after release, as before. vctrl
+  is within 3 µV (typical, 1.14 V) and 11 µV (slow) of its 400 ns value by 250 ns. A 200 ps step limit halved the
+  preset run again but moved the drift by 0.03 mV, so the run keeps 50 ps.
+
 Pump gain and the dummy amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1690,14 +1716,16 @@ deck puts 35 units there instead.
 
 The bench runs at a fixed count, in five decks:
 
-- one operating point at band 8 and vmid, whose node voltages seed node sets for every later deck;
+- one operating point at band 8 and vmid, whose node voltages seed node sets for the DC deck and for any transient
+  run that fails without them;
 - a DC sweep of vctrl at each of the 16 bands through the bias and DAC, which gives the VCDL line current (a probe
   unit with its collector at 0.8 V) and the ring line voltage at all 48 codes;
 - eight 5 ns transient runs at the codes whose line currents lie nearest to equal ratios over the corner's range,
   which map cell delay against line current and ring period against ring line voltage (quadratic in log-log
   through the three nearest points);
 - at the corner's own temperature the codes, and at −40, 27 and 125 °C two 1.2 ns chain runs each at the band that
-  holds 55.6 ps at 27 °C, which give the vctrl at lock for each temperature;
+  holds 55.6 ps at 27 °C, which give the vctrl at lock for each temperature (the chain runs end before the ring is
+  read, so their deck carries the ring cells and loads as tail units on the ring and aux lines, as the DC deck does);
 - three 8 ns runs at those codes and vctrl values, where the ring/VCDL ratio is the ring period over six cell delays
   measured in the same run, and the ring is read from 5 ns on.
 
@@ -1825,7 +1853,7 @@ Failures met while building the bench, kept for a later reader:
 2. An operating point started from the previous run's end state (``alter`` without ``reset``) ran to NaN. Each run
    starts with ``reset``.
 3. Cold operating points failed at some codes, and node sets from band 8 helped some and broke others. Only the
-   failed runs are rerun, through a fixed ladder: node sets with gmin 1e-10, none, then both at gmin 1e-9.
+   failed runs are rerun, through a fixed ladder (CPU of the bench, below).
 4. KLU refuses a node set on a node that only rppd terminals touch (vmid, vlo and vhi), and with node sets inside the
    output buffer and divider every transient stopped with "out of memory". Those nodes get none.
 5. The bench's own npn13G2 units first self-heated while the blocks did not, and the operating point then moved
@@ -1837,6 +1865,35 @@ Failures met while building the bench, kept for a later reader:
 9. With the 5 + band DAC the lowest code is 6.25 old units. At typical the ring at band 0 and 0.35 V made two edges
    after 1.2 ns of a 3.2 ns map run, and at slow the chain edge left cell 4 at 0.91 ns, after the 0.9 ns chain
    window. Map runs are now 5 ns and chain runs 1.2 ns, for about 60 s more CPU.
+
+CPU of the bench
+~~~~~~~~~~~~~~~~
+
+Every transient run pays a full operating point of about 1,800 iterations of gmin stepping, 6 to 10 s, so the bench's
+CPU goes with its 17 or 18 runs and their time points at the 5 ps step. Three changes took it from 480 to 268 s at
+typical (``signoff sim signoff/abitone.toml cell --corner tt`` on aa7861c and on branch h2-decks, with other helpers'
+simulations on the machine), with the same figures to within 0.0003 V of vctrl at lock, 0.00002 of ratio and
+0.0004 % of drift:
+
+- Transient decks try their operating point without node sets first. KLU slows each iteration about 2.5 times with
+  node sets (1,068 iterations in 14.0 s against 1,886 in 9.7 s, typical, band 8). The map's eight runs went from
+  220 to 140 s and the three lock runs from 124 to 71 s.
+- Without node sets KLU missed three operating points in development runs (fast at band 13 and −40 °C, the fast
+  lock run at 125 °C, a typical chain run at −40 °C). A 1e12 shunt on every node reached all three, so the first
+  setting of the ladder carries it. It loads the 10 µA mirrors a thousandth as much as the 1e9 that moved the swing
+  reference by 1 mV in the ring bench. The ladder then tries node sets with gmin 1e-10, the sparse solver (which
+  alone reached that fast lock run without the shunt), and gmin 1e-9 without and with node sets.
+- The 1.2 ns chain runs end before the ring is read, so their deck carries the ring's three cells as tail units on
+  the ring line and the buffer and divider as the aux line's 35 units, as the DC deck does. The chain's delay then
+  reads 0.01 ps (0.017 %) longer at −40, 27 and 125 °C, and a chain run costs about 7 s instead of 12 s. KLU takes
+  no node set on ``soff_r`` there, which only rppd terminals touch without the ring.
+- The start point now runs only when a deck asks for node sets. The DC deck asks first, since it takes 5.5 s with
+  them and 14 s without.
+
+The three minutes a corner are not reached. At typical the map takes 140 s, the six chain runs 46 s and the three
+lock runs 71 s, and about half of each is its operating point. Shorter map runs for the faster codes would save
+about 20 s and move the map's ring frequencies by up to 0.05 %, and fewer map or chain runs would move the delay
+map or the vctrl at lock, so neither is done.
 
 npn13G2 self-heating
 ~~~~~~~~~~~~~~~~~~~~
