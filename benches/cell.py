@@ -25,13 +25,15 @@ TMAX = 5e-12
 MAP_ERROR_LIMIT = 1.0        # %, map against a direct run at the corner's own temperature
 
 # Operating-point attempts in a fixed order, each rerunning only what the earlier ones left out. The bias, DAC and
-# cells together reach NaN from a cold start at some codes. Transient decks try node sets from a start point second,
-# because KLU slows every iteration with them (14 against 10 s an operating point at typical). Without node sets KLU
-# needs a 1e12 shunt on every node, which loads the 10 uA mirrors a thousandth as much as the 1e9 that moved the
-# swing reference by 1 mV; the sparse solver reached one fast-corner lock run that KLU missed. The DC deck of bias and
-# DAC alone is faster with node sets.
-LADDER = [("gmin=1e-10 klu rshunt=1e12", False), ("gmin=1e-10 klu", True), ("gmin=1e-10", False),
-          ("gmin=1e-9 klu", False), ("gmin=1e-9 klu", True)]
+# cells together reach NaN from a cold start at some codes. Node sets from a start point let Newton converge at once
+# at the fast corner (53 iterations) but not at typical or slow, where gmin stepping with them is slow because KLU
+# slows every iteration with node sets (14 against 10 s an operating point at typical). So the first attempt is
+# Newton alone from node sets, which fails within about 2 s, and the second gmin stepping without node sets but with
+# a 1e12 shunt on every node, without which KLU missed three operating points. The shunt loads the 10 uA mirrors a
+# thousandth as much as the 1e9 that moved the swing reference by 1 mV. The sparse solver reached one fast-corner
+# lock run that KLU missed.
+LADDER = [("gmin=1e-10 klu gminsteps=0 srcsteps=0", True), ("gmin=1e-10 klu rshunt=1e12", False),
+          ("gmin=1e-10 klu", True), ("gmin=1e-10", False), ("gmin=1e-9 klu", False), ("gmin=1e-9 klu", True)]
 DC_LADDER = [("gmin=1e-10 klu", True), ("gmin=1e-10 klu", False), ("gmin=1e-9 klu", True), ("gmin=1e-9 klu", False)]
 
 # CURRENT MAP
@@ -191,10 +193,14 @@ def start(band, vctrl, temp):
 
 
 def attempt(corner, netlist, folder, title, jobs, script, collect, cells=True, start_point=None, ring=True,
-            settings=LADDER):
-    """Run jobs in one deck, then rerun the ones without a result with the next setting of the ladder."""
+            settings=LADDER, dropped=None):
+    """Run jobs in one deck, then rerun the ones without a result with the next setting of the ladder.
+
+    A setting that gives no result for any of several jobs goes into dropped, which later decks leave out.
+    """
     results, waiting = {}, list(jobs)
-    ladder = [(options, use) for options, use in settings if start_point or not use]
+    dropped = set() if dropped is None else dropped
+    ladder = [(options, use) for options, use in settings if (start_point or not use) and (options, use) not in dropped]
     for step, (options, use) in enumerate(ladder):
         lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         for key in waiting:
@@ -216,6 +222,8 @@ def attempt(corner, netlist, folder, title, jobs, script, collect, cells=True, s
             found = collect(place, key)
             if found is not None:
                 results[key] = found
+        if len(waiting) > 1 and not any(key in results for key in waiting):
+            dropped.add((options, use))
         waiting = [key for key in waiting if key not in results]
         if not waiting:
             return results
@@ -450,13 +458,14 @@ def main():
         print(f"{name} = {value:{form}}", flush=True)
 
     start_point = StartPoint(corner, netlist, work / "start")
+    dropped = set()
 
     def transient(folder, title, runs):
         ring = any(job.ring for job in runs)
         if any(job.ring != ring for job in runs):
             raise SimError(f"{folder}: chain runs and ring runs in one deck")
         found = attempt(corner, netlist, work / folder, title, list(range(len(runs))), tran_script(runs),
-                        tran_collect(runs, corner.vcc), start_point=start_point, ring=ring)
+                        tran_collect(runs, corner.vcc), start_point=start_point, ring=ring, dropped=dropped)
         return [found[index] for index in range(len(runs))]
 
     # LINE CURRENTS AT EVERY CODE

@@ -1655,10 +1655,49 @@ the clock drivers, the PFD and one pump, and the preset run one pump with the lo
 analysis stay in the const plot across ``reset``. Before this every analysis carried all five pumps and the PFD,
 and a run of the deck took 620 to 772 s of CPU in the clean-clone run of 64da1b1.
 
+``signoff sim signoff/abitone.toml charge_pump --corner C -j 1`` on branch h2-decks against the committed deck of
+aa7861c (``benches/run_deck.py`` on a copy), schematic, with other helpers' simulations on the machine.
+``run_deck.py`` did not put the project's root in place of ``$ROOT`` as signoff does, so the committed deck's CPU
+line failed there at typical. It does now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical 1.14 V, aa7861c
+     - Typical 1.14 V
+     - Fast 1.26 V, aa7861c
+     - Fast 1.26 V
+   * - offset at 0.415, 0.61, 0.808 V (ps)
+     - 0.363, 0.094, 0.009
+     - 0.363, 0.066, 0.009
+     - 1.99699, 0.873, 0.665
+     - 1.99701, 0.862, 0.666
+   * - cp_mismatch_pct
+     - 0.035654
+     - 0.035654
+     - 0.033878
+     - 0.033877
+   * - preset_error_mv, release_drift_mv
+     - −8.20, −1.569
+     - −8.20, −1.535
+     - −2.21, −0.630
+     - −2.21, −0.630
+   * - cpu_s
+     - none printed, 11.3 min wall
+     - 176
+     - 594
+     - 177
+
+The other runs of the new deck took 164 s (typical, 1.2 V, cp_offset 0.948 ps), 198 s (fast, 1.14 V, 0.759 ps) and
+177 to 179 s (slow, 0.833 ps, cp_mismatch 0.112 %). The offset at 0.61 V moves by up to 0.03 ps with the parts that
+share the transient, as the step control then takes other time points.
+
 - A locked run is 5,150 time points at the 5 ps step limit and takes about 55 s, of which 4 s is its operating
   point. The three of them are most of the deck, so the 40 s a run that was aimed at is not reached.
-- The step limit stays. At the fast corner and vctrl 0.415 V, 10 ps read the net charge 40 % higher than 5 ps
-  (3.08e-16 against 2.20e-16 C a cycle), where the row has 0.003 ps of room (1.997 ps against 2 ps).
+- The step limit stays. At the fast corner and vctrl 0.415 V the offset reads 2.79 ps at 10 ps, 1.997 ps at 5 ps
+  and 1.980 ps at 2.5 ps (locked run alone, ``benches/run_deck.py`` on development copies of the deck), so 5 ps is
+  within about 0.02 ps of converged, while the row has 0.003 ps of room there.
 - The window stays at 14.5 to 24.5 ns. The charge of single cycles still moves by 1 to 3 % a cycle after 6 ns at
   fast and 0.808 V, and a window of cycles 3 to 7 read 0.03 to 0.06 ps apart from the present one.
 - The preset holds en low for 300 ns instead of 400 ns and reads the drift 200 ns after release, as before. vctrl
@@ -1869,31 +1908,52 @@ Failures met while building the bench, kept for a later reader:
 CPU of the bench
 ~~~~~~~~~~~~~~~~
 
-Every transient run pays a full operating point of about 1,800 iterations of gmin stepping, 6 to 10 s, so the bench's
-CPU goes with its 17 or 18 runs and their time points at the 5 ps step. Three changes took it from 480 to 268 s at
-typical (``signoff sim signoff/abitone.toml cell --corner tt`` on aa7861c and on branch h2-decks, with other helpers'
-simulations on the machine), with the same figures to within 0.0003 V of vctrl at lock, 0.00002 of ratio and
-0.0004 % of drift:
+Every transient run pays a full operating point, and the bench's CPU goes with its 17 or 18 runs and their time
+points at the 5 ps step. ``signoff sim signoff/abitone.toml cell --corner C`` on branch h2-decks, against the
+committed bench of aa7861c, with other helpers' simulations on the machine, gave:
 
-- Transient decks try their operating point without node sets first. KLU slows each iteration about 2.5 times with
-  node sets (1,068 iterations in 14.0 s against 1,886 in 9.7 s, typical, band 8). The map's eight runs went from
-  220 to 140 s and the three lock runs from 124 to 71 s.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU on aa7861c
+     - CPU now
+     - Map, chain runs, lock runs now
+   * - Typical
+     - 480 s
+     - 295 s
+     - 161, 47, 74 s
+   * - Slow
+     - 488 s (clean-clone CI run)
+     - 337 s
+     - 183, 41, 79 s
+   * - Fast
+     - 288 s
+     - 268 s
+     - 108, 58, 84 s
+
+The figures stay within 0.0003 V of vctrl at lock, 0.00004 of ring/VCDL ratio, 0.003 % of ratio drift and 0.02 %
+of the map's delays, and ``vbc_forward_max_v`` reads 0.4135, 0.4284 and 0.4331 V. The changes:
+
+- Node sets from the start point let Newton converge at once in most fast-corner runs at −40 °C (53 iterations),
+  but at typical and slow they only lead into gmin stepping, which KLU makes about 2.5 times slower an iteration
+  (1,068 iterations in 14.0 s against 1,886 in 9.7 s without them, typical, band 8). A transient deck therefore
+  first tries Newton alone from the node sets (``gminsteps=0 srcsteps=0``, about 2 s for a run that fails), then
+  gmin stepping without node sets, and a setting that fails every job of a deck is left out of the later decks.
 - Without node sets KLU missed three operating points in development runs (fast at band 13 and −40 °C, the fast
-  lock run at 125 °C, a typical chain run at −40 °C). A 1e12 shunt on every node reached all three, so the first
-  setting of the ladder carries it. It loads the 10 µA mirrors a thousandth as much as the 1e9 that moved the swing
-  reference by 1 mV in the ring bench. The ladder then tries node sets with gmin 1e-10, the sparse solver (which
-  alone reached that fast lock run without the shunt), and gmin 1e-9 without and with node sets.
+  lock run at 125 °C, a typical chain run at −40 °C), and a 1e12 shunt on every node reached all three. It loads
+  the 10 µA mirrors a thousandth as much as the 1e9 that moved the swing reference by 1 mV in the ring bench, and
+  moved the slow corner's map delays by 0.02 %. After it the ladder tries node sets with gmin stepping, the sparse
+  solver (which reached that fast lock run without the shunt), and gmin 1e-9 without and with node sets.
 - The 1.2 ns chain runs end before the ring is read, so their deck carries the ring's three cells as tail units on
   the ring line and the buffer and divider as the aux line's 35 units, as the DC deck does. The chain's delay then
-  reads 0.01 ps (0.017 %) longer at −40, 27 and 125 °C, and a chain run costs about 7 s instead of 12 s. KLU takes
-  no node set on ``soff_r`` there, which only rppd terminals touch without the ring.
-- The start point now runs only when a deck asks for node sets. The DC deck asks first, since it takes 5.5 s with
-  them and 14 s without.
+  reads 0.01 ps (0.017 %) longer at −40, 27 and 125 °C, which moves vctrl at lock by 0.0003 V. KLU takes no node set
+  on ``soff_r`` there, which only rppd terminals touch without the ring.
 
-The three minutes a corner are not reached. At typical the map takes 140 s, the six chain runs 46 s and the three
-lock runs 71 s, and about half of each is its operating point. Shorter map runs for the faster codes would save
-about 20 s and move the map's ring frequencies by up to 0.05 %, and fewer map or chain runs would move the delay
-map or the vctrl at lock, so neither is done.
+The three minutes a corner are not reached, and at slow the bench is over half its 10-minute time-out. About half of
+each run is its operating point (6 to 10 s of gmin stepping). Shorter map runs for the faster codes would save about
+25 s and move the map's ring frequencies by up to 0.05 %, and fewer map or chain runs would move the delay map or
+the vctrl at lock, so neither is done.
 
 npn13G2 self-heating
 ~~~~~~~~~~~~~~~~~~~~

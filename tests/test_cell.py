@@ -130,3 +130,28 @@ def test_start_point_runs_only_when_asked(monkeypatch, tmp_path):
     assert start.pairs() == [("c2_p", "v(c2_p)=2.2")]
     start.pairs()
     assert calls == [[(8, cell.VMID, 27)]]
+
+
+def test_a_setting_that_fails_every_job_is_left_out_of_later_decks(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(cell, "prepare", lambda place, title, corner, body, netlist, levels: (place, body))
+    monkeypatch.setattr(cell, "run", lambda deck: decks.append(deck))
+    settings = [("gmin=1e-10 first", False), ("gmin=1e-10 second", False)]
+
+    def collect(place, key):
+        return key if "second" in decks[-1][1] else None
+
+    dropped = set()
+    script = lambda key: [f"* job {key}"]
+    found = cell.attempt(TT, "", tmp_path / "a", "t", [1, 2], script, collect, settings=settings, dropped=dropped)
+    assert found == {1: 1, 2: 2} and len(decks) == 2
+    assert dropped == {settings[0]}
+    cell.attempt(TT, "", tmp_path / "b", "t", [3, 4], script, collect, settings=settings, dropped=dropped)
+    assert len(decks) == 3 and "second" in decks[-1][1]
+
+    # a lone job that fails a setting does not drop it
+    alone = set()
+    cell.attempt(TT, "", tmp_path / "c", "t", [5], script, collect, settings=settings, dropped=alone)
+    assert alone == set()
+    with pytest.raises(cell.SimError):
+        cell.attempt(TT, "", tmp_path / "d", "t", [6, 7], script, lambda place, key: None, settings=settings)
