@@ -7,7 +7,8 @@ Charge pump net charge in lock, up/down matching over vctrl and preset to vmid
 .include blocks/loop_filter.sp
 
 .param period=2n cycles=13
-* the circuit that each analysis carries: 0 static sweep, 1 locked runs, 2 preset
+* Each analysis carries only the part that it measures (0 static sweep, 1 locked runs, 2 preset), switched by
+* alterparam and reset, because every pump and the PFD in every run took 10 minutes a deck.
 .param part=0
 
 * SUPPLIES AND BIAS

@@ -1652,7 +1652,7 @@ Deck parts and CPU
 ``benches/charge_pump.sp`` holds three circuits under ``.if`` on a parameter ``part``, and its control section
 switches between them with ``alterparam`` and ``reset``. The static sweep carries the two held pumps, each locked run
 the clock drivers, the PFD and one pump, and the preset run one pump with the loop filter. Vectors that outlive an
-analysis stay in the const plot across ``reset``. Before this every analysis carried all five pumps and the PFD,
+analysis stay in the const plot across ``reset``. Before this every analysis carried all four pumps and the PFD,
 and a run of the deck took 620 to 772 s of CPU in the clean-clone run of 64da1b1.
 
 ``signoff sim signoff/abitone.toml charge_pump --corner C -j 1`` on branch h2-decks against the committed deck of
@@ -1929,8 +1929,8 @@ committed bench of aa7861c, with other helpers' simulations on the machine, gave
      - 183, 41, 79 s
    * - Fast
      - 288 s
-     - 268 s
-     - 108, 58, 84 s
+     - 250 s
+     - 109, 50, 72 s
 
 The figures stay within 0.0003 V of vctrl at lock, 0.00004 of ring/VCDL ratio, 0.003 % of ratio drift and 0.02 %
 of the map's delays, and ``vbc_forward_max_v`` reads 0.4135, 0.4284 and 0.4331 V. The changes:
