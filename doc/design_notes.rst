@@ -1423,9 +1423,9 @@ Bench
   typical). The bench took 334 s of simulator CPU at typical before these changes and 222, 254 and 252 s now
   (typical, slow, fast), so slow and fast stay a little over the four minutes budgeted. A direct run of the same
   bench at fast read 300 s.
-- The bench took 353, 306 and 298 s of CPU (typical, slow, fast) on aa7861c and on branch h2-decks, which leaves it
-  unchanged (``signoff sim signoff/abitone.toml ring --corner C``, other helpers' simulations on the machine),
-  against four minutes budgeted. Each tuning run takes about 38 s, 12 s of it
+- The bench took 353 s of CPU at typical on aa7861c, and 306 and 298 s at slow and fast on branch h2-decks, which
+  leaves it unchanged (``signoff sim signoff/abitone.toml ring --corner C``, other helpers' simulations on the
+  machine), against four minutes budgeted. Each tuning run takes about 38 s, 12 s of it
   the operating point and 25 s for 1,533 time points at T_out/200, and the injection run about 165 s for 10.7 ns.
   Neither the fixed count of four tuning runs nor the step can change without moving the tuned ring (see below).
   A development run of the injection deck at typical with the short chain replaced by its static line load
