@@ -1933,8 +1933,9 @@ committed bench of aa7861c, with other helpers' simulations on the machine, gave
      - 250 s
      - 109, 50, 72 s
 
-The figures stay within 0.0003 V of vctrl at lock, 0.00004 of ring/VCDL ratio, 0.003 % of ratio drift and 0.02 %
-of the map's delays, and ``vbc_forward_max_v`` reads 0.4135, 0.4284 and 0.4331 V. The changes:
+Against aa7861c at typical and fast the figures stay within 0.0003 V of vctrl at lock, 0.00004 of ring/VCDL ratio
+and 0.003 % of ratio drift, and the map's figures are equal but for one last digit. ``vbc_forward_max_v`` reads
+0.4135, 0.4284 and 0.4331 V. The committed bench was not run at slow. The changes:
 
 - Node sets from the start point let Newton converge at once in most fast-corner runs at −40 °C (53 iterations),
   but at typical and slow they only lead into gmin stepping, which KLU makes about 2.5 times slower an iteration
@@ -1944,7 +1945,7 @@ of the map's delays, and ``vbc_forward_max_v`` reads 0.4135, 0.4284 and 0.4331 V
 - Without node sets KLU missed three operating points in development runs (fast at band 13 and −40 °C, the fast
   lock run at 125 °C, a typical chain run at −40 °C), and a 1e12 shunt on every node reached all three. It loads
   the 10 µA mirrors a thousandth as much as the 1e9 that moved the swing reference by 1 mV in the ring bench, and
-  moved the slow corner's map delays by 0.02 %. After it the ladder tries node sets with gmin stepping, the sparse
+  moved the slow corner's map delays by up to 0.02 % against a run without it. After it the ladder tries node sets with gmin stepping, the sparse
   solver (which reached that fast lock run without the shunt), and gmin 1e-9 without and with node sets.
 - The 1.2 ns chain runs end before the ring is read, so their deck carries the ring's three cells as tail units on
   the ring line and the buffer and divider as the aux line's 35 units, as the DC deck does. The chain's delay then
@@ -1953,8 +1954,8 @@ of the map's delays, and ``vbc_forward_max_v`` reads 0.4135, 0.4284 and 0.4331 V
 
 The three minutes a corner are not reached, and at slow the bench is over half its 10-minute time-out. About half of
 each run is its operating point (6 to 10 s of gmin stepping). Shorter map runs for the faster codes would save about
-25 s and move the map's ring frequencies by up to 0.05 %, and fewer map or chain runs would move the delay map or
-the vctrl at lock, so neither is done.
+25 s, but they would move the map's ring frequencies by up to 0.05 % and shorten the window over which the device
+rules are read, and fewer map or chain runs would move the delay map or the vctrl at lock, so neither is done.
 
 npn13G2 self-heating
 ~~~~~~~~~~~~~~~~~~~~
