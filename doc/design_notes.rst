@@ -1480,6 +1480,14 @@ Bench
   typical). The bench took 334 s of simulator CPU at typical before these changes and 222, 254 and 252 s now
   (typical, slow, fast), so slow and fast stay a little over the four minutes budgeted. A direct run of the same
   bench at fast read 300 s.
+- The bench took 353 s of CPU at typical on aa7861c, and 306 and 298 s at slow and fast on branch h2-decks, which
+  leaves it unchanged (``signoff sim signoff/abitone.toml ring --corner C``, other helpers' simulations on the
+  machine), against four minutes budgeted. Each tuning run takes about 38 s, 12 s of it
+  the operating point and 25 s for 1,533 time points at T_out/200, and the injection run about 165 s for 10.7 ns.
+  Neither the fixed count of four tuning runs nor the step can change without moving the tuned ring (see below).
+  A development run of the injection deck at typical with the short chain replaced by its static line load
+  (``line_load``), which would save a sixth of the run, moved the pulse width by +1.75 ps, the pattern by +0.84 ps
+  and the spur by +3.5 dB, so the chain stays and the bench is unchanged.
 - A maximum step of T_out/50 made the simulated free-running ring 0.12 % slow, so the bench runs T_out/200.
 - The fast corner reaches no operating point without a shunt. The bench holds both PTAT cores and tries 1e12, then
   1e10, and keeps one setting for its tuning runs and its injection run. A 1e8 shunt loaded the bias mirrors and
@@ -1696,6 +1704,64 @@ at vdd 1.14 V is 0.250 %, 0.266 % and 0.306 %.
   0.17 % above the sinks at vctrl 0.415 V and vdd 1.26 V. Longer mirrors and mirrors of unit devices did not change
   it. The pump needs at least about 10 µA into ibias (3.9 ps at 7 µA, 0.35 ps at 13 µA, typical, 0.415 V).
 
+Deck parts and CPU
+~~~~~~~~~~~~~~~~~~
+
+``benches/charge_pump.sp`` holds three circuits under ``.if`` on a parameter ``part``, and its control section
+switches between them with ``alterparam`` and ``reset``. The static sweep carries the two held pumps, each locked run
+the clock drivers, the PFD and one pump, and the preset run one pump with the loop filter. Vectors that outlive an
+analysis stay in the const plot across ``reset``. Before this every analysis carried all four pumps and the PFD,
+and a run of the deck took 620 to 772 s of CPU in the clean-clone run of 64da1b1.
+
+``signoff sim signoff/abitone.toml charge_pump --corner C -j 1`` on branch h2-decks against the committed deck of
+aa7861c (``benches/run_deck.py`` on a copy), schematic, with other helpers' simulations on the machine.
+``run_deck.py`` did not put the project's root in place of ``$ROOT`` as signoff does, so the committed deck's CPU
+line failed there at typical. It does now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical 1.14 V, aa7861c
+     - Typical 1.14 V
+     - Fast 1.26 V, aa7861c
+     - Fast 1.26 V
+   * - offset at 0.415, 0.61, 0.808 V (ps)
+     - 0.363, 0.094, 0.009
+     - 0.363, 0.066, 0.009
+     - 1.99699, 0.873, 0.665
+     - 1.99701, 0.862, 0.666
+   * - cp_mismatch_pct
+     - 0.035654
+     - 0.035654
+     - 0.033878
+     - 0.033877
+   * - preset_error_mv, release_drift_mv
+     - −8.20, −1.569
+     - −8.20, −1.535
+     - −2.21, −0.630
+     - −2.21, −0.630
+   * - cpu_s
+     - none printed, 11.3 min wall
+     - 176
+     - 594
+     - 177
+
+The other runs of the new deck took 164 s (typical, 1.2 V, cp_offset 0.948 ps), 198 s (fast, 1.14 V, 0.759 ps) and
+177 to 179 s (slow, 0.833 ps, cp_mismatch 0.112 %). The offset at 0.61 V moves by up to 0.03 ps with the parts that
+share the transient, as the step control then takes other time points.
+
+- A locked run is 5,150 time points at the 5 ps step limit and takes about 55 s, of which 4 s is its operating
+  point. The three of them are most of the deck, so the 40 s a run that was aimed at is not reached.
+- The step limit stays. At the fast corner and vctrl 0.415 V the offset reads 2.79 ps at 10 ps, 1.997 ps at 5 ps
+  and 1.980 ps at 2.5 ps (locked run alone, ``benches/run_deck.py`` on development copies of the deck), so 5 ps is
+  within about 0.02 ps of converged, while the row has 0.003 ps of room there.
+- The window stays at 14.5 to 24.5 ns. The charge of single cycles still moves by 1 to 3 % a cycle after 6 ns at
+  fast and 0.808 V, and a window of cycles 3 to 7 read 0.03 to 0.06 ps apart from the present one.
+- The preset holds en low for 300 ns instead of 400 ns and reads the drift 200 ns after release, as before. vctrl
+  is within 3 µV (typical, 1.14 V) and 11 µV (slow) of its 400 ns value by 250 ns. A 200 ps step limit halved the
+  preset run again but moved the drift by 0.03 mV, so the run keeps 50 ps.
+
 Pump gain and the dummy amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1747,14 +1813,16 @@ deck puts 35 units there instead.
 
 The bench runs at a fixed count, in five decks:
 
-- one operating point at band 8 and vmid, whose node voltages seed node sets for every later deck;
+- one operating point at band 8 and vmid, whose node voltages seed node sets for the DC deck and for any transient
+  run that fails without them;
 - a DC sweep of vctrl at each of the 16 bands through the bias and DAC, which gives the VCDL line current (a probe
   unit with its collector at 0.8 V) and the ring line voltage at all 48 codes;
 - eight 5 ns transient runs at the codes whose line currents lie nearest to equal ratios over the corner's range,
   which map cell delay against line current and ring period against ring line voltage (quadratic in log-log
   through the three nearest points);
 - at the corner's own temperature the codes, and at −40, 27 and 125 °C two 1.2 ns chain runs each at the band that
-  holds 55.6 ps at 27 °C, which give the vctrl at lock for each temperature;
+  holds 55.6 ps at 27 °C, which give the vctrl at lock for each temperature (the chain runs end before the ring is
+  read, so their deck carries the ring cells and loads as tail units on the ring and aux lines, as the DC deck does);
 - three 8 ns runs at those codes and vctrl values, where the ring/VCDL ratio is the ring period over six cell delays
   measured in the same run, and the ring is read from 5 ns on.
 
@@ -1882,7 +1950,7 @@ Failures met while building the bench, kept for a later reader:
 2. An operating point started from the previous run's end state (``alter`` without ``reset``) ran to NaN. Each run
    starts with ``reset``.
 3. Cold operating points failed at some codes, and node sets from band 8 helped some and broke others. Only the
-   failed runs are rerun, through a fixed ladder: node sets with gmin 1e-10, none, then both at gmin 1e-9.
+   failed runs are rerun, through a fixed ladder (CPU of the bench, below).
 4. KLU refuses a node set on a node that only rppd terminals touch (vmid, vlo and vhi), and with node sets inside the
    output buffer and divider every transient stopped with "out of memory". Those nodes get none.
 5. The bench's own npn13G2 units first self-heated while the blocks did not, and the operating point then moved
@@ -1894,6 +1962,57 @@ Failures met while building the bench, kept for a later reader:
 9. With the 5 + band DAC the lowest code is 6.25 old units. At typical the ring at band 0 and 0.35 V made two edges
    after 1.2 ns of a 3.2 ns map run, and at slow the chain edge left cell 4 at 0.91 ns, after the 0.9 ns chain
    window. Map runs are now 5 ns and chain runs 1.2 ns, for about 60 s more CPU.
+
+CPU of the bench
+~~~~~~~~~~~~~~~~
+
+Every transient run pays a full operating point, and the bench's CPU goes with its 17 or 18 runs and their time
+points at the 5 ps step. ``signoff sim signoff/abitone.toml cell --corner C`` on branch h2-decks, against the
+committed bench of aa7861c, with other helpers' simulations on the machine, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU on aa7861c
+     - CPU now
+     - Map, chain runs, lock runs now
+   * - Typical
+     - 480 s
+     - 295 s
+     - 161, 47, 74 s
+   * - Slow
+     - 488 s (clean-clone CI run)
+     - 337 s
+     - 183, 41, 79 s
+   * - Fast
+     - 288 s
+     - 250 s
+     - 109, 50, 72 s
+
+Against aa7861c at typical and fast the figures stay within 0.0003 V of vctrl at lock, 0.00004 of ring/VCDL ratio
+and 0.003 % of ratio drift, and the map's figures are equal but for one last digit. ``vbc_forward_max_v`` reads
+0.4135, 0.4284 and 0.4331 V. The committed bench was not run at slow. The changes:
+
+- Node sets from the start point let Newton converge at once in most fast-corner runs at −40 °C (53 iterations),
+  but at typical and slow they only lead into gmin stepping, which KLU makes about 2.5 times slower an iteration
+  (1,068 iterations in 14.0 s against 1,886 in 9.7 s without them, typical, band 8). A transient deck therefore
+  first tries Newton alone from the node sets (``gminsteps=0 srcsteps=0``, about 2 s for a run that fails), then
+  gmin stepping without node sets, and a setting that fails every job of a deck is left out of the later decks.
+- Without node sets KLU missed three operating points in development runs (fast at band 13 and −40 °C, the fast
+  lock run at 125 °C, a typical chain run at −40 °C), and a 1e12 shunt on every node reached all three. It loads
+  the 10 µA mirrors a thousandth as much as the 1e9 that moved the swing reference by 1 mV in the ring bench, and
+  moved the slow corner's map delays by up to 0.02 % against a run without it. After it the ladder tries node sets with gmin stepping, the sparse
+  solver (which reached that fast lock run without the shunt), and gmin 1e-9 without and with node sets.
+- The 1.2 ns chain runs end before the ring is read, so their deck carries the ring's three cells as tail units on
+  the ring line and the buffer and divider as the aux line's 35 units, as the DC deck does. The chain's delay then
+  reads 0.01 ps (0.017 %) longer at −40, 27 and 125 °C, which moves vctrl at lock by 0.0003 V. KLU takes no node set
+  on ``soff_r`` there, which only rppd terminals touch without the ring.
+
+The three minutes a corner are not reached, and at slow the bench is over half its 10-minute time-out. About half of
+each run is its operating point (6 to 10 s of gmin stepping). Shorter map runs for the faster codes would save about
+25 s, but they would move the map's ring frequencies by up to 0.05 % and shorten the window over which the device
+rules are read, and fewer map or chain runs would move the delay map or the vctrl at lock, so neither is done.
 
 npn13G2 self-heating
 ~~~~~~~~~~~~~~~~~~~~
