@@ -14,7 +14,7 @@ XQr xr xr gnd gnd npn13G2 Nx=1 m=2
 XRv1 vr v0 gnd rppd w=1u l=288.4u
 XRv2 v0 v1 gnd rppd w=1u l=240.35u
 XRv3 v1 gnd gnd rppd w=1u l=240.35u
-XCv0 v0 gnd cap_cmim w=20u l=20u
+XCv0 v0 gnd cap_cmim w=60u l=60u                ; holds v0 against the kick of a vctrl step through XMb
 
 * ZERO-TC CURRENT
 * A copy of the vctrl pair with v0 and v1 on its gates gives Iz = 2 (v0 - v1)/(Rq + 2/gm) as the difference of its
@@ -120,9 +120,12 @@ XCf3 p3f vcc cap_cmim w=60u l=60u
 * the split and the ring path's own mirrors lie between the ring's replica and the VCDL's. Every copy is two separate
 * instances, because the kit draws dl, dw and the threshold once per instance. The drains sit one V_BE under vcc,
 * near p2 and p3, so the copies carry what Mto and the ring fingers carry.
-XMtf1 tail_feed tn stf1 gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
+* The VCDL copies' gates sit behind 1.1 kOhm, so the replica's current lags tn by about what the line's does through
+* p2 and xt. Fed straight from tn, the replica led the line by 3 ns at band 0 and the cell delay overshot by 103 %.
+XRtv tn tnv gnd rppd w=1u l=4u
+XMtf1 tail_feed tnv stf1 gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
 XStf1 stf1 vdd gnd gnd sg13_lv_nmos w={1u/(k_ring*trim_step)} l=0.13u ng={floor(1/(k_ring*trim_step)+0.5)}
-XMtf2 tail_feed tn stf2 gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
+XMtf2 tail_feed tnv stf2 gnd sg13_hv_nmos w={1u/(k_ring*trim_step)} l=1u ng={floor(1/(k_ring*trim_step)+0.5)}
 XStf2 stf2 vdd gnd gnd sg13_lv_nmos w={1u/(k_ring*trim_step)} l=0.13u ng={floor(1/(k_ring*trim_step)+0.5)}
 
 * The ring replica's copy is the ring path's fingers and trim on tn through the ring path's low-pass.
@@ -175,7 +178,7 @@ XRt et gnd gnd rppd w=1u l=3.6u
 XMct xt xt ct gnd sg13_hv_nmos w=200u l=0.5u
 XMft vcc xt tail_line gnd sg13_hv_nmos w=200u l=0.5u
 XMbt tail_line iin gnd gnd sg13_hv_nmos w=16u l=4u m=10
-XCt xt gnd cap_cmim w=14u l=14u                  ; dominant pole of the line loop
+XCt xt gnd cap_cmim w=10u l=10u                  ; dominant pole of the line loop
 
 XQg cg ring_line eg gnd npn13G2 Nx=1
 XRg eg gnd gnd rppd w=1u l=3.6u

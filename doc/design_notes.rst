@@ -20,9 +20,9 @@ unit. The aux line carries 35 units of 200 µA for the output buffer (23) and th
 
 The replicas take no tail unit from a line. ``tail_dac`` sinks twice the unit current from each replica's half cell
 through copies of its own path devices on tn, the gate of the tail path's NMOS diode (ports ``tail_feed`` and
-``ring_feed``). The VCDL replica's copy is two instances of ``Mto``. The ring replica's copy is two sets of the ring
-path's fingers with their own trim switches, on tn through the same 25 µm rppd and 60 µm cap_cmim low-pass as the
-ring path's output mirror. The split (``Mpt``, ``Mpr2``), the path diodes and every line reference unit therefore lie
+``ring_feed``). The VCDL replica's copy is two instances of ``Mto``, with their gates behind 1.1 kΩ (section vctrl
+to delay). The ring replica's copy is two sets of the ring path's fingers with their own trim switches, on tn
+through the same 25 µm rppd and 60 µm cap_cmim low-pass as the ring path's output mirror. The split (``Mpt``, ``Mpr2``), the path diodes and every line reference unit therefore lie
 outside the ratio of the two replica currents (section Ring/VCDL ratio under mismatch). The copies' drains sit at the
 emitter of the replica's signal device, one V_BE under vcc, near the drain of ``Mto`` at p2, because these weak
 inversion devices move by about 15 % of their current per volt of drain voltage. A DC run of the vctrl_step deck
@@ -1466,32 +1466,88 @@ vctrl to delay
 ~~~~~~~~~~~~~~
 
 The first DAC's tail line current took 60 ns (typical, band 0) to reach 63 % of a vctrl step, under the 4.8 MHz DLL
-bandwidth (``benches/vctrl_step.sp`` on the old blocks). Its mirrors were 4 µm long and carried 10 to 40 µA. With
-short channels and 40 to 300 µA it takes 5.3 to 7.5 ns over corners, with seven stages of at most 1.5 ns each, under
-2 % overshoot and settled to 0.7 % of the static slope.
+bandwidth. Its mirrors were 4 µm long and carried 10 to 40 µA, and short channels at 40 to 300 µA brought it to
+5.3 to 7.5 ns. The delay does not follow the line current alone. A VCDL run at typical with a 10 mV step (band 6)
+showed the swing first rising with the current and the replica then bringing it back, so the delay first moved the
+wrong way and then followed the replica's loop. ``benches/vctrl_step.sp`` therefore carries 45 static cells and both
+replicas, and takes a cell's swing over its tail current as the delay stand-in.
 
-A VCDL run at typical with a 10 mV step (band 6) showed that the delay does not follow the line current. The swing
-first rises with the current and the replica then brings it back, so the delay first moves the wrong way and then
-follows the replica's loop. The bench therefore carries 45 static cells and both replicas, and measures a cell's
-swing over its tail current. We gave the replica's output stage 16 units instead of 4 and doubled its first stage.
-The load gate then settles in 11.7 ns with 8 % overshoot instead of 17.6 ns and 23 % (typical, band 6), at the same
-level. The delay still takes 9 to 35 ns over corners and first moves 11 to 47 % of the step the wrong way, so the
-vctrl step rows stay open. An output stage of 32 units and a smaller compensation capacitor gave little more or rang.
-A faster and stable replica loop was built next (Replica loop).
+The line current and the replica's feed must move together. The cell's swing is the line current times a load
+resistance that the replica sets from its own current, and at band 0 the load runs near saturation, so a current
+error between cell and replica moves the swing about three times as much as at the top bands. Since the replicas
+take their current from tn (section Tail unit and lines), a feed straight from tn reached the replica 3 ns before the
+line current reached the cells, and the stand-in moved by 103 % (typical), 142 % (slow) and 60 % (fast) of its final
+step at band 0 before it settled. A 6.5 kΩ and 32 µm cap_cmim low-pass (about 10 ns) on the feed took that to 4.1 and
+8.1 % but stretched the stand-in's 63 % time to 68 and 78 ns.
+
+The VCDL feed copies' gates now sit on tnv, behind 1.1 kΩ of rppd (w = 1 µm, l = 4 µm) from tn, so the feed lags tn
+about as long as the line lags it through p2 and the line loop. The resistor carries no DC current, so every DC
+figure is unchanged, and the copies' own gates (about 0.9 pF each at band 12) make the capacitance. Moving them off tn also halves
+tn's load. A development transient at typical, band 0, gave these 63 % times after the step (a copy of the deck with
+probes, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed resistor
+     - Line current
+     - Feed current
+     - Delay stand-in
+   * - none (before)
+     - 9.37 ns
+     - about 3 ns ahead of the line
+     - 4.42 ns, 103 % overshoot
+   * - 1.1 kΩ
+     - 8.38 ns
+     - 8.52 ns
+     - 6.76 ns, 0.1 % overshoot
+   * - 1.66 kΩ
+     - 8.18 ns
+     - 9.80 ns
+     - 15.7 ns, 1.1 % the wrong way first
+   * - 2.76 kΩ
+     - 8.44 ns
+     - 12.84 ns
+     - 23.9 ns, 15 % the wrong way first
+
+The rows with 1.1 and 1.66 kΩ had the ring feed's low-pass at three times the resistance and a third of the
+capacitance, which is not kept (it shortened tn's slow tail but raises that resistor's noise at the ring replica).
+The committed DAC also has XCv0 at 60 µm, with which v0 moves by 0.13 % of the step through XMb's gate (its own
+effect was not measured), and the line loop's XCt at 10 µm instead of 14 µm (xt settled 0.4 ns sooner, no ringing at any corner).
+
+``signoff sim`` of the vctrl_step bench, branch h3-line, bands 0 and 12:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line current 63 %
+     - Delay stand-in 63 %
+     - Stand-in overshoot
+     - Stand-in first the wrong way
+   * - Typical
+     - 8.72, 5.46 ns
+     - 6.83, 9.72 ns
+     - 0.19, 0.04 %
+     - 0.05, 2.99 %
+   * - Slow
+     - 10.61, 6.61 ns
+     - 7.12, 11.42 ns
+     - 0.23, 0.08 %
+     - 0.05, 3.38 %
+   * - Fast
+     - 7.36, 4.69 ns
+     - 7.59, 8.70 ns
+     - 0.14, 0.02 %
+     - 0.04, 2.53 %
+
+The overshoot row is met. The resistor is set for band 0, where the line is slowest behind tn. At band 12 the line
+follows sooner, so the feed now lags it, and the stand-in's 63 % time there rose from 5.63 to 9.72 ns at typical.
+A resistor switched by the band code would recover it, but bands between 0 and 12 are not in the bench and were not
+checked. Both 63 % rows stay open (section Tail DAC step response).
 
 Replica loop
 ~~~~~~~~~~~~
-
-Since the replicas take their current from the tail path's diode (Ring/VCDL ratio under mismatch), a vctrl step
-reaches a replica at once while the line current reaches the cells in 8 to 11 ns at band 0 (5 to 7 ns at band 12).
-The load resistance then falls before the cells' current rises, and the delay stand-in of the vctrl_step bench
-moves by 103 % (typical), 142 % (slow) and 60 % (fast) of its final step before it settles at band 0, and by under
-1 % at band 12. Its 63 % time is 4.4 to 6.6 ns (``signoff sim`` of the vctrl_step bench on the merged blocks). A
-low-pass of 6.5 kΩ and a 32 µm square cap_cmim (about 10 ns) between the tail path's diode and the VCDL replica's
-feed brought the overshoot to 4.1 % (typical) and 8.1 % (slow), but the stand-in then took 68 and 78 ns to 63 %, and
-a 20 µm cap gave 2.0 % and 56 ns at typical (development runs of the same bench, band 0). Neither is adopted. The
-row ``vctrl_step_overshoot`` is pending again, and the cure is the line speed that ``vctrl_step_current`` needs, so
-that the cells' current and the replica's move together.
 
 The replica amplifier takes its current from one more tail unit on the line it serves. A PMOS mirror turns that
 unit's current into the bias of the input pair, of the output sink and, through the first stage's mirror, of the
@@ -1505,110 +1561,84 @@ bias, the DAC, both replicas, the ring's three cells and lumped VCDL loads (a de
 project, npn13G2 at selft=0). At bands 0 and 15, vctrl 0.35 and 0.85 V and the three corners every loop keeps at
 least 58.6° of phase margin and 7.8 dB of gain margin. The hard case is the ring's replica at band 0, vctrl 0.35 V
 and trim 0, which crosses at 126 to 133 MHz with 58.6° (slow) to 79.6° (fast). At the slow corner, band 15 and
-vctrl 0.85 V the load gate sits at ground and there is no loop. The old amplifier had −31.8° (typical) and −39.1°
-(slow) at the ring's extreme in the same deck, and 33.5° at VCDL band 0 and 0.6 V. In an earlier development run it
-had settled into a 166 mV oscillation at slow band 0, vctrl 0.35 V and trim 0.
+vctrl 0.85 V the load gate sits at ground and there is no loop. The VCDL loop crosses at 30 MHz at typical band 12
+and 14 MHz at slow band 12.
 
-``signoff sim`` of the vctrl_step bench on a copy of the blocks with the DAC before its ring path filter gives a
-delay stand-in 63 % time of 10.7, 19.0 and 9.3 ns (typical, slow, fast; 16.5, 35.0 and 13.1 ns before) and an
-overshoot of 2.5, 2.1 and 2.2 % (34, 42 and 24 % before). The line current alone takes 5.2 to 7.5 ns. The VCDL loop
-crosses at 30 MHz at typical band 12 and 14 MHz at slow band 12, so the replica still adds 2 to 12.7 ns. The cell
-bench's rows moved by at most 0.06 points and 0.8 mV at typical and fast, and the ringvcdl bench found the same codes
-at typical and fast and code 21 instead of 22 at slow (development runs with signoff's netlist).
-
-The replica half cell is now six load instances (two cells' worth) and a signal device of two emitters on twice the
-unit current, which ``tail_dac`` sinks at ``feed`` (section Tail unit and lines). It has no steering devices and no
-tail unit of its own. The level shift is eight separate followers a side on four times the earlier sink current,
-and the input pair is unchanged. We checked the loops with a 5 mV step of swref in the vctrl_step deck (both replicas,
-45 static cells and the ring's three) and read the load gates and replica nodes for 40 ns:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, band, vctrl, trim
-     - Replica loops after the step
-   * - slow, 0, 0.35 V, 0 (ring's hard case)
-     - settled within 15 ns, ring replica node 0.3 mV past its final value
-   * - fast, 0, 0.35 V, 0
-     - settled within 5 ns, no ringing
-   * - slow, 12, 0.85 V, 16
-     - VCDL gate settles over about 15 ns without overshoot, gate at 0.585 V
-
-A first version also split the input pair into four separate 40 µm instances a side and gave the signal device eight
-emitters. Its ring replica oscillated at the slow corner's hard case, with the replica node 0.1 V off after 40 ns.
-With 6 µm loads the same amplifier settled, and with the input pair as before and two emitters it settled too, so the
-wider loads, which lower the load's overdrive and raise its gain from gate to swing, leave no room for the larger
-input capacitance. A 36 µm Cc also settled it, with slower and longer ringing.
-
-With the feed copies the replica's current follows vctrl through tn alone, while the cells' current still goes
-through p2 and the line driver. ``signoff sim`` of the vctrl_step bench at typical (branch h1-mismatch) gave at
-band 0 a delay stand-in 63 % time of 4.31 ns (10.7 ns before) but an overshoot of 30.9 % (2.5 % before), and a line
-current 63 % time of 7.66 ns. The replica lowers the load resistance before the cells' current has risen, so the
-swing dips. At band 12 the stand-in takes 5.82 ns with 0.8 % of overshoot, so the worst 63 % time is 5.82 ns
-against 10.8 ns before. Slow and fast were not run.
+The replica half cell is six load instances (two cells' worth) and a signal device of two emitters on twice the
+unit current, which ``tail_dac`` sinks at ``feed``. The level shift is eight separate followers a side. A 5 mV step
+of swref in the vctrl_step deck settled both loops within 15 ns at the slow corner's hard case (ring replica node
+0.3 mV past its final value), within 5 ns without ringing at the fast corner, and the VCDL gate at slow band 12 and
+vctrl 0.85 V over about 15 ns without overshoot.
 
 We met these failures on the way:
 
-- The first rebuilt replica biased its amplifier from the line alone. At the first Newton iterate the line carries
-  no current, so the amplifier had no bias and the VCDL's load gate floated. KLU reported a singular matrix at the
-  internal source node of a VCDL load, every node went to NaN, and the transient operating point, ngspice's last
-  fallback, stopped with "trouble with xbias.xq1". That device only names where the fallback gave up. The same
-  probe deck converged once a copy of the local bias fed the amplifier's bias diode.
-- With that floor the next VCDL deck (typical, band 6, vctrl 0.606 V) still failed, because of the npn input pair.
-  Its collector sits one PMOS V_SG under vcc and its base one swing and one V_BE under vcc, and at the slow corner,
-  band 12, the output stage's V_SG reaches 1.17 V, so the collector sat at its base and the Newton iterates ran the
-  pair into saturation. The deck converged with an NMOS pair on the same bias, with a 0.2 V resistor level shift and
-  with mirror devices three times wider. The level shift then missed the fast corner's probe deck and the wide mirror
-  its ring deck at trim 0. The NMOS pair converged in all three.
-- The ring's replica has the largest gain from gate to swing (4.1 at typical and 5.6 at slow, against 0.29 on the
-  VCDL line at slow band 12), and its replica node's own pole lies near 700 MHz. With the npn pair and a 20 µm Cc it
-  crossed at 668 MHz with 26° of margin. A 4 µm Rz took it to −36°, a 0.5 pF capacitor on the load node to 17°, and
-  a 2/1 µm bias floor cost 20°.
-- A PMOS pair gated by the load node, adding bias as the gate falls, doubled the crossing at typical band 12 but took
-  the DC loop gain at slow band 12 to 2 dB and the ring's margin at slow to 15°.
-- Wider sinks (16 and 32 µm fingers) did not widen the replica's range. At the slow corner the load gate already
-  reaches ground (below 50 µV) at band 12 with vctrl 0.85 V and at bands 13 to 15, so the limit is the load PMOS at
-  V_SG = vcc. A wider load in the delay cell or a lower swing at 125 °C would lower the gate's need.
-- With the NMOS pair the DC loop gain at slow band 12 is 27.5 dB against 36.7 dB with the old amplifier, so near the
-  knee the swing rises sooner (0.4117 against 0.4050 V at vctrl 0.75 V). The cell bench's fine range at slow falls
-  from 10.74 to 10.33 %. An 80/1 µm pair with 0.8 µm mirrors gave 32.9 dB but left 13.5° at the ring's extreme.
-- The committed amplifier with Rz of 5 or 2 µm left 6.8° and −4.8° at the ring's extreme at typical.
+- A replica biased from the line alone had no bias at the first Newton iterate, where the line carries no current.
+  The VCDL's load gate floated, every node went to NaN, and the transient operating point stopped with "trouble with
+  xbias.xq1", which only names where the fallback gave up. A copy of the local bias feeding the amplifier's bias
+  diode fixed it.
+- An npn input pair left VCDL decks without an operating point: at the slow corner its collector sits at its base
+  and the Newton iterates ran it into saturation. The NMOS pair converged at every corner.
+- The ring's replica has the largest gain from gate to swing (4.1 at typical and 5.6 at slow) and a replica node
+  pole near 700 MHz. The old npn pair with a 20 µm Cc crossed at 668 MHz with 26°, and a longer Rz, a capacitor on
+  the load node or a 2/1 µm bias floor each took the margin lower. Rz of 5 or 2 µm on the committed amplifier left
+  6.8° and −4.8°.
+- Four separate 40 µm instances a side in the input pair, for less offset, made the ring replica oscillate at the
+  slow corner's hard case with the 9 µm loads, which raise the load's gain from gate to swing. A 36 µm Cc also settled
+  it, with slower and longer ringing.
+- A PMOS pair gated by the load node doubled the crossing at typical band 12 but left 2 dB of DC loop gain at slow
+  band 12 and 15° at the ring's extreme.
+- Wider sinks did not widen the replica's range. At the slow corner the load gate reaches ground at band 12 with
+  vctrl 0.85 V and at bands 13 to 15, so the limit is the load PMOS at V_SG = vcc.
 
 Tail DAC step response
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The line current still reaches 63 % of a 5 mV vctrl step in 6.2, 7.5 and 5.3 ns (typical, slow, fast), through
-nine nodes from vctrl to the line. Two rebuilds were tried on copies of the block, each run with ``signoff sim`` of
-the vctrl_step, dac and cell benches, and neither is adopted yet.
+The line current passes nine nodes from vctrl to the line. Their 63 % times after the step, from the development
+transient with 1.1 kΩ above (typical, band 0, schematic), show where the time goes:
 
-- Applying the fine slope at the output, with one npn pair per line on the gain cell's diodes whose tails carry the
-  band and trim currents, leaves four nodes in the path. With 0.5 µm pair loads and line mirrors, 8u/0.5u diodes and
-  an 8 µm line-loop capacitor the line current takes 1.97, 2.45 and 1.70 ns, with no overshoot, and every row of the
-  dac bench holds (fine range in current at least 15.4 %, trim step 0.363 to 0.365 %). The DAC then takes 6.31 mW at
-  typical. But the old chain's last NMOS mirror drained into a PMOS diode at 1.8 V and carried 22 % more than its
-  diode through DIBL, a gain that falls with temperature. Without it the line current is 5 to 6 % higher at the slow
-  corner (125 °C) and 5 to 8 % lower at the fast corner (−40 °C), the replica saturates earlier at slow, and the cell
-  bench's fine range at slow falls from 10.7 to 8.3 % and its forward V_BC rises from 0.509 to 0.547 V. Both rows
-  already miss there, so the change waits for the replica's range at the top bands.
-- Keeping the old chain to its last diodes and adding an NMOS copy into each pair tail holds the line current within
-  2 % of the old DAC at every corner and band and gives 1.97 and 2.48 ns at typical and slow. That version reached
-  no operating point in the vctrl step deck at the fast corner (trouble in the PTAT core), nor in the cell bench's
-  start run at typical with a 1 % smaller copy diode.
-- With one emitter in each output pair the fine range fell to 13.7 % at band 15, from the emitter and base
-  resistance at 250 µA. Eight emitters in the tail pair and five in the ring pair give 17.0 %.
+.. list-table::
+   :header-rows: 1
 
-- The four-node DAC with its band current scaled by 0.947, so that the slow corner's line current matches the old
-  DAC, still left the cell bench worse at slow (fine range 9.30 %, band overlap 67.2 %, forward V_BC 0.514 V),
-  because its fine slope at 125 °C is lower too (16.72 against 17.51 % in current).
-- Two attempts to rebuild the old chain's DIBL gain inside the four-node DAC (band units of 20/1 µm, or a 400/0.4 µm
-  PMOS split) moved the line current's temperature law by a third or less of the old chain's and took the DAC
-  bench's fine range at slow to 14.9 and 14.7 %.
-- The version that keeps the old chain reaches its operating point at the fast corner with selft=0 in 13 s, but not
-  in the vctrl step deck with self-heating, with either replica, with its tail or ring half alone, or with 1 µm
-  copies. Where its NaN starts is not found.
+   * - Node
+     - 63 % time
+     - What sets it
+   * - da (vctrl pair's diode)
+     - 0.5 ns
+     - about 20 µA into 16/1 µm diodes
+   * - po, nu, p1 (gain cell output, band DAC)
+     - 1.3, 1.7, 2.4 ns
+     - 10 to 60 µA into 1 µm and 0.5 µm mirrors
+   * - tn (tail path diode)
+     - 5.8 ns
+     - 455 µm of 1 µm gates in weak inversion at 53 µA, and the ring feed's low-pass hung on it
+   * - p2, xt, line
+     - 7.1, 8.1, 8.4 ns
+     - the p2 mirror (2 × 280 µm at 0.7 µm) and the line loop
 
-Note that with the old replica loop the faster line current made the delay stand-in move 51 to 65 % of the step the
-wrong way first, because the replica then answers a current that arrives three times sooner.
+An AC run of the same deck on the blocks before the feed resistor put tn's pole at 26 MHz at band 0 and 58 MHz at
+band 12. The ring feed's 43 ns low-pass draws its charge from tn, so tn settles with a slow tail (90 % at 19 ns with
+the 2.76 kΩ feed resistor). tn must stay wide, because the trim LSB is
+one 1 µm finger of it and the feed copies on it are the devices that the two replicas do not share. The rows need
+each stage three to four times faster at the slow corner's band 0, so no single node fixes them.
+
+Attempts, each on copies of the blocks:
+
+- A tn driven by an npn follower (100 µA, its base on the input node with 0.6 pF) on the committed DAC took tn's 63 %
+  time at typical band 0 to 3.4 ns and the line current's from 8.7 to 6.2 ns (development transient, against the
+  bench's figure). The diode's drain then
+  sits a V_BE higher, so its copies lose most of their DIBL gain and the line current fell by 13 %. Every DC row would
+  move with that gain's temperature law (below), the ring path would need the same follower so that ring and VCDL
+  stay alike, and 6.2 ns still misses, so it is not adopted.
+- Applying the fine slope at the output, with an npn pair on the gain cell's diodes for each line whose tail carries
+  the static band and trim current, leaves four nodes and gave 1.97, 2.45 and 1.70 ns before the replica feeds. It
+  dropped the old chain's last NMOS mirror, which drains into a PMOS diode at 1.8 V and carries 22 % more than its
+  diode through DIBL, a gain that falls with temperature. The line current was then 5 to 6 % higher at slow
+  (125 °C) and 5 to 8 % lower at fast (−40 °C), and the cell bench's slow fine range fell from 10.7 to 8.3 %
+  (before the 9 µm loads). Scaling the band current by 0.947, or rebuilding the DIBL gain with 20/1 µm band units or a
+  400/0.4 µm PMOS split, did not recover it. A version keeping the old chain and an NMOS copy in each pair tail
+  reached no operating point at the fast corner. With the replica feeds this route has a further cost. The replicas
+  would need a pair each, and a pair's offset is unshared between them (one npn13G2 instance draws about 2.5 mV of
+  V_BE, which moves a pair's output by about 5 %), so it was not rebuilt.
 
 Charge pump in lock
 -------------------
