@@ -1482,9 +1482,9 @@ step at band 0 before it settled. A 6.5 kΩ and 32 µm cap_cmim low-pass (about 
 
 The VCDL feed copies' gates now sit on tnv, behind 1.1 kΩ of rppd (w = 1 µm, l = 4 µm) from tn, so the feed lags tn
 about as long as the line lags it through p2 and the line loop. The resistor carries no DC current, so every DC
-figure is unchanged, and the copies' own gates (about 0.9 pF each at band 12) make the capacitance. Moving them off tn also halves
-tn's load. A development transient at typical, band 0, gave these 63 % times after the step (a copy of the deck with
-probes, schematic):
+figure is unchanged, and the copies' own gates (about 0.9 pF each at band 12) make the capacitance. Moving them off
+tn also halves tn's load. Development transients at typical, band 0, gave these 63 % times after the step (copies of
+the deck with probes, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -1493,7 +1493,7 @@ probes, schematic):
      - Line current
      - Feed current
      - Delay stand-in
-   * - none (before)
+   * - none (before, signoff sim and an AC run)
      - 9.37 ns
      - about 3 ns ahead of the line
      - 4.42 ns, 103 % overshoot
@@ -1510,10 +1510,11 @@ probes, schematic):
      - 12.84 ns
      - 23.9 ns, 15 % the wrong way first
 
-The rows with 1.1 and 1.66 kΩ had the ring feed's low-pass at three times the resistance and a third of the
-capacitance, which is not kept (it shortened tn's slow tail but raises that resistor's noise at the ring replica).
-The committed DAC also has XCv0 at 60 µm, with which v0 moves by 0.13 % of the step through XMb's gate (its own
-effect was not measured), and the line loop's XCt at 10 µm instead of 14 µm (xt settled 0.4 ns sooner, no ringing at any corner).
+The rows with 1.1 and 1.66 kΩ also had the line loop's XCt at 10 µm instead of 14 µm, which is kept (xt settled
+about 0.4 ns sooner after p2, and the line current shows no ringing at any corner), and the ring feed's low-pass at
+three times the resistance and a third of the capacitance, which is not kept (it shortened tn's slow tail, but it
+raises that resistor's noise at the ring replica). Every row after the first has XCv0 at 60 µm, with which v0 moves
+by 0.13 % of the step through XMb's gate. Its own effect was not measured.
 
 ``signoff sim`` of the vctrl_step bench, branch h3-line, bands 0 and 12:
 
@@ -1543,8 +1544,23 @@ effect was not measured), and the line loop's XCt at 10 µm instead of 14 µm (x
 
 The overshoot row is met. The resistor is set for band 0, where the line is slowest behind tn. At band 12 the line
 follows sooner, so the feed now lags it, and the stand-in's 63 % time there rose from 5.63 to 9.72 ns at typical.
-A resistor switched by the band code would recover it, but bands between 0 and 12 are not in the bench and were not
-checked. Both 63 % rows stay open (section Tail DAC step response).
+A resistor of which the band code's top bit bypasses two thirds would recover most of it. It was not run, and
+band 8, the typical lock band, would then need its own check, since the bench covers bands 0 and 12 only. Both 63 %
+rows stay open (section Tail DAC step response).
+
+The change moves no DC figure, and these benches were rerun on it (``signoff sim``, branch h3-line, schematic):
+
+- dac: fine range in current 16.53, 17.00 and 15.90 % (typical, slow, fast), cold 16.13, 16.26 and 15.90 %, hot
+  17.76, 17.00 and 18.05 %, trim step 0.362, 0.366 and 0.359 %.
+- cell: fine range 16.02, 16.44 and 16.37 %, band overlap 45.2, 47.6 and 44.0 %, reach_2g5 14.39, 14.52 and 14.80 %,
+  ratio drift 0.163, 0.256 and 0.304 %, forward V_BC 0.413, 0.428 and 0.433 V (still over 0.40 V, as before).
+- ringvcdl: code 15 at typical (0.051 % left) and 25 at slow (0.100 %).
+- loop at typical: locked at 29.2 ppm, spur −39.95 dBc, deterministic jitter 3.65 ps, 55.9 mW.
+- Three typical mismatch samples of the ringvcdl bench ended at codes 5, 28 and 31, with 0.073, 0.002 and 1.85 %
+  left (the run was stopped during sample 4). The new rppd takes three draws, so every instance after it in the
+  netlist gets other draws than on main, and these are not the clean-clone run's samples. With no DC current in
+  the resistor each sample's operating point is the same function of its draws, so the expected spread is
+  unchanged, but sample 3 misses like main's sample 7 (code 31, 0.857 %).
 
 Replica loop
 ~~~~~~~~~~~~
