@@ -1544,9 +1544,10 @@ by 0.13 % of the step through XMb's gate. Its own effect was not measured.
 
 The overshoot row is met. The resistor is set for band 0, where the line is slowest behind tn. At band 12 the line
 follows sooner, so the feed now lags it, and the stand-in's 63 % time there rose from 5.63 to 9.72 ns at typical.
-A resistor of which the band code's top bit bypasses two thirds would recover most of it. It was not run, and
-band 8, the typical lock band, would then need its own check, since the bench covers bands 0 and 12 only. Both 63 %
-rows stay open (section Tail DAC step response).
+A resistor split in two, with its larger part bypassed by a 10/0.13 µm lv NMOS on the band code's top bit, gave
+8.71 ns at band 12 and 7.36 ns at band 0 at typical, where the split's contacts add resistance (``signoff sim`` on a
+copy of the branch). One nanosecond did not justify a band-dependent feed, which would also need a check at band 8, the
+typical lock band, so it is not adopted. Both 63 % rows stay open (section Tail DAC step response).
 
 The change moves no DC figure, and these benches were rerun on it (``signoff sim``, branch h3-line, schematic):
 
