@@ -1555,7 +1555,7 @@ The change moves no DC figure, and these benches were rerun on it (``signoff sim
   17.76, 17.00 and 18.05 %, trim step 0.362, 0.366 and 0.359 %.
 - cell: fine range 16.02, 16.44 and 16.37 %, band overlap 45.2, 47.6 and 44.0 %, reach_2g5 14.39, 14.52 and 14.80 %,
   ratio drift 0.163, 0.256 and 0.304 %, forward V_BC 0.413, 0.428 and 0.433 V (still over 0.40 V, as before).
-- ringvcdl: code 15 at typical (0.051 % left) and 25 at slow (0.100 %).
+- ringvcdl: code 15, 25 and 6 with 0.051, 0.100 and 0.107 % left, trim span 4.17, 4.23 and 4.34 %.
 - loop at typical: locked at 29.2 ppm, spur −39.95 dBc, deterministic jitter 3.65 ps, 55.9 mW.
 - Three typical mismatch samples of the ringvcdl bench ended at codes 5, 28 and 31, with 0.073, 0.002 and 1.85 %
   left (the run was stopped during sample 4). The new rppd takes three draws, so every instance after it in the
