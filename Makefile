@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 1
 
-.PHONY: all deps test loop loop-split ring pulse-sweep mismatch-seeds ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test model noise-rj logic logic-reset rtl-check
+.PHONY: all deps test loop loop-settle vcdl-netlist ring pulse-sweep mismatch-seeds ringvcdl cell charge-pump pump-gain swaps signoff pending clean model-build model-test model noise-rj logic logic-reset rtl-check
 
 all: test
 
@@ -39,13 +39,17 @@ logic-reset:
 rtl-check:
 	scripts/check_rtl.sh
 
-# typical closed loop on transistors, figures printed
+# loop bench at one corner: block runs, settling run, trim search, transistor run and the model comparison
 loop: deps
 	signoff sim signoff/abitone.toml loop --corner $(CORNER)
 
-# development: the specification's split (settling run, trim search, transistor run), not yet passing
-loop-split: deps
-	$(PYTHON) benches/loop_split.py --corner $(CORNER)
+# development: the loop bench's block runs and settling run alone
+loop-settle: deps
+	$(PYTHON) benches/loop.py --corner $(CORNER) --stop-after settle
+
+# blocks/vcdl.sp from its generator
+vcdl-netlist:
+	$(PYTHON) -m simrun.vcdl
 
 # block benches at one corner
 ring: deps

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop_split as split  # noqa: E402
+from simrun import loop_decks as split  # noqa: E402
 import measure  # noqa: E402
 from measure import ratio  # noqa: E402
 from simrun.spice import Corner, SimError, leaf_netlist, prepare, without_self_heating  # noqa: E402

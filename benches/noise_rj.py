@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure as measurement  # noqa: E402
-from loop_split import Clock  # noqa: E402
+from simrun.loop_decks import Clock  # noqa: E402
 from simrun.spice import bits, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 F_REF = 500e6

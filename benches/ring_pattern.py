@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import loop_split as split  # noqa: E402
+from simrun import loop_decks as split  # noqa: E402
 import measure  # noqa: E402
 from simrun.spice import BAND_BASE, bits, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop_split as split  # noqa: E402
+from simrun import loop_decks as split  # noqa: E402
 import measure  # noqa: E402
 from simrun.spice import BAND_BASE, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 

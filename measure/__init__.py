@@ -1,7 +1,8 @@
 from .checks import MeasureError
+from .compare import settle_shares, share_error_pct
 from .power import power_mw, worst
 from .pulse import best_width, read_sweep
-from .settle import asymptote_at_ratio, settle_check, settle_fit
+from .settle import asymptote_at_ratio, settle_check, settle_fit, settled_at
 from .spectrum import spur_dbc
 from .step import cycle_phases, step_response_ps
 from .timing import crossings, delay_errors, dj_pp_ps, dll_error_ps, freq_error_ppm
@@ -24,6 +25,9 @@ __all__ = [
     "ring_frequency",
     "settle_check",
     "settle_fit",
+    "settle_shares",
+    "settled_at",
+    "share_error_pct",
     "spur_dbc",
     "step_response_ps",
     "trim_search",

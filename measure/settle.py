@@ -13,6 +13,16 @@ def _fit_at(values, n, r):
     return e_inf, amplitude, float(residual @ residual)
 
 
+def _grid_costs(values, n, grid):
+    """Sum of squared residuals of the least-squares e_inf and A at every ratio of grid."""
+    powers = grid[:, None] ** n[None, :]
+    x = powers - powers.mean(axis=1, keepdims=True)
+    y = values - values.mean()
+    sxx = np.einsum("ij,ij->i", x, x)
+    sxy = x @ y
+    return float(y @ y) - np.divide(sxy ** 2, sxx, out=np.zeros_like(sxy), where=sxx > 0)
+
+
 def settle_fit(errors):
     """Fit e_inf + A * r**n to per-cycle errors (n from 0) with 0 < r < 1; returns e_inf, A, r and the rms residual.
 
@@ -27,7 +37,7 @@ def settle_fit(errors):
     n = np.arange(values.size, dtype=float)
 
     grid = np.linspace(0.0, 1.0, RATIO_POINTS + 1)[1:-1]
-    costs = [_fit_at(values, n, r)[2] for r in grid]
+    costs = _grid_costs(values, n, grid)
     best = int(np.argmin(costs))
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
     golden = (np.sqrt(5) - 1) / 2
@@ -73,3 +83,24 @@ def asymptote_at_ratio(values, ratio):
     if values.size < 3 or ratio >= 1:
         raise MeasureError(f"need three values and a ratio under 1, got {values.size} and {ratio}")
     return float(_fit_at(values, np.arange(values.size, dtype=float), ratio)[0])
+
+
+def settled_at(errors, tolerance, drop=3, skip=0):
+    """The fewest cycles n after which settle_check of errors[skip:n] is settled, with that check.
+
+    Returns None for n, with the check of every cycle, when no count settles, and None for that check as well when
+    no fit can be made at all.
+    """
+    values = vector(errors, "errors")
+    skip = index(skip, "skip", 0)
+    drop = index(drop, "drop", 1)
+    last = None
+    for n in range(skip + drop + 5, values.size + 1):
+        try:
+            last = settle_check(values[skip:n], tolerance, drop)
+        except MeasureError:
+            last = None
+            continue
+        if last["settled"]:
+            return n, last
+    return None, last

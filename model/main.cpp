@@ -164,12 +164,30 @@ int run_step(const Parameters& parameters) {
     return 0;
 }
 
+
+int run_settle(const Parameters& parameters) {
+    Simulation simulation(parameters, seed);
+    const ColdStart result = cold_start(simulation, true, cold_start_cycles);
+    if (!result.locked) {
+        std::fprintf(stderr, "cold start did not lock, so there is no settled DLL to start from\n");
+        return 1;
+    }
+    simulation.run_cycles(settle_cycles);
+    constexpr double start_ps = 30;
+    constexpr std::size_t printed = 40;  // the loop bench's settling cap
+    const StepResponse response = dll_step(simulation.plant, start_ps, 400);
+    print("start_ps", start_ps);
+    for (std::size_t k = 0; k < printed && k < response.errors_ps.size(); ++k)
+        print(("settle_error_ps_" + std::to_string(k)).c_str(), response.errors_ps[k]);
+    print("settle_error_final_ps", response.errors_ps.back());
+    return 0;
+}
 }
 
 int main(int argc, char** argv) {
     if (argc == 4 && std::string(argv[1]) == "rj") return run_rj(argv[2], argv[3]);
     if (argc != 3) {
-        std::fprintf(stderr, "usage: %s cold_start|lock_2g5|bandwidth|ramp|step PARAMETER_FILE\n", argv[0]);
+        std::fprintf(stderr, "usage: %s cold_start|lock_2g5|bandwidth|ramp|step|settle PARAMETER_FILE\n", argv[0]);
         return 2;
     }
     const std::string command = argv[1];
@@ -186,6 +204,7 @@ int main(int argc, char** argv) {
     if (command == "bandwidth") return run_bandwidth(parameters);
     if (command == "ramp") return run_ramp(parameters);
     if (command == "step") return run_step(parameters);
+    if (command == "settle") return run_settle(parameters);
     std::fprintf(stderr, "unknown command %s\n", command.c_str());
     return 2;
 }

@@ -9,6 +9,9 @@ from measure import (
     ring_frequency,
     settle_check,
     settle_fit,
+    settle_shares,
+    settled_at,
+    share_error_pct,
     step_response_ps,
     trim_search,
 )
@@ -87,6 +90,64 @@ def test_settle_check_refuses_short_run_and_bad_tolerance():
         settle_check(30.0 * 0.9 ** np.arange(20), 0.0, drop=3)
     with pytest.raises(MeasureError):
         settle_check(30.0 * 0.9 ** np.arange(20), 0.2, drop=0)
+
+
+# SETTLED_AT
+
+def test_settled_at_finds_the_first_settled_count():
+    n = np.arange(40)
+    noise = 0.03 * np.sin(2.7 * n)
+    cycles, found = settled_at(0.8 + 30.0 * 0.93 ** n + noise, 0.2, drop=3, skip=2)
+    assert 10 <= cycles < 30
+    assert found["settled"] and found["asymptote"] == pytest.approx(0.8, abs=0.2)
+    # every shorter count is unsettled
+    shorter = [settle_check((0.8 + 30.0 * 0.93 ** n + noise)[2:k], 0.2, 3)["settled"] for k in range(10, cycles)]
+    assert not any(shorter)
+
+
+def test_settled_at_a_constant_fall_does_not_settle():
+    # the lagging DLL: about 1.1 ps a cycle whatever the error
+    n = np.arange(40)
+    cycles, found = settled_at(30.0 - 1.1 * n + 0.02 * n ** 2 / 40, 0.2, drop=3, skip=2)
+    assert cycles is None
+    assert found is None or not found["settled"]
+
+
+def test_settled_at_refuses_garbled_errors():
+    with pytest.raises(MeasureError):
+        settled_at([30, 20, float("nan"), 10, 8, 6, 5, 4, 3.5, 3.2, 3.1], 0.2)
+    with pytest.raises(MeasureError):
+        settled_at(30.0 * 0.9 ** np.arange(20), 0.2, skip=-1)
+
+
+# MODEL COMPARISON
+
+def test_settle_shares_known_answer():
+    shares = settle_shares([30.0, 15.5, 8.25, 1.0], 1.0)
+    assert shares == pytest.approx([1.0, 0.5, 0.25, 0.0])
+    # a start below the final value gives the same shares
+    assert settle_shares([-28.0, -13.5, -6.25, 1.0], 1.0) == pytest.approx([1.0, 0.5, 0.25, 0.0])
+
+
+def test_settle_shares_refuse_no_step():
+    with pytest.raises(MeasureError):
+        settle_shares([2.0, 1.0, 0.5], 2.0)
+    with pytest.raises(MeasureError):
+        settle_shares([30.0, float("nan")], 0.0)
+
+
+@pytest.mark.parametrize("measured, model", [([26.0, 32.0, 33.0], [20.0, 31.0, 33.5]),
+                                             ([20.0, 31.0, 33.5], [26.0, 32.0, 33.0])])
+def test_share_error_takes_the_worst_cycle_either_way(measured, model):
+    assert share_error_pct(measured, model, 33.0) == pytest.approx(6.0 / 33.0 * 100)
+    assert share_error_pct(measured, model, -33.0) == pytest.approx(6.0 / 33.0 * 100)
+
+
+@pytest.mark.parametrize("measured, model, step", [([1.0, 2.0], [1.0], 33.0), ([1.0, 2.0], [1.0, float("nan")], 33.0),
+                                                   ([1.0], [1.0], 0.0), ([], [], 33.0)])
+def test_share_error_refuses_missing_cycles(measured, model, step):
+    with pytest.raises(MeasureError):
+        share_error_pct(measured, model, step)
 
 
 # ASYMPTOTE_AT_RATIO

@@ -1,22 +1,12 @@
-#!/usr/bin/env python3
-"""Split loop bench, in development: block runs, the settling run of the DLL, the trim search, then the whole loop."""
-import argparse
-import os
 import re
 import resource
-import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
-
-import gen_vcdl  # noqa: E402
-import measure  # noqa: E402
-from simrun.spice import (BAND_BASE, bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare, run,  # noqa: E402
-                          without_self_heating)
+import measure
+from .spice import ROOT, SimError, bits, prepare, run
+from .vcdl import netlist as vcdl_netlist
 
 F_REF = 500e6
 T_REF = 1 / F_REF
@@ -36,24 +26,8 @@ DLL_RELEASE = 1e-12
 # A larger shunt would move the held state away from the deck that takes it, so none is tried.
 LADDER = ["gmin=1e-10 klu", "gmin=1e-10 klu rshunt=1e12", "gmin=1e-10", "gmin=1e-10 rshunt=1e12"]
 
-SETTLE_START = 30e-12        # VCDL error at the start of the settling run, VCDL slow
-SETTLE_CYCLES = 24
-SETTLE_STEP = COARSE_STEP   # the same as the block runs, whose delays the settled state is mapped through
-SETTLE_SKIP = 10             # cycles left out of the fit while the delay still lags vctrl
-SETTLE_TOLERANCE = 0.2       # ps
-SETTLE_DROP = 3
-
 MODEL_CELLS = tuple(range(2, 29)) + tuple(range(31, 35))   # the rest drive or feed a tap selector
-MODEL_CNODE = (30e-15, 36e-15)  # two trial node capacitances for the model cell fit
-
-TRIM_CODES = (8, 24)
 RING_TIME = 5e-9
-
-PULL_IN = 3                  # reference cycles before the window
-WINDOW_CYCLES = 10
-STEP_CYCLES = 8
-PHASE_STEP = 33e-12
-VCTRL_GUARD = 1e-3
 
 LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
 VCDL_LEVELS = ["vcdl", "pulse_generator"]
@@ -96,7 +70,7 @@ def bias_lines():
 
 def model_vcdl(cnode):
     """The VCDL with its inner cells as the fitted model cell, as subcircuit vcdl_model."""
-    return [gen_vcdl.netlist("vcdl_model", MODEL_CELLS, f"cnode={cnode:.5g}"),
+    return [vcdl_netlist("vcdl_model", MODEL_CELLS, f"cnode={cnode:.5g}"),
             (ROOT / "benches/behavioural/vcdl_model_cell.sp").read_text()]
 
 
@@ -330,12 +304,57 @@ def settle_pins(corner, netlist, folder, band, vctrl, bias, cnode):
             + pin_lines(digital, lambda node: node if PUMP.match(node) else None))
 
 
-def settle_run(corner, netlist, folder, band, vstart, cycles, bias, cnode=None):
-    """The DLL closed with the ring held still; per-cycle VCDL error and vctrl at each D0 edge."""
-    pins = settle_pins(corner, netlist, Path(folder), band, vstart, bias, cnode)
-    tstop = REF_DELAY + (cycles + 1.5) * T_REF
+def settle_errors(path, count=None):
+    """VCDL error and vctrl at each D0 edge of the settling run whose tap 36 edge the data hold."""
+    t, (d0, c36, vctrl) = columns(path, 3)
+    d0_rise = measure.crossings(t, d0, 0.0)
+    d0_rise = d0_rise[d0_rise > DLL_RELEASE]
+    complete = int(np.sum(d0_rise + T_REF * 1.25 < t[-1]))
+    if count is not None:
+        complete = min(complete, count)
+    if complete < 1:
+        raise SimError(f"{path}: no complete VCDL cycle")
+    errors = measure.delay_errors(d0_rise, measure.crossings(t, c36, 0.0), T_REF, 0, complete)
+    return errors, np.interp(d0_rise[:complete], t, vctrl)
+
+
+def checkpoint_time(cycles):
+    """A time by which the tap edge of cycle cycles - 1 is through."""
+    return REF_DELAY + (cycles + 0.5) * T_REF
+
+
+def gate_lines(gate, checkpoints):
+    """Control lines that stop the run at each checkpoint and resume it while the gate script says so.
+
+    The gate writes a one-point raw file whose vector going is 1 to go on and next the next stop time.
+    """
+    return [f"stop when time > {checkpoints[0]:.6g}",
+            "{analysis}",
+            "set going = 1",
+            "while $going > 0.5",
+            "wrdata settle.txt v(d0_p)-v(d0_n) v(c36_p)-v(c36_n) v(vctrl)",
+            f"shell {gate}",
+            "load gate.raw",
+            'set going = "$&going"',
+            'set next = "$&next"',
+            "destroy",
+            "setplot tran1",
+            "if $going > 0.5",
+            "delete all",
+            "stop when time > $next",
+            "resume",
+            "end",
+            "end"]
+
+
+def settle_run(corner, netlist, folder, band, vstart, cycles, bias, gate, first_check):
+    """The DLL closed with the ring held still, stopped by the gate script once it is settled; per-cycle VCDL error
+    and vctrl at each D0 edge."""
+    folder = Path(folder)
+    pins = settle_pins(corner, netlist, folder, band, vstart, bias, None)
+    tstop = checkpoint_time(cycles) + 0.1e-9
     body = (supply_lines(corner) + ["* REFERENCE"] + reference_lines(corner, cycles + 2)
-            + code_lines(corner, band, 16) + release_lines(corner) + bias_lines() + vcdl_lines(corner.vdd, cnode)
+            + code_lines(corner, band, 16) + release_lines(corner) + bias_lines() + vcdl_lines(corner.vdd)
             + ["* PFD, PUMP AND FILTER",
                "Xpfd refc fb dll_en up dn vdd 0 pfd",
                "Xcp up dn dll_en vctrl vmid icp vdd 0 charge_pump",
@@ -343,19 +362,16 @@ def settle_run(corner, netlist, folder, band, vstart, cycles, bias, cnode=None):
                "Xmon vctrl vhi vlo vctrl_high vctrl_low vdd 0 vctrl_monitor",
                "* PRESET", f".ic v(vctrl)={vstart}"] + pins)
     saves = ["v(d0_p)", "v(d0_n)", "v(c36_p)", "v(c36_n)", "v(vctrl)"]
-    body += control("{options}", saves, f"tran 1p {tstop} 0 {SETTLE_STEP}", "settle.txt",
-                    ["v(d0_p)-v(d0_n)", "v(c36_p)-v(c36_n)", "v(vctrl)"])
-    attempt(folder, lambda options: prepare(folder, "Abitone settling run", corner,
-                                            "\n".join(body).replace("{options}", options), netlist,
-                                            levels=VCDL_LEVELS, stdcells=True))
-    t, (d0, c36, vctrl) = columns(Path(folder) / "settle.txt", 3)
-    d0_rise = measure.crossings(t, d0, 0.0)
-    d0_rise = d0_rise[d0_rise > DLL_RELEASE]
-    count = int(np.sum(d0_rise + T_REF * 1.25 < t[-1]))
-    if count < cycles:
-        raise SimError(f"{folder}: {count} complete VCDL cycles, expected {cycles}")
-    errors = measure.delay_errors(d0_rise, measure.crossings(t, c36, 0.0), T_REF, 0, cycles)
-    return errors, np.interp(d0_rise[:cycles], t, vctrl)
+    body += [".options method=trap {options}", ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames", "save " + " ".join(saves)]
+    body += gate_lines(gate, [checkpoint_time(first_check)])
+    body += ["rusage time totiter traniter tranpoints trantime", ".endc"]
+    text = "\n".join(body).replace("{analysis}", f"tran 1p {tstop:.6g} 0 {COARSE_STEP}")
+    for name in ("settle.txt", "gate.raw"):
+        (folder / name).unlink(missing_ok=True)
+    attempt(folder, lambda options: prepare(folder, "Abitone settling run", corner, text.replace("{options}", options),
+                                            netlist, levels=VCDL_LEVELS, stdcells=True))
+    return settle_errors(folder / "settle.txt", cycles)
 
 
 # TRANSISTOR RUN
@@ -385,8 +401,8 @@ def loop_pins(corner, netlist, folder, band, trim, vctrl, bias):
             + pin_lines(digital, lambda node: inside(node) if inner.match(node) else None))
 
 
-def loop_body(corner, band, trim, vctrl0, pins, cycles, step_at, tstop, max_step, options, data):
-    lines = supply_lines(corner) + ["* REFERENCE"] + reference_lines(corner, cycles + 2, step_at, PHASE_STEP)
+def loop_body(corner, band, trim, vctrl0, pins, cycles, step_at, step, tstop, max_step, options, data):
+    lines = supply_lines(corner) + ["* REFERENCE"] + reference_lines(corner, cycles + 2, step_at, step)
     lines += code_lines(corner, band, trim) + release_lines(corner) + [f"Vinj inj_s 0 {corner.vdd}",
                                                                         "Rinj inj_s inj_en 1k"]
     lines += ["* DEVICE UNDER TEST",
@@ -404,37 +420,36 @@ def loop_body(corner, band, trim, vctrl0, pins, cycles, step_at, tstop, max_step
     return "\n".join(lines)
 
 
-def loop_figures(corner, path, first):
-    """Figures of the ten reference cycles from reference edge first, and the output after the step that follows."""
+def loop_figures(corner, path, first, window, after):
+    """Figures of the window reference cycles from reference edge first, and the output phase in the after cycles
+    that follow the reference step at the next edge but one."""
     t, (ref, out, d0, c36, vctrl, ivcc, ivdd) = columns(path, 7)
     ref_rise = measure.crossings(t, ref, 0.0)
     out_rise = measure.crossings(t, out, 0.0)
     d0_rise = measure.crossings(t, d0, 0.0)
-    if len(ref_rise) < first + WINDOW_CYCLES + 1:
-        raise SimError(f"{len(ref_rise)} reference edges, need {first + WINDOW_CYCLES + 1}")
-    start, stop = ref_rise[first], ref_rise[first + WINDOW_CYCLES]
+    if len(ref_rise) < first + window + 1:
+        raise SimError(f"{len(ref_rise)} reference edges, need {first + window + 1}")
+    start, stop = ref_rise[first], ref_rise[first + window]
     first_d0 = int(np.sum(d0_rise < start))
-    errors = measure.delay_errors(d0_rise, measure.crossings(t, c36, 0.0), T_REF, first_d0, WINDOW_CYCLES)
-    sampled = np.interp(d0_rise[first_d0:first_d0 + WINDOW_CYCLES + 1], t, vctrl)
+    errors = measure.delay_errors(d0_rise, measure.crossings(t, c36, 0.0), T_REF, first_d0, window)
+    sampled = np.interp(d0_rise[first_d0:first_d0 + window + 1], t, vctrl)
     found = {
         "freq_error_ppm": measure.freq_error_ppm(out_rise, ref_rise, M, T_REF, first),
         "output_edges": float(np.sum((out_rise >= start) & (out_rise < stop))),
         "spur_dbc": measure.spur_dbc(t, out, T_REF, M, start),
         "dj_pp_ps": measure.dj_pp_ps(out_rise, T_REF, M, start, stop),
         "power_mw": measure.power_mw(t, {"vcc": (corner.vcc, ivcc), "vdd": (corner.vdd, ivdd)}, start, stop),
-        "dll_error_ps": abs(float(np.mean(errors))) * 1e12,
+        "vcdl_error_mean_ps": float(np.mean(errors)) * 1e12,
         "vcdl_error_start_ps": float(errors[0]) * 1e12,
         "vcdl_error_end_ps": float(errors[-1]) * 1e12,
         "vctrl_window_start_v": float(sampled[0]),
         "vctrl_change_mv": float(sampled[-1] - sampled[0]) * 1e3,
     }
-    if STEP_CYCLES:
-        # cycles counted from half an output period before the first output edge of the window
-        anchor = out_rise[out_rise >= start][0] - T_OUT / 2
-        before = WINDOW_CYCLES + 1
-        response = measure.step_response_ps(out_rise, T_REF, M, anchor + before * T_REF, before, STEP_CYCLES)
-        found.update({f"step_phase_ps_{cycle + 1}": float(value) for cycle, value in enumerate(response)})
-    return found
+    # cycles counted from half an output period before the first output edge of the window
+    anchor = out_rise[out_rise >= start][0] - T_OUT / 2
+    before = window + 1
+    response = measure.step_response_ps(out_rise, T_REF, M, anchor + before * T_REF, before, after)
+    return found, response
 
 
 def max_step(steps):
@@ -458,162 +473,3 @@ class Clock:
         now = self.total()
         self.parts[name] = now - self.mark
         self.mark = now
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--transistors", help="development: comma list of leaves as transistors, others behavioural")
-    parser.add_argument("--corner", help="a corner of the limits file when signoff does not give one")
-    parser.add_argument("--work", help="development: run folder")
-    parser.add_argument("--stop-after", choices=["blocks", "settle", "trim"], help="development: end after a part")
-    parser.add_argument("--codes", help="development: band,trim,vctrl for the transistor run alone")
-    parser.add_argument("--settle-model", action="store_true",
-                        help="development: settling run with the inner VCDL cells as the fitted model cell")
-    parser.add_argument("--steps", type=int, default=LOOP_STEPS, help="development: steps an output period")
-    args = parser.parse_args()
-
-    corner = Corner.named(args.corner) if args.corner else Corner.from_signoff()
-    work = Path(args.work or os.environ.get("SIGNOFF_DIR") or f"build/loop/{corner.name}")
-    work.mkdir(parents=True, exist_ok=True)
-    netlist = mixed_netlist(args.transistors.split(",")) if args.transistors is not None else leaf_netlist()
-    netlist = without_self_heating(netlist)
-    clock = Clock()
-    failures = []
-
-    def log(text):
-        print(text, flush=True)
-
-    def show(found):
-        for name, value in found.items():
-            log(f"{name} = {value:.6g}")
-
-    bias = bias_pins(corner, netlist, work / "bias")
-    if args.codes:
-        band, trim, v_settled = (float(value) for value in args.codes.split(","))
-        band, trim = int(band), int(trim)
-    else:
-        # BLOCK RUNS
-        # The delay goes as 1/(BAND_BASE + band) at vmid, so one run at mid band predicts the band nearest to T_ref.
-        probe = vcdl_run(corner, netlist, work / "band8", 8, 0.6, bias)
-        band = min(max(int(round(probe * (BAND_BASE + 8) / T_REF - BAND_BASE)), 0), 15)
-        log(f"block run: VCDL {probe * 1e12:.1f} ps at band 8 and vmid, band {band}")
-        d_mid = probe if band == 8 else vcdl_run(corner, netlist, work / "vmid", band, 0.6, bias)
-        # second point from the tail law's 0.6 per volt, at least 20 mV away
-        v_near = 0.6 + (d_mid / T_REF - 1) / 0.6
-        v_near = 0.6 + np.copysign(max(abs(v_near - 0.6), 0.02), v_near - 0.6)
-        d_near = vcdl_run(corner, netlist, work / "vnear", band, v_near, bias)
-        gain = (d_mid - d_near) / (v_near - 0.6)
-        if gain <= 0:
-            raise SimError(f"the VCDL does not speed up with vctrl: {gain * 1e12:.0f} ps/V")
-        v_estimate = v_near + (d_near - T_REF) / gain
-        log(f"block run: VCDL {d_mid * 1e12:.1f} ps at 0.6 V and {d_near * 1e12:.1f} ps at {v_near:.4f} V, "
-            f"gain {gain * 1e12:.0f} ps/V, lock estimate {v_estimate:.4f} V")
-
-        # MODEL CELL FIT
-        cnode, model_gain = None, gain
-        if args.settle_model:
-            # The node capacitance of the model cell is set so that the VCDL with model inner cells gives T_ref at the
-            # lock estimate, as the transistor VCDL does there.
-            trials = [vcdl_run(corner, netlist, work / f"model{index}", band, v_estimate, bias, cnode)
-                      for index, cnode in enumerate(MODEL_CNODE)]
-            slope = (trials[1] - trials[0]) / (MODEL_CNODE[1] - MODEL_CNODE[0])
-            if slope <= 0:
-                raise SimError("the model cell's delay does not grow with its node capacitance")
-            cnode = MODEL_CNODE[0] + (T_REF - trials[0]) / slope
-            model_near = vcdl_run(corner, netlist, work / "model_near", band, v_near, bias, cnode)
-            model_gain = (T_REF - model_near) / (v_near - v_estimate)
-            log(f"model cell: node {cnode * 1e15:.2f} fF, VCDL {model_near * 1e12:.1f} ps at {v_near:.4f} V against "
-                f"{d_near * 1e12:.1f} ps on transistors, gain {model_gain * 1e12:.0f} ps/V against "
-                f"{gain * 1e12:.0f} ps/V")
-        clock.lap("block")
-        show({"band": band, "vcdl_gain_ps_per_v": gain * 1e12, "vctrl_estimate_v": v_estimate})
-        if cnode is not None:
-            show({"model_cnode_ff": cnode * 1e15, "model_gain_ps_per_v": model_gain * 1e12})
-        if args.stop_after == "blocks":
-            return
-
-        # SETTLING RUN
-        # Started with the VCDL 30 ps slow, vctrl below lock, so the pump must raise vctrl.
-        vstart = v_estimate - SETTLE_START / model_gain
-        if cnode is None:
-            log(f"settling run: every VCDL cell on transistors, {SETTLE_CYCLES} cycles from {vstart:.4f} V (about "
-                f"9 s of CPU a nanosecond at typical; the model cell deck stopped on its time step at the fast corner)")
-        else:
-            log(f"settling run: {len(MODEL_CELLS)} inner VCDL cells as the model cell fitted above, because with "
-                f"every cell on transistors the run takes about 9 s of CPU a nanosecond; {SETTLE_CYCLES} cycles from "
-                f"{vstart:.4f} V")
-        errors, vctrl = settle_run(corner, netlist, work / "settle", band, vstart, SETTLE_CYCLES, bias, cnode)
-        errors_ps = errors * 1e12
-        log("settling run: VCDL error per cycle (ps) " + " ".join(f"{e:.2f}" for e in errors_ps))
-        log("settling run: vctrl per cycle (V) " + " ".join(f"{v:.5f}" for v in vctrl))
-        try:
-            fit = measure.settle_check(errors_ps[SETTLE_SKIP:], SETTLE_TOLERANCE, SETTLE_DROP)
-        except measure.MeasureError as error:
-            failures.append(f"no settling fit: {error}")
-            fit = {"asymptote": float("nan"), "ratio": float("nan"), "spread": float("nan"), "rms": float("nan"),
-                   "remaining": float("nan"), "settled": False}
-        # An unsettled fit extrapolates badly, so the later runs then start from the last cycle instead, and the
-        # bench fails at its end with every figure printed.
-        settled_error = fit["asymptote"] if fit["settled"] else errors_ps[-1]
-        if cnode is None:
-            v_settled = (measure.asymptote_at_ratio(vctrl[SETTLE_SKIP:], fit["ratio"]) if fit["settled"]
-                         else vctrl[-1])
-        else:
-            # the model's delay matches only at the lock estimate, so the transistor VCDL's gain maps the delay
-            v_settled = v_estimate - settled_error * 1e-12 / gain
-        clock.lap("settle")
-        log(f"settling criterion: the asymptotes of the fits with the last 0 to {SETTLE_DROP} cycles left off lie "
-            f"within {SETTLE_TOLERANCE} ps, and the fit's rms residual is under {SETTLE_TOLERANCE} ps")
-        show({"settle_error_start_ps": errors_ps[0], "settle_asymptote_ps": fit["asymptote"],
-              "settle_ratio": fit["ratio"], "settle_cycles": SETTLE_CYCLES, "settle_spread_ps": fit["spread"],
-              "settle_rms_ps": fit["rms"], "settle_remaining_ps": fit["remaining"],
-              "settle_error_end_ps": errors_ps[-1], "vctrl_last_v": vctrl[-1], "vctrl_settled_v": v_settled})
-        if not fit["settled"]:
-            failures.append(f"the settling run did not settle in {SETTLE_CYCLES} cycles (asymptote spread "
-                            f"{fit['spread']:.2f} ps, rms {fit['rms']:.2f} ps)")
-        if args.stop_after == "settle":
-            return
-
-        # TRIM SEARCH
-        freqs = [ring_run(corner, netlist, work / f"ring{code}", band, code, v_settled, bias) for code in TRIM_CODES]
-        trim, windows = measure.trim_search(TRIM_CODES, freqs, F_REF, M)
-        step = (freqs[1] / freqs[0]) ** (1 / (TRIM_CODES[1] - TRIM_CODES[0])) - 1
-        clock.lap("trim")
-        log("trim search: " + ", ".join(f"code {code} count {count}/{target:g}" for code, count, target in windows))
-        show({f"ring_ghz_trim{code}": freq / 1e9 for code, freq in zip(TRIM_CODES, freqs)})
-        show({"trim_step_pct": step * 100, "trim": trim})
-        if args.stop_after == "trim":
-            return
-
-
-    # TRANSISTOR RUN
-
-    # the reference steps at the edge after the window's last
-    step_edge = PULL_IN + WINDOW_CYCLES + 1
-    cycles = step_edge + STEP_CYCLES
-    tstop = REF_DELAY + (cycles + 0.75) * T_REF
-    pins = loop_pins(corner, netlist, work / "loop", band, trim, v_settled, bias)
-    folder = work / "loop"
-    attempt(folder, lambda options: prepare(
-        folder, "Abitone closed loop", corner,
-        loop_body(corner, band, trim, v_settled, pins, cycles, step_edge, tstop, max_step(args.steps), options,
-                  "loop.txt"),
-        netlist, levels=LEVELS, stdcells=True))
-    found = loop_figures(corner, folder / "loop.txt", PULL_IN)
-    clock.lap("transistor")
-    show(found)
-    show({f"cpu_{name}_s": value for name, value in clock.parts.items()})
-    show({"cpu_s": sum(clock.parts.values())})
-    if abs(found["vctrl_change_mv"]) > VCTRL_GUARD * 1e3:
-        failures.append(f"vctrl moved by {found['vctrl_change_mv']:+.2f} mV over the window, more than "
-                        f"{VCTRL_GUARD * 1e3:g} mV, so the transistor run did not start from the settled state")
-    if failures:
-        raise SimError("; ".join(failures))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimError, measure.MeasureError, OSError, KeyError, ValueError) as error:
-        print(f"loop bench failed after {Clock.total():.0f} s of simulator CPU: {error}", file=sys.stderr)
-        sys.exit(1)
