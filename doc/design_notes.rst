@@ -478,12 +478,11 @@ the clean-clone run and read 0.32 ppm with the same spur, jitter and power.
 Loop bench
 ----------
 
-``benches/loop.py`` measures, at its corner, the VCDL delay at band 8 and vmid, and picks the band that the
-1/(10 + band) law puts nearest to T_ref. At that band it measures the delay at vctrl 0.6 and 0.7 V for the VCDL gain
-and the vctrl at lock, then the free-running ring at trim 16 and 24 at that vctrl, and picks the trim. Each of these
-runs has injection off and vctrl from the bench. It then starts the whole loop at those codes and that vctrl with
-injection on, releases dll_en at 0.3 ns, runs six reference cycles for the injection to pull the ring in, and
-measures the next ten.
+The first loop bench measured, at its corner, the VCDL delay at band 8 and vmid, and picked the band that the
+1/(10 + band) law put nearest to T_ref. At that band it measured the delay at vctrl 0.6 and 0.7 V for the VCDL gain
+and the vctrl at lock, then the free-running ring at trim 16 and 24 at that vctrl, and picked the trim. It then
+started the whole loop at those codes and that vctrl with injection on and measured ten reference cycles. The bench
+is now the split (Split loop bench).
 
 - The first tuning run at typical put the ring at 2.86 GHz at trim 16 with ``k_ring = 0.6`` (band 5, vctrl
   0.637 V), 4.7 % slow, because the ring's real loads (output buffer, divider, tap dummy) are heavier than the cell
@@ -1877,67 +1876,43 @@ chain.
 Split loop bench
 ----------------
 
-``benches/loop_split.py`` (``make loop-split``) builds the specification's split at its corner in four parts, every
-deck with npn13G2 at ``selft=0`` and a maximum step of 6.5 ps (51 steps an output period). It does not pass yet, so
-the signoff bench ``loop`` is still the transistor run started in lock (below).
+The signoff bench ``loop`` (``benches/loop.py``, ``make loop``) is the specification's split at its corner. Its deck
+pieces are in ``simrun/loop_decks.py``, which the ring, ringvcdl and model benches also use, and the VCDL's
+generator is ``simrun/vcdl.py`` (``make vcdl-netlist``). Every deck runs npn13G2 at ``selft=0`` with a maximum step
+of 6.5 ps (51 steps an output period), and holds the PTAT core at the operating point of the vdd-domain deck.
 
 1. Block runs. The VCDL deck holds the bias, the tail DAC, both replicas, the VCDL with its selectors and
    converters, receiver 2 and the pulse generator with injection enabled, and the ring, buffer and divider held
-   still. A run at band 8 and 0.6 V picks the band by the 1/(10 + band) law, and a run at that band and 0.6 V and
-   one at least 20 mV away give the gain and, by the secant, the lock estimate.
+   still. A run at band 8 and 0.6 V picks the band by the 1/(5 + band) law, and a run at that band and 0.6 V and one
+   at least 20 mV away give the gain and, by the secant, the lock estimate.
 2. Settling run. The same deck with the PFD, pump, filter and vctrl monitor closes the DLL. The ring's own cells
    with the feedback uncrossed form a latch, so the ring line, stage 0's steering pair and the aux line carry their
-   real loads and the deck has no 3 GHz node. The run starts 30 ps slow, releases the PFD at 0.3 ns and runs 24
-   cycles. A fit of e_inf + A·r^n to cycles 10 to 23 is settled when the asymptotes of the fits with the last 0 to 3
-   cycles left off lie within 0.2 ps and its rms residual is under 0.2 ps. Otherwise the later runs start from the
-   last cycle and the bench fails at its end with every figure printed.
+   real loads and the deck has no 3 GHz node. The run starts 30 ps slow by the block runs' gain and lasts at most
+   40 cycles. From cycle 18 on, every two cycles, the deck stops, writes its data and runs
+   ``simrun/settle_gate.py`` through ngspice's ``shell``. The gate writes a one-point raw file, which the deck loads
+   to decide whether it resumes. The fit of e_inf + A·r^n starts at cycle 10 and is settled when the asymptotes of
+   the fits with the last 0 to 3 cycles left off lie within 0.2 ps and the rms residual is under 0.2 ps
+   (``measure.settled_at``). The settled vctrl is the asymptote of vctrl at the fitted ratio.
 3. Trim search. The free-running ring runs at the settled vctrl at trim 8 and 24, and ``measure.trim_search`` runs
    the logic's search on a frequency interpolated between them.
-4. Transistor run. The top cell at the settled vctrl and codes, injection on: three cycles of pull-in, the ten-cycle
-   window, then a 33 ps step of the reference and eight cycles of output phase. The run fails when vctrl moves by
-   more than 1 mV over the window.
+4. Transistor run. The top cell starts at the settled vctrl and codes with injection on and every block-level node
+   held at the operating points of its CML, ring and vdd-domain parts. Twelve cycles of pull-in come before the
+   ten-cycle window, then the reference steps by 33 ps and eight more cycles give the output phase. dll_error_ps is
+   the magnitude of the mean VCDL error over the window. It is printed only when the settling run settled and vctrl
+   moved by at most 1 mV over the window.
+5. Model comparison. When the settling run settled within 30 cycles, the model bench's block and injection runs at
+   the corner write the model's parameter file. The model's ``step`` command gives the output phase after a 33 ps
+   reference step, and its ``settle`` command the DLL's per-cycle error from 30 ps. Each difference from the
+   transistors is taken as a share of its step, and model_error_pct is the larger.
 
-We measured where the CPU goes with ngspice's own counters at typical. The whole loop costs 12 ms a Newton iteration
-and four iterations a time point, and the step stays at the maximum step, so a nanosecond costs 3.8 s at T_out/50 and
-14 s at T_out/200. ngspice's maximum step is fixed for a run. The same transistor run at both steps (typical, band 6,
-trim 17, 0.5878 V, blocks of about 15:07 UTC) gave:
+Where the settling run does not settle, the trim search and the transistor run start from its last cycle, every
+other figure is printed, and dll_error_ps and model_error_pct are not, which fails their rows. The parameter runs
+cost about 600 s at typical, which fits beside a settling run stopped by cycle 30 but not beside one of 40 cycles,
+hence the 30-cycle condition. The model's own DLL settles from 30 ps within about 25 cycles (r = 0.926 at typical).
+The model's ``settle`` command is a small addition to ``model/main.cpp`` that prints ``dll_step``'s errors.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - T_out/50
-     - T_out/200
-   * - freq_error_ppm
-     - 13.5
-     - 21.3
-   * - spur_dbc
-     - −32.26
-     - −32.12
-   * - dj_pp_ps
-     - 9.973
-     - 9.979
-   * - power_mw
-     - 47.18
-     - 47.18
-   * - dll_error_ps
-     - 12.29
-     - 13.09
-   * - CPU of the transistor part
-     - 370 s
-     - 869 s
-
-Jitter, spur and power agree, and dll_error_ps reads 0.8 ps low at the coarse step. With T_out/50 itself as the
-maximum step (6.667 ps) the slow settling run stopped at 33.5 ns on a step of 8e-24 s at a reference edge, also with
-Gear, ``itl4=50`` and ``minbreak``. With 6.5 ps it ran on.
-
-A settling run with every VCDL cell on transistors costs about 9 s of CPU a nanosecond with its operating point
-(320 to 380 s for 24 cycles). We tried the 31 inner cells as a fitted model cell
-(``benches/behavioural/vcdl_model_cell.sp``). It matched the transistor VCDL within 0.1 ps (typical) and 0.5 ps (fast)
-with a gain 5 to 6 % high and cost about 4 s a nanosecond, but it stopped on its time step at the fast corner, so it
-is kept only for development (``--settle-model``).
-
-The last runs (``python3 benches/loop_split.py --corner C``, blocks of 15:25 UTC) failed at every corner:
+``signoff sim signoff/abitone.toml loop --corner C`` on this branch (schematic, machine shared with other runs)
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -1947,75 +1922,119 @@ The last runs (``python3 benches/loop_split.py --corner C``, blocks of 15:25 UTC
      - Slow
      - Fast
    * - Band, trim
-     - 6, 21
+     - 8, 16
      - 12, 25
-     - 2, 18
-   * - Settling error, first and last cycle
-     - 30.35, 18.61 ps
-     - 30.30, 21.97 ps
-     - 32.26, 16.42 ps
-   * - freq_error_ppm
-     - 280.0
-     - 811.8
-     - 143.1
-   * - dj_pp_ps, spur_dbc
-     - 13.90 ps, −31.96 dBc
-     - 19.81 ps, −32.12 dBc
-     - 13.14 ps, −30.16 dBc
-   * - dll_error_ps, vctrl change in the window
-     - 16.08 ps, +3.29 mV
-     - 16.28 ps, +4.36 mV
-     - 6.44 ps, −1.11 mV
+     - F_CODES
+   * - Settling run: cycles, e_inf, r
+     - 38, 1.77 ps, 0.907
+     - 40, 0.72 ps, 0.940
+     - F_SETTLE
+   * - Settled vctrl
+     - 0.5743 V
+     - 0.6363 V
+     - F_VSET
+   * - freq_error_ppm (limit 50)
+     - 14.3
+     - 3.27
+     - F_FREQ
+   * - spur_dbc (limit −30)
+     - −43.9
+     - −43.5
+     - F_SPUR
+   * - dj_pp_ps (limit 10)
+     - 2.84
+     - 2.77
+     - F_DJ
+   * - power_mw (limit 120 at typical)
+     - 55.9
+     - 68.3
+     - F_POWER
+   * - dll_error_ps (limit 5)
+     - 0.45
+     - 0.32
+     - F_DLL
+   * - VCDL error at the window's start and end
+     - +0.96, +0.03 ps
+     - +0.39, +0.24 ps
+     - F_VCDL
+   * - vctrl change over the window
+     - +0.65 mV
+     - +0.16 mV
+     - F_VCTRL
+   * - Output phase after the 33 ps step, cycles 1, 2, 3 and 8
+     - 23.1, 30.8, 32.3, 33.0 ps
+     - 22.1, 30.4, 32.3, 33.2 ps
+     - F_STEP
+   * - CPU of block runs, settling, trim and transistor run
+     - 98, 830, 126, 786 s
+     - 200, 845, 147, 736 s
+     - F_CPU
    * - Simulator CPU
-     - 790 s
-     - 1198 s
-     - 899 s
+     - 1840 s
+     - 1928 s
+     - F_TOTAL
+
+A positive VCDL error is a late tap, and vctrl rises against it, so the correction has the right sign. Every row of the
+bench is met at these corners except model_error_pct, which is not printed because the settling run needed 38 and 40
+cycles. The comparison itself, run in development on the typical run's log (``model_comparison`` of
+``benches/loop.py`` with the model bench's block and injection runs, about 9 minutes of wall time on the shared
+machine), gave 10.8 % for the step and 12.9 % for the settling run against the 20 % limit, with β 0.797 from the
+injection run. The transistors' output phase after the step read 23.1, 30.8 and 32.3 ps against the model's 26.6,
+32.3 and 33.5 ps, and the transistor DLL lags the model's by the four flat cycles at its start. The bench is over its CPU budget of 22 minutes a corner and over half its 40-minute time-out: the settling
+run alone takes 14 minutes while the lag lasts, and the transistor run 12 to 13.
+
+We measured where the CPU goes with ngspice's own counters at typical. The whole loop costs 12 ms a Newton iteration
+and four iterations a time point, and the step stays at the maximum step, so a nanosecond costs 3.8 s at T_out/50 and
+14 s at T_out/200. The same transistor run at both steps (typical, band 6, trim 17, 0.5878 V) gave the same jitter
+(9.973 and 9.979 ps), spur (−32.26 and −32.12 dBc) and power (47.18 mW), and a VCDL error 0.8 ps lower at the coarse
+step, for 370 against 869 s. With T_out/50 itself as the maximum step (6.667 ps) the slow settling run stopped at
+33.5 ns on a step of 8e-24 s at a reference edge, also with Gear, ``itl4=50`` and ``minbreak``. With 6.5 ps it ran on.
+
+The settling run with every VCDL cell on transistors costs about 10 s of CPU a nanosecond. Forty cycles took 848 s at
+typical and 793 s at slow (development runs of the split with a fixed count of 40, machine shared with other runs).
+The same typical deck at a maximum step of 10 ps took 584 s but moved the per-cycle error by up to 1.1 ps, and at
+13 ps 497 s with up to 2.5 ps, so the step stays at 6.5 ps and the run stops on its fit instead. The 31 inner cells as
+a fitted model cell (``benches/behavioural/vcdl_model_cell.sp``, ``vcdl_run`` with a node capacitance) would cost
+about 4 s a nanosecond, but its VCDL deck reached no operating point at typical or fast (NaN from the first Newton
+iterate, ``trouble with xbias.xq1``), so every cell stays on transistors.
 
 Settling of the DLL
 ~~~~~~~~~~~~~~~~~~~
 
-The settling run settles at no corner in 24 cycles. At typical, with the blocks of 14:58 UTC, vctrl rose 1.4 mV in
-the first cycle after the release while the error fell only 0.5 ps, and eight cycles later 0.8 mV a cycle moved it
-1.3 to 1.6 ps. The delay follows vctrl about ten reference cycles late, which makes the DLL second order (review
-finding L11, ``benches/vctrl_step.sp``). In the last runs the error then stops with vctrl still, at 18 ps (typical)
-and 16 ps (fast), and is still falling at 22 ps (slow). The pump's replica reference follows vctrl through its 0.2 µs
-filter, so after vctrl has moved by 6 mV the pump carries an offset that decays over about 100 cycles. Its gain at zero
-skew is also lower since the dummy-node follower was removed (Charge pump in lock). The transistor run, which starts
-with that filter preset to vctrl, moves on. At the fast corner the settling error also fell by 16 ps in six cycles at
-constant vctrl, and the cause is not found. The same bench with the first loop's blocks (``SIGNOFF_NETLIST`` with
-those leaves, typical) did not settle either, with vctrl moving 2.2 mV over its window, and neither did it with only
-the first loop's pump.
+The delay follows vctrl several reference cycles late (review finding L11, ``vctrl_step`` rows), which makes the DLL
+second order. From 30 ps the error first stays flat for four or five cycles, then falls by a nearly constant 1.1 to
+1.4 ps a cycle, and only then in proportion to itself. Earlier causes that are now fixed or ruled out:
 
-The stop at 16 to 18 ps was the pump's floating dummy node (Pump gain and the dummy amplifier). With cascoded sinks and
-the dummy amplifier, before the reference cascode, the settling runs (``python3 benches/loop_split.py --corner C
---stop-after settle``) no longer stop:
+- The error stopped 16 to 18 ps short of lock while the pump's dummy node floated (Pump gain and the dummy amplifier).
+- The pump's replica reference follows vctrl through its 0.2 µs filter. With the filter shorted the typical run ended
+  at 6.41 ps and with 20 ns at 7.80 ps, against 7.85 ps with 0.2 µs after 24 cycles, so the filter is not what holds
+  it back.
+- At the fast corner the first runs fell by 16 ps in five cycles at nearly constant vctrl. The cause was not found,
+  and it is over before the fit's first cycle.
+
+On today's blocks, 40 cycles with every cell on transistors gave (development runs with a fixed count, this branch):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Error per cycle, cycles 0, 5, 10, 15, 20 and 23
-     - vctrl change over the run
-     - Fit of cycles 10 to 23
+     - Error per cycle, cycles 0, 5, 10, 20, 30 and 39
+     - vctrl over the run
+     - First settled fit from cycle 10
    * - typical
-     - 30.35, 26.85, 23.03, 16.41, 10.58, 7.85 ps
-     - +16.4 mV
-     - ratio 0.962, asymptote −16.2 ps, not settled (spread 14 ps)
+     - 30.34, 24.85, 17.93, 7.97, 4.12, 2.92 ps
+     - 0.5553 to 0.5734 V
+     - 38 cycles, e_inf 1.77 ps, r 0.907
    * - slow
-     - 30.30, 29.68, 29.43, 27.00, 23.00, 20.15 ps
-     - +19.4 mV
-     - no fit
-   * - fast
-     - 32.26, 15.00, 12.28, 6.47, 3.01, 2.46 ps
-     - +9.5 mV
-     - ratio 0.874, asymptote −0.08 ps, not settled (spread 2.8 ps)
+     - 29.56, 27.45, 21.20, 11.85, 6.62, 4.20 ps
+     - 0.6150 to 0.6339 V
+     - 40 cycles, e_inf 0.72 ps, r 0.940 (spread 0.196 ps)
 
-The error now falls by a nearly constant 1.1 to 1.3 ps a cycle at typical instead of in proportion to itself, and at
-slow 19 mV of vctrl moved the delay by only 10 ps where the block runs' gain gives 24 ps. This is the lag of the
-vctrl-to-delay path (``vctrl_step`` rows), which now sets the settling. With the replica reference taken straight from
-vctrl (filter shorted) the typical run ended at 6.41 ps and with a 20 ns filter at 7.80 ps, so the 0.2 µs filter is
-not what holds it back. The fast corner's 16 ps in the first five cycles at nearly constant vctrl is still there; it is
-over before the fit's first cycle.
+The fit is fragile while the lag lasts. Started at cycle 12 the typical fit claimed to be settled at 23 cycles with
+e_inf −0.25 ps, and started at cycle 8 the slow fit at 27 cycles with −0.74 ps, against 1.77 and 0.72 ps from the
+full runs. The fit therefore starts at cycle 10, and a settled verdict before cycle 30 on blocks with this lag should
+be read with care. Once the vctrl-to-delay path meets its 3 ns the error falls geometrically from the first cycles,
+and the fit's start can move earlier.
 
 Operating point of the whole loop, continued
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2472,254 +2491,59 @@ not rebuilt for these blocks in the time.
 Loop bench started in lock
 --------------------------
 
-Until the split passes, the signoff bench ``loop`` stays the transistor run started in lock from the codes and vctrl
-of its tuning runs (``benches/loop.py``, described under Loop bench above). It now runs at 50 steps an output period,
-following the comparison of step sizes in the split bench, and its time-out is 40 minutes. With the blocks of this
-step it gave (``python3 benches/loop.py --corner C``):
+Until the split, the signoff bench ``loop`` was the transistor run started in lock from the codes and vctrl of its
+own tuning runs. Its last clean-clone figures (commit 64da1b1) were 23.4, 8.97 and 36.5 ppm, −39.2, −41.6 and
+−45.5 dBc, 3.74, 3.19 and 2.84 ps (typical, slow, fast) and 55.9 mW at typical, for 1079, 1257 and 1466 s of CPU.
+What it taught the transistor run of the split:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - Codes (band, trim, vctrl at lock)
-     - 6, 19, 0.5781 V
-     - 12, 21, 0.6184 V
-     - 2, 16, 0.4334 V
-   * - freq_error_ppm (limit 50)
-     - 13.3
-     - 32.0
-     - 15.5
-   * - spur_dbc (limit −30)
-     - −31.4
-     - −30.1
-     - −25.6
-   * - dj_pp_ps (limit 10)
-     - 9.89
-     - 9.40
-     - 12.0
-   * - power_mw (limit 120 at typical)
-     - 47.5
-     - 57.7
-     - 41.9
-   * - VCDL offset in the window
-     - 0.06 ps
-     - 2.1 ps
-     - 16.3 ps
-   * - vctrl change over the window
-     - −0.48 mV
-     - −1.11 mV
-     - +0.03 mV
-   * - Simulator CPU
-     - 457 s
-     - 530 s
-     - 995 s
-
-The tuning runs now predict the lock vctrl well at typical and slow, and the deterministic jitter and spur meet their
-rows there. At the fast corner the VCDL sits 16.3 ps off lock with vctrl still, which is the static error that the
-split bench's settling run also stops at (16.4 ps), and jitter and spur miss. The first loop's blocks in the same
-bench at 200 steps an output period read 15.0, 14.4 and 14.1 ps and −27.7, −25.9 and −24.4 dBc.
-
-With the repaired pump the DLL corrects in this bench too, and three faults of the bench showed at the fast corner.
-``signoff sim signoff/abitone.toml loop --corner fast`` gave 360 ppm, −29.8 dBc and 15.2 ps.
-
-- The tuning's single secant from 0.6 and 0.7 V left the VCDL 35 ps long at 0.4334 V, and the working DLL then pulled
-  vctrl up through the run. Secant steps now follow until the VCDL lies within 2 ps of T_ref (at most four). The fast
-  corner needs three and ends at 0.4589 V, slow needs four (0.6170 V) and typical two (0.5799 V).
-- While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns, so the 0.3 ns release
-  moved vctrl by 7.6 mV at the fast corner before the first reference edge. The release is now at 1 ps, and the PFD
-  still waits for falling reference edges.
-- At 0.4589 V the top cell reached no operating point with only the vdd domain held, nor with the PTAT core held as
-  well. The transistor run now holds every block-level node at the operating points of its CML, ring and vdd-domain
-  parts, with the split bench's functions.
-
-At the fast corner with codes 2, 11 and 0.4589 V (``python3 benches/loop.py --corner fast --codes 2,11,0.4589``) the
-run then converged and vctrl moved by −1.7 mV over the window with the VCDL 5.2 ps off, and it gave 210 ppm, −21.7 dBc
-and 20.2 ps. The ring is injection locked, but its phase against the reference was still moving: the output's first
-edge after each reference edge came 199.6 ps late at the start of the window and 207.9 ps at its end. At the slow
-corner it moved from 218.9 to 216.1 ps (143 ppm) and at typical by 0.4 ps. The phase settles with a time constant of
-about three reference cycles from the held start, so the pull-in now lasts 12 cycles instead of six, at 6.5 ps
-steps (at 6.667 ps the slow corner stopped on a time step of 8e-24 s at 33.5 ns). With 12 cycles typical gave
-12.6 ppm, −30.5 dBc and 9.46 ps, and fast 63.8 ppm, −21.0 dBc and 19.7 ps with vctrl moving by −1.0 mV.
-
-Between injections the fast corner's output periods are 338 ps, 1.4 % slower than the free-running ring that the
-tuning run measured at that vctrl and trim, and the injected period is 322 ps. The tuning runs have injection off,
-so the trim is set for a ring that the injected loop does not run. The cause was the bench (Solver shunt in the
-tuning runs, below).
-
-The clean-clone ``signoff run`` of this landing gave 15.6, 19.3 and 61.1 ppm, −30.6, −30.0 and −21.0 dBc, 9.53, 9.24
-and 19.7 ps (typical, slow, fast) and 47.6 mW at typical, with the VCDL 0.53, 1.91 and 3.16 ps off and vctrl moving by
-+0.04, −0.66 and −0.98 mV over the window, for 535, 629 and 758 s of CPU. The whole run took 10256 s of CPU. In the
-same run the ringvcdl bench's mismatch sample 5 reached no operating point in its bias deck, the vdd-domain deck that
-now holds the pump with its dummy amplifier.
+- While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns, so a 0.3 ns release moved
+  vctrl by 7.6 mV at the fast corner before the first reference edge. dll_en is released at 1 ps, and the PFD still
+  waits for falling reference edges.
+- Holding the vdd domain alone, or the PTAT core as well, left the top cell with no operating point at the fast
+  corner (0.4589 V). Every block-level node is held at the operating points of its CML, ring and vdd-domain parts.
+- From the held start the injected phase settles with a time constant of about three reference cycles. After six
+  cycles of pull-in it still moved by 3 ps over the window at the slow corner, so the pull-in lasts 12 cycles.
+- The frequency error takes the first output edge after the window's last reference edge, which lies about 0.5 ns
+  into its cycle with the pulse generator of three cells. The run goes on well past it (Window end with the new pulse
+  generator).
+- The tuning's single secant from 0.6 and 0.7 V left the VCDL 35 ps long at the fast corner, because the delay is not
+  linear in vctrl. The split no longer needs the VCDL on time before the settling run, which starts 30 ps off anyway.
 
 Solver shunt in the tuning runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 1.4 % that the fast corner's ring lost between injections came from the bench. At the fast corner every tuning
-run of ``benches/loop.py`` reached its operating point only with the second setting of its ladder, ``rshunt=1e8``,
-while the transistor run holds its nodes and runs with ``rshunt=1e12``. ngspice places the shunt on every node, the
-inner nodes of the kit's device models included, and at 1 to 2.6 V each one draws 10 to 26 nA. The 10 µA mirrors of
-the PTAT core and of the tail DAC's input carry that load. With 1e8 the swing reference is 10 mV (4.3 %) larger and
-the tail and ring lines are 3.8 and 2.5 mV higher. The VCDL hardly moves, because its swing and its current grow
-together, but the ring runs 1.0 % faster. The tuning runs therefore set trim 11 for a ring that the transistor run
-does not contain.
-
-A development deck built from the loop bench's tuning deck gave, at the fast corner with codes 2 and 11:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Shunt
-     - vctrl
-     - Injection
-     - Ring
-     - VCDL, first edge
-   * - 1e8
-     - 0.4589 V
-     - off
-     - 2.9978 GHz
-     - 1999.9 ps
-   * - 1e12
-     - 0.4589 V
-     - off
-     - 2.9684 GHz
-     - 1995.4 ps
-   * - 1e12
-     - 0.4589 V
-     - on
-     - 337.0 to 338.0 ps between pulses
-     -
-   * - 1e12
-     - 0.4559 V
-     - off
-     - 2.9616 GHz
-     - 1999.6 ps
-
-With 1e12, holding the PTAT core changed nothing (2.9674 against 2.9684 GHz). The 1.4 % thus splits into 1.0 % from
-the shunt at equal vctrl, 0.2 % because the loop's DLL settles about 3 mV lower, where the VCDL is on time without the
-shunt, and 0.1 % from the injection itself. The shift scales with the shunt's conductance (1e9 gives a tenth of it),
-and resistors of 1e8 from all 2096 nodes that the deck can name give only 13 % of it, so the rest is on the models'
-inner nodes.
-
-We tried the other suspects on the same deck with 1e12:
-
-- Ring replica. With injection on, the load gate's mean stays within 0.01 mV of its free-running value. Each pulse
-  kicks it by +1.1 and −0.5 mV, and the kick dies within 0.5 ns without ringing. An ideal source on the load gate
-  (diagnosis only) moved the periods between pulses by 0.3 ps at most.
-- Pulse generator. It sits on the tail line, and with injection on the ring and aux line means move by less than
-  0.03 mV.
-- Floating nodes. Resistors of 1e8 from the idle inject nodes and the tap dummy's emitter and foot alone moved the
-  ring by −0.09 %.
-- Supplies. The decks drive vcc and vdd from ideal sources with no wiring resistance.
-
-The tuning runs now hold the PTAT core and use the split bench's ladder. A development copy of the bench with this
-change, on the blocks before the ring path filter, gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - Codes (band, trim, vctrl at lock)
-     - 6, 18, 0.5801 V
-     - 12, 22, 0.6183 V
-     - 2, 15, 0.4556 V
-   * - freq_error_ppm
-     - 16.3
-     - 17.1
-     - 12.9
-   * - spur_dbc
-     - −30.56
-     - −31.87
-     - −30.50
-   * - dj_pp_ps
-     - 9.54
-     - 8.72
-     - 9.74
-   * - Simulator CPU
-     - 680 s
-     - 835 s
-     - 810 s
-
-Trim 15 is the code that the ringvcdl bench finds at fast, and the ring now runs 333.6 to 334.0 ps between
-injections there. The slow corner reaches lock in one secant step. In the clean-clone run its first step alone had
-needed ``rshunt=1e8`` and read 2007.2 ps at 0.6184 V (1998.3 ps without it), which is why its steps did not fall
-monotonically.
-
-The swing reference alone shows how the ring and the VCDL part. Forcing it 10 mV apart with an ideal source
-(diagnosis only) moved the VCDL by 3.3 % and the ring period by 1.5 to 1.7 %, in the same direction. The ring follows
-the line current more closely than the swing, because its stages never settle, so a change of the swing against the
-line current moves the ring/VCDL ratio by about 0.4 of that change.
+At the fast corner every tuning run once reached its operating point only with ``rshunt=1e8``, while the held
+transistor run uses ``rshunt=1e12``. ngspice places the shunt on every node, the inner nodes of the kit's device
+models included, and at 1 to 2.6 V each draws 10 to 26 nA from the 10 µA mirrors of the PTAT core and the tail DAC's
+input. With 1e8 the swing reference was 10 mV (4.3 %) larger, the VCDL hardly moved because its swing and current
+grow together, and the ring ran 1.0 % faster, so the trim was set for a ring that the transistor run did not contain
+(the injected ring ran 1.4 % slower between pulses than the tuning run). Every deck now takes the ladder
+``gmin=1e-10 klu``, ``klu rshunt=1e12``, sparse, sparse with ``rshunt=1e12`` and never a larger shunt. A swing
+reference forced 10 mV apart (diagnosis only) moved the VCDL by 3.3 % and the ring by 1.5 to 1.7 %, so a change of
+the swing against the line current moves the ring/VCDL ratio by about 0.4 of that change.
 
 Held state at the run's trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the ring path filter in the tail DAC the typical loop run read 73.4 ppm, −28.3 dBc and 10.9 ps
-(``signoff sim signoff/abitone.toml loop --corner tt``), against 15.6 ppm, −30.6 dBc and 9.53 ps before. Between
-injections the ring ran 335.4 ps periods at the start of the window, 0.6 % slow, and sped up by about 1 ps over
-40 ns with vctrl still within 0.5 mV. The transistor run holds the tail DAC's nodes at the operating point of the CML
-state deck, which carried trim 16, while the run uses the trim of its tuning (18 at typical). The ring path diode
-then sat 0.7 mV off (1.73354 against 1.73285 V). Before the filter the diode node relaxed at once, but the filtered
-gate of the output mirror relaxes with the filter's 43 ns, which the window does not outlast. The CML state deck now
-carries the run's trim.
-
-The clean-clone ``.ci/run`` of commit 40ec1d6 gave the figures of the ``signoff sim`` runs above for every row, and
-took 12631 s of CPU for the whole sign-off (210.5 core-minutes, 10779 s in the previous landing's run), over the 200
-budgeted. The loop bench took 650, 1058 and 812 s (typical, slow, fast), the model bench 255, 154 and 125 s with a
-build of the model at each corner, the ringvcdl bench 308, 669 and 327 s and 247 to 295 s a mismatch sample, and
-the ring bench 202 to 242 s. The extra CPU against the previous landing is about 600 s in the loop bench (the rebuilt
-replica and the ring path filter), 530 s in the model bench and the model's builds.
-
-A second clean-clone ``.ci/run``, of commit b146a4e (the ringvcdl bench's ladder taken from the split bench's
-attempt, the same order), gave the same figures for every row and took 15068 s of CPU (251 core-minutes) on the same
-machine, with the slow loop bench at 1342 s, over half its 40-minute time-out. The CPU of identical work thus moved by
-19 % between runs, and the sign-off is over its budget in both.
+The tail DAC's ring path filter settles in about 43 ns, longer than the window. A held state taken at trim 16 while
+the run used trim 18 left the filtered gate 0.7 mV off and ran the ring 0.6 % slow through the whole window at
+typical (73.4 ppm, −28.3 dBc). The CML state deck of the transistor run carries the run's trim.
 
 CPU of the tuning runs
 ~~~~~~~~~~~~~~~~~~~~~~
 
-At the slow corner an operating point of the tuning deck takes 55 to 75 s, and KLU misses it on the band probe and
-on the 12 ns runs after about 80 s, before the sparse solver reaches it. The six tuning decks (band probe, vmid,
-0.7 V, two lock steps and trim 24) thus spend more on operating points and failed attempts than on transients, and a
-lock step of 3.3 ns took 100 s of wall time against 126 s for 12 ns. Three changes shorten the tuning without moving any of its
-decisions:
-
-- Each tuning run starts with the ladder setting that reached the last operating point, so a slow run meets one
-  failed attempt instead of one a deck. The transistor run and its state decks keep the ladder in its fixed order.
-- A lock step stops at 3.3 ns, once its first VCDL edge is through, and runs on to 12 ns for the ring only when that
-  edge lies within 2.1 ps of T_ref. The deck measures the edge itself (``meas`` after ``stop when time > 3.3n``,
-  then ``resume``). The bench applies its own 2 ps test to the written data, and fails if a step that meets it did
-  not run on.
-- The band probe, vmid and 0.7 V runs last 3.3 ns instead of 4.2 ns, and a band of 8 takes vmid's delay from the
-  probe.
-
-The tuning alone at slow (``choose_codes`` after the bias deck, both versions side by side with other helpers'
-simulations on the machine) took 883 s of CPU on commit c8f4945 and 654 s on branch h4-cpu, with the same codes
-(band 12, trim 21, 0.6232 V). ``python3 benches/loop.py --corner slow`` on branch h4-cpu then gave 2.14 ppm,
-−31.54 dBc, 8.51 ps and 62.6 mW, with the VCDL 0.03 ps off and vctrl moving by +0.04 mV over the window, for 1255 s
-of CPU (1363 s wall, load average 9 to 11 on 8 cores). About 700 s of it is the transistor run with its three state
-decks, of which about 100 s are failed KLU attempts on the CML and ring state decks. At the fast corner the tuning alone took 397 s on
-branch h4-cpu, with three lock steps of which the first two stopped at 3.3 ns (band 2, trim 16, 0.4545 V). The slow
-loop bench therefore still sits near 20 minutes of CPU on a loaded machine, and the rest of the saving needs fewer operating points, which
-the settling-plus-transistor split changes anyway.
+At the slow corner an operating point of a VCDL or ring deck takes 55 to 75 s, and KLU missed some of them after
+about 80 s before the sparse solver reached them. ``attempt`` can start each deck from the setting that reached the
+last operating point (its ``first`` list). The old tuning runs used it and took 654 against 883 s at slow with the
+same codes. The split's decks keep the ladder in its fixed order so far.
 
 Window end with the new pulse generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the merged blocks of this landing the loop bench failed at every corner with "no output edge within 1.5 periods"
-(clean-clone CI run of commit 0c986c2), although the ring ran at 3 GHz to the end of the run. The new pulse
-generator puts two more cell delays between the reference and the injection, so the locked output edges sit later
-in the reference cycle. The run ended 0.22 ns after the window's last reference edge, before the next output edge
-that the frequency error takes. The run now goes on 1.1 ns past the window's tenth reference period, 1.5 output
-periods after that edge, which leaves the window's edges as they were.
+With the pulse generator of three cells the locked output edges sit later in the reference cycle, and a run that
+ended 0.22 ns after the window's last reference edge had no output edge for the frequency error (clean-clone CI run
+of 0c986c2). The split's transistor run carries the step and eight more cycles after the window, so the window's
+last edge is far from the run's end.
 
-The model bench failed at typical and fast in the same run, in the injection run's settled phase at the 1 % offset:
-the last two steps were −0.045 and +0.047 ps (typical) and −0.0005 and +0.066 ps (fast), which the geometric
-settling check read as steps that do not shrink. With β near one the ring is realigned within a cycle, and steps
-under 0.2 ps are the run's own numerical noise at 200 steps a period, so ``measure.injection.settled`` now takes a
-floor below which the last value stands, and the model bench sets it at 0.2 ps.
+In the model bench's injection run, steps under 0.2 ps are the run's own numerical noise at 200 steps a period, so
+``measure.injection.settled`` takes a floor below which the last value stands, and the model bench sets it at 0.2 ps.

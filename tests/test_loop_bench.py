@@ -91,3 +91,14 @@ def test_settle_errors_refuse_a_run_with_no_cycle(tmp_path):
     path.write_text("time v(d0_p)-v(d0_n)\n0 -0.3\n")
     with pytest.raises((SimError, MeasureError)):
         loop_decks.settle_errors(path)
+
+
+def test_gate_stops_the_run_when_it_cannot_read_the_data(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "settle.txt").write_text("time v(d0_p)-v(d0_n)\n0 x\n")
+    monkeypatch.setattr(sys, "argv", ["settle_gate.py", "--cycles", "40", "--every", "2", "--skip", "10",
+                                      "--tolerance", "0.2", "--drop", "3"])
+    settle_gate.main()
+    values = (tmp_path / "gate.raw").read_text().split("Values:\n")[1].split()
+    assert values[1] == "0"
+    assert float(values[2]) == pytest.approx(loop_decks.checkpoint_time(40))

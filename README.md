@@ -56,10 +56,11 @@ are not met or not measured yet are listed in `signoff/pending`, which CI prints
 | Logic bench, failures of checks | 1 of 28951 (injection-dead case) | 0 | logic bench |
 | Signoff CPU of the whole run | 18774 s (313 core-minutes), loop benches failing at their end | 200 core-minutes | clean-clone `.ci/run` of 0c986c2 |
 
-The signoff loop bench is still the transistor half of the specification's split, started in lock from the codes and
-vctrl of its tuning runs, so it prints no DLL static phase error and no comparison with the model. The split itself
-(settling run, trim search at the settled vctrl, transistor run) is built in `benches/loop_split.py` and does not
-pass yet, because the cell delay does not yet follow vctrl within 3 ns (`doc/design_notes.rst`). The model bench
+The signoff loop bench is the specification's split: block runs, a settling run of the DLL on transistors with the
+ring held still, the trim search at the settled vctrl, and the whole transistor loop started there, with a 33 ps
+reference step after its window. It prints dll_error_ps from the transistor run, and the comparison with the model
+only when the settling run settles within 30 cycles, which the cell delay's lag behind vctrl does not allow yet
+(`doc/design_notes.rst`, Split loop bench). The model bench
 measures the blocks at each corner, writes the model's parameter file and runs the model on it; β and the lock range
 in that file come from one injection run of the ring bench's circuit. The flow and the layout are not built.
 
@@ -91,8 +92,8 @@ synthesises the controller.
 | `blocks/` | one SPICE subcircuit a block, and the levels above (`vcdl`, `ring`, `pulse_generator`, the dividers, `abitone`) |
 | `rtl/` | the SystemVerilog controller |
 | `model/` | the event-driven C++ model around the Verilator build of the controller |
-| `benches/` | block benches (plain ngspice decks and command scripts), the loop bench `loop.py`, the split `loop_split.py`, the logic bench, and the behavioural twins used only in development |
+| `benches/` | block benches (plain ngspice decks and command scripts), the loop bench `loop.py`, the logic bench, and the behavioural twins used only in development |
 | `measure/` | edge, frequency, jitter, spur, phase error and power measurements |
-| `simrun/` | deck preparation and ngspice runs |
+| `simrun/` | deck preparation and ngspice runs, the loop decks that several benches share, the VCDL generator |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | datasheet, design review, design notes |
