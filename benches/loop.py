@@ -24,8 +24,8 @@ SETTLE_START = 30e-12        # VCDL slow by this much at the start, vctrl below 
 SETTLE_CYCLES = 40           # the cap
 SETTLE_TOLERANCE = 0.2       # ps
 SETTLE_DROP = 3
-# The delay follows vctrl about five reference cycles late, and fits that began at cycle 8 or earlier claimed a
-# settled asymptote 1.5 to 2 ps off at typical and slow, so the fit starts at cycle 10.
+# The delay follows vctrl about five reference cycles late. Fits begun at cycle 8 (slow) and 12 (typical) claimed a
+# settled asymptote 1.5 and 2 ps below that of the whole 40 cycles, while fits begun at cycle 10 agreed with it.
 SETTLE_SKIP = 10
 SETTLE_FIRST_CHECK = SETTLE_SKIP + SETTLE_DROP + 5
 SETTLE_EVERY = 2             # cycles between the run's own checks of its fit
