@@ -1924,71 +1924,88 @@ gave:
    * - Band, trim
      - 8, 16
      - 12, 25
-     - F_CODES
+     - 5, 7
    * - Settling run: cycles, e_inf, r
      - 38, 1.77 ps, 0.907
      - 40, 0.72 ps, 0.940
-     - F_SETTLE
+     - 26, 2.12 ps, 0.839
    * - Settled vctrl
      - 0.5743 V
      - 0.6363 V
-     - F_VSET
+     - 0.4870 V
    * - freq_error_ppm (limit 50)
      - 14.3
      - 3.27
-     - F_FREQ
+     - 34.8
    * - spur_dbc (limit −30)
      - −43.9
      - −43.5
-     - F_SPUR
+     - −42.8
    * - dj_pp_ps (limit 10)
      - 2.84
      - 2.77
-     - F_DJ
+     - 3.20
    * - power_mw (limit 120 at typical)
      - 55.9
      - 68.3
-     - F_POWER
+     - 49.6
    * - dll_error_ps (limit 5)
      - 0.45
      - 0.32
-     - F_DLL
+     - 0.68
    * - VCDL error at the window's start and end
      - +0.96, +0.03 ps
      - +0.39, +0.24 ps
-     - F_VCDL
+     - +0.06, −0.80 ps
    * - vctrl change over the window
      - +0.65 mV
      - +0.16 mV
-     - F_VCTRL
+     - +0.24 mV
    * - Output phase after the 33 ps step, cycles 1, 2, 3 and 8
      - 23.1, 30.8, 32.3, 33.0 ps
      - 22.1, 30.4, 32.3, 33.2 ps
-     - F_STEP
+     - 23.8, 31.2, 32.4, 33.0 ps
+   * - model_error_pct (limit 20): step, settling
+     - not printed
+     - not printed
+     - 11.1, 18.6 %
    * - CPU of block runs, settling, trim and transistor run
      - 98, 830, 126, 786 s
      - 200, 845, 147, 736 s
-     - F_CPU
+     - 175, 635, 182, 821 s, model 352 s
    * - Simulator CPU
      - 1840 s
      - 1928 s
-     - F_TOTAL
+     - 2165 s
 
-A positive VCDL error is a late tap, and vctrl rises against it, so the correction has the right sign. Every row of the
-bench is met at these corners except model_error_pct, which is not printed because the settling run needed 38 and 40
-cycles. The comparison itself, run in development on the typical run's log (``model_comparison`` of
-``benches/loop.py`` with the model bench's block and injection runs, about 9 minutes of wall time on the shared
-machine), gave 10.8 % for the step and 12.9 % for the settling run against the 20 % limit, with β 0.797 from the
-injection run. The transistors' output phase after the step read 23.1, 30.8 and 32.3 ps against the model's 26.6,
-32.3 and 33.5 ps, and the transistor DLL lags the model's by the four flat cycles at its start. The bench is over its CPU budget of 22 minutes a corner and over half its 40-minute time-out: the settling
-run alone takes 14 minutes while the lag lasts, and the transistor run 12 to 13.
+A positive VCDL error is a late tap, and at typical and slow vctrl rises against it, so the correction has the right
+sign. At fast the error went from +0.06 to −0.80 ps over the window while vctrl still rose by 0.24 mV. vctrl had risen
+by 1.4 mV from the fitted settled state during the pull-in, and the delay follows vctrl late, so the VCDL moves on
+after vctrl. The fast corner's fit settled at 26 cycles with e_inf 2.12 ps, while the last differences of its error
+(0.22, 0.20 and 0.17 ps a cycle) point nearer 1.5 ps, another sign of the fit's fragility under the lag.
+
+Every row of the bench is met at these corners except model_error_pct at typical and slow, which is not printed
+because the settling run needed 38 and 40 cycles. The comparison itself, run in development on the typical run's log
+(``model_comparison`` of ``benches/loop.py`` with the model bench's block and injection runs, about 9 minutes of wall
+time on the shared machine), gave 10.8 % for the step and 12.9 % for the settling run against the 20 % limit, with β
+0.797 from the injection run. The transistors' output phase after the step read 23.1, 30.8 and 32.3 ps against the
+model's 26.6, 32.3 and 33.5 ps, and the transistor DLL lags the model's by the four flat cycles at its start. The same
+development run at slow gave 8.8 % for the step and 20.8 % for the settling run, over the limit, because the model
+carries no lag (``vctrl_lag_ns`` is zero in the model bench's file) and its DLL falls from the first cycle.
+
+The bench is over its CPU budget of 22 minutes a corner and over half its 40-minute time-out at every corner. The
+settling run takes 11 to 14 minutes while the lag lasts, the transistor run 12 to 14 with its three state decks, and
+the model's parameter runs 6 at fast. Once the delay follows vctrl within 3 ns the settling run should stop near
+cycle 20, about 6 minutes, and the bench would then take about 30 minutes at every corner with the model comparison.
+Getting under 20 minutes needs the inner VCDL cells as a model cell that reaches its operating point, and fewer
+operating points in the transistor run.
 
 We measured where the CPU goes with ngspice's own counters at typical. The whole loop costs 12 ms a Newton iteration
 and four iterations a time point, and the step stays at the maximum step, so a nanosecond costs 3.8 s at T_out/50 and
 14 s at T_out/200. The same transistor run at both steps (typical, band 6, trim 17, 0.5878 V) gave the same jitter
 (9.973 and 9.979 ps), spur (−32.26 and −32.12 dBc) and power (47.18 mW), and a VCDL error 0.8 ps lower at the coarse
-step, for 370 against 869 s. With T_out/50 itself as the maximum step (6.667 ps) the slow settling run stopped at
-33.5 ns on a step of 8e-24 s at a reference edge, also with Gear, ``itl4=50`` and ``minbreak``. With 6.5 ps it ran on.
+step, for 370 against 869 s. With T_out/50 itself as the maximum step (6.667 ps) the slow settling run stopped at 33.5
+ns on a step of 8e-24 s at a reference edge, also with Gear, ``itl4=50`` and ``minbreak``. With 6.5 ps it ran on.
 
 The settling run with every VCDL cell on transistors costs about 10 s of CPU a nanosecond. Forty cycles took 848 s at
 typical and 793 s at slow (development runs of the split with a fixed count of 40, machine shared with other runs).
