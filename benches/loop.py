@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import loop_split as split  # noqa: E402
+from simrun import loop_decks as split  # noqa: E402
 import measure  # noqa: E402
 from simrun.spice import (BAND_BASE, bits, Corner, SimError, leaf_netlist, mixed_netlist, prepare,  # noqa: E402
                           without_self_heating)
