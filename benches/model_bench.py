@@ -323,6 +323,24 @@ def tran_script(runs, vdd):
     return script
 
 
+class FixedStart:
+    """The cell bench's start point, already found."""
+
+    def __init__(self, pairs):
+        self.found = pairs
+
+    def pairs(self):
+        return self.found
+
+
+def attempt(corner, netlist, folder, title, jobs, script, collect, cells=True, nodesets=()):
+    """The cell bench's ladder, with node sets only when given; a DC deck takes the DC ladder."""
+    start = FixedStart(nodesets) if nodesets else None
+    settings = cell.LADDER if cells else cell.DC_LADDER
+    return cell.attempt(corner, netlist, folder, title, jobs, script, collect, cells=cells, start_point=start,
+                        settings=settings)
+
+
 def transient(corner, netlist, folder, title, runs, nodesets):
     """The runs at the corner's temperature in one deck, first without the start point's node sets, then with them
     for the runs left, and the runs at other temperatures in another deck, node sets first.
@@ -335,7 +353,7 @@ def transient(corner, netlist, folder, title, runs, nodesets):
     found = {}
     if here:
         try:
-            found.update(cell.attempt(corner, netlist, folder, title, here, script, collect))
+            found.update(attempt(corner, netlist, folder, title, here, script, collect))
         except SimError:
             # the runs that did finish are kept from the folders of the attempt
             for place in sorted(Path(folder).glob("try*")):
@@ -343,11 +361,11 @@ def transient(corner, netlist, folder, title, runs, nodesets):
                     if index not in found and (result := collect(place, index)) is not None:
                         found[index] = result
             waiting = [index for index in here if index not in found]
-            found.update(cell.attempt(corner, netlist, Path(folder) / "nodesets", title, waiting, script, collect,
+            found.update(attempt(corner, netlist, Path(folder) / "nodesets", title, waiting, script, collect,
                                       nodesets=nodesets))
     elsewhere = [index for index in range(len(runs)) if index not in here]
     if elsewhere:
-        found.update(cell.attempt(corner, netlist, Path(folder) / "temperatures", title, elsewhere, script, collect,
+        found.update(attempt(corner, netlist, Path(folder) / "temperatures", title, elsewhere, script, collect,
                                   nodesets=nodesets))
     return [found[index] for index in range(len(runs))]
 
@@ -760,7 +778,7 @@ def block_parameters(corner, netlist, work):
 
     # START POINT
     seed = (8, VMID, corner.temp)
-    nodesets = cell.attempt(corner, netlist, work / "start", "Model bench, start point", [seed], cell.seed_script,
+    nodesets = attempt(corner, netlist, work / "start", "Model bench, start point", [seed], cell.seed_script,
                             cell.seed_collect)[seed]
 
     # PUMP, FILTER AND MONITOR
@@ -783,7 +801,7 @@ def block_parameters(corner, netlist, work):
     # LINE CURRENTS
     others = [temp for temp in TEMPS if temp != corner.temp]
     jobs = [(band, corner.temp) for band in BANDS] + [(band, temp) for temp in others for band in (0, 8, 15)]
-    dc = cell.attempt(corner, netlist, work / "codes", "Model bench, line currents", jobs, cell.dc_script,
+    dc = attempt(corner, netlist, work / "codes", "Model bench, line currents", jobs, cell.dc_script,
                       cell.dc_collect, cells=False, nodesets=nodesets)
     line = {band: dc[band, corner.temp]["line"] for band in BANDS}
     slopes = {temp: float(np.mean([slope_of(dc[b, temp]["line"]) for b in (0, 8, 15)])) for temp in TEMPS}
