@@ -33,13 +33,12 @@ CHECK_RUNS = 3               # runs at codes where the search ended, until the w
 GRID = 8                     # codes between the table's codes when the end codes alone miss
 PHASES = 64                  # start phases of the monitor count, swept over one count
 INTERPOLATION_TOLERANCE = 0.15   # %, half a trim step
-# The ring settles from its operating point by 2 ns. The VCDL's first edge ends by 3.3 ns up to 34 % slow, and the
-# probe measures the VCDL alone.
+# The ring settles from its operating point by 2 ns. The VCDL's first edge ends by 3.3 ns up to 34 % slow.
 RUN_TIME = 4e-9
-PROBE_TIME = 3.3e-9
 RING_SETTLE = 2e-9           # ring edges before this are left out
 RING_EDGES = 5
 MONITOR_DIVIDE = 4           # the CML divider; the TSPC stage is not in the deck
+CORE_TOLERANCE = 1e-3        # largest start of a run's PTAT core off the bias deck
 
 # Every run of this bench is one deck, the ring deck of the split bench with the reference running, and kit devices
 # draw their mismatch in the order of the deck. Its runs therefore hold one sample, which each run proves by printing
@@ -56,16 +55,25 @@ def bias_lines(corner):
                                           "Riu iu 0 80k"]
 
 
-def control(saves, tstop, data, columns):
+def control(saves, tstop, data, columns, prints=()):
     return ([".options method=trap {options}", ".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames", "save " + " ".join(saves), f"tran 1p {tstop:.6g} 0 {MAX_STEP:.6g}",
              "rusage time totiter traniter tranpoints trantime", f"wrdata {data} " + " ".join(columns)]
-            + FINGERPRINT + [".endc"])
+            + list(prints) + FINGERPRINT + [".endc"])
 
 
 # SOLVER LADDER
 
-# At the slow corner KLU misses the operating point of most decks after about 45 s of gmin stepping, and the
+# The PTAT core's state goes in as node sets, so KLU needs no rshunt and reaches the operating point in about 0.7 of
+# the time it takes with the core held by .ic (each held node slows every iteration). With noopiter as well, KLU
+# missed the operating point at the slow corner. A deck that misses it runs with the held core on the split bench's
+# ladder. The slow corner's probe at band 8 misses it while its runs at band 12 reach it, so the bench's later decks
+# start with the held core only after two such misses.
+NODESET_SETTING = "gmin=1e-10 klu"
+NODESET_MISSES = 2
+nodesets_failed = []
+
+# At the slow corner KLU misses the operating point of most held decks after about 45 s of gmin stepping, and the
 # sparse solver then reaches it, so each deck starts with the setting that reached the last operating point.
 last_setting = []
 
@@ -75,9 +83,34 @@ def attempt(folder, build, simulator=run):
     return split.attempt(folder, build, simulator, first=last_setting)[0]
 
 
-def simulate(corner, netlist, folder, title, lines, levels):
-    log = attempt(folder, lambda options: prepare(folder, title, corner, "\n".join(lines).replace("{options}", options),
-                                                  netlist, levels=levels, stdcells=True))
+def attempt_nodesets(folder, build, simulator=None):
+    """The deck with the bias as node sets, then held by .ic on the ladder; build takes (options, held)."""
+    simulator = simulator or run
+    if len(nodesets_failed) < NODESET_MISSES:
+        try:
+            log = simulator(build(NODESET_SETTING, False))
+            print(f"{folder}: operating point with {NODESET_SETTING}, bias as node sets", flush=True)
+            return log
+        except SimError as error:
+            if "operating point" not in str(error).lower() and "initial timepoint" not in str(error).lower():
+                raise
+            nodesets_failed.append(str(error))
+            print(f"{folder}: no operating point with the bias as node sets ({error})", flush=True)
+    return attempt(folder, lambda options: build(options, True), simulator)
+
+
+def simulate(corner, netlist, folder, title, lines, levels, bias=None):
+    """Device parameters and log of a deck; bias holds the PTAT core's .ic lines, if any."""
+    def build(options, held):
+        pins = list(bias or []) if held else [re.sub(r"^\.ic ", ".nodeset ", line) for line in bias or []]
+        start = next(index for index, line in enumerate(lines) if line.startswith(".options"))
+        body = "\n".join(lines[:start] + pins + lines[start:]).replace("{options}", options)
+        return prepare(folder, title, corner, body, netlist, levels=levels, stdcells=True)
+
+    if bias:
+        log = attempt_nodesets(folder, build)
+    else:
+        log = attempt(folder, lambda options: build(options, True))
     return device_values(log), log
 
 
@@ -132,7 +165,20 @@ def bias_pins(corner, netlist, folder):
     core = {node: value for node, value in values.items() if node.startswith("xbias.")}
     if not core:
         raise SimError(f"{folder}: the operating point printed no node of the bias")
-    return split.pin_lines(core), devices
+    return split.pin_lines(core), devices, core
+
+
+def check_core(log, core, what, tolerance=CORE_TOLERANCE):
+    """Fail unless the run started with every node of the PTAT core within tolerance of the bias deck."""
+    start = {match.group(1): float(match.group(2)) for match in
+             re.finditer(r"^v\((xbias\.\S+)\)\[0\] = ([-+0-9.eE]+)$", log, re.M)}
+    missing = sorted(set(core) - set(start))
+    if missing:
+        raise SimError(f"{what}: the run printed no start value of {', '.join(missing[:3])}")
+    node, worst = max(((node, abs(start[node] - value)) for node, value in core.items()), key=lambda item: item[1])
+    if worst > tolerance:
+        raise SimError(f"{what}: the PTAT core started {worst * 1e3:.2f} mV off the bias deck at {node}")
+    return worst
 
 
 class Run:
@@ -143,26 +189,39 @@ class Run:
         self.vctrl, self.trim, self.delay, self.frequency = vctrl, trim, delay, frequency
 
 
-def point_run(corner, netlist, folder, band, trim, vctrl, bias, tstop=RUN_TIME):
-    """D0 to tap 36 delay of the first reference edge and, in a run of RUN_TIME, the free-running ring after
-    RING_SETTLE, checked against the divider, and the run's device parameters."""
-    lines = split.ring_deck(corner, band, trim, vctrl, cycles=2) + bias
-    lines += control(["v(n0_p)", "v(n0_n)", "v(dv_p)", "v(dv_n)", "v(d0_p)", "v(d0_n)", "v(c36_p)", "v(c36_n)"],
-                     tstop, "run.txt", ["v(n0_p)-v(n0_n)", "v(dv_p)-v(dv_n)", "v(d0_p)-v(d0_n)",
-                                           "v(c36_p)-v(c36_n)"])
-    devices, _ = simulate(corner, netlist, folder, "Abitone ring and VCDL run", lines,
-                          split.RING_LEVELS + split.VCDL_LEVELS)
+def point_run(corner, netlist, folder, band, trim, vctrl, bias, ring=True):
+    """D0 to tap 36 delay of the first reference edge, the free-running ring after RING_SETTLE, checked against the
+    divider, and the run's device parameters. Without ring, a ring that cannot be read gives None."""
+    pins, core = bias
+    core_saves = [f"v({node})" for node in core]
+    lines = split.ring_deck(corner, band, trim, vctrl, cycles=2)
+    lines += control(["v(n0_p)", "v(n0_n)", "v(dv_p)", "v(dv_n)", "v(d0_p)", "v(d0_n)", "v(c36_p)", "v(c36_n)"]
+                     + core_saves, RUN_TIME, "run.txt", ["v(n0_p)-v(n0_n)", "v(dv_p)-v(dv_n)", "v(d0_p)-v(d0_n)",
+                                                         "v(c36_p)-v(c36_n)"],
+                     ["print " + " ".join(f"{save}[0]" for save in core_saves)])
+    devices, log = simulate(corner, netlist, folder, "Abitone ring and VCDL run", lines,
+                            split.RING_LEVELS + split.VCDL_LEVELS, pins)
+    check_core(log, core, str(folder))
     t, (n0, divided, d0, c36) = split.columns(Path(folder) / "run.txt", 4)
     errors = measure.delay_errors(measure.crossings(t, d0, 0.0), measure.crossings(t, c36, 0.0), T_REF, 0, 1)
-    if tstop < RUN_TIME:
-        return Run(vctrl, trim, T_REF + float(errors[0]), None), devices
+    try:
+        frequency = ring_frequency(t, n0, divided, folder)
+    except SimError as error:
+        if ring:
+            raise
+        print(f"{folder}: no ring reading ({error})", flush=True)
+        frequency = None
+    return Run(vctrl, trim, T_REF + float(errors[0]), frequency), devices
+
+
+def ring_frequency(t, n0, divided, folder):
     frequency = edge_frequency(measure.crossings(t, n0, 0.0), RING_SETTLE, RING_EDGES, f"{folder}: ring")
     # both divider edges count, because the window holds only one or two of its periods
     both = np.sort(np.concatenate([measure.crossings(t, divided, 0.0), measure.crossings(t, divided, 0.0, False)]))
     monitor = edge_frequency(both, RING_SETTLE, 2, f"{folder}: divider") / 2
     if abs(monitor * MONITOR_DIVIDE / frequency - 1) > 0.05:
         raise SimError(f"{folder}: the divider runs at {monitor / frequency:.3f} of the ring, not 1/{MONITOR_DIVIDE}")
-    return Run(vctrl, trim, T_REF + float(errors[0]), frequency), devices
+    return frequency
 
 
 def edge_frequency(rise, start, least, what):
@@ -280,11 +339,11 @@ def main():
         for name, value in found.items():
             print(f"{name} = {value:.6g}", flush=True)
 
-    bias, bias_devices = bias_pins(corner, netlist, work / "bias")
+    pins, bias_devices, core = bias_pins(corner, netlist, work / "bias")
     clock.lap("bias")
 
-    def point(name, band, trim, vctrl, tstop=RUN_TIME):
-        result, devices = point_run(corner, netlist, work / name, band, trim, vctrl, bias, tstop)
+    def point(name, band, trim, vctrl, ring=True):
+        result, devices = point_run(corner, netlist, work / name, band, trim, vctrl, (pins, core), ring)
         if runs:
             check_same_sample(runs[0][1], devices, False, f"run {name}")
         else:
@@ -298,7 +357,8 @@ def main():
     # BAND
     # The delay goes as 1/(BAND_BASE + band) at vmid, so one run at mid band predicts the band nearest to T_ref, as in the
     # loop bench. The law is a few % off across bands: a probe at band 2 picked band 1 at the fast corner, not 2.
-    probe = point("probe", PROBE_BAND, TRIM_LOW, VMID, PROBE_TIME)
+    # The probe reads the ring too, so that at band 8 it is the first of the runs that give the ring's slope.
+    probe = point("probe", PROBE_BAND, TRIM_LOW, VMID, ring=False)
     band = min(max(int(round(probe.delay * (BAND_BASE + PROBE_BAND) / T_REF - BAND_BASE)), 0), 15)
     print(f"VCDL {probe.delay * 1e12:.1f} ps at band {PROBE_BAND} and vmid, band {band}", flush=True)
     at_band = [probe] if band == PROBE_BAND else []

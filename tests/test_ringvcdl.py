@@ -129,6 +129,78 @@ def test_ladder_passes_other_failures_on(tmp_path, monkeypatch):
     assert ringvcdl.last_setting == []
 
 
+def test_nodesets_first_then_the_held_ladder(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringvcdl, "last_setting", [])
+    monkeypatch.setattr(ringvcdl, "nodesets_failed", [])
+    built = []
+
+    def build(options, held):
+        built.append((options, held))
+        return fake_decks(tmp_path, held)(options)
+
+    def nodesets_fail(deck):
+        if ".ic" not in deck.read_text():
+            raise SimError("ngspice failed: The operating point could not be simulated successfully.")
+        return "held log"
+
+    assert ringvcdl.attempt_nodesets(tmp_path, build, lambda deck: "log") == "log"
+    assert built == [(ringvcdl.NODESET_SETTING, False)]
+    built.clear()
+    assert ringvcdl.attempt_nodesets(tmp_path, build, nodesets_fail) == "held log"
+    assert built == [(ringvcdl.NODESET_SETTING, False), ("gmin=1e-10 klu", True), ("gmin=1e-10 klu rshunt=1e12", True)]
+    # after one miss the next deck still tries node sets first, after two it goes straight to the held core
+    built.clear()
+    assert ringvcdl.attempt_nodesets(tmp_path, build, nodesets_fail) == "held log"
+    assert built == [(ringvcdl.NODESET_SETTING, False), ("gmin=1e-10 klu rshunt=1e12", True)]
+    built.clear()
+    assert ringvcdl.attempt_nodesets(tmp_path, build, nodesets_fail) == "held log"
+    assert built == [("gmin=1e-10 klu rshunt=1e12", True)]
+
+
+def test_nodesets_pass_other_failures_on(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringvcdl, "nodesets_failed", [])
+
+    def broken(deck):
+        raise SimError("ngspice failed: Error: no such vector d0_p")
+
+    with pytest.raises(SimError, match="no such vector"):
+        ringvcdl.attempt_nodesets(tmp_path, lambda options, held: fake_decks(tmp_path, held)(options), broken)
+    assert ringvcdl.nodesets_failed == []
+
+
+def test_deck_takes_the_bias_as_node_sets_before_the_options(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringvcdl, "nodesets_failed", [])
+    bodies = []
+    monkeypatch.setattr(ringvcdl, "prepare",
+                        lambda folder, title, corner, body, *args, **kwargs: bodies.append(body) or tmp_path)
+    monkeypatch.setattr(ringvcdl, "run", lambda deck: SHOW)
+    lines = ["Vvcc vcc 0 2.5", ".options method=trap {options}", ".control", "tran 1p 1n", ".endc"]
+    ringvcdl.simulate(None, "", tmp_path, "t", lines, [], [".ic v(xbias.a)=1 v(xbias.b)=0.5"])
+    assert bodies[0].splitlines() == ["Vvcc vcc 0 2.5", ".nodeset v(xbias.a)=1 v(xbias.b)=0.5",
+                                      ".options method=trap gmin=1e-10 klu", ".control", "tran 1p 1n", ".endc"]
+
+
+CORE = {"xbias.a": 1.0, "xbias.b": 0.5}
+
+
+def test_core_check_passes_a_run_on_the_bias_deck_state():
+    log = "v(xbias.a)[0] = 1.000300e+00\nv(xbias.b)[0] = 4.999000e-01\n"
+    assert ringvcdl.check_core(log, CORE, "test") == pytest.approx(3e-4)
+
+
+@pytest.mark.parametrize("log", ["v(xbias.a)[0] = 1.002000e+00\nv(xbias.b)[0] = 5.000000e-01\n",
+                                 "v(xbias.a)[0] = 1.000000e+00\nv(xbias.b)[0] = 4.980000e-01\n"])
+def test_core_check_refuses_a_core_off_the_bias_deck(log):
+    with pytest.raises(SimError, match="mV off"):
+        ringvcdl.check_core(log, CORE, "test")
+
+
+@pytest.mark.parametrize("log", ["v(xbias.a)[0] = 1.000000e+00\n", "v(xbias.a)[0] = 1.0\nv(xbias.b)[0] = nan\n", ""])
+def test_core_check_refuses_a_missing_or_garbled_value(log):
+    with pytest.raises(SimError, match="no start value"):
+        ringvcdl.check_core(log, CORE, "test")
+
+
 # VCTRL SEARCH
 
 def linear_delay(vctrl):
@@ -282,14 +354,14 @@ def test_edge_frequency_refuses_too_few_edges():
 
 # WHOLE BENCH ON A FAKE DECK
 
-def fake_bench(monkeypatch, tmp_path, centre, bend):
-    """The bench's main on a VCDL 2 % off the tail law, and a ring on time at code centre where the VCDL locks, 0.3 %
-    a code, and bent by bend % at code 23."""
+def fake_bench(monkeypatch, tmp_path, centre, bend, units=11.22):
+    """The bench's main on a VCDL 2 % off the tail law with units tail units at T_ref, and a ring on time at code
+    centre where the VCDL locks, 0.3 % a code, and bent by bend % at code 23."""
     devices = {("q.xbias.xq1.qnpn", "area"): "1", ("q.xring.x0.xq1.qnpn", "area"): "1"}
     calls = []
 
     def delay(band, vctrl):
-        return 1.02 * law_delay(11.22)(band, 0.62 + 1.25 * (vctrl - 0.62))
+        return 1.02 * law_delay(units)(band, 0.62 + 1.25 * (vctrl - 0.62))
 
     band = round(delay(8, 0.6) * (ringvcdl.BAND_BASE + 8) / T_REF - ringvcdl.BAND_BASE)
     low, high = 0.3, 0.9
@@ -298,15 +370,14 @@ def fake_bench(monkeypatch, tmp_path, centre, bend):
         low, high = (middle, high) if delay(band, middle) > T_REF else (low, middle)
     lock = (low + high) / 2
 
-    def point_run(corner, netlist, folder, band, trim, vctrl, bias, tstop=ringvcdl.RUN_TIME):
+    def point_run(corner, netlist, folder, band, trim, vctrl, bias, ring=True):
         calls.append((band, trim, round(vctrl, 6)))
-        ring = F_RING * (1 + 0.003 * (trim - centre)) * np.exp(0.5 * (vctrl - lock))
-        ring *= 1 + bend / 100 * (trim == 23)
-        frequency = ring if tstop >= ringvcdl.RUN_TIME else None
+        frequency = F_RING * (1 + 0.003 * (trim - centre)) * np.exp(0.5 * (vctrl - lock))
+        frequency *= 1 + bend / 100 * (trim == 23)
         return ringvcdl.Run(vctrl, trim, delay(band, vctrl), frequency), dict(devices)
 
     monkeypatch.setattr(ringvcdl, "point_run", point_run)
-    monkeypatch.setattr(ringvcdl, "bias_pins", lambda corner, netlist, folder: ([], dict(devices)))
+    monkeypatch.setattr(ringvcdl, "bias_pins", lambda corner, netlist, folder: ([], dict(devices), {}))
     monkeypatch.setattr(ringvcdl, "leaf_netlist", lambda: "")
     monkeypatch.setattr("sys.argv", ["ringvcdl.py", "--corner", "tt", "--work", str(tmp_path)])
     return calls
@@ -327,6 +398,18 @@ def test_bench_checks_the_code_found_and_ends_there(monkeypatch, tmp_path, capsy
     assert calls[-1][2] == round(found["vctrl_v"], 6)
     assert found["runs"] == len(calls) == 6
     assert found["trim_span_pct"] == pytest.approx(0.003 * 15 / (1 - 0.003 * 4) * 100, rel=1e-3)
+
+
+def test_bench_takes_the_probe_for_the_slope_at_band_8(monkeypatch, tmp_path, capsys):
+    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=12.6)
+    ringvcdl.main()
+    found = printed(capsys.readouterr().out)
+    assert found["band"] == 8 and abs(found["vcdl_residual_ps"]) <= 1
+    assert found["trim_code"] == 20 and found["error_pct"] < 0.01
+    # the probe and one run at code 0 give the slope, so the next run takes code 31 and one run is saved
+    assert [trim for _, trim, _ in calls] == [0, 0, 31, 16, 20]
+    assert found["runs"] == len(calls) == 5
+    assert found["ring_ghz_trim0"] * 1e9 == pytest.approx(F_RING * (1 - 0.003 * 20), rel=1e-4)
 
 
 def test_bench_judges_a_bent_code_between_its_grid_codes(monkeypatch, tmp_path, capsys):
