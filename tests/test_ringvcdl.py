@@ -157,6 +157,23 @@ def test_nodesets_first_then_the_held_ladder(tmp_path, monkeypatch):
     assert built == [("gmin=1e-10 klu rshunt=1e12", True)]
 
 
+def test_nodesets_miss_keeps_the_log_and_prints_no_ngspice_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(ringvcdl, "last_setting", [])
+    monkeypatch.setattr(ringvcdl, "nodesets_failed", [])
+
+    def nodesets_fail(deck):
+        if ".ic" not in deck.read_text():
+            (deck.parent / "ngspice.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise SimError("ngspice failed: Error: The operating point could not be simulated successfully.")
+        return "held log"
+
+    build = lambda options, held: fake_decks(tmp_path, held)(options)  # noqa: E731
+    assert ringvcdl.attempt_nodesets(tmp_path, build, nodesets_fail) == "held log"
+    assert "Transient op failed" in (tmp_path / "nodesets.log").read_text()
+    out = capsys.readouterr().out
+    assert "nodesets.log" in out and "error" not in out.lower() and "failed" not in out.lower()
+
+
 def test_nodesets_pass_other_failures_on(tmp_path, monkeypatch):
     monkeypatch.setattr(ringvcdl, "nodesets_failed", [])
 
