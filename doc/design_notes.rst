@@ -2040,37 +2040,30 @@ Ring-and-VCDL bench
 -------------------
 
 ``benches/ringvcdl.py`` measures the free-running ring's error after the logic's trim search, and the trim's reach,
-at one corner or mismatch sample. Every run is one deck, the split bench's ring deck (ring, output buffer into
-200 fF a side, CML divider, tap dummy, with the VCDL, its converters, receiver 2 and the pulse generator) with the
-reference running and injection off. A run gives both the delay from D0 to tap 36 of the first reference edge and
-the ring's frequency at node 0 between 2 and 4 ns, and the divider must run at a quarter of the ring.
+at one corner or mismatch sample. Every run is one deck, the split bench's ring deck (ring, output buffer into 200
+fF a side, CML divider, tap dummy, with the VCDL, its converters, receiver 2 and the pulse generator) with the
+reference running and injection off. A run of 4 ns gives both the delay from D0 to tap 36 of the first reference
+edge and the ring's frequency at node 0 after 2 ns, and the divider must run at a quarter of the ring.
 
-- A run at band 8 and vmid picks the band by the 1/(10 + band) law, as in the loop bench, and counts as a point when
-  the band is 8. It lasts 3.3 ns, long enough for a VCDL 34 % slow, and measures the VCDL alone. A first run at the
-  band that the corner's nominal run locks at would save this run, but the law is a few % off across bands, and from
-  band 2 at vmid (1816 ps) it picked band 1 at the fast corner, where the probe at band 8 picks 2.
+- A run at band 8 and vmid picks the band by the 1/(5 + band) law, as in the loop bench. When the band is 8 it is
+  the first VCDL point and the first of the two code-0 runs that give the ring's slope against vctrl. A probe at the
+  corner's own band would save a run elsewhere, but the law is a few % off across bands (from band 2 at vmid it
+  picked band 1 at the fast corner, where the probe at band 8 picks 2).
 - At the band the tail law gives a point and the law's gain a second, and secant steps follow until a run lies
-  within 1 ps of T_ref, with three runs at most. The first two runs at the band use code 0, the later ones code 31.
+  within 1 ps of T_ref, with three runs at most. Runs use code 0 until two code-0 runs have read the ring, and code
+  31 after that.
 - The ring at each code is taken at the solved vctrl. A code that ran elsewhere moves along ln f against vctrl, with
-  the slope of its two runs at code 0. Codes 0 and 31 run at the solved vctrl when they have not run yet, and code 16
-  always runs there.
+  the slope of its two runs at code 0. Codes 0 and 31 run at the solved vctrl when they have not run yet, and code
+  16 always runs there.
 - ``measure.trim_search`` runs on the frequencies, interpolated between the codes that ran, from 64 start phases of
   the monitor count. The worst code where it ends runs at the solved vctrl and joins the table, and the search is
   repeated until its worst code has run there (three such runs at most). error_pct is the error at that code.
 - The bench fails if such a run lies more than half a trim step from the frequency interpolated before it ran. A run
   that misses the line from codes 0 and 31 by more than that is judged again between the codes of the 8-code grid
-  around it (16 and 24 for code 23), as the previous bench judged every code, and those codes join the table. The
-  trim bits' own mismatch bends the ring against the code, and mismatch sample 3 read +0.154 % at code 23 from the
-  line through codes 0 and 31.
+  around it (16 and 24 for code 23), and those codes join the table, because the trim bits' own mismatch bends the
+  ring against the code.
 - trim_span_pct is the smaller reach from code 16 to codes 0 and 31. Code 16 interpolated from codes 12 and 31 read
-  it 0.25 low in mismatch sample 7 (4.43 against 4.68), so code 16 is measured.
-
-A corner thus takes five to seven runs, against nine or ten before (a VCDL deck for each vctrl point, a ring deck for
-each of five codes and one more at the code found). The combined deck gives the same VCDL delay as the VCDL deck
-(1999.90 ps at typical, band 6 and 0.580553 V in both), and its transient costs about as much as the ring deck's. Its
-ring reads within the ring's own wander of the ring deck's (below): at typical and 0.58055 V, 2.98232 against
-2.98204 GHz at code 16 (2.98176 GHz at 0.580555 V), 2.99877 against 3.00026 GHz at code 18 and 3.11553 against
-3.11420 GHz at code 31.
+  it 0.25 low in a mismatch sample, so code 16 is measured.
 
 With samples, signoff's header loads the kit's mismatch libraries and sets ``.option seed`` to the sample. A kit
 device draws its mismatch when its subcircuit is expanded, in deck order, so the same deck run twice draws the same
@@ -2078,101 +2071,119 @@ values while one more instance in front of a device gives it other values. Every
 of its devices, and the bench fails unless all its runs agree on every device (sample_devices) and the first agrees
 with the bias deck on the bias.
 
-The runs hold the PTAT core at the operating point of a deck that holds the PTAT bias alone, with 80 kΩ on iu. The
-split bench's vdd-domain deck, used before, also holds the PFD, the pump and both TSPC dividers with their clocks
-held low, whose dynamic nodes are set by leakage alone, and in mismatch sample 5 it reached no operating point with
-any setting of the ladder (``xrdiv.x2.b`` at 0.143 V against 1.2 V in the other samples). The PTAT core agrees
-within 1 µV with and without those blocks. The loop and split benches still take their held state from the
-vdd-domain deck.
-
-Mismatch moves the ring against the VCDL by more than the trim reaches (section Ring/VCDL ratio under mismatch).
+The PTAT core's state comes from a deck that holds the PTAT bias alone, with 80 kΩ on iu (the split bench's
+vdd-domain deck reached no operating point in mismatch sample 5). The runs take it as node sets, and each run prints
+its core at t = 0 and fails if a node lies more than 1 mV from the bias deck (5 µV at most in the runs below). A
+deck whose operating point is missed with node sets is run with the core held by ``.ic`` on the split bench's solver
+ladder, and after two such misses the bench's later decks start there. At the slow corner the probe at band 8 misses
+it (true gmin stepping, source stepping and the transient operating point all fail, 64 s) while a run at band 12
+reaches it.
 
 CPU
 ~~~
 
-Every deck computes its operating point from scratch, and at typical the operating point is about half of a run's
-CPU (2,000 iterations). The direct Newton attempt meets a singular matrix at the internal source node of
-``xvcdl.xend.xmload_n``, dynamic gmin stepping fails, and true gmin stepping takes about 45 steps. At the slow
-corner KLU also misses the operating point of most decks after about 45 s and the sparse solver reaches it, so each
-deck starts with the setting that reached the last operating point. The bench's CPU therefore goes with its count
-of runs. Note that ngspice's ``rusage`` times are wall clock: a deck run under ``nice -n 19`` on the loaded machine
-reported 88 s of analysis time for 2.2 s of CPU, so CPU figures here are the benches' own cpu_s. These did not
+A run costs about as much in its operating point as in its 4 ns transient (20 to 27 s and 24 to 30 s at typical).
+The operating point always needs gmin stepping: the direct Newton attempt and dynamic gmin stepping meet a singular
+matrix inside the VCDL's load PMOS (internal nodes ``#SI`` and ``#NOI``), and true gmin stepping then takes about 40
+steps and 1,600 to 2,000 iterations, several of them failing on KLU's refactorization. The bench's CPU therefore
+goes with its count of runs and the cost of each operating point. Note that ngspice's ``rusage`` times are wall
+clock, so CPU figures here are the benches' own cpu_s.
+
+The PTAT core held by ``.ic`` needs ``rshunt`` under KLU, and every held node slows each iteration of the operating
+point (20 ms an iteration against 15 ms with node sets at typical). With node sets the operating point takes about
+0.7 of the time. The figures agree with the held deck's within the ring's scatter (below): the same to the printed
+digit at fast (code 6), 0.05 ps of VCDL and 0.05 % of ring apart at typical, 0.08 % of ring at slow. These did not
 shorten a run:
 
-- ``.nodeset`` on every circuit node from the same deck's operating point still needed gmin stepping and took 75 s,
-  because KLU slows every iteration with node sets. The 3,451 nodes inside the OSDI devices take none.
-- ``.ic`` on the 398 nodes of the DLL path took 124 s, and on the 74 nodes of the tail DAC and replicas 34 s.
-- ``itl1``, ``itl2``, ``gminfactor``, ``gshunt`` and ``noopiter`` gave 1,576 to 2,797 iterations. Source stepping or
-  the transient operating point alone met a singular matrix.
-- An operating point followed by transients in one ngspice run: every ``tran`` repeats the gmin stepping (typical
-  VCDL deck, 20 s before each of two transients).
-- One operating point and several vctrl points in one transient, by ``stop``, ``alter`` and ``resume``. The VCDL
-  settles with a time constant of 3 to 4 ns: after band 8 to 6 at typical its first edges read −216.9, −211.4,
-  −161.5, −103.6, −60.0, −32.6 and −18.0 ps against T_ref, 2 ns apart. The ring follows vctrl and the trim code only through
-  the ring path's 43 ns filter, so a point needs a run of its own.
-- A ring started by ``.ic`` at 2.45 and 2.35 V on node 0 swings fully at once, but its period settles near
-  332.95 ps instead of 333.48 ps and wanders by ±0.2 ps up to 6 ns.
+- A transient from ``uic`` with ``.ic`` on every circuit node of the same deck's operating point. The 5,180 nodes
+  inside the OSDI and VBIC devices (``#si``, ``#collci``, ``#i1`` and others) take no ``.ic``, start at 0 V, and the
+  first time step fails on the VBIC diode ``xdac.xqgb`` even with ``itl4=500``. ``snsave`` is refused in an ngspice
+  built with XSPICE.
+- ``.nodeset`` on every circuit node still needed gmin stepping, 1,712 iterations in 168 s under KLU and 1,797 in
+  300 s with the sparse solver. ``.ic`` on every circuit node cut the operating point to 285 iterations, but at 720
+  ms each (206 s).
+- ``noopiter`` saved a tenth of the iterations on one typical deck but nothing over a bench run (259 against 256 s),
+  so it is left out. ``gshunt`` and ``gminfactor=100`` left about 1,730 iterations, and ``itl1`` and ``itl2`` gave
+  1,576 to 2,797 in earlier trials. ``gminsteps=10`` (the old gmin stepping) and source stepping missed the
+  operating point.
+- An operating point followed by transients in one ngspice run: every ``tran`` repeats the gmin stepping.
+- One operating point and several vctrl points or codes in one transient, by ``stop``, ``alter`` and ``resume``. The
+  VCDL settles with a time constant of 3 to 4 ns (after band 8 to 6 at typical its first edges read −216.9, −211.4,
+  −161.5, −103.6, −60.0, −32.6 and −18.0 ps against T_ref, 2 ns apart), and the ring follows vctrl and the trim code
+  through the ring path's 43 ns filter, so a point needs a run of its own.
+- A ring started by ``.ic`` on node 0 swings fully at once, but the held node moves the whole operating point, and
+  its period settles near 332.95 ps instead of 333.48 ps.
 
-The ring wanders without a kick too. Run to 6 ns at typical and code 18, its periods lie between 333.22 and
-333.50 ps after 2 ns, so the five-period window moves by up to 0.05 %. A VCDL left within the 1 ps tolerance moves
-error_pct by up to 0.05 % as well. The figures of the two benches below differ within that.
+The ring starts at the first reference edge in a faster mode (periods of 195 to 225 ps) and reaches its own period
+only near 2 ns, so the window cannot start earlier and the run cannot be shorter. Its periods after that still
+scatter by ±0.4 ps, and the reading moves by up to 0.08 % between decks whose operating points differ in the last
+digits (at slow and code 16, 2.92891 GHz with the core held and 2.93135 GHz with node sets on the same deck). A VCDL
+left within the 1 ps tolerance moves error_pct by up to 0.05 % as well. Figures of two versions of the bench agree
+within that.
 
-``python3 benches/ringvcdl.py --corner C`` on branch h4-cpu (schematic, code 16 always measured), beside the
-committed bench (commit c8f4945) on the same blocks, gave the following. Both ran beside four other helpers' simulations (load average 8 to 11 on
-8 cores), so the CPU reads high against a quiet machine, where the committed bench took 246 to 289 s at typical.
+Figures
+~~~~~~~
+
+``signoff sim signoff/abitone.toml ringvcdl --corner C --samples 0 -j 1`` on branch h6-vcdl (schematic; typical and
+fast with the version before commit 5576502, which runs the same decks there, slow with commit 10215f4), beside four
+other helpers' simulations (load average 5 to 9 on 8 cores), against the committed bench (aa7861c) run the same way
+at typical and the clean-clone figures of 64da1b1 at slow and fast:
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Band, code, vctrl
-     - error_pct (measured)
+     - error_pct
      - trim_span_pct
      - Runs
      - CPU
    * - typical, committed
-     - 6, 18, 0.580553 V
-     - 0.010 (0.009)
-     - 4.43
-     - 10
-     - 463 s
-   * - typical
-     - 6, 18, 0.580555 V
-     - 0.041 (0.041)
-     - 4.49
+     - 8, 15, 0.577753 V
+     - 0.106
+     - 4.20
      - 6
-     - 234 s
-   * - slow, committed
-     - 12, 21, 0.623313 V
-     - 0.066 (0.069)
-     - 4.33
-     - 10
-     - 927 s
+     - 411 s
+   * - typical
+     - 8, 15, 0.577707 V
+     - 0.104
+     - 4.19
+     - 5
+     - 256 s
+   * - slow, committed (clean clone)
+     - 25
+     - 0.118
+     - 4.23
+     -
+     - 470 s
    * - slow
-     - 12, 21, 0.623319 V
-     - 0.064 (0.064)
+     - 12, 25, 0.637892 V
+     - 0.100
+     - 4.17
+     - 6
+     - 447 s
+   * - fast, committed (clean clone)
+     - 6
+     - 0.113
+     - 4.36
+     -
+     - 468 s
+   * - fast
+     - 5, 6, 0.491977 V
+     - 0.001
      - 4.30
      - 6
-     - 448 s
-   * - fast, committed
-     - 2, 15, 0.454868 V
-     - 0.084 (0.083)
-     - 4.53
-     - 10
-     - 404 s
-   * - fast
-     - 2, 15, 0.454867 V
-     - 0.091 (0.091)
-     - 4.50
-     - 6
-     - 273 s
+     - 407 s
 
-Against 4 minutes a corner, these runs take 234, 448 and 273 s on the loaded machine. Scaled by the committed
-bench's figures in the clean-clone run (308, 669 and 327 s against 463, 927 and 404 s here), that is about 155,
-325 and 220 s, so the slow corner still misses its line. Its operating points take 60 to 90 s of wall time each.
+At slow the probe and the check run at code 25 missed their operating points with node sets and ran again held
+(about 60 s each), and the four runs between them took node sets. The version that held the core after the first
+miss gave code 25, 0.118 % and 4.23 in 477 s, the committed bench's figures. At fast the ring at code 6 reads
+3.00003 GHz with the core held or as node sets alike, so error_pct 0.001 against the clean clone's 0.113 % is not
+the node sets' doing; the committed bench was not run at fast here.
 
-``signoff sim signoff/abitone.toml ringvcdl --samples 10 -j 1`` on branch h4-cpu, with the same load, gave per sample
-(the typical corner read error_pct 0.041 and trim_span_pct 4.51 with five runs in 204 s):
+``signoff sim signoff/abitone.toml ringvcdl --corner tt --samples 10 -j 2`` at commit 5576502, with the same load
+(the clean-clone run of 64da1b1 gave eight samples within 0.185 % at codes 3 to 26, sample 7 at code 31 with 0.857
+%, and sample 1 failing its check run at code 15, −0.191 %, with 256 to 508 s a sample):
 
 .. list-table::
    :header-rows: 1
@@ -2180,85 +2191,108 @@ bench's figures in the clean-clone run (308, 669 and 327 s against 463, 927 and 
    * - Sample
      - Band, code
      - error_pct
+     - Check (interpolation)
      - trim_span_pct
      - Runs
      - CPU
    * - 1
-     - 6, 7
-     - 0.017
-     - 4.40
-     - 5
-     - 217 s
-   * - 2
-     - 7, 31
-     - 6.84
-     - 4.48
-     - 4
-     - 195 s
-   * - 3
-     - 5, 23
-     - 0.114, fails
-     - 4.70
-     - 7
-     - 290 s
-   * - 4
-     - 6, 18
-     - 0.016
-     - 4.31
-     - 5
-     - 234 s
-   * - 5
-     - 6, 31
-     - 1.44
-     - 4.55
-     - 4
-     - 207 s
-   * - 6
-     - 8, 0
-     - 6.86
-     - 4.41
-     - 4
-     - 177 s
-   * - 7
-     - 7, 11
-     - 0.052
-     - 4.68
-     - 8
-     - 511 s
-   * - 8
-     - 6, 28
-     - 0.025
-     - 4.48
-     - 5
-     - 255 s
-   * - 9
-     - 6, 16
-     - 0.029
-     - 4.03
-     - 5
-     - 247 s
-   * - 10
-     - 9, 3
-     - 0.147
-     - 4.23
+     - 8, 16
+     - 0.294
+     - code 15, −0.189 %, fails
+     - 4.09
      - 6
-     - 241 s
+     - 303 s
+   * - 2
+     - 9, 18
+     - 0.013
+     - code 19, +0.156 %, fails
+     - 4.12
+     - 8
+     - 497 s
+   * - 3
+     - 7, 26
+     - 0.067
+     - +0.030 %
+     - 4.33
+     - 6
+     - 386 s
+   * - 4
+     - 7, 3
+     - 0.025
+     - −0.006 %
+     - 4.15
+     - 6
+     - 318 s
+   * - 5
+     - 8, 8
+     - 0.003
+     - +0.003 %
+     - 4.26
+     - 5
+     - 282 s
+   * - 6
+     - 8, 18
+     - 0.044
+     - +0.081 %
+     - 4.23
+     - 5
+     - 235 s
+   * - 7
+     - 8, 31
+     - 0.853
+     - none
+     - 4.34
+     - 4
+     - 202 s
+   * - 8
+     - 8, 18
+     - 0.146
+     - +0.132 %
+     - 4.22
+     - 6
+     - 363 s
+   * - 9
+     - 8, 11
+     - 0.157
+     - +0.129 %
+     - 4.17
+     - 7
+     - 367 s
+   * - 10
+     - 10, 12
+     - 0.009
+     - +0.135 %
+     - 4.31
+     - 8
+     - 413 s
 
-The samples ran on the branch's first version (commit 43801dd), which ran code 16 only when the search ended there
-and judged a check run against the line through codes 0 and 31 alone. Samples 3 and 7 failed that judgement
-(+0.154 % at code 23, +0.226 % at code 12) and were rerun with the grid judgement of commit 2d8ee8b (``python3
-benches/ringvcdl.py`` with each sample's header and netlist from the signoff run), as listed. Sample 7 then passed
-(+0.087 % at code 12 between codes 8 and 16). Sample 3 still fails. Its ring at code 23 lies +0.154 % off the line
-through codes 16 and 24 too, and the previous bench would judge it the same way, since its VCDL points are the same
-and its ring deck differs only by the held reference. Between codes 23 and 24 the ring moves by 4.4 MHz against
-about 9.5 MHz a code, so the trim bits' mismatch there is half a step. The samples were not rerun with code 16
-always measured, which adds one run to each sample whose search ends elsewhere.
+Samples 3 and 8 each had one deck that missed its operating point with node sets and ran again with the core held
+(about 60 s lost). Commit 5576502 printed ngspice's error lines for such a miss, and signoff then counted those two
+samples as failed runs although the bench ended normally with the figures above. The miss's log now goes to
+``nodesets.log`` in the run folder (commit 10215f4). The samples were not run again after that change.
 
-The samples took 177 to 255 s of CPU with four to six runs (511 s for sample 7 with eight) on the loaded machine,
-where the previous bench took 463 s at typical. Scaled by the previous bench's typical run in the clean-clone runs
-(308 s), a sample of the final version, one run longer, would take about 140 to 200 s, so the two minutes a sample
-are not reached. Fewer runs would need an operating point shared between vctrl points, which none of the attempts
-above gave.
+Sample 1 fails as before: between codes 15 and 16 the ring rises by 0.51 %, against 0.29 % for the mean step, so the
+trim bits' own mismatch at the top bit is the cause, not the bench. Sample 2 fails where the clean-clone run passed
+it: the ring at code 19 lies +0.156 % off the line through codes 16 and 24, against a tolerance of 0.15 %. Its runs
+are the committed bench's (band 9, so the probe does not count), and the decks differ only in the node sets. The
+ring rises by 0.33 % a code from code 16 to 19 and by 0.24 % a code from 19 to 24, so the bits' mismatch there is
+about a third of a step and the check lies on its tolerance. The committed bench on the same sample (``python3
+benches/ringvcdl.py`` of aa7861c with the sample's header and netlist) passed it in six runs: code 18, error_pct
+0.020, check +0.063 %, trim_span_pct 4.04, 317 s. Its ring read 0.32 % faster at code 0 and 0.08 % faster at code
+16, so its search ended on code 18 at once, while the node-set version's ended on code 19.
+
+The window after 2 ns is not always past the ring's start. In sample 2 at code 0 the committed bench's window begins
+with a period of 350.6 ps, the last of the transition, against 353.0 to 354.2 ps after it, and reads the ring 0.32 %
+faster than the node-set deck, whose window starts one edge later (2.83222 against 2.82308 GHz at 0.5744 V). Any
+change of the operating point can move the transition across the window's start, so a reading of the settled periods
+alone (leading periods more than 0.2 % off the last ones left out, at least three kept) would take this error out of
+the checks. It is not made here, since it changes every figure and needs its own runs.
+
+The corners take 256 / 447 / 407 s and the samples 202 to 497 s on the loaded machine, against 240 s and 120 s,
+so neither line is reached. The saving against the committed bench is about 0.3 of each operating point and one run
+wherever the band is 8 (typical and six of ten samples); the slow corner, whose probe misses with node sets, gains
+least. A sample still takes four to eight runs of about 50 s each, and no way found here shares an operating point
+between runs.
 
 Ring/VCDL ratio under mismatch
 ------------------------------
