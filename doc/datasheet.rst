@@ -16,7 +16,7 @@ Performance
 -----------
 
 Every figure comes from the schematic or from the model on the measured blocks, at the corners of
-``signoff/abitone.limits.toml``, in the clean-clone ``.ci/run`` of commit 64da1b1.
+``signoff/abitone.limits.toml``, in the clean-clone ``.ci/run`` of commit 8d8fd16.
 
 .. list-table::
    :header-rows: 1
@@ -28,29 +28,29 @@ Every figure comes from the schematic or from the model on the measured blocks, 
      - Limit
      - Source
    * - Output frequency error, 3.0 GHz, locked
-     - 23.4 ppm
-     - 8.97 ppm
-     - 36.5 ppm
+     - 29.2 ppm
+     - 9.83 ppm
+     - 46.0 ppm
      - 50 ppm
      - schematic, loop bench
    * - Reference spur
-     - −39.2 dBc
+     - −40.0 dBc
      - −41.6 dBc
-     - −45.5 dBc
+     - −45.4 dBc
      - −30 dBc
      - schematic, loop bench
    * - Deterministic jitter, peak to peak
-     - 3.74 ps
-     - 3.19 ps
-     - 2.84 ps
+     - 3.65 ps
+     - 3.20 ps
+     - 3.06 ps
      - 10 ps
      - schematic, loop bench
    * - Random jitter, 10 kHz to 100 MHz
-     - 1.95 ps (β 0.80)
+     - 1.89 ps (β 0.80)
      -
      -
      - 3 ps
-     - estimate through the model at the measured β, model bench
+     - estimate through the model at the measured β and lags, model bench
    * - Power, both supplies
      - 55.9 mW
      - 68.3 mW
@@ -76,9 +76,9 @@ Every figure comes from the schematic or from the model on the measured blocks, 
      - 10 MHz
      - model on measured blocks
    * - Ring error after trim
-     - 0.106 %
-     - 0.118 %
-     - 0.113 %
+     - 0.051 %
+     - 0.101 %
+     - 0.001 %
      - 0.4 %
      - schematic, ringvcdl bench
    * - Ring/VCDL ratio drift, −40 to 125 °C, fixed codes
@@ -88,9 +88,9 @@ Every figure comes from the schematic or from the model on the measured blocks, 
      - 0.5 %
      - schematic, cell bench
 
-At the fast corner the 2.5 GHz trim search ends at code 0, two of ten typical mismatch samples leave the ring beyond
-the trim's reach or off its interpolated codes, and the injection pattern is 3.7 to 4.9 ps against 2 ps. These are
-open (``signoff/pending``).
+At the fast corner the 2.5 GHz trim search ends at code 0, one of ten typical mismatch samples leaves the ring beyond
+the trim's reach, the injection pattern is 3.7 to 4.9 ps against 2 ps, and the DLL's static phase error has no
+signoff figure yet (0.32 to 0.68 ps from the split bench outside CI). These are open (``signoff/pending``).
 
 Controller
 ----------

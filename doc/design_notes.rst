@@ -376,7 +376,7 @@ deck that ``benches/loop.py`` writes.
 2. With self-heating off, the tuning deck (bias, DAC, replicas, VCDL, ring, pulse generator, buffer, divider and the
    converters) converges with ``gmin=1e-10`` and KLU at some band codes and not at others. An ``.ic`` on a ring node
    and node sets on the PTAT core each made it fail where it had passed, so both were taken out. The bench now tries a
-   fixed ladder of four solver settings in order (``LADDER`` in ``benches/loop.py``), which has reached an operating
+   fixed ladder of four solver settings in order (``LADDER`` in ``simrun/loop_decks.py``), which has reached an operating
    point at every code tried at typical.
 3. The top cell's operating point fails with every setting tried: KLU or the sparse solver, gmin from 1e-8 to
    1e-11, rshunt from 1e6 to 1e12, ``noopiter``, more gmin and source steps, the transient operating point with and
@@ -404,7 +404,7 @@ deck that ``benches/loop.py`` writes.
 7. Holding the vdd-domain state gets the typical corner through. With every analog block on transistors, the
    operating point converges when only the vctrl monitor is added, and fails when the PFD, the charge pump or the
    TSPC dividers are added, each alone. These are the blocks with latches or dynamic nodes. The bench now solves the
-   operating point of those blocks on their own (``digital_body`` in ``benches/loop.py``, with dll_en low and vctrl
+   operating point of those blocks on their own (``digital_body`` in ``simrun/loop_decks.py``, with dll_en low and vctrl
    held, as at the start of the run) and puts ``.ic`` on their inner nodes in the loop deck. ngspice holds them there
    for the operating point and releases them at t = 0. The top cell then converges at all three corners in the
    clean-clone ``signoff run``. A hand run at the fast corner with vctrl rounded to four digits had still failed with
@@ -2099,9 +2099,11 @@ chain.
 Split loop bench
 ----------------
 
-The signoff bench ``loop`` (``benches/loop.py``, ``make loop``) is the specification's split at its corner. Its deck
-pieces are in ``simrun/loop_decks.py``, which the ring, ringvcdl and model benches also use, and the VCDL's
-generator is ``simrun/vcdl.py`` (``make vcdl-netlist``). Every deck runs npn13G2 at ``selft=0`` with a maximum step
+The split of the specification is built as ``benches/loop_split.py`` (``make loop-split``). It runs outside CI for
+now, because it takes 1840 to 2165 s of CPU a corner, over half the loop bench's 40-minute time-out, so the signoff
+bench ``loop`` (``benches/loop.py``) stays the transistor run started in lock from its tuning runs (Loop bench started
+in lock). Both take their deck pieces from ``simrun/loop_decks.py``, which the ring, ringvcdl and model benches also
+use, and the VCDL's generator is ``simrun/vcdl.py`` (``make vcdl-netlist``). Every deck runs npn13G2 at ``selft=0`` with a maximum step
 of 6.5 ps (51 steps an output period), and holds the PTAT core at the operating point of the vdd-domain deck.
 
 1. Block runs. The VCDL deck holds the bias, the tail DAC, both replicas, the VCDL with its selectors and
@@ -2134,8 +2136,8 @@ cost about 600 s at typical, which fits beside a settling run stopped by cycle 3
 hence the 30-cycle condition. The model's own DLL settles from 30 ps within about 25 cycles (r = 0.926 at typical).
 The model's ``settle`` command is a small addition to ``model/main.cpp`` that prints ``dll_step``'s errors.
 
-``signoff sim signoff/abitone.toml loop --corner C`` on this branch (schematic, machine shared with other runs)
-gave:
+``signoff sim signoff/abitone.toml loop --corner C`` with the split as the loop bench, on the blocks before the VCDL
+replica's feed resistor (branch h4-split, schematic, machine shared with other runs), gave:
 
 .. list-table::
    :header-rows: 1
@@ -2209,7 +2211,7 @@ after vctrl. The fast corner's fit settled at 26 cycles with e_inf 2.12 ps, whil
 
 Every row of the bench is met at these corners except model_error_pct at typical and slow, which is not printed
 because the settling run needed 38 and 40 cycles. The comparison itself, run in development on the typical run's log
-(``model_comparison`` of ``benches/loop.py`` with the model bench's block and injection runs, about 9 minutes of wall
+(``model_comparison`` of the split bench with the model bench's block and injection runs, about 9 minutes of wall
 time on the shared machine), gave 10.8 % for the step and 12.9 % for the settling run against the 20 % limit, with β
 0.797 from the injection run. The transistors' output phase after the step read 23.1, 30.8 and 32.3 ps against the
 model's 26.6, 32.3 and 33.5 ps, and the transistor DLL lags the model's by the four flat cycles at its start. The same
@@ -2765,10 +2767,9 @@ not rebuilt for these blocks in the time.
 Loop bench started in lock
 --------------------------
 
-Until the split, the signoff bench ``loop`` was the transistor run started in lock from the codes and vctrl of its
-own tuning runs. Its last clean-clone figures (commit 64da1b1) were 23.4, 8.97 and 36.5 ppm, −39.2, −41.6 and
-−45.5 dBc, 3.74, 3.19 and 2.84 ps (typical, slow, fast) and 55.9 mW at typical, for 1079, 1257 and 1466 s of CPU.
-What it taught the transistor run of the split:
+The signoff bench ``loop`` stays the transistor run started in lock from the codes and vctrl of its own tuning runs
+until the split fits its CPU (Split loop bench). Its figures at every corner are in the README's results table and
+the datasheet. What it taught the transistor run of the split:
 
 - While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns, so a 0.3 ns release moved
   vctrl by 7.6 mV at the fast corner before the first reference edge. dll_en is released at 1 ps, and the PFD still

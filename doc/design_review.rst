@@ -417,10 +417,10 @@ the measured state. Each row gives where the project stands on it after this lan
        cells' loads in six separate instances on twice the unit current, so neither replica has a tail unit and no
        line reference unit lies between them. The level shift is eight separate followers a side.
      - ringvcdl with ten samples (``ring_error_mismatch``) and ``make mismatch-seeds``. Open: the ring at trim 16
-       spread by 2.28 % sigma over nine samples of a development run before the merge (5.1 % rms before), against
-       1.3 %, and in the clean-clone CI run of 64da1b1 eight samples end within 0.185 % while sample 7 ends at code
-       31 with 0.857 % and sample 1 fails the bench's interpolation check. The device-group table after the change
-       is not measured.
+       spread by 2.28 % sigma over nine samples of a development run (5.1 % rms before), against 1.3 %. In the
+       clean-clone CI run of 8d8fd16 nine samples end within 0.254 % at codes 3 to 28 and sample 3 ends at code 31
+       with 1.819 % left (the feed resistor of K4 changed the draws of every later device, so these are other dice
+       than those of earlier runs). The device-group table after the change is not measured.
    * - K2
      - The pulse rule (T_out/2 within 2 ps) and the pattern budget cannot both hold with this cell. The built pulse
        was 1.2 to 2.1 ps short, the pattern 8.6 to 8.7 ps and the fast corner's deterministic jitter 10.35 ps.
@@ -445,11 +445,15 @@ the measured state. Each row gives where the project stands on it after this lan
      - The cell delay reached 63 % of a vctrl step in 10.8, 19.1 and 9.4 ns against 3 ns, so the DLL was second
        order, no settling fit held in 24 cycles, and dll_error_ps and model_error_pct had no figure.
      - high
-     - Not built in this landing. The replica feeds of K1 take the replicas off the line, so the replica now moves at
-       once while the line current takes 8 to 11 ns at band 0.
-     - vctrl_step bench at every corner. Open: the delay stand-in's 63 % time is 4.1 to 6.6 ns, but it overshoots by
-       60 to 142 % at band 0 (``vctrl_step_overshoot`` is pending again), and ``dll_error`` and ``model_agreement``
-       still have no figure because the split is not built.
+     - The VCDL replica's feed copies take their gates through 1.1 kΩ from the tail path's diode, so the replica's
+       current lags vctrl about as long as the line current does. The split is built as ``benches/loop_split.py``:
+       block runs, a settling run stopped on its fit, the trim at the settled vctrl, and the transistor run from
+       there with the 1 mV guard and the 33 ps step.
+     - vctrl_step bench at every corner; the split (``make loop-split``). Open: the overshoot is met (0.19, 0.23 and
+       0.14 % against 103 to 142 %), but the line current takes 8.72, 10.61 and 7.36 ns and the delay stand-in 9.72,
+       11.42 and 8.70 ns at worst (typical, slow, fast; clean-clone CI run of 8d8fd16) against 3 ns. The split settled in 38, 40
+       and 26 cycles and gave dll_error_ps 0.45, 0.32 and 0.68 ps (branch h4-split), but it takes 1840 to 2165 s a
+       corner, so the signoff loop bench is still the run started in lock and ``dll_error`` stays pending.
    * - K5
      - The ring/VCDL ratio moved by 1.40, 1.49 and 2.02 % from −40 to 125 °C at fixed codes, ten times the 0.15 %
        of drift in the jitter budget, and the model's ramp lost lock at slow and fast.
@@ -472,11 +476,15 @@ the measured state. Each row gives where the project stands on it after this lan
      - The clean-clone signoff runs took 210 and 251 core-minutes against 200, the slow loop bench passed half its
        time-out, and each ringvcdl sample took 247 to 388 s.
      - high
-     - The ringvcdl bench runs one ring-and-VCDL deck, six runs a corner with interpolated codes. The loop bench's
-       tuning runs stop after the VCDL edge unless locked, and the pump deck prints its CPU.
-     - CPU printed by every bench and summed by ``.ci/run``. Open: the clean-clone run of 0c986c2 took 313 core-
-       minutes of signoff CPU, and the loop (1079 to 1466 s), ringvcdl (381 to 470 s a corner, up to 508 s a sample),
-       charge pump (about 600 s a run), model (up to 751 s) and cell (up to 523 s) benches are over their lines
+     - The ringvcdl bench runs one ring-and-VCDL deck, five or six runs a corner with interpolated codes, with the
+       bias core as node sets. The loop bench's tuning runs stop after the VCDL edge unless locked. The pump deck
+       carries one part an analysis, the cell bench's chain runs leave the ring out, the model bench's map is shorter
+       and runs nothing twice, and every plain deck prints its CPU.
+     - CPU printed by every bench and summed by ``.ci/run``. Open: the clean-clone run of 8d8fd16 printed 231
+       core-minutes (288 in the run of 64da1b1). Over their lines: the ringvcdl samples (272 to 526 s each), the
+       loop bench (941 to 1203 s, half its time-out at fast), the vctrl_step deck (484 to 517 s), the pump deck
+       (206 to 236 s a run), the ring bench (325 to 399 s), ringvcdl (255 to 375 s a corner), the cell bench (233 to
+       300 s) and the model bench (319 to 359 s, down from 751 s at typical, which had timed out on CI's machine)
        (``bench_cpu``).
    * - K8
      - The logic bench's trim residual at M = 5 was 0.206 % against the 0.20 % line, one count of the 2048-cycle
@@ -509,9 +517,13 @@ the measured state. Each row gives where the project stands on it after this lan
      - The ring path's noise filter (43 to 51 ns) lies under the DLL bandwidth, so a correction inside the bandwidth
        moves the VCDL before the ring, and the model carried neither this pole nor the vctrl-to-delay lag.
      - medium
-     - Not built in this landing. The ring replica's feed passes a low-pass equal to the ring path's, so the ring's
-       cells and its replica share the pole.
-     - Open: the model carries neither the ring path's pole nor the vctrl-to-delay lag (``model_inputs``).
+     - The model bench measures both lags in a short step run of the tail DAC and the replicas, and the model's VCDL
+       and ring each follow vctrl through their own lag. The ring replica's feed passes a low-pass equal to the ring
+       path's, so the ring's cells and its replica share the pole.
+     - Model bench at every corner (``vctrl_lag_ns``, ``ring_lag_ns``); the C++ known-answer tests of both lags.
+       At typical the VCDL lag reads 9.41 ns and the ring's 58.8 ns, and the random jitter estimate with them 1.89 ps
+       (signoff sim of the model bench on the merged blocks). Whether the ring path's filter stays is open until
+       the random jitter estimate is rerun without it.
    * - Q1
      - The trim reach was checked against 3σ alone. With the replica tails fed from the DAC the samples gave σ
        1.52 % and a mean of −1.07 %, so a set of ten samples would often hold one above code 29 or out of reach.
@@ -533,11 +545,15 @@ the measured state. Each row gives where the project stands on it after this lan
        had no line, for 230 to 290 core-minutes in all.
      - high
      - Each bench is held to its line of the CPU budget and prints its CPU, and ``.ci/run`` sums it.
-     - Open, as K7: every bench prints its CPU and ``.ci/run`` sums it, but the benches are over their lines.
+     - Open, as K7: every bench prints its CPU and ``.ci/run`` sums it (231 core-minutes in the clean-clone run of
+       8d8fd16), but the benches are over their lines, and the split with its settling run (1840 to 2165 s a corner)
+       does not fit beside them.
    * - Q4
      - A 33 ps reference step moves the VCDL by about 2 ps, so a model whose pump or VCDL gain is off by two would
        still agree within 20 % on the output phase.
      - medium
-     - Not built in this landing: model_error_pct is to be the larger of the phase-step comparison and the settling
-       run's per-cycle error from 30 ps.
-     - Open with the split of the loop bench (``model_agreement``, ``loop_split``).
+     - The split bench takes model_error_pct as the larger of the phase-step comparison and the settling run's
+       per-cycle error from 30 ps, with the model run on the model bench's block and injection runs at the corner.
+     - The split (``make loop-split``). Open: at fast it read 18.6 % (step 11.1 %, settling 18.6 %); at typical and
+       slow it is not printed, because their settling runs needed 38 and 40 cycles and the comparison's CPU fits
+       only beside one of 30 (branch h4-split, ``model_agreement``).
