@@ -522,7 +522,7 @@ the measured state. Each row gives where the project stands on it after this lan
        path's, so the ring's cells and its replica share the pole.
      - Model bench at every corner (``vctrl_lag_ns``, ``ring_lag_ns``); the C++ known-answer tests of both lags.
        At typical the VCDL lag reads 9.41 ns and the ring's 58.8 ns, and the random jitter estimate with them 1.89 ps
-       (signoff sim of the model bench on the merged blocks). Whether the ring path's filter stays is open until
+       (clean-clone CI run of 8d8fd16). Whether the ring path's filter stays is open until
        the random jitter estimate is rerun without it.
    * - Q1
      - The trim reach was checked against 3σ alone. With the replica tails fed from the DAC the samples gave σ

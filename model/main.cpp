@@ -142,14 +142,19 @@ int run_ramp(const Parameters& parameters) {
     return 0;
 }
 
-int run_step(const Parameters& parameters) {
-    Simulation simulation(parameters, seed);
-    const ColdStart result = cold_start(simulation, true, cold_start_cycles);
-    if (!result.locked) {
-        std::fprintf(stderr, "cold start did not lock, so there is no locked state to step\n");
-        return 1;
+// Cold start, then settle in lock; false when the cold start does not lock.
+bool start_locked(Simulation& simulation, const char* missing) {
+    if (!cold_start(simulation, true, cold_start_cycles).locked) {
+        std::fprintf(stderr, "cold start did not lock, so there is no %s\n", missing);
+        return false;
     }
     simulation.run_cycles(settle_cycles);
+    return true;
+}
+
+int run_step(const Parameters& parameters) {
+    Simulation simulation(parameters, seed);
+    if (!start_locked(simulation, "locked state to step")) return 1;
     constexpr double step_ps = 33;
     const std::vector<double> shifts = reference_step(simulation.plant, step_ps, 8);
     print("step_ps", step_ps);
@@ -167,12 +172,7 @@ int run_step(const Parameters& parameters) {
 
 int run_settle(const Parameters& parameters) {
     Simulation simulation(parameters, seed);
-    const ColdStart result = cold_start(simulation, true, cold_start_cycles);
-    if (!result.locked) {
-        std::fprintf(stderr, "cold start did not lock, so there is no settled DLL to start from\n");
-        return 1;
-    }
-    simulation.run_cycles(settle_cycles);
+    if (!start_locked(simulation, "settled DLL to start from")) return 1;
     constexpr double start_ps = 30;
     constexpr std::size_t printed = 40;  // the loop bench's settling cap
     const StepResponse response = dll_step(simulation.plant, start_ps, 400);
