@@ -1959,9 +1959,11 @@ more CPU (364 against 215 s at typical with the same run lengths).
   saturates. At −40 °C the worst junction is the VCDL cell's tail unit, whose base sits on the line and collector on
   the steering emitters.
 
-Cold, low-supply crossing (review finding K10), run once outside CI at −40 °C and vcc 2.375 V (``signoff sim
-signoff/abitone.toml cell --corner slow --at temp=-40`` and ``--corner tt --at temp=-40 --at vcc=2.375``, and
-``benches/cml_divider.sp`` through ``simrun.spice.prepare_committed`` with the same header, branch h2-range):
+Cold, low-supply crossing (review finding K10), run outside CI at −40 °C and vcc 2.375 V with ``signoff sim
+signoff/abitone.toml cell --corner slow --at temp=-40`` and ``--corner tt --at temp=-40 --at vcc=2.375`` on the
+blocks of commit 8d8fd16 (9 µm loads, replica feeds, feed resistor). The CML divider bench ran through
+``simrun.spice.prepare_committed`` with the same header on an earlier commit (branch h2-range); the divider and its
+bench have not changed since, so it was not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -1969,25 +1971,24 @@ signoff/abitone.toml cell --corner slow --at temp=-40`` and ``--corner tt --at t
    * - Figure at −40 °C, vcc 2.375 V
      - Slow models
      - Typical models
-   * - Cell bench, worst forward V_BC in the runs at −40 °C
-     - 0.407 V (VCDL tail unit, band 15, 0.85 V)
-     - 0.404 V (VCDL tail unit, band 15, 0.85 V)
-   * - Cell bench, same at band 13 and vmid
-     - 0.349 V
-     - 0.344 V
+   * - Cell bench vbc_forward_max_v
+     - 0.408 V (0.407 V with the 6 µm loads)
+     - 0.410 V (0.404 V)
    * - Cell bench vce_max_v
      - 1.097 V
-     - 1.090 V
+     - 1.093 V
    * - Cell bench ratio_drift_pct, fine_range_pct
-     - 0.300, 15.39
-     - 0.079, 15.82
+     - 0.281, 15.55
+     - 0.159, 16.12
    * - CML divider bench, dv_vbc_fwd_max_v
      - 0.211 V
      - 0.214 V
 
-The tail unit is 7 and 4 mV over the 0.40 V rule at the top code only. The divider bench drives its latch with
-0.3 V of differential sine and a bench bias, not the ring's swing at band 15, so its 0.21 V does not repeat the
-review's DC run of the top cell (0.436 V in the latch), which no bench covers yet.
+With the 6 µm loads the worst junction there was the VCDL cell's tail unit at band 15 and 0.85 V, 7 and 4 mV over
+the 0.40 V rule at the top code only (0.349 and 0.344 V at band 13 and vmid); the runs above print the worst figure
+but not its device. The divider bench drives its latch with 0.3 V of differential sine and a bench bias, not the
+ring's swing at band 15, so its 0.21 V does not repeat the review's DC run of the top cell (0.436 V in the latch),
+which no bench covers yet.
 
 Failures met while building the bench, kept for a later reader:
 

@@ -511,7 +511,8 @@ the measured state. Each row gives where the project stands on it after this lan
        side in three separate instances, so the load gate stays at 0.58 V at band 12 and 0.43 V at band 15 at the slow
        corner with vctrl 0.85 V (DC runs).
      - Cell bench at every corner (``fine_range`` now met at every corner), and the cell and divider benches at −40 °C
-       with vcc 2.375 V outside CI (before the wider loads: 0.407 V in the cell, 0.211 V in the divider). Open:
+       with vcc 2.375 V outside CI (0.408 and 0.410 V in the cell with the slow and typical models on the blocks of
+       8d8fd16, 0.211 and 0.214 V in the divider, whose block is unchanged since it was run). Open:
        ``vbc_forward`` reads 0.413, 0.428 and 0.433 V (typical, slow, fast) against 0.40 V.
    * - K11
      - The ring path's noise filter (43 to 51 ns) lies under the DLL bandwidth, so a correction inside the bandwidth
