@@ -2645,36 +2645,30 @@ ln(f/f0) + s·ln(D/D0), with s the ring's move against the VCDL's over 10 mV of 
 S·10000 + 1 on, as ``signoff sim --seed S`` does, and CI's ten are another draw. The nominal point (``k_ring``
 0.634) was band 6, vctrl 0.591 V, s = 0.818 and a trim step of 0.287 %.
 
-The run ``python3 benches/mismatch_seeds.py --seed 7 --samples 30 --jobs 2`` (blocks before the final ``k_ring``,
-which shifts every sample alike) was stopped after four samples, because they showed a spread far beyond the budget and
-the CPU was needed for the checks below:
+The run ``python3 benches/mismatch_seeds.py --seed 7 --samples 30 --jobs 6`` on the blocks of commit 8d8fd16
+(``k_ring`` 0.593, feed resistor in place) found the nominal point at band 8, vctrl 0.5777 V, VCDL 1999.9 ps, ring
+3.0046 GHz at trim 16 (+0.154 %, code 15), follow slope 0.812 and trim step 0.286 %. Over the 30 samples:
 
 .. list-table::
    :header-rows: 1
 
-   * - Sample
-     - VCDL at the nominal vctrl
-     - Ring at trim 16
-     - Ratio error
-   * - 70001
-     - 2388.7 ps
-     - 3.0034 GHz
-     - +9.45 %
-   * - 70002
-     - 2212.6 ps
-     - 3.1842 GHz
-     - +9.03 %
-   * - 70003
-     - 1901.9 ps
-     - 3.3008 GHz
-     - +0.25 %
-   * - 70004
-     - 1982.0 ps
-     - 3.2354 GHz
-     - +1.62 %
+   * - Figure
+     - Value
+   * - Ratio error, mean and sigma
+     - +0.43 %, 3.42 %
+   * - Samples beyond the trim's reach
+     - 6 of 30 (70002, 70006, 70016, 70023, 70026, 70029; −6.37 to +7.11 %)
+   * - Code at which the others end
+     - 1 to 31, mean 14.5
+   * - |mean − centre| + 3σ + 0.25 % against the 4.2 % reach, centre at trim 16
+     - 10.95 %, 6.75 % over
 
-The mean (+5.1 %) and sigma (4.8 %) of four samples do not centre the trim, so ``k_ring`` is centred on the nominal
-ring only, and Q1 stays open.
+The VCDL alone spans 1620 to 2411 ps and the ring 2.60 to 3.76 GHz at trim 16 over these samples, so most of the
+mismatch moves both, and the ratio keeps 3.4 % of it. The mean lies 0.28 % from the nominal ring (+0.15 %), under one
+trim step, so centring ``k_ring`` on it would gain nothing. Until the spread falls to the 1.3 % that the reach needs,
+the corners' own codes (6 at fast and 25 at slow) leave no room to move the centre either. The sigma of 2.28 % in
+the earlier development run came from nine samples on other dice, and the four samples of an earlier start of this run
+(blocks before the final ``k_ring``) read +9.45, +9.03, +0.25 and +1.62 %.
 
 Sample 70001 with the 6 µm loads and 3.2 µm capacitors of the previous cell and every other change kept read the
 VCDL 15.2 % slow and the ring 6.1 % slow at the same vctrl (ratio error +5.5 % against +9.45 % with 9 µm). The

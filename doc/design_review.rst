@@ -531,8 +531,9 @@ the measured state. Each row gives where the project stands on it after this lan
      - high
      - ``make mismatch-seeds`` runs 30 seeds outside CI with a draw other than CI's, and k_ring is to be centred on
        their mean.
-     - Open: the 30-seed run was stopped after four seeds for CPU, so k_ring (0.593) is centred on the nominal ring
-       only.
+     - ``make mismatch-seeds`` with seed 7 and 30 samples on the blocks of 8d8fd16: mean +0.43 %, sigma 3.42 %, six
+       of 30 beyond the reach, |mean − centre| + 3σ + 0.25 % = 10.95 % against 4.2 %. Open: the mean lies under one
+       trim step from the nominal ring, so ``k_ring`` (0.593) stays, and the sigma, not the centre, misses (K1).
    * - Q2
      - A temperature slope that cancels typical's drift leaves 0.53 % at fast before the top cell's loads and
        self-heating are counted, and it moves the slow and fast corners' codes.
