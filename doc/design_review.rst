@@ -416,8 +416,8 @@ the measured state. Each row gives where the project stands on it after this lan
      - Each replica takes its current straight from the tail path's diode (two separate instances a copy), with two
        cells' loads in six separate instances on twice the unit current, so neither replica has a tail unit and no
        line reference unit lies between them. The level shift is eight separate followers a side.
-     - ringvcdl with ten samples (``ring_error_mismatch``) and ``make mismatch-seeds``. Open: the ring at trim 16
-       spread by 2.28 % sigma over nine samples of a development run (5.1 % rms before), against 1.3 %. In the
+     - ringvcdl with ten samples (``ring_error_mismatch``) and ``make mismatch-seeds``. Open: the ratio spreads by
+       3.42 % sigma over 30 seeds of a separate draw (5.1 % rms before), against 1.3 % (Q1). In the
        clean-clone CI run of 8d8fd16 nine samples end within 0.254 % at codes 3 to 28 and sample 3 ends at code 31
        with 1.819 % left (the feed resistor of K4 changed the draws of every later device, so these are other dice
        than those of earlier runs). The device-group table after the change is not measured.
