@@ -2,6 +2,9 @@ vctrl step bench: line currents and cell delay against time after a 5 mV step, b
 * MODELS
 .param vdd=1.2 vcc=2.5
 .param band=0 trim=16 vstep=5m
+* KLU takes each operating point in a few seconds, where the default SPARSE solver took about 40 s. It breaks .noise,
+* which this deck does not run.
+.option klu
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
 .param t0={trim-2*floor(trim/2)} t1={floor(trim/2)-2*floor(trim/4)} t2={floor(trim/4)-2*floor(trim/8)} t3={floor(trim/8)-2*floor(trim/16)} t4={floor(trim/16)}
 .include blocks/ptat_bias.sp
@@ -9,6 +12,29 @@ vctrl step bench: line currents and cell delay against time after a 5 mV step, b
 .include blocks/loop_filter.sp
 .include blocks/replica_bias.sp
 .include blocks/delay_cell.sp
+
+* STATIC CELL GROUP
+* A copy of delay_cell with every device multiplied by n, so that cells that only load a line are one set of nodes.
+* It must be kept equal to blocks/delay_cell.sp. The group takes one mismatch draw, which suits corner runs only.
+.subckt static_cells in_p in_n out_p out_n inj_p inj_n tail load vcc gnd n=1
+XMload_p1 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}
+XMload_p2 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}
+XMload_p3 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}
+XMload_n1 out_n load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}
+XMload_n2 out_n load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}
+XMload_n3 out_n load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}
+XCdelay_p out_p vcc cap_cmim w=2.95u l=2.95u m={n}
+XCdelay_n out_n vcc cap_cmim w=2.95u l=2.95u m={n}
+XQsig_p out_n in_p emit gnd npn13G2 Nx=1 m={n}
+XQsig_n out_p in_n emit gnd npn13G2 Nx=1 m={n}
+XQinj_on out_n vcc inject gnd npn13G2 Nx=1 m={n}
+XQinj_off out_p vcc vcc gnd npn13G2 Nx=1 m={n}
+XQsteer_inj inject inj_p common gnd npn13G2 Nx=1 m={n}
+XQsteer_sig emit inj_p common gnd npn13G2 Nx=1 m={n}
+XQsteer_n emit inj_n common gnd npn13G2 Nx=1 m={2*n}
+XQtail common tail degen gnd npn13G2 Nx=1 m={n}
+XRdegen degen gnd gnd rppd w=1u l=3.6u m={n}
+.ends static_cells
 
 * SUPPLIES AND BIAS
 Vcc vcc 0 {vcc}
@@ -41,59 +67,15 @@ Xdac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iu tail_line ri
 
 * LINE LOADS
 * Static cells with their replicas, so the load gate answers the current step as in the VCDL: 45 cells on the tail
-* line, the ring's three on the ring line. A measured unit on each line has its collector at 0.8 V.
+* line (the measured cell and a group of 44), the ring's three on the ring line. A measured unit on each line has its
+* collector at 0.8 V.
 Xrepv tail_line tail_feed load_v son soff swref vcc 0 replica_bias
 Xrepr ring_line ring_feed load_r son_r soff_r swref vcc 0 replica_bias
 Vinp inp 0 {vcc}
 Vinn inn 0 {vcc-0.3}
 Xc0 inp inn op0 on0 soff son tail_line load_v vcc 0 delay_cell
-Xc1 inp inn op1 on1 soff son tail_line load_v vcc 0 delay_cell
-Xc2 inp inn op2 on2 soff son tail_line load_v vcc 0 delay_cell
-Xc3 inp inn op3 on3 soff son tail_line load_v vcc 0 delay_cell
-Xc4 inp inn op4 on4 soff son tail_line load_v vcc 0 delay_cell
-Xc5 inp inn op5 on5 soff son tail_line load_v vcc 0 delay_cell
-Xc6 inp inn op6 on6 soff son tail_line load_v vcc 0 delay_cell
-Xc7 inp inn op7 on7 soff son tail_line load_v vcc 0 delay_cell
-Xc8 inp inn op8 on8 soff son tail_line load_v vcc 0 delay_cell
-Xc9 inp inn op9 on9 soff son tail_line load_v vcc 0 delay_cell
-Xc10 inp inn op10 on10 soff son tail_line load_v vcc 0 delay_cell
-Xc11 inp inn op11 on11 soff son tail_line load_v vcc 0 delay_cell
-Xc12 inp inn op12 on12 soff son tail_line load_v vcc 0 delay_cell
-Xc13 inp inn op13 on13 soff son tail_line load_v vcc 0 delay_cell
-Xc14 inp inn op14 on14 soff son tail_line load_v vcc 0 delay_cell
-Xc15 inp inn op15 on15 soff son tail_line load_v vcc 0 delay_cell
-Xc16 inp inn op16 on16 soff son tail_line load_v vcc 0 delay_cell
-Xc17 inp inn op17 on17 soff son tail_line load_v vcc 0 delay_cell
-Xc18 inp inn op18 on18 soff son tail_line load_v vcc 0 delay_cell
-Xc19 inp inn op19 on19 soff son tail_line load_v vcc 0 delay_cell
-Xc20 inp inn op20 on20 soff son tail_line load_v vcc 0 delay_cell
-Xc21 inp inn op21 on21 soff son tail_line load_v vcc 0 delay_cell
-Xc22 inp inn op22 on22 soff son tail_line load_v vcc 0 delay_cell
-Xc23 inp inn op23 on23 soff son tail_line load_v vcc 0 delay_cell
-Xc24 inp inn op24 on24 soff son tail_line load_v vcc 0 delay_cell
-Xc25 inp inn op25 on25 soff son tail_line load_v vcc 0 delay_cell
-Xc26 inp inn op26 on26 soff son tail_line load_v vcc 0 delay_cell
-Xc27 inp inn op27 on27 soff son tail_line load_v vcc 0 delay_cell
-Xc28 inp inn op28 on28 soff son tail_line load_v vcc 0 delay_cell
-Xc29 inp inn op29 on29 soff son tail_line load_v vcc 0 delay_cell
-Xc30 inp inn op30 on30 soff son tail_line load_v vcc 0 delay_cell
-Xc31 inp inn op31 on31 soff son tail_line load_v vcc 0 delay_cell
-Xc32 inp inn op32 on32 soff son tail_line load_v vcc 0 delay_cell
-Xc33 inp inn op33 on33 soff son tail_line load_v vcc 0 delay_cell
-Xc34 inp inn op34 on34 soff son tail_line load_v vcc 0 delay_cell
-Xc35 inp inn op35 on35 soff son tail_line load_v vcc 0 delay_cell
-Xc36 inp inn op36 on36 soff son tail_line load_v vcc 0 delay_cell
-Xc37 inp inn op37 on37 soff son tail_line load_v vcc 0 delay_cell
-Xc38 inp inn op38 on38 soff son tail_line load_v vcc 0 delay_cell
-Xc39 inp inn op39 on39 soff son tail_line load_v vcc 0 delay_cell
-Xc40 inp inn op40 on40 soff son tail_line load_v vcc 0 delay_cell
-Xc41 inp inn op41 on41 soff son tail_line load_v vcc 0 delay_cell
-Xc42 inp inn op42 on42 soff son tail_line load_v vcc 0 delay_cell
-Xc43 inp inn op43 on43 soff son tail_line load_v vcc 0 delay_cell
-Xc44 inp inn op44 on44 soff son tail_line load_v vcc 0 delay_cell
-Xr0 inp inn rp0 rn0 soff_r son_r ring_line load_r vcc 0 delay_cell
-Xr1 inp inn rp1 rn1 soff_r son_r ring_line load_r vcc 0 delay_cell
-Xr2 inp inn rp2 rn2 soff_r son_r ring_line load_r vcc 0 delay_cell
+Xcs inp inn ops ons soff son tail_line load_v vcc 0 static_cells n=44
+Xrs inp inn rps rns soff_r son_r ring_line load_r vcc 0 static_cells n=3
 Vcol col 0 0.8
 XQt ct tail_line et 0 npn13G2 Nx=1
 XRt et 0 0 rppd w=1u l=3.6u
@@ -129,7 +111,8 @@ foreach b 0 12
 * STEP
 * The cell delay goes as swing over tail current, so a static cell's swing over the probe unit's current stands in
 * for it. The swing follows the current at once and the replica brings it back, so the proxy first moves the wrong way.
-  tran 20p 120n
+* A 50 ps step limit keeps the wrong-way peak within 1 % of its value at 20 ps, and 100 ps did not.
+  tran 50p 120n
   let it = i(vmt)
   let ir = i(vmr)
   let proxy = (v(op0) - v(on0))/i(vmt)
