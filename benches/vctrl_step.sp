@@ -2,8 +2,8 @@ vctrl step bench: line currents and cell delay against time after a 5 mV step, b
 * MODELS
 .param vdd=1.2 vcc=2.5
 .param band=0 trim=16 vstep=5m
-* KLU takes each operating point in a few seconds, where the default SPARSE solver took about 40 s. It breaks .noise,
-* which this deck does not run.
+* KLU takes about an eighth off the deck's CPU against the default SPARSE solver. It breaks .noise, which this deck
+* does not run.
 .option klu
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
 .param t0={trim-2*floor(trim/2)} t1={floor(trim/2)-2*floor(trim/4)} t2={floor(trim/4)-2*floor(trim/8)} t3={floor(trim/8)-2*floor(trim/16)} t4={floor(trim/16)}
@@ -15,7 +15,8 @@ vctrl step bench: line currents and cell delay against time after a 5 mV step, b
 
 * STATIC CELL GROUP
 * A copy of delay_cell with every device multiplied by n, so that cells that only load a line are one set of nodes.
-* It must be kept equal to blocks/delay_cell.sp. The group takes one mismatch draw, which suits corner runs only.
+* With 44 separate cells the operating points and transients took most of the deck's CPU. The copy must be kept equal
+* to blocks/delay_cell.sp, and it takes one mismatch draw, which suits corner runs only.
 .subckt static_cells in_p in_n out_p out_n inj_p inj_n tail load vcc gnd n=1
 XMload_p1 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}
 XMload_p2 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}

@@ -1721,6 +1721,104 @@ Attempts, each on copies of the blocks:
   would need a pair each, and a pair's offset is unshared between them (one npn13G2 instance draws about 2.5 mV of
   V_BE, which moves a pair's output by about 5 %), so it was not rebuilt.
 
+CPU of the vctrl_step deck
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The deck took 484 / 517 / 489 s of CPU (typical / slow / fast) in the clean-clone CI run of 8d8fd16, and 624.6 s at
+typical in ``signoff sim`` of 682b628 on a loaded machine, against 3 minutes a corner for four decks. Its 44 static
+cells that only load the tail line were separate instances, and they took most of the gmin stepping at each
+operating point and most of each transient. The deck now holds them, and the ring's three cells, as a group: a copy of ``delay_cell``
+in the deck with m on every device, beside the measured cell Xc0. The copy must follow ``blocks/delay_cell.sp``. It
+takes one mismatch draw for the group, so the deck suits corner runs, which is all that signoff runs it at.
+
+The deck also uses KLU, and the transient's step limit goes from 20 to 50 ps. Development runs at typical (copies of
+the deck with the signoff header, schematic, ``/work/runs/h7-step/dev``) split the gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Band 0 DC sweep
+     - Band 0 transient
+     - cpu_s
+   * - 45 cells, SPARSE, 20 ps (as before)
+     - 43.7 s
+     - not timed
+     - 624.6 (signoff sim)
+   * - 45 cells, KLU, 50 ps
+     - 35.6 s
+     - 127.9 s
+     - stopped after band 0
+   * - group, SPARSE, 50 ps
+     - 7.2 s
+     - 30.5 s
+     - 65.3
+   * - group, KLU, 20 ps
+     - 3.1 s
+     - 48.4 s
+     - 113.2
+   * - group, KLU, 50 ps (committed)
+     - 3.5 s
+     - 24.4 s
+     - 57.9
+   * - group, KLU, 100 ps
+     - 2.3 s
+     - 11.5 s
+     - 32.8
+
+At 20 ps the group moved no time by more than 0.0001 ns and the band 12 settled ratio by 0.009 %. At 100 ps the
+stand-in's wrong-way peak at band 12 read 2.949 % against 2.987 %, because the maximum is taken over fewer time
+points. That is 0.04 points but 1.3 % of the figure, so the deck keeps 50 ps (2.968 %). ``option klu`` in the
+control section left SPARSE in use (the log names the solver at each analysis), so the deck sets ``.option klu``.
+
+``signoff sim`` of the committed deck against the deck of 682b628 (schematic, the old deck's slow and fast runs on
+a development copy with signoff's header and cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line current 63 %, bands 0 and 12
+     - Delay stand-in 63 %
+     - Stand-in overshoot
+     - cpu_s
+   * - Typical, before
+     - 8.719, 5.456 ns
+     - 6.834, 9.719 ns
+     - 0.1934 %
+     - 624.6
+   * - Typical, after
+     - 8.718, 5.455 ns
+     - 6.834, 9.719 ns
+     - 0.1934 %
+     - 64.1
+   * - Slow, before
+     - 10.605, 6.611 ns
+     - 7.120, 11.417 ns
+     - 0.2336 %
+     - 539.7
+   * - Slow, after
+     - 10.606, 6.611 ns
+     - 7.121, 11.417 ns
+     - 0.2377 %
+     - 50.3
+   * - Fast, before
+     - 7.357, 4.693 ns
+     - 7.593, 8.704 ns
+     - 0.1417 %
+     - 499.3
+   * - Fast, after
+     - 7.356, 4.693 ns
+     - 7.592, 8.703 ns
+     - 0.1417 %
+     - 69.2
+
+Every printed time moved by at most 0.007 ns (rise time, fast band 0), and every gain and settled ratio by at most
+0.01 %. The percent figures moved by at most 0.02 points: the wrong-way peak at band 12 by 0.019 (typical) and 0.015
+points (slow), and the slow corner's band 0 overshoots and wrong-way peak by 0.004 points, which is 1.6 to 7.7 % of
+those small figures. We did not take the static slope from the transient's flat part or end the transient sooner,
+since the deck was already well within its line. m on the ``delay_cell`` instance itself was not tried here.
+
 Charge pump in lock
 -------------------
 
