@@ -15,7 +15,7 @@ vctrl step bench: line currents and cell delay against time after a 5 mV step, b
 
 * STATIC CELL GROUP
 * A copy of delay_cell with every device multiplied by n, so that cells that only load a line are one set of nodes.
-* With 44 separate cells the operating points and transients took most of the deck's CPU. The copy must be kept equal
+* With 44 separate cells the operating points and transients took most of the deck's CPU. A test holds the copy equal
 * to blocks/delay_cell.sp, and it takes one mismatch draw, which suits corner runs only.
 .subckt static_cells in_p in_n out_p out_n inj_p inj_n tail load vcc gnd n=1
 XMload_p1 out_p load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2 m={n}
