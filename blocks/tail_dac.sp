@@ -14,7 +14,7 @@ XQr xr xr gnd gnd npn13G2 Nx=1 m=2
 XRv1 vr v0 gnd rppd w=1u l=288.4u
 XRv2 v0 v1 gnd rppd w=1u l=240.35u
 XRv3 v1 gnd gnd rppd w=1u l=240.35u
-XCv0 v0 gnd cap_cmim w=60u l=60u                ; holds v0 against the kick of a vctrl step through XMb
+XCv0 v0 gnd cap_cmim w=60u l=60u                ; v0 filter, raised with the feed resistor; its own effect not run apart
 
 * ZERO-TC CURRENT
 * A copy of the vctrl pair with v0 and v1 on its gates gives Iz = 2 (v0 - v1)/(Rq + 2/gm) as the difference of its

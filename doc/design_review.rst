@@ -480,14 +480,16 @@ the measured state. Each row gives where the project stands on it after this lan
        bias core as node sets. The loop bench's tuning runs stop after the VCDL edge unless locked. The pump deck
        carries one part an analysis, the cell bench's chain runs leave the ring out, the model bench's map is shorter
        and runs nothing twice, the vctrl_step deck holds its 44 static cells as one group, and every plain deck
-       prints its CPU.
+       prints its CPU. The model bench's time-out went from 15 to 13 minutes, and the vctrl_step deck's from 15 to 13
+       with it, both tightenings.
      - CPU printed by every bench and summed by ``.ci/run``. Open: the clean-clone run of 8d8fd16 printed 231
        core-minutes (288 in the run of 64da1b1), and the run of 8a75499, whose vctrl_step deck fell from about 500 s
        to 39 to 70 s a corner, printed 265 on a more loaded machine. Over their lines in the first of these: the
        ringvcdl samples (272 to 526 s each), the loop bench (941 to 1203 s, half its time-out at fast), the pump
        deck (206 to 236 s a run), the ring bench (325 to 399 s), ringvcdl (255 to 375 s a corner), the cell bench
        (233 to 300 s) and the model bench (319 to 359 s, down from 751 s at typical, which had timed out on CI's
-       machine) (``bench_cpu``).
+       machine). In the run of 8a75499 the model bench (491 to 532 s) and the cell bench (458 s at slow, 523 s of
+       wall time against its 10-minute time-out) were over half their time-outs too (``bench_cpu``).
    * - K8
      - The logic bench's trim residual at M = 5 was 0.206 % against the 0.20 % line, one count of the 2048-cycle
        correction window.
