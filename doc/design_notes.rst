@@ -999,6 +999,15 @@ and fast figures are those of the clean-clone run. The h1-model column is ``sign
 corner with other benches running, so the deck times move by up to about 15 % between runs (the injection run took
 105 to 123 s over the three corners). The dll, lock and lag decks print no time of their own and were timed alone.
 
+In the clean-clone runs the bench took 342, 359 and 319 s (typical, slow, fast; run of 8d8fd16) and 522, 532 and
+491 s on a more loaded machine (run of 8a75499), which is over half its 13-minute time-out. The time-out is 13
+minutes because typical stayed over 300 s.
+
+When the cell bench's new solver ladder was merged, the model bench's calls of ``cell.attempt`` still passed a list
+of node sets by the old keyword and failed with a TypeError at typical and fast (``signoff sim`` of the merged
+blocks). The model bench now hands its start point to the cell bench's ladder through a fixed start point, with the
+DC ladder for its DC deck, and the same run then gave every row at typical in 337 s.
+
 What is left is about 380 s at typical, so the 300 s of half the ten-minute time-out is not reached there. The
 largest parts are the eight chain and ring runs (about 120 s, half of it operating points), the injection run
 (105 to 125 s, of which each of its two decks spends about 19 s in gmin stepping) and the pump's locked run (40 s for
