@@ -801,6 +801,13 @@ runs ``build/logic/logic_bench`` and the Icarus reset test, and prints each case
    * - Reset during the band search and during the trim search
      - pass
 
+- The injection-dead case read the trim while injection was still off, which is the binary search's code before
+  the correction window. The corrected code and inj_en reach the outputs on the same edge, with the trim two codes
+  off for the first lock window, so the case took trim 15 (−0.188 %) where the controller had set 16 (+0.10 %). The
+  case now reads the code that the trim output returns to after that window, and passes (``make logic`` on main
+  after f9c1c61). A longer M = 6 correction window (4096 cycles) left the miss as it was and raised every normal
+  calibration's lock time to 91.7 µs, so the controller is unchanged.
+
 Model bench
 ~~~~~~~~~~~
 

@@ -357,20 +357,22 @@ void injection_dead() {
     simulation.plant.ring_scale = 1.001 / ratio;
     simulation.plant.injection_dead = true;
 
+    // The corrected code reaches the trim output only when the first lock window, which runs two codes off, ends.
     bool ever_locked = false;
     bool trimmed = false;
-    int searched_trim = 16;
+    int excursion_trim = -1;
     simulation.set_reset(true);
     simulation.run_cycles(16);
     simulation.set_reset(false);
     simulation.run_until(
         [&] {
             if (simulation.locked()) ever_locked = true;
-            if (!simulation.inj_en()) {
-                searched_trim = simulation.trim();
-            } else if (!trimmed) {
+            if (!simulation.inj_en() || trimmed) return false;
+            if (excursion_trim < 0) {
+                excursion_trim = simulation.trim();
+            } else if (simulation.trim() != excursion_trim) {
                 trimmed = true;
-                const double error = simulation.plant.ring_error(searched_trim);
+                const double error = simulation.plant.ring_error(simulation.trim());
                 test.check(std::fabs(error * 100 - 0.10) < 0.01,
                            text("free-running ring %+.3f %% after trim, not 0.10 %%", error * 100));
             }
