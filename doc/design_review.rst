@@ -157,7 +157,8 @@ cases through it and reported five faults.
      - medium
      - Planned for the logic: during the lock windows the trim is moved two codes away and back, which a locked ring
        does not notice and a free-running one does.
-     - Not built yet: the logic and its bench case with injection dead (pending as ``logic``).
+     - Logic bench case "injection dead, 0.10 % left after trim": locked is never asserted, and the case passes
+       since it reads the corrected trim (``make logic`` on main after f9c1c61).
    * - R4
      - Nothing bounds ring/VCDL ratio drift after calibration. A 2 mV offset difference between the two replica
        amplifiers gives a ratio term that moves by 0.4 % between −40 and 125 °C, so a part calibrated hot reaches
@@ -495,9 +496,9 @@ the measured state. Each row gives where the project stands on it after this lan
        correction window.
      - low
      - The final correction window is 4096 cycles at M = 5 (2048 at M = 6).
-     - Logic bench normal cases at both M: worst residual 0.147 % at typical with M = 5. The bench keeps one listed
-       miss from another case (injection dead, whose set-up error of 0.10 % sits under one count of the half step with
-       the new band law).
+     - Logic bench normal cases at both M: worst residual 0.147 % at typical with M = 5. The injection-dead case's
+       miss came from the case reading the trim before the correction window and is repaired, so the bench reports no
+       failure (``make logic`` on main after f9c1c61).
    * - K9
      - The cell bench put a tap dummy on every ring node while the top cell drives the output buffer from node 0 and
        the CML divider from node 1, so ratio_drift_pct missed 0.7 % of drift.

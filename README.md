@@ -54,7 +54,7 @@ are not met or not measured yet are listed in `signoff/pending`, which CI prints
 | 2.5 GHz cold start ends in lock, model, typical / slow / fast | yes / yes / no (trim search ends at code 0) | yes | model bench |
 | Random jitter, 10 kHz to 100 MHz, estimate at the measured β | 1.89 ps | 3 ps | model bench (`benches/noise_rj.py`) |
 | Lock through a 10 °C/ms ramp, model, typical / slow / fast | yes / yes / no | stretch | model bench |
-| Logic bench, failures of checks | 1 of 28951 (injection-dead case) | 0 | logic bench |
+| Logic bench, failures of checks | 0 of 28951 (make logic after f9c1c61) | 0 | logic bench |
 | Signoff CPU of the whole run | 15876 s printed by the benches (265 core-minutes; 231 in the run of 8d8fd16) | 200 core-minutes | clean-clone `.ci/run` of 8a75499 |
 | DLL static phase error, split bench outside CI, typical / slow / fast | 0.45 / 0.32 / 0.68 ps | 5 ps | `make loop-split`, branch h4-split, blocks before the feed resistor |
 
