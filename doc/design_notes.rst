@@ -2873,6 +2873,26 @@ samples far from the nominal point.
 The device-group table after the change was not measured. The copied mismatch libraries of the earlier table were
 not rebuilt for these blocks in the time.
 
+Attempts on the ratio's spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row ``ring_error_mismatch`` stays open after these attempts:
+
+1. Halved drawn deviations on copies of the blocks (replicas fed from the DAC, DAC mirrors at a quarter, amplifiers
+   at 0.35, PTAT core at half) gave 1.52 % sigma and a mean of −1.07 % over the development samples, so the 1.3 %
+   needs about four times the area or instance count in every group at once.
+2. Replicas fed from the tail path (built) took the replica tail units and the line reference units' shared part out
+   of the ratio: 5.1 % rms before, 3.42 % sigma over the thirty-seed run after.
+3. The 9 µm loads of the slow corner's headroom repair (built for ``replica_range``) amplify a VCDL current error
+   into about three times the swing error at the low bands: sample 70001 read +9.45 % with them and +5.5 % with the
+   6 µm loads.
+
+What is left is spread over many groups of similar size. In the table before the feeds, the groups that stay
+unshared sum in quadrature to about 3.2 % (line reference units 1.82 %, replica load and npn 1.37 %, replica
+amplifiers 1.16 %, PTAT core 1.14 %, ring replica amplifier and load 0.93 % each, ring cells 0.5 % each), close to
+the 3.42 % measured. Reaching 1.3 % takes every one of them about 2.5 times down, which is a redesign of the
+replicas, the line reference units and the PTAT core together, not one device.
+
 Loop bench started in lock
 --------------------------
 
