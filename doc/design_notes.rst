@@ -2879,8 +2879,8 @@ Attempts on the ratio's spread
 The row ``ring_error_mismatch`` stays open after these attempts:
 
 1. Halved drawn deviations on copies of the blocks (replicas fed from the DAC, DAC mirrors at a quarter, amplifiers
-   at 0.35, PTAT core at half) gave 1.52 % sigma and a mean of −1.07 % over the development samples, so the 1.3 %
-   needs about four times the area or instance count in every group at once.
+   at 0.35, PTAT core at half) gave 1.52 % sigma and a mean of −1.07 % over the development samples. Even that
+   stand-in for four to eight times the area in those groups left the spread over 1.3 %.
 2. Replicas fed from the tail path (built) took the replica tail units and the line reference units' shared part out
    of the ratio: 5.1 % rms before, 3.42 % sigma over the thirty-seed run after.
 3. The 9 µm loads of the slow corner's headroom repair (built for ``replica_range``) amplify a VCDL current error
