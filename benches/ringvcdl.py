@@ -33,10 +33,15 @@ CHECK_RUNS = 3               # runs at codes where the search ended, until the w
 GRID = 8                     # codes between the table's codes when the end codes alone miss
 PHASES = 64                  # start phases of the monitor count, swept over one count
 INTERPOLATION_TOLERANCE = 0.15   # %, half a trim step
-# The ring settles from its operating point by 2 ns. The VCDL's first edge ends by 3.3 ns up to 34 % slow.
-RUN_TIME = 4e-9
-RING_SETTLE = 2e-9           # ring edges before this are left out
-RING_EDGES = 5
+# A run stops once the first tap 36 edge is through, and not before RUN_LEAST, so that the ring gives five
+# periods after RING_SETTLE.
+REF_START = 0.1e-9           # first reference edge
+RUN_LEAST = 2.4e-9
+RUN_LIMIT = 5e-9
+STOP_STEP = 50e-12
+RING_SETTLE = 0.5e-9         # ring edges before this are left out
+RING_PERIODS = 4             # settled periods the reading needs at least
+SETTLED = 2e-3               # leading periods further than this from the window's median are left out
 MONITOR_DIVIDE = 4           # the CML divider; the TSPC stage is not in the deck
 CORE_TOLERANCE = 1e-3        # largest start of a run's PTAT core off the bias deck
 
@@ -55,9 +60,50 @@ def bias_lines(corner):
                                           "Riu iu 0 80k"]
 
 
-def control(saves, tstop, data, columns, prints=()):
+def reference_lines(corner, cycles=2):
+    """The split bench's reference (50 Ohm, 50 ps edges) with its first edge at REF_START."""
+    high, low, edge = corner.vcc, corner.vcc - 0.3, 50e-12
+    points = [(0.0, low)]
+    for cycle in range(cycles + 1):
+        start = REF_START + cycle * T_REF
+        points += [(start, low), (start + edge, high), (start + T_REF / 2, high), (start + T_REF / 2 + edge, low)]
+    pos = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    neg = " ".join(f"{t:.6e} {2 * corner.vcc - 0.3 - v:.4f}" for t, v in points)
+    return [f"Vrefp refsp 0 PWL({pos})", f"Vrefn refsn 0 PWL({neg})"]
+
+
+def run_lines(corner, band, trim, vctrl):
+    """The split bench's ring deck with the reference running, its first edge early, and the ring started."""
+    reference = reference_lines(corner)
+    lines = [reference.pop(0) if line.startswith(("Vrefp ", "Vrefn ")) else line
+             for line in split.ring_deck(corner, band, trim, vctrl, cycles=2)]
+    if reference:
+        raise SimError("the ring deck holds no reference source to replace")
+    # The ring's operating point is its unstable balance, from which it grew out of the first reference edge's
+    # disturbance and reached its own period only near 2 ns. A 3 fC differential kick starts it at full swing
+    # within one period, and being zero at DC it leaves the operating point as it was.
+    return lines + ["* RING START", "Ikick n0_n n0_p PWL(0 0 5p 100u 35p 100u 40p 0)"]
+
+
+def control(saves, data, columns, prints=()):
+    """Transient until RUN_LEAST, then on in steps of STOP_STEP until the first tap 36 edge is through."""
     return ([".options method=trap {options}", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames", "save " + " ".join(saves), f"tran 1p {tstop:.6g} 0 {MAX_STEP:.6g}",
+             "set wr_vecnames", "save " + " ".join(saves),
+             f"stop when time > {RUN_LEAST:.6g}",
+             f"tran 1p {RUN_LIMIT:.6g} 0 {MAX_STEP:.6g}",
+             f"let stopat = {RUN_LEAST:.6g}",
+             "let tap = vecmax(v(c36_p) - v(c36_n))",
+             "while tap < 0",
+             f"if stopat > {RUN_LIMIT - 2 * STOP_STEP:.6g}",
+             "break",
+             "end",
+             f"let stopat = stopat + {STOP_STEP:.6g}",
+             'set next = "$&stopat"',
+             "delete all",
+             "stop when time > $next",
+             "resume",
+             "let tap = vecmax(v(c36_p) - v(c36_n))",
+             "end",
              "rusage time totiter traniter tranpoints trantime", f"wrdata {data} " + " ".join(columns)]
             + list(prints) + FINGERPRINT + [".endc"])
 
@@ -71,6 +117,10 @@ def control(saves, tstop, data, columns, prints=()):
 # start with the held core only after two such misses.
 NODESET_SETTING = "gmin=1e-10 klu"
 NODESET_MISSES = 2
+# Every operating point reached with node sets came out of gmin stepping, and source stepping and the transient
+# operating point never rescued a miss, so the node-set attempt skips them (a miss then costs 32 s instead of 40 s,
+# sample 3, branch r1-ringvcdl).
+NODESET_LADDER = "optran 1 1 0 0 10u 0"
 nodesets_failed = []
 
 # At the slow corner KLU misses the operating point of most held decks after about 45 s of gmin stepping, and the
@@ -110,6 +160,8 @@ def simulate(corner, netlist, folder, title, lines, levels, bias=None):
         pins = list(bias or []) if held else [re.sub(r"^\.ic ", ".nodeset ", line) for line in bias or []]
         start = next(index for index, line in enumerate(lines) if line.startswith(".options"))
         body = "\n".join(lines[:start] + pins + lines[start:]).replace("{options}", options)
+        if not held:
+            body = body.replace("\n.control\n", f"\n.control\n{NODESET_LADDER}\n", 1)
         return prepare(folder, title, corner, body, netlist, levels=levels, stdcells=True)
 
     if bias:
@@ -199,10 +251,10 @@ def point_run(corner, netlist, folder, band, trim, vctrl, bias, ring=True):
     divider, and the run's device parameters. Without ring, a ring that cannot be read gives None."""
     pins, core = bias
     core_saves = [f"v({node})" for node in core]
-    lines = split.ring_deck(corner, band, trim, vctrl, cycles=2)
+    lines = run_lines(corner, band, trim, vctrl)
     lines += control(["v(n0_p)", "v(n0_n)", "v(dv_p)", "v(dv_n)", "v(d0_p)", "v(d0_n)", "v(c36_p)", "v(c36_n)"]
-                     + core_saves, RUN_TIME, "run.txt", ["v(n0_p)-v(n0_n)", "v(dv_p)-v(dv_n)", "v(d0_p)-v(d0_n)",
-                                                         "v(c36_p)-v(c36_n)"],
+                     + core_saves, "run.txt", ["v(n0_p)-v(n0_n)", "v(dv_p)-v(dv_n)", "v(d0_p)-v(d0_n)",
+                                               "v(c36_p)-v(c36_n)"],
                      ["print " + " ".join(f"{save}[0]" for save in core_saves)])
     devices, log = simulate(corner, netlist, folder, "Abitone ring and VCDL run", lines,
                             split.RING_LEVELS + split.VCDL_LEVELS, pins)
@@ -220,13 +272,28 @@ def point_run(corner, netlist, folder, band, trim, vctrl, bias, ring=True):
 
 
 def ring_frequency(t, n0, divided, folder):
-    frequency = edge_frequency(measure.crossings(t, n0, 0.0), RING_SETTLE, RING_EDGES, f"{folder}: ring")
+    frequency = settled_frequency(measure.crossings(t, n0, 0.0), RING_SETTLE, RING_PERIODS, f"{folder}: ring")
     # both divider edges count, because the window holds only one or two of its periods
     both = np.sort(np.concatenate([measure.crossings(t, divided, 0.0), measure.crossings(t, divided, 0.0, False)]))
     monitor = edge_frequency(both, RING_SETTLE, 2, f"{folder}: divider") / 2
     if abs(monitor * MONITOR_DIVIDE / frequency - 1) > 0.05:
         raise SimError(f"{folder}: the divider runs at {monitor / frequency:.3f} of the ring, not 1/{MONITOR_DIVIDE}")
     return frequency
+
+
+def settled_frequency(rise, start, least, what):
+    """Frequency over the periods after start, leaving out leading periods more than SETTLED off the median."""
+    edges = np.asarray(rise)[np.asarray(rise) > start]
+    periods = np.diff(edges)
+    if periods.size < least:
+        raise SimError(f"{what}: {periods.size} periods after {start * 1e9:g} ns, need {least}")
+    median = np.median(periods)
+    first = 0
+    while first < periods.size and abs(periods[first] / median - 1) > SETTLED:
+        first += 1
+    if periods.size - first < least:
+        raise SimError(f"{what}: {periods.size - first} settled periods after {start * 1e9:g} ns, need {least}")
+    return (periods.size - first) / (edges[-1] - edges[first])
 
 
 def edge_frequency(rise, start, least, what):

@@ -194,7 +194,31 @@ def test_deck_takes_the_bias_as_node_sets_before_the_options(tmp_path, monkeypat
     lines = ["Vvcc vcc 0 2.5", ".options method=trap {options}", ".control", "tran 1p 1n", ".endc"]
     ringvcdl.simulate(None, "", tmp_path, "t", lines, [], [".ic v(xbias.a)=1 v(xbias.b)=0.5"])
     assert bodies[0].splitlines() == ["Vvcc vcc 0 2.5", ".nodeset v(xbias.a)=1 v(xbias.b)=0.5",
-                                      ".options method=trap gmin=1e-10 klu", ".control", "tran 1p 1n", ".endc"]
+                                      ".options method=trap gmin=1e-10 klu", ".control", "optran 1 1 0 0 10u 0",
+                                      "tran 1p 1n", ".endc"]
+
+
+def test_held_deck_keeps_the_whole_ladder(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringvcdl, "nodesets_failed", [])
+    monkeypatch.setattr(ringvcdl, "last_setting", [])
+    bodies = []
+
+    def prepare(folder, title, corner, body, *args, **kwargs):
+        bodies.append(body)
+        (tmp_path / "deck.sp").write_text(body)
+        return tmp_path / "deck.sp"
+
+    monkeypatch.setattr(ringvcdl, "prepare", prepare)
+
+    def nodesets_fail(deck):
+        if ".nodeset" in bodies[-1]:
+            raise SimError("ngspice failed: The operating point could not be simulated successfully.")
+        return SHOW
+
+    monkeypatch.setattr(ringvcdl, "run", nodesets_fail)
+    lines = ["Vvcc vcc 0 2.5", ".options method=trap {options}", ".control", "tran 1p 1n", ".endc"]
+    ringvcdl.simulate(None, "", tmp_path, "t", lines, [], [".ic v(xbias.a)=1 v(xbias.b)=0.5"])
+    assert "optran" in bodies[0] and ".ic v(xbias.a)=1" in bodies[-1] and "optran" not in bodies[-1]
 
 
 CORE = {"xbias.a": 1.0, "xbias.b": 0.5}
@@ -367,6 +391,53 @@ def test_edge_frequency_of_a_known_ring():
 def test_edge_frequency_refuses_too_few_edges():
     with pytest.raises(SimError):
         ringvcdl.edge_frequency(np.arange(10) / F_RING, 2e-9, 6, "test")
+
+
+def test_settled_frequency_leaves_out_the_start():
+    # two short periods of the start, then 345 ps
+    rise = np.concatenate([[0.55e-9, 0.76e-9], 0.97e-9 + np.arange(7) * 345e-12])
+    assert ringvcdl.settled_frequency(rise, 0.5e-9, 4, "test") == pytest.approx(1 / 345e-12)
+    assert ringvcdl.settled_frequency(rise * 2, 1e-9, 4, "test") == pytest.approx(1 / 690e-12)
+
+
+@pytest.mark.parametrize("change", [1.004, 0.996])
+def test_settled_frequency_keeps_a_settled_window_whole(change):
+    # a last period 0.4 % off moves the reading by a fifth of that, on either side
+    periods = [345e-12] * 4 + [345e-12 * change]
+    rise = 0.6e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    expected = 5 / sum(periods)
+    assert ringvcdl.settled_frequency(rise, 0.5e-9, 4, "test") == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("rise", [0.6e-9 + np.arange(4) * 345e-12,
+                                  np.concatenate([[0.6e-9, 0.8e-9, 1.0e-9], 1.2e-9 + np.arange(4) * 345e-12])])
+def test_settled_frequency_refuses_too_few_settled_periods(rise):
+    with pytest.raises(SimError, match="periods"):
+        ringvcdl.settled_frequency(rise, 0.5e-9, 4, "test")
+
+
+# DECK
+
+def test_run_deck_moves_the_reference_and_starts_the_ring():
+    corner = Corner("tt", "", 1.2, 2.5, 27)
+    lines = ringvcdl.run_lines(corner, 8, 16, 0.58)
+    committed = ringvcdl.split.ring_deck(corner, 8, 16, 0.58, cycles=2)
+    # the same instances in the same order, so the kit draws the same mismatch
+    instances = [line.split()[0] for line in lines if line[:1] in "XxRC"]
+    assert instances == [line.split()[0] for line in committed if line[:1] in "XxRC"]
+    pos = next(line for line in lines if line.startswith("Vrefp "))
+    assert "1.000000e-10 2.2000 1.500000e-10 2.5000" in pos
+    assert sum(line.startswith(("Vrefp ", "Vrefn ")) for line in lines) == 2
+    kick = [line for line in lines if line.startswith("I")]
+    assert kick == [lines[-1]] and kick[0].split()[1:3] == ["n0_n", "n0_p"]
+
+
+def test_run_stops_after_the_tap_edge():
+    lines = ringvcdl.control(["v(c36_p)"], "run.txt", ["v(c36_p)"])
+    text = "\n".join(lines)
+    assert f"stop when time > {ringvcdl.RUN_LEAST:.6g}" in text
+    assert f"tran 1p {ringvcdl.RUN_LIMIT:.6g} 0 " in text
+    assert text.index("tran 1p") < text.index("while tap < 0") < text.index("resume") < text.index("wrdata")
 
 
 # WHOLE BENCH ON A FAKE DECK
