@@ -22,6 +22,9 @@ MAX_STEP = split.COARSE_STEP
 
 PROBE_BAND = 8
 VMID = 0.6
+# The probe starts where the typical corner locked at band 8 (signoff sim at typical, branch r1-ringvcdl), so that
+# there it is the solved point at once. Mismatch samples run at typical too. Other corners start at vmid.
+PROBE_VCTRL = {"tt": 0.57773}
 FINE_SLOPE = 0.6             # relative tail current a volt of vctrl
 SECANT_STEPS = 1             # after the two starting runs
 VCDL_TOLERANCE = 1e-12       # largest VCDL error left at the solved vctrl
@@ -322,13 +325,19 @@ def law_vctrl(delay, band_from, band_to, vctrl, target):
     return VMID + (current / (BAND_BASE + band_to) - 1) / FINE_SLOPE
 
 
-def solve_vctrl(delay_at, probe, band, probe_band=8):
+def pick_band(delay, vctrl, probe_band=PROBE_BAND):
+    """Band whose delay at vmid lies nearest T_ref, by the tail law from one run at the probe band."""
+    at_vmid = delay * (1 + FINE_SLOPE * (vctrl - VMID))
+    return min(max(int(round(at_vmid * (BAND_BASE + probe_band) / T_REF - BAND_BASE)), 0), 15)
+
+
+def solve_vctrl(delay_at, probe, band, probe_band=8, probe_vctrl=VMID):
     """(vctrl, delay) of every run at the band, the last within the tolerance unless the steps ran out.
 
     A starting point from the tail law, a second from the law's gain, then secant steps. The probe counts as a point
     when it ran at the band.
     """
-    points = [(VMID, probe)] if band == probe_band else []
+    points = [(probe_vctrl, probe)] if band == probe_band else []
     for step in range(2 + SECANT_STEPS):
         if points and abs(points[-1][1] - T_REF) <= VCDL_TOLERANCE:
             break
@@ -337,7 +346,7 @@ def solve_vctrl(delay_at, probe, band, probe_band=8):
         elif points:
             vctrl = law_vctrl(points[-1][1], band, band, points[-1][0], T_REF)
         else:
-            vctrl = law_vctrl(probe, probe_band, band, VMID, T_REF)
+            vctrl = law_vctrl(probe, probe_band, band, probe_vctrl, T_REF)
         points.append((vctrl, delay_at(step, vctrl)))
     return points
 
@@ -430,9 +439,10 @@ def main():
     # The delay goes as 1/(BAND_BASE + band) at vmid, so one run at mid band predicts the band nearest to T_ref, as in the
     # loop bench. The law is a few % off across bands: a probe at band 2 picked band 1 at the fast corner, not 2.
     # The probe reads the ring too, so that at band 8 it is the first of the runs that give the ring's slope.
-    probe = point("probe", PROBE_BAND, TRIM_LOW, VMID, ring=False)
-    band = min(max(int(round(probe.delay * (BAND_BASE + PROBE_BAND) / T_REF - BAND_BASE)), 0), 15)
-    print(f"VCDL {probe.delay * 1e12:.1f} ps at band {PROBE_BAND} and vmid, band {band}", flush=True)
+    probe_vctrl = PROBE_VCTRL.get(corner.name, VMID)
+    probe = point("probe", PROBE_BAND, TRIM_LOW, probe_vctrl, ring=False)
+    band = pick_band(probe.delay, probe_vctrl)
+    print(f"VCDL {probe.delay * 1e12:.1f} ps at band {PROBE_BAND} and {probe_vctrl:g} V, band {band}", flush=True)
     at_band = [probe] if band == PROBE_BAND else []
 
     # VCDL SOLVED FOR T_REF
@@ -443,7 +453,7 @@ def main():
         at_band.append(result)
         return result.delay
 
-    points = solve_vctrl(delay_at, probe.delay, band, PROBE_BAND)
+    points = solve_vctrl(delay_at, probe.delay, band, PROBE_BAND, probe_vctrl)
     vctrl, delay = points[-1]
     residual = delay - T_REF
     clock.lap("vcdl")

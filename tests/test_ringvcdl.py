@@ -442,7 +442,7 @@ def test_run_stops_after_the_tap_edge():
 
 # WHOLE BENCH ON A FAKE DECK
 
-def fake_bench(monkeypatch, tmp_path, centre, bend, units=11.22):
+def fake_bench(monkeypatch, tmp_path, centre, bend, units=11.22, corner="fast"):
     """The bench's main on a VCDL 2 % off the tail law with units tail units at T_ref, and a ring on time at code
     centre where the VCDL locks, 0.3 % a code, and bent by bend % at code 23."""
     devices = {("q.xbias.xq1.qnpn", "area"): "1", ("q.xring.x0.xq1.qnpn", "area"): "1"}
@@ -467,7 +467,7 @@ def fake_bench(monkeypatch, tmp_path, centre, bend, units=11.22):
     monkeypatch.setattr(ringvcdl, "point_run", point_run)
     monkeypatch.setattr(ringvcdl, "bias_pins", lambda corner, netlist, folder: ([], dict(devices), {}))
     monkeypatch.setattr(ringvcdl, "leaf_netlist", lambda: "")
-    monkeypatch.setattr("sys.argv", ["ringvcdl.py", "--corner", "tt", "--work", str(tmp_path)])
+    monkeypatch.setattr("sys.argv", ["ringvcdl.py", "--corner", corner, "--work", str(tmp_path)])
     return calls
 
 
@@ -498,6 +498,28 @@ def test_bench_takes_the_probe_for_the_slope_at_band_8(monkeypatch, tmp_path, ca
     assert [trim for _, trim, _ in calls] == [0, 0, 31, 16, 20]
     assert found["runs"] == len(calls) == 5
     assert found["ring_ghz_trim0"] * 1e9 == pytest.approx(F_RING * (1 - 0.003 * 20), rel=1e-4)
+
+
+def test_bench_ends_at_once_where_the_typical_probe_locks(monkeypatch, tmp_path, capsys):
+    # a VCDL that locks at band 8 on the typical probe's own vctrl
+    x = 0.62 + 1.25 * (ringvcdl.PROBE_VCTRL["tt"] - 0.62)
+    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=13 * (1 + 0.6 * (x - 0.6)) / 1.02, corner="tt")
+    ringvcdl.main()
+    found = printed(capsys.readouterr().out)
+    assert found["band"] == 8 and found["vcdl_points"] == 1 and abs(found["vcdl_residual_ps"]) < 1e-3
+    assert calls == [(8, 0, round(ringvcdl.PROBE_VCTRL["tt"], 6))] + [(8, code, round(ringvcdl.PROBE_VCTRL["tt"], 6))
+                                                                     for code in (31, 16, 20)]
+    assert found["trim_code"] == 20 and found["runs"] == 4
+
+
+@pytest.mark.parametrize("vctrl, band", [(0.6, 8), (0.5, 7), (0.7, 9)])
+def test_band_comes_from_the_probe_moved_to_vmid(vctrl, band):
+    # a probe that runs at T_ref at vmid picks its own band; away from vmid the law moves it there first
+    delay = T_REF / (1 + 0.6 * (vctrl - 0.6))
+    assert ringvcdl.pick_band(delay, vctrl) == 8
+    # a VCDL on time at vmid of band b runs (5 + b)/13 of T_ref at band 8
+    assert ringvcdl.pick_band(T_REF * (ringvcdl.BAND_BASE + band) / 13, 0.6) == band
+    assert ringvcdl.pick_band(T_REF * (ringvcdl.BAND_BASE + band) / 13 / (1 + 0.6 * (vctrl - 0.6)), vctrl) == band
 
 
 def test_bench_judges_a_bent_code_between_its_grid_codes(monkeypatch, tmp_path, capsys):
