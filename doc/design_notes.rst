@@ -2411,13 +2411,17 @@ Ring-and-VCDL bench
 ``benches/ringvcdl.py`` measures the free-running ring's error after the logic's trim search, and the trim's reach,
 at one corner or mismatch sample. Every run is one deck, the split bench's ring deck (ring, output buffer into 200
 fF a side, CML divider, tap dummy, with the VCDL, its converters, receiver 2 and the pulse generator) with the
-reference running and injection off. A run of 4 ns gives both the delay from D0 to tap 36 of the first reference
-edge and the ring's frequency at node 0 after 2 ns, and the divider must run at a quarter of the ring.
+reference running and injection off. The first reference edge comes at 0.1 ns, and a differential kick of 3 fC on
+node 0 at t = 0 starts the ring. A run gives both the delay from D0 to tap 36 of the first reference edge and the
+ring's frequency at node 0 from its settled periods after 0.5 ns, and the divider must run at a quarter of the ring.
+The run stops once the first tap 36 edge is through, but not before 2.4 ns, so that the ring gives five periods.
 
-- A run at band 8 and vmid picks the band by the 1/(5 + band) law, as in the loop bench. When the band is 8 it is
-  the first VCDL point and the first of the two code-0 runs that give the ring's slope against vctrl. A probe at the
-  corner's own band would save a run elsewhere, but the law is a few % off across bands (from band 2 at vmid it
-  picked band 1 at the fast corner, where the probe at band 8 picks 2).
+- A probe at band 8 picks the band by the 1/(5 + band) law, as in the loop bench, once the fine law has moved its
+  delay to vmid. It runs at vmid, and at typical (mismatch samples too) at 0.57773 V, where the typical corner
+  locked, so that there it is the solved point at once. When the band is 8 it is the first VCDL point and the first
+  of the two code-0 runs that give the ring's slope against vctrl. A probe at the corner's own band would save a run
+  elsewhere, but the law is a few % off across bands (from band 2 at vmid it picked band 1 at the fast corner, where
+  the probe at band 8 picks 2).
 - At the band the tail law gives a point and the law's gain a second, and secant steps follow until a run lies
   within 1 ps of T_ref, with three runs at most. Runs use code 0 until two code-0 runs have read the ring, and code
   31 after that.
@@ -2442,226 +2446,197 @@ with the bias deck on the bias.
 
 The PTAT core's state comes from a deck that holds the PTAT bias alone, with 80 kΩ on iu (the split bench's
 vdd-domain deck reached no operating point in mismatch sample 5). The runs take it as node sets, and each run prints
-its core at t = 0 and fails if a node lies more than 1 mV from the bias deck (5 µV at most in the runs below). A
-deck whose operating point is missed with node sets is run with the core held by ``.ic`` on the split bench's solver
-ladder, and after two such misses the bench's later decks start there. At the slow corner the probe at band 8 misses
-it (true gmin stepping, source stepping and the transient operating point all fail, 64 s) while a run at band 12
-reaches it.
+its core at t = 0 and fails if a node lies more than 1 mV from the bias deck (the same to the printed digit in the
+runs below). A deck whose operating point is missed with node sets is run with the core held by ``.ic`` on the split
+bench's solver ladder, and after two such misses the bench's later decks start there. The slow corner's probe at band
+8 missed it in the runs of branch h6-vcdl and reached it in those below. Every operating point reached with node sets
+in the runs of branches h6-vcdl and r1-ringvcdl (274 runs) came out of dynamic or true gmin stepping, and in the
+three misses source stepping and the transient operating point failed as well, so the node-set attempt leaves both
+out (``optran 1 1 0 0 10u 0``). A miss then costs 32 s instead of 40 s (the operating point alone of the deck that
+missed in sample 3).
 
 CPU
 ~~~
 
-A run costs about as much in its operating point as in its 4 ns transient (20 to 27 s and 24 to 30 s at typical).
-The operating point always needs gmin stepping: the direct Newton attempt and dynamic gmin stepping meet a singular
-matrix inside the VCDL's load PMOS (internal nodes ``#SI`` and ``#NOI``), and true gmin stepping then takes about 40
-steps and 1,600 to 2,000 iterations, several of them failing on KLU's refactorization. The bench's CPU therefore
-goes with its count of runs and the cost of each operating point. Note that ngspice's ``rusage`` times are wall
-clock, so CPU figures here are the benches' own cpu_s.
+A run costs its operating point and its transient. The operating point always needs gmin stepping, 1,500 to 2,900
+iterations (about 25 s at typical), because ngspice's direct Newton attempt fails on every npn13G2 that is biased
+off. One such device with its terminals on voltage sources needs 228 iterations of dynamic gmin stepping at a V_BE of
+0.1 V or below and 126 at 0.2 V (its branch currents swing by ±0.15 µA from one iteration to the next), while at 0.3
+V it converges in seven. Each delay cell holds such devices (the steering half not in use and the idle injection
+half), so a single cell with ideal bias needs 825 iterations, and 837 with node sets on all its nodes at their solved
+values. The singular matrix warnings at the load PMOS's ``#SI`` nodes are not the cause. On the typical probe deck
+(1,582 iterations) the direct attempt and dynamic gmin stepping, which steps a conductance on every diagonal and
+fails after nine tries near 1e-2 S, take 913 iterations, and true gmin stepping, which steps the devices' own gmin,
+takes the other 669 (``set ngdebug`` shows the steps). ngspice 45 always tries dynamic gmin stepping first with
+``gminsteps=1``, and an attempt takes at least 100 iterations whatever ``itl2`` says (1,568 with ``itl2=10``), so no
+option skips it. Note that ngspice's ``rusage`` times are wall clock, so CPU figures here are the benches' own cpu_s.
 
-The PTAT core held by ``.ic`` needs ``rshunt`` under KLU, and every held node slows each iteration of the operating
-point (20 ms an iteration against 15 ms with node sets at typical). With node sets the operating point takes about
-0.7 of the time. The figures agree with the held deck's within the ring's scatter (below): the same to the printed
-digit at fast (code 6), 0.05 ps of VCDL and 0.05 % of ring apart at typical, 0.08 % of ring at slow. These did not
-shorten a run:
+These left the probe deck's operating point at 1,500 to 2,230 iterations (1,582 as committed): ``gminfactor=3``,
+``gmin=1e-9``, ``gshunt=1e-12`` with ``itl1=400``, ``pivtol=1e-30`` and node sets on the supplies, and in earlier
+trials ``noopiter``, ``gminfactor=100``, ``itl1``, ``itl2`` and ``gminsteps=10``. Node sets on every circuit node
+still needed gmin stepping (1,712 iterations at 98 ms each), and ``.ic`` on every circuit node cut it to 285
+iterations at 720 ms each. An operating point cannot be shared between runs either. Every ``tran`` of one ngspice
+run repeats it, and the nodes inside the OSDI and VBIC devices take neither ``.ic`` nor ``.nodeset`` (ngspice
+reports them as non-existent), so a ``uic`` start fails at its first time step, while ``snsave`` is refused in an
+ngspice built with XSPICE. Within one transient the VCDL settles with a time constant of 3 to 4 ns and the ring
+follows vctrl and the trim code through the ring path's 43 ns filter, so a point needs a run of its own.
 
-- A transient from ``uic`` with ``.ic`` on every circuit node of the same deck's operating point. The 5,180 nodes
-  inside the OSDI and VBIC devices (``#si``, ``#collci``, ``#i1`` and others) take no ``.ic``, start at 0 V, and the
-  first time step fails on the VBIC diode ``xdac.xqgb`` even with ``itl4=500``. ``snsave`` is refused in an ngspice
-  built with XSPICE.
-- ``.nodeset`` on every circuit node still needed gmin stepping, 1,712 iterations in 168 s under KLU and 1,797 in
-  300 s with the sparse solver. ``.ic`` on every circuit node cut the operating point to 285 iterations, but at 720
-  ms each (206 s).
-- ``noopiter`` saved a tenth of the iterations on one typical deck but nothing over a bench run (259 against 256 s),
-  so it is left out. ``gshunt`` and ``gminfactor=100`` left about 1,730 iterations, and ``itl1`` and ``itl2`` gave
-  1,576 to 2,797 in earlier trials. ``gminsteps=10`` (the old gmin stepping) and source stepping missed the
-  operating point.
-- An operating point followed by transients in one ngspice run: every ``tran`` repeats the gmin stepping.
-- One operating point and several vctrl points or codes in one transient, by ``stop``, ``alter`` and ``resume``. The
-  VCDL settles with a time constant of 3 to 4 ns (after band 8 to 6 at typical its first edges read −216.9, −211.4,
-  −161.5, −103.6, −60.0, −32.6 and −18.0 ps against T_ref, 2 ns apart), and the ring follows vctrl and the trim code
-  through the ring path's 43 ns filter, so a point needs a run of its own.
-- A ring started by ``.ic`` on node 0 swings fully at once, but the held node moves the whole operating point, and
-  its period settles near 332.95 ps instead of 333.48 ps.
+The transient is what can be shortened. The ring's operating point is its unstable balance (5 µV across node 0 at
+the typical probe point). Without a start it grew out of the first reference edge's disturbance at its small-signal
+period (about 211 ps) and reached its own period only near 2 ns. The kick starts it at its own period (343.4 ps, then
+344.6 to 345.0 ps at the probe point), and since it is zero at DC it leaves the operating point as it was, whereas
+``.ic`` on node 0 moved the whole operating point. The VCDL reads 1970.337 ps against 1970.328 ps on the same
+probe deck. With the first reference edge at 0.1 ns instead of 0.5 ns the tap 36 edge comes near 2.2 ns at the
+solved vctrl, so a run ends at 2.4 ns instead of 4 ns. The probe deck of sample 3 then takes 410 time points and
+1,535 transient iterations against 651 and 2,440, and a run's total falls from about 4,300 to 3,350 iterations, of
+which the operating point is now 1,850. A run at a slow VCDL point goes on in steps of 50 ps until its tap edge is
+through (to 2.70 ns for 2449.9 ps at band 6 and 0.5 V, typical).
 
-The ring starts at the first reference edge in a faster mode (periods of 195 to 225 ps) and reaches its own period
-only near 2 ns, so the window cannot start earlier and the run cannot be shorter. Its periods after that still
-scatter by ±0.4 ps, and the reading moves by up to 0.08 % between decks whose operating points differ in the last
-digits (at slow and code 16, 2.92891 GHz with the core held and 2.93135 GHz with node sets on the same deck). A VCDL
-left within the 1 ps tolerance moves error_pct by up to 0.05 % as well. Figures of two versions of the bench agree
-within that.
+The ring's periods still scatter by ±0.2 ps once it has settled. Runs of 9 ns of the code-16 deck at the solved
+vctrl (typical) show what each window reads against the ring's frequency from 6.4 to 9 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Window
+     - Ring
+   * - with the kick
+     - 0.5 to 2.4 ns (this bench)
+     - 3.00399 GHz
+   * - with the kick
+     - 6.4 to 9 ns
+     - 3.00454 GHz
+   * - committed
+     - 2.0 to 3.9 ns (committed bench)
+     - 3.00620 GHz
+   * - committed
+     - 6.4 to 9 ns
+     - 3.00465 GHz
+
+Both decks settle to the same ring within 0.004 %. The committed bench's window began with the first period after
+the start (332.07 ps, after 319.9 ps), so it read the ring 0.05 % high there, while the window after the kick
+reads it 0.02 % low. The reading leaves out leading periods more than 0.2 % off the window's median and needs four
+settled periods. A VCDL left within the 1 ps tolerance moves error_pct by up to 0.05 %.
 
 Figures
 ~~~~~~~
 
-``signoff sim signoff/abitone.toml ringvcdl --corner C --samples 0 -j 1`` on branch h6-vcdl (schematic; typical and
-fast with the version before commit 5576502, which runs the same decks there, slow with commit 10215f4), beside four
-other helpers' simulations (load average 5 to 9 on 8 cores), against the committed bench (aa7861c) run the same way
-at typical and the clean-clone figures of 64da1b1 at slow and fast:
+Schematic figures of branch r1-ringvcdl beside six other helpers' simulations (load average 6 to 10 on 8 cores). The
+corners come from ``signoff sim signoff/abitone.toml ringvcdl --corner C --samples 0 -j 1``, and samples 3 and 4
+from ``python3 benches/ringvcdl.py`` with signoff's header for the sample (the kit's mismatch libraries and
+``.option seed`` set to the sample) and signoff's netlist. "Committed" is the bench of f9c1c61, "kick" commit
+21bc1ef (kick, early reference edge, stop after the tap edge, settled periods) and "guess" commit 123eb6f, which adds
+the typical probe's start at 0.57773 V. Iterations are the sum of ngspice's totals over the runs that reached their
+operating point, and they are the steadier measure, because the same deck took 13 to 24 ms an iteration as the load
+changed.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Band, code, vctrl
+     - VCDL
      - error_pct
      - trim_span_pct
      - Runs
+     - Iterations
      - CPU
    * - typical, committed
-     - 8, 15, 0.577753 V
-     - 0.106
-     - 4.20
-     - 6
-     - 411 s
-   * - typical
-     - 8, 15, 0.577707 V
-     - 0.104
-     - 4.19
+     - 8, 15, 0.577723 V
+     - −0.133 ps
+     - 0.051
+     - 4.197
      - 5
-     - 256 s
-   * - slow, committed (clean clone)
-     - 25
-     - 0.118
-     - 4.23
-     -
-     - 470 s
-   * - slow
-     - 12, 25, 0.637892 V
-     - 0.100
-     - 4.17
-     - 6
-     - 447 s
-   * - fast, committed (clean clone)
-     - 6
-     - 0.113
-     - 4.36
-     -
-     - 468 s
-   * - fast
-     - 5, 6, 0.491977 V
-     - 0.001
-     - 4.30
-     - 6
-     - 407 s
-
-At slow the probe and the check run at code 25 missed their operating points with node sets and ran again held
-(about 60 s each), and the four runs between them took node sets. The version that held the core after the first
-miss gave code 25, 0.118 % and 4.23 in 477 s, the committed bench's figures. At fast the ring at code 6 reads
-3.00003 GHz with the core held or as node sets alike, so error_pct 0.001 against the clean clone's 0.113 % is not
-the node sets' doing; the committed bench was not run at fast here.
-
-``signoff sim signoff/abitone.toml ringvcdl --corner tt --samples 10 -j 2`` at commit 5576502, with the same load
-(the clean-clone run of 64da1b1 gave eight samples within 0.185 % at codes 3 to 26, sample 7 at code 31 with 0.857
-%, and sample 1 failing its check run at code 15, −0.191 %, with 256 to 508 s a sample):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - Band, code
-     - error_pct
-     - Check (interpolation)
-     - trim_span_pct
-     - Runs
-     - CPU
-   * - 1
-     - 8, 16
-     - 0.294
-     - code 15, −0.189 %, fails
-     - 4.09
-     - 6
-     - 303 s
-   * - 2
-     - 9, 18
-     - 0.013
-     - code 19, +0.156 %, fails
-     - 4.12
-     - 8
-     - 497 s
-   * - 3
-     - 7, 26
-     - 0.067
-     - +0.030 %
-     - 4.33
-     - 6
-     - 386 s
-   * - 4
-     - 7, 3
-     - 0.025
-     - −0.006 %
-     - 4.15
-     - 6
-     - 318 s
-   * - 5
-     - 8, 8
-     - 0.003
-     - +0.003 %
-     - 4.26
+     - 21,483
+     - 323 s
+   * - typical, kick
+     - 8, 15 and 16, 0.577731 V
+     - −0.127 ps
+     - 0.156
+     - 4.294
      - 5
-     - 282 s
-   * - 6
-     - 8, 18
-     - 0.044
-     - +0.081 %
-     - 4.23
-     - 5
-     - 235 s
-   * - 7
-     - 8, 31
-     - 0.853
-     - none
-     - 4.34
+     - 15,179
+     - 231 s
+   * - typical, guess
+     - 8, 15 and 16, 0.577730 V
+     - −0.130 ps
+     - 0.156
+     - 4.294
      - 4
-     - 202 s
-   * - 8
-     - 8, 18
-     - 0.146
-     - +0.132 %
-     - 4.22
+     -
+     - 162 s
+   * - slow, committed
+     - 12, 25, 0.637903 V
+     - −0.206 ps
+     - 0.101
+     - 4.229
      - 6
-     - 363 s
-   * - 9
-     - 8, 11
-     - 0.157
-     - +0.129 %
-     - 4.17
-     - 7
-     - 367 s
-   * - 10
-     - 10, 12
-     - 0.009
-     - +0.135 %
-     - 4.31
+     - 31,453
+     - 415 s
+   * - slow, kick
+     - 12, 25, 0.637903 V
+     - −0.203 ps
+     - 0.117
+     - 4.187
+     - 6
+     - 24,897
+     - 447 s
+   * - sample 3, committed
+     - 6, 31, 0.617308 V
+     - −0.330 ps
+     - 1.819
+     - 4.390
+     - 5 and a miss
+     - 21,525
+     - 404 s
+   * - sample 3, kick
+     - 6, 31, 0.617255 V
+     - −0.260 ps
+     - 1.855
+     - 4.455
+     - 5
+     - 16,862
+     - 312 s
+   * - sample 4, committed
+     - 7, 10, 0.593059 V
+     - +0.427 ps
+     - 0.040
+     - 3.960
+     - 8 and a miss
+     - 35,086
+     - 591 s
+   * - sample 4, kick
+     - 7, 10, 0.593067 V
+     - +0.427 ps
+     - 0.105
+     - 3.930
      - 8
-     - 413 s
+     - 26,945
+     - 498 s
 
-Samples 3 and 8 each had one deck that missed its operating point with node sets and ran again with the core held
-(about 60 s lost). Commit 5576502 printed ngspice's error lines for such a miss, and signoff then counted those two
-samples as failed runs although the bench ended normally with the figures above. The miss's log now goes to
-``nodesets.log`` in the run folder (commit 10215f4). The samples were not run again after that change.
+A run now takes about 0.75 of its iterations. The slow corner's CPU did not fall with them, because its probe ran
+at 24 ms an iteration against 13 ms in the committed run, and the typical and sample runs were made at similar load
+in both versions. The guess saves the typical corner's law step and its secant run. Samples 3 and 4 lock at bands 6
+and 7, where the probe does not count, so the guess saves them nothing. The misses of the committed runs (sample 3
+at vcdl0, sample 4 at ring9) reached their operating points with node sets in the new decks, which differ by the kick
+source, so a miss depends on the deck's exact matrix and is not a property of the point.
 
-Sample 1 fails as before: between codes 15 and 16 the ring rises by 0.51 %, against 0.29 % for the mean step, so the
-trim bits' own mismatch at the top bit is the cause, not the bench. Sample 2 fails where the clean-clone run passed
-it: the ring at code 19 lies +0.156 % off the line through codes 16 and 24, against a tolerance of 0.15 %. Its runs
-are the committed bench's (band 9, so the probe does not count), and the decks differ only in the node sets. The
-ring rises by 0.33 % a code from code 16 to 19 and by 0.24 % a code from 19 to 24, so the bits' mismatch there is
-about a third of a step and the check lies on its tolerance. The committed bench on the same sample (``python3
-benches/ringvcdl.py`` of aa7861c with the sample's header and netlist) passed it in six runs: code 18, error_pct
-0.020, check +0.063 %, trim_span_pct 4.04, 317 s. Its ring read 0.32 % faster at code 0 and 0.08 % faster at code
-16, so its search ended on code 18 at once, while the node-set version's ended on code 19.
+The ring readings of the two versions at the same point differ by −0.10 to +0.02 % at typical and in samples 3 and 4,
+and by −0.04 to +0.03 % at slow. The new readings lie lower mostly, as the committed window's start reads high (at
+typical code 16 the two windows above account for −0.07 % of the −0.074 % seen). Code 15 and 16 now read 2.99533 and
+3.00399 GHz at typical, so the search ends on code 16 from 61 or 62 of 64 phases and on code 15 (−0.156 %) from the
+others, where the committed bench read both 0.1 % higher and ended on code 15 with −0.051 %. Sample 4's trim_span_pct
+is under 4 % in both versions, and its check run at code 9 lies −0.148 % off the line through codes 8 and 16, near
+the 0.15 % tolerance.
 
-The window after 2 ns is not always past the ring's start. In sample 2 at code 0 the committed bench's window begins
-with a period of 350.6 ps, the last of the transition, against 353.0 to 354.2 ps after it, and reads the ring 0.32 %
-faster than the node-set deck, whose window starts one edge later (2.83222 against 2.82308 GHz at 0.5744 V). Any
-change of the operating point can move the transition across the window's start, so a reading of the settled periods
-alone (leading periods more than 0.2 % off the last ones left out, at least three kept) would take this error out of
-the checks. It is not made here, since it changes every figure and needs its own runs.
+In the ten-sample run of branch h6-vcdl (older blocks), sample 1 failed its check because the ring rose by 0.51 %
+between codes 15 and 16 against a mean step of 0.29 %, the top trim bit's own mismatch, and sample 2's check lay on
+its tolerance (+0.156 % at code 19 off the line through codes 16 and 24).
 
-The corners take 256 / 447 / 407 s and the samples 202 to 497 s on the loaded machine, against 240 s and 120 s,
-so neither line is reached. The saving against the committed bench is about 0.3 of each operating point and one run
-wherever the band is 8 (typical and six of ten samples); the slow corner, whose probe misses with node sets, gains
-least. A sample still takes four to eight runs of about 50 s each, and no way found here shares an operating point
-between runs.
+The goal of 240 s a corner is reached at typical (162 s) only, and 120 s a sample is not reached (312 and 498 s). A
+sample takes four to eight runs of 3,300 to 4,400 iterations, of which the operating point is 1,850 to 2,900 with
+no way found to shorten it or share it between runs. The fast corner was not run here.
 
 Ring/VCDL ratio under mismatch
 ------------------------------
