@@ -116,8 +116,8 @@ def control(saves, data, columns, prints=()):
 # The PTAT core's state goes in as node sets, so KLU needs no rshunt and reaches the operating point in about 0.7 of
 # the time it takes with the core held by .ic (each held node slows every iteration). With noopiter as well, KLU
 # missed the operating point at the slow corner. A deck that misses it runs with the held core on the split bench's
-# ladder. The slow corner's probe at band 8 misses it while its runs at band 12 reach it, so the bench's later decks
-# start with the held core only after two such misses.
+# ladder. The slow corner's probe at band 8 missed it in some runs while its runs at band 12 reached it, so the
+# bench's later decks start with the held core only after two such misses.
 NODESET_SETTING = "gmin=1e-10 klu"
 NODESET_MISSES = 2
 # Every operating point reached with node sets came out of gmin stepping, and source stepping and the transient
