@@ -2523,13 +2523,13 @@ Figures
 ~~~~~~~
 
 Schematic figures of branch r1-ringvcdl beside six other helpers' simulations (load average 6 to 10 on 8 cores). The
-corners come from ``signoff sim signoff/abitone.toml ringvcdl --corner C --samples 0 -j 1``, and samples 3 and 4
-from ``python3 benches/ringvcdl.py`` with signoff's header for the sample (the kit's mismatch libraries and
-``.option seed`` set to the sample) and signoff's netlist. "Committed" is the bench of f9c1c61, "kick" commit
-21bc1ef (kick, early reference edge, stop after the tap edge, settled periods) and "guess" commit 123eb6f, which adds
-the typical probe's start at 0.57773 V. Iterations are the sum of ngspice's totals over the runs that reached their
-operating point, and they are the steadier measure, because the same deck took 13 to 24 ms an iteration as the load
-changed.
+corners come from ``signoff sim signoff/abitone.toml ringvcdl --corner C --samples 0 -j 1``, and samples 3 and 4 from
+``python3 benches/ringvcdl.py`` with signoff's header for the sample (the kit's mismatch libraries and ``.option
+seed`` set to the sample) and signoff's netlist. "Committed" is the bench of f9c1c61, "kick" commit 21bc1ef (kick,
+early reference edge, stop after the tap edge, settled periods) and "guess" commit 123eb6f, which adds the typical
+probe's start at 0.57773 V (at slow and fast it runs the decks of 21bc1ef). Iterations are the sum of ngspice's
+totals over the runs that reached their operating point, and they are the steadier measure, because the same deck
+took 13 to 24 ms an iteration as the load changed.
 
 .. list-table::
    :header-rows: 1
@@ -2564,7 +2564,7 @@ changed.
      - 0.156
      - 4.294
      - 4
-     -
+     - 12,581
      - 162 s
    * - slow, committed
      - 12, 25, 0.637903 V
@@ -2582,6 +2582,22 @@ changed.
      - 6
      - 24,897
      - 447 s
+   * - fast, committed
+     - 5, 6, 0.492000 V
+     - −0.210 ps
+     - 0.001
+     - 4.337
+     - 6
+     - 28,616
+     - 372 s
+   * - fast, guess
+     - 5, 6, 0.492010 V
+     - −0.208 ps
+     - 0.010
+     - 4.373
+     - 6
+     - 22,154
+     - 390 s
    * - sample 3, committed
      - 6, 31, 0.617308 V
      - −0.330 ps
@@ -2615,12 +2631,14 @@ changed.
      - 26,945
      - 498 s
 
-A run now takes about 0.75 of its iterations. The slow corner's CPU did not fall with them, because its probe ran
-at 24 ms an iteration against 13 ms in the committed run, and the typical and sample runs were made at similar load
-in both versions. The guess saves the typical corner's law step and its secant run. Samples 3 and 4 lock at bands 6
-and 7, where the probe does not count, so the guess saves them nothing. The misses of the committed runs (sample 3
-at vcdl0, sample 4 at ring9) reached their operating points with node sets in the new decks, which differ by the kick
-source, so a miss depends on the deck's exact matrix and is not a property of the point.
+A run now takes about 0.75 of its iterations. The corners' cpu_s follows the load more than the iterations: at slow
+and fast the new runs read 447 and 390 s against 415 and 372 s, at 19 to 24 ms an iteration against 13 to 16 ms. Run
+back to back on the same machine, the fast corner's code-16 deck took 58.7 s of user CPU as committed (4,629
+iterations) and 44.2 s with the kick (3,478 iterations). The guess saves the typical corner's law step and its secant
+run. Samples 3 and 4 lock at bands 6 and 7, where the probe does not count, so the guess saves them nothing. The
+misses of the committed runs (sample 3 at vcdl0, sample 4 at ring9) reached their operating points with node sets in
+the new decks, which differ by the kick source, so a miss depends on the deck's exact matrix and is not a property of
+the point.
 
 The ring readings of the two versions at the same point differ by −0.10 to +0.02 % at typical and in samples 3 and 4,
 and by −0.04 to +0.03 % at slow. The new readings lie lower mostly, as the committed window's start reads high (at
@@ -2636,7 +2654,7 @@ its tolerance (+0.156 % at code 19 off the line through codes 16 and 24).
 
 The goal of 240 s a corner is reached at typical (162 s) only, and 120 s a sample is not reached (312 and 498 s). A
 sample takes four to eight runs of 3,300 to 4,400 iterations, of which the operating point is 1,850 to 2,900 with
-no way found to shorten it or share it between runs. The fast corner was not run here.
+no way found to shorten it or share it between runs.
 
 Ring/VCDL ratio under mismatch
 ------------------------------
