@@ -2614,6 +2614,14 @@ took 13 to 24 ms an iteration as the load changed.
      - 5
      - 16,862
      - 312 s
+   * - sample 3, guess
+     - 6, 31, 0.617315 V
+     - −0.264 ps
+     - 1.854
+     - 4.455
+     - 5 and two misses
+     - 17,359
+     - 397 s
    * - sample 4, committed
      - 7, 10, 0.593059 V
      - +0.427 ps
@@ -2638,7 +2646,8 @@ iterations) and 44.2 s with the kick (3,478 iterations). The guess saves the typ
 run. Samples 3 and 4 lock at bands 6 and 7, where the probe does not count, so the guess saves them nothing. The
 misses of the committed runs (sample 3 at vcdl0, sample 4 at ring9) reached their operating points with node sets in
 the new decks, which differ by the kick source, so a miss depends on the deck's exact matrix and is not a property of
-the point.
+the point. With the guess, sample 3's probe and vcdl0 missed instead, and from vcdl1 on its decks started with the
+held core.
 
 The ring readings of the two versions at the same point differ by −0.10 to +0.02 % at typical and in samples 3 and 4,
 and by −0.04 to +0.03 % at slow. The new readings lie lower mostly, as the committed window's start reads high (at
@@ -2652,7 +2661,7 @@ In the ten-sample run of branch h6-vcdl (older blocks), sample 1 failed its chec
 between codes 15 and 16 against a mean step of 0.29 %, the top trim bit's own mismatch, and sample 2's check lay on
 its tolerance (+0.156 % at code 19 off the line through codes 16 and 24).
 
-The goal of 240 s a corner is reached at typical (162 s) only, and 120 s a sample is not reached (312 and 498 s). A
+The goal of 240 s a corner is reached at typical (162 s) only, and 120 s a sample is not reached (312 to 498 s). A
 sample takes four to eight runs of 3,300 to 4,400 iterations, of which the operating point is 1,850 to 2,900 with
 no way found to shorten it or share it between runs.
 
