@@ -2638,6 +2638,14 @@ took 13 to 24 ms an iteration as the load changed.
      - 8
      - 26,945
      - 498 s
+   * - sample 4, guess
+     - 7, 10, 0.592891 V
+     - +0.638 ps
+     - 0.114, check fails
+     - 3.931
+     - 7
+     - 22,812
+     - 329 s
 
 A run now takes about 0.75 of its iterations. The corners' cpu_s follows the load more than the iterations: at slow
 and fast the new runs read 447 and 390 s against 415 and 372 s, at 19 to 24 ms an iteration against 13 to 16 ms. Run
@@ -2654,16 +2662,22 @@ and by −0.04 to +0.03 % at slow. The new readings lie lower mostly, as the com
 typical code 16 the two windows above account for −0.07 % of the −0.074 % seen). Code 15 and 16 now read 2.99533 and
 3.00399 GHz at typical, so the search ends on code 16 from 61 or 62 of 64 phases and on code 15 (−0.156 %) from the
 others, where the committed bench read both 0.1 % higher and ended on code 15 with −0.051 %. Sample 4's trim_span_pct
-is under 4 % in both versions, and its check run at code 9 lies −0.148 % off the line through codes 8 and 16, near
-the 0.15 % tolerance.
+is under 4 % in all three versions, and its trim bits bend the ring between codes 8 and 16 to the check's tolerance,
+so which line a check is judged on decides the sample. In the committed run the search first ended on code 9, −0.136
+% off the line through codes 0 and 16, and then on code 10, judged on the line through codes 8 and 16 at −0.110 %. In
+the kick run code 9 was judged on codes 8 and 16 (−0.006 %) and code 10 then on codes 9 and 16 (−0.148 %). With the
+guess the solved vctrl moved by 0.18 mV (VCDL +0.64 ps against +0.43 ps), the search went straight to code 10, and
+code 10 lies −0.153 % off the line through codes 8 and 16, so the bench fails the sample. Code 10 lay −0.153 % off
+that line in the kick run too (2.99686 GHz against 2.98275 and 3.05758 GHz at codes 8 and 16). The sample sits on the
+tolerance, as sample 2 did below, and the tolerance is kept.
 
 In the ten-sample run of branch h6-vcdl (older blocks), sample 1 failed its check because the ring rose by 0.51 %
 between codes 15 and 16 against a mean step of 0.29 %, the top trim bit's own mismatch, and sample 2's check lay on
 its tolerance (+0.156 % at code 19 off the line through codes 16 and 24).
 
-The goal of 240 s a corner is reached at typical (162 s) only, and 120 s a sample is not reached (312 to 498 s). A
-sample takes four to eight runs of 3,300 to 4,400 iterations, of which the operating point is 1,850 to 2,900 with
-no way found to shorten it or share it between runs.
+The goal of 240 s a corner is reached at typical (162 s) only, and 120 s a sample is not reached (312 to 498 s, 329 s
+for sample 4 with the guess). A sample takes four to eight runs of 3,300 to 4,400 iterations, of which the operating
+point is 1,850 to 2,900 with no way found to shorten it or share it between runs.
 
 Ring/VCDL ratio under mismatch
 ------------------------------
