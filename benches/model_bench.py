@@ -64,7 +64,7 @@ MONITOR_STEP = 0.001
 LAG_STEP = 0.005
 LAG_AT = 1e-9
 LAG_STOP = 150e-9              # twice the ring line's 53 to 71 ns lag over the corners
-LAG_MAX_STEP = 0.2e-9
+LAG_MAX_STEP = 0.4e-9          # 0.2 ns read both lags within 0.1 % at typical
 LAG_SETTLED = 0.05             # the level before the step within this share of the step of the DC levels
 
 # INJECTION RUN
@@ -400,11 +400,14 @@ def dll_body(corner):
               f"ac lin 1 {FILTER_FREQUENCY:g} {FILTER_FREQUENCY:g}",
               f"let filter_pf = abs(imag(i(vf)))/(2*pi*{FILTER_FREQUENCY:g})*1e12",
               "echo filter_capacitance_pf = $&filter_pf", "destroy all",
-              f"dc vm 0.3 0.95 {MONITOR_STEP}",
+              # Both sweeps start at 0.6 V, between the sane ranges of the two thresholds, where each comparator has
+              # one state whatever its hysteresis. Starts at 0.3 and 0.95 V gave the same thresholds on 40 % more
+              # iterations.
+              f"dc vm {VMID} 0.95 {MONITOR_STEP}",
               "let monitor_high = 1e30",
               f"meas dc monitor_high find v(vm) when v(high)={threshold} rise=1",
               "echo monitor_high_v = $&monitor_high", "destroy all",
-              f"dc vm 0.95 0.3 -{MONITOR_STEP}",
+              f"dc vm {VMID} 0.3 -{MONITOR_STEP}",
               "let monitor_low = 1e30",
               f"meas dc monitor_low find v(vm) when v(low)={threshold} rise=1",
               "echo monitor_low_v = $&monitor_low",
@@ -432,7 +435,10 @@ def lock_body(corner, vctrl):
              f"Vlevel level 0 {vctrl:.5f}",
              "Vsense level vctrl 0",
              "Xcp up dn on vctrl vmid icp vdd 0 charge_pump",
-             ".options method=trap",
+             # Gmin stepping failed at typical and slow and took 2,900 of the operating point's 3,200 iterations at
+             # typical before source stepping found it, so the deck goes to source stepping at once. At fast, where
+             # gmin stepping converged, this moved the net charge by 1.4 %.
+             ".options method=trap gminsteps=0",
              ".control", "set num_threads=1",
              f"tran 1p {LOCK_WINDOW[1] + 0.5e-9:.6g} 0 {LOCK_STEP:.6g}",
              "let charge = 1e30",
@@ -698,12 +704,14 @@ def probe_body(corner, band, v_line, v_ring, pins, options, stop):
 def injection_parameters(corner, netlist, work, band, v_line, v_ring, values):
     """beta and the lock range from the ring bench's circuit: a free-running probe on the laws' codes, then one
     injection run with both lines moved by the fitted laws to 55.6 ps and 3.0 GHz."""
+    lap = Laps()
     pins = ring_pattern.bias_pins(corner, netlist, work / "inject_bias")
     ladder = ring_pattern.Ladder()
     folder = work / "probe"
     ladder.run(folder, lambda options: probe_body(corner, band, v_line, v_ring, pins, options, PROBE_STOP),
                netlist, corner, "Model bench, free-running probe of the ring bench's circuit")
     delay, frequency = ring_pattern.tune_figures(folder / "probe.txt", PROBE_STOP)
+    lap("probe")
     slope = values["fine_slope_per_v"]
     v_line += ((delay / DELAY_3G0) ** (1 / values["delay_exponent"]) - 1) / slope
     v_ring += ((RING_3G0 / frequency) ** (1 / values["ring_exponent"]) - 1) / slope
@@ -715,6 +723,7 @@ def injection_parameters(corner, netlist, work, band, v_line, v_ring, values):
     folder = work / "inject"
     ladder.run(folder, lambda options: injection_body(corner, band, v_line, v_ring, pins, options), netlist, corner,
                "Model bench, injection run of the ring bench's circuit")
+    lap("inject")
     return v_line, v_ring, injection_figures(folder / "inject.txt")
 
 
@@ -764,6 +773,18 @@ def show(name, value, form=".6g"):
     print(f"{name} = {value:{form}}", flush=True)
 
 
+class Laps:
+    """Simulator CPU of each deck, printed as it finishes."""
+
+    def __init__(self):
+        self.mark = simulator_cpu()
+
+    def __call__(self, name):
+        now = simulator_cpu()
+        show(f"cpu_{name}_s", now - self.mark, ".0f")
+        self.mark = now
+
+
 def block_parameters(corner, netlist, work):
     """Every key of the model's parameter file, each with the run that gave it, from block runs at the corner.
 
@@ -771,6 +792,7 @@ def block_parameters(corner, netlist, work):
     where they put the ring at 3.0 GHz. beta and the lock range come from the injection run (main).
     """
     values, sources = {}, {}
+    lap = Laps()
 
     def keep(key, value, source):
         values[key] = float(value)
@@ -780,6 +802,7 @@ def block_parameters(corner, netlist, work):
     seed = (8, VMID, corner.temp)
     nodesets = attempt(corner, netlist, work / "start", "Model bench, start point", [seed], cell.seed_script,
                             cell.seed_collect)[seed]
+    lap("start")
 
     # PUMP, FILTER AND MONITOR
     folder = work / "dll"
@@ -792,6 +815,7 @@ def block_parameters(corner, netlist, work):
     if pump_sweep.shape != pump["down"][0].shape or not np.allclose(pump_sweep, pump["down"][0]):
         raise SimError("the pump's up and down sweeps differ")
     pump_currents = {state: table[1] for state, table in pump.items()}
+    lap("dll")
     keep("vmid_v", vmid, "dll deck: vmid of ptat_bias at the operating point")
     keep("filter_capacitance_pf", found["filter_capacitance_pf"],
          f"dll deck: loop_filter cell, AC current at {FILTER_FREQUENCY / 1e6:g} MHz")
@@ -803,6 +827,7 @@ def block_parameters(corner, netlist, work):
     jobs = [(band, corner.temp) for band in BANDS] + [(band, temp) for temp in others for band in (0, 8, 15)]
     dc = attempt(corner, netlist, work / "codes", "Model bench, line currents", jobs, cell.dc_script,
                       cell.dc_collect, cells=False, nodesets=nodesets)
+    lap("codes")
     line = {band: dc[band, corner.temp]["line"] for band in BANDS}
     slopes = {temp: float(np.mean([slope_of(dc[b, temp]["line"]) for b in (0, 8, 15)])) for temp in TEMPS}
     keep("fine_slope_temperature_exponent", temperature_exponent(slopes, corner.temp),
@@ -811,6 +836,7 @@ def block_parameters(corner, netlist, work):
     # DELAY AND RING AGAINST LINE CURRENT
     anchor = transient(corner, netlist, work / "anchor", "Model bench, anchor run",
                        [TrimmedRun(*ANCHOR, corner.temp, MAP_STOP)], nodesets)[0]
+    lap("anchor")
     codes = [(band, v) for band in BANDS for v in (VLOW, VMID, VHIGH)]
     currents = np.array([line[band][v] for band, v in codes])
     chosen = []
@@ -847,6 +873,7 @@ def block_parameters(corner, netlist, work):
     runs += [TrimmedRun(*home, corner.temp, MAP_STOP, trim) for trim in TRIM_CODES]
     runs += [TrimmedRun(*home, temp, MAP_STOP) for temp in others]
     results = transient(corner, netlist, work / "map", "Model bench, delay and ring", runs, nodesets)
+    lap("map")
     runs.append(TrimmedRun(*ANCHOR, corner.temp, MAP_STOP))
     results.append(anchor)
     for job, result in zip(runs, results):
@@ -902,6 +929,7 @@ def block_parameters(corner, netlist, work):
     folder = work / "lock"
     found = checked(figures(run(prepare(folder, "Model bench, pump in lock", corner, lock_body(corner, v_lock),
                                         netlist, stdcells=True))), ("lock_charge",), folder)
+    lap("lock")
     # Vsense carries the current from the held level to the pump, so the charge into vctrl is its negative integral
     offset = pump_offset(-found["lock_charge"], round((LOCK_WINDOW[1] - LOCK_WINDOW[0]) / T_REF), current)
     keep("charge_pump_current_ua", current * 1e6,
@@ -922,6 +950,7 @@ def block_parameters(corner, netlist, work):
     folder = work / "lag"
     vcdl_lag, ring_lag = lag_figures(folder, run(prepare(folder, "Model bench, vctrl lags", corner,
                                                          lag_body(corner, band_3g0, v_lock), netlist)))
+    lap("lag")
     lag_text = (f"lag deck: {LAG_STEP * 1e3:g} mV vctrl step at band {band_3g0} and {v_lock:.3f} V, 63 % of the "
                 "settled move of a static cell's swing over its tail current")
     keep("vctrl_lag_ns", vcdl_lag, f"{lag_text}, VCDL line")
@@ -1006,7 +1035,9 @@ def main():
             found = {}
         clock.stop()
         for name, value in found.items():
-            if not name.startswith("cpu"):
+            if name.startswith("cpu_"):
+                show(f"rj_{name}", value, ".0f")
+            else:
                 show(name if name.startswith("rj_") else f"rj_{name}", value)
 
     show("cpu_blocks_s", blocks_cpu, ".0f")

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from simrun import loop_decks as split  # noqa: E402
 import measure  # noqa: E402
+from simrun.bench import simulator_cpu  # noqa: E402
 from simrun.spice import BAND_BASE, bits, Corner, SimError, leaf_netlist, prepare, run, without_self_heating  # noqa: E402
 
 F_REF = 500e6
@@ -21,10 +22,12 @@ T_REF = 1 / F_REF
 M = 6
 T_OUT = T_REF / M
 CELLS = 36                       # VCDL cells in one reference period at M = 6
-FINE = T_OUT / 200               # maximum step: a coarser step moves the simulated ring by 0.12 % at typical
+# Maximum step. T_out/100 runs the simulated ring 0.02 % slower than T_out/200 at the same code, which the tuning takes
+# up, and moved the figures by at most 0.015 ps at typical; T_out/50 ran it 0.12 % slow.
+FINE = T_OUT / 100
 CHAIN = 4                        # VCDL cells after the receiver; delay read from cell 2 to cell CHAIN
 TUNE_STOP = 2.5e-9               # ring read over the last half: 0.0003 % off a read from 1.5 to 3 ns
-TUNE_RUNS = 4                    # fixed count: one band probe, then steps on both lines (law, law, secant)
+TUNE_RUNS = 4                    # one band probe, then steps on both lines (law, law, secant); three on band 8
 PULL_IN = 3                      # reference cycles of injection before the measured ones
 MEASURED = 2                     # reference cycles measured
 REF_DELAY = 0.5e-9
@@ -208,7 +211,7 @@ def bias_pins(corner, netlist, folder):
 
 
 def tune(corner, netlist, work, log, ladder, pins, tune_runs=TUNE_RUNS, m=M, injection=None, chain=True):
-    """Fixed-count search: band from a probe at vctrl 0.6 V, then secant steps on each line's vctrl.
+    """Search of at most tune_runs runs: band from a probe at vctrl 0.6 V, then secant steps on each line's vctrl.
 
     Without the chain only the ring is searched, and the VCDL line follows the ring's law.
     """
@@ -232,11 +235,15 @@ def tune(corner, netlist, work, log, ladder, pins, tune_runs=TUNE_RUNS, m=M, inj
     law = lambda ratio: 0.6 + (ratio - 1) / 0.6
     v_ring = law(target_freq / (f8 * (BAND_BASE + band) / (BAND_BASE + 8)))
     v_line = law(d8 * (BAND_BASE + 8) / (BAND_BASE + band) / target_delay) if chain else v_ring
-    history = []
+    # On the probe's own band the probe is the secant's first point, and a secant step that lands within a tenth of
+    # both tolerances ends the search one run early.
+    history = [(0.6, 0.6, d8, f8)] if band == 8 else []
     for step in range(1, tune_runs):
         delay, freq = one(f"tune{step}", band, v_line, v_ring)
         history.append((v_line, v_ring, delay, freq))
-        if step == tune_runs - 1:
+        close = abs(freq / target_freq - 1) <= FREQ_TOL / 10 and (
+            not chain or abs(delay / target_delay - 1) <= DELAY_TOL / 10)
+        if step == tune_runs - 1 or (len(history) >= 3 and close):
             break
         if len(history) == 1:
             # first step from the law, with the measured point
@@ -315,6 +322,7 @@ def main():
     pins = bias_pins(corner, netlist, work / "bias")
     band, v_line, v_ring, delay, freq = tune(corner, netlist, work, log, ladder, pins, m=args.m)
     tuned_with = ladder.index
+    tuning_cpu = simulator_cpu()
     log(f"band = {band}")
     log(f"vline_v = {v_line:.5f}")
     log(f"vring_v = {v_ring:.5f}")
@@ -332,12 +340,13 @@ def main():
                netlist, corner, "Ring bench injection run")
     if ladder.index != tuned_with:
         raise SimError(f"the injection run needed '{LADDER[ladder.index]}', the tuning runs '{LADDER[tuned_with]}'")
+    log(f"cpu_tuning_s = {tuning_cpu:.0f}")
+    log(f"cpu_injection_s = {simulator_cpu() - tuning_cpu:.0f}")
     log(f"solver = {ladder.index}")
     log(f"solver_setting: {LADDER[ladder.index]}")
     for name, value in pattern_figures(folder / "inject.txt", m=args.m, target=target).items():
         log(f"{name} = {value:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    log(f"cpu_s = {simulator_cpu():.0f}")
     log(f"wall_s = {time.time() - started:.0f}")
 
 
