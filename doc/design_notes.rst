@@ -947,71 +947,73 @@ transients and the jitter estimate, so lock_time_us, the codes and the closed-fo
 CPU
 ^^^
 
-The bench took 751, 464 and 443 s (typical, slow, fast) in the clean-clone run of aa7861c's parent, over half its
-time-out once the injection run came in. At typical 484 s went to the blocks with the injection run, of which the
-map took 244 s, and 267 s to the random jitter estimate. We found these wastes and removed them:
+Branch h1-model took the bench from 751 s at typical (aa7861c) to about 380 s. The runs at the corner's temperature
+go without node sets first, because node sets doubled each operating point. The map runs stop at 3 ns, which moved
+no fitted key by more than 0.06 %. Each code is run once, and the jitter estimate's kicked run went from 42 ns at 200
+points a period to about 27 ns at 50. The bench's ``minutes`` is twice the worst CPU, rounded up.
 
-- Half of each chain and ring run was its operating point (about 13 s at typical), and the start point's node sets
-  doubled it (13 against 7 s, the same code with and without them; 17 s even with the exact solution as node sets).
-  Runs at the corner's temperature now go without node sets first. At −40 °C the typical corner reached no operating
-  point without them, so the runs at the other temperatures keep them first. One run at fast needed them too, and
-  the ladder reruns only that run.
-- The map ran to the cell bench's 5 ns, which it needs for a 1 GHz ring at band 0. The model bench's slowest ring is
-  2.2 GHz, so 3 ns give three periods after 1.2 ns. The same runs cut at 3 ns moved no fitted key by more than
-  0.06 % and the ratio drift by 0.2 % of itself.
-- At typical the anchor's code is the 3.0 GHz band at vmid, which the map ran again, and five target delays gave
-  seven fit points where three give five. Codes are now run once, at 50, 61 and 72 ps. The same runs refitted this
-  way moved the exponents by 0.03 and 0.09 %, the cold start codes not at all and the ramp's ring error from 0.325 to
-  0.311 % (replay of the typical runs outside the project).
-- The jitter estimate's kicked run (236 s) ran 42 ns at 200 points a period. The ring now settles by 2 ns (below), so
-  the kicks start at 3 ns instead of 9 ns, 24 kicks replace 32, and the estimate runs at 50 points a period.
+In the clean-clone run of c425d5b the bench took 496, 493 and 410 s (typical, slow, fast), over half its 13-minute
+time-out. It now prints the CPU of each deck (``cpu_NAME_s``, and ``rj_cpu_NAME_s`` for the jitter estimate). Three
+decks were cut, and their figures at typical moved by under 0.1 %:
+
+- The lock deck's operating point went through failing dynamic and true gmin stepping before source stepping found
+  it (3,184 of 10,675 Newton iterations at typical). The deck now goes to source stepping at once, which gave the
+  same net charge at typical and slow for 277 iterations, and 32 against 43 s of CPU in runs side by side at
+  typical. At fast, where dynamic gmin stepping converged, the net charge moved from −3.252e-16 to −3.299e-16 C
+  (1.4 %), because the PFD's flip-flops start from another state (checks of the lock deck at vctrl 0.58 V, branch
+  r4-model).
+- The monitor's DC sweeps start at vmid instead of 0.3 and 0.95 V, which gave the same thresholds (0.8305 and
+  0.3705 V at typical) for 4,607 instead of 6,066 iterations of the dll deck.
+- The lag deck runs at 0.4 ns steps instead of 0.2 ns (397 instead of 770 time points), which moved the lags from
+  9.413 to 9.405 ns and from 58.834 to 58.838 ns at typical.
+
+``signoff sim`` of the model bench on branch r4-model, with the other helpers' simulations on the machine (so the
+CPU of one deck moves by up to about 25 % between runs):
 
 .. list-table::
    :header-rows: 1
 
-   * - Step at typical
-     - aa7861c
-     - h1-model
-   * - start, codes and dll decks
-     - 34 s
+   * - Deck
+     - f9c1c61, typical
+     - r4-model, typical
+     - r4-model, slow
+   * - start, dll and codes
      - 32 s
+     - 39 s
+     - 51 s
    * - anchor and map
-     - 269 s (10 runs of 5 ns)
-     - 131 s (8 runs of 3 ns)
-   * - lock deck
+     - 134 s
+     - 123 s
+     - 111 s
+   * - lock and lag
+     - 50 s
      - 40 s
-     - 40 s
-   * - lag deck
-     -
-     - 13 s
+     - 36 s
    * - probe and injection run
-     - 135 s
-     - 105 s
+     - 118 s
+     - 119 s
+     - 155 s
    * - random jitter estimate (kicked run)
-     - 287 s (236 s)
-     - 63 s (35 s)
-   * - whole bench (slow, fast)
-     - 755 s (464 s, 443 s)
-     - 380 s (333 s, 365 s)
+     - 83 s (44 s)
+     - 72 s (42 s)
+     -
+   * - whole bench
+     - 416 s
+     - 391 s
+     - 354 s
 
-The aa7861c column is a rerun of that commit's model bench with ``signoff sim`` at typical on this machine. Its slow
-and fast figures are those of the clean-clone run. The h1-model column is ``signoff sim`` of the model bench at each
-corner with other benches running, so the deck times move by up to about 15 % between runs (the injection run took
-105 to 123 s over the three corners). The dll, lock and lag decks print no time of their own and were timed alone.
+The f9c1c61 column ran just before the r4-model column at typical, and its decks before the injection run are read
+from the runs' log times. An earlier run of f9c1c61 on a busier machine took 463 s. Both runs gave the same figures
+but the two lags. At 391 s typical stays over the 330 s aimed at. Every chain, ring and injection run spends much of
+its operating point in gmin stepping: at typical dynamic gmin stepping fails after about 1,000 iterations before
+true gmin stepping converges (Injection pattern, Bench), and at slow it converges in 4,900 iterations for the probe
+alone. No setting of ngspice 45 that we tried shortened either. Options measured on branch r4-model and not taken:
 
-In the clean-clone runs the bench took 342, 359 and 319 s (typical, slow, fast; run of 8d8fd16) and 522, 532 and
-491 s on a more loaded machine (run of 8a75499), which is over half its 13-minute time-out. The time-out is 13
-minutes because typical stayed over 300 s.
-
-When the cell bench's new solver ladder was merged, the model bench's calls of ``cell.attempt`` still passed a list
-of node sets by the old keyword and failed with a TypeError at typical and fast (``signoff sim`` of the merged
-blocks). The model bench now hands its start point to the cell bench's ladder through a fixed start point, with the
-DC ladder for its DC deck, and the same run then gave every row at typical in 337 s.
-
-What is left is about 380 s at typical, so the 300 s of half the ten-minute time-out is not reached there. The
-largest parts are the eight chain and ring runs (about 120 s, half of it operating points), the injection run
-(105 to 125 s, of which each of its two decks spends about 19 s in gmin stepping) and the pump's locked run (40 s for
-13 ns at 5 ps steps, which the net charge needs). The bench's ``minutes`` is twice the worst CPU, rounded up.
+- A kicked run with two periods between kicks and 1.25 periods left out after each took 38 against 44 to 64 s at
+  typical, and moved ``rj_ps`` from 1.887 to 1.877 ps, the ISF's rms by −1 % and its mean from 0.001 to
+  0.010 rad/fC, because the phase has not settled by the next kick.
+- The injection run and its probe at T_out/33 stopped with a time step too small in the probe.
+- A probe with the pulse generator held off took 25 against 26 s and read the chain 0.24 % slower.
 
 Failures met while building the bench:
 
@@ -1025,6 +1027,9 @@ Failures met while building the bench:
    bench's ladder reran them without node sets, for 21 s more.
 5. The first run without node sets at every temperature lost 47 s at typical on the −40 °C run, which failed both
    gmin settings before its node sets found the operating point.
+6. When the cell bench's new solver ladder was merged, the model bench's calls of ``cell.attempt`` still passed a
+   list of node sets by the old keyword and failed with a TypeError at typical and fast. The model bench now hands
+   its start point to the cell bench's ladder as a fixed start point, with the DC ladder for its DC deck.
 
 β and the lock range come from the ring bench's circuit, as the deck builder of ``benches/ring_pattern.py`` places
 it (ring, pulse generator, VCDL chain and their real loads), on the 3.0 GHz band that this bench's laws pick. The
@@ -1105,9 +1110,11 @@ when one of them is not found exactly once.
   moves by about 0.3 ps a cycle with it, which we take to be the slow settling of the pulse generator's bias (review
   finding K4). It limits both figures: about 1 % of the 33 ps step, and up to about 15 % of the lock range, because
   the phase 1 % ahead is read six cycles after the phase without offset and extrapolated.
-- The probe and the injection run took 105, 105 and 123 s (typical, slow, fast) in ``signoff sim`` of the model
-  bench on branch h1-model, against the two minutes budgeted for them. About 19 s of each of the two decks is the
-  operating point, reached through gmin stepping.
+- The probe and the injection run took 133 to 140 s at typical and 155 s at slow in ``signoff sim`` of the model
+  bench on branch r4-model, against the two minutes budgeted for them. About 17 s of each of the two decks is the
+  operating point at typical, reached through gmin stepping, and at slow the 2 ns probe alone took 58 s. The probe
+  still moves the lines: at typical the laws put the ring 0.036 % fast and the chain 0.97 % fast (55.06 ps), at
+  slow the ring 0.069 % slow and the chain 0.49 % fast.
 
 Failures met while building the injection run:
 
@@ -1485,24 +1492,56 @@ Bench
   lowers the line in the injection run (seven extra units moved the chain's cell delay by 0.17 %), so the built
   width there reads about 0.3 ps wide.
 - The chain is four cells, and the ring is read from 1.25 to 2.5 ns (0.0003 % off a read from 1.5 to 3 ns at
-  typical). The bench took 334 s of simulator CPU at typical before these changes and 222, 254 and 252 s now
-  (typical, slow, fast), so slow and fast stay a little over the four minutes budgeted. A direct run of the same
-  bench at fast read 300 s.
-- The bench took 353 s of CPU at typical on aa7861c, and 306 and 298 s at slow and fast on branch h2-decks, which
-  leaves it unchanged (``signoff sim signoff/abitone.toml ring --corner C``, other helpers' simulations on the
-  machine), against four minutes budgeted. Each tuning run takes about 38 s, 12 s of it
-  the operating point and 25 s for 1,533 time points at T_out/200, and the injection run about 165 s for 10.7 ns.
-  Neither the fixed count of four tuning runs nor the step can change without moving the tuned ring (see below).
-  A development run of the injection deck at typical with the short chain replaced by its static line load
-  (``line_load``), which would save a sixth of the run, moved the pulse width by +1.75 ps, the pattern by +0.84 ps
-  and the spur by +3.5 dB, so the chain stays and the bench is unchanged.
-- A maximum step of T_out/50 made the simulated free-running ring 0.12 % slow, so the bench runs T_out/200.
+  typical). A development run of the injection deck at typical with the short chain replaced by its static line load
+  (``line_load``) moved the pulse width by +1.75 ps, the pattern by +0.84 ps and the spur by +3.5 dB, so the chain
+  stays.
+- The maximum step is T_out/100. At the same codes the simulated ring runs 0.022 % slower than at T_out/200
+  (3.05014 against 3.05082 GHz in the first tuning run at typical), and the tuning takes that up. With four tuning
+  runs at typical vring moved from 0.56927 to 0.56966 V and vline from 0.56635 to 0.56637 V, and the figures moved
+  by +0.015 ps (width), +0.001 ps (pattern) and −0.006 dB (spur). T_out/50 made the ring 0.12 % slow.
+- When the band probe picks its own band 8, the probe is the first point of the secant, and a secant step that lands
+  within a tenth of both tolerances ends the search after three runs. At typical the third run landed 0.0002 % off
+  3.0 GHz and 0.015 % short of 55.556 ps, where the fourth run had landed within 0.0001 %, and the figures moved by
+  a further −0.020 ps (width), −0.001 ps (pattern) and −0.004 dB (spur). Other bands keep four runs. At slow the law
+  start on band 12 is 7 % off, so no three-run search can land there.
+- Every run spends about 17 s of CPU on its operating point at typical, about 1,800 Newton iterations, of which
+  about 1,000 go to dynamic gmin stepping, which always fails here, before true gmin stepping converges. Node sets at
+  the exact solution, direct Newton with 500 iterations, spice3 gmin stepping, a gmin factor of 100, source stepping
+  and the transient operating point were slower or failed, and itl2 = 20 saved 12 % of the iterations (development
+  runs of the typical tuning deck, branch r4-model, not tried at the other corners). The five operating points are
+  about a third of the bench.
+
 - The fast corner reaches no operating point without a shunt. The bench holds both PTAT cores and tries 1e12, then
   1e10, and keeps one setting for its tuning runs and its injection run. A 1e8 shunt loaded the bias mirrors and
   made the fast corner's pulse 23 ps short.
 - Two faults found on the first blocks stay fixed. The disabled gate no longer moves the steering inputs at
   reference edges (78 mV before), and the idle injection device sits at vcc, because on the floating inject node
   it slowed the injected ring by 0.3 % between pulses.
+
+The ring bench's simulator CPU (``signoff sim signoff/abitone.toml ring --corner C`` with the other helpers'
+simulations on the machine, so a figure moves by up to about 20 % between runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Typical
+     - Slow
+   * - f9c1c61, T_out/200, four tuning runs
+     - 360 s
+     - 362 s (clean-clone run of c425d5b)
+   * - T_out/100, four tuning runs (``python3 benches/ring_pattern.py``)
+     - 243 s
+     -
+   * - branch r4-model (T_out/100, three runs on band 8)
+     - 238 s
+     - 257 s (148 s of tuning, 109 s of injection run)
+
+At typical f9c1c61 read a width error of +6.101 ps, a pattern of 4.173 ps and a spur of −40.33 dBc, and branch
+r4-model +6.095 ps, 4.173 ps and −40.34 dBc. At slow branch r4-model read a width of 135.73 ps (0.94 ps short of
+its target), a pattern of 4.87 ps and a spur of −38.9 dBc on band 12, with the ring 0.0045 % slow and the cell
+delay 0.026 % short after four runs. Slow stays over the 220 s aimed at, because its four tuning runs alone take
+148 s.
 
 Fine slope and pump current
 ---------------------------
