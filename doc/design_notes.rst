@@ -977,34 +977,41 @@ CPU of one deck moves by up to about 25 % between runs):
      - f9c1c61, typical
      - r4-model, typical
      - r4-model, slow
+     - r4-model, fast
    * - start, dll and codes
      - 32 s
      - 39 s
      - 51 s
+     - 43 s
    * - anchor and map
      - 134 s
      - 123 s
      - 111 s
+     - 176 s
    * - lock and lag
      - 50 s
      - 40 s
      - 36 s
+     - 51 s
    * - probe and injection run
      - 118 s
      - 119 s
      - 155 s
+     - 143 s
    * - random jitter estimate (kicked run)
      - 83 s (44 s)
      - 72 s (42 s)
+     -
      -
    * - whole bench
      - 416 s
      - 391 s
      - 354 s
+     - 411 s
 
 The f9c1c61 column ran just before the r4-model column at typical, and its decks before the injection run are read
 from the runs' log times. An earlier run of f9c1c61 on a busier machine took 463 s. Both runs gave the same figures
-but the two lags. At 391 s typical stays over the 330 s aimed at. Every chain, ring and injection run spends much of
+but the two lags. At 391 s typical stays over the 330 s aimed at, and so does fast at 411 s. Every chain, ring and injection run spends much of
 its operating point in gmin stepping: at typical dynamic gmin stepping fails after about 1,000 iterations before
 true gmin stepping converges (Injection pattern, Bench), and at slow it converges in 4,900 iterations for the probe
 alone. No setting of ngspice 45 that we tried shortened either. Options measured on branch r4-model and not taken:
@@ -1527,21 +1534,26 @@ simulations on the machine, so a figure moves by up to about 20 % between runs):
    * - Run
      - Typical
      - Slow
+     - Fast
    * - f9c1c61, T_out/200, four tuning runs
      - 360 s
      - 362 s (clean-clone run of c425d5b)
+     - 324 s (clean-clone run of c425d5b)
    * - T_out/100, four tuning runs (``python3 benches/ring_pattern.py``)
      - 243 s
+     -
      -
    * - branch r4-model (T_out/100, three runs on band 8)
      - 238 s
      - 257 s (148 s of tuning, 109 s of injection run)
+     - 212 s (119 s, 93 s)
 
 At typical f9c1c61 read a width error of +6.101 ps, a pattern of 4.173 ps and a spur of −40.33 dBc, and branch
 r4-model +6.095 ps, 4.173 ps and −40.34 dBc. At slow branch r4-model read a width of 135.73 ps (0.94 ps short of
 its target), a pattern of 4.87 ps and a spur of −38.9 dBc on band 12, with the ring 0.0045 % slow and the cell
-delay 0.026 % short after four runs. Slow stays over the 220 s aimed at, because its four tuning runs alone take
-148 s.
+delay 0.026 % short after four runs, and at fast a width error of +2.64 ps, a pattern of 3.72 ps and a spur of
+−41.7 dBc on band 4, with the ring 0.019 % slow. Slow stays over the 220 s aimed at, because its four tuning runs
+alone take 148 s.
 
 Fine slope and pump current
 ---------------------------
