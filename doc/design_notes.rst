@@ -478,19 +478,15 @@ the clean-clone run and read 0.32 ppm with the same spur, jitter and power.
 Loop bench
 ----------
 
-The first loop bench measured, at its corner, the VCDL delay at band 8 and vmid, and picked the band that the
-1/(10 + band) law put nearest to T_ref. At that band it measured the delay at vctrl 0.6 and 0.7 V for the VCDL gain
-and the vctrl at lock, then the free-running ring at trim 16 and 24 at that vctrl, and picked the trim. It then
-started the whole loop at those codes and that vctrl with injection on and measured ten reference cycles. The bench
-is now the split (Split loop bench).
+The signoff loop bench (``benches/loop.py``) picks the band, vctrl and trim from its own tuning runs and starts the
+whole transistor loop in lock (Loop bench started in lock). The specification's split is the development bench
+``benches/loop_split.py`` (Split loop bench), because it does not fit its CPU. Two findings of the first tuning runs
+still hold.
 
-- The first tuning run at typical put the ring at 2.86 GHz at trim 16 with ``k_ring = 0.6`` (band 5, vctrl
-  0.637 V), 4.7 % slow, because the ring's real loads (output buffer, divider, tap dummy) are heavier than the cell
-  bench's. ``k_ring`` is now 0.63.
-- The same runs gave a trim step of 0.245 % of ring frequency, against the 0.28 % that the trim span needs, because
-  the frequency rises more slowly than the current. With ``k_ring = 0.63`` the clean-clone ``signoff run`` measured
-  0.288 % (typical, band 6), 0.259 % (slow, band 9) and 0.271 % (fast, band 3), so ``trim_step`` must grow by about
-  10 %. The trim span row is not measured yet, so this stays in the pending list under ``trim_span``.
+- The ring's real loads (output buffer, divider, tap dummy) are heavier than the cell bench's, which put the first
+  tuning run at typical 4.7 % slow at trim 16. ``k_ring`` became 0.63.
+- The trim step rises more slowly than the current. The clean-clone ``signoff run`` measured 0.288 % (typical,
+  band 6), 0.259 % (slow, band 9) and 0.271 % (fast, band 3) of ring frequency against the 0.28 % that the span needs.
 
 Behavioural loop and swaps
 --------------------------
@@ -2207,45 +2203,49 @@ chain.
 Split loop bench
 ----------------
 
-The split of the specification is built as ``benches/loop_split.py`` (``make loop-split``). It runs outside CI for
-now, because it takes 1840 to 2165 s of CPU a corner, over half the loop bench's 40-minute time-out, so the signoff
-bench ``loop`` (``benches/loop.py``) stays the transistor run started in lock from its tuning runs (Loop bench started
-in lock). Both take their deck pieces from ``simrun/loop_decks.py``, which the ring, ringvcdl and model benches also
-use, and the VCDL's generator is ``simrun/vcdl.py`` (``make vcdl-netlist``). Every deck runs npn13G2 at ``selft=0`` with a maximum step
-of 6.5 ps (51 steps an output period), and holds the PTAT core at the operating point of the vdd-domain deck.
+The specification's split is the development bench ``benches/loop_split.py`` (``make loop-split``). It does not fit
+the loop bench's CPU, so the signoff bench ``loop`` stays the transistor run started in lock (Loop bench started in
+lock). Both take their deck pieces from ``simrun/loop_decks.py``, which the ring, ringvcdl and model benches also use,
+and the VCDL's generator is ``simrun/vcdl.py``. Every deck runs npn13G2 at ``selft=0`` with a maximum step of 6.5 ps
+(51 steps an output period) and holds the PTAT core at the operating point of the vdd-domain deck.
 
 1. Block runs. The VCDL deck holds the bias, the tail DAC, both replicas, the VCDL with its selectors and
-   converters, receiver 2 and the pulse generator with injection enabled, and the ring, buffer and divider held
-   still. A run at band 8 and 0.6 V picks the band by the 1/(5 + band) law, and a run at that band and 0.6 V and one
-   at least 20 mV away give the gain and, by the secant, the lock estimate.
-2. Settling run. The same deck with the PFD, pump, filter and vctrl monitor closes the DLL. The ring's own cells
-   with the feedback uncrossed form a latch, so the ring line, stage 0's steering pair and the aux line carry their
-   real loads and the deck has no 3 GHz node. The run starts 30 ps slow by the block runs' gain and lasts at most
-   40 cycles. From cycle 18 on, every two cycles, the deck stops, writes its data and runs
-   ``simrun/settle_gate.py`` through ngspice's ``shell``. The gate writes a one-point raw file, which the deck loads
-   to decide whether it resumes. The fit of e_inf + A·r^n starts at cycle 10 and is settled when the asymptotes of
-   the fits with the last 0 to 3 cycles left off lie within 0.2 ps and the rms residual is under 0.2 ps
-   (``measure.settled_at``). The settled vctrl is the asymptote of vctrl at the fitted ratio.
+   converters, receiver 2 and the pulse generator with injection enabled. A run at band 8 and 0.6 V picks the band by
+   the 1/(5 + band) law, and a run at that band and 0.6 V and one at least 20 mV away give the gain and, by the secant,
+   the lock estimate. Each run reads the delay of the first reference edge.
+2. Settling run. The same deck with the PFD, pump, filter and vctrl monitor closes the DLL. The ring's own cells with
+   the feedback uncrossed form a latch, so the ring line, stage 0's steering pair and the aux line carry their real
+   loads and the deck has no 3 GHz node. The run starts 30 ps slow by the block runs' gain and lasts at most 40
+   cycles. From cycle 18 on, every two cycles, the deck stops, writes its data and runs ``simrun/settle_gate.py``
+   through ngspice's ``shell``, which writes a one-point raw file that decides whether the run resumes. The fit of
+   e_inf + A·r^n starts at cycle 10 and is settled when the asymptotes of the fits with the last 0 to 3 cycles left
+   off lie within 0.2 ps and the rms residual is under 0.2 ps (``measure.settled_at``). The settled vctrl is the
+   asymptote of vctrl at the fitted ratio.
 3. Trim search. The free-running ring runs at the settled vctrl at trim 8 and 24, and ``measure.trim_search`` runs
    the logic's search on a frequency interpolated between them.
 4. Transistor run. The top cell starts at the settled vctrl and codes with injection on and every block-level node
    held at the operating points of its CML, ring and vdd-domain parts. Twelve cycles of pull-in come before the
    ten-cycle window, then the reference steps by 33 ps and eight more cycles give the output phase. dll_error_ps is
-   the magnitude of the mean VCDL error over the window. It is printed only when the settling run settled and vctrl
-   moved by at most 1 mV over the window.
-5. Model comparison. When the settling run settled within 30 cycles, the model bench's block and injection runs at
-   the corner write the model's parameter file. The model's ``step`` command gives the output phase after a 33 ps
-   reference step, and its ``settle`` command the DLL's per-cycle error from 30 ps. Each difference from the
-   transistors is taken as a share of its step, and model_error_pct is the larger.
+   the magnitude of the mean VCDL error over the window, printed only when the settling run settled and vctrl moved
+   by at most 1 mV over the window.
+5. Model comparison. The model's parameter file comes from this bench's own runs at the corner: the VCDL law through
+   the two block runs on the band (delay exponent held at one, fine slope and reference current fitted), the trim
+   step and ring frequency from the trim runs, and the model bench's pump, filter and monitor deck, pump-in-lock deck,
+   lag deck and injection run (the ring bench's circuit at the loop's band, trim and settled vctrl). The model starts
+   from the loop's band and trim with no controller (``abitone_model step|settle FILE BAND TRIM``), settles 4096
+   cycles, and gives the output phase after a 33 ps step and the DLL's per-cycle error from 30 ps. Each difference
+   from the transistors is a share of its step, and model_error_pct is the larger. Parameters the comparison does not
+   reach (temperature slopes, the ring's slope on vctrl) are written as not measured.
 
 Where the settling run does not settle, the trim search and the transistor run start from its last cycle, every
-other figure is printed, and dll_error_ps and model_error_pct are not, which fails their rows. The parameter runs
-cost about 600 s at typical, which fits beside a settling run stopped by cycle 30 but not beside one of 40 cycles,
-hence the 30-cycle condition. The model's own DLL settles from 30 ps within about 25 cycles (r = 0.926 at typical).
-The model's ``settle`` command is a small addition to ``model/main.cpp`` that prints ``dll_step``'s errors.
+other figure is printed, and dll_error_ps and model_error_pct are not, which fails their rows.
 
-``signoff sim signoff/abitone.toml loop --corner C`` with the split as the loop bench, on the blocks before the VCDL
-replica's feed resistor (branch h4-split, schematic, machine shared with other runs), gave:
+Results
+~~~~~~~
+
+On the blocks before the VCDL replica's feed resistor (branch h4-split, ``signoff sim`` with the split as the loop
+bench, schematic, machine shared with other runs) the settling run settled in 38, 40 and 26 cycles (typical, slow,
+fast) and the transistor run gave:
 
 .. list-table::
    :header-rows: 1
@@ -2254,42 +2254,18 @@ replica's feed resistor (branch h4-split, schematic, machine shared with other r
      - Typical
      - Slow
      - Fast
-   * - Band, trim
-     - 8, 16
-     - 12, 25
-     - 5, 7
-   * - Settling run: cycles, e_inf, r
-     - 38, 1.77 ps, 0.907
-     - 40, 0.72 ps, 0.940
-     - 26, 2.12 ps, 0.839
-   * - Settled vctrl
-     - 0.5743 V
-     - 0.6363 V
-     - 0.4870 V
-   * - freq_error_ppm (limit 50)
-     - 14.3
-     - 3.27
-     - 34.8
-   * - spur_dbc (limit −30)
-     - −43.9
-     - −43.5
-     - −42.8
-   * - dj_pp_ps (limit 10)
-     - 2.84
-     - 2.77
-     - 3.20
-   * - power_mw (limit 120 at typical)
-     - 55.9
-     - 68.3
-     - 49.6
-   * - dll_error_ps (limit 5)
-     - 0.45
-     - 0.32
-     - 0.68
-   * - VCDL error at the window's start and end
-     - +0.96, +0.03 ps
-     - +0.39, +0.24 ps
-     - +0.06, −0.80 ps
+   * - Band, trim, settled vctrl
+     - 8, 16, 0.5743 V
+     - 12, 25, 0.6363 V
+     - 5, 7, 0.4870 V
+   * - freq_error_ppm, spur_dbc, dj_pp_ps, power_mw
+     - 14.3, −43.9, 2.84, 55.9
+     - 3.27, −43.5, 2.77, 68.3
+     - 34.8, −42.8, 3.20, 49.6
+   * - dll_error_ps; VCDL error at the window's start and end
+     - 0.45; +0.96, +0.03 ps
+     - 0.32; +0.39, +0.24 ps
+     - 0.68; +0.06, −0.80 ps
    * - vctrl change over the window
      - +0.65 mV
      - +0.16 mV
@@ -2298,93 +2274,127 @@ replica's feed resistor (branch h4-split, schematic, machine shared with other r
      - 23.1, 30.8, 32.3, 33.0 ps
      - 22.1, 30.4, 32.3, 33.2 ps
      - 23.8, 31.2, 32.4, 33.0 ps
-   * - model_error_pct (limit 20): step, settling
-     - not printed
-     - not printed
-     - 11.1, 18.6 %
-   * - CPU of block runs, settling, trim and transistor run
-     - 98, 830, 126, 786 s
-     - 200, 845, 147, 736 s
-     - 175, 635, 182, 821 s, model 352 s
    * - Simulator CPU
      - 1840 s
      - 1928 s
      - 2165 s
 
-A positive VCDL error is a late tap, and at typical and slow vctrl rises against it, so the correction has the right
-sign. At fast the error went from +0.06 to −0.80 ps over the window while vctrl still rose by 0.24 mV. vctrl had risen
-by 1.4 mV from the fitted settled state during the pull-in, and the delay follows vctrl late, so the VCDL moves on
-after vctrl. The fast corner's fit settled at 26 cycles with e_inf 2.12 ps, while the last differences of its error
-(0.22, 0.20 and 0.17 ps a cycle) point nearer 1.5 ps, another sign of the fit's fragility under the lag.
+A positive VCDL error is a late tap, and vctrl rises against it. At fast the error went from +0.06 to −0.80 ps over
+the window while vctrl still rose, because the delay follows vctrl late.
 
-Every row of the bench is met at these corners except model_error_pct at typical and slow, which is not printed
-because the settling run needed 38 and 40 cycles. The comparison itself, run in development on the typical run's log
-(``model_comparison`` of the split bench with the model bench's block and injection runs, about 9 minutes of wall
-time on the shared machine), gave 10.8 % for the step and 12.9 % for the settling run against the 20 % limit, with β
-0.797 from the injection run. The transistors' output phase after the step read 23.1, 30.8 and 32.3 ps against the
-model's 26.6, 32.3 and 33.5 ps, and the transistor DLL lags the model's by the four flat cycles at its start. The same
-development run at slow gave 8.8 % for the step and 20.8 % for the settling run, over the limit, because the model
-carries no lag (``vctrl_lag_ns`` is zero in the model bench's file) and its DLL falls from the first cycle.
+On today's blocks (branch r3-split, typical, ``signoff sim`` with the split as the loop bench) the settling run did
+not settle within 40 cycles, with every cell on transistors (fit spread 0.65 ps, rms 0.37 ps) and with the inner
+cells behavioural (0.38 and 0.28 ps), both from 30 ps. Both runs were stopped by signoff's 40-minute time-out during
+the transistor run, so this branch has no typical figure of the later parts. FAST_RESULTS
 
-The bench is over its CPU budget of 22 minutes a corner and over half its 40-minute time-out at every corner. The
-settling run takes 11 to 14 minutes while the lag lasts, the transistor run 12 to 14 with its three state decks, and
-the model's parameter runs 6 at fast. Once the delay follows vctrl within 3 ns the settling run should stop near
-cycle 20, about 6 minutes, and the bench would then take about 30 minutes at every corner with the model comparison.
-Getting under 20 minutes needs the inner VCDL cells as a model cell that reaches its operating point, and fewer
-operating points in the transistor run.
+The model comparison from the bench's own runs was run on its own at typical with the settled state of the h4-split
+run (band 8, trim 16, 0.5743 V): β 0.798 and lock range 2.26 % from the injection run, vctrl lag 9.42 ns, ring lag
+58.9 ns, pump 107.5 µA, filter 2.00 pF, pump offset +0.50 ps. The model then gave the output phase after the step as
+26.3, 31.7 and 32.8 ps in cycles 1 to 3 against the transistors' 23.1, 30.8 and 32.3 ps of that run (9.8 % of the
+step). Its settling error from 30 ps read 30.46, 30.02 and 29.24 ps in cycles 0 to 2, flat at first as the
+transistors' is, because the model now carries the measured vctrl lag.
 
-We measured where the CPU goes with ngspice's own counters at typical. The whole loop costs 12 ms a Newton iteration
-and four iterations a time point, and the step stays at the maximum step, so a nanosecond costs 3.8 s at T_out/50 and
-14 s at T_out/200. The same transistor run at both steps (typical, band 6, trim 17, 0.5878 V) gave the same jitter
-(9.973 and 9.979 ps), spur (−32.26 and −32.12 dBc) and power (47.18 mW), and a VCDL error 0.8 ps lower at the coarse
-step, for 370 against 869 s. With T_out/50 itself as the maximum step (6.667 ps) the slow settling run stopped at 33.5
-ns on a step of 8e-24 s at a reference edge, also with Gear, ``itl4=50`` and ``minbreak``. With 6.5 ps it ran on.
+CPU
+~~~
 
-The settling run with every VCDL cell on transistors costs about 10 s of CPU a nanosecond. Forty cycles took 848 s at
-typical and 793 s at slow (development runs of the split with a fixed count of 40, machine shared with other runs).
-The same typical deck at a maximum step of 10 ps took 584 s but moved the per-cycle error by up to 1.1 ps, and at
-13 ps 497 s with up to 2.5 ps, so the step stays at 6.5 ps and the run stops on its fit instead. The 31 inner cells as
-a fitted model cell (``benches/behavioural/vcdl_model_cell.sp``, ``vcdl_run`` with a node capacitance) would cost
-about 4 s a nanosecond, but its VCDL deck reached no operating point at typical or fast (NaN from the first Newton
-iterate, ``trouble with xbias.xq1``), so every cell stays on transistors.
-
-Settling of the DLL
-~~~~~~~~~~~~~~~~~~~
-
-The delay follows vctrl several reference cycles late (review finding L11, ``vctrl_step`` rows), which makes the DLL
-second order. From 30 ps the error first stays flat for four or five cycles, then falls by a nearly constant 1.1 to
-1.4 ps a cycle, and only then in proportion to itself. Earlier causes that are now fixed or ruled out:
-
-- The error stopped 16 to 18 ps short of lock while the pump's dummy node floated (Pump gain and the dummy amplifier).
-- The pump's replica reference follows vctrl through its 0.2 µs filter. With the filter shorted the typical run ended
-  at 6.41 ps and with 20 ns at 7.80 ps, against 7.85 ps with 0.2 µs after 24 cycles, so the filter is not what holds
-  it back.
-- At the fast corner the first runs fell by 16 ps in five cycles at nearly constant vctrl. The cause was not found,
-  and it is over before the fit's first cycle.
-
-On today's blocks, 40 cycles with every cell on transistors gave (development runs with a fixed count, this branch):
+The bench does not fit: its parts at typical on this branch (development runs on the machine shared with the other
+helpers' runs, ngspice's own analysis time) were
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Error per cycle, cycles 0, 5, 10, 20, 30 and 39
-     - vctrl over the run
-     - First settled fit from cycle 10
-   * - typical
-     - 30.34, 24.85, 17.93, 7.97, 4.12, 2.92 ps
-     - 0.5553 to 0.5734 V
-     - 38 cycles, e_inf 1.77 ps, r 0.907
-   * - slow
-     - 29.56, 27.45, 21.20, 11.85, 6.62, 4.20 ps
-     - 0.6150 to 0.6339 V
-     - 40 cycles, e_inf 0.72 ps, r 0.940 (spread 0.196 ps)
+   * - Part
+     - CPU
+   * - Block runs (two VCDL runs at band 8)
+     - 67 and 84 s
+   * - Settling run, 40 cycles, every cell on transistors
+     - 1185 s
+   * - Settling run, 40 cycles, inner cells behavioural, with two model VCDL runs of 33 s for the fit
+     - 944 s
+   * - Trim search (two ring runs)
+     - 78 and 67 s
+   * - Transistor run (h4-split, typical)
+     - 786 s
+   * - Model parameters from the bench's own runs (dll, lock, lag and injection decks)
+     - 189 s, and 63 s to build the model
 
-The fit is fragile while the lag lasts. Started at cycle 12 the typical fit claimed to be settled at 23 cycles with
-e_inf −0.25 ps, and started at cycle 8 the slow fit at 27 cycles with −0.74 ps, against 1.77 and 0.72 ps from the
-full runs. The fit therefore starts at cycle 10, and a settled verdict before cycle 30 on blocks with this lag should
-be read with care. Once the vctrl-to-delay path meets its 3 ns the error falls geometrically from the first cycles,
-and the fit's start can move earlier.
+That is about 2300 s at typical against the 22 minutes of the budget and half the 40-minute time-out, and the run at
+typical with every cell on transistors did not finish within 40 minutes of wall time. What was tried:
+
+- The inner 31 VCDL cells as the fitted model cell (``benches/behavioural/vcdl_model_cell.sp``, option
+  ``--settle-model``). Its VCDL reaches an operating point only without the PTAT hold (with the hold, NaN in
+  ``xbias.xq1`` as before). It takes 370 npn13G2 and 186 MOS devices out of the settling deck's 682 and 884, and the
+  cost of a Newton iteration fell from 24.3 to 16.8 ms, but the run took 15 % more iterations (56291 against 48837 on
+  13056 time points), so it saved only 20 % of the run. The kit MOS devices of the DAC, replicas, converters, pump and
+  pulse generator, which the architecture keeps on transistors, carry most of the rest.
+- The behavioural VCDL settled 2 mV above the transistor one (0.5759 against 0.5740 V at cycle 39), which would put
+  the transistor run's start outside the 1 mV guard. Its node capacitance (32.27 fF) was fitted on first-edge runs,
+  and the transistor VCDL at 0.574 V reads +5.01 ps on the first reference edge and +0.85, +1.05, +1.50 and +1.63 ps
+  on the next four (a five-edge run of the VCDL deck, typical, this branch). Both the block runs' lock estimate and the
+  model cell's fit should read later edges.
+- A shorter pull-in. On the h4-split transistor runs a window from cycle 8 read the same spur, jitter and power within
+  0.3 dB and 0.3 ps as from cycle 12, but vctrl moved by 1.36 mV over it at fast, over the guard.
+- The model's parameters from the bench's own runs rather than the model bench's block and injection runs cut that
+  part from about 600 to 189 s.
+
+The maximum step was measured on the h4-split blocks. The same transistor run at T_out/50 and T_out/200 (typical,
+band 6, trim 17, 0.5878 V) gave the same jitter (9.973 and 9.979 ps), spur (−32.26 and −32.12 dBc) and power
+(47.18 mW), and a VCDL error 0.8 ps lower at the coarse step, for 370 against 869 s. With T_out/50 itself (6.667 ps)
+the slow settling run stopped at 33.5 ns on a step of 8e-24 s at a reference edge, and with 6.5 ps it ran on. A
+settling run at 10 ps took 584 against 848 s but moved the per-cycle error by up to 1.1 ps, and at 13 ps by 2.5 ps.
+
+The transistor run alone costs about 11.5 s a nanosecond (18 ms a Newton iteration, 3.9 iterations a point on the
+h4-split typical run), so its 31.75 cycles take about 730 s of analysis. With the settling run at 950 s or more the split cannot come near 1000 s on these
+blocks. Once the vctrl-to-delay path meets its 3 ns the settling run should stop near cycle 20, and the
+transistor run is then the part to cut.
+
+Settling of the DLL
+~~~~~~~~~~~~~~~~~~~
+
+The delay follows vctrl several reference cycles late (review finding K4, ``vctrl_step`` rows), which makes the DLL
+second order. From 30 ps the error first stays nearly flat for four or five cycles, then falls by a nearly constant
+1.1 to 1.5 ps a cycle, and only then in proportion to itself. Earlier causes that are fixed or ruled out: the pump's
+floating dummy node (Pump gain and the dummy amplifier), and the pump's 0.2 µs replica filter (shorted, or at 20 ns,
+the typical run ended within 1.5 ps of the same error after 24 cycles).
+
+40 cycles from 30 ps gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Error per cycle, cycles 0, 1, 5, 10, 20, 30 and 39
+     - vctrl at cycles 0 and 39
+     - Fit from cycle 10
+   * - typical, h4-split blocks, transistors
+     - 30.34, –, 24.85, 17.93, 7.97, 4.12, 2.92 ps
+     - 0.5553, 0.5734 V
+     - settled at 38 cycles, e_inf 1.77 ps, r 0.907
+   * - slow, h4-split blocks, transistors
+     - 29.56, –, 27.45, 21.20, 11.85, 6.62, 4.20 ps
+     - 0.6150, 0.6339 V
+     - settled at 40 cycles, e_inf 0.72 ps, r 0.940
+   * - typical, this branch, transistors
+     - 30.37, 25.96, 26.09, 20.70, 8.61, 3.04, 1.97 ps
+     - 0.5554, 0.5740 V
+     - not settled: spread 0.65 ps, rms 0.37 ps
+   * - typical, this branch, inner cells behavioural
+     - 31.83, 30.92, 29.40, 22.05, 9.10, 3.93, 2.81 ps
+     - 0.5554, 0.5759 V
+     - not settled: spread 0.38 ps, rms 0.28 ps
+
+On this branch's transistor run vctrl peaked at 0.57406 V at cycle 35 and fell by 0.02 mV to cycle 39 while the
+error was still +2.0 ps and falling, which is the lag's second-order approach. The fall of 4.4 ps at cycle 1 at
+constant vctrl is the held state's release, like the 16 ps seen at the fast corner in the first runs, and its cause
+was not found.
+
+The fit is fragile while the lag lasts. On the h4-split blocks a fit started at cycle 12 (typical) or 8 (slow)
+claimed to be settled at 23 and 27 cycles with asymptotes 2 and 1.5 ps below those of the whole runs. On this branch's
+typical run a fit started at cycle 20 reads settled at cycle 29 with e_inf 0.89 ps, and one started at cycle 18 at
+cycle 40 with 1.28 ps, while the last differences (0.07, 0.04 and 0.04 ps a cycle) point to about 1.8 ps. A fit of e_inf + (A + B·n)·r^n, the critically
+damped form, did no better (e_inf from 0.6 to 1.3 ps between cycles 30 and 40). The fit therefore still starts at
+cycle 10 and the verdict stays as it is, so a settling run with this lag may not settle in 40 cycles. Once the
+vctrl-to-delay path meets its 3 ns the error falls geometrically from the first cycles.
 
 Operating point of the whole loop, continued
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2869,58 +2879,32 @@ not rebuilt for these blocks in the time.
 Loop bench started in lock
 --------------------------
 
-The signoff bench ``loop`` stays the transistor run started in lock from the codes and vctrl of its own tuning runs
-until the split fits its CPU (Split loop bench). Its figures at every corner are in the README's results table and
-the datasheet. What it taught the transistor run of the split:
+The signoff bench ``loop`` stays the transistor run started in lock from the codes and vctrl of its own tuning runs,
+because the split does not fit half the bench's time-out (Split loop bench). Its figures at every corner are in the
+README's results table. What it taught the split's transistor run:
 
 - While dll_en is low the pump's preset buffer drives vctrl toward vmid at up to 25 mV/ns, so a 0.3 ns release moved
   vctrl by 7.6 mV at the fast corner before the first reference edge. dll_en is released at 1 ps, and the PFD still
   waits for falling reference edges.
 - Holding the vdd domain alone, or the PTAT core as well, left the top cell with no operating point at the fast
-  corner (0.4589 V). Every block-level node is held at the operating points of its CML, ring and vdd-domain parts.
-- From the held start the injected phase settles with a time constant of about three reference cycles. After six
-  cycles of pull-in it still moved by 3 ps over the window at the slow corner, so the pull-in lasts 12 cycles.
-- The frequency error takes the first output edge after the window's last reference edge, which lies about 0.5 ns
-  into its cycle with the pulse generator of three cells. The run goes on well past it (Window end with the new pulse
-  generator).
-- The tuning's single secant from 0.6 and 0.7 V left the VCDL 35 ps long at the fast corner, because the delay is not
-  linear in vctrl. The split no longer needs the VCDL on time before the settling run, which starts 30 ps off anyway.
-
-Solver shunt in the tuning runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At the fast corner every tuning run once reached its operating point only with ``rshunt=1e8``, while the held
-transistor run uses ``rshunt=1e12``. ngspice places the shunt on every node, the inner nodes of the kit's device
-models included, and at 1 to 2.6 V each draws 10 to 26 nA from the 10 µA mirrors of the PTAT core and the tail DAC's
-input. With 1e8 the swing reference was 10 mV (4.3 %) larger, the VCDL hardly moved because its swing and current
-grow together, and the ring ran 1.0 % faster, so the trim was set for a ring that the transistor run did not contain
-(the injected ring ran 1.4 % slower between pulses than the tuning run). Every deck now takes the ladder
-``gmin=1e-10 klu``, ``klu rshunt=1e12``, sparse, sparse with ``rshunt=1e12`` and never a larger shunt. A swing
-reference forced 10 mV apart (diagnosis only) moved the VCDL by 3.3 % and the ring by 1.5 to 1.7 %, so a change of
-the swing against the line current moves the ring/VCDL ratio by about 0.4 of that change.
-
-Held state at the run's trim
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The tail DAC's ring path filter settles in about 43 ns, longer than the window. A held state taken at trim 16 while
-the run used trim 18 left the filtered gate 0.7 mV off and ran the ring 0.6 % slow through the whole window at
-typical (73.4 ppm, −28.3 dBc). The CML state deck of the transistor run carries the run's trim.
-
-CPU of the tuning runs
-~~~~~~~~~~~~~~~~~~~~~~
-
-At the slow corner an operating point of a VCDL or ring deck takes 55 to 75 s, and KLU missed some of them after
-about 80 s before the sparse solver reached them. ``attempt`` can start each deck from the setting that reached the
-last operating point (its ``first`` list). The old tuning runs used it and took 654 against 883 s at slow with the
-same codes. The split's decks keep the ladder in its fixed order so far.
-
-Window end with the new pulse generator
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the pulse generator of three cells the locked output edges sit later in the reference cycle, and a run that
-ended 0.22 ns after the window's last reference edge had no output edge for the frequency error (clean-clone CI run
-of 0c986c2). The split's transistor run carries the step and eight more cycles after the window, so the window's
-last edge is far from the run's end.
+  corner. Every block-level node is held at the operating points of its CML, ring and vdd-domain parts.
+- From the held start the injected phase settles with a time constant of about three reference cycles, so the
+  pull-in lasts 12 cycles. On the h4-split runs a window from cycle 8 instead of 12 read the same spur, jitter and
+  power within 0.3 dB and 0.3 ps, but at the fast corner vctrl still moved by 1.36 mV over it (0.24 mV from cycle 12),
+  because the DLL goes on correcting during the pull-in.
+- At the fast corner every tuning run once reached its operating point only with ``rshunt=1e8``. ngspice places the
+  shunt on every node, the kit models' inner nodes included, and at 1 to 2.6 V each draws 10 to 26 nA from the 10 µA
+  mirrors of the PTAT core and the tail DAC's input: the swing reference rose by 4.3 % and the ring ran 1.0 % fast, so
+  the trim was set for another ring. Every deck now takes the ladder ``gmin=1e-10 klu``, ``klu rshunt=1e12``, sparse,
+  sparse with ``rshunt=1e12``, and never a larger shunt.
+- At the slow corner an operating point of a VCDL or ring deck takes 55 to 75 s, and KLU missed some of them before
+  the sparse solver reached them, so the tuning runs start each deck from the setting that reached the last operating
+  point (654 against 883 s at slow with the same codes).
+- The tail DAC's ring path filter settles in about 43 ns. A held state taken at trim 16 while the run used trim 18
+  ran the ring 0.6 % slow through the whole window (73.4 ppm, −28.3 dBc), so the CML state deck carries the run's trim.
+- With the pulse generator of three cells the locked output edges sit later in the reference cycle, and a run that
+  ended 0.22 ns after the window's last reference edge had no output edge for the frequency error (clean-clone CI run
+  of 0c986c2). The step and its eight cycles now follow the window.
 
 In the model bench's injection run, steps under 0.2 ps are the run's own numerical noise at 200 steps a period, so
 ``measure.injection.settled`` takes a floor below which the last value stands, and the model bench sets it at 0.2 ps.

@@ -249,7 +249,7 @@ plan now carries, and where this project stands on it.
        their operating point at the fast corner only with a 1e8 solver shunt, which loaded the bias mirrors and
        ran the ring 1.0 % fast. They now hold the PTAT core and use 1e12, and the fast corner's lock, spur and
        jitter moved from 61.1 ppm, −21.0 dBc and 19.7 ps to 3.58 ppm, −30.68 dBc and 10.35 ps (design notes,
-       Solver shunt in the tuning runs).
+       Loop bench started in lock).
    * - L8
      - The ring/VCDL ratio moved by 0.93 % from −40 to 125 °C at fixed codes.
      - medium

@@ -1,5 +1,6 @@
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <string>
 
@@ -152,11 +153,20 @@ bool start_locked(Simulation& simulation, const char* missing) {
     return true;
 }
 
-int run_step(const Parameters& parameters) {
-    Simulation simulation(parameters, seed);
-    if (!start_locked(simulation, "locked state to step")) return 1;
+// Codes held from the first edge with vctrl at the law's lock point and no controller, then settled in lock, as
+// the loop bench's transistor run starts from its settled state.
+Plant held_plant(const Parameters& parameters, int band, int trim) {
+    Plant plant(parameters);
+    plant.apply_codes(0, band, trim, true, true, true);
+    plant.hold_vctrl(plant.settled_vctrl());
+    const double period = plant.ref_period_s();
+    for (long k = 1; k <= settle_cycles; ++k) plant.reference_edge(k * period);
+    return plant;
+}
+
+int print_step(const Plant& locked) {
     constexpr double step_ps = 33;
-    const std::vector<double> shifts = reference_step(simulation.plant, step_ps, 8);
+    const std::vector<double> shifts = reference_step(locked, step_ps, 8);
     print("step_ps", step_ps);
     for (std::size_t k = 0; k < shifts.size(); ++k) {
         const std::string name = "output_phase_ps_" + std::to_string(k + 1);
@@ -169,25 +179,35 @@ int run_step(const Parameters& parameters) {
     return 0;
 }
 
-
-int run_settle(const Parameters& parameters) {
-    Simulation simulation(parameters, seed);
-    if (!start_locked(simulation, "settled DLL to start from")) return 1;
+int print_settle(const Plant& settled) {
     constexpr double start_ps = 30;
     constexpr std::size_t printed = 40;  // the loop bench's settling cap
-    const StepResponse response = dll_step(simulation.plant, start_ps, 400);
+    const StepResponse response = dll_step(settled, start_ps, 400);
     print("start_ps", start_ps);
     for (std::size_t k = 0; k < printed && k < response.errors_ps.size(); ++k)
         print(("settle_error_ps_" + std::to_string(k)).c_str(), response.errors_ps[k]);
     print("settle_error_final_ps", response.errors_ps.back());
     return 0;
 }
+
+int run_step(const Parameters& parameters) {
+    Simulation simulation(parameters, seed);
+    if (!start_locked(simulation, "locked state to step")) return 1;
+    return print_step(simulation.plant);
+}
+
+int run_settle(const Parameters& parameters) {
+    Simulation simulation(parameters, seed);
+    if (!start_locked(simulation, "settled DLL to start from")) return 1;
+    return print_settle(simulation.plant);
+}
 }
 
 int main(int argc, char** argv) {
     if (argc == 4 && std::string(argv[1]) == "rj") return run_rj(argv[2], argv[3]);
-    if (argc != 3) {
-        std::fprintf(stderr, "usage: %s cold_start|lock_2g5|bandwidth|ramp|step|settle PARAMETER_FILE\n", argv[0]);
+    if (argc != 3 && argc != 5) {
+        std::fprintf(stderr, "usage: %s cold_start|lock_2g5|bandwidth|ramp|step|settle PARAMETER_FILE\n"
+                             "       %s step|settle PARAMETER_FILE BAND TRIM\n", argv[0], argv[0]);
         return 2;
     }
     const std::string command = argv[1];
@@ -199,6 +219,22 @@ int main(int argc, char** argv) {
         return 2;
     }
 
+    if (argc == 5) {
+        // codes given: no cold start, the plant alone from those codes
+        char* end = nullptr;
+        const long band = std::strtol(argv[3], &end, 10);
+        const bool band_ok = *end == '\0' && band >= 0 && band <= 15;
+        const long trim = std::strtol(argv[4], &end, 10);
+        if (!band_ok || *end != '\0' || trim < 0 || trim > 31) {
+            std::fprintf(stderr, "band must be 0 to 15 and trim 0 to 31, got %s and %s\n", argv[3], argv[4]);
+            return 2;
+        }
+        const Plant settled = held_plant(parameters, static_cast<int>(band), static_cast<int>(trim));
+        if (command == "step") return print_step(settled);
+        if (command == "settle") return print_settle(settled);
+        std::fprintf(stderr, "codes are taken by step and settle only, not by %s\n", command.c_str());
+        return 2;
+    }
     if (command == "cold_start") return run_cold_start(parameters);
     if (command == "lock_2g5") return run_lock_2g5(parameters);
     if (command == "bandwidth") return run_bandwidth(parameters);

@@ -347,14 +347,14 @@ def gate_lines(gate, checkpoints):
             "end"]
 
 
-def settle_run(corner, netlist, folder, band, vstart, cycles, bias, gate, first_check):
+def settle_run(corner, netlist, folder, band, vstart, cycles, bias, gate, first_check, cnode=None):
     """The DLL closed with the ring held still, stopped by the gate script once it is settled; per-cycle VCDL error
-    and vctrl at each D0 edge."""
+    and vctrl at each D0 edge. With cnode the inner VCDL cells are the fitted model cell."""
     folder = Path(folder)
-    pins = settle_pins(corner, netlist, folder, band, vstart, bias, None)
+    pins = settle_pins(corner, netlist, folder, band, vstart, bias, cnode)
     tstop = checkpoint_time(cycles) + 0.1e-9
     body = (supply_lines(corner) + ["* REFERENCE"] + reference_lines(corner, cycles + 2)
-            + code_lines(corner, band, 16) + release_lines(corner) + bias_lines() + vcdl_lines(corner.vdd)
+            + code_lines(corner, band, 16) + release_lines(corner) + bias_lines() + vcdl_lines(corner.vdd, cnode)
             + ["* PFD, PUMP AND FILTER",
                "Xpfd refc fb dll_en up dn vdd 0 pfd",
                "Xcp up dn dll_en vctrl vmid icp vdd 0 charge_pump",

@@ -102,3 +102,14 @@ def test_gate_stops_the_run_when_it_cannot_read_the_data(tmp_path, monkeypatch):
     values = (tmp_path / "gate.raw").read_text().split("Values:\n")[1].split()
     assert values[1] == "0"
     assert float(values[2]) == pytest.approx(loop_decks.checkpoint_time(40))
+
+
+# MODEL CELL IN THE SETTLING DECK
+
+def test_settling_deck_takes_the_model_cell_only_when_asked():
+    plain = "\n".join(loop_decks.vcdl_lines(1.2))
+    modelled = "\n".join(loop_decks.vcdl_lines(1.2, 32.3e-15))
+    assert "vcdl_model" not in plain and " vcdl\n" in plain + "\n"
+    assert " swref vcdl_model" in modelled and "cnode=3.23e-14" in modelled
+    # the cells that drive or feed a tap selector stay on transistors
+    assert {1, 29, 30, 35, 36}.isdisjoint(loop_decks.MODEL_CELLS) and len(loop_decks.MODEL_CELLS) == 31
