@@ -33,9 +33,9 @@ SETTLE_SKIP = 10
 SETTLE_FIRST_CHECK = SETTLE_SKIP + SETTLE_DROP + 5
 SETTLE_EVERY = 2             # cycles between the run's own checks of its fit
 
-# With --settle-model the inner 31 VCDL cells of the settling run are the fitted model cell, whose node capacitance
-# is fitted on two runs of the model VCDL at the block runs' lock estimate. It saved only about 15 % of the run's CPU
-# and settled 2 mV above the transistor VCDL at typical, so every cell stays on transistors by default.
+# The inner 31 VCDL cells of the settling run are the fitted model cell, because with every cell on transistors the
+# run took over 15 minutes. Its node capacitance comes from two runs of the model VCDL at the block runs' lock
+# estimate.
 MODEL_NODES = (28e-15, 36e-15)
 
 TRIM_CODES = (8, 24)
@@ -306,8 +306,8 @@ def main():
     parser.add_argument("--codes", help="development: band,trim,vctrl for the transistor run alone")
     parser.add_argument("--no-model", action="store_true", help="development: leave out the model comparison")
     parser.add_argument("--pull-in", type=int, default=PULL_IN, help="development: cycles before the window")
-    parser.add_argument("--settle-model", action="store_true",
-                        help="development: the settling run's inner VCDL cells as the fitted model cell")
+    parser.add_argument("--settle-transistors", action="store_true",
+                        help="development: the settling run with every VCDL cell on transistors")
     args = parser.parse_args()
 
     started = time.time()
@@ -337,7 +337,7 @@ def main():
 
         # SETTLING RUN
         vstart = v_estimate - SETTLE_START / gain
-        if not args.settle_model:
+        if args.settle_transistors:
             cnode, cells = None, "every VCDL cell on transistors"
         else:
             cnode = model_node(corner, netlist, work, band, v_estimate)

@@ -2282,56 +2282,78 @@ fast) and the transistor run gave:
 A positive VCDL error is a late tap, and vctrl rises against it. At fast the error went from +0.06 to −0.80 ps over
 the window while vctrl still rose, because the delay follows vctrl late.
 
-On today's blocks (branch r3-split, typical, ``signoff sim`` with the split as the loop bench) the settling run did
-not settle within 40 cycles, with every cell on transistors (fit spread 0.65 ps, rms 0.37 ps) and with the inner
-cells behavioural (0.38 and 0.28 ps), both from 30 ps. Both runs were stopped by signoff's 40-minute time-out during
-the transistor run, so this branch has no typical figure of the later parts. FAST_RESULTS
+On today's blocks (branch r3-split, ``signoff sim`` with the split as the loop bench, schematic, machine shared with
+the other helpers' runs) the settling run from 30 ps did not settle within 40 cycles at typical, with every cell on
+transistors (fit spread 0.65 ps, rms 0.37 ps) or with the inner cells behavioural (0.38 and 0.28 ps). The run with
+every cell on transistors was stopped by signoff's 40-minute time-out in its transistor run. The run with the inner
+cells behavioural finished in 2259 s of wall time and gave, from the settling run's last cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+   * - Band, trim, transistor run's start
+     - 8, 16, 0.5759 V
+   * - freq_error_ppm, spur_dbc, dj_pp_ps, power_mw
+     - 6.39, −43.27, 2.86, 55.91
+   * - VCDL error: mean, window's start and end
+     - −0.32, −0.34, −0.40 ps
+   * - vctrl change over the window
+     - +0.24 mV
+   * - Output phase after the 33 ps step, cycles 1, 2, 3 and 8
+     - 23.3, 31.1, 32.6, 33.4 ps
+
+These match the h4-split typical run within their scatter (14.3 ppm and 0.45 ps there, every other figure within
+0.7 dB, 0.02 ps, 0.02 mW and 0.4 ps). dll_error_ps and model_error_pct were not printed, because the settling run
+had not settled. FAST_RESULTS
 
 The model comparison from the bench's own runs was run on its own at typical with the settled state of the h4-split
 run (band 8, trim 16, 0.5743 V): β 0.798 and lock range 2.26 % from the injection run, vctrl lag 9.42 ns, ring lag
-58.9 ns, pump 107.5 µA, filter 2.00 pF, pump offset +0.50 ps. The model then gave the output phase after the step as
-26.3, 31.7 and 32.8 ps in cycles 1 to 3 against the transistors' 23.1, 30.8 and 32.3 ps of that run (9.8 % of the
-step). Its settling error from 30 ps read 30.46, 30.02 and 29.24 ps in cycles 0 to 2, flat at first as the
-transistors' is, because the model now carries the measured vctrl lag.
+58.9 ns, pump 107.5 µA, filter 2.00 pF, pump offset +0.50 ps. The model gave the output phase after the step as 26.3,
+31.7 and 32.8 ps in cycles 1 to 3, against 23.3, 31.1 and 32.6 ps in the run above (9.1 % of the step). Its settling
+error from 30 ps read 30.46, 30.02 and 29.24 ps in cycles 0 to 2, flat at first as the transistors' is, because the
+model carries the measured vctrl lag.
 
 CPU
 ~~~
 
-The bench does not fit: its parts at typical on this branch (development runs on the machine shared with the other
-helpers' runs, ngspice's own analysis time) were
+The bench does not fit. The typical run above printed (the bench's own CPU of its simulator runs):
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - CPU
-   * - Block runs (two VCDL runs at band 8)
-     - 67 and 84 s
-   * - Settling run, 40 cycles, every cell on transistors
-     - 1185 s
-   * - Settling run, 40 cycles, inner cells behavioural, with two model VCDL runs of 33 s for the fit
-     - 944 s
+   * - PTAT hold and block runs (two VCDL runs at band 8)
+     - 4 and 116 s
+   * - Model cell fit (two model VCDL runs)
+     - 62 s
+   * - Settling run, 40 cycles, inner cells behavioural
+     - 860 s
    * - Trim search (two ring runs)
-     - 78 and 67 s
-   * - Transistor run (h4-split, typical)
-     - 786 s
-   * - Model parameters from the bench's own runs (dll, lock, lag and injection decks)
+     - 156 s
+   * - Transistor run with its three state decks
+     - 878 s
+   * - Model parameters (dll, lock, lag and injection decks; separate run, typical)
      - 189 s, and 63 s to build the model
+   * - Whole bench without the model part
+     - 2076 s
 
-That is about 2300 s at typical against the 22 minutes of the budget and half the 40-minute time-out, and the run at
-typical with every cell on transistors did not finish within 40 minutes of wall time. What was tried:
+With the model part it would take about 2270 s at typical, against the budget's 22 minutes and half the 40-minute
+time-out. What was tried:
 
-- The inner 31 VCDL cells as the fitted model cell (``benches/behavioural/vcdl_model_cell.sp``, option
-  ``--settle-model``). Its VCDL reaches an operating point only without the PTAT hold (with the hold, NaN in
-  ``xbias.xq1`` as before). It takes 370 npn13G2 and 186 MOS devices out of the settling deck's 682 and 884, and the
-  cost of a Newton iteration fell from 24.3 to 16.8 ms, but the run took 15 % more iterations (56291 against 48837 on
-  13056 time points), so it saved only 20 % of the run. The kit MOS devices of the DAC, replicas, converters, pump and
+- The inner 31 VCDL cells as the fitted model cell (``benches/behavioural/vcdl_model_cell.sp``). Its VCDL reaches an
+  operating point only without the PTAT hold (with the hold, NaN in ``xbias.xq1`` as before). It takes 370 npn13G2
+  and 186 MOS devices out of the settling deck's 682 and 884, and ngspice's analysis time a Newton iteration fell from
+  24.3 to 16.8 ms, but the run took 15 % more iterations (56291 against 48837 on 13056 time points), so it saved
+  only 20 % (944 against 1185 s of analysis time). The kit MOS devices of the DAC, replicas, converters, pump and
   pulse generator, which the architecture keeps on transistors, carry most of the rest.
-- The behavioural VCDL settled 2 mV above the transistor one (0.5759 against 0.5740 V at cycle 39), which would put
-  the transistor run's start outside the 1 mV guard. Its node capacitance (32.27 fF) was fitted on first-edge runs,
-  and the transistor VCDL at 0.574 V reads +5.01 ps on the first reference edge and +0.85, +1.05, +1.50 and +1.63 ps
-  on the next four (a five-edge run of the VCDL deck, typical, this branch). Both the block runs' lock estimate and the
-  model cell's fit should read later edges.
+- The model cell's node capacitance (32.27 fF at typical) is fitted on first-edge runs, and the transistor VCDL at
+  0.574 V reads +5.01 ps on the first reference edge and +0.85, +1.05, +1.50 and +1.63 ps on the next four (a
+  five-edge run of the VCDL deck, typical). The block runs' lock estimate inherits the same error. The behavioural
+  run ended at 0.5759 V and the transistor one at 0.5740 V, neither settled, and the transistor run from 0.5759 V
+  moved vctrl by only 0.24 mV, so the loop's own lock lies near the behavioural run's end.
 - A shorter pull-in. On the h4-split transistor runs a window from cycle 8 read the same spur, jitter and power within
   0.3 dB and 0.3 ps as from cycle 12, but vctrl moved by 1.36 mV over it at fast, over the guard.
 - The model's parameters from the bench's own runs rather than the model bench's block and injection runs cut that
@@ -2343,10 +2365,10 @@ band 6, trim 17, 0.5878 V) gave the same jitter (9.973 and 9.979 ps), spur (−3
 the slow settling run stopped at 33.5 ns on a step of 8e-24 s at a reference edge, and with 6.5 ps it ran on. A
 settling run at 10 ps took 584 against 848 s but moved the per-cycle error by up to 1.1 ps, and at 13 ps by 2.5 ps.
 
-The transistor run alone costs about 11.5 s a nanosecond (18 ms a Newton iteration, 3.9 iterations a point on the
-h4-split typical run), so its 31.75 cycles take about 730 s of analysis. With the settling run at 950 s or more the split cannot come near 1000 s on these
-blocks. Once the vctrl-to-delay path meets its 3 ns the settling run should stop near cycle 20, and the
-transistor run is then the part to cut.
+The transistor run alone costs about 13.5 s a nanosecond (21 ms a Newton iteration, 3.9 iterations a point in the
+typical run above), so its 31.75 cycles take 858 s of analysis. With the settling run at 860 s beside it, the split
+cannot come near 1000 s on these blocks. Once the vctrl-to-delay path meets its 3 ns the settling run should stop
+near cycle 20, and the transistor run is then the part to cut.
 
 Settling of the DLL
 ~~~~~~~~~~~~~~~~~~~
@@ -2391,10 +2413,12 @@ was not found.
 The fit is fragile while the lag lasts. On the h4-split blocks a fit started at cycle 12 (typical) or 8 (slow)
 claimed to be settled at 23 and 27 cycles with asymptotes 2 and 1.5 ps below those of the whole runs. On this branch's
 typical run a fit started at cycle 20 reads settled at cycle 29 with e_inf 0.89 ps, and one started at cycle 18 at
-cycle 40 with 1.28 ps, while the last differences (0.07, 0.04 and 0.04 ps a cycle) point to about 1.8 ps. A fit of e_inf + (A + B·n)·r^n, the critically
-damped form, did no better (e_inf from 0.6 to 1.3 ps between cycles 30 and 40). The fit therefore still starts at
-cycle 10 and the verdict stays as it is, so a settling run with this lag may not settle in 40 cycles. Once the
-vctrl-to-delay path meets its 3 ns the error falls geometrically from the first cycles.
+cycle 40 with 1.28 ps. The transistor run started at 0.5759 V, where vctrl then moved by only 0.24 mV over its
+window, read −0.32 ps, so the error goes on falling well below its last settling value, as an underdamped approach
+does, and those asymptotes lie 1.2 to 1.6 ps too high. A fit of e_inf + (A + B·n)·r^n, the critically damped form,
+did no better (e_inf from 0.6 to 1.3 ps between cycles 30 and 40). The fit therefore still starts at cycle 10 and the
+verdict stays as it is, so a settling run with this lag may not settle in 40 cycles. Once the vctrl-to-delay path
+meets its 3 ns the error falls geometrically from the first cycles.
 
 Operating point of the whole loop, continued
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
