@@ -2286,27 +2286,51 @@ On today's blocks (branch r3-split, ``signoff sim`` with the split as the loop b
 the other helpers' runs) the settling run from 30 ps did not settle within 40 cycles at typical, with every cell on
 transistors (fit spread 0.65 ps, rms 0.37 ps) or with the inner cells behavioural (0.38 and 0.28 ps). The run with
 every cell on transistors was stopped by signoff's 40-minute time-out in its transistor run. The run with the inner
-cells behavioural finished in 2259 s of wall time and gave, from the settling run's last cycle:
+cells behavioural finished in 2259 s of wall time. At fast both variants were run as ``python3
+benches/loop_split.py --corner fast`` (with every cell on transistors, then with the inner cells behavioural), and
+neither settling run settled either (spread 0.29 and 0.16 ps, rms 0.51 and 0.30 ps). The transistor runs, started
+from each settling run's last cycle, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Typical
+     - Typical, behavioural settling
+     - Fast, transistor settling
+     - Fast, behavioural settling
    * - Band, trim, transistor run's start
      - 8, 16, 0.5759 V
+     - 5, 7, 0.4872 V
+     - 5, 6, 0.4909 V
    * - freq_error_ppm, spur_dbc, dj_pp_ps, power_mw
      - 6.39, −43.27, 2.86, 55.91
+     - 34.5, −42.16, 3.28, 49.58
+     - 29.3, −44.59, 2.91, 49.59
    * - VCDL error: mean, window's start and end
      - −0.32, −0.34, −0.40 ps
+     - −0.54, +0.36, −1.05 ps
+     - −2.19, −2.53, −1.79 ps
    * - vctrl change over the window
      - +0.24 mV
+     - +0.33 mV
+     - −0.55 mV
    * - Output phase after the 33 ps step, cycles 1, 2, 3 and 8
      - 23.3, 31.1, 32.6, 33.4 ps
+     - 23.8, 31.1, 32.3, 32.9 ps
+     - 24.1, 31.7, 33.1, 34.2 ps
+   * - Simulator CPU of the bench (no model part)
+     - 2076 s
+     - 2398 s
+     - 2112 s
 
 These match the h4-split typical run within their scatter (14.3 ppm and 0.45 ps there, every other figure within
-0.7 dB, 0.02 ps, 0.02 mW and 0.4 ps). dll_error_ps and model_error_pct were not printed, because the settling run
-had not settled. FAST_RESULTS
+0.7 dB, 0.02 ps, 0.02 mW and 0.4 ps), and the fast transistor-settling run matches the h4-split fast run (34.8 ppm,
+−42.8 dBc, 3.20 ps, 49.6 mW, VCDL error +0.06 to −0.80 ps). dll_error_ps and model_error_pct were not printed,
+because no settling run had settled. At fast the transistor settling run fell to 1.11 ps at cycle 30 and rose to
+1.50 ps at cycle 39 while vctrl peaked at cycle 25, an underdamped approach that no fit of e_inf + A·r^n follows. The
+behavioural run at fast ended 3.7 mV above the transistor one and put the transistor run's window at −2.19 ps, 1.65
+ps earlier than from the transistor settling run, so the model cell's fit on first edges biases the settled state by
+a few ps (see the CPU notes below).
 
 The model comparison from the bench's own runs was run on its own at typical with the settled state of the h4-split
 run (band 8, trim 16, 0.5743 V): β 0.798 and lock range 2.26 % from the injection run, vctrl lag 9.42 ns, ring lag
@@ -2318,7 +2342,7 @@ model carries the measured vctrl lag.
 CPU
 ~~~
 
-The bench does not fit. The typical run above printed (the bench's own CPU of its simulator runs):
+The bench does not fit. The typical run with behavioural settling printed (the bench's own CPU of its simulator runs):
 
 .. list-table::
    :header-rows: 1
@@ -2341,7 +2365,9 @@ The bench does not fit. The typical run above printed (the bench's own CPU of it
      - 2076 s
 
 With the model part it would take about 2270 s at typical, against the budget's 22 minutes and half the 40-minute
-time-out. What was tried:
+time-out. At fast the settling run took 1051 s with every cell on transistors and 804 s with the inner cells
+behavioural, and the whole bench without the model part 2398 and 2112 s (2637 and 2332 s of wall time, so the first
+would have met signoff's 40-minute time-out as the typical one did). What was tried:
 
 - The inner 31 VCDL cells as the fitted model cell (``benches/behavioural/vcdl_model_cell.sp``). Its VCDL reaches an
   operating point only without the PTAT hold (with the hold, NaN in ``xbias.xq1`` as before). It takes 370 npn13G2
@@ -2353,7 +2379,9 @@ time-out. What was tried:
   0.574 V reads +5.01 ps on the first reference edge and +0.85, +1.05, +1.50 and +1.63 ps on the next four (a
   five-edge run of the VCDL deck, typical). The block runs' lock estimate inherits the same error. The behavioural
   run ended at 0.5759 V and the transistor one at 0.5740 V, neither settled, and the transistor run from 0.5759 V
-  moved vctrl by only 0.24 mV, so the loop's own lock lies near the behavioural run's end.
+  moved vctrl by only 0.24 mV, so at typical the loop's own lock lies near the behavioural run's end. At fast the
+  behavioural run ended 3.7 mV high and the window read −2.19 ps against −0.54 ps. Fitting both the lock estimate and
+  the model cell on later edges is not tried yet.
 - A shorter pull-in. On the h4-split transistor runs a window from cycle 8 read the same spur, jitter and power within
   0.3 dB and 0.3 ps as from cycle 12, but vctrl moved by 1.36 mV over it at fast, over the guard.
 - The model's parameters from the bench's own runs rather than the model bench's block and injection runs cut that
