@@ -24,14 +24,14 @@ LOCK_SPAN = 0.05             # vctrl either side of the lock estimate
 TMAX = 5e-12
 MAP_ERROR_LIMIT = 1.0        # %, map against a direct run at the corner's own temperature
 
-# Operating-point attempts in a fixed order, each rerunning only what the earlier ones left out. The bias, DAC and
-# cells together reach NaN from a cold start at some codes. Node sets from a start point let Newton converge at once
-# at the fast corner (53 iterations) but not at typical or slow, where gmin stepping with them is slow because KLU
-# slows every iteration with node sets (14 against 10 s an operating point at typical). So the first attempt is
-# Newton alone from node sets, which fails within about 2 s, and the second gmin stepping without node sets but with
-# a 1e12 shunt on every node, without which KLU missed three operating points. The shunt loads the 10 uA mirrors a
-# thousandth as much as the 1e9 that moved the swing reference by 1 mV. The sparse solver reached one fast-corner
-# lock run that KLU missed.
+# Operating-point attempts in a fixed order, each rerunning only what the earlier ones left out. The bias, DAC and cells
+# together reach NaN from a cold start at some codes. Node sets from a start point let Newton converge at once at the
+# fast corner (53 iterations) but not at typical or slow, where gmin stepping with them is slow because KLU slows every
+# iteration with node sets (14 against 10 s an operating point at typical). So the first attempt is Newton alone from
+# node sets, which fails within about 2 s a job (a new setting runs one job first, so at typical and slow it fails only
+# there), and the second gmin stepping without node sets but with a 1e12 shunt on every node, without which KLU missed
+# three operating points. The shunt loads the 10 uA mirrors a thousandth as much as the 1e9 that moved the swing
+# reference by 1 mV. The sparse solver reached one fast-corner lock run that KLU missed.
 LADDER = [("gmin=1e-10 klu gminsteps=0 srcsteps=0", True), ("gmin=1e-10 klu rshunt=1e12", False),
           ("gmin=1e-10 klu", True), ("gmin=1e-10", False), ("gmin=1e-9 klu", False), ("gmin=1e-9 klu", True)]
 DC_LADDER = [("gmin=1e-10 klu", True), ("gmin=1e-10 klu", False), ("gmin=1e-9 klu", True), ("gmin=1e-9 klu", False)]
@@ -47,6 +47,9 @@ MAP_RUNS = 8
 # After the start kick the ring's period settles in about 1 ns, then creeps by about 0.1 % over the next 5 ns while
 # its replica follows the oscillating load. Map runs read it from 1.2 ns, lock runs from 5 ns.
 CHAIN_STOP = 1.2e-9          # the rising source edge through cell 4 at the slowest code (0.91 ns at slow)
+# Chain runs are near 55.6 ps a cell, where the edge leaves cell 4 by 0.4 ns. They stop early, since the chain is
+# static after its edge and the run's time points up to the stop do not depend on it.
+CHAIN_RUN_STOP = 0.8e-9
 MAP_STOP = 5e-9              # two ring periods after 1.2 ns at band 0 and 0.35 V (1.0 GHz at slow)
 MAP_RING_FROM = 1.2e-9
 LOCK_STOP = 8e-9
@@ -193,41 +196,61 @@ def start(band, vctrl, temp):
 
 
 def attempt(corner, netlist, folder, title, jobs, script, collect, cells=True, start_point=None, ring=True,
-            settings=LADDER, dropped=None):
+            settings=LADDER, dropped=None, proven=None):
     """Run jobs in one deck, then rerun the ones without a result with the next setting of the ladder.
 
-    A setting that gives no result for any of several jobs goes into dropped, which later decks leave out.
+    A setting that gives no result for any of several jobs goes into dropped, which later decks leave out. With
+    proven given, a setting not yet in it first runs one job alone, and a failure there drops it at once.
     """
     results, waiting = {}, list(jobs)
     dropped = set() if dropped is None else dropped
     ladder = [(options, use) for options, use in settings if (start_point or not use) and (options, use) not in dropped]
-    for step, (options, use) in enumerate(ladder):
-        lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-        for key in waiting:
-            lines += script(key)
-        sets = nodeset_lines(start_point.pairs(), cells, ring) if use else []
-        # the bench's own units too: with self-heating in them the operating point moved with the netlist order
-        body = without_self_heating("\n".join(circuit(corner, options, cells, sets, ring) + lines + [".endc"]))
+    for step, setting in enumerate(ladder):
         place = Path(folder) / f"try{step}"
-        # a failed run is only known by its missing result, which the next setting retries
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            run(prepare(place, title, corner, body, netlist, levels=["ring"]))
-        except SimError:
-            pass
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        print(f"{place}: {len(waiting)} jobs, {spent:.1f} s", file=sys.stderr, flush=True)
-        for key in waiting:
-            found = collect(place, key)
-            if found is not None:
-                results[key] = found
-        if len(waiting) > 1 and not any(key in results for key in waiting):
-            dropped.add((options, use))
+        if proven is not None and setting not in proven and len(waiting) > 1:
+            # a failed operating point costs about 2 s a job, and a setting that fails at a corner fails most jobs
+            first = run_setting(corner, netlist, Path(folder) / f"try{step}probe", title, waiting[:1], script, collect,
+                                setting, cells, start_point, ring)
+            if not first:
+                dropped.add(setting)
+                continue
+            proven.add(setting)
+            results.update(first)
+            waiting = waiting[1:]
+        found = run_setting(corner, netlist, place, title, waiting, script, collect, setting, cells, start_point, ring)
+        results.update(found)
+        if len(waiting) > 1 and not found:
+            dropped.add(setting)
         waiting = [key for key in waiting if key not in results]
         if not waiting:
             return results
     raise SimError(f"{folder}: no result with any setting for {waiting}")
+
+
+def run_setting(corner, netlist, place, title, keys, script, collect, setting, cells, start_point, ring):
+    """One deck of the jobs keys with one setting of the ladder; the results that it gave."""
+    options, use = setting
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for key in keys:
+        lines += script(key)
+    sets = nodeset_lines(start_point.pairs(), cells, ring) if use else []
+    # the bench's own units too: with self-heating in them the operating point moved with the netlist order
+    body = without_self_heating("\n".join(circuit(corner, options, cells, sets, ring) + lines + [".endc"]))
+    # a failed run is only known by its missing result, which the next setting retries
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        run(prepare(place, title, corner, body, netlist, levels=["ring"]))
+    except SimError:
+        pass
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{place}: {len(keys)} jobs, {spent:.1f} s", file=sys.stderr, flush=True)
+    found = {}
+    for key in keys:
+        value = collect(place, key)
+        if value is not None:
+            found[key] = value
+    return found
 
 
 # START POINT
@@ -275,13 +298,29 @@ def nodeset_lines(pairs, cells=True, ring=True):
 
 def dc_script(key):
     band, temp = key
-    return start(band, VMID, temp) + [
-        f"dc vvc {VLOW} {VHIGH} {VMID - VLOW}",
-        "let line = i(vprobe)", "let ring = v(ring_line)",
-        "let l0 = line[0]", "let l1 = line[1]", "let l2 = line[2]",
-        "let r0 = ring[0]", "let r1 = ring[1]", "let r2 = ring[2]",
-        f"echo dc {band} {temp} $&l0 $&l1 $&l2 $&r0 $&r1 $&r2",
-        "destroy all"]
+    return start(band, VMID, temp) + dc_sweep(band, temp)
+
+
+def code_script(vdd):
+    """dc_script for a deck of codes at its own temperature, with the band bits set by alter and no reset.
+
+    Each sweep then starts from the state that the last one left, which took the 16 codes from 33 to 21 s at slow
+    with equal results. A transient's end state is no such start (start).
+    """
+    def script(key):
+        band, temp = key
+        bits = [f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0.0}" for bit in range(4)]
+        return bits + [f"alter vvc dc={VMID}", f"option temp={temp}"] + dc_sweep(band, temp)
+    return script
+
+
+def dc_sweep(band, temp):
+    return [f"dc vvc {VLOW} {VHIGH} {VMID - VLOW}",
+            "let line = i(vprobe)", "let ring = v(ring_line)",
+            "let l0 = line[0]", "let l1 = line[1]", "let l2 = line[2]",
+            "let r0 = ring[0]", "let r1 = ring[1]", "let r2 = ring[2]",
+            f"echo dc {band} {temp} $&l0 $&l1 $&l2 $&r0 $&r1 $&r2",
+            "destroy all"]
 
 
 def dc_collect(place, key):
@@ -458,19 +497,20 @@ def main():
         print(f"{name} = {value:{form}}", flush=True)
 
     start_point = StartPoint(corner, netlist, work / "start")
-    dropped = set()
+    dropped, proven = set(), set()
 
     def transient(folder, title, runs):
         ring = any(job.ring for job in runs)
         if any(job.ring != ring for job in runs):
             raise SimError(f"{folder}: chain runs and ring runs in one deck")
         found = attempt(corner, netlist, work / folder, title, list(range(len(runs))), tran_script(runs),
-                        tran_collect(runs, corner.vcc), start_point=start_point, ring=ring, dropped=dropped)
+                        tran_collect(runs, corner.vcc), start_point=start_point, ring=ring, dropped=dropped,
+                        proven=proven)
         return [found[index] for index in range(len(runs))]
 
     # LINE CURRENTS AT EVERY CODE
     dc = attempt(corner, netlist, work / "codes", "Delay cell bench, line currents", [(b, corner.temp) for b in BANDS],
-                 dc_script, dc_collect, cells=False, start_point=start_point, settings=DC_LADDER)
+                 code_script(corner.vdd), dc_collect, cells=False, start_point=start_point, settings=DC_LADDER)
 
     # DELAY AND PERIOD AGAINST CURRENT
     codes = [(b, v) for b in BANDS for v in (VLOW, VMID, VHIGH)]
@@ -519,7 +559,7 @@ def main():
     if corner.temp == 27:
         band27 = band
     else:
-        probe = transient("band27", "Delay cell bench, band at 27 C", [Run(band, VMID, 27, CHAIN_STOP)])[0]
+        probe = transient("band27", "Delay cell bench, band at 27 C", [Run(band, VMID, 27, CHAIN_RUN_STOP)])[0]
         every.append(probe)
         band27 = int(np.clip(round((BAND_BASE + band) * probe["delay"] / DELAY_3G0 - BAND_BASE), 0, 15))
     show("band_27c", band27, "d")
@@ -530,7 +570,7 @@ def main():
     slope, offset = np.polyfit([VLOW, VMID, VHIGH], speed, 1)
     guess = float(np.clip((1 / DELAY_3G0 - offset) / slope, VLOW + LOCK_SPAN, VHIGH - LOCK_SPAN))
     points = [(temp, guess + side * LOCK_SPAN) for temp in TEMPS for side in (-1, 1)]
-    runs = [Run(band27, vctrl, temp, CHAIN_STOP) for temp, vctrl in points]
+    runs = [Run(band27, vctrl, temp, CHAIN_RUN_STOP) for temp, vctrl in points]
     probes = transient("guess", "Delay cell bench, vctrl at lock", runs)
     every += probes
     locks = {}

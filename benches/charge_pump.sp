@@ -10,11 +10,14 @@ Charge pump net charge in lock, up/down matching over vctrl and preset to vmid
 * Each analysis carries only the part that it measures (0 static sweep, 1 locked runs, 2 preset), switched by
 * alterparam and reset, because every pump and the PFD in every run took 10 minutes a deck.
 .param part=0
+* With locked=0 the deck stops after the static sweep. The cp_mismatch row at vdd 1.14 V reads nothing else.
+.param locked=1
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vmid vmid 0 0.6
 Von on 0 {vdd}
+Vlocked locked 0 {locked}
 
 * DRIVERS
 .subckt driver in out vdd
@@ -47,6 +50,10 @@ Vsense lock_level vctrl_lock 0
 Iref_lock vdd ibias_lock 10u
 Xpump_lock up dn on vctrl_lock vmid ibias_lock vdd 0 charge_pump
 Bboth both 0 v=min(v(up),v(dn))
+* The retiming flops start released and the phase flops cleared, so that the first clock edge gives the first pulse
+* pair. The operating point otherwise picks their state by the solver's path: KLU and Sparse started the pulses two
+* cycles apart, which moved the window's charge by 0.01 ps.
+.ic v(xpfd.xsync1.net6)=0 v(xpfd.xsync2.net6)=0 v(xpfd.xflop_up.net5)=0 v(xpfd.xflop_dn.net5)=0
 .endif
 
 * PRESET
@@ -63,7 +70,8 @@ Xfilter vctrl_preset 0 loop_filter
 
 .control
 set num_threads=1
-option method=trap
+* KLU takes each operating point in a third of Sparse's time here.
+option method=trap klu
 
 * Vectors that outlive an analysis must be made before the first one, in the const plot.
 compose levels values 0.35 0.415 0.5 0.61 0.7 0.808 0.85
@@ -97,6 +105,16 @@ foreach tag 0p35 0p415 0p5 0p61 0p7 0p808 0p85
   let index = index+1
 end
 echo "cp_mismatch_pct = $&worst"
+let full = -1
+let full = v(locked)
+if full < 0
+  echo "error: the parameter locked was not read"
+  quit 1
+end
+if full < 0.5
+  shell python3 $ROOT/simrun/ngspice_cpu.py
+  quit 0
+end
 
 * LOCKED RUNS
 * at both ends and the middle of the vctrl range that the band search leaves for lock
@@ -104,15 +122,19 @@ echo "cp_mismatch_pct = $&worst"
 * these runs hold the step to 5 ps.
 alterparam part=1
 reset
+* Writing every node at every time point cost about a tenth of a run. A .save under .if holds in every part.
+save v(up) v(dn) v(both) v(vdd) i(vsense)
 let index = 0
 foreach tag 0p415 0p61 0p808
   let position = lock_index[index]
   let level = levels[position]
   alter vlevel dc=$&level
-  tran 1p 25n 0 5p
+  * Cycles 5 to 9 of the pulses. The dummy amplifier's loop still moves the charge of a cycle by about 0.01 ps
+  * there, so the window is not moved earlier.
+  tran 1p 20.5n 0 5p
   let supply = v(vdd)[0]
-  let first = 14.5n
-  let last = 24.5n
+  let first = 10.5n
+  let last = 20.5n
   let up_area = 1e30
   let dn_area = 1e30
   let overlap_area = 1e30
@@ -146,6 +168,8 @@ echo "cp_offset_ps = $&worst_offset"
 * PRESET RUN
 alterparam part=2
 reset
+delete all
+save v(vctrl_preset)
 tran 5p 500n 0 50p
 let preset_level = 1e30
 meas tran preset_level find v(vctrl_preset) at=300n

@@ -155,3 +155,50 @@ def test_a_setting_that_fails_every_job_is_left_out_of_later_decks(monkeypatch, 
     assert alone == set()
     with pytest.raises(cell.SimError):
         cell.attempt(TT, "", tmp_path / "d", "t", [6, 7], script, lambda place, key: None, settings=settings)
+
+
+def test_a_new_setting_runs_one_job_first(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(cell, "prepare", lambda place, title, corner, body, netlist, levels: (place, body))
+    monkeypatch.setattr(cell, "run", lambda deck: decks.append(deck))
+    settings = [("gmin=1e-10 first", False), ("gmin=1e-10 second", False)]
+
+    def collect(place, key):
+        return key if "second" in decks[-1][1] and f"* job {key}" in decks[-1][1] else None
+
+    dropped, proven = set(), set()
+    script = lambda key: [f"* job {key}"]
+    found = cell.attempt(TT, "", tmp_path / "a", "t", [1, 2, 3], script, collect, settings=settings,
+                         dropped=dropped, proven=proven)
+    assert found == {1: 1, 2: 2, 3: 3}
+
+    # the first setting fails its lone job and never sees the other two; the second runs one job, then the rest
+    jobs = [[key for key in (1, 2, 3) if f"* job {key}" in body] for _, body in decks]
+    assert jobs == [[1], [1], [2, 3]]
+    assert [place.name for place, _ in decks] == ["try0probe", "try1probe", "try1"]
+    assert dropped == {settings[0]} and proven == {settings[1]}
+
+    # a proven setting takes every job at once
+    cell.attempt(TT, "", tmp_path / "b", "t", [4, 5], script, collect, settings=settings, dropped=dropped,
+                 proven=proven)
+    assert len(decks) == 4 and decks[-1][0].name == "try0"
+
+
+def test_a_probe_that_fails_leaves_no_job_behind(monkeypatch, tmp_path):
+    monkeypatch.setattr(cell, "prepare", lambda place, title, corner, body, netlist, levels: (place, body))
+    monkeypatch.setattr(cell, "run", lambda deck: None)
+    settings = [("gmin=1e-10 first", False)]
+    with pytest.raises(cell.SimError):
+        cell.attempt(TT, "", tmp_path, "t", [1, 2], lambda key: [], lambda place, key: None, settings=settings,
+                     proven=set())
+
+
+def test_code_script_sets_the_band_bits_without_reset():
+    lines = cell.code_script(1.2)((5, 27))
+    assert lines[:4] == ["alter vband0 dc=1.2", "alter vband1 dc=0.0", "alter vband2 dc=1.2", "alter vband3 dc=0.0"]
+    assert "reset" not in lines and not [line for line in lines if line.startswith("alterparam")]
+    assert lines[-2] == "echo dc 5 27 $&l0 $&l1 $&l2 $&r0 $&r1 $&r2"
+    # the DC sweep itself is the one that the model bench runs after its reset
+    assert lines[lines.index("dc vvc 0.35 0.85 0.25"):] == cell.dc_script((5, 27))[4:]
+    assert cell.code_script(1.14)((10, 125))[:4] == ["alter vband0 dc=0.0", "alter vband1 dc=1.14",
+                                                      "alter vband2 dc=0.0", "alter vband3 dc=1.14"]
