@@ -1863,57 +1863,81 @@ Deck parts and CPU
 ``benches/charge_pump.sp`` holds three circuits under ``.if`` on a parameter ``part``, and its control section
 switches between them with ``alterparam`` and ``reset``. The static sweep carries the two held pumps, each locked run
 the clock drivers, the PFD and one pump, and the preset run one pump with the loop filter. Vectors that outlive an
-analysis stay in the const plot across ``reset``. Before this every analysis carried all four pumps and the PFD,
-and a run of the deck took 620 to 772 s of CPU in the clean-clone run of 64da1b1.
+analysis stay in the const plot across ``reset``. A ``.save`` under ``.if`` holds in every part (it emptied the
+static sweep's vectors), so the locked and preset runs choose their vectors with ``save`` in the control section.
 
-``signoff sim signoff/abitone.toml charge_pump --corner C -j 1`` on branch h2-decks against the committed deck of
-aa7861c (``benches/run_deck.py`` on a copy), schematic, with other helpers' simulations on the machine.
-``run_deck.py`` did not put the project's root in place of ``$ROOT`` as signoff does, so the committed deck's CPU
-line failed there at typical. It does now.
+With ``locked=0`` the deck stops after the static sweep. The ``cp_mismatch`` row sets it in its ``at`` in
+``signoff/abitone.toml``, since that row reads nothing else, and its run at vdd 1.14 V then takes 7 to 9 s. The
+``cp_offset`` row runs the whole deck at the corner's own vdd. Before, both runs carried the whole deck.
+
+The three locked runs are most of the deck. In the committed deck of f9c1c61 at typical and 1.2 V they took 67, 68
+and 66 s, the static sweep 11 s and the preset run 22 s (CPU read inside a copy of the deck). Device loading is 89 %
+of a locked run's time, at about 3 Newton iterations a time point, and the PFD is 250 of its 362 devices (``rusage``
+of a 7 ns development run at fast and 0.415 V).
+
+Before (committed deck of f9c1c61 through ``simrun.spice.prepare_committed``, as ``benches/run_deck.py`` runs it) and
+after (``signoff sim signoff/abitone.toml charge_pump --corner C -j 1``, branch r2-decks), schematic, run back to
+back with other helpers' simulations on the machine:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Typical 1.14 V, aa7861c
-     - Typical 1.14 V
-     - Fast 1.26 V, aa7861c
-     - Fast 1.26 V
+     - Typical, f9c1c61
+     - Typical
+     - Slow, f9c1c61
+     - Slow
    * - offset at 0.415, 0.61, 0.808 V (ps)
-     - 0.363, 0.094, 0.009
-     - 0.363, 0.066, 0.009
-     - 1.99699, 0.873, 0.665
-     - 1.99701, 0.862, 0.666
-   * - cp_mismatch_pct
+     - 0.948, 0.345, 0.288
+     - 0.949, 0.362, 0.289
+     - −0.833, −0.356, −0.703
+     - −0.833, −0.342, −0.703
+   * - cp_mismatch_pct (vdd 1.14 V)
      - 0.035654
      - 0.035654
-     - 0.033878
-     - 0.033877
+     - 0.111945
+     - 0.111945
    * - preset_error_mv, release_drift_mv
-     - −8.20, −1.569
-     - −8.20, −1.535
-     - −2.21, −0.630
-     - −2.21, −0.630
-   * - cpu_s
-     - none printed, 11.3 min wall
-     - 176
-     - 594
-     - 177
+     - −5.41, −1.205
+     - −5.41, −1.205
+     - −10.60, −1.636
+     - −10.60, −1.636
+   * - cpu_s, run at the corner's vdd
+     - 201.9
+     - 134.3
+     - 194.1 (177.9 in an earlier run)
+     - 143.4 (167.0 in an earlier run)
+   * - cpu_s, cp_mismatch run
+     - 218.0 (the whole deck)
+     - 6.8
+     - as the run above
+     - 6.8 (8.9)
 
-The other runs of the new deck took 164 s (typical, 1.2 V, cp_offset 0.948 ps), 198 s (fast, 1.14 V, 0.759 ps) and
-177 to 179 s (slow, 0.833 ps, cp_mismatch 0.112 %). The offset at 0.61 V moves by up to 0.03 ps with the parts that
-share the transient, as the step control then takes other time points.
+The changes:
 
-- A locked run is 5,150 time points at the 5 ps step limit and takes about 55 s, of which 4 s is its operating
-  point. The three of them are most of the deck, so the 40 s a run that was aimed at is not reached.
-- The step limit stays. At the fast corner and vctrl 0.415 V the offset reads 2.79 ps at 10 ps, 1.997 ps at 5 ps
-  and 1.980 ps at 2.5 ps (locked run alone, ``benches/run_deck.py`` on development copies of the deck), so 5 ps is
-  within about 0.02 ps of converged, while the row has 0.003 ps of room there.
-- The window stays at 14.5 to 24.5 ns. The charge of single cycles still moves by 1 to 3 % a cycle after 6 ns at
-  fast and 0.808 V, and a window of cycles 3 to 7 read 0.03 to 0.06 ps apart from the present one.
-- The preset holds en low for 300 ns instead of 400 ns and reads the drift 200 ns after release, as before. vctrl
-  is within 3 µV (typical, 1.14 V) and 11 µV (slow) of its 400 ns value by 250 ns. A 200 ps step limit halved the
-  preset run again but moved the drift by 0.03 mV, so the run keeps 50 ps.
+- KLU takes the locked circuit's operating point in 2 s against 6.5 s with Sparse (fast corner), and its time points
+  cost about the same.
+- The operating point picked the retiming flops' state by the solver's path. With Sparse the pulses began at the
+  third clock edge, with KLU at the first, and the old 14.5 to 24.5 ns window read 0.01 ps apart. ``.ic`` on the
+  flops' storage nodes now starts them released and the phase flops cleared, so the window of pulse cycles 5 to 9
+  is 10.5 to 20.5 ns and the run ends there instead of at 25 ns. The offsets moved by up to 0.017 ps (0.61 V), less
+  than the 0.03 ps by which the step control's time points move them.
+- Saving only the measured vectors took about 8 % off a locked run.
+
+What was tried and left:
+
+- The step limit stays at 5 ps. At fast and 0.415 V the charge of a cycle reads 0.8 ps higher at 10 ps, 0.3 ps
+  higher at 7 ps, 0.2 ps higher with gear at 10 ps, and 0.017 ps lower at 2.5 ps. A 20 or 50 ps limit with reltol
+  1e-4 and trtol 1 read within 0.005 ps of 5 ps, and a 50 ps limit with chgtol 1e-17 within 0.02 ps, but they took
+  as much CPU or more, because the time points at the edges then take more iterations.
+- The window is not moved earlier. The charge of a cycle still rises by 0.005 to 0.015 ps a cycle through it while
+  the dummy amplifier's loop settles (the dummy node moves by 0.18 mV and peaks near cycle 9), and cycles 3 to 7
+  read 0.022 ps lower at fast and 0.415 V.
+- The preset run keeps its 500 ns at a 50 ps limit. A 200 ps limit halved it but moved the drift by 0.03 mV.
+
+The run at the corner's vdd stays well above the 40 s that the plan's three minutes a corner leave the pump. One PFD
+driving the three pumps in one transient would save about half of the locked runs, but the PFD would then drive
+three pump inputs instead of one, so it was not tried.
 
 Pump gain and the dummy amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1973,7 +1997,7 @@ The bench runs at a fixed count, in five decks:
 - eight 5 ns transient runs at the codes whose line currents lie nearest to equal ratios over the corner's range,
   which map cell delay against line current and ring period against ring line voltage (quadratic in log-log
   through the three nearest points);
-- at the corner's own temperature the codes, and at −40, 27 and 125 °C two 1.2 ns chain runs each at the band that
+- at the corner's own temperature the codes, and at −40, 27 and 125 °C two 0.8 ns chain runs each at the band that
   holds 55.6 ps at 27 °C, which give the vctrl at lock for each temperature (the chain runs end before the ring is
   read, so their deck carries the ring cells and loads as tail units on the ring and aux lines, as the DC deck does);
 - three 8 ns runs at those codes and vctrl values, where the ring/VCDL ratio is the ring period over six cell delays
@@ -2115,58 +2139,102 @@ Failures met while building the bench, kept for a later reader:
    it from 5 to 8 ns. That reading is within 0.06 % of one from 12 to 16 ns (typical, first tail DAC).
 9. With the 5 + band DAC the lowest code is 6.25 old units. At typical the ring at band 0 and 0.35 V made two edges
    after 1.2 ns of a 3.2 ns map run, and at slow the chain edge left cell 4 at 0.91 ns, after the 0.9 ns chain
-   window. Map runs are now 5 ns and chain runs 1.2 ns, for about 60 s more CPU.
+   window. Map runs are now 5 ns and the chain window of every run 1.2 ns, for about 60 s more CPU.
 
 CPU of the bench
 ~~~~~~~~~~~~~~~~
 
-Every transient run pays a full operating point, and the bench's CPU goes with its 17 or 18 runs and their time
-points at the 5 ps step. ``signoff sim signoff/abitone.toml cell --corner C`` on branch h2-decks, against the
-committed bench of aa7861c, with other helpers' simulations on the machine, gave:
+Every transient run pays a full operating point, and the transient itself runs at the 5 ps limit throughout. At
+typical and slow the operating point takes 2,000 to 3,200 Newton iterations (9 to 12 s): direct Newton and dynamic
+gmin stepping fail, and true gmin stepping completes. At fast, Newton converges from the start point's node sets in
+most runs. At slow a map run is about 10 s of operating point and 13 s of transient, and a lock run 10 and 22 s
+(``rusage`` of single runs cut from the bench's decks).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CPU on aa7861c
-     - CPU now
-     - Map, chain runs, lock runs now
-   * - Typical
-     - 480 s
-     - 295 s
-     - 161, 47, 74 s
-   * - Slow
-     - 488 s (clean-clone CI run)
-     - 337 s
-     - 183, 41, 79 s
-   * - Fast
-     - 288 s
-     - 250 s
-     - 109, 50, 72 s
-
-Against aa7861c at typical and fast the figures stay within 0.0003 V of vctrl at lock, 0.00004 of ring/VCDL ratio
-and 0.003 % of ratio drift, and the map's figures are equal but for one last digit. ``vbc_forward_max_v`` reads
-0.4135, 0.4284 and 0.4331 V. The committed bench was not run at slow. The changes:
+The ladder of ``attempt`` comes from these runs (branch h2-decks, against the bench of aa7861c):
 
 - Node sets from the start point let Newton converge at once in most fast-corner runs at −40 °C (53 iterations),
   but at typical and slow they only lead into gmin stepping, which KLU makes about 2.5 times slower an iteration
   (1,068 iterations in 14.0 s against 1,886 in 9.7 s without them, typical, band 8). A transient deck therefore
   first tries Newton alone from the node sets (``gminsteps=0 srcsteps=0``, about 2 s for a run that fails), then
   gmin stepping without node sets, and a setting that fails every job of a deck is left out of the later decks.
-- Without node sets KLU missed three operating points in development runs (fast at band 13 and −40 °C, the fast
-  lock run at 125 °C, a typical chain run at −40 °C), and a 1e12 shunt on every node reached all three. It loads
-  the 10 µA mirrors a thousandth as much as the 1e9 that moved the swing reference by 1 mV in the ring bench, and
-  moved the slow corner's map delays by up to 0.02 % against a run without it. After it the ladder tries node sets with gmin stepping, the sparse
-  solver (which reached that fast lock run without the shunt), and gmin 1e-9 without and with node sets.
-- The 1.2 ns chain runs end before the ring is read, so their deck carries the ring's three cells as tail units on
-  the ring line and the buffer and divider as the aux line's 35 units, as the DC deck does. The chain's delay then
-  reads 0.01 ps (0.017 %) longer at −40, 27 and 125 °C, which moves vctrl at lock by 0.0003 V. KLU takes no node set
-  on ``soff_r`` there, which only rppd terminals touch without the ring.
+- Without node sets KLU missed three operating points (fast at band 13 and −40 °C, the fast lock run at 125 °C, a
+  typical chain run at −40 °C), and a 1e12 shunt on every node reached all three. It loads the 10 µA mirrors a
+  thousandth as much as the 1e9 that moved the swing reference by 1 mV in the ring bench, and moved the slow
+  corner's map delays by up to 0.02 %. After it the ladder tries node sets with gmin stepping, the sparse solver
+  (which reached that fast lock run without the shunt), and gmin 1e-9 without and with node sets.
+- The chain runs end before the ring is read, so their deck carries the ring's three cells as tail units on the
+  ring line and the buffer and divider as the aux line's 35 units, as the DC deck does. The chain's delay then reads
+  0.01 ps (0.017 %) longer, which moves vctrl at lock by 0.0003 V. KLU takes no node set on ``soff_r`` there.
 
-The three minutes a corner are not reached, and at slow the bench is over half its 10-minute time-out. About half of
-each run is its operating point (6 to 10 s of gmin stepping). Shorter map runs for the faster codes would save about
-25 s, but they would move the map's ring frequencies by up to 0.05 % and shorten the window over which the device
-rules are read, and fewer map or chain runs would move the delay map or the vctrl at lock, so neither is done.
+The bench at slow and typical, before (committed bench of f9c1c61, run from a copy) and after (``signoff sim
+signoff/abitone.toml cell --corner C -j 1``, branch r2-decks), run back to back with other helpers' simulations on
+the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, f9c1c61
+     - Typical
+     - Slow, f9c1c61
+     - Slow
+   * - band_overlap_pct, reach_2g5_pct, fine_range_pct
+     - 45.15, 14.39, 16.02
+     - 45.15, 14.39, 16.02
+     - 47.55, 14.52, 16.44
+     - 47.55, 14.52, 16.44
+   * - ratio_drift_pct, vce_max_v, vbc_forward_max_v
+     - 0.1639, 1.092, 0.4135
+     - 0.1639, 1.092, 0.4135
+     - 0.2581, 1.093, 0.4284
+     - 0.2581, 1.093, 0.4284
+   * - cpu_s
+     - 349
+     - 308
+     - 338 (432 in an earlier run)
+     - 379 (444 in an earlier run)
+   * - Map deck: Newton from node sets, then gmin stepping
+     - 24 s, 174 s
+     - 3 s, 165 s
+     - 16 s, 174 s
+     - 4 s, 224 s
+   * - Codes deck
+     - 5.9 s
+     - 1.8 s
+     - 21.4 s
+     - 21.8 s
+
+Every figure of the two runs is equal, the tuning table included, since no run changed but the chain runs' length,
+and a chain's time points up to 0.8 ns do not depend on where it stops. The changes:
+
+- A setting of the ladder that no earlier deck of the bench has used runs one job alone first, and a failure there
+  drops it. At typical and slow, Newton from node sets then fails one map job (4 s) instead of eight (18 s).
+- The DC deck of the codes sets the band bits with ``alter`` and no ``reset``, so each sweep starts where the last
+  one ended: 20 and 24 s against 24 and 29 s at slow, in alternate development runs of the deck, with currents
+  equal to all printed digits. A transient run continued that way from the last run's end state took as long as
+  one after ``reset``.
+- The chain runs stop at 0.8 ns instead of 1.2 ns. Their edge leaves cell 4 by 0.4 ns, and a third of their time
+  points go, about 5 s a bench, which the runs above cannot resolve.
+
+What was tried and left (development decks cut from the bench's at slow, band 8, vmid, 125 °C):
+
+- Node sets from the exact solution of the same code, with Newton alone, ran to NaN in the VCDL replica amplifier's
+  input stage (``xrepv.mirror``), with and without the shunt, with the top-level nodes only, and with Sparse.
+- The VCDL chain is what makes the operating point hard. Without it the operating point took 1,099 iterations
+  (dynamic gmin completes), with two chain cells 2,252, and without the ring and its loads still 2,598. A balanced
+  chain input at the operating point took 2,135.
+- gminfactor from 3 to 1000 gave 1,765 to 2,663 iterations against 2,564, in no order with the factor, and itl1 of
+  300 and 1000 gave more. None is used.
+- A 10 ps step limit moved the ratio at lock by +0.10 %, the chain delay by +0.08 % and the ring period by +0.18 %
+  (slow, band 11, 27 °C), so the limit stays at 5 ps.
+
+The three minutes a corner and half the time-out are not reached. The gain is 41 s at typical in the runs above
+and an estimated 20 s at slow (about 14 s from the probe, 4 s from the codes and 5 s from the chain runs), less
+than the scatter that the machine's load puts on a run's CPU: the same committed bench read 338 and 432 s at slow,
+and the same map runs took 22 to 28 s each. What is left is 18 operating points of 9 to 12 s at typical and slow and
+about 14,000 transient time points at 5 ps. Shorter map runs for the faster codes would save about 20 s but move the
+ring table by up to 0.05 %, and fewer map or chain runs would move the delay map or the vctrl at lock, so neither is
+done.
 
 npn13G2 self-heating
 ~~~~~~~~~~~~~~~~~~~~
