@@ -2205,7 +2205,9 @@ the machine:
      - 21.8 s
 
 Every figure of the two runs is equal, the tuning table included, since no run changed but the chain runs' length,
-and a chain's time points up to 0.8 ns do not depend on where it stops. The changes:
+and a chain's time points up to 0.8 ns do not depend on where it stops. At fast the probe of Newton from node sets
+passed and took the map's other seven jobs, and the bench read every figure of a run of branch h2-decks on the same
+blocks but for the last digit of ``ratio_drift_pct`` (0.3013 against 0.3014), in 273 s of CPU. The changes:
 
 - A setting of the ladder that no earlier deck of the bench has used runs one job alone first, and a failure there
   drops it. At typical and slow, Newton from node sets then fails one map job (4 s) instead of eight (18 s).
