@@ -132,6 +132,26 @@ meas tran vbc_force_max max vbc_force from=2n to=9.5n
 meas tran vbc_interp_max max vbc_interp from=2n to=9.5n
 meas tran vbc_lower_max max vbc_lower from=2n to=9.5n
 meas tran gate_icc avg i(vcc_gate) from=5.5n to=9.5n
+
+* EDGES AT THE STEERING INPUTS (10 to 90 % of the differential swing)
+let diff_high = -1
+let diff_low = 1
+meas tran diff_high max inj_diff from=6n to=9.5n
+meas tran diff_low min inj_diff from=6n to=9.5n
+let level10 = diff_low+0.1*(diff_high-diff_low)
+let level90 = diff_low+0.9*(diff_high-diff_low)
+let rise10 = -1
+let rise90 = -1
+let fall90 = -1
+let fall10 = -1
+meas tran rise10 when inj_diff=$&level10 rise=1 from=5.5n
+meas tran rise90 when inj_diff=$&level90 rise=1 from=5.5n
+meas tran fall90 when inj_diff=$&level90 fall=1 from=5.5n
+meas tran fall10 when inj_diff=$&level10 fall=1 from=5.5n
+if diff_high < 0 or diff_low > 0 or rise10 < 0 or rise90 < rise10 or fall90 < rise90 or fall10 < fall90
+  echo "pulse_gate bench: an edge measure failed"
+  quit 1
+end
 if off_p < 0 or off_n < 0 or rise_a < 0 or rise_b < 0 or rise_inj < 0 or fall_inj < 0 or high_inj < 0 or low_inj < 0
   echo "pulse_gate bench: a measure failed"
   quit 1
@@ -158,6 +178,8 @@ let inj_high_drop = vcc_set-high_inj
 let inj_swing_mv = 1e3*(high_inj-low_inj)
 let disabled_diff_mv = 1e3*(off_n-off_p)
 let current_ua = -1e6*gate_icc
+let inj_rise_ps = 1e12*(rise90-rise10)
+let inj_fall_ps = 1e12*(fall10-fall90)
 let vbc_gate_max = max(max(vbc_upper_max,vbc_lower_max),vbc_force_max)
 let vbc_fwd_max = max(vbc_gate_max,vbc_interp_max)
 let vce_max = max(max(max(vce_upper_max,vce_lower_max),max(vce_tail_max,vce_follow_max)),max(vce_force_max,vce_interp_max))
@@ -169,6 +191,8 @@ echo "inj_high_drop = $&inj_high_drop"
 echo "inj_swing_mv = $&inj_swing_mv"
 echo "disabled_diff_mv = $&disabled_diff_mv"
 echo "current_ua = $&current_ua"
+echo "inj_rise_ps = $&inj_rise_ps"
+echo "inj_fall_ps = $&inj_fall_ps"
 echo "vce_max = $&vce_max"
 echo "vbc_gate_max = $&vbc_gate_max"
 echo "vbc_interp_max = $&vbc_interp_max"

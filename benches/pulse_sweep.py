@@ -18,9 +18,10 @@ from simrun.spice import Corner, leaf_netlist, without_self_heating  # noqa: E40
 
 SHORTS_PS = [35, 30, 25, 20, 15]      # pulse 50 % width short of T_out/2
 EPS_PCT = [-0.4, 0.0, 0.4]            # free-running ring against M times the reference
-# First-order edges of the shaped pulse, as a share of the locked cell delay. The former NOR gate's output rose
-# in 137 ps and fell in 124 ps from 10 to 90 % at typical (ring bench), about 2.2 time constants of 1.06 cell delays.
-TAU_PER_DELAY = 1.06
+# First-order edges of the shaped pulse, as a share of the locked cell delay. The gate's output at stage 0 rises
+# in 81 ps and falls in 114 ps from 10 to 90 % at typical (ring bench), about 2.2 time constants of 0.8 cell delays.
+# The first sweep used 1.06, the former NOR's 137 and 124 ps.
+TAU_PER_DELAY = 0.8
 PULSE_DELAY = 0.1e-9                  # pulse start after the reference edge, about receiver and gate
 # Tuning runs hold stage 0's steering inputs at the levels that the shaped source leaves between pulses, the ring
 # replica's, and use the same deck as the injection runs. Held at the VCDL replica's son and soff, the ring ran
@@ -73,7 +74,8 @@ def tuned(corner, netlist, work, log, m, pins, chain=False):
     return band, v_line, v_ring, freq, setting
 
 
-def sweep_m(corner, netlist, work, log, m, pins, jobs, chain=False):
+def sweep_m(corner, netlist, work, log, m, pins, jobs, chain=False, shorts=SHORTS_PS, eps_list=EPS_PCT,
+            tau_per_delay=TAU_PER_DELAY):
     """Every shortfall and epsilon at M; rows of the sweep table."""
     band, v_line, v_ring, freq, setting = tuned(corner, netlist, work, log, m, pins, chain)
 
@@ -81,9 +83,9 @@ def sweep_m(corner, netlist, work, log, m, pins, jobs, chain=False):
         # epsilon through the reference period, from the ring's measured free-running frequency
         t_ref = m / freq * (1 + eps_pct / 100)
         width = t_ref / (2 * m) - short_ps * 1e-12
-        tau = TAU_PER_DELAY * t_ref / (6 * m)
+        tau = tau_per_delay * t_ref / (6 * m)
         tstop = ring.REF_DELAY + (ring.PULL_IN + ring.MEASURED) * t_ref + 0.2e-9
-        folder = work / f"m{m}" / f"short{short_ps}_eps{eps_pct:+.1f}"
+        folder = work / f"m{m}" / f"short{short_ps:g}_eps{eps_pct:+.1f}_tau{tau_per_delay:g}"
         # a finished run of an interrupted sweep is read again, never rerun (wrdata writes only at the end)
         if not (folder / "inject.txt").exists():
             run_case(folder, t_ref, width, tau, tstop)
@@ -100,7 +102,7 @@ def sweep_m(corner, netlist, work, log, m, pins, jobs, chain=False):
                             netlist, levels=ring.LEVELS)
         ring.run(deck)
 
-    cases = [(short, eps) for short in SHORTS_PS for eps in EPS_PCT]
+    cases = [(short, eps) for short in shorts for eps in eps_list]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(lambda case: one(*case), cases))
 
@@ -126,6 +128,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", help="run folder")
     parser.add_argument("--pick", nargs="+", help="pick the best point again from saved sweep tables")
+    parser.add_argument("--shorts", type=float, nargs="+", default=SHORTS_PS, help="shortfalls of T_out/2 in ps")
+    parser.add_argument("--eps", type=float, nargs="+", default=EPS_PCT, help="epsilon values in %%")
+    parser.add_argument("--tau", type=float, default=TAU_PER_DELAY,
+                        help="time constant of the source's edges in cell delays")
     parser.add_argument("--chain", action="store_true",
                         help="keep the VCDL chain in every run (fast: the ring-only tuning lost its operating point)")
     args = parser.parse_args()
@@ -141,6 +147,7 @@ def main():
 
     started = time.time()
     log("injection: shaped source in place of the pulse generator (development sweep, not the IP)")
+    log(f"source edges: first order, {args.tau:g} cell delays")
     corner = Corner.named(args.corner)
     work = Path(args.work or f"build/pulse_sweep/{corner.name}")
     work.mkdir(parents=True, exist_ok=True)
@@ -148,8 +155,8 @@ def main():
     pins = ring.bias_pins(corner, netlist, work / "bias")
     rows = []
     for m in args.m:
-        rows += sweep_m(corner, netlist, work, log, m, pins, args.jobs, args.chain)
-    table = work / f"sweep_m{''.join(str(m) for m in args.m)}.csv"
+        rows += sweep_m(corner, netlist, work, log, m, pins, args.jobs, args.chain, args.shorts, args.eps, args.tau)
+    table = work / f"sweep_m{''.join(str(m) for m in args.m)}_tau{args.tau:g}.csv"
     with open(table, "w", encoding="ascii", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(measure.pulse.COLUMNS)

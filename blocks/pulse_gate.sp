@@ -17,12 +17,12 @@ XQs0_p s_n a0_p s0_com gnd npn13G2 Nx=1 ; each input is a tap selector's input s
 XQs0_n s_p a0_n s0_com gnd npn13G2 Nx=1
 XQs0_diode s0_com s0_com s0_foot gnd npn13G2 Nx=1
 XQs0_tail s0_foot tail s0_emit gnd npn13G2 Nx=1
-XRs0_tail s0_emit gnd gnd rppd w=1u l=2.4u ; heavy side, the weight of the early input
+XRs0_tail s0_emit gnd gnd rppd w=1u l=2.55u ; heavy side, the weight of the early input (about 71 : 29, set on the ring bench)
 XQs1_p s_n a1_p s1_com gnd npn13G2 Nx=1
 XQs1_n s_p a1_n s1_com gnd npn13G2 Nx=1
 XQs1_diode s1_com s1_com s1_foot gnd npn13G2 Nx=1
 XQs1_tail s1_foot tail s1_emit gnd npn13G2 Nx=1
-XRs1_tail s1_emit gnd gnd rppd w=1u l=7.2u ; light side
+XRs1_tail s1_emit gnd gnd rppd w=1u l=6.2u ; light side
 
 * END INTERPOLATOR
 XMe_load_p e_p load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 m=2
@@ -35,18 +35,19 @@ XQe0_p e_n b0_p e0_com gnd npn13G2 Nx=1
 XQe0_n e_p b0_n e0_com gnd npn13G2 Nx=1
 XQe0_diode e0_com e0_com e0_foot gnd npn13G2 Nx=1
 XQe0_tail e0_foot tail e0_emit gnd npn13G2 Nx=1
-XRe0_tail e0_emit gnd gnd rppd w=1u l=2.4u
+XRe0_tail e0_emit gnd gnd rppd w=1u l=2.55u
 XQe1_p e_n b1_p e1_com gnd npn13G2 Nx=1
 XQe1_n e_p b1_n e1_com gnd npn13G2 Nx=1
 XQe1_diode e1_com e1_com e1_foot gnd npn13G2 Nx=1
 XQe1_tail e1_foot tail e1_emit gnd npn13G2 Nx=1
-XRe1_tail e1_emit gnd gnd rppd w=1u l=7.2u
+XRe1_tail e1_emit gnd gnd rppd w=1u l=6.2u
 
 * NOR LOADS
-* Two tail units into a third of the cell's load resistance: two thirds of the swing, so an input at vcc stays
-* under 0.35 V of forward bias on its collector at the slow corner (0.476 V with a cell's load and one unit).
-XMload_p node_p load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 m=3
-XMload_n node_n load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 m=3
+* Two tail units into half the cell's load resistance give the steering inputs a cell's swing. With two thirds of
+* it, and half the follower current, the injection current's edges were slower and the ring's pattern 4.17 ps
+* instead of 1.80 ps at typical. An input at vcc stands forward on its collector by the swing, as in a delay cell.
+XMload_p node_p load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 m=2
+XMload_n node_n load vcc vcc sg13_hv_pmos w=9u l=0.4u ng=6 m=2
 
 * NOR
 * The pulse is on while s_n and e_p are both under the mid level. Any input above it takes the tail to node_p.
@@ -87,8 +88,8 @@ XMforce force_foot en gnd gnd sg13_hv_nmos w=2u l=0.45u
 
 * OUTPUT FOLLOWERS
 XQout_p vcc node_p out_p gnd npn13G2 Nx=1
-XRout_p out_p gnd gnd rppd w=1u l=120u ; 55 uA, enough for one steering pair and its wire
+XRout_p out_p gnd gnd rppd w=1u l=60u ; about 110 uA: at 55 uA the followers added about 12 ps to each edge at typical
 XQout_n vcc node_n out_n gnd npn13G2 Nx=1
-XRout_n out_n gnd gnd rppd w=1u l=120u
+XRout_n out_n gnd gnd rppd w=1u l=60u
 
 .ends

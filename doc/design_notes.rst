@@ -1308,65 +1308,76 @@ Pulse generator
 
 A pulse of exactly T_out/2 at its 50 % points meets stage 0's own transitions at both ends. On the first blocks an
 ideal pulse of that width left a 9.6 ps pattern at typical, and one 25 ps shorter left 0.75 ps and −48 dBc. The
-pulse therefore spans about T_out/2 over its foot and is one edge short at its 50 % points (review finding K2).
+pulse therefore spans about T_out/2 over its foot and is short of it at its 50 % points (review finding K2).
 
 Receiver 2 drives two copies of one cell (X0 and X0c) and a chain of three more (X1 to X3). Every cell output
 carries the next cell, one tap input and 5 fF, as a VCDL cell does: X4 and Xd1 are next-cell loads only, c1 has a
 tap dummy, and the gate's interpolator inputs are tap selector input stages. ``pulse_gate`` holds two identical
 interpolators and a NOR. The start interpolator takes c0 and its copy d0, which carry the same edge, so it adds only
 its own delay. The end interpolator takes c2 and c3, one cell delay apart, and places its edge a fraction f of that
-delay after c2, set by the ratio of its two tail resistors. The width is then (2 + f) cell delays of the locked
-VCDL. f moves a little with the edges' shape, and the built pulse spans 2.35 to 2.46 cell delays over the corners
-and both M. The weights were set at typical and M = 6 in development runs of two reference cycles on the ring deck
-without the chain:
+delay after c2, set by the ratio of its two tail resistors. Both interpolators carry the same resistors. The width
+is then (2 + f) cell delays of the locked VCDL, and f moves a little with the edges' shape.
+
+The NOR compares each interpolator output against a mid level and draws two tail units into half the cell's load
+resistance, so the steering inputs swing as far as a cell's outputs. Followers of about 110 µA drive them. The
+gate takes seven tail units of the VCDL line, and the pulse generator 14 with its cells.
+``benches/pulse_gate.sp`` (one tail unit of 160 µA, PTAT swing, ring stage 0 as load) reads:
 
 .. list-table::
    :header-rows: 1
 
-   * - Tail resistors (early : late input)
-     - Current share
-     - Width
-   * - 2.9 : 4.8 µm
-     - 62 : 38
-     - 145.3 ps, 2.61 cell delays
-   * - 2.25 : 9 µm
-     - 80 : 20
-     - 126.4 ps, 2.27 cell delays
-   * - 2.4 : 7.2 µm (built)
-     - 75 : 25
-     - 132.7 ps, 2.39 cell delays
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Width, 10 to 90 % rise and fall at the steering inputs
+     - 142.7 ps, 73 and 103 ps
+     - 147.7 ps, 91 and 141 ps
+     - 138.6 ps, 58 and 82 ps
+   * - Gate current from vcc
+     - 1.39 mA
+     - 1.31 mA
+     - 1.46 mA
+   * - Worst forward V_BC (NOR and interpolators), worst V_CE
+     - 0.298 V, 1.087 V
+     - 0.380 V, 1.072 V
+     - 0.231 V, 1.082 V
 
-The NOR compares each interpolator output against a mid level and draws two tail units into a third of the cell's
-load resistance. The gate takes seven tail units of the VCDL line, and the pulse generator 14 with its cells
-(about 2.4 mA from vcc at typical).
+The bench holds the tail at 160 µA at every corner, so its widths and edges at slow and fast are not those of the
+locked ring (the ring bench's are in Built pulse).
 
 - With the mid level taken as the mean of the static interpolator outputs (200 kΩ to each), the NOR cut 17 ps from
-  the pulse: 122.3 ps against 142.0 ps between the interpolators' differential crossings (typical, M = 6). The
-  triode load's resistance grows with its drop, so outputs that each carry half the current cross about 25 mV above
-  their static mean. The mid level now comes from one interpolator load with one tail unit, and the NOR's
-  single-ended crossings lie within 2.3 ps of the differential ones.
-- A NOR with half the cell's swing (one unit, half the load resistance) reached only +0.10 and −0.13 V at the
-  steering inputs. Two units into a third of the resistance give +0.15 and −0.17 V.
-- The previous NOR had a cell's swing, and its inputs at vcc stood 0.476 V forward on their collectors at the slow
-  corner. ``benches/pulse_gate.sp`` (one tail unit of 160 µA, PTAT swing) now reads 0.191, 0.246 and 0.149 V on
-  the NOR and 0.279, 0.367 and 0.217 V on the interpolator pairs, whose swing is a cell's (typical, slow, fast),
-  and at most 0.98 V of VCE. The interpolators carry the delay cell's own junction, so they follow the cell's
-  ``vbc_forward`` row at the top bands.
+  the pulse, because the triode load's resistance grows with its drop. The mid level comes from one interpolator
+  load with one tail unit, and the NOR's single-ended crossings lie within 2.3 ps of the differential ones.
+- The previous NOR drew two units into a third of the cell's load resistance, with 55 µA followers, to hold its
+  inputs' forward bias at 0.246 V at slow. Its steering inputs swung −0.15 to +0.13 V at typical (ring bench), and
+  the ring bench read patterns of 4.17, 4.87 and 3.72 ps and spurs of −40.3, −38.9 and −41.7 dBc (typical, slow,
+  fast, clean-clone CI run of 8d8fd16, and 4.173 ps and −40.33 dBc again at typical on this branch). A cell's
+  swing and 110 µA followers brought the pattern to 1.80, 1.94 and 1.99 ps (table in Built pulse). The NOR's
+  inputs at vcc now stand forward by the swing, as far as a delay cell's own junction, which the ``vbc_forward``
+  row measures on the cells.
+- Resistor loads (rppd) in place of the NOR's PMOS loads, at two thirds of the swing, took its output edges only
+  from 62 and 82 ps to 47 and 64 ps at typical (pulse_gate bench), because the NOR's edge mostly follows the
+  interpolator's slope through its input window. A resistor's swing would not follow the replica's over the
+  corners, so they were not kept.
 
 Width sweep
 ~~~~~~~~~~~
 
 ``benches/pulse_sweep.py`` (``make pulse-sweep CORNER=c``, not in CI) drives stage 0's steering inputs with a
-shaped source in place of the pulse generator, between the ring replica's static levels. The source is a square
-pulse through a first-order filter of 1.06 cell delays, whose 10 to 90 % edge matches the former NOR gate's output
-(137 ps rising, 124 ps falling at typical). ε is set by the reference period against the ring's tuned frequency.
-Each run measures the same window as the ring bench. The best point is the shortfall with the smallest worst-case
-pattern over ε = −0.4, 0 and +0.4 %, with worst spurs deciding between points within 0.1 ps of it
-(``measure.best_width``).
+shaped source in place of the pulse generator, between the ring replica's static levels (±0.30 V at typical). The
+source is a square pulse through a first-order filter whose time constant is given in cell delays (``--tau``). ε is
+set by the reference period against the ring's tuned frequency, and each run measures the same window as the ring
+bench. The best point is the shortfall with the smallest worst-case pattern over the ε values run, with worst spurs
+deciding between points within 0.1 ps of it (``measure.best_width``).
 
-The sweep at M = 6. Each cell gives the pattern at ε = −0.4, 0 and +0.4 % and the spur at ε = 0 (development runs of
-``benches/pulse_sweep.py``, transistor ring, shaped source, branch h3-pulse; the fast corner with ``--chain``). The
-best points are 35 ps short at typical (131.67 ps) and 30 ps short at slow and fast (136.67 ps).
+The first sweep used 1.06 cell delays, the former NOR's 137 and 124 ps edges, at ε = −0.4, 0 and +0.4 % on the cell
+with 6 µm loads, and set the targets 35, 30 and 30 ps short of T_out/2 (typical, slow, fast). Its pattern at
+ε = −0.4 % was 6.4 to 7.3 ps at every width and chose the best point on differences of 0.1 to 0.3 ps.
+
+The present gate's edges at stage 0 on the ring bench are 81 and 114 ps at typical, 84 and 113 ps at slow and 79
+and 115 ps at fast (10 to 90 %), about 0.8 cell delays. The sweep with ``--tau 0.8`` at ε = 0 only (development runs
+on branch r7-pattern, transistor ring, the fast corner with ``--chain``):
 
 .. list-table::
    :header-rows: 1
@@ -1376,49 +1387,42 @@ best points are 35 ps short at typical (131.67 ps) and 30 ps short at slow and f
      - Slow
      - Fast
    * - 35 ps
-     - 6.56, 3.05, 4.46 ps; −45.8 dBc
-     - 6.75, 2.18, 4.69 ps; −46.5 dBc
-     - 7.07, 5.02, 6.38 ps; −41.8 dBc
+     - 3.38 ps, −43.8 dBc
+     - 1.76 ps, −45.7 dBc
+     - 5.18 ps, −40.5 dBc
    * - 30 ps
-     - 6.62, 2.17, 3.59 ps; −44.6 dBc
-     - 6.45, 2.01, 4.21 ps; −45.2 dBc
-     - 6.92, 4.07, 4.94 ps; −42.7 dBc
+     - 2.48 ps, −42.9 dBc
+     - 1.58 ps, −44.2 dBc
+     - 4.25 ps, −41.2 dBc
    * - 25 ps
-     - 6.81, 1.79, 3.55 ps; −42.6 dBc
-     - 6.37, 2.42, 4.11 ps; −43.0 dBc
-     - 7.18, 2.76, 3.48 ps; −42.1 dBc
-   * - 20 ps
-     - 7.04, 2.31, 3.62 ps; −39.8 dBc
-     - 6.44, 3.28, 5.00 ps; −40.6 dBc
-     - 7.54, 2.47, 3.45 ps; −39.3 dBc
-   * - 15 ps
-     - 7.29, 4.16, 5.56 ps; −37.1 dBc
-     - 6.60, 4.50, 6.34 ps; −37.9 dBc
-     - 7.97, 3.96, 5.01 ps; −36.1 dBc
+     - 1.93 ps, −41.3 dBc
+     - 2.07 ps, −42.1 dBc
+     - 3.00 ps, −40.9 dBc
 
-- The pattern at ε = −0.4 % is 6.4 to 7.3 ps at every width and sets the worst case almost alone, so the best
-  point follows differences of 0.1 to 0.3 ps. At typical it is the short end of the sweep (35 ps), at slow 30 ps.
-  A target from this rule moves by 5 ps between corners while the built width is a fixed fraction of the cell
-  delay, so the width row cannot hold at both typical and slow.
-- At ε = 0 alone the best points are 25 ps short at typical (1.79 ps, −42.6 dBc) and 30 ps short at slow
-  (2.01 ps, −45.2 dBc). No width meets both 2 ps and −44 dBc at ε = 0 at typical.
-- Held at the VCDL replica's son and soff, the ring read 0.75 % (typical) and 0.53 % (slow) faster in a deck
-  without the VCDL chain, its tail units standing in as one static device, than in the tuning deck with the chain.
-  The cause was not found. The sweep therefore tunes the ring in the same deck as its injection runs, with stage 0
-  held at and driven from the ring replica's levels. A first sweep at typical tuned with the chain and injected
-  without it, and is not used.
-- At the fast corner the ring-only tuning found no operating point at its fourth run (vring near 0.46 V), so the
-  fast sweep keeps the VCDL chain in every run (``--chain``).
-- One corner at M = 6 costs 1240 to 1544 s of simulator CPU (15 runs of 10.7 ns and four tuning runs).
-- At M = 5 the best point is 35 ps short (165.00 ps) at typical (6.70, 2.62 and 2.70 ps at ε = −0.4, 0 and
-  +0.4 %) and at slow (6.31, 2.29 and 3.16 ps), 1157 and 1043 s of CPU. The fast sweep at M = 5 was stopped
-  after 10 of its 15 runs for lack of time.
+The best points, and the targets of the row ``pulse_width``, are 25 ps short at typical (141.67 ps), 30 ps short at
+slow (136.67 ps) and 25 ps short at fast (141.67 ps). The typical and fast points lie at the wide end of the sweep,
+and ε = ±0.4 % and M = 5 were not run.
+
+- The shaped source is a poor stand-in for the gate at fast: 30 ps short it gave 4.25 ps, while the built pulse
+  29.2 ps short gave 1.99 ps. Its edges are symmetric and swing between the replica's levels, while the gate's
+  fall is 40 % slower than its rise and its levels sit 20 to 40 mV off centre.
+- Faster source edges do not approach the first blocks' ideal pulse on this cell. At typical and ε = 0, 0.05 cell
+  delays gave 11.57, 10.07, 8.72, 6.97 and 6.95 ps at 30, 25, 20, 10 and 0 ps short, and 0.3 cell delays gave
+  3.27, 2.29 and 3.39 ps (−47.4, −46.0 and −41.4 dBc) at 35, 25 and 15 ps short.
+- The swing matters as much as the edge. The source at 0.3 cell delays and 25 ps short with half the replica's
+  swing (±0.15 V, as the previous NOR gave) read 5.08 ps against 2.29 ps.
+- Three cycles of pull-in do not settle every case. The ring bench's figure then holds the drift from one measured
+  cycle to the next as well as the pattern within a cycle: at 0.3 cell delays and 35 ps short the second cycle alone
+  spans 0.60 ps, but the edges move by 1.75 ps a cycle and the figure reads 3.27 ps. The built pulse drifts by 0.06
+  to 0.19 ps a cycle, so its figures are the pattern.
+- Fifteen runs at one corner and M = 6 with the three ε values cost 1240 to 1544 s of CPU in the first sweep. The
+  sweep at ε = 0 costs four tuning runs and about 100 s (typical) to 200 s (fast, with the chain) a width.
 
 Built pulse
 ~~~~~~~~~~~
 
-The built pulse on the ring bench (signoff sim of the ring bench at each corner on branch h3-pulse, and
-``python3 benches/ring_pattern.py --corner C --m 5`` for the 2.5 GHz tap, transistors):
+The built pulse on the ring bench (``signoff sim`` of the ring bench at each corner on branch r7-pattern,
+transistors, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -1427,53 +1431,45 @@ The built pulse on the ring bench (signoff sim of the ring bench at each corner 
      - Typical
      - Slow
      - Fast
-   * - Target, M = 6
-     - 131.67 ps
+   * - Target, M = 6 (sweep at 0.8 cell delays, ε = 0)
+     - 141.67 ps
      - 136.67 ps
-     - 136.67 ps
+     - 141.67 ps
    * - Width, M = 6
-     - 133.31 ps (2.40 cell delays)
-     - 130.68 ps (2.35)
-     - 135.01 ps (2.43)
+     - 140.27 ps (2.52 cell delays)
+     - 137.58 ps (2.48)
+     - 141.83 ps (2.55)
    * - Error from the target
-     - +1.64 ps
-     - −5.99 ps
-     - −1.66 ps
+     - −1.40 ps
+     - +0.92 ps
+     - +0.16 ps
    * - Pattern, M = 6
-     - 2.49 ps
-     - 3.58 ps
-     - 2.59 ps
+     - 1.31 ps
+     - 1.18 ps
+     - 1.38 ps
    * - Pattern spur, M = 6
-     - −46.9 dBc
-     - −43.2 dBc
-     - −47.7 dBc
-   * - Target, M = 5
-     - 165.00 ps
-     - 165.00 ps
-     - not swept
-   * - Width, M = 5
-     - 162.43 ps (2.44 cell delays)
-     - 159.48 ps (2.39)
-     - 164.03 ps (2.46)
-   * - Pattern and spur, M = 5
-     - 3.20 ps, −45.3 dBc
-     - 3.57 ps, −43.7 dBc
-     - 3.31 ps, −45.3 dBc
+     - −48.6 dBc
+     - −49.5 dBc
+     - −46.5 dBc
    * - Simulator CPU, M = 6
-     - 222 s
-     - 254 s
-     - 252 s
+     - 321 s
+     - 407 s
+     - 306 s
 
-- The width row holds at typical and fast and misses at slow by 6 ps. At M = 5 the pulse is 2.57 ps (typical)
-  and 5.52 ps (slow) short of its target. The built width is a fixed share of the cell
-  delay, 2.35 to 2.43 over the corners, while the sweep's best point moves by 5 ps between typical and slow on
-  differences of 0.1 to 0.3 ps at ε = −0.4 %. Raising the share would move typical over its 2 ps as fast as it
-  brings slow in.
-- Every block on the VCDL line knows M only through its cell delay, so the pulse is about 2.4 cell delays at both
-  M: 37.6 ps short of T_out/2 at M = 5 against 33.4 ps at M = 6 at typical, and 36.0 to 40.5 ps short at M = 5
-  over the corners. A target at the same shortfall at both M would need the generator to see m_sel.
-- The pattern misses 2 ps at every corner. With the shaped source no width meets 2 ps at ε = 0 at slow or fast
-  either (best 2.01 and 2.47 ps).
+- The bench itself still holds the first sweep's targets (131.67, 136.67 and 136.67 ps) and prints errors of 8.61,
+  0.92 and 5.17 ps against them. The new targets are 25, 30 and 25 ps short of T_out/2 (typical, slow, fast).
+- The interpolators' tail resistors were 2.4 : 7.2 µm (75 : 25) and are now 2.55 : 6.2 µm, in both interpolators.
+  With the new NOR and the old weights the ring bench's decks gave 136.07, 133.52 and 137.51 ps, patterns of 1.80,
+  1.94 and 1.99 ps and spurs of −51.1, −51.8 and −48.8 dBc (development runs with the tuning kept from one run at
+  each corner). The new weights add about 4 ps at every corner.
+- The pattern is settled: the edges move by 0.04 to 0.07 ps from one measured cycle to the next. Within a cycle the
+  first output edge after the pulse's start is about 0.8 ps late and the next one about 0.9 ps early, and the
+  disturbance dies out over four periods.
+- The CPU figures come from a machine with a load of about nine on eight cores. Every run has the same 6,495 time
+  points as before the change, so the bench costs what it did (316, 362 and 324 s in the clean-clone run of
+  c425d5b).
+- M = 5 was not rerun with this gate except as noted below, and the first sweep's M = 5 target (165.00 ps) belongs
+  to the former NOR's edges.
 
 Bench
 ~~~~~
