@@ -133,6 +133,16 @@ meas tran vbc_interp_max max vbc_interp from=2n to=9.5n
 meas tran vbc_lower_max max vbc_lower from=2n to=9.5n
 meas tran gate_icc avg i(vcc_gate) from=5.5n to=9.5n
 
+* DISABLED GATE AT THE INPUTS' EDGES
+let off_high = 10
+let off_low = -10
+meas tran off_high max inj_diff from=1n to=4.9n
+meas tran off_low min inj_diff from=1n to=4.9n
+if off_high > 5 or off_low < -5
+  echo "pulse_gate bench: a measure failed"
+  quit 1
+end
+
 * EDGES AT THE STEERING INPUTS (10 to 90 % of the differential swing)
 let diff_high = -1
 let diff_low = 1
@@ -177,6 +187,8 @@ let delay_b_ps = 1e12*(fall_inj-rise_b)
 let inj_high_drop = vcc_set-high_inj
 let inj_swing_mv = 1e3*(high_inj-low_inj)
 let disabled_diff_mv = 1e3*(off_n-off_p)
+let disabled_ripple_mv = 1e3*(off_high-off_low)
+let disabled_margin_mv = -1e3*off_high
 let current_ua = -1e6*gate_icc
 let inj_rise_ps = 1e12*(rise90-rise10)
 let inj_fall_ps = 1e12*(fall10-fall90)
@@ -190,6 +202,8 @@ echo "delay_b_ps = $&delay_b_ps"
 echo "inj_high_drop = $&inj_high_drop"
 echo "inj_swing_mv = $&inj_swing_mv"
 echo "disabled_diff_mv = $&disabled_diff_mv"
+echo "disabled_ripple_mv = $&disabled_ripple_mv"
+echo "disabled_margin_mv = $&disabled_margin_mv"
 echo "current_ua = $&current_ua"
 echo "inj_rise_ps = $&inj_rise_ps"
 echo "inj_fall_ps = $&inj_fall_ps"

@@ -1342,9 +1342,14 @@ gate takes seven tail units of the VCDL line, and the pulse generator 14 with it
      - 0.298 V, 1.087 V
      - 0.380 V, 1.072 V
      - 0.231 V, 1.082 V
+   * - Disabled: nearest approach of inj_p − inj_n to zero while the inputs switch
+     - 247 mV
+     - 302 mV
+     - 199 mV
 
 The bench holds the tail at 160 µA at every corner, so its widths and edges at slow and fast are not those of the
-locked ring (the ring bench's are in Built pulse).
+locked ring (the ring bench's are in Built pulse). The previous gate's disabled steering inputs came within 135 mV
+(typical) and 158 mV (slow) of zero.
 
 - With the mid level taken as the mean of the static interpolator outputs (200 kΩ to each), the NOR cut 17 ps from
   the pulse, because the triode load's resistance grows with its drop. The mid level comes from one interpolator
@@ -1413,10 +1418,11 @@ and ε = ±0.4 % and M = 5 were not run.
   swing (±0.15 V, as the previous NOR gave) read 5.08 ps against 2.29 ps.
 - Three cycles of pull-in do not settle every case. The ring bench's figure then holds the drift from one measured
   cycle to the next as well as the pattern within a cycle: at 0.3 cell delays and 35 ps short the second cycle alone
-  spans 0.60 ps, but the edges move by 1.75 ps a cycle and the figure reads 3.27 ps. The built pulse drifts by 0.06
-  to 0.19 ps a cycle, so its figures are the pattern.
+  spans 0.60 ps, but the edges move by 1.75 ps a cycle and the figure reads 3.27 ps. The built pulse drifts by 0.04
+  to 0.07 ps a cycle (Built pulse), so its figures are the pattern.
 - Fifteen runs at one corner and M = 6 with the three ε values cost 1240 to 1544 s of CPU in the first sweep. The
-  sweep at ε = 0 costs four tuning runs and about 100 s (typical) to 200 s (fast, with the chain) a width.
+  sweep of three widths at ε = 0 cost 336 s at typical (tuning kept from an earlier run), and 421 and 445 s at slow
+  and fast with their four tuning runs.
 
 Built pulse
 ~~~~~~~~~~~
@@ -1463,13 +1469,15 @@ transistors, schematic):
   1.94 and 1.99 ps and spurs of −51.1, −51.8 and −48.8 dBc (development runs with the tuning kept from one run at
   each corner). The new weights add about 4 ps at every corner.
 - The pattern is settled: the edges move by 0.04 to 0.07 ps from one measured cycle to the next. Within a cycle the
-  first output edge after the pulse's start is about 0.8 ps late and the next one about 0.9 ps early, and the
+  second output edge after the pulse's start is 0.8 to 1.0 ps early and the third about 0.4 ps late, and the
   disturbance dies out over four periods.
 - The CPU figures come from a machine with a load of about nine on eight cores. Every run has the same 6,495 time
   points as before the change, so the bench costs what it did (316, 362 and 324 s in the clean-clone run of
   c425d5b).
-- M = 5 was not rerun with this gate except as noted below, and the first sweep's M = 5 target (165.00 ps) belongs
-  to the former NOR's edges.
+- At M = 5 the pulse is 170.29 ps (2.55 cell delays, 29.7 ps short of T_out/2) at typical, with a pattern of
+  2.12 ps and a spur of −43.7 dBc (``python3 benches/ring_pattern.py --corner tt --m 5``, 347 s of CPU), against
+  3.20 ps and −45.3 dBc with the former gate. M = 5 was not run at slow or fast, nor swept with the new source, and
+  the first sweep's M = 5 target (165.00 ps) belongs to the former NOR's edges.
 
 Bench
 ~~~~~
