@@ -1403,14 +1403,25 @@ on branch r7-pattern, transistor ring, the fast corner with ``--chain``):
      - 1.93 ps, −41.3 dBc
      - 2.07 ps, −42.1 dBc
      - 3.00 ps, −40.9 dBc
+   * - 20 ps
+     - 2.22 ps, −39.0 dBc
+     - not run
+     - 2.60 ps, −38.7 dBc
+   * - 15 ps
+     - not run
+     - not run
+     - 3.75 ps, −35.9 dBc
 
 The best points, and the targets of the row ``pulse_width``, are 25 ps short at typical (141.67 ps), 30 ps short at
-slow (136.67 ps) and 25 ps short at fast (141.67 ps). The typical and fast points lie at the wide end of the sweep,
-and ε = ±0.4 % and M = 5 were not run.
+slow (136.67 ps) and 20 ps short at fast (146.67 ps). ε = ±0.4 % and M = 5 were not run.
 
-- The shaped source is a poor stand-in for the gate at fast: 30 ps short it gave 4.25 ps, while the built pulse
-  29.2 ps short gave 1.99 ps. Its edges are symmetric and swing between the replica's levels, while the gate's
-  fall is 40 % slower than its rise and its levels sit 20 to 40 mV off centre.
+- The targets span 2.46 to 2.64 cell delays over the corners, while the built width is a fixed share of the cell
+  delay (2.48 to 2.55). No weight of the interpolators puts all three within 2 ps: the present one misses fast by
+  4.84 ps, and a wider one would miss slow.
+- The shaped source is a poor stand-in for the gate at fast. Near the built width (141.7 ps) it gave 3.00 ps and
+  −40.9 dBc, while the built pulse gives 1.38 ps and −46.5 dBc, and it puts the fast target 5 ps wider than at
+  typical. Its edges are symmetric and swing between the replica's levels, while the gate's fall is 40 % slower
+  than its rise and its levels sit 20 to 40 mV off centre. A source shaped like the gate was not tried.
 - Faster source edges do not approach the first blocks' ideal pulse on this cell. At typical and ε = 0, 0.05 cell
   delays gave 11.57, 10.07, 8.72, 6.97 and 6.95 ps at 30, 25, 20, 10 and 0 ps short, and 0.3 cell delays gave
   3.27, 2.29 and 3.39 ps (−47.4, −46.0 and −41.4 dBc) at 35, 25 and 15 ps short.
@@ -1440,7 +1451,7 @@ transistors, schematic):
    * - Target, M = 6 (sweep at 0.8 cell delays, ε = 0)
      - 141.67 ps
      - 136.67 ps
-     - 141.67 ps
+     - 146.67 ps
    * - Width, M = 6
      - 140.27 ps (2.52 cell delays)
      - 137.58 ps (2.48)
@@ -1448,7 +1459,7 @@ transistors, schematic):
    * - Error from the target
      - −1.40 ps
      - +0.92 ps
-     - +0.16 ps
+     - −4.84 ps
    * - Pattern, M = 6
      - 1.31 ps
      - 1.18 ps
@@ -1463,7 +1474,11 @@ transistors, schematic):
      - 306 s
 
 - The bench itself still holds the first sweep's targets (131.67, 136.67 and 136.67 ps) and prints errors of 8.61,
-  0.92 and 5.17 ps against them. The new targets are 25, 30 and 25 ps short of T_out/2 (typical, slow, fast).
+  0.92 and 5.17 ps against them. The new targets are 25, 30 and 20 ps short of T_out/2 (typical, slow, fast).
+- The row ``pulse_width`` misses at fast. Its three attempts: the former gate (6.10, 0.91 and 2.68 ps from the first
+  sweep's targets, clean-clone CI run of 8d8fd16), the new NOR with the old weights (−5.60, −3.15 and −9.16 ps from
+  the new targets) and the new weights (−1.40, +0.92 and −4.84 ps). The rows ``pattern`` and ``pattern_spur`` are
+  met at every corner.
 - The interpolators' tail resistors were 2.4 : 7.2 µm (75 : 25) and are now 2.55 : 6.2 µm, in both interpolators.
   With the new NOR and the old weights the ring bench's decks gave 136.07, 133.52 and 137.51 ps, patterns of 1.80,
   1.94 and 1.99 ps and spurs of −51.1, −51.8 and −48.8 dBc (development runs with the tuning kept from one run at
