@@ -1483,6 +1483,9 @@ transistors, schematic):
   With the new NOR and the old weights the ring bench's decks gave 136.07, 133.52 and 137.51 ps, patterns of 1.80,
   1.94 and 1.99 ps and spurs of −51.1, −51.8 and −48.8 dBc (development runs with the tuning kept from one run at
   each corner). The new weights add about 4 ps at every corner.
+- The full swing makes the injection stronger. The model bench at typical (``signoff sim``, this branch) fits
+  β = 0.968 and a lock range of 2.69 % against 0.797 and 2.20 % on the blocks of f9c1c61, and its rows still hold
+  there (random jitter 1.40 ps, cold start 75.3 µs). It was not run at slow or fast, nor was the loop bench.
 - The pattern is settled: the edges move by 0.04 to 0.07 ps from one measured cycle to the next. Within a cycle the
   second output edge after the pulse's start is 0.8 to 1.0 ps early and the third about 0.4 ps late, and the
   disturbance dies out over four periods.
