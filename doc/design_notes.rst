@@ -112,8 +112,9 @@ Bias and tail DAC
 ``ptat_bias`` is a delta-V_BE core (1:8, 10 µA at 27 °C) with a start-up branch. A zero-TC voltage of 0.96 V (this
 HBT's V_BE extrapolates to about 1.0 V, so 1.2 V is not available) feeds one ladder for vmid, vlo and vhi.
 ``benches/ptat_bias.sp`` gives vmid 0.598 to 0.603 V, vlo 0.368 to 0.372 V and vhi 0.827 to 0.834 V over all corners
-and temperatures, with 0.004 mV/V of vdd sensitivity, and a swing reference of 0.232, 0.300 and 0.402 V at −40, 27
-and 125 °C.
+and temperatures, with 0.004 mV/V of vdd sensitivity, and a swing reference of 0.209, 0.270 and 0.362 V at −40, 27
+and 125 °C (typical). The reference was 0.232, 0.300 and 0.402 V until the signal pair's forward collector-base
+voltage needed it 10 % lower (section Forward collector-base voltage).
 
 ``benches/tail_dac.sp`` (ideal 10 µA reference) gave 100 µA at band 0 and 245 µA at band 15 at vmid with the first
 band DAC, ±15 % over vctrl, a trim step of 0.3175 % and a trim reach of 4.76 % up and 5.08 % down at typical. Two
@@ -2061,10 +2062,8 @@ more CPU (364 against 215 s at typical with the same run lengths).
   current, on the steep side of that knee. The wider load of the delay cell is the fix (``replica_range``).
 - The fine range in speed is smaller than in current at every corner, because the delay falls more slowly than
   1/I at the top of the range.
-- The forward V_BC at 125 °C is the swing of the signal pair. The PTAT swing reference gives 0.402 V at 125 °C and
-  the runs read 0.407 to 0.408 V at typical and fast, and 0.506 V at slow on band 15 at 0.85 V, where the replica
-  saturates. At −40 °C the worst junction is the VCDL cell's tail unit, whose base sits on the line and collector on
-  the steering emitters.
+- The forward V_BC at 125 °C is the swing of the signal pair, and at −40 °C on the top codes the VCDL cell's tail
+  unit, whose base sits on the line and collector on the steering emitters (section Forward collector-base voltage).
 
 Cold, low-supply crossing (review finding K10), run outside CI at −40 °C and vcc 2.375 V with ``signoff sim
 signoff/abitone.toml cell --corner slow --at temp=-40`` and ``--corner tt --at temp=-40 --at vcc=2.375`` on the
@@ -2116,6 +2115,147 @@ Failures met while building the bench, kept for a later reader:
 9. With the 5 + band DAC the lowest code is 6.25 old units. At typical the ring at band 0 and 0.35 V made two edges
    after 1.2 ns of a 3.2 ns map run, and at slow the chain edge left cell 4 at 0.91 ns, after the 0.9 ns chain
    window. Map runs are now 5 ns and chain runs 1.2 ns, for about 60 s more CPU.
+
+Forward collector-base voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the blocks of f9c1c61 the bench read 0.4135, 0.4284 and 0.4331 V (typical, slow, fast). We applied the bench's
+``device_rules`` to each device of every run table (a script in the run folder, not in the repository) to find the
+worst junction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst junction and run
+     - V_BC
+     - Static swing of VCDL cell 3 there
+   * - Typical
+     - signal pair, chain run at 125 °C, band 8, vctrl 0.528 V
+     - 0.4135 V
+     - 0.409 V
+   * - Slow
+     - signal pair, map run at 125 °C, band 0, vctrl 0.35 V
+     - 0.4284 V
+     - 0.426 V
+   * - Fast
+     - signal pair, chain run at 125 °C, band 5, vctrl 0.441 V
+     - 0.4331 V
+     - 0.430 V
+
+The signal pair's base sits at vcc when its collector is at the cell's low level, so its junction is the cell's
+static swing plus 2 to 5 mV of overshoot. At no point of these runs is the tail unit the worst junction (0.350 V at
+most, slow, −40 °C chain run at band 11). The swing reference in those decks was 0.402 to 0.408 V at 125 °C, so the
+cells swung up to 6 % over it.
+
+The cell swings over its replica where it carries more current than the replica's feed, because the replica sets the
+load resistance from its own current. DC runs of the bench's chain deck (a copy with current probes, schematic)
+compared half the VCDL replica's feed with cell 3's collector current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature, band and vctrl
+     - Feed against cell
+     - Cell swing against the replica's
+   * - Fast, −40 °C, band 0, 0.35 V
+     - −3.8 %
+     - +19 %
+   * - Fast, 125 °C, band 0, 0.35 V
+     - −3.0 %
+     - +17 %
+   * - Fast, 125 °C, band 8, 0.6 V
+     - −1.2 %
+     - +2.3 %
+   * - Slow, 125 °C, band 0, 0.35 V
+     - −0.46 %
+     - +4.1 %
+   * - Slow, 125 °C, band 15, 0.85 V
+     - +3.6 %
+     - −4.7 %
+
+The load PMOS runs near saturation on the low bands, so the swing follows a feed error 5 to 9 times there and about
+twice on the middle bands. The feed copies sit in weak inversion with their drains one V_BE under vcc, while Mto's
+drain p2 sits one V_SG of XMp2 under vcc. At fast and 125 °C p2 stood 0.132 V above the feed at band 0, 0.093 V at
+band 4 and level with it at band 15, which at about 15 % of current per volt explains two thirds of the shortfall
+there. The feed error belongs to ``tail_dac`` and is not changed here.
+
+Attempts, each a ``signoff sim`` of the cell bench on branch r6-vbc (schematic) unless stated:
+
+1. Swing reference flattened: Rsw took 0.65 of I_u and 0.35 of the pump's zero-TC current (an NMOS on cz), which
+   gave 0.254, 0.300 and 0.367 V at −40, 27 and 125 °C in ``benches/ptat_bias.sp`` (typical). At typical the row
+   read 0.3778 V, but ratio_drift_pct went from 0.164 to 6.35 % (ratio 0.968, 0.998 and 1.031 at −40, 27 and
+   125 °C). The VCDL delay follows the swing and the ring hardly does (section Solver shunt in the tuning runs), so
+   the swing keeps its PTAT law and may only move by the same factor at every temperature. A 0.75 share read
+   0.3995 V of static swing at slow, band 0, 125 °C in the DC deck and was not run further. Not adopted.
+2. PTAT swing cut by 8 % (Rsw 105 µm): the DC deck read 0.3931 V of static swing at fast, 125 °C, band 5 and
+   0.44 V, short of 0.40 V by less than the transient overshoot. Not run through the bench.
+3. Adopted: PTAT swing cut by 10 % (Rsw from 114 to 102.6 µm), 0.209, 0.270 and 0.362 V at −40, 27 and 125 °C
+   (typical; 0.208 to 0.210, 0.269 to 0.271 and 0.360 to 0.363 V at slow and fast). In the same change the steering
+   level son comes from four emitters in ``replica_bias``, which lifts son and the tail unit's collector by
+   V_T ln 4. The DC deck at slow models, −40 °C, vcc 2.375 V, band 15 and 0.85 V put the tail unit's junction at
+   0.369 V against 0.398 V with one emitter, and the steering pair's junction rises by as much (0.14 V DC at slow,
+   125 °C, band 15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, before and after attempt 3
+     - Typical
+     - Slow
+     - Fast
+   * - vbc_forward_max_v (at most 0.40)
+     - 0.4135, 0.3736
+     - 0.4284, 0.3847
+     - 0.4331, 0.3903
+   * - band_overlap_pct (at least 10)
+     - 45.15, 45.51
+     - 47.55, 47.67
+     - 44.04, 44.67
+   * - reach_2g5_pct (at least 0), band
+     - 14.39 at 6, 15.12 at 5
+     - 14.52 at 10, 14.44 at 8
+     - 14.80 at 3, 15.63 at 2
+   * - fine_range_pct (at least 15)
+     - 16.02, 15.97
+     - 16.44, 16.43
+     - 16.37, 16.43
+   * - Band for 55.6 ps at 27 °C
+     - 8, 7
+     - 11, 10
+     - 5, 4
+   * - Ring/VCDL ratio at 27 °C, trim 16
+     - 0.99723, 1.03283
+     - 1.02183, 1.05401
+     - 0.96834, 1.00749
+   * - ratio_drift_pct (at most 0.5)
+     - 0.164, 0.339
+     - 0.258, 0.281
+     - 0.301, 0.526
+   * - vce_max_v (at most 1.4)
+     - 1.092, 1.117
+     - 1.093, 1.103
+     - 1.211, 1.273
+   * - Simulator CPU
+     - 377, 421 s
+     - 428, 445 s
+     - 335, 358 s
+
+- The smaller swing makes the VCDL faster at equal current and the ring hardly faster, so at lock the ring/VCDL
+  ratio at 27 °C rises by 3.6 % (typical), 3.2 % (slow) and 4.0 % (fast). The ring offset ``k_ring`` of
+  ``tail_dac`` must be re-centred by about that much, or the trim spends nearly all of its 4.2 % reach.
+- The signed drift, (ratio at 125 °C − ratio at −40 °C) over the ratio at 27 °C, moved by +0.22, +0.28 and +0.26 %,
+  and the fast corner's ratio_drift_pct now misses by 0.026 %. The same fast run with ``ring_slope`` 0.22 in a local
+  copy of ``tail_dac`` (0.27 in the block) read 0.251 % (ratio 1.00906, 1.00765 and 1.01017). By the per-unit
+  figures of section Ring offset slope, 0.22 would put the typical and slow signed drifts near −0.05 and −0.15 %.
+- ``benches/vctrl_step.sp`` at typical: the delay stand-in's 63 % time went from 6.83 to 7.97 ns at band 0 and from
+  9.72 to 10.41 ns at band 12, while the line current's stayed at 8.72 and 5.45 ns. The smaller swing puts the
+  load deeper into triode, which lowers the replica loop's gain from gate to swing.
+- At slow, 125 °C, band 15 and 0.85 V the load gate now sits at 0.328 V (0.440 V before, DC deck), still above
+  ground.
+- Not tried: a feed whose drain tracks p2, which would remove the swing excess at its source, and an rppd in
+  parallel with each load, which would cut the swing's sensitivity to a feed error at the low bands. The model,
+  loop, ring and ringvcdl benches were not run on this change.
 
 CPU of the bench
 ~~~~~~~~~~~~~~~~
