@@ -155,7 +155,7 @@ XSc4b sc4b trim4 gnd gnd sg13_lv_nmos w=1u l=0.13u m=16
 * so the ring current falls against the VCDL's with temperature by ring_slope (I_u - 0.251 Iz), zero at 27 C.
 * 0.251 Iz gets a diode like XMin, so that both copies keep their diodes' length and a width of 1 um or more.
 * Copies made narrow or long instead moved the zero by a quarter of the copied current.
-.param ring_slope=0.27
+.param ring_slope=0.22
 XMzc sz zp vcc vcc sg13_hv_pmos w=10.04u l=1u                  ; Iz is 4.0 I_u at 27 C (tt, DC run)
 XMzd sz sz gnd gnd sg13_hv_nmos w=16u l=4u
 XMsz p3 sz gnd gnd sg13_hv_nmos w={ring_slope*16u} l=4u

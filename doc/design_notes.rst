@@ -279,7 +279,8 @@ the width (XMsz2, XMsu2), as it carries twice the ring path's current. On the me
 the cell bench read a signed drift of −0.61 % (typical), −0.72 % (slow) and −0.47 % (fast), so the 9 µm loads and the
 feeds had moved every corner by about −0.7 %. With ``ring_slope`` 0.27, set again at the middle from the per-unit
 figures, the bench reads ratio_drift_pct of 0.256 % (slow) and 0.304 % (fast) (``signoff sim`` of the cell bench on a
-copy of the merged blocks). The typical figure is the clean-clone run's.
+copy of the merged blocks). The typical figure is the clean-clone run's. The swing cut of section Forward
+collector-base voltage moved every corner by about +0.25 %, and ``ring_slope`` is now 0.22.
 
 
 Ring line noise
@@ -2096,6 +2097,11 @@ but not its device. The divider bench drives its latch with 0.3 V of differentia
 ring's swing at band 15, so its 0.21 V does not repeat the review's DC run of the top cell (0.436 V in the latch),
 which no bench covers yet.
 
+After the swing cut and the lifted son (section Forward collector-base voltage) the slow-model run at −40 °C and
+vcc 2.375 V reads 0.3776 V, worst at the VCDL cell's tail unit at band 15 and 0.85 V, with a vce_max_v of 1.069 V,
+ratio_drift_pct 0.240 and fine_range_pct 15.61 (``signoff sim ... --corner slow --at temp=-40``, branch r6-vbc, with
+``ring_slope`` still 0.27). The typical-model crossing was not rerun.
+
 Failures met while building the bench, kept for a later reader:
 
 1. One transient run per code (48 at the corner's temperature) took 318 s of CPU at typical, each operating point
@@ -2200,7 +2206,7 @@ Attempts, each a ``signoff sim`` of the cell bench on branch r6-vbc (schematic) 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, before and after attempt 3
+   * - Figure, before and after attempt 3 (after with ``ring_slope`` 0.22)
      - Typical
      - Slow
      - Fast
@@ -2225,37 +2231,43 @@ Attempts, each a ``signoff sim`` of the cell bench on branch r6-vbc (schematic) 
      - 11, 10
      - 5, 4
    * - Ring/VCDL ratio at 27 °C, trim 16
-     - 0.99723, 1.03283
-     - 1.02183, 1.05401
-     - 0.96834, 1.00749
+     - 0.99723, 1.03313
+     - 1.02183, 1.05441
+     - 0.96834, 1.00765
    * - ratio_drift_pct (at most 0.5)
-     - 0.164, 0.339
-     - 0.258, 0.281
-     - 0.301, 0.526
+     - 0.164, 0.274
+     - 0.258, 0.338
+     - 0.301, 0.251
    * - vce_max_v (at most 1.4)
-     - 1.092, 1.117
-     - 1.093, 1.103
-     - 1.211, 1.273
+     - 1.092, 1.116
+     - 1.093, 1.102
+     - 1.211, 1.272
    * - Simulator CPU
-     - 377, 421 s
-     - 428, 445 s
-     - 335, 358 s
+     - 377, 339 s
+     - 428, 374 s
+     - 335, 287 s
 
 - The smaller swing makes the VCDL faster at equal current and the ring hardly faster, so at lock the ring/VCDL
-  ratio at 27 °C rises by 3.6 % (typical), 3.2 % (slow) and 4.0 % (fast). The ring offset ``k_ring`` of
-  ``tail_dac`` must be re-centred by about that much, or the trim spends nearly all of its 4.2 % reach.
+  ratio at 27 °C rises by 3.6 % (typical), 3.2 % (slow) and 4.0 % (fast), the ring running slow. The ring offset
+  ``k_ring`` of ``tail_dac`` must rise by about as much, or the trim spends nearly all of its 4.2 % reach.
 - The signed drift, (ratio at 125 °C − ratio at −40 °C) over the ratio at 27 °C, moved by +0.22, +0.28 and +0.26 %,
-  and the fast corner's ratio_drift_pct now misses by 0.026 %. The same fast run with ``ring_slope`` 0.22 in a local
-  copy of ``tail_dac`` (0.27 in the block) read 0.251 % (ratio 1.00906, 1.00765 and 1.01017). By the per-unit
-  figures of section Ring offset slope, 0.22 would put the typical and slow signed drifts near −0.05 and −0.15 %.
-- ``benches/vctrl_step.sp`` at typical: the delay stand-in's 63 % time went from 6.83 to 7.97 ns at band 0 and from
-  9.72 to 10.41 ns at band 12, while the line current's stayed at 8.72 and 5.45 ns. The smaller swing puts the
-  load deeper into triode, which lowers the replica loop's gain from gate to swing.
+  and with ``ring_slope`` 0.27 ratio_drift_pct read 0.339, 0.281 and 0.526 % (typical, slow, fast). ``ring_slope``
+  is now 0.22, set from the per-unit figures of section Ring offset slope, which gives the table's figures, with
+  ratios of 1.03595, 1.03313 and 1.03491 (typical), 1.05798, 1.05441 and 1.05587 (slow) and 1.00906, 1.00765 and
+  1.01017 (fast) at −40, 27 and 125 °C. The slope moved no other figure of the table by more than 0.001 V, 0.04 %
+  of ratio or 0.01 % of range.
+- The vctrl_step bench's delay stand-in is slower, while the line current's 63 % times stay as they were (8.72 and
+  5.45 ns at typical). Its 63 % times at band 0 and band 12 went from 6.83 and 9.72 to 7.97 and 10.41 ns at typical,
+  from 7.12 and 11.42 to 8.02 and 12.40 ns at slow and from 7.59 and 8.70 to 8.00 and 9.37 ns at fast (before:
+  typical rerun on f9c1c61, slow and fast from the clean-clone run of 8d8fd16), and its overshoot stays under
+  0.25 %. The cause was not looked into.
 - At slow, 125 °C, band 15 and 0.85 V the load gate now sits at 0.328 V (0.440 V before, DC deck), still above
   ground.
-- Not tried: a feed whose drain tracks p2, which would remove the swing excess at its source, and an rppd in
-  parallel with each load, which would cut the swing's sensitivity to a feed error at the low bands. The model,
-  loop, ring and ringvcdl benches were not run on this change.
+- Eight emitters in the replica's signal device lift the feed by V_T ln 4. On top of attempt 3 they cut the fast
+  corner's feed shortfall at 125 °C from 1.9 to 1.3 % at band 4 and from 3.0 to 2.4 % at band 0, and the static
+  swing by 6 and 14 mV (DC deck only, not adopted). A feed whose drain tracks p2 would remove the swing excess at
+  its source, and an rppd in parallel with each load would cut the swing's sensitivity to a feed error on the low
+  bands. Neither was tried. The model, loop, ring and ringvcdl benches were not run on this change.
 
 CPU of the bench
 ~~~~~~~~~~~~~~~~
