@@ -88,7 +88,9 @@ With 6 µm loads the replica's load gate reached ground at the slow corner (2.37
 0.85 V and at bands 13 to 15 (review finding K10). The PMOS then cannot lower its resistance further, the swing grows
 with the current, and the cell bench read a fine range of 10.33 % in speed at slow and a forward V_BC of 0.509 V.
 The loads are now 9 µm (cell and replicas alike). DC runs of the vctrl_step deck at the slow corner with vctrl 0.85 V
-put the gate at 0.579 V at band 12 and 0.429 V at band 15, and at 0.742 V at band 12 and vmid.
+put the gate at 0.579 V at band 12 and 0.429 V at band 15, and at 0.742 V at band 12 and vmid. The 10 % lower
+swing reference (section Forward collector-base voltage) takes the gate at band 15 and 0.85 V to 0.328 V (a DC run
+of the cell bench's chain deck at slow, 125 °C).
 
 The wider loads added drain capacitance, and the first run with them (3.2 µm capacitors) read the cell 6 to 8 %
 slower at typical. With 2.95 µm capacitors the delay at vmid against band, which is delay against line current,
@@ -2267,7 +2269,11 @@ Attempts, each a ``signoff sim`` of the cell bench on branch r6-vbc (schematic) 
   corner's feed shortfall at 125 °C from 1.9 to 1.3 % at band 4 and from 3.0 to 2.4 % at band 0, and the static
   swing by 6 and 14 mV (DC deck only, not adopted). A feed whose drain tracks p2 would remove the swing excess at
   its source, and an rppd in parallel with each load would cut the swing's sensitivity to a feed error on the low
-  bands. Neither was tried. The model, loop, ring and ringvcdl benches were not run on this change.
+  bands. Neither was tried.
+- The ring bench at typical (``signoff sim``, ``ring_slope`` 0.22) read a pulse width error of 4.70 ps, a pattern
+  of 5.47 ps and a pattern spur of −37.95 dBc, against 6.10 ps, 4.17 ps and −40.33 dBc on f9c1c61. It tuned to
+  band 7 (8 before). Both pattern rows were already missed, and the cause of the larger pattern was not looked
+  into. The model, loop and ringvcdl benches were not run on this change, nor the ring bench at slow and fast.
 
 CPU of the bench
 ~~~~~~~~~~~~~~~~
