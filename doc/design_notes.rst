@@ -2272,8 +2272,10 @@ Attempts, each a ``signoff sim`` of the cell bench on branch r6-vbc (schematic) 
   bands. Neither was tried.
 - The ring bench at typical (``signoff sim``, ``ring_slope`` 0.22) read a pulse width error of 4.70 ps, a pattern
   of 5.47 ps and a pattern spur of −37.95 dBc, against 6.10 ps, 4.17 ps and −40.33 dBc on f9c1c61. It tuned to
-  band 7 (8 before). Both pattern rows were already missed, and the cause of the larger pattern was not looked
-  into. The model, loop and ringvcdl benches were not run on this change, nor the ring bench at slow and fast.
+  band 7 (8 before). The same run with son on one emitter read 4.69 ps, 5.46 ps and −37.96 dBc, so the swing cut
+  alone moves the pattern. Both pattern rows were already missed, and why the smaller swing enlarges the pattern
+  was not looked into (the width target of 131.67 ps comes from the width sweep on the older swing). The model, loop
+  and ringvcdl benches were not run on this change, nor the ring bench at slow and fast.
 
 CPU of the bench
 ~~~~~~~~~~~~~~~~
