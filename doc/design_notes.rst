@@ -2274,8 +2274,12 @@ Attempts, each a ``signoff sim`` of the cell bench on branch r6-vbc (schematic) 
   of 5.47 ps and a pattern spur of −37.95 dBc, against 6.10 ps, 4.17 ps and −40.33 dBc on f9c1c61. It tuned to
   band 7 (8 before). The same run with son on one emitter read 4.69 ps, 5.46 ps and −37.96 dBc, so the swing cut
   alone moves the pattern. Both pattern rows were already missed, and why the smaller swing enlarges the pattern
-  was not looked into (the width target of 131.67 ps comes from the width sweep on the older swing). The model, loop
-  and ringvcdl benches were not run on this change, nor the ring bench at slow and fast.
+  was not looked into (the width target of 131.67 ps comes from the width sweep on the older swing).
+- The model bench at fast (``signoff sim``, ``ring_slope`` 0.22, ``k_ring`` unchanged) finds 3.0 GHz at band 4 and
+  trim 19 and now locks 2.5 GHz at band 2 and trim 7, where the clean-clone run of 8d8fd16 ended the 2.5 GHz trim
+  search at code 0 (signoff/pending, lock_2g5). The slower ring lifts every trim code, so this follows from the
+  ratio shift and will move again when ``k_ring`` is re-centred. The loop and ringvcdl benches were not run on this
+  change, nor the model and ring benches at the other corners.
 
 CPU of the bench
 ~~~~~~~~~~~~~~~~
