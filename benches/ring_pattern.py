@@ -42,7 +42,7 @@ LADDER = ["gmin=1e-10 klu rshunt=1e12", "gmin=1e-10 klu rshunt=1e10", "gmin=1e-1
 LEVELS = ["ring", "pulse_generator"]
 # Target of the pulse's 50 % width, short of T_out/2 in ps, by corner and M: the best point of the width sweep
 # (benches/pulse_sweep.py, doc/design_notes.rst, Injection pattern).
-TARGET_SHORT_PS = {("tt", 6): 35, ("slow", 6): 30, ("fast", 6): 30, ("tt", 5): 35, ("slow", 5): 35}
+TARGET_SHORT_PS = {("tt", 6): 25, ("slow", 6): 30, ("fast", 6): 20}
 
 
 def target_width(corner_name, m=M):
