@@ -1,5 +1,5 @@
 .subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line
-+ tail_feed ring_feed vcc vdd gnd k_ring=0.593 trim_step=0.0037
++ tail_feed ring_feed vcc vdd gnd k_ring=0.642 trim_step=0.0037
 
 * INPUT MIRROR
 XMin iin iin gnd gnd sg13_hv_nmos w=16u l=4u
@@ -60,12 +60,12 @@ XMpn nu po vcc vcc sg13_hv_pmos w=3.69u l=0.5u m=4
 * Every unit has its own series switch, and the diode an always-on one, so Ron scales with the unit.
 * Channels from here to the line drivers are short and carry 40 to 300 uA, so that every pole of the vctrl path
 * stays above 100 MHz. Long mirrors at 10 uA gave the first DAC a 55 ns step response, under the DLL bandwidth.
-* Five base units and a band step of a quarter of the diode give 5 + band steps, 4:1 over the 16 codes, so that
-* 2.5 GHz at ff, -40 C and 3.0 GHz at ss, 125 C each leave a band to spare.
+* Six base units and a band step of a quarter of the diode give 6 + band steps, 3.5:1 over the 16 codes, so that
+* 2.5 GHz at ff, -40 C and 3.0 GHz at ss, 125 C each leave a band to spare. The ring takes 5 + band (RING BAND BASE).
 XMnu nu nu su gnd sg13_hv_nmos w=1u l=1u m=4
 XSnu su vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
-XMb5 p1 nu s5 gnd sg13_hv_nmos w=1u l=1u m=5
-XSb5 s5 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=5
+XMb5 p1 nu s5 gnd sg13_hv_nmos w=1u l=1u m=6
+XSb5 s5 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=6
 XMb0 p1 nu sb0 gnd sg13_hv_nmos w=1u l=1u m=1
 XSb0 sb0 band0 gnd gnd sg13_lv_nmos w=4u l=0.13u m=1
 XMb1 p1 nu sb1 gnd sg13_hv_nmos w=1u l=1u m=2
@@ -155,7 +155,7 @@ XSc4b sc4b trim4 gnd gnd sg13_lv_nmos w=1u l=0.13u m=16
 * so the ring current falls against the VCDL's with temperature by ring_slope (I_u - 0.251 Iz), zero at 27 C.
 * 0.251 Iz gets a diode like XMin, so that both copies keep their diodes' length and a width of 1 um or more.
 * Copies made narrow or long instead moved the zero by a quarter of the copied current.
-.param ring_slope=0.27
+.param ring_slope=0.18
 XMzc sz zp vcc vcc sg13_hv_pmos w=10.04u l=1u                  ; Iz is 4.0 I_u at 27 C (tt, DC run)
 XMzd sz sz gnd gnd sg13_hv_nmos w=16u l=4u
 XMsz p3 sz gnd gnd sg13_hv_nmos w={ring_slope*16u} l=4u
@@ -165,6 +165,34 @@ XMsu p3 pb vcc vcc sg13_hv_pmos w={ring_slope*20u} l=4u
 * the ring path's current.
 XMsz2 ring_feed sz gnd gnd sg13_hv_nmos w={ring_slope*32u} l=4u
 XMsu2 ring_feed pb vcc vcc sg13_hv_pmos w={ring_slope*40u} l=4u
+
+* RING BAND BASE
+* A free-running ring stage never settles, so the ring's frequency rises more slowly with current than the VCDL
+* cell's speed, and with a common base the ring ran 4 % further ahead of the VCDL at 2.5 GHz than at 3.0 GHz. The
+* ring path and its feed give back ring_cut * k_ring band units, so the ring's base is about one unit under the
+* VCDL's six. Taking the unit off the ring alone would starve the ring at ss, 125 C, band 0 and vctrl 0.35 V, where
+* it then failed to start in the cell bench's 5 ns.
+* Eight separate unit instances feed the cut's diode, because the kit draws each instance once whatever its m, and
+* the diode has XMp1's current density.
+.param ring_cut=1.38
+XMcu1 pd nu scu gnd sg13_hv_nmos w=1u l=1u
+XMcu2 pd nu scu gnd sg13_hv_nmos w=1u l=1u
+XMcu3 pd nu scu gnd sg13_hv_nmos w=1u l=1u
+XMcu4 pd nu scu gnd sg13_hv_nmos w=1u l=1u
+XMcu5 pd nu scu gnd sg13_hv_nmos w=1u l=1u
+XMcu6 pd nu scu gnd sg13_hv_nmos w=1u l=1u
+XMcu7 pd nu scu gnd sg13_hv_nmos w=1u l=1u
+XMcu8 pd nu scu gnd sg13_hv_nmos w=1u l=1u
+XScu scu vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=8
+XMcd pd pd vcc vcc sg13_hv_pmos w=120u l=2u
+
+* The outputs' gates take pd through a low-pass like the ring path's, because the feed's share would otherwise reach
+* the ring replica unfiltered.
+XRcd pd pdf gnd rppd w=1u l=25u
+XCcd pdf vcc cap_cmim w=60u l=60u
+XMco p3 pdf vcc vcc sg13_hv_pmos w={15u*ring_cut*k_ring} l=2u
+XMck1 ring_feed pdf vcc vcc sg13_hv_pmos w={15u*ring_cut*k_ring} l=2u
+XMck2 ring_feed pdf vcc vcc sg13_hv_pmos w={15u*ring_cut*k_ring} l=2u
 
 * AUX PATH
 XMna p4 iin gnd gnd sg13_hv_nmos w=16u l=4u m=5

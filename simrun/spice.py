@@ -17,8 +17,9 @@ LEAVES = ["delay_cell", "replica_bias", "tail_dac", "ptat_bias", "vctrl_monitor"
           "tspc_stage"]
 LEVELS = ["vcdl", "ring", "pulse_generator", "monitor_divider", "reference_divider", "abitone"]
 
-# The tail DAC's line current goes as BAND_BASE + band in band steps (BAND DAC of tail_dac).
-BAND_BASE = 5
+# The tail DAC's VCDL line current goes as BAND_BASE + band in band steps (BAND DAC of tail_dac). The ring's goes
+# as about one unit less (RING BAND BASE), so a ring law from this base is a first guess only.
+BAND_BASE = 6
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -238,9 +238,9 @@ def test_secant_refuses_a_delay_that_does_not_fall(points):
 
 
 def test_law_moves_band_and_vctrl_the_right_way():
-    # 1.8 ns at band 8 and vmid needs 11.7 units, so band 6 needs 11.7/11 of its current
-    assert ringvcdl.BAND_BASE == 5
-    assert ringvcdl.law_vctrl(1.8e-9, 8, 6, 0.6, T_REF) == pytest.approx(0.6 + (11.7 / 11 - 1) / 0.6)
+    # 1.8 ns at band 8 and vmid needs 12.6 units, so band 6 needs 12.6/12 of its current
+    assert ringvcdl.BAND_BASE == 6
+    assert ringvcdl.law_vctrl(1.8e-9, 8, 6, 0.6, T_REF) == pytest.approx(0.6 + (12.6 / 12 - 1) / 0.6)
     # a VCDL 5 % slow at vmid needs 5 % more current, so vctrl rises
     assert ringvcdl.law_vctrl(2.1e-9, 6, 6, 0.6, T_REF) == pytest.approx(0.6 + 0.05 / 0.6)
     assert ringvcdl.law_vctrl(1.9e-9, 6, 6, 0.6, T_REF) == pytest.approx(0.6 - 0.05 / 0.6)
@@ -259,7 +259,7 @@ def runner(delay, band, calls):
 
 
 def test_solve_stops_on_the_first_run_that_meets_the_tolerance():
-    delay = law_delay(11.22)
+    delay = law_delay(12.24)
     calls = []
     points = ringvcdl.solve_vctrl(runner(delay, 6, calls), delay(8, 0.6), 6)
     assert len(calls) == 1
@@ -277,7 +277,7 @@ def test_solve_takes_the_probe_when_it_ran_at_the_band():
 def test_solve_reaches_the_tolerance_when_the_law_is_off(gain):
     # the band step is 2 % off the law and the fine slope off by the gain, on either side
     def delay(band, vctrl):
-        return 1.02 * law_delay(11.22)(band, 0.62 + gain * (vctrl - 0.62))
+        return 1.02 * law_delay(12.24)(band, 0.62 + gain * (vctrl - 0.62))
     calls = []
     points = ringvcdl.solve_vctrl(runner(delay, 6, calls), delay(8, 0.6), 6)
     assert 2 <= len(calls) <= 2 + ringvcdl.SECANT_STEPS
@@ -371,7 +371,7 @@ def test_edge_frequency_refuses_too_few_edges():
 
 # WHOLE BENCH ON A FAKE DECK
 
-def fake_bench(monkeypatch, tmp_path, centre, bend, units=11.22):
+def fake_bench(monkeypatch, tmp_path, centre, bend, units=12.2):
     """The bench's main on a VCDL 2 % off the tail law with units tail units at T_ref, and a ring on time at code
     centre where the VCDL locks, 0.3 % a code, and bent by bend % at code 23."""
     devices = {("q.xbias.xq1.qnpn", "area"): "1", ("q.xring.x0.xq1.qnpn", "area"): "1"}
@@ -418,7 +418,7 @@ def test_bench_checks_the_code_found_and_ends_there(monkeypatch, tmp_path, capsy
 
 
 def test_bench_takes_the_probe_for_the_slope_at_band_8(monkeypatch, tmp_path, capsys):
-    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=12.6)
+    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=13.6)
     ringvcdl.main()
     found = printed(capsys.readouterr().out)
     assert found["band"] == 8 and abs(found["vcdl_residual_ps"]) <= 1
