@@ -115,73 +115,31 @@ HBT's V_BE extrapolates to about 1.0 V, so 1.2 V is not available) feeds one lad
 and temperatures, with 0.004 mV/V of vdd sensitivity, and a swing reference of 0.232, 0.300 and 0.402 V at −40, 27
 and 125 °C.
 
-``benches/tail_dac.sp`` (ideal 10 µA reference) gave 100 µA at band 0 and 245 µA at band 15 at vmid with the first
-band DAC, ±15 % over vctrl, a trim step of 0.3175 % and a trim reach of 4.76 % up and 5.08 % down at typical. Two
-failures remain:
-
-- With the real PTAT reference the vctrl slope falls as 1/T (0.77, 0.60 and 0.44 per volt at −40, 27 and 125 °C), so
-  the fine range is only ±11 % at 125 °C against the ±15 % that the budget needs. The cause is a slope set by I_u·R.
-  The fix is a V/R current for the vctrl pair and a translinear multiplication by I_u. Listed as ``fine_range_hot``.
-- The top band is 2 % low (245 µA) from the NMOS mirror's V_DS. It is the same in both paths, so the ring ratio is not
-  affected.
+``benches/tail_dac.sp`` reads a fine range in line current of 16.49, 16.76 and 15.87 % and a DLL bandwidth estimate
+of 5.70, 4.65 and 7.09 MHz (typical, slow, fast), and a trim step of 0.396 % of ring current at band 7 and typical
+(``signoff sim`` of the dac bench, branch r5-base). The vctrl slope comes from a zero-TC voltage over an rppd pair
+and a gain cell on I_u, so the fine range holds at 125 °C. The top band is about 2 % low from the NMOS mirror's V_DS
+in both paths alike.
 
 Band DAC
 ~~~~~~~~
 
-The band DAC sums five base units and the band code's binary-weighted units on the PMOS diode XMp1, each unit a
-quarter of the diode XMnu's current, so the line current goes as 5 + band. The first DAC had ten base units of a
-fifth of the diode (10 + band) and spanned 2.5:1. At the fast corner its 2.5 GHz band search ended at band 0 with
-the ring 15 % fast at vmid, so the controller set cal_fail, and the slow corner's 3.0 GHz needed band 12 or 13 of 15
-(review finding K3). The span is now 4:1 with the top current unchanged (25 of the old units) and the bottom at
-6.25 of them. A lower base alone could not do it, because 2.5 GHz at ff and −40 °C needs about 8.4 old units and
-3.0 GHz at ss and 125 °C about 22.5, a ratio of 2.7 before a band is kept spare at each end.
+The band DAC sums six base units and the band code's binary-weighted units on the PMOS diode XMp1, each unit a
+quarter of the diode XMnu's current, so the VCDL line current goes as 6 + band and spans 3.5:1. The ring takes about
+5 + band (section Ring band base). The first DAC had ten base units of a fifth of the diode and spanned 2.5:1, and at
+the fast corner its 2.5 GHz band search ended at band 0 with the ring 15 % fast at vmid while the slow corner's
+3.0 GHz needed band 12 or 13 of 15 (review finding K3). 2.5 GHz at ff and −40 °C needs about 8.4 of those old units
+and 3.0 GHz at ss and 125 °C about 22.5, so a lower base alone could not reach both with a band to spare.
 
-The step is uniform in units, so the controller's half-step thresholds keep their form with the base as a constant
-(``BAND_BASE`` = 5 in ``rtl/abitone_sequencer.sv`` and ``benches/cell.py``). The current a unit falls by 11 % from
-band 0 to band 15 (fast corner, DC sweep of the model bench), because the units' drains follow the PMOS diode, so
-a law with the design base missed the DC sweep by 2.16 % on the fast corner's lock bands and stopped the model
-bench. The model now takes the base as a parameter (``band_base``), which the model bench fits with the unit current
-on the lock bands. The typed parameter files in ``tests/cases`` keep their design point (55.6 ps on the same band)
-with ``band_base`` = 5 and the unit current rescaled. The logic bench's band-range case now scales the ring by 2.5
-instead of 1.9, because band 0 runs the typical ring at 0.53 of 3.0 GHz.
+The current a unit falls by about 11 % from band 0 to band 15, because the units' drains follow the PMOS diode, so
+the model fits the base with the unit current on the lock bands (``band_base``) instead of taking the design value.
+The controller's half-step thresholds use ``BAND_BASE`` = 5 (``rtl/abitone_sequencer.sv``), which is the base of the
+ring that the band search counts. ``BAND_BASE`` in ``simrun/spice.py`` is the VCDL's 6, which the benches use to guess
+a band and a first vctrl before their own runs. With 5 there the ringvcdl bench's first vctrl at fast missed by
+130 ps of VCDL and its one secant step left 1.29 ps against the 1 ps tolerance, so the bench failed.
 
-Free-running ring at vmid and trim 16 against band, at each corner's own temperature, and the band figures (cell
-bench with ``ring_slope`` 0.17, schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Ring at bands 0, 1, 2
-     - Ring at bands 13, 14, 15
-     - Band for 2.5 GHz, 3.0 GHz
-     - band_overlap_pct
-   * - Typical, 27 °C
-     - 1.49, 1.71, 1.91 GHz
-     - 3.90, 4.06, 4.23 GHz
-     - 5 (2.49 GHz), 8 (3.04 GHz)
-     - 46.5
-   * - Slow, 125 °C
-     - 1.17, 1.33, 1.48 GHz
-     - 2.95, 3.07, 3.19 GHz
-     - 9 (2.45 GHz), 13 (2.95 GHz)
-     - 48.5
-   * - Fast, −40 °C
-     - 2.00, 2.29, 2.57 GHz
-     - 5.32, 5.56, 5.79 GHz
-     - 2 (2.57 GHz), 4 (3.11 GHz)
-     - 45.9
-
-The fast corner's 2.5 GHz now lies between bands 1 and 2 with band 0 below, and the slow corner's 3.0 GHz between
-bands 13 and 14 with band 15 above. Band 0 carries 0.62 of the first DAC's band 0 current, so the vctrl step bench's
-line current at band 0 now takes 7.24 ns to 63 % at typical against 6.2 ns (5.15 ns at band 12), and the DAC bench's
-fine range rows read 16.5, 16.1 and 17.8 % at 27, −40 and 125 °C (``signoff sim`` of the dac and vctrl_step benches
-at typical, branch h2-range). The smallest overlap is between bands 0 and 1, where the step is 20 % of the
-current. The VCDL at the slow corner does not follow the ring above band 13 (55.6, 54.1 and 53.1 ps at bands 13 to
-15), which is the load headroom of ``replica_range``, not the DAC.
-
-The model bench (``signoff sim signoff/abitone.toml model --corner C``, branch h2-range, ``ring_slope`` 0.17) gives
-lock_2g5 = 1 at every corner, where the fast corner's search ended at band 0 with cal_fail before:
+Cell bench figures (``signoff sim signoff/abitone.toml cell --corner C``, branch r5-base, schematic), against the
+clean-clone run of c425d5b:
 
 .. list-table::
    :header-rows: 1
@@ -190,46 +148,80 @@ lock_2g5 = 1 at every corner, where the fast corner's search ended at band 0 wit
      - Typical
      - Slow
      - Fast
-   * - 2.5 GHz calibration: band, trim
-     - 5, 10
-     - 10, 15
-     - 2, 6
-   * - 3.0 GHz cold start: band, trim, vctrl
-     - 8, 18, 0.569 V
-     - 13, 20, 0.609 V
-     - 4, 13, 0.552 V
-   * - Fitted band_base, step, law error on the lock bands
-     - 5.89, 11.31 µA, 0.32 %
-     - 6.27, 11.96 µA, 0.38 %
-     - 5.68, 11.57 µA, 0.52 %
-   * - ramp_locked (stretch)
-     - 1
-     - 1
-     - 0
+   * - Band for 2.5 GHz, 3.0 GHz
+     - 5, 7 (6, 8 before)
+     - 9, 12 (10, 12)
+     - 2, 3 (3, 4)
+   * - band_overlap_pct
+     - 53.19 (45.15)
+     - 55.13 (47.55)
+     - 52.37 (44.04)
+   * - reach_2g5_pct
+     - 14.64 (14.39)
+     - 14.73 (14.52)
+     - 14.98 (14.80)
+   * - fine_range_pct
+     - 16.04 (16.02)
+     - 16.38 (16.44)
+     - 16.42 (16.37)
+   * - ratio_drift_pct
+     - 0.130 (0.164)
+     - 0.309 (0.258)
+     - 0.418 (0.301)
+   * - vbc_forward_max_v
+     - 0.4134 (0.4135)
+     - 0.4211 (0.4284)
+     - 0.4329 (0.4331)
+   * - cpu_s
+     - 313 (393)
+     - 334 (440)
+     - 254 (350)
 
-Ring offset slope
-~~~~~~~~~~~~~~~~~
+The fast corner's 2.5 GHz lies on band 2 with bands 0 and 1 below, and the slow corner's 3.0 GHz on band 12 with
+three bands above. The vctrl step bench's line current reaches 63 % in 8.06, 9.79 and 6.83 ns (8.72, 10.61 and
+7.36 ns before), because band 0 carries one more unit, and its delay figures and overshoot moved by under 0.05 ns
+and 0.03 points (``signoff sim`` of the vctrl_step bench, and of the dac bench at slow and fast, on branch r5-base
+before the cut's mirror was lengthened, which is off the VCDL path).
 
-At fixed codes and with vctrl at lock the ring/VCDL ratio falls with temperature at every corner, by 0.93 % (typical),
-1.06 % (slow) and 1.22 % (fast) from −40 to 125 °C with the top cell's ring loads (cell bench runs of branch
-h2-range without the slope, schematic, ``selft=0``). The jitter budget and the 1.5 % lock range leave 0.5 %
-(review findings K5 and Q2).
+Ring band base
+~~~~~~~~~~~~~~
 
-The section RING OFFSET SLOPE of ``tail_dac`` takes ``ring_slope`` · I_u out of the ring path's diode XMp3 and puts
-``ring_slope`` · 0.251 Iz into it. Iz is the DAC's own current from the bandgap ladder, 42.7, 40.3 and 34.6 µA at
-−40, 27 and 125 °C against I_u of 7.9, 10.1 and 13.3 µA (DC run at typical), so the ring path gains
-``ring_slope`` · 7.5 µA from −40 to 125 °C on about 100 µA, falling with temperature, and nothing at 27 °C. The
-current does not scale with the band, so its share is larger on the low bands of the fast corner, where the drift
-is largest. Nothing of it reaches the VCDL path.
+With a common base the 2.5 GHz trim lay about 12 codes below the 3.0 GHz one, and the fast corner's 2.5 GHz
+calibration ended at trim 0 with cal_fail (row lock_2g5, review finding K3). The 3.0 GHz codes spread over 6 (fast),
+15 (typical) and 25 (slow).
 
-- Copies of I_u and Iz sized straight from their diodes (a 0.5 µm wide NMOS, then a 10 µm long one) moved the
-  zero by about a quarter of the copied current, so at ``ring_slope`` 0.25 the ring at 27 °C ran 0.56 % fast and the
-  slope came out twice the design. A PMOS copy of Iz now feeds a diode like XMin, and both slope devices keep their
-  diodes' 4 µm length with a width of ``ring_slope`` · 16 and 20 µm. A DC run puts the two at 3.09 and 3.06 µA at 27 °C
-  for ``ring_slope`` 0.3.
+The DAC is not the cause. A DC run of the DAC of f9c1c61 with its line loads (typical, vmid) keeps the ring line's
+current within 0.27 % and the ring feed's within 0.18 % of a fixed share of the VCDL line's from band 0 to band 15.
+The cells are: the ring/VCDL ratio 6·D·f (D the chain's cell delay, f the ring at trim 16, both at vmid) falls from
+1.226 at band 0 to 1.000 at band 8 and 0.945 at band 15 at typical, and from 1.196 to 0.929 at fast (cell bench,
+clean-clone run of c425d5b). A free-running ring stage never settles, and the ring's frequency rises with current at
+an exponent of about 0.785 against the VCDL cell's 0.963 (model bench fits at typical), so the ring runs further ahead
+of the VCDL on the low currents of 2.5 GHz and of the fast corner. At fixed codes the ratio moves by only about 1 %
+from −40 to 125 °C while I_u grows by 68 %, so it follows the current in band units, not the absolute current.
 
-Signed drift, (ratio at 125 °C − ratio at −40 °C) / ratio at 27 °C, from cell bench runs (schematic, ``python3
-benches/cell.py`` on branch h2-range with the slope set in a copy of the netlist):
+The ring must therefore take a smaller base than the VCDL. The ring path and the ring's replica feed now give back
+``ring_cut``·``k_ring`` band units through a PMOS mirror from eight separate unit instances on nu (section RING BAND
+BASE of ``tail_dac``), and the VCDL gains one base unit, so the ring's base stays near 5 while the VCDL's is 6. A DC
+run puts the cut at 1.11 to 1.17 of the ring's units from band 1 to band 14 at typical for ``ring_cut`` 1.38.
+``k_ring`` is 0.642.
+
+Tried first:
+
+- A fixed cut of ``ring_cut``·I_u from pb, which does not follow vctrl, so that the ring current is a function of
+  the VCDL line current alone. At 1.6 I_u (``k_ring`` 0.694) the fast corner's codes came to 16.7 at 3.0 GHz and
+  15.8 at 2.5 GHz (cell bench interpolation), but at ss, 125 °C, band 0 and vctrl 0.35 V the ring ran at 0.54 GHz
+  with ±0.1 V of swing and the cell bench failed (two ring edges in its 5 ns map run). At 1.0 and 0.85 I_u the ring
+  there still ran at 0.74 and 0.76 GHz against 0.97 GHz with no cut (single development runs of that map deck).
+  The ring there sits near its minimum current, where a 15 % cut of its current costs 40 % of frequency.
+- The same cut as band units on the ring alone (ring base 4, VCDL base 5): 0.59 GHz at that point for about 1.1
+  units.
+
+Raising the VCDL's base instead keeps the ring's bottom current (about 6 % above the old one with the new ``k_ring``)
+and makes the VCDL faster at band 0 (146.3 against 174.7 ps at slow). The cut grows by about 9 % of itself from −40 to
+125 °C against the band units (DC runs at every corner, on the first sizing of the cut's mirror with the diode at
+XMp1's current density), which ``ring_slope`` takes up (next section).
+
+Trim codes (schematic, branch r5-base):
 
 .. list-table::
    :header-rows: 1
@@ -238,47 +230,71 @@ benches/cell.py`` on branch h2-range with the slope set in a copy of the netlist
      - Typical
      - Slow
      - Fast
-   * - ``ring_slope`` 0, ``selft=0``
-     - −0.93 %
-     - −1.06 %
-     - −1.22 %
-   * - ``ring_slope`` 0.3, ``selft=0``
-     - +0.85 %
-     - +0.42 %
-     - +0.90 %
-   * - drift per unit of ``ring_slope``
-     - +5.9 %
-     - +4.9 %
-     - +7.1 %
-   * - ratio at 27 °C per unit of ``ring_slope``
-     - −0.09 %
-     - −0.32 %
-     - +0.22 %
-   * - ``ring_slope`` 0.3, cells and ring loads at ``selft=1``
-     - +1.04 %
-     - +0.63 %
-     - +1.03 %
+   * - ringvcdl, 3.0 GHz: band, code, error_pct
+     - 7, 18, 0.109
+     - 11, 22, 0.006
+     - 4, 14 or 15 (2 and 62 of 64 phases), 0.282
+   * - ringvcdl, trim_step_pct, trim_span_pct
+     - 0.311, 4.59
+     - 0.300, 4.54
+     - 0.323, 4.80
+   * - model, 3.0 GHz cold start: band, trim
+     - 7, 18
+     - not run
+     - 4, 20
+   * - model, 2.5 GHz: band, trim, lock_2g5
+     - 4, 7, 1
+     - not run
+     - 2, 12, 1
+   * - before (clean-clone run of c425d5b): ringvcdl band, code; model 3.0 and 2.5 GHz trims
+     - 8, 15; 15, 3
+     - 12, 25; 24, 13
+     - 5, 6; 5, 0 (cal_fail)
 
-Self-heating (``--self-heating``, which keeps ``selft=1`` in the delay cells, tap dummies, output buffer and divider)
-converged at every corner and adds +0.20, +0.21 and +0.13 % to the signed drift. The chain is static, so one device
-of each pair carries the whole tail from the operating point on, while a clocked VCDL toggles it every nanosecond.
-We take half the measured shift as the clocked VCDL's and the whole as its bound. The slope is set at the middle of
-the corners' drifts with half the shift, ``ring_slope`` = 0.17, which by the runs above leaves a spread of at most
-0.22 % with ``selft=0``, 0.17 % with half the shift and 0.27 % with the whole (linear between the runs).
+The ringvcdl runs are ``signoff sim signoff/abitone.toml ringvcdl --corner C --samples 0`` and the model runs
+``signoff sim signoff/abitone.toml model --corner C``. The 3.0 GHz codes now span 14 to 22 over the corners against 6
+to 25 before, and the fast corner's 2.5 GHz calibration ends on band 2 and trim 12, so lock_2g5 is 1 there. The
+fast corner's ramp (stretch row) now holds lock as well. The model's power law of the ring against the VCDL line
+current misses its runs by 0.67 % at typical and 1.16 % at fast (0.05 to 0.07 % before, limit 2 %), because the cut
+follows the band and not the line current, so the ring is no longer one function of that current. Its 3.0 GHz trim
+at fast (20) lies five codes above the ringvcdl bench's, and its 2.5 GHz trims (7 at typical, 12 at fast) differ
+from the cell bench's interpolation at vmid (12 and 10) by up to five codes. No bench runs the trim search at
+2.5 GHz on transistors. The slow corner's model run was not made on these blocks. Its DLL bandwidth at fast reads 7.77 MHz (7.08 MHz before) with vctrl at lock
+0.494 V instead of 0.634 V, since band 4 now carries one unit more.
 
-With ``ring_slope`` 0.17 in the block the cell bench reads a ratio_drift_pct of 0.095 % (typical), 0.246 % (slow)
-and 0.155 % (fast), within 0.02 % of the interpolation (``signoff sim`` of the cell bench at each corner, branch
-h2-range), and with ``--self-heating`` 0.248, 0.125 and 0.180 %. At −40 °C and vcc 2.375 V it reads 0.300 % (slow
-models) and 0.079 % (typical models). The trim codes barely move, since the slope changes the ratio at 27 °C by under 0.06 % at any corner.
-When the delay cell or the DAC's paths change, ``ring_slope`` is set again from the per-unit figures above.
+The cut adds one unshared device group to the ratio under mismatch: the eight NMOS unit instances, the diode and its
+three output mirrors, which are 2 µm long and about 12 µm wide so that each carries its current over 25 µm² of gate
+(the first sizing at 0.5 µm had 1.6 µm²). At typical band 7 the cut is about 10 % of the ring's current, so a 2 %
+error of the cut moves the ring's current by about 0.2 %, and by about 0.3 % on the fast corner's 2.5 GHz band.
+These are estimates: the mismatch samples and the thirty-seed run were not rerun on these blocks.
 
-The replica feeds of the next section took the ring's replica off the ring path, and the ring's speed follows its
-replica's current, so the slope must reach the replica too. Its feed now carries the same two slope devices at twice
-the width (XMsz2, XMsu2), as it carries twice the ring path's current. On the merged blocks with ``ring_slope`` 0.17
-the cell bench read a signed drift of −0.61 % (typical), −0.72 % (slow) and −0.47 % (fast), so the 9 µm loads and the
-feeds had moved every corner by about −0.7 %. With ``ring_slope`` 0.27, set again at the middle from the per-unit
-figures, the bench reads ratio_drift_pct of 0.256 % (slow) and 0.304 % (fast) (``signoff sim`` of the cell bench on a
-copy of the merged blocks). The typical figure is the clean-clone run's.
+The output mirrors' gates take pd through the same 25 µm rppd and 60 µm cap_cmim low-pass as the ring path, because
+the feed's share would otherwise carry the units' noise to the ring replica unfiltered. The model bench's random
+jitter estimate at typical reads 1.89 ps (1.89 ps before); the filter was not tried away.
+
+Ring offset slope
+~~~~~~~~~~~~~~~~~
+
+At fixed codes and with vctrl at lock the ring/VCDL ratio falls with temperature at every corner (review findings K5
+and Q2). The section RING OFFSET SLOPE of ``tail_dac`` takes ``ring_slope``·I_u out of the ring path's diode XMp3 and
+puts ``ring_slope``·0.251 Iz into it. Iz is the DAC's own current from the bandgap ladder (42.7, 40.3 and 34.6 µA at
+−40, 27 and 125 °C against I_u of 7.9, 10.1 and 13.3 µA, DC run at typical), so the ring gains ``ring_slope``·7.5 µA
+from −40 to 125 °C, falling with temperature, and nothing at 27 °C. The ring replica's feed carries the same devices
+at twice the width (XMsz2, XMsu2). A PMOS copy of Iz feeds a diode like XMin, and both slope devices keep their
+diodes' 4 µm length, because narrow or long copies moved the zero by a quarter of the copied current.
+
+The current does not scale with the band, so its share and its effect are largest on the fast corner's low bands. Per
+unit of ``ring_slope`` the signed drift, (ratio at 125 °C − ratio at −40 °C) / ratio at 27 °C with the ratio as VCDL
+over ring, moved by +5.9 % (typical), +4.9 % (slow) and +7.1 % (fast) on the first blocks (branch h2-range), and by
++7.5 % at fast on these (from three cell bench runs at fast with the cuts above). Self-heating in the cells and ring
+loads (``--self-heating``) added +0.20, +0.21 and +0.13 % to the signed drift on the first blocks.
+
+With the ring band base, ``ring_slope`` is 0.18 (0.27 before), set so that slow and fast lie either side of zero.
+The cell bench reads a signed drift of −0.01 % (typical), −0.309 % (slow) and +0.418 % (fast), and ratio_drift_pct
+of 0.130, 0.309 and 0.418 % (``signoff sim`` of the cell bench, branch r5-base, ``selft=0``). On the first sizing of
+the cut's mirror (0.5 µm, ``ring_cut`` 1.3) the same bench read −0.11, −0.37 and +0.24 %. By the per-unit figures
+``ring_slope`` 0.17 would leave about ±0.35 % at slow and fast; it was not run. When the delay cell or the DAC's paths
+change, ``ring_slope`` is set again from the per-unit figures.
 
 
 Ring line noise
