@@ -30,11 +30,11 @@ def test_vcdl_law_passes_through_both_runs(points):
 
 
 def test_vcdl_law_known_answer():
-    # D = 2 ns / (1 + 0.5 (v - 0.6)) on band 3, so 36 tau_0 I_0 = 2 ns times 8 units
+    # D = 2 ns / (1 + 0.5 (v - 0.6)) on band 3, so 36 tau_0 I_0 = 2 ns times 9 units (base 6)
     points = [(vctrl, 2e-9 / (1 + 0.5 * (vctrl - 0.6))) for vctrl in (0.55, 0.65)]
     slope, current = loop.vcdl_law(points, 0.6, 3)
     assert slope == pytest.approx(0.5)
-    assert current == pytest.approx(8 * 2e-9 / (36 * loop.DELAY_REFERENCE))
+    assert current == pytest.approx(9 * 2e-9 / (36 * loop.DELAY_REFERENCE))
 
 
 @pytest.mark.parametrize("points", [((0.6, 2.0e-9), (0.6, 1.9e-9)), ((0.6, 2.0e-9), (0.58, 1.9e-9)),
@@ -50,11 +50,11 @@ def test_ring_law_recovers_the_linear_trim_law():
     f_mid, step = 2.99e9, 0.3
     codes = (8, 24)
     frequencies = tuple(f_mid * (1 + step / 100 * (code - 16)) for code in codes)
-    found_step, found_mid, ratio = loop.ring_law(codes, frequencies, 0.58, 0.6, 0.6, 8, 13.0 * 0.988)
+    found_step, found_mid, ratio = loop.ring_law(codes, frequencies, 0.58, 0.6, 0.6, 8, 14.0 * 0.988)
     assert found_step == pytest.approx(step)
     assert found_mid == pytest.approx(f_mid)
     # the ring current ratio is the law's current at vctrl over the reference current
-    assert ratio == pytest.approx(13 * (1 + 0.6 * (0.58 - 0.6)) / (13.0 * 0.988))
+    assert ratio == pytest.approx(14 * (1 + 0.6 * (0.58 - 0.6)) / (14.0 * 0.988))
 
 
 def test_ring_law_refuses_a_ring_slower_at_the_higher_code():

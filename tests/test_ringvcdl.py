@@ -262,9 +262,9 @@ def test_secant_refuses_a_delay_that_does_not_fall(points):
 
 
 def test_law_moves_band_and_vctrl_the_right_way():
-    # 1.8 ns at band 8 and vmid needs 11.7 units, so band 6 needs 11.7/11 of its current
-    assert ringvcdl.BAND_BASE == 5
-    assert ringvcdl.law_vctrl(1.8e-9, 8, 6, 0.6, T_REF) == pytest.approx(0.6 + (11.7 / 11 - 1) / 0.6)
+    # 1.8 ns at band 8 and vmid needs 12.6 units, so band 6 needs 12.6/12 of its current
+    assert ringvcdl.BAND_BASE == 6
+    assert ringvcdl.law_vctrl(1.8e-9, 8, 6, 0.6, T_REF) == pytest.approx(0.6 + (12.6 / 12 - 1) / 0.6)
     # a VCDL 5 % slow at vmid needs 5 % more current, so vctrl rises
     assert ringvcdl.law_vctrl(2.1e-9, 6, 6, 0.6, T_REF) == pytest.approx(0.6 + 0.05 / 0.6)
     assert ringvcdl.law_vctrl(1.9e-9, 6, 6, 0.6, T_REF) == pytest.approx(0.6 - 0.05 / 0.6)
@@ -283,7 +283,7 @@ def runner(delay, band, calls):
 
 
 def test_solve_stops_on_the_first_run_that_meets_the_tolerance():
-    delay = law_delay(11.22)
+    delay = law_delay(12.24)
     calls = []
     points = ringvcdl.solve_vctrl(runner(delay, 6, calls), delay(8, 0.6), 6)
     assert len(calls) == 1
@@ -301,7 +301,7 @@ def test_solve_takes_the_probe_when_it_ran_at_the_band():
 def test_solve_reaches_the_tolerance_when_the_law_is_off(gain):
     # the band step is 2 % off the law and the fine slope off by the gain, on either side
     def delay(band, vctrl):
-        return 1.02 * law_delay(11.22)(band, 0.62 + gain * (vctrl - 0.62))
+        return 1.02 * law_delay(12.24)(band, 0.62 + gain * (vctrl - 0.62))
     calls = []
     points = ringvcdl.solve_vctrl(runner(delay, 6, calls), delay(8, 0.6), 6)
     assert 2 <= len(calls) <= 2 + ringvcdl.SECANT_STEPS
@@ -442,7 +442,7 @@ def test_run_stops_after_the_tap_edge():
 
 # WHOLE BENCH ON A FAKE DECK
 
-def fake_bench(monkeypatch, tmp_path, centre, bend, units=11.22, corner="fast"):
+def fake_bench(monkeypatch, tmp_path, centre, bend, units=12.2, corner="fast"):
     """The bench's main on a VCDL 2 % off the tail law with units tail units at T_ref, and a ring on time at code
     centre where the VCDL locks, 0.3 % a code, and bent by bend % at code 23."""
     devices = {("q.xbias.xq1.qnpn", "area"): "1", ("q.xring.x0.xq1.qnpn", "area"): "1"}
@@ -489,7 +489,7 @@ def test_bench_checks_the_code_found_and_ends_there(monkeypatch, tmp_path, capsy
 
 
 def test_bench_takes_the_probe_for_the_slope_at_band_8(monkeypatch, tmp_path, capsys):
-    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=12.6)
+    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=13.6)
     ringvcdl.main()
     found = printed(capsys.readouterr().out)
     assert found["band"] == 8 and abs(found["vcdl_residual_ps"]) <= 1
@@ -503,7 +503,7 @@ def test_bench_takes_the_probe_for_the_slope_at_band_8(monkeypatch, tmp_path, ca
 def test_bench_ends_at_once_where_the_typical_probe_locks(monkeypatch, tmp_path, capsys):
     # a VCDL that locks at band 8 on the typical probe's own vctrl
     x = 0.62 + 1.25 * (ringvcdl.PROBE_VCTRL["tt"] - 0.62)
-    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=13 * (1 + 0.6 * (x - 0.6)) / 1.02, corner="tt")
+    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=14 * (1 + 0.6 * (x - 0.6)) / 1.02, corner="tt")
     ringvcdl.main()
     found = printed(capsys.readouterr().out)
     assert found["band"] == 8 and found["vcdl_points"] == 1 and abs(found["vcdl_residual_ps"]) < 1e-3
@@ -517,9 +517,10 @@ def test_band_comes_from_the_probe_moved_to_vmid(vctrl, band):
     # a probe that runs at T_ref at vmid picks its own band; away from vmid the law moves it there first
     delay = T_REF / (1 + 0.6 * (vctrl - 0.6))
     assert ringvcdl.pick_band(delay, vctrl) == 8
-    # a VCDL on time at vmid of band b runs (5 + b)/13 of T_ref at band 8
-    assert ringvcdl.pick_band(T_REF * (ringvcdl.BAND_BASE + band) / 13, 0.6) == band
-    assert ringvcdl.pick_band(T_REF * (ringvcdl.BAND_BASE + band) / 13 / (1 + 0.6 * (vctrl - 0.6)), vctrl) == band
+    # a VCDL on time at vmid of band b runs (6 + b)/14 of T_ref at band 8
+    units = ringvcdl.BAND_BASE + 8
+    assert ringvcdl.pick_band(T_REF * (ringvcdl.BAND_BASE + band) / units, 0.6) == band
+    assert ringvcdl.pick_band(T_REF * (ringvcdl.BAND_BASE + band) / units / (1 + 0.6 * (vctrl - 0.6)), vctrl) == band
 
 
 def test_bench_judges_a_bent_code_between_its_grid_codes(monkeypatch, tmp_path, capsys):
