@@ -208,6 +208,7 @@ def model_parameters(corner, netlist, work, band, trim, vctrl, vcdl_points, trim
     keep("ring_current_ratio", ratio, f"{ring}: puts that frequency at the settled vctrl")
     keep("ring_exponent", 1.0, "not measured here: the ring's slope on vctrl follows the VCDL's fitted law")
     keep("k_ring", 1.0, "the ring law is fitted on the VCDL's current, so the DAC's ring share is in ring_current_ratio")
+    keep("ring_cut_units", 0.0, "the ring law is fitted on the run's band alone, where ring_current_ratio holds the cut")
     for key in ("fine_slope_temperature_exponent", "delay_drift_pct_per_c", "ratio_drift_pct_per_c"):
         keep(key, 0.0, "not measured here: the comparison runs at the corner's own temperature")
     keep("delay_vcc_pct_per_v", 0.0, "not measured here: vcc is held")

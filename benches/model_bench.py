@@ -101,6 +101,7 @@ SANE = {
     "delay_drift_pct_per_c": (-0.3, 0.3),
     "ring_current_ratio": (0.2, 5),
     "ring_exponent": (0.3, 1.6),
+    "ring_cut_units": (-1, 3),
     "trim_step_pct": (0.1, 1),
     "ratio_drift_pct_per_c": (-0.1, 0.1),
     "charge_pump_current_ua": (40, 250),
@@ -205,6 +206,26 @@ def power_law(currents, values, target, window):
     reference = math.exp((math.log(target) - offset) / exponent)
     worst = float(np.max(np.abs(np.exp(np.polyval([exponent, offset], x) - y) - 1)) * 100)
     return float(exponent), reference, worst
+
+
+def ring_cut(currents, bands, base, values, target, window):
+    """Band steps c that the ring's current lacks against the VCDL line's, with the power law of the ring against
+    its own current I (base - c + band) / (base + band) that fits the runs best, as (c, exponent, I0, worst %)."""
+    currents = finite_positive(currents, "currents")
+    bands = np.asarray(bands, dtype=float)
+    if bands.shape != currents.shape:
+        raise MeasureError("ring cut: currents and bands differ in length")
+    best = None
+    for cut in np.arange(-2, 4.0001, 0.01):
+        units = base - cut + bands
+        if np.min(units) <= 0.5:
+            continue
+        exponent, reference, worst = power_law(currents * units / (base + bands), values, target, window)
+        if best is None or worst < best[3]:
+            best = (float(cut), exponent, reference, worst)
+    if best is None:
+        raise MeasureError(f"ring cut: no cut leaves the ring current positive on bands {bands.min():g} and up")
+    return best
 
 
 def trim_step(codes, frequencies, mid=TRIM_MID):
@@ -884,8 +905,11 @@ def block_parameters(corner, netlist, work):
     map_currents = [found["line"] for found in mapped]
     exponent, current_3g0, delay_error = power_law(map_currents, [found["delay"] for found in mapped], DELAY_3G0,
                                                    FIT_DELAYS)
-    ring_exponent, ring_current, ring_error = power_law(map_currents, [1 / found["period"] for found in mapped],
-                                                        RING_3G0, FIT_RINGS)
+    # The ring path lacks about one band unit of the VCDL path's base (RING BAND BASE of tail_dac), so the ring is
+    # fitted against its own current, with the cut that fits it best.
+    map_bands = [job.band for job, result in zip(runs, results) if job.temp == corner.temp and job.trim == TRIM_MID]
+    cut, ring_exponent, ring_current, ring_error = ring_cut(map_currents, map_bands, base,
+                                                            [1 / found["period"] for found in mapped], RING_3G0, FIT_RINGS)
     show("delay_fit_error_pct", delay_error)
     show("ring_fit_error_pct", ring_error)
     if max(delay_error, ring_error) > FIT_ERROR_LIMIT:
@@ -902,8 +926,10 @@ def block_parameters(corner, netlist, work):
     # VCDL line current, so that share sits inside ring_current_ratio and k_ring is one.
     keep("ring_frequency_ghz", RING_3G0 / 1e9, "the frequency at which the ring law is referenced")
     keep("ring_current_ratio", ring_current / current_3g0,
-         f"{map_text}: VCDL line current for a 3.0 GHz ring over the current for 55.6 ps")
-    keep("ring_exponent", ring_exponent, f"{map_text}: ring frequency against line current, "
+         f"{map_text}: ring current for a 3.0 GHz ring over the VCDL line current for 55.6 ps")
+    keep("ring_cut_units", cut, f"{map_text}: band steps of the VCDL line that the ring's current lacks, fitted with "
+                                f"the ring law")
+    keep("ring_exponent", ring_exponent, f"{map_text}: ring frequency against the ring's current, "
                                          f"{FIT_RINGS[0] / 1e9:g} to {FIT_RINGS[1] / 1e9:g} GHz")
     keep("k_ring", 1.0, "the ring law is fitted on the VCDL line current, so the DAC's ring share is in "
                         "ring_current_ratio")

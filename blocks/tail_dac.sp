@@ -1,5 +1,5 @@
 .subckt tail_dac band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 vctrl iin tail_line ring_line aux_line
-+ tail_feed ring_feed vcc vdd gnd k_ring=0.642 trim_step=0.0037
++ tail_feed ring_feed vcc vdd gnd k_ring=0.683 trim_step=0.0037
 
 * INPUT MIRROR
 XMin iin iin gnd gnd sg13_hv_nmos w=16u l=4u

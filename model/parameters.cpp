@@ -37,6 +37,7 @@ const std::vector<Field>& fields() {
         {"ring_current_ratio", &Parameters::ring_current_ratio, 0.01, 10},
         {"ring_exponent", &Parameters::ring_exponent, 0.1, 3},
         {"k_ring", &Parameters::k_ring, 0.01, 10},
+        {"ring_cut_units", &Parameters::ring_cut_units, -5, 10},
         {"trim_step_pct", &Parameters::trim_step_pct, 0.001, 5},
         {"ratio_drift_pct_per_c", &Parameters::ratio_drift_pct_per_c, -1, 1},
         {"charge_pump_current_ua", &Parameters::charge_pump_current_ua, 0.1, 10000},

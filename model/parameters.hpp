@@ -31,6 +31,7 @@ struct Parameters {
     double ring_current_ratio = 0;
     double ring_exponent = 0;
     double k_ring = 0;
+    double ring_cut_units = 0;                 // band steps that the ring's current lacks against the VCDL line's
     double trim_step_pct = 0;
     double ratio_drift_pct_per_c = 0;
 

@@ -36,6 +36,12 @@ double Plant::delay_drift() const {
            (1 + parameters.delay_vcc_pct_per_v / 100 * (vcc_v - parameters.corner_vcc_v)) * delay_scale;
 }
 
+// I_ring = k_ring * I_u * (band_base - c + band) * (1 + s * (vctrl - vmid))
+double Plant::ring_current_ua(int band_code, double v) const {
+    return parameters.k_ring * parameters.unit_current_ua *
+           (parameters.band_base - parameters.ring_cut_units + band_code) * (1 + fine_slope_per_v() * (v - parameters.vmid_v));
+}
+
 // tau = tau_0 * (I / I_0)^-a * drift
 double Plant::cell_delay_s(int band_code, double v) const {
     const double current = std::max(tail_current_ua(band_code, v), 1e-3);
@@ -46,9 +52,9 @@ double Plant::cell_delay_s(int band_code, double v) const {
 // D = N * tau, N = 6 M
 double Plant::vcdl_delay_s(int band_code, double v) const { return vcdl_cells() * cell_delay_s(band_code, v); }
 
-// f_ring = f_0 * (k_ring * I / (r * I_0))^b * (1 + step * (trim - 16)) * (1 + d_r * (T - T0)) / drift
+// f_ring = f_0 * (I_ring / (r * I_0))^b * (1 + step * (trim - 16)) * (1 + d_r * (T - T0)) / drift
 double Plant::ring_frequency_hz(int band_code, int trim_code, double v) const {
-    const double current = std::max(parameters.k_ring * tail_current_ua(band_code, v), 1e-3);
+    const double current = std::max(ring_current_ua(band_code, v), 1e-3);
     const double reference_current = parameters.ring_current_ratio * parameters.cell_current_ua;
     const double ratio = 1 + parameters.ratio_drift_pct_per_c / 100 * (temperature_c - parameters.corner_temperature_c);
     const double trim_factor = 1 + parameters.trim_step_pct / 100 * (trim_code - 16);

@@ -51,6 +51,7 @@ public:
     double fine_slope_per_v() const;
     double delay_drift() const;
     double tail_current_ua(int band_code, double v) const;
+    double ring_current_ua(int band_code, double v) const;
     double cell_delay_s(int band_code, double v) const;
     double vcdl_delay_s(int band_code, double v) const;
     double ring_frequency_hz(int band_code, int trim_code, double v) const;

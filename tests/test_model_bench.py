@@ -111,6 +111,29 @@ def test_ring_power_law_known_answer():
     assert reference == pytest.approx(160e-6, rel=1e-6)
 
 
+@pytest.mark.parametrize("cut", [1.1, -0.4])
+def test_ring_cut_known_answer(cut):
+    # the ring runs on (6 - cut + band) units while the VCDL line carries 6 + band
+    bands = np.array([0, 1, 2, 3, 4, 5, 6, 7, 8])
+    unit = 12e-6
+    line = unit * (6 + bands)
+    rings = 3e9 * (unit * (6 - cut + bands) / 100e-6) ** 0.95
+    found, exponent, reference, worst = bench.ring_cut(line, bands, 6, rings, 3e9, (1e9, 6e9))
+    assert found == pytest.approx(cut, abs=0.011)
+    assert exponent == pytest.approx(0.95, rel=0.01)
+    assert worst < 0.05
+    # the reference is the ring's own current for 3.0 GHz
+    assert reference == pytest.approx(100e-6, rel=0.01)
+
+
+def test_ring_cut_refuses_mismatched_or_bad_runs():
+    bands = [3, 4, 5]
+    with pytest.raises(MeasureError):
+        bench.ring_cut([1e-4, 1.1e-4], bands, 6, [2.8e9, 3e9, 3.2e9], 3e9, (1e9, 6e9))
+    with pytest.raises(MeasureError):
+        bench.ring_cut([1e-4, float("nan"), 1.2e-4], bands, 6, [2.8e9, 3e9, 3.2e9], 3e9, (1e9, 6e9))
+
+
 def test_power_law_fails_without_enough_points_or_outside_the_runs():
     currents = np.array([110, 125, 140]) * 1e-6
     delays = np.array([40e-12, 90e-12, 100e-12])
@@ -228,7 +251,7 @@ def typed_values():
 
 def test_model_keys_match_the_typed_file():
     keys = bench.model_keys()
-    assert len(keys) == len(set(keys)) == 30
+    assert len(keys) == len(set(keys)) == 31
     assert sorted(keys) == sorted(typed_values())
 
 
