@@ -22,8 +22,9 @@ MAX_STEP = split.COARSE_STEP
 
 PROBE_BAND = 8
 VMID = 0.6
-# The probe starts where the typical corner locked at band 8 (signoff sim at typical, branch r1-ringvcdl), so that
-# there it is the solved point at once. Mismatch samples run at typical too. Other corners start at vmid.
+# The probe starts where the typical corner locked at band 8 on the blocks before the ring band base (signoff sim at
+# typical, branch r1-ringvcdl), where it was the solved point at once. Typical now locks at band 6, so it is a first
+# guess only. Mismatch samples run at typical too. Other corners start at vmid.
 PROBE_VCTRL = {"tt": 0.57773}
 FINE_SLOPE = 0.6             # relative tail current a volt of vctrl
 SECANT_STEPS = 1             # after the two starting runs
