@@ -965,8 +965,9 @@ def block_parameters(corner, netlist, work):
     show("vctrl_lock_v", v_lock)
     show("pump_mismatch_pct", mismatch)
 
-    # the ring line's own DAC gives the ring the VCDL line's law, so its vctrl follows from the ring law's current
-    v_ring = lock_vctrl(unit, base, slope, vmid, band_3g0, ring_current)
+    # the ring line's own DAC gives the ring the VCDL line's law less the cut, so its vctrl follows from the ring law's
+    # current
+    v_ring = lock_vctrl(unit, base - cut, slope, vmid, band_3g0, ring_current)
     if not VLOW <= v_ring <= VHIGH:
         raise SimError(f"the fitted laws put a 3.0 GHz ring at vring {v_ring:.3f} V on band {band_3g0}, outside "
                        "the fine range")

@@ -265,6 +265,15 @@ from the cell bench's interpolation at vmid (12 and 10) by up to five codes. No 
 2.5 GHz on transistors. The slow corner's model run was not made on these blocks. Its DLL bandwidth at fast reads 7.77 MHz (7.08 MHz before) with vctrl at lock
 0.494 V instead of 0.634 V, since band 4 now carries one unit more.
 
+On the merged blocks, with the swing cut of section Forward collector-base voltage, the VCDL runs faster at equal
+current and locks one band lower, and the ring fell behind by about 4 % (code 21 at typical with ``k_ring`` 0.672).
+``k_ring`` is now 0.683, and ``ring_slope`` 0.13 (section Ring offset slope). ``signoff sim`` of the ringvcdl bench at
+each corner on main after the merges (schematic) gives band 6, code 17, error_pct 0.176 and trim_span_pct 4.89 at
+typical, band 10, code 18, 0.079 and 4.64 at slow, and band 3, code 16, 0.190 and 5.08 at fast. The model bench now
+fits the ring against its own current, (base − c + band) band steps with the cut c fitted with the ring law
+(``ring_cut_units``), because on the merged blocks the ring's law against the VCDL line current missed its runs by
+2.14 % at typical and stopped the bench.
+
 The cut adds one unshared device group to the ratio under mismatch: the eight NMOS unit instances, the diode and its
 three output mirrors, which are 2 µm long and about 12 µm wide so that each carries its current over 25 µm² of gate
 (the first sizing at 0.5 µm had 1.6 µm²). At typical band 7 the cut is about 10 % of the ring's current, so a 2 %
