@@ -22,10 +22,10 @@ MAX_STEP = split.COARSE_STEP
 
 PROBE_BAND = 8
 VMID = 0.6
-# The probe starts where the typical corner locked at band 8 on the blocks before the ring band base (signoff sim at
-# typical, branch r1-ringvcdl), where it was the solved point at once. Typical now locks at band 6, so it is a first
-# guess only. Mismatch samples run at typical too. Other corners start at vmid.
-PROBE_VCTRL = {"tt": 0.57773}
+# The typical probe runs at the band and vctrl where typical locks (signoff sim of this bench at typical on main after
+# the ring band base), so that there it is the solved point at once. Mismatch samples run at typical too. Other
+# corners probe band 8 at vmid.
+PROBE = {"tt": (6, 0.5733)}
 FINE_SLOPE = 0.6             # relative tail current a volt of vctrl
 SECANT_STEPS = 1             # after the two starting runs
 VCDL_TOLERANCE = 1e-12       # largest VCDL error left at the solved vctrl
@@ -440,11 +440,11 @@ def main():
     # The delay goes as 1/(BAND_BASE + band) at vmid, so one run at mid band predicts the band nearest to T_ref, as in the
     # loop bench. The law is a few % off across bands: a probe at band 2 picked band 1 at the fast corner, not 2.
     # The probe reads the ring too, so that at band 8 it is the first of the runs that give the ring's slope.
-    probe_vctrl = PROBE_VCTRL.get(corner.name, VMID)
-    probe = point("probe", PROBE_BAND, TRIM_LOW, probe_vctrl, ring=False)
-    band = pick_band(probe.delay, probe_vctrl)
-    print(f"VCDL {probe.delay * 1e12:.1f} ps at band {PROBE_BAND} and {probe_vctrl:g} V, band {band}", flush=True)
-    at_band = [probe] if band == PROBE_BAND else []
+    probe_band, probe_vctrl = PROBE.get(corner.name, (PROBE_BAND, VMID))
+    probe = point("probe", probe_band, TRIM_LOW, probe_vctrl, ring=False)
+    band = pick_band(probe.delay, probe_vctrl, probe_band)
+    print(f"VCDL {probe.delay * 1e12:.1f} ps at band {probe_band} and {probe_vctrl:g} V, band {band}", flush=True)
+    at_band = [probe] if band == probe_band else []
 
     # VCDL SOLVED FOR T_REF
     # The first runs at the band take the low code and give the ring's slope against vctrl, the rest the top code.
@@ -454,7 +454,7 @@ def main():
         at_band.append(result)
         return result.delay
 
-    points = solve_vctrl(delay_at, probe.delay, band, PROBE_BAND, probe_vctrl)
+    points = solve_vctrl(delay_at, probe.delay, band, probe_band, probe_vctrl)
     vctrl, delay = points[-1]
     residual = delay - T_REF
     clock.lap("vcdl")

@@ -2739,6 +2739,22 @@ typical run above), so its 31.75 cycles take 858 s of analysis. With the settlin
 cannot come near 1000 s on these blocks. Once the vctrl-to-delay path meets its 3 ns the settling run should stop
 near cycle 20, and the transistor run is then the part to cut.
 
+Attempts on dll_error and model_agreement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both rows stay open, each with these three recorded attempts:
+
+1. The split with every cell on transistors on the blocks before the feed resistor (branch h4-split) settled in 38,
+   40 and 26 cycles and read dll_error_ps 0.45, 0.32 and 0.68 ps and model_error_pct 18.6 % at fast, but took 1840
+   to 2165 s a corner.
+2. The same split on the blocks of this landing (branch r3-split) settled at neither typical nor fast within 40
+   cycles, and its typical run hit signoff's 40-minute time-out.
+3. The split with the inner VCDL cells behavioural (branch r3-split) saved 20 % of the settling run, still did not
+   settle, and took 2076 s at typical without the model part.
+
+The cause common to all three is the vctrl-to-delay lag of 8 to 12 ns (rows ``vctrl_step_current`` and
+``vctrl_step_delay``), which makes the DLL second order, and the transistor run's cost of about 13.5 s a nanosecond.
+
 Settling of the DLL
 ~~~~~~~~~~~~~~~~~~~
 

@@ -501,14 +501,15 @@ def test_bench_takes_the_probe_for_the_slope_at_band_8(monkeypatch, tmp_path, ca
 
 
 def test_bench_ends_at_once_where_the_typical_probe_locks(monkeypatch, tmp_path, capsys):
-    # a VCDL that locks at band 8 on the typical probe's own vctrl
-    x = 0.62 + 1.25 * (ringvcdl.PROBE_VCTRL["tt"] - 0.62)
-    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=14 * (1 + 0.6 * (x - 0.6)) / 1.02, corner="tt")
+    # a VCDL that locks on the typical probe's own band and vctrl
+    band, vctrl = ringvcdl.PROBE["tt"]
+    x = 0.62 + 1.25 * (vctrl - 0.62)
+    units = (ringvcdl.BAND_BASE + band) * (1 + 0.6 * (x - 0.6)) / 1.02
+    calls = fake_bench(monkeypatch, tmp_path, 20, 0.0, units=units, corner="tt")
     ringvcdl.main()
     found = printed(capsys.readouterr().out)
-    assert found["band"] == 8 and found["vcdl_points"] == 1 and abs(found["vcdl_residual_ps"]) < 1e-3
-    assert calls == [(8, 0, round(ringvcdl.PROBE_VCTRL["tt"], 6))] + [(8, code, round(ringvcdl.PROBE_VCTRL["tt"], 6))
-                                                                     for code in (31, 16, 20)]
+    assert found["band"] == band and found["vcdl_points"] == 1 and abs(found["vcdl_residual_ps"]) < 1e-3
+    assert calls == [(band, code, round(vctrl, 6)) for code in (0, 31, 16, 20)]
     assert found["trim_code"] == 20 and found["runs"] == 4
 
 
