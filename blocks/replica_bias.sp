@@ -12,10 +12,8 @@ XMload6 replica load vcc vcc sg13_hv_pmos w=3u l=0.4u ng=2
 XQsig replica vcc feed gnd npn13G2 Nx=1 m=2
 
 * STEERING LEVELS
-* One V_BE below vcc with 30 uA; the divider sets soff 0.3 V under son. Four emitters lift son, and with it the
-* tail unit's collector, by V_T ln 4, since at -40 C, vcc 2.375 V, band 15 and vctrl 0.85 V the tail's
-* collector-base junction stood 0.398 V forward with one.
-XQfollow vcc vcc son gnd npn13G2 Nx=1 m=4
+* One V_BE below vcc with 30 uA; the divider sets soff 0.3 V under son.
+XQfollow vcc vcc son gnd npn13G2 Nx=1
 XRstep son soff gnd rppd w=0.5u l=19u
 XRlow soff gnd gnd rppd w=0.5u l=90u
 

@@ -2332,6 +2332,17 @@ Attempts, each a ``signoff sim`` of the cell bench on branch r6-vbc (schematic) 
    0.369 V against 0.398 V with one emitter, and the steering pair's junction rises by as much (0.14 V DC at slow,
    125 °C, band 15).
 
+The four-emitter follower was taken back on the merged blocks. With it, the swing cut and the ring band base
+together, the vctrl_step deck's band 0 at fast found no operating point in the clean-clone CI run of 4ea0f97 (DC
+sweep and transient operating point, "trouble with xbias.xq1"), while taking back any one of the three let it
+converge. PTAT-core node sets, rshunt from 1e9 to 1e12, the sparse solver, gmin of 1e-10 and 1e-9, noopiter, more
+gmin and source steps, and band 12 run first did not (development runs of the deck at fast). The follower only added
+margin at the cold crossing, where the tail unit's junction reads 0.398 V with one emitter against the 0.40 V rule,
+and the cell bench's worst junction is the signal pair at 125 °C. With one emitter the cell bench reads
+vbc_forward_max_v 0.3734, 0.3784 and 0.3899 V and ratio_drift_pct 0.192, 0.288 and 0.442 % (typical, slow, fast),
+the ringvcdl bench code 17 at typical, and the vctrl_step deck converges at fast (``signoff sim`` of each bench on
+main after 4ea0f97, schematic).
+
 .. list-table::
    :header-rows: 1
 
