@@ -16,7 +16,7 @@ Performance
 -----------
 
 Every figure comes from the schematic or from the model on the measured blocks, at the corners of
-``signoff/abitone.limits.toml``, in the clean-clone ``.ci/run`` of commit 8d8fd16.
+``signoff/abitone.limits.toml``, in the clean-clone ``.ci/run`` of commit b7a23a9.
 
 .. list-table::
    :header-rows: 1
@@ -28,33 +28,33 @@ Every figure comes from the schematic or from the model on the measured blocks, 
      - Limit
      - Source
    * - Output frequency error, 3.0 GHz, locked
-     - 29.2 ppm
-     - 9.83 ppm
-     - 46.0 ppm
+     - 15.7 ppm
+     - 12.1 ppm
+     - 33.3 ppm
      - 50 ppm
      - schematic, loop bench
    * - Reference spur
-     - −40.0 dBc
-     - −41.6 dBc
-     - −45.4 dBc
+     - −42.6 dBc
+     - −39.6 dBc
+     - −42.9 dBc
      - −30 dBc
      - schematic, loop bench
    * - Deterministic jitter, peak to peak
-     - 3.65 ps
-     - 3.20 ps
-     - 3.06 ps
+     - 2.32 ps
+     - 1.94 ps
+     - 2.61 ps
      - 10 ps
      - schematic, loop bench
    * - Random jitter, 10 kHz to 100 MHz
-     - 1.89 ps (β 0.80)
+     - 1.59 ps (β 0.92)
      -
      -
      - 3 ps
      - estimate through the model at the measured β and lags, model bench
    * - Power, both supplies
-     - 55.9 mW
-     - 68.3 mW
-     - 49.6 mW
+     - 54.3 mW
+     - 65.8 mW
+     - 48.4 mW
      - 120 mW
      - schematic, loop bench
    * - Cold start to lock, 3.0 GHz
@@ -66,31 +66,37 @@ Every figure comes from the schematic or from the model on the measured blocks, 
    * - 2.5 GHz cold start
      - locks
      - locks
-     - cal_fail (missed)
+     - locks
      - locks
      - model on measured blocks
    * - DLL bandwidth
-     - 5.71 MHz
-     - 4.75 MHz
-     - 7.08 MHz
+     - 5.70 MHz
+     - 4.58 MHz
+     - 7.56 MHz
      - 10 MHz
      - model on measured blocks
    * - Ring error after trim
-     - 0.051 %
-     - 0.101 %
-     - 0.001 %
+     - 0.169 %
+     - 0.125 %
+     - 0.196 %
      - 0.4 %
      - schematic, ringvcdl bench
    * - Ring/VCDL ratio drift, −40 to 125 °C, fixed codes
-     - 0.163 %
-     - 0.256 %
-     - 0.304 %
+     - 0.192 %
+     - 0.288 %
+     - 0.442 %
      - 0.5 %
      - schematic, cell bench
+   * - Injection pattern, peak to peak
+     - 1.29 ps
+     - 1.24 ps
+     - 1.28 ps
+     - 2 ps
+     - schematic, ring bench
 
-At the fast corner the 2.5 GHz trim search ends at code 0, one of ten typical mismatch samples leaves the ring beyond
-the trim's reach, the injection pattern is 3.7 to 4.9 ps against 2 ps, and the DLL's static phase error has no
-signoff figure yet (0.32 to 0.68 ps from the split bench outside CI). These are open (``signoff/pending``).
+The injection pulse's width misses its target at typical and fast, the DLL's static phase error and the model
+comparison have no signoff figure, and the delay follows vctrl 7 to 12 ns late against 3 ns. These are open
+(``signoff/pending``).
 
 Controller
 ----------

@@ -659,6 +659,18 @@ Benches
 - npn13G2 needs gmin stepping above about 60 °C, even alone. The driver therefore treats only a final failure as a
   failed run, never the stepping warnings.
 
+Simulator CPU of the whole run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``.ci/run`` of b7a23a9 summed 10076 s of the benches' own cpu_s (168 core-minutes, 1368 s of wall
+time on 8 cores), against 227 core-minutes in the run of c425d5b. The pump deck went from about 400 to 150 s a corner
+(KLU, released retiming flops, the mismatch row's static sweep alone), the ringvcdl bench's runs start the ring with
+a kick and stop after the tap edge and its typical probe starts at the typical lock point, the ring bench runs at
+T_out/100 with a three-run search, and the model bench's lock, monitor and lag decks were cut. The cell bench (347 s)
+and the model bench (424 s) stay over half their time-outs at slow (``bench_cpu``). Every operating point of the
+large decks needs gmin stepping, because the direct Newton attempt fails on each npn13G2 biased off, and each delay
+cell carries such devices (section Ring-and-VCDL bench).
+
 Measurement code
 ----------------
 

@@ -417,31 +417,38 @@ the measured state. Each row gives where the project stands on it after this lan
      - Each replica takes its current straight from the tail path's diode (two separate instances a copy), with two
        cells' loads in six separate instances on twice the unit current, so neither replica has a tail unit and no
        line reference unit lies between them. The level shift is eight separate followers a side.
-     - ringvcdl with ten samples (``ring_error_mismatch``) and ``make mismatch-seeds``. Open: the ratio spreads by
-       3.42 % sigma over 30 seeds of a separate draw (5.1 % rms before), against 1.3 % (Q1). In the
-       clean-clone CI run of 8d8fd16 nine samples end within 0.254 % at codes 3 to 28 and sample 3 ends at code 31
-       with 1.819 % left (the feed resistor of K4 changed the draws of every later device, so these are other dice
-       than those of earlier runs). The device-group table after the change is not measured.
+     - ringvcdl with ten samples (``ring_error_mismatch``) and ``make mismatch-seeds``. In the clean-clone CI run of
+       b7a23a9 all ten samples end within 0.250 % at codes 2 to 26, so the row is met, but sample 7 ends at code 2,
+       outside 3 to 29. Open: the ratio's spread was 3.42 % sigma over 30 seeds of a separate draw on the blocks of
+       8d8fd16 (5.1 % rms before), against 1.3 % (Q1); that run and the device-group table were not repeated on these
+       blocks, and three recorded attempts are in the design notes (Attempts on the ratio's spread).
    * - K2
      - The pulse rule (T_out/2 within 2 ps) and the pattern budget cannot both hold with this cell. The built pulse
        was 1.2 to 2.1 ps short, the pattern 8.6 to 8.7 ps and the fast corner's deterministic jitter 10.35 ps.
      - high
      - A pulse generator with matched start and end interpolators and a NOR on a replica mid level, loaded as VCDL
-       cells. The target is the best point of a width sweep at every corner and both M, also at ε = ±0.4 % (``make
-       pulse-sweep``), and the row ``pulse_width`` holds the built width within 2 ps of it (row C5).
-     - Ring bench at every corner (``pulse_width``, ``pattern``, ``pattern_spur``). Open: the built pulse is 6.11,
-       0.90 and 2.68 ps off its target (typical, slow, fast), and the pattern reads 4.17, 4.87 and 3.72 ps with −40.3,
-       −38.9 and −41.7 dBc, against 8.6 to 8.7 ps and −31.3 to −31.6 dBc before (clean-clone CI run of 0c986c2).
+       cells. The NOR swings a full cell swing at the steering inputs through followers of about 110 µA, because the
+       pattern follows the swing there, not the edge speed. The target is the best point of a width sweep whose source
+       edge matches the built gate's (``make pulse-sweep``), 25, 30 and 20 ps short of T_out/2 at typical, slow and
+       fast (row C5).
+     - Ring bench at every corner. Met: pattern 1.29, 1.24, 1.28 ps and spur −47.0, −46.8, −47.5 dBc (typical, slow,
+       fast; clean-clone CI run of b7a23a9), against 4.17 to 4.87 ps and −38.9 to −41.7 dBc with the previous gate, and
+       dj 2.32, 1.94, 2.61 ps in the loop bench. Open: the width misses its target by 2.68, 0.26, 6.18 ps
+       (``pulse_width``), because the targets span 2.46 to 2.64 cell delays and the built width is a fixed share of the
+       cell delay.
    * - K3
      - At the fast corner the 2.5 GHz band search ended at band 0 with the ring 15 % fast at vmid (cal_fail), while
        the slow corner's 3.0 GHz needed band 12 to 13 of 15.
      - high
-     - The band DAC gives 5 + band steps of a quarter of the diode current, 4:1 over the 16 codes with the top current
-       unchanged, and the controller's band limits and the model's law follow the base of 5.
-     - Cell bench (``reach_2g5``, ``band_overlap``) and model bench (``lock_2g5``) at every corner. Reach is met at
-       every corner (14.4 to 14.8 % at 2.5 GHz, band 8, 12 and 4 of 15 at 3.0 GHz), and the model locks at 2.5 GHz at
-       typical and slow. Open: at fast the 2.5 GHz trim search ends at code 0, because the ring runs about 3.4 %
-       further ahead of the VCDL at 2.5 GHz than at 3.0 GHz (``lock_2g5``).
+     - The band DAC gives 6 + band steps on the VCDL path, and the ring path and the ring replica's feed give back
+       about 1.2 band units through eight separate unit instances, so the ring keeps a base near 5. The ring's
+       frequency rises with current at an exponent of about 0.8 against the VCDL cell's 0.96, so with a common base the
+       ring ran 3.4 % further ahead of the VCDL at 2.5 GHz than at 3.0 GHz. The model fits the ring against its own
+       current with the cut (``ring_cut_units``).
+     - Cell bench (``reach_2g5``, ``band_overlap``) and model bench (``lock_2g5``) at every corner. Met: reach 15.5,
+       14.1, 15.2 %, and the 2.5 GHz cold start locks at every corner (band, trim 4, 11; 7, 12; 1, 13), where fast
+       ended at trim 0 with cal_fail before; the 3.0 GHz ringvcdl codes are 17, 18, 16 against 15, 25 and 6
+       (clean-clone CI run of b7a23a9).
    * - K4
      - The cell delay reached 63 % of a vctrl step in 10.8, 19.1 and 9.4 ns against 3 ns, so the DLL was second
        order, no settling fit held in 24 cycles, and dll_error_ps and model_error_pct had no figure.
@@ -450,29 +457,31 @@ the measured state. Each row gives where the project stands on it after this lan
        current lags vctrl about as long as the line current does. The split is built as ``benches/loop_split.py``:
        block runs, a settling run stopped on its fit, the trim at the settled vctrl, and the transistor run from
        there with the 1 mV guard and the 33 ps step.
-     - vctrl_step bench at every corner; the split (``make loop-split``). Open: the overshoot is met (0.19, 0.23 and
-       0.14 % against 103 to 142 %), but the line current takes 8.72, 10.61 and 7.36 ns and the delay stand-in 9.72,
-       11.42 and 8.70 ns at worst (typical, slow, fast; clean-clone CI run of 8d8fd16) against 3 ns. The split settled in 38, 40
-       and 26 cycles and gave dll_error_ps 0.45, 0.32 and 0.68 ps (branch h4-split), but it takes 1840 to 2165 s a
-       corner, so the signoff loop bench is still the run started in lock and ``dll_error`` stays pending.
+     - vctrl_step bench at every corner; the split (``make loop-split``). Open: the overshoot is met (0.16, 0.21, 0.11
+       %), but the line current takes 7.98, 9.69, 6.77 ns and the delay stand-in 10.20, 12.29, 9.17 ns (typical, slow,
+       fast; clean-clone CI run of b7a23a9) against 3 ns. The split settled in 38, 40 and 26 cycles on older blocks
+       (branch h4-split) but on these settles at neither typical nor fast within 40 cycles and takes over 2000 s a
+       corner (branch r3-split), so the signoff loop bench is still the run started in lock and ``dll_error`` and
+       ``model_agreement`` stay pending with three recorded attempts.
    * - K5
      - The ring/VCDL ratio moved by 1.40, 1.49 and 2.02 % from −40 to 125 °C at fixed codes, ten times the 0.15 %
        of drift in the jitter budget, and the model's ramp lost lock at slow and fast.
      - medium
-     - The ring offset carries ``ring_slope`` = 0.27 of I_u against the zero-TC current, zero at 27 °C, on the ring
-       path and on the ring replica's feed, set at the middle of the three corners' drifts with the top cell's loads.
-     - Cell bench ``ratio_drift_pct`` at every corner as the project row ``ratio_drift``. Met: 0.163, 0.256 and 0.304
-       % (typical, slow, fast; clean-clone CI run of 0c986c2), against 1.40 to 2.02 % before.
+     - The ring offset carries ``ring_slope`` of I_u against the zero-TC current, zero at 27 °C, on the ring path and
+       on the ring replica's feed, set at the middle of the three corners' drifts with the top cell's loads. It is 0.13
+       on the merged blocks, after the ring band base and the swing cut of K10 each moved the drift.
+     - Cell bench ``ratio_drift_pct`` at every corner as the project row ``ratio_drift``. Met: 0.192, 0.288, 0.442 %
+       (typical, slow, fast; clean-clone CI run of b7a23a9), against 1.40 to 2.02 % before.
    * - K6
      - β and the lock range in the model's parameter files were budget values, and the met random jitter figure
        rested on that β (2.34 ps at β 0.9, 4.85 ps at 0.5).
      - high
      - The model bench measures β from a 33 ps reference step and the lock range from a 1 % offset in one injection
        run of the ring bench's circuit at its corner, and the model, the random jitter estimate and the ramp use them.
-     - Model bench at every corner. β reads 0.797, 0.749 and 0.820 and the lock range 2.20, 2.09 and 2.26 % (typical,
-       slow, fast), and the random jitter estimate 1.95 ps at typical (clean-clone CI run of 64da1b1). The lock range
-       comes from Adler's sine form fitted to a 1 % offset and reads low against count runs, which held lock at 6 %
-       (``model_inputs``).
+     - Model bench at every corner. β reads 0.920, 0.867, 0.955 and the lock range 2.56, 2.40, 2.65 % (typical, slow,
+       fast) with the new pulse gate, and the random jitter estimate 1.59 ps at typical (clean-clone CI run of
+       b7a23a9). The lock range comes from Adler's sine form fitted to a 1 % offset and read low against count runs on
+       older blocks, which held lock at 6 % (``model_inputs``).
    * - K7
      - The clean-clone signoff runs took 210 and 251 core-minutes against 200, the slow loop bench passed half its
        time-out, and each ringvcdl sample took 247 to 388 s.
@@ -483,14 +492,11 @@ the measured state. Each row gives where the project stands on it after this lan
        and runs nothing twice, the vctrl_step deck holds its 44 static cells as one group, and every plain deck
        prints its CPU. The model bench's time-out went from 15 to 13 minutes, and the vctrl_step deck's from 15 to 13
        with it, both tightenings.
-     - CPU printed by every bench and summed by ``.ci/run``. Open: the clean-clone run of 8d8fd16 printed 231
-       core-minutes (288 in the run of 64da1b1), and the run of 8a75499, whose vctrl_step deck fell from about 500 s
-       to 39 to 70 s a corner, printed 265 on a more loaded machine. Over their lines in the first of these: the
-       ringvcdl samples (272 to 526 s each), the loop bench (941 to 1203 s, half its time-out at fast), the pump
-       deck (206 to 236 s a run), the ring bench (325 to 399 s), ringvcdl (255 to 375 s a corner), the cell bench
-       (233 to 300 s) and the model bench (319 to 359 s, down from 751 s at typical, which had timed out on CI's
-       machine). In the run of 8a75499 the model bench (491 to 532 s) and the cell bench (458 s at slow, 523 s of
-       wall time against its 10-minute time-out) were over half their time-outs too (``bench_cpu``).
+     - CPU printed by every bench and summed by ``.ci/run``: 10076 s (168 core-minutes) in the clean-clone CI run of
+       b7a23a9, within 200, with the loop bench (977, 1020 and 1179 s) inside half its time-out at every corner. Open: the
+       cell bench at slow (347 s against 300 s) and the model bench at slow (424 s against 390 s), and the ringvcdl
+       samples and corners over their lines of the plan, because every operating point needs gmin stepping on the
+       delay cells' npn13G2 devices biased off (``bench_cpu``).
    * - K8
      - The logic bench's trim residual at M = 5 was 0.206 % against the 0.20 % line, one count of the 2048-cycle
        correction window.
@@ -513,12 +519,13 @@ the measured state. Each row gives where the project stands on it after this lan
        the slow corner the load gate reached ground at band 12 and above.
      - medium
      - The rule check covers all eight npn13G2 of each VCDL and ring cell, tail units included. The loads are 9 µm a
-       side in three separate instances, so the load gate stays at 0.58 V at band 12 and 0.43 V at band 15 at the slow
-       corner with vctrl 0.85 V (DC runs).
-     - Cell bench at every corner (``fine_range`` now met at every corner), and the cell and divider benches at −40 °C
-       with vcc 2.375 V outside CI (0.408 and 0.410 V in the cell with the slow and typical models on the blocks of
-       8d8fd16, 0.211 and 0.214 V in the divider, whose block is unchanged since it was run). Open:
-       ``vbc_forward`` reads 0.413, 0.428 and 0.433 V (typical, slow, fast) against 0.40 V.
+       side in three separate instances, so the load gate stays above ground at the slow corner's lock points. The
+       swing reference is 10 % lower at every temperature (0.209, 0.270 and 0.362 V at −40, 27 and 125 °C), because the
+       worst junction was the signal pair at its static swing at 125 °C.
+     - Cell bench at every corner. Met: ``vbc_forward`` 0.3734, 0.3784, 0.3899 V (typical, slow, fast; clean-clone CI
+       run of b7a23a9), against 0.413 to 0.433 V before. At −40 °C and vcc 2.375 V outside CI the tail unit's junction
+       read 0.398 V in a DC deck at the slow models with the swing cut, and the divider 0.211 and 0.214 V on an
+       unchanged block.
    * - K11
      - The ring path's noise filter (43 to 51 ns) lies under the DLL bandwidth, so a correction inside the bandwidth
        moves the VCDL before the ring, and the model carried neither this pole nor the vctrl-to-delay lag.
@@ -526,41 +533,41 @@ the measured state. Each row gives where the project stands on it after this lan
      - The model bench measures both lags in a short step run of the tail DAC and the replicas, and the model's VCDL
        and ring each follow vctrl through their own lag. The ring replica's feed passes a low-pass equal to the ring
        path's, so the ring's cells and its replica share the pole.
-     - Model bench at every corner (``vctrl_lag_ns``, ``ring_lag_ns``); the C++ known-answer tests of both lags.
-       At typical the VCDL lag reads 9.41 ns and the ring's 58.8 ns, and the random jitter estimate with them 1.89 ps
-       (clean-clone CI run of 8d8fd16). Whether the ring path's filter stays is open until
-       the random jitter estimate is rerun without it.
+     - Model bench at every corner (``vctrl_lag_ns``, ``ring_lag_ns``); the C++ known-answer tests of both lags. The
+       VCDL lag reads 9.25, 11.66, 8.25 ns and the ring's 69.0, 77.6, 64.5 ns (typical, slow, fast), and the random
+       jitter estimate with them 1.59 ps (clean-clone CI run of b7a23a9). Whether the ring path's filter stays is open
+       until the random jitter estimate is rerun without it.
    * - Q1
      - The trim reach was checked against 3σ alone. With the replica tails fed from the DAC the samples gave σ
        1.52 % and a mean of −1.07 %, so a set of ten samples would often hold one above code 29 or out of reach.
      - high
      - ``make mismatch-seeds`` runs 30 seeds outside CI with a draw other than CI's, and k_ring is to be centred on
        their mean.
-     - ``make mismatch-seeds`` with seed 7 and 30 samples on the blocks of 8d8fd16: mean +0.43 %, sigma 3.42 %, six
-       of 30 beyond the reach, |mean − centre| + 3σ + 0.25 % = 10.95 % against 4.2 %. Open: the mean lies under one
-       trim step from the nominal ring, so ``k_ring`` (0.593) stays, and the sigma, not the centre, misses (K1).
+     - ``make mismatch-seeds`` with seed 7 and 30 samples on the blocks of 8d8fd16: mean +0.43 %, sigma 3.42 %, six of
+       30 beyond the reach, |mean − centre| + 3σ + 0.25 % = 10.95 % against 4.2 %. Open: the mean lay under one trim
+       step from the nominal ring, so ``k_ring`` is centred on the nominal ring (0.683 on the merged blocks), and the
+       sigma, not the centre, misses (K1); the run was not repeated on these blocks.
    * - Q2
      - A temperature slope that cancels typical's drift leaves 0.53 % at fast before the top cell's loads and
        self-heating are counted, and it moves the slow and fast corners' codes.
      - medium
      - The slope is set at the middle of the corners' drifts measured with the top cell's loads, with half of the
        measured self-heating shift taken into account, and the trim codes are read at every corner after it.
-     - Cell bench ``ratio_drift`` and ringvcdl codes at every corner. Met: the drift is within 0.31 % at every corner,
-       and the ringvcdl codes are 15, 25 and 6 (typical, slow, fast), inside 3 to 29 (clean-clone CI run of 0c986c2).
+     - Cell bench ``ratio_drift`` and ringvcdl codes at every corner. Met: the drift is within 0.44 % at every corner,
+       and the ringvcdl codes are 17, 18, 16 (typical, slow, fast), inside 3 to 29 (clean-clone CI run of b7a23a9).
    * - Q3
      - The CPU budget did not close: ringvcdl took 63 to 90 minutes against 32, and the settling run and the β runs
        had no line, for 230 to 290 core-minutes in all.
      - high
      - Each bench is held to its line of the CPU budget and prints its CPU, and ``.ci/run`` sums it.
-     - Open, as K7: every bench prints its CPU and ``.ci/run`` sums it (231 core-minutes in the clean-clone run of
-       8d8fd16), but the benches are over their lines, and the split with its settling run (1840 to 2165 s a corner)
-       does not fit beside them.
+     - As K7: 168 core-minutes in the clean-clone CI run of b7a23a9, within 200, with two benches over half their
+       time-outs and the split (over 2000 s a corner) outside CI.
    * - Q4
      - A 33 ps reference step moves the VCDL by about 2 ps, so a model whose pump or VCDL gain is off by two would
        still agree within 20 % on the output phase.
      - medium
      - The split bench takes model_error_pct as the larger of the phase-step comparison and the settling run's
        per-cycle error from 30 ps, with the model run on the model bench's block and injection runs at the corner.
-     - The split (``make loop-split``). Open: at fast it read 18.6 % (step 11.1 %, settling 18.6 %); at typical and
-       slow it is not printed, because their settling runs needed 38 and 40 cycles and the comparison's CPU fits
-       only beside one of 30 (branch h4-split, ``model_agreement``).
+     - The split (``make loop-split``), which now takes the model's parameters from its own block runs. Open: at fast
+       it read 18.6 % on older blocks (step 11.1 %, settling 18.6 %; branch h4-split); on these blocks no settling run
+       settled, so it printed no figure (branch r3-split, ``model_agreement``).

@@ -22,49 +22,49 @@ receiver 2 ─► cml_to_cmos ─► reference_divider (÷4) ─► clk_logic (1
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) unless the model is named, and comes from the
-clean-clone `.ci/run` of commit 8d8fd16 (its `signoff run`, bench by bench) unless another run is named. Rows that
+clean-clone `.ci/run` of commit b7a23a9 (its `signoff run`, bench by bench) unless another run is named. Rows that
 are not met or not measured yet are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 29.2 / 9.83 / 46.0 ppm | 50 ppm | loop bench |
-| Reference spur, typical / slow / fast | −40.0 / −41.6 / −45.4 dBc | −30 dBc | loop bench |
-| Deterministic jitter, typical / slow / fast | 3.65 / 3.20 / 3.06 ps | 10 ps | loop bench |
-| Power, both supplies, locked, typical / slow / fast | 55.9 / 68.3 / 49.6 mW | 120 mW | loop bench |
-| Injection pulse against its width sweep's target, typical / slow / fast | 6.10 / 0.91 / 2.68 ps | 2 ps | ring bench |
-| Injection pattern and its spur at ε = 0, typical / slow / fast | 4.17 / 4.87 / 3.72 ps, −40.3 / −38.9 / −41.7 dBc | 2 ps, −44 dBc | ring bench |
-| Band overlap, typical / slow / fast | 45.2 / 47.6 / 44.0 % | 10 % | cell bench |
-| Reach at 2.5 GHz, typical / slow / fast | 14.4 / 14.5 / 14.8 % | 0 % | cell bench |
-| Band at vmid for 3.0 GHz, typical / slow / fast | 8 / 12 / 4 of 15 | | cell bench |
-| Fine range in cell speed, typical / slow / fast | 16.0 / 16.4 / 16.4 % | 15 % | cell bench |
-| Ring/VCDL ratio drift from −40 to 125 °C at fixed codes, typical / slow / fast | 0.163 / 0.256 / 0.304 % | 0.5 % | cell bench |
-| Worst V_CE, worst forward V_BC, every corner | 1.21 V, 0.433 V | 1.4 V, 0.40 V | cell bench |
-| Fine range in current, worst of −40 / 27 / 125 °C, typical / slow / fast | 16.1 / 16.3 / 15.9 % | 15 % | dac bench |
-| Trim code, ring error after the count-based search, typical / slow / fast | 15, 0.051 % / 25, 0.101 % / 6, 0.001 % | 0.4 % | ringvcdl bench |
-| Trim span and step, typical / slow / fast | 4.20, 0.285 / 4.23, 0.281 / 4.34, 0.290 % | 4 %, 0.28 % | ringvcdl bench |
-| Ring error over ten typical mismatch samples | 9 within 0.254 % at codes 3 to 28; sample 3 at code 31 with 1.819 % left | 0.4 % | ringvcdl bench |
-| Pump net charge a cycle in lock, typical / slow / fast | 0.948 / 0.833 / 1.997 ps | 2 ps | charge_pump bench |
+| 3.0 GHz lock, whole transistor loop started in lock, typical / slow / fast | 15.7 / 12.1 / 33.3 ppm | 50 ppm | loop bench |
+| Reference spur, typical / slow / fast | −42.6 / −39.6 / −42.9 dBc | −30 dBc | loop bench |
+| Deterministic jitter, typical / slow / fast | 2.32 / 1.94 / 2.61 ps | 10 ps | loop bench |
+| Power, both supplies, locked, typical / slow / fast | 54.3 / 65.8 / 48.4 mW | 120 mW | loop bench |
+| Injection pulse against its width sweep's target, typical / slow / fast | 2.68 / 0.26 / 6.18 ps | 2 ps | ring bench |
+| Injection pattern and its spur at ε = 0, typical / slow / fast | 1.29 / 1.24 / 1.28 ps, −47.0 / −46.8 / −47.5 dBc | 2 ps, −44 dBc | ring bench |
+| Band overlap, typical / slow / fast | 53.5 / 55.3 / 52.8 % | 10 % | cell bench |
+| Reach at 2.5 GHz, typical / slow / fast | 15.5 / 14.1 / 15.2 % | 0 % | cell bench |
+| Band at vmid for 3.0 GHz and 2.5 GHz, typical / slow / fast | 6, 4 / 10, 7 / 2, 1 of 15 |  | cell bench |
+| Fine range in cell speed, typical / slow / fast | 16.0 / 16.3 / 16.3 % | 15 % | cell bench |
+| Ring/VCDL ratio drift from −40 to 125 °C at fixed codes, typical / slow / fast | 0.192 / 0.288 / 0.442 % | 0.5 % | cell bench |
+| Worst V_CE, worst forward V_BC, typical / slow / fast | 1.090 / 1.092 / 1.221 V, 0.3734 / 0.3784 / 0.3899 V | 1.4 V, 0.40 V | cell bench |
+| Fine range in current, worst of −40 / 27 / 125 °C, typical / slow / fast | 16.1 / 16.2 / 15.9 % | 15 % | dac bench |
+| Trim code, ring error after the count-based search, typical / slow / fast | 17, 0.169 % / 18, 0.125 % / 16, 0.196 % | 0.4 % | ringvcdl bench |
+| Trim span and step, typical / slow / fast | 4.89, 0.326 / 4.64, 0.312 / 5.08, 0.338 % | 4 %, 0.28 % | ringvcdl bench |
+| Ring error over ten typical mismatch samples | all ten within 0.250 %, at codes 2 to 26 | 0.4 % | ringvcdl bench |
+| Pump net charge a cycle in lock, typical / slow / fast | 0.949 / 0.833 / 1.990 ps | 2 ps | charge_pump bench |
 | Pump up/down mismatch at vdd 1.14 V, typical / slow / fast | 0.036 / 0.112 / 0.022 % | 0.4 % | charge_pump bench |
-| Tail line current after a vctrl step, 63 % time, typical / slow / fast | 8.72 / 10.61 / 7.36 ns | 3 ns | vctrl_step bench |
-| Cell delay stand-in after a vctrl step, 63 % time and overshoot, typical / slow / fast | 9.72 / 11.42 / 8.70 ns, 0.19 / 0.23 / 0.14 % | 3 ns, 10 % | vctrl_step bench |
-| β and lock range from one injection run, typical / slow / fast | 0.797, 2.20 % / 0.749, 2.08 % / 0.820, 2.26 % | | model bench |
-| vctrl-to-delay lag and ring path lag, measured, typical / slow / fast | 9.41, 58.8 / 11.49, 70.4 / 8.34, 52.5 ns | | model bench |
+| Tail line current after a vctrl step, 63 % time, typical / slow / fast | 7.98 / 9.69 / 6.77 ns | 3 ns | vctrl_step bench |
+| Cell delay stand-in after a vctrl step, 63 % time and overshoot, typical / slow / fast | 10.20 / 12.29 / 9.17 ns, 0.16 / 0.21 / 0.11 % | 3 ns, 10 % | vctrl_step bench |
+| β and lock range from one injection run, typical / slow / fast | 0.920, 2.56 % / 0.867, 2.40 % / 0.955, 2.65 % |  | model bench |
+| vctrl-to-delay lag and ring path lag, measured, typical / slow / fast | 9.25, 69.0 / 11.66, 77.6 / 8.25, 64.5 ns |  | model bench |
 | Cold start to lock, model on the measured blocks, typical / slow / fast | 75.3 / 75.3 / 75.3 µs | 100 µs | model bench |
-| DLL bandwidth, model on the measured blocks, typical / slow / fast | 5.71 / 4.75 / 7.08 MHz | 10 MHz | model bench |
-| 2.5 GHz cold start ends in lock, model, typical / slow / fast | yes / yes / no (trim search ends at code 0) | yes | model bench |
-| Random jitter, 10 kHz to 100 MHz, estimate at the measured β | 1.89 ps | 3 ps | model bench (`benches/noise_rj.py`) |
-| Lock through a 10 °C/ms ramp, model, typical / slow / fast | yes / yes / no | stretch | model bench |
-| Logic bench, failures of checks | 0 of 28951 (make logic after f9c1c61) | 0 | logic bench |
-| Signoff CPU of the whole run | 15876 s printed by the benches (265 core-minutes; 231 in the run of 8d8fd16) | 200 core-minutes | clean-clone `.ci/run` of 8a75499 |
-| DLL static phase error, split bench outside CI, typical / slow / fast | 0.45 / 0.32 / 0.68 ps | 5 ps | `make loop-split`, branch h4-split, blocks before the feed resistor |
+| DLL bandwidth, model on the measured blocks, typical / slow / fast | 5.70 / 4.58 / 7.56 MHz | 10 MHz | model bench |
+| 2.5 GHz cold start ends in lock, model, typical / slow / fast | yes / yes / yes (band, trim 4, 11 / 7, 12 / 1, 13) | yes | model bench |
+| Random jitter, 10 kHz to 100 MHz, estimate at the measured β | 1.59 ps | 3 ps | model bench |
+| Lock through a 10 °C/ms ramp, model, typical / slow / fast | yes / yes / yes | stretch | model bench |
+| Logic bench, failures of checks | 0 of 28951 | 0 | logic bench |
+| Simulator CPU of the whole run, summed from the benches' cpu_s | 10076 s (168 core-minutes) | 200 core-minutes | `.ci/run` |
 
 The signoff loop bench is the whole transistor loop started in lock from its own tuning runs. The specification's
-split (block runs, a settling run of the DLL on transistors with the ring held still, the trim search at the settled
-vctrl, and the whole transistor loop started there with a 33 ps reference step after its window) is built as
-`benches/loop_split.py` (`make loop-split`), but it takes 1840 to 2165 s of CPU a corner, over half the loop bench's
-time-out, so it runs outside CI until it fits (`doc/design_notes.rst`, Split loop bench). The model bench
-measures the blocks at each corner, writes the model's parameter file and runs the model on it; β and the lock range
-in that file come from one injection run of the ring bench's circuit. The flow and the layout are not built.
+split (block runs, a settling run of the DLL, the trim search at the settled vctrl, and the whole transistor loop
+started there with a 33 ps reference step after its window) is built as `benches/loop_split.py` (`make loop-split`),
+but its settling run does not settle within 40 cycles while the delay lags vctrl by 8 to 12 ns, and it takes over
+2000 s of CPU a corner, so it runs outside CI and the DLL's static phase error and the model comparison have no
+signoff figure (`doc/design_notes.rst`, Split loop bench). The model bench measures the blocks at each corner,
+writes the model's parameter file and runs the model on it; β and the lock range in that file come from one
+injection run of the ring bench's circuit. The flow and the layout are not built.
 
 ## Tools
 
