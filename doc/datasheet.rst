@@ -13,8 +13,8 @@ comes from ``signoff sim signoff/abitone.toml BENCH --corner C`` on the blocks o
 (ss, −5 %, 125 °C) and fast (ff, +5 %, −40 °C).
 
 The reference enters at ref_p and ref_n, the bases of npn13G2 CML receivers. It must be a differential 500 MHz CML
-clock, each side switching between vcc and vcc − 0.3 V from 50 Ω (50 ps edges), the level at which every figure here
-was simulated. LVDS and 1.2 V CMOS levels are not supported.
+clock, each side switching between vcc and vcc − 0.3 V from 50 Ω (50 ps edges), the level at which every bench that
+drives the reference runs. LVDS and 1.2 V CMOS levels are not supported.
 
 Performance
 -----------

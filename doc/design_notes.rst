@@ -667,7 +667,9 @@ time on 8 cores), against 227 core-minutes in the run of c425d5b. The pump deck 
 (KLU, released retiming flops, the mismatch row's static sweep alone), the ringvcdl bench's runs start the ring with
 a kick and stop after the tap edge and its typical probe starts at the typical lock point, the ring bench runs at
 T_out/100 with a three-run search, and the model bench's lock, monitor and lag decks were cut. The cell bench (347 s)
-and the model bench (424 s) stay over half their time-outs at slow (``bench_cpu``). Every operating point of the
+and the model bench (424 s) stay over half their time-outs at slow (``bench_cpu``). The clean-clone run of 76cfa7c,
+with the same benches, summed 90.1 core-minutes and had those two at 173 and 214 s at slow, so their margin depends
+on the machine and stays open. Every operating point of the
 large decks needs gmin stepping, because the direct Newton attempt fails on each npn13G2 biased off, and each delay
 cell carries such devices (section Ring-and-VCDL bench).
 

@@ -282,8 +282,8 @@ plan now carries, and where this project stands on it.
        vctrl and corner (the old one had −31.8° at the ring's band 0), and the delay now follows in 9.4 to 19.1 ns
        with under 2.1 % of overshoot (13 to 35 ns and 24 to 42 % before). ``vctrl_step_overshoot`` is met, and
        ``vctrl_step_current`` and ``vctrl_step_delay`` stay pending. The model bench now measures the pump current,
-       VCDL gain and filter capacitance at each corner (``dll_bandwidth`` 4.35 to 6.86 MHz), but the model does not
-       carry the measured lag yet (``model_inputs``). The split bench's settling run found a
+       VCDL gain and filter capacitance at each corner (``dll_bandwidth`` 4.35 to 6.86 MHz) and the vctrl-to-delay
+       lag, which the model carries (``vctrl_lag_ns``). The split bench's settling run found a
        second cause: the pump's floating dummy node moved with the skew and cut the pump's gain to a third, so
        the DLL stopped 16 to 18 ps short of lock. Cascoded sinks and an amplifier that holds the dummy node at
        vctrl restore the gain (``make pump-gain``), and the settling run no longer stops.
